@@ -1,0 +1,17 @@
+function: power-up from a supply ramp, then a 0 dBm tone at 12.06 GHz
+.include ../circuits/doubler.spice
+.param pin=0 fs=12.06e9 tone_delay=5n
+.include harness.inc
+
+* supply and reference ramp together
+Vsup vsup 0 pwl(0 0 5n {vdd})
+Lsup vsup vsupl 0.5n
+Rsup vsupl vdd 0.5
+Iref vsup iref pwl(0 0 5n 50u)
+
+.control
+save v(outp) v(outn)
+tran 1p 16.33n 0 4p
+write function.raw v(outp) v(outn)
+.endc
+.end

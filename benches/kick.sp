@@ -1,0 +1,43 @@
+kick: decay of a differential and a common-mode output kick with the input off
+.include ../circuits/doubler.spice
+.param pin=0 fs=12.06e9 tone_delay=0
+.include harness.inc
+.param amp=0
+.include supply.inc
+
+* 10 mA kicks of 1 ns, about 5 dBm peak into the loads
+Ikdp 0 outp pulse(0 10m 1n 50p 50p 0.9n 1)
+Ikdn outn 0 pulse(0 10m 1n 50p 50p 0.9n 1)
+Ikcp 0 outp pulse(0 10m 3n 50p 50p 0.9n 1)
+Ikcn 0 outn pulse(0 10m 3n 50p 50p 0.9n 1)
+
+* differential test current for the load margin, used by the .ac only
+Iac outn outp dc 0 ac 1
+
+.control
+* negative-resistance margin at the bias point
+* The de-embedding takes out the 1.01 pF output blocks, and RN is -2/(gm5 + gm7).
+ac lin 1 24.12e9 24.12e9
+let gm_nmos = @n.xdut.xcore.xm5.nsg13_lv_nmos[gm]
+let gm_pmos = @n.xdut.xcore.xm7.nsg13_lv_pmos[gm]
+let z_total = v(outp) - v(outn)
+let y_core = 1/(1/(1/z_total - 1/100) - 2/j(2*pi*24.12e9*1.014e-12))
+let g_negative = -(gm_nmos + gm_pmos)/2
+let g_loss = real(y_core) - g_negative + 1/100
+let rn_margin = abs(g_loss/g_negative)
+print rn_margin
+
+* kick and residual
+save v(outp) v(outn)
+tran 1p 55n 0 5p
+let output_power = (v(outp)^2 + v(outn)^2)/50
+meas tran kick_peak max output_power from=1n to=2n
+meas tran residual_w avg output_power from=54n to=55n
+let kick_dbm = 10*log10(kick_peak/1e-3)
+let residual_dbm = 10*log10(residual_w/1e-3)
+print kick_dbm residual_dbm
+if kick_dbm < -10
+  echo Error: the kick reached the output at only $&kick_dbm dBm, so the bench cannot judge the decay
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+rl: differential input return loss at 12.0, 12.06 and 12.125 GHz, 0 dBm
+.include ../circuits/doubler.spice
+.param pin=0 tone=2 tone_delay=0
+.param fs={(tone==1)*12.0e9 + (tone==2)*12.06e9 + (tone==3)*12.125e9}
+.include harness.inc
+.include supply.inc
+
+.control
+save v(inp) v(inn) v(sp) v(sn) v(outp) v(outn) v(fmark)
+foreach index 1 2 3
+  alterparam tone = $index
+  reset
+  tran 1p 11.4n 0 4p
+  write rl_{$index}.raw v(inp) v(inn) v(sp) v(sn) v(outp) v(outn) v(fmark)
+end
+.endc
+.end

@@ -1,0 +1,171 @@
+"""Figures of a bench run, read from the raw files its deck wrote."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rising_octave import rawfile
+from rising_octave.figures import conversion_gain_db, imbalance_db, rejection_db, return_loss_db, worst
+from rising_octave.harmonics import harmonics
+
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 100.0
+DIFF_Z0_OHMS = 2 * SOURCE_OHMS
+CENTRE_HZ = 12.06e9
+FUNCTION_PIN_DBM = 0.0
+PERIODS = 16
+
+# vectors that the decks write
+TONE = "v(fmark)"
+POWER = "v(pmark)"
+GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
+
+# Four harmonics keep the time step at or below 1/(16 fin), 5.2 ps at 12.06 GHz,
+# where cubic interpolation of the 2f tone is good to about 0.1 %.
+HARMONICS = 4
+
+
+class Record:
+    """The transient plot of one raw file and its tone."""
+
+    def __init__(self, path, tone=None):
+        self.path = path
+        plots = rawfile.read(path)
+        self.plot = next((plot for plot in plots if "time" in plot.vectors), plots[0])
+        self.time = self.vector("time")
+        self.tone = self.constant(TONE) if tone is None else tone
+
+    def vector(self, name):
+        return rawfile.vector([self.plot], name)
+
+    def constant(self, name):
+        values = self.vector(name)
+        if len(values) == 0:
+            raise rawfile.RawFileError(f"{self.path}: vector '{name}' is empty")
+        return float(values[0])
+
+    def phasors(self, signal):
+        return harmonics(self.time, signal, self.tone, PERIODS, count=HARMONICS)
+
+
+def centre(records):
+    """Number, from 1, of the record whose tone is nearest the centre frequency."""
+    return 1 + min(range(len(records)), key=lambda i: abs(records[i].tone - CENTRE_HZ))
+
+
+def output_diff(record):
+    return record.phasors(record.vector("v(outp)") - record.vector("v(outn)"))
+
+
+# benches
+
+def function_bench(records):
+    (record,) = records
+    return {"cg_db": conversion_gain_db(output_diff(record)[2], FUNCTION_PIN_DBM, LOAD_OHMS)}
+
+
+def cg_bench(records):
+    gains, imbalances = {}, {}
+    for number, record in enumerate(records, 1):
+        gains[number] = conversion_gain_db(output_diff(record)[2], record.constant(POWER), LOAD_OHMS)
+        imbalances[number] = imbalance_db(record.phasors(record.vector("v(outp)"))[2],
+                                          record.phasors(record.vector("v(outn)"))[2])
+    middle = centre(records)
+    record = records[middle - 1]
+    gate = record.phasors(record.vector(GATE_P) - record.vector(GATE_N))[1]
+    return {"cg_db": gains[middle],
+            "cg_min_db": worst(gains, "gain")[1],
+            "imbalance_db": imbalances[middle],
+            "imbalance_max_db": worst(imbalances, "imbalance")[1],
+            "gate_swing_v": float(abs(gate)) / 2,
+            **{f"cg_db_{number}": gain for number, gain in gains.items()}}
+
+
+def fr_bench(records):
+    (record,) = records
+    diff = output_diff(record)
+    ports = {port: record.phasors(record.vector(f"v({port})")) for port in ("outp", "outn")}
+    rejections = {port: rejection_db(phasors[2], phasors[1]) for port, phasors in ports.items()}
+    return {"fr_db": rejection_db(diff[2], diff[1]),
+            "fr_outp_db": rejections["outp"],
+            "fr_outn_db": rejections["outn"],
+            "fr_port_min_db": worst(rejections, "rejection")[1]}
+
+
+def rl_bench(records):
+    losses, impedances = {}, {}
+    for number, record in enumerate(records, 1):
+        inp, inn = record.vector("v(inp)"), record.vector("v(inn)")
+        sp, sn = record.vector("v(sp)"), record.vector("v(sn)")
+        voltage = record.phasors(inp - inn)[1]
+        current = record.phasors(((sp - inp) - (sn - inn)) / (2 * SOURCE_OHMS))[1]
+        losses[number] = return_loss_db(voltage, current, DIFF_Z0_OHMS)
+        impedances[number] = voltage / current
+    middle = impedances[centre(records)]
+    return {"rl_db": worst(losses, "return_loss")[1],
+            **{f"rl_db_{number}": loss for number, loss in losses.items()},
+            "zin_re_ohm": float(middle.real),
+            "zin_im_ohm": float(middle.imag)}
+
+
+def noise_bench(records):
+    """Additive phase-noise floor, L = Sv / A^2, for white noise of one-sided density Sv on a carrier of peak A."""
+    (record,) = records
+    carrier = abs(output_diff(record)[2])
+    plots = rawfile.read(str(Path(record.path).with_name("noise_density.raw")))
+    density = rawfile.vector(plots, "onoise_spectrum")
+    if len(density) != 1:
+        raise rawfile.RawFileError(f"{record.path}: expected one noise point, found {len(density)}")
+    return {"pn_floor_dbchz": 10 * math.log10(float(abs(density[0])) ** 2 / carrier**2)}
+
+
+BENCHES = {
+    "function": (["function.raw"], function_bench, CENTRE_HZ),
+    "cg": (["cg_1.raw", "cg_2.raw", "cg_3.raw"], cg_bench, None),
+    "fr": (["fr.raw"], fr_bench, None),
+    "rl": (["rl_1.raw", "rl_2.raw", "rl_3.raw"], rl_bench, None),
+    "noise": (["noise_carrier.raw"], noise_bench, None),
+}
+
+
+def figures(bench, folder):
+    files, measure, tone = BENCHES[bench]
+    records = []
+    for name in files:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: no such file")
+        records.append(Record(str(path), tone))
+    with np.errstate(all="ignore"):
+        results = measure(records)
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
+    arguments = parser.parse_args(argv)
+
+    try:
+        results = figures(arguments.bench, arguments.folder)
+    except (OSError, ValueError) as error:
+        # Only figure lines may hold " = "; a quoted header line must not pass for one.
+        message = str(error).replace(" = ", "=")
+        print(f"post {arguments.bench}: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,237 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rising_octave import post, rawfile
+from rising_octave.rawfile import Plot
+
+ROOT = Path(__file__).resolve().parents[1]
+CENTRE = 12.06e9
+TONES = [11.5e9, 12.06e9, 12.6e9]
+
+
+def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False):
+    """Transient of cosines on an uneven grid; phasors maps a vector to its a0, a1, a2 ..."""
+    period = 1 / tone
+    steps = period / 80 * np.random.default_rng(7).uniform(0.5, 1.5, 80 * 20)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 20 * period]
+
+    vectors = {"time": time}
+    for name, amplitudes in phasors.items():
+        vectors[name] = amplitudes[0].real + sum(abs(a) * np.cos(2 * np.pi * k * tone * time + np.angle(a))
+                                                 for k, a in enumerate(amplitudes) if k > 0)
+    if fin:
+        vectors["v(fmark)"] = np.full(len(time), tone) if fin_full_length else np.array([tone])
+    if pin is not None:
+        vectors["v(pmark)"] = np.array([pin])
+    rawfile.write(path, [Plot("synthetic bench", "Transient Analysis", "real", vectors)])
+
+
+def run(bench, folder, capsys):
+    status = post.main([bench, "--folder", str(folder)])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return status, {name: float(value) for name, value in figures.items()}, captured
+
+
+def outputs(outp_2f, outn_2f, swap):
+    """v(outp) and v(outn) with a 2f tone of the given peaks, in antiphase between ports."""
+    phase = np.exp(1j * np.radians(40))
+    ports = {"v(outp)": [0.6, 0.3, outp_2f * phase], "v(outn)": [0.6, -0.3, -outn_2f * phase]}
+    if swap:
+        ports = {"v(outp)": ports["v(outn)"], "v(outn)": ports["v(outp)"]}
+    return ports
+
+
+# function
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_function_conversion_gain(tmp_path, capsys, swap):
+    # 0.15 + 0.10 = 0.25 V peak differential at 2f into 100 ohm:
+    # 0.0625 / 200 = 0.3125 mW = -5.0515 dBm, with 0 dBm in: -5.0515 dB
+    write_record(tmp_path / "function.raw", CENTRE, outputs(0.15, 0.10, swap), fin=False)
+
+    status, figures, _ = run("function", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == {"cg_db": pytest.approx(-5.0515, abs=1e-4)}
+
+
+# cg
+
+def write_cg(folder, worst_last=True, swap=False):
+    # per tone: outp and outn 2f peaks, available input power
+    cases = [(0.30, 0.20, -2.0), (0.25, 0.25, 0.0), (0.10, 0.10, 0.0)]
+    tones = TONES if worst_last else TONES[::-1]
+    cases = cases if worst_last else cases[::-1]
+    for number, (tone, (outp, outn, pin)) in enumerate(zip(tones, cases), 1):
+        gate = 0.4 if tone == CENTRE else 0.3
+        phasors = {**outputs(outp, outn, swap), "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
+        write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2)
+
+
+@pytest.mark.parametrize("worst_last", [True, False])
+@pytest.mark.parametrize("swap", [False, True])
+def test_cg_figures(tmp_path, capsys, worst_last, swap):
+    # 0.5 V peak into 100 ohm is 1.25 mW = 0.9691 dBm; 0.2 V peak is 0.2 mW = -6.9897 dBm
+    write_cg(tmp_path, worst_last, swap)
+    gains = [2.9691, 0.9691, -6.9897] if worst_last else [-6.9897, 0.9691, 2.9691]
+
+    status, figures, _ = run("cg", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == pytest.approx({
+        "cg_db": 0.9691,
+        "cg_min_db": -6.9897,
+        "imbalance_db": 0.0,
+        "imbalance_max_db": 3.5218,       # 20 log10(0.30 / 0.20)
+        "gate_swing_v": 0.4,
+        "cg_db_1": gains[0], "cg_db_2": gains[1], "cg_db_3": gains[2],
+    }, abs=1e-4)
+
+
+# fr
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_fr_figures(tmp_path, capsys, swap):
+    # outp: 0.4 / 0.1 is 12.0412 dB; outn: 0.3 / 0.05 is 15.5630 dB;
+    # differential: 0.7 / 0.15 is 13.3801 dB
+    ports = {"v(outp)": [0.6, 0.1, 0.4], "v(outn)": [0.6, -0.05, -0.3]}
+    if swap:
+        ports = {"v(outp)": ports["v(outn)"], "v(outn)": ports["v(outp)"]}
+    write_record(tmp_path / "fr.raw", CENTRE, ports)
+    outp, outn = (15.5630, 12.0412) if swap else (12.0412, 15.5630)
+
+    status, figures, _ = run("fr", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == pytest.approx({"fr_db": 13.3801, "fr_outp_db": outp, "fr_outn_db": outn,
+                                     "fr_port_min_db": 12.0412}, abs=1e-4)
+
+
+# rl
+
+def test_rl_figures(tmp_path, capsys):
+    impedances = [120 + 10j, 150 + 30j, 60 - 20j]
+    for number, (tone, impedance) in enumerate(zip(TONES, impedances), 1):
+        # odd mode: each side sees half the differential impedance behind 50 ohm
+        port = impedance / 2 / (impedance / 2 + 50)
+        phasors = {"v(sp)": [0.5, 1.0], "v(sn)": [0.5, -1.0], "v(inp)": [0.5, port], "v(inn)": [0.5, -port]}
+        write_record(tmp_path / f"rl_{number}.raw", tone, phasors)
+    expected = [20 * np.log10(abs((z - 100) / (z + 100))) for z in impedances]
+
+    status, figures, _ = run("rl", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == pytest.approx({"rl_db": expected[2], "rl_db_1": expected[0], "rl_db_2": expected[1],
+                                     "rl_db_3": expected[2], "zin_re_ohm": 150.0, "zin_im_ohm": 30.0},
+                                    abs=1e-4)
+
+
+# failures
+
+def assert_failed(status, figures, captured, message):
+    assert status == 1
+    assert figures == {}
+    assert " = " not in captured.out
+    assert re.search(message, captured.err)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_truncated_file_fails(tmp_path, capsys, binary):
+    write_cg(tmp_path)
+    path = tmp_path / "cg_2.raw"
+    plots = rawfile.read(path)
+    rawfile.write(path, plots, binary=binary)
+    path.write_bytes(path.read_bytes()[:-300])
+
+    assert_failed(*run("cg", tmp_path, capsys), r"cg_2\.raw.*truncated")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    write_cg(tmp_path)
+    (tmp_path / "cg_3.raw").unlink()
+
+    assert_failed(*run("cg", tmp_path, capsys), r"cg_3\.raw")
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    write_record(tmp_path / "fr.raw", CENTRE, {"v(outp)": [0.6, 0.1, 0.4]})
+
+    assert_failed(*run("fr", tmp_path, capsys), r"fr\.raw.*'v\(outn\)'")
+
+
+def test_missing_tone_fails(tmp_path, capsys):
+    ports = {"v(outp)": [0.6, 0.1, 0.4], "v(outn)": [0.6, -0.1, -0.4]}
+    write_record(tmp_path / "fr.raw", CENTRE, ports, fin=False)
+
+    assert_failed(*run("fr", tmp_path, capsys), r"'v\(fmark\)'")
+
+
+def test_nan_fails(tmp_path, capsys):
+    write_record(tmp_path / "fr.raw", CENTRE, {"v(outp)": [0.6, 0.1, 0.4], "v(outn)": [0.6, -0.1, -0.4]})
+    plots = rawfile.read(tmp_path / "fr.raw")
+    plots[0].vectors["v(outn)"][-5] = np.nan
+    rawfile.write(tmp_path / "fr.raw", plots)
+
+    assert_failed(*run("fr", tmp_path, capsys), "NaN")
+
+
+def test_command_line_reads_signoff_dir(tmp_path):
+    write_record(tmp_path / "function.raw", CENTRE, outputs(0.15, 0.10, swap=False), fin=False)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
+
+    result = subprocess.run([sys.executable, "-m", "rising_octave.post", "function"], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=120)
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["cg_db = -5.0515"]
+
+
+def test_command_line_fails_on_empty_folder(tmp_path):
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+
+    result = subprocess.run([sys.executable, "-m", "rising_octave.post", "rl", "--folder", str(tmp_path)],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
+
+    assert result.returncode == 1
+    assert " = " not in result.stdout
+    assert "rl_1.raw" in result.stderr
+
+
+# noise
+
+def write_density(path, volts_per_root_hz, points=1):
+    vectors = {"frequency": np.full(points, 2 * CENTRE + 1e6), "onoise_spectrum": np.full(points, volts_per_root_hz)}
+    rawfile.write(path, [Plot("synthetic noise", "Noise Spectral Density Curves", "real", vectors)])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_noise_floor(tmp_path, capsys, swap):
+    # 0.25 V peak differential carrier and 2 nV/rtHz: 10 log10(4e-18 / 0.0625) = -161.9382 dBc/Hz
+    write_record(tmp_path / "noise_carrier.raw", CENTRE, outputs(0.15, 0.10, swap))
+    write_density(tmp_path / "noise_density.raw", 2e-9)
+
+    status, figures, _ = run("noise", tmp_path, capsys)
+
+    assert status == 0
+    assert figures["pn_floor_dbchz"] == pytest.approx(-161.9382, abs=2e-3)
+
+
+def test_noise_without_density_fails(tmp_path, capsys):
+    write_record(tmp_path / "noise_carrier.raw", CENTRE, outputs(0.15, 0.10, swap=False))
+
+    assert_failed(*run("noise", tmp_path, capsys), r"noise_density\.raw")
+
+
+def test_noise_with_several_points_fails(tmp_path, capsys):
+    write_record(tmp_path / "noise_carrier.raw", CENTRE, outputs(0.15, 0.10, swap=False))
+    write_density(tmp_path / "noise_density.raw", 2e-9, points=3)
+
+    assert_failed(*run("noise", tmp_path, capsys), "one noise point")
