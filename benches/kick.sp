@@ -5,7 +5,7 @@ kick: decay of a differential and a common-mode output kick with the input off
 .param amp=0
 .include supply.inc
 
-* 10 mA kicks of 1 ns, about 5 dBm peak into the loads
+* 10 mA kicks of 1 ns, 10 dBm peak at the loads
 Ikdp 0 outp pulse(0 10m 1n 50p 50p 0.9n 1)
 Ikdn outn 0 pulse(0 10m 1n 50p 50p 0.9n 1)
 Ikcp 0 outp pulse(0 10m 3n 50p 50p 0.9n 1)
