@@ -121,26 +121,26 @@ C {sg13g2_pr/cap_cmim.sym} -1030 -120 3 0 {name=C1
 model=cap_cmim
 w=16u
 l=16u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} -1030 320 3 0 {name=C2
 model=cap_cmim
 w=16u
 l=16u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} -1030 -320 3 0 {name=C3
 model=cap_cmim
 w=20u
 l=20u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} -1030 120 3 0 {name=C4
 model=cap_cmim
 w=20u
 l=20u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/rsil.sym} -780 -90 0 0 {name=R1
 w=0.5u
 l=100u
@@ -148,7 +148,7 @@ model=rsil
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rsil.sym} -780 350 0 0 {name=R2
 w=0.5u
 l=100u
@@ -156,7 +156,7 @@ model=rsil
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rsil.sym} -780 -290 0 0 {name=R3
 w=0.5u
 l=100u
@@ -164,7 +164,7 @@ model=rsil
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rsil.sym} -780 150 0 0 {name=R4
 w=0.5u
 l=100u
@@ -172,91 +172,85 @@ model=rsil
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 420 0 0 {name=M1
 l=0.13u
 w=22u
 ng=10
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=4.84p
 ad=4.18p
 ps=30.8u
 pd=25.8u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 420 0 0 {name=M2
 l=0.13u
 w=22u
 ng=10
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=4.84p
 ad=4.18p
 ps=30.8u
 pd=25.8u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -420 0 0 {name=M3
 l=0.13u
 w=44u
 ng=20
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=9.02p
 ad=8.36p
 ps=56.6u
 pd=51.6u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -420 0 0 {name=M4
 l=0.13u
 w=44u
 ng=20
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=9.02p
 ad=8.36p
 ps=56.6u
 pd=51.6u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 1 {name=M7
 l=0.13u
 w=24u
 ng=12
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=5.16p
 ad=4.56p
 ps=33.16u
 pd=28.56u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M8
 l=0.13u
 w=24u
 ng=12
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=5.16p
 ad=4.56p
 ps=33.16u
 pd=28.56u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 270 -60 0 0 {name=C7
 model=cap_cmim
 w=14u
 l=14u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 430 -60 0 1 {name=C8
 model=cap_cmim
 w=14u
 l=14u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/rppd.sym} 270 110 0 1 {name=R5
 w=0.5u
 l=20u
@@ -264,7 +258,7 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rppd.sym} 430 110 0 0 {name=R6
 w=0.5u
 l=20u
@@ -272,67 +266,64 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 1 {name=M5
 l=0.13u
 w=16u
 ng=8
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=3.64p
 ad=3.04p
 ps=23.64u
 pd=19.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M6
 l=0.13u
 w=16u
 ng=8
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=3.64p
 ad=3.04p
 ps=23.64u
 pd=19.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 270 0 0 {name=M9
 l=0.5u
 w=40u
 ng=16
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=8.35p
 ad=7.6p
 ps=51.68u
 pd=46.08u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1060 -200 3 0 {name=C5
 model=cap_cmim
 w=26u
 l=26u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 1060 200 3 0 {name=C6
 model=cap_cmim
 w=26u
 l=26u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 960 -490 0 0 {name=C9
 model=cap_cmim
 w=40u
 l=40u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 980 230 0 0 {name=C10
 model=cap_cmim
 w=7.3u
 l=7.3u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cpara.sym} -900 -90 0 0 {name=CW1
 model=cparasitic
 C=2f

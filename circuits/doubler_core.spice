@@ -1,31 +1,31 @@
 * generated from doubler_core.sch by make netlist
 .subckt doubler_core xp xn dp dn outp outn vbn vbp vbnr vtail vdd vss
 *.PININFO xp:I xn:I dp:B dn:B outp:O outn:O vbn:I vbp:I vbnr:I vtail:I vdd:B vss:B
-XC1 xp g1 cap_cmim w=16u l=16u m=1
-XC2 xn g2 cap_cmim w=16u l=16u m=1
-XC3 xp g3 cap_cmim w=20u l=20u m=1
-XC4 xn g4 cap_cmim w=20u l=20u m=1
-XR1 g1 vbn vss rsil w=0.5u l=100u m=1 b=0
-XR2 g2 vbn vss rsil w=0.5u l=100u m=1 b=0
-XR3 g3 vbp vss rsil w=0.5u l=100u m=1 b=0
-XR4 g4 vbp vss rsil w=0.5u l=100u m=1 b=0
-XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 m=1 as=4.84p ad=4.18p ps=30.8u pd=25.8u
-XM2 dn g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 m=1 as=4.84p ad=4.18p ps=30.8u pd=25.8u
-XM3 dp g3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 m=1 as=9.02p ad=8.36p ps=56.6u pd=51.6u
-XM4 dp g4 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 m=1 as=9.02p ad=8.36p ps=56.6u pd=51.6u
-XM7 dp dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XM8 dn dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XC7 dn g5 cap_cmim w=14u l=14u m=1
-XC8 dp g6 cap_cmim w=14u l=14u m=1
-XR5 g5 vbnr vss rppd w=0.5u l=20u m=1 b=0
-XR6 g6 vbnr vss rppd w=0.5u l=20u m=1 b=0
-XM5 dp g5 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM6 dn g6 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM9 tail vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=16 m=1 as=8.35p ad=7.6p ps=51.68u pd=46.08u
-XC5 dp outp cap_cmim w=26u l=26u m=1
-XC6 dn outn cap_cmim w=26u l=26u m=1
-XC9 vdd vss cap_cmim w=40u l=40u m=1
-XC10 dn vss cap_cmim w=7.3u l=7.3u m=1
+XC1 xp g1 cap_cmim w=16u l=16u
+XC2 xn g2 cap_cmim w=16u l=16u
+XC3 xp g3 cap_cmim w=20u l=20u
+XC4 xn g4 cap_cmim w=20u l=20u
+XR1 g1 vbn vss rsil w=0.5u l=100u b=0
+XR2 g2 vbn vss rsil w=0.5u l=100u b=0
+XR3 g3 vbp vss rsil w=0.5u l=100u b=0
+XR4 g4 vbp vss rsil w=0.5u l=100u b=0
+XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u
+XM2 dn g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u
+XM3 dp g3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
+XM4 dp g4 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
+XM7 dp dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XM8 dn dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XC7 dn g5 cap_cmim w=14u l=14u
+XC8 dp g6 cap_cmim w=14u l=14u
+XR5 g5 vbnr vss rppd w=0.5u l=20u b=0
+XR6 g6 vbnr vss rppd w=0.5u l=20u b=0
+XM5 dp g5 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM6 dn g6 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM9 tail vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+XC5 dp outp cap_cmim w=26u l=26u
+XC6 dn outn cap_cmim w=26u l=26u
+XC9 vdd vss cap_cmim w=40u l=40u
+XC10 dn vss cap_cmim w=7.3u l=7.3u
 XCW1 g1 vss cparasitic C=2f
 XCW2 g2 vss cparasitic C=2f
 XCW3 g3 vss cparasitic C=2f

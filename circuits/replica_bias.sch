@@ -97,14 +97,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -500 220 0 1 {name=MN1
 l=0.13u
 w=2.2u
 ng=1
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=0.748p
 ad=0.748p
 ps=5.08u
 pd=5.08u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -660 -140 0 0 {name=RN1
 w=0.5u
 l=8u
@@ -112,7 +111,7 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rppd.sym} -660 0 0 0 {name=RN2
 w=0.5u
 l=30u
@@ -120,31 +119,29 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 220 0 0 {name=MN2
 l=0.13u
 w=6.6u
 ng=3
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=1.584p
 ad=1.584p
 ps=10.24u
 pd=10.24u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -240 0 1 {name=MP1
 l=0.13u
 w=4.4u
 ng=2
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=1.496p
 ad=0.836p
 ps=10.16u
 pd=5.16u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -380 -300 0 0 {name=RP1
 w=0.5u
 l=30u
@@ -152,7 +149,7 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rppd.sym} -380 -200 0 0 {name=RP2
 w=0.5u
 l=8u
@@ -160,55 +157,51 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -240 0 0 {name=MP2
 l=0.13u
 w=4.4u
 ng=2
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=1.496p
 ad=0.836p
 ps=10.16u
 pd=5.16u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 220 0 0 {name=MT
 l=0.5u
 w=2.5u
 ng=1
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=0.85p
 ad=0.85p
 ps=5.68u
 pd=5.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MP3
 l=0.13u
 w=4.4u
 ng=2
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 as=1.496p
 ad=0.836p
 ps=10.16u
 pd=5.16u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 140 0 0 {name=MR5
 l=0.13u
 w=2u
 ng=1
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=0.68p
 ad=0.68p
 ps=4.68u
 pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 340 250 0 0 {name=RR5
 w=0.5u
 l=16u
@@ -216,31 +209,31 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/cap_cmim.sym} -760 -40 0 0 {name=CBN
 model=cap_cmim
 w=15u
 l=15u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} -460 -300 0 0 {name=CBP
 model=cap_cmim
 w=15u
 l=15u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=CBR
 model=cap_cmim
 w=15u
 l=15u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 160 30 0 0 {name=CBT
 model=cap_cmim
 w=15u
 l=15u
-m=1
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} -760 -70 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -760 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 -40 0 0 {name=l3 sig_type=std_logic lab=gp}
