@@ -61,7 +61,10 @@ ngspice reads ``@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]`` in a ``let`` or ``meas`` 
 device's present value, not as the saved vector, so the pair currents came out as zero.
 The names would also change once the core is extracted. The cg bench now derives
 I_N - I_P from the supply current and the DC current of L3, taking the tail and bias
-currents at their idle values. The figure is good to some tens of uA.
+currents at their idle values. The figure is good to some tens of uA. The kick bench
+still reads gm of M5 and M7 by their schematic names for its rn_margin print (a device
+query at the bias point, which works), so that print must change when the core is
+extracted.
 
 Noise analysis with a save list
 -------------------------------
