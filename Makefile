@@ -1,32 +1,42 @@
 SIGNOFF_CONFIG = signoff/doubler.toml
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CORNER ?= typical
 PIN ?= 0
 FIN ?= 12.06e9
 SEED ?= 1
 
-.PHONY: all netlist typical cg fr test pytest signoff clean
+.PHONY: all netlist venv typical cg fr test pytest signoff clean
 
-all: netlist
+all: netlist venv
 
 include Makefile.netlist
 
+# PYTHON ENVIRONMENT
+# The post scripts of signoff/doubler.toml run in this environment, by its path.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # whole doubler at the typical corner, every bench once, no mismatch
-typical: netlist
+typical: netlist venv
 	signoff sim $(SIGNOFF_CONFIG) function cg fr rl kick noise --corner typical --samples 0
 
 # one tone at one power, three identical runs of the cg deck
-cg: netlist
+cg: netlist venv
 	signoff sim $(SIGNOFF_CONFIG) cg --corner $(CORNER) --at pin=$(PIN) --at fin=$(FIN) --at band=0
 
 # two mismatch samples from the draw SEED
-fr: netlist
+fr: netlist venv
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist venv
 	signoff run $(SIGNOFF_CONFIG)
 
 test: pytest signoff
