@@ -25,7 +25,7 @@ $(VENV)/installed: requirements.txt
 typical: netlist venv
 	signoff sim $(SIGNOFF_CONFIG) function cg fr rl kick noise --corner typical --samples 0
 
-# one tone at one power, three identical runs of the cg deck
+# one tone at FIN and one power
 cg: netlist venv
 	signoff sim $(SIGNOFF_CONFIG) cg --corner $(CORNER) --at pin=$(PIN) --at fin=$(FIN) --at band=0
 

@@ -11,22 +11,7 @@ Ikdn outn 0 pulse(0 10m 1n 50p 50p 0.9n 1)
 Ikcp 0 outp pulse(0 10m 3n 50p 50p 0.9n 1)
 Ikcn 0 outn pulse(0 10m 3n 50p 50p 0.9n 1)
 
-* differential test current for the load margin, used by the .ac only
-Iac outn outp dc 0 ac 1
-
 .control
-* negative-resistance margin at the bias point
-* The de-embedding takes out the 1.01 pF output blocks, and RN is -2/(gm5 + gm7).
-ac lin 1 24.12e9 24.12e9
-let gm_nmos = @n.xdut.xcore.xm5.nsg13_lv_nmos[gm]
-let gm_pmos = @n.xdut.xcore.xm7.nsg13_lv_pmos[gm]
-let z_total = v(outp) - v(outn)
-let y_core = 1/(1/(1/z_total - 1/100) - 2/j(2*pi*24.12e9*1.014e-12))
-let g_negative = -(gm_nmos + gm_pmos)/2
-let g_loss = real(y_core) - g_negative + 1/100
-let rn_margin = abs(g_loss/g_negative)
-print rn_margin
-
 * kick and residual
 save v(outp) v(outn)
 tran 1p 55n 0 5p

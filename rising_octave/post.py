@@ -23,6 +23,9 @@ PERIODS = 16
 TONE = "v(fmark)"
 POWER = "v(pmark)"
 GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
+BAND = "v(bmark)"
+SUPPLY_V, SUPPLY_I, TANK_I = "v(vsup)", "i(vsup)", "i(l.xdut.xl3.l1)"
+DRAIN_P, DRAIN_N = "v(xdut.dp)", "v(xdut.dn)"
 
 # Four harmonics keep the time step at or below 1/(16 fin), 5.2 ps at 12.06 GHz,
 # where cubic interpolation of the 2f tone is good to about 0.1 %.
@@ -51,10 +54,19 @@ class Record:
     def phasors(self, signal):
         return harmonics(self.time, signal, self.tone, PERIODS, count=HARMONICS)
 
+    def average(self, signal):
+        """Mean over the coherent window."""
+        return float(self.phasors(signal)[0].real)
+
+
+def tone_number(record):
+    """The tone's number in a file name such as cg_2.raw."""
+    return int(Path(record.path).stem.rsplit("_", 1)[1])
+
 
 def centre(records):
-    """Number, from 1, of the record whose tone is nearest the centre frequency."""
-    return 1 + min(range(len(records)), key=lambda i: abs(records[i].tone - CENTRE_HZ))
+    """Number of the record whose tone is nearest the centre frequency."""
+    return tone_number(min(records, key=lambda record: abs(record.tone - CENTRE_HZ)))
 
 
 def output_diff(record):
@@ -68,16 +80,42 @@ def function_bench(records):
     return {"cg_db": conversion_gain_db(output_diff(record)[2], FUNCTION_PIN_DBM, LOAD_OHMS)}
 
 
+def supply_figures(record):
+    """DC power, pair balance and tank offset over the window, against the operating point at t = 0.
+
+    The supply carries I_N + I_tail + I_bias and the tank I_N + I_6 - I_8, so with the
+    load pair sharing its current evenly 2 (I_dd - I_tank) rises by I_N - I_P under drive.
+    The tail and bias currents are taken at their idle values and the idle pair currents
+    as equal, so the balance is good to some tens of uA.
+    """
+    supply = -record.vector(SUPPLY_I)
+    tank = record.vector(TANK_I)
+    balance = 2 * ((record.average(supply) - record.average(tank)) - (supply[0] - tank[0]))
+    return {"pdc_mw": 1e3 * record.average(record.vector(SUPPLY_V) * supply),
+            "in_minus_ip_ma": 1e3 * float(balance),
+            "dp_minus_dn_mv": 1e3 * record.average(record.vector(DRAIN_P) - record.vector(DRAIN_N))}
+
+
+def cg_files(folder):
+    """The three tones, or the centre tone alone from a run with band = 0."""
+    centre_file = Path(folder) / "cg_2.raw"
+    if centre_file.is_file() and Record(str(centre_file)).constant(BAND) == 0:
+        return ["cg_2.raw"]
+    return ["cg_1.raw", "cg_2.raw", "cg_3.raw"]
+
+
 def cg_bench(records):
     gains, imbalances = {}, {}
-    for number, record in enumerate(records, 1):
+    for record in records:
+        number = tone_number(record)
         gains[number] = conversion_gain_db(output_diff(record)[2], record.constant(POWER), LOAD_OHMS)
         imbalances[number] = imbalance_db(record.phasors(record.vector("v(outp)"))[2],
                                           record.phasors(record.vector("v(outn)"))[2])
     middle = centre(records)
-    record = records[middle - 1]
+    record = next(record for record in records if tone_number(record) == middle)
     gate = record.phasors(record.vector(GATE_P) - record.vector(GATE_N))[1]
-    return {"cg_db": gains[middle],
+    return {**supply_figures(record),
+            "cg_db": gains[middle],
             "cg_min_db": worst(gains, "gain")[1],
             "imbalance_db": imbalances[middle],
             "imbalance_max_db": worst(imbalances, "imbalance")[1],
@@ -125,7 +163,7 @@ def noise_bench(records):
 
 BENCHES = {
     "function": (["function.raw"], function_bench, CENTRE_HZ),
-    "cg": (["cg_1.raw", "cg_2.raw", "cg_3.raw"], cg_bench, None),
+    "cg": (cg_files, cg_bench, None),
     "fr": (["fr.raw"], fr_bench, None),
     "rl": (["rl_1.raw", "rl_2.raw", "rl_3.raw"], rl_bench, None),
     "noise": (["noise_carrier.raw"], noise_bench, None),
@@ -134,6 +172,8 @@ BENCHES = {
 
 def figures(bench, folder):
     files, measure, tone = BENCHES[bench]
+    if callable(files):
+        files = files(folder)
     records = []
     for name in files:
         path = Path(folder) / name

@@ -15,7 +15,7 @@ CENTRE = 12.06e9
 TONES = [11.5e9, 12.06e9, 12.6e9]
 
 
-def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False):
+def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False, band=None):
     """Transient of cosines on an uneven grid; phasors maps a vector to its a0, a1, a2 ..."""
     period = 1 / tone
     steps = period / 80 * np.random.default_rng(7).uniform(0.5, 1.5, 80 * 20)
@@ -30,6 +30,8 @@ def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False)
         vectors["v(fmark)"] = np.full(len(time), tone) if fin_full_length else np.array([tone])
     if pin is not None:
         vectors["v(pmark)"] = np.array([pin])
+    if band is not None:
+        vectors["v(bmark)"] = np.array([band])
     rawfile.write(path, [Plot("synthetic bench", "Transient Analysis", "real", vectors)])
 
 
@@ -65,15 +67,25 @@ def test_function_conversion_gain(tmp_path, capsys, swap):
 
 # cg
 
-def write_cg(folder, worst_last=True, swap=False):
+# supply and tank: 4 mA mean and 5 mA at t = 0 from the supply, 3 mA in the tank at both,
+# so 2 ((4 - 3) - (5 - 3)) = -2 mA of pair balance; 1.2 V x 4 mA = 4.8 mW
+SUPPLY = {"v(vsup)": [1.2, 0], "i(vsup)": [-4e-3, -1e-3], "i(l.xdut.xl3.l1)": [3e-3, 0.5e-3j],
+          "v(xdut.dp)": [0.62, 0.1], "v(xdut.dn)": [0.60, -0.1]}
+SUPPLY_FIGURES = {"pdc_mw": 4.8, "in_minus_ip_ma": -2.0, "dp_minus_dn_mv": 20.0}
+
+
+def write_cg(folder, worst_last=True, swap=False, band=1):
     # per tone: outp and outn 2f peaks, available input power
     cases = [(0.30, 0.20, -2.0), (0.25, 0.25, 0.0), (0.10, 0.10, 0.0)]
     tones = TONES if worst_last else TONES[::-1]
     cases = cases if worst_last else cases[::-1]
     for number, (tone, (outp, outn, pin)) in enumerate(zip(tones, cases), 1):
+        if band == 0 and number != 2:
+            continue
         gate = 0.4 if tone == CENTRE else 0.3
-        phasors = {**outputs(outp, outn, swap), "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
-        write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2)
+        phasors = {**outputs(outp, outn, swap), **SUPPLY,
+                   "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
+        write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2, band=band)
 
 
 @pytest.mark.parametrize("worst_last", [True, False])
@@ -87,6 +99,7 @@ def test_cg_figures(tmp_path, capsys, worst_last, swap):
 
     assert status == 0
     assert figures == pytest.approx({
+        **SUPPLY_FIGURES,
         "cg_db": 0.9691,
         "cg_min_db": -6.9897,
         "imbalance_db": 0.0,
@@ -94,6 +107,25 @@ def test_cg_figures(tmp_path, capsys, worst_last, swap):
         "gate_swing_v": 0.4,
         "cg_db_1": gains[0], "cg_db_2": gains[1], "cg_db_3": gains[2],
     }, abs=1e-4)
+
+
+def test_cg_centre_tone_alone(tmp_path, capsys):
+    write_cg(tmp_path, band=0)
+
+    status, figures, _ = run("cg", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == pytest.approx({**SUPPLY_FIGURES, "cg_db": 0.9691, "cg_min_db": 0.9691, "imbalance_db": 0.0,
+                                     "imbalance_max_db": 0.0, "gate_swing_v": 0.4, "cg_db_2": 0.9691}, abs=1e-4)
+
+
+def test_cg_without_band_marker_fails(tmp_path, capsys):
+    write_cg(tmp_path)
+    plots = rawfile.read(tmp_path / "cg_2.raw")
+    del plots[0].vectors["v(bmark)"]
+    rawfile.write(tmp_path / "cg_2.raw", plots)
+
+    assert_failed(*run("cg", tmp_path, capsys), r"'v\(bmark\)'")
 
 
 # fr
