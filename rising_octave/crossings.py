@@ -1,0 +1,280 @@
+"""Table of the corner crossings, from the run folders that signoff sim leaves."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+COMMAND = "make crossings"
+BENCHES = ("cg", "kick")
+
+# figure, bench, specification row that sets its limit, file it is read from
+# cg_db is the centre tone, so it takes the limit of the band's worst, conversion_gain.
+FIGURES = [
+    ("cg_min_db", "cg", "conversion_gain", "values"),
+    ("cg_db", "cg", "conversion_gain", "post"),
+    ("imbalance_db", "cg", "amplitude_imbalance", "values"),
+    ("residual_dbm", "kick", "kick_decay", "values"),
+    ("pdc_mw", "cg", "dc_power", "values"),
+]
+
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic", "extracted"}
+DECK_TITLE = re.compile(r"^\* run at (?P<process>tt|ss|ff|sf|fs), (?P<vdd>-?[0-9.]+) V, (?P<temp>-?[0-9.]+) C, "
+                        r"res (?P<res>bcs|wcs|typ), cap (?P<cap>bcs|wcs|typ)\b")
+FIGURE_LINE = re.compile(r"^\s*(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrossingError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise CrossingError(f"{where}: {text} is not a finite figure")
+    return value
+
+
+# SPECIFICATION ROWS
+
+def spec_rows(config, root="."):
+    """Every [[spec]] row of config and of the files it includes, by name."""
+    rows = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(Path(root) / path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"{path}: {error}") from None
+        includes = data.get("include", [])
+        pending.extend(Path(name) for name in ([includes] if isinstance(includes, str) else includes))
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limits(config, root="."):
+    """Each figure's specification row, checked against the bench figure it names."""
+    rows = spec_rows(config, root)
+    chosen = {}
+    for figure, bench, name, source in FIGURES:
+        row = rows.get(name)
+        if row is None:
+            raise CrossingError(f"{config}: no specification row {name}")
+        if source == "values" and row["figure"] != f"{bench}.{figure}":
+            raise CrossingError(f"{config}: row {name} judges {row['figure']}, not {bench}.{figure}")
+        if "min" not in row and "max" not in row:
+            raise CrossingError(f"{config}: row {name} has no limit")
+        chosen[figure] = row
+    return chosen
+
+
+def meets(value, row):
+    return value >= row.get("min", -math.inf) and value <= row.get("max", math.inf)
+
+
+def worst(values, row):
+    return max(values) if "max" in row else min(values)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+# RUN FOLDER
+
+def one_file(folder, bench, name):
+    paths = sorted((Path(folder) / "spec" / bench).glob(f"*/{name}"))
+    if len(paths) != 1:
+        raise CrossingError(f"{folder}: expected one {bench} {name}, found {len(paths)}")
+    return paths[0]
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != VALUES_COLUMNS:
+                raise CrossingError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+            lines = list(reader)
+    except OSError as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+    entries = []
+    for line_number, line in enumerate(lines, 2):
+        place = f"{path}:{line_number}"
+        if None in line or any(line[column] is None for column in VALUES_COLUMNS):
+            raise CrossingError(f"{place}: not {len(VALUES_COLUMNS)} columns")
+        if line["netlist"] not in NETLISTS:
+            raise CrossingError(f"{place}: netlist '{line['netlist']}' is neither schematic nor extracted")
+        entries.append({**line, "value": number(line["value"], place)})
+
+    places = {entry["where"] for entry in entries}
+    if len(places) != 1:
+        raise CrossingError(f"{path}: expected runs at one place, found {sorted(places) or 'none'}")
+    return entries
+
+
+def read_post(folder, bench):
+    path = one_file(folder, bench, "post.log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name = match["name"]
+        if name in figures:
+            raise CrossingError(f"{path}: {name} printed twice")
+        figures[name] = match["value"]
+    return path, figures
+
+
+def conditions(folder):
+    """Process, supply, temperature, res and cap from the title line of each bench's run deck."""
+    found = {}
+    for bench in BENCHES:
+        path = one_file(folder, bench, "run.sp")
+        with open(path) as handle:
+            title = handle.readline()
+        match = DECK_TITLE.match(title)
+        if not match:
+            raise CrossingError(f"{path}: title line '{title.strip()}' not understood")
+        found[bench] = match.groupdict()
+    if found["cg"] != found["kick"]:
+        raise CrossingError(f"{folder}: cg ran at {found['cg']}, kick at {found['kick']}")
+    return found["cg"]
+
+
+def crossing(folder, rows):
+    """Conditions and figures of one crossing, or CrossingError for anything missing or unparsed."""
+    entries = read_values(folder)
+    results = []
+    for figure, bench, name, source in FIGURES:
+        row = rows[figure]
+        matches = [entry for entry in entries if entry["row"] == name]
+        if source == "values":
+            if not matches:
+                raise CrossingError(f"{folder}: no {name} row in spec/values.csv, so {bench}.{figure} is missing")
+            value = worst([entry["value"] for entry in matches], row)
+        else:
+            path, printed = read_post(folder, bench)
+            if figure not in printed:
+                raise CrossingError(f"{path}: {figure} is missing")
+            value = number(printed[figure], f"{path}: {figure}")
+            if not matches:
+                raise CrossingError(f"{folder}: no {name} row in spec/values.csv to say which netlist made {figure}")
+        netlists = {entry["netlist"] for entry in matches}
+        if len(netlists) != 1:
+            raise CrossingError(f"{folder}: {name} comes from {sorted(netlists)}")
+        results.append({"figure": f"{bench}.{figure}", "value": value, "row": row,
+                        "met": meets(value, row), "netlist": netlists.pop()})
+    return {"name": Path(folder).name, "where": entries[0]["where"], **conditions(folder), "figures": results}
+
+
+# TABLE
+
+def options(where):
+    corner, *settings = where.split()
+    return " ".join([f"--corner {corner}"] + [f"--at {setting}" for setting in settings])
+
+
+def table(header, lines):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def text(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, text(header), rule, *(text(cells) for cells in lines), rule]
+
+
+def paragraph(text):
+    # keep each ``literal`` on one line
+    protected = re.sub(r"``[^`]+``", lambda match: match[0].replace(" ", "\0"), text)
+    lines = textwrap.wrap(protected, 90, break_on_hyphens=False, break_long_words=False)
+    return [*(line.replace("\0", " ") for line in lines), ""]
+
+
+def render(crossings, config):
+    command = f"signoff sim {config} cg kick"
+    figures = [result for item in crossings for result in item["figures"]]
+    misses = [(item, result) for item in crossings for result in item["figures"] if not result["met"]]
+    netlists = sorted({result["netlist"] for result in figures})
+
+    out = [f".. Generated by {COMMAND} with rising_octave/crossings.py. Do not edit by hand.", "",
+           "Corner crossings", "================", "",
+           *paragraph("The doubler's shortest benches, cg at its three tones and kick, are run once outside "
+                      "CI at each crossing below. Fast MOS runs hot at the low supply and slow MOS runs cold "
+                      "at the high supply, keeping the resistor and capacitor corners of the nearest locked "
+                      "corner. Each MOS corner also runs against the opposite resistor and capacitor corners, "
+                      f"which {config} adds to the locked ones. Every run is ``{command}`` with the options "
+                      f"in the table, and ``{COMMAND}`` runs them all again and regenerates this page."),
+           *paragraph(f"The figures come from the {' and '.join(netlists)} netlists, as signoff sim reports "
+                      "for each run."),
+           "Conditions", "----------", ""]
+    out += table(["Crossing", "Options", "MOS", "Supply (V)", "Temp (C)", "res", "cap"],
+                 [[item["name"], options(item["where"]), item["process"], item["vdd"], item["temp"],
+                   item["res"], item["cap"]] for item in crossings])
+
+    out += ["", "Figures", "-------", "",
+            *paragraph("cg_db is the centre tone (24.12 GHz out) and is held to the conversion_gain limit. "
+                       "The specification bounds DC power at the typical corner only, and pdc_mw is shown "
+                       "against that limit for reference. Where a bench prints a figure more than once "
+                       "(pdc_mw, once a tone), the table gives the worst.")]
+    out += table(["Crossing", "Figure", "Value", "Limit", "Result", "Netlist"],
+                 [[item["name"], result["figure"], f"{result['value']:.2f}", limit_text(result["row"]),
+                   "met" if result["met"] else "missed", result["netlist"]]
+                  for item in crossings for result in item["figures"]])
+
+    out += ["", "Misses", "------", ""]
+    if misses:
+        out += [f"{len(misses)} of {len(figures)} figures are missed:", ""]
+        out += [f"- {item['name']}: {result['figure']} = {result['value']:.2f} against {limit_text(result['row'])}"
+                for item, result in misses]
+    else:
+        out += [f"All {len(figures)} figures are met."]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.crossings")
+    parser.add_argument("folders", nargs="+", help="one signoff sim --out folder a crossing")
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--root", default=".")
+    arguments = parser.parse_args(argv)
+
+    try:
+        rows = limits(arguments.config, arguments.root)
+        crossings = [crossing(folder, rows) for folder in arguments.folders]
+    except CrossingError as error:
+        print(f"crossings: {error}; no table written", file=sys.stderr)
+        return 1
+
+    # write beside the output and rename, so a failed run leaves the old table whole
+    output = Path(arguments.output)
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(render(crossings, arguments.config))
+    os.replace(partial, output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
