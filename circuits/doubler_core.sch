@@ -16,8 +16,8 @@ PMOS twice the NMOS for equal drive} -520 -230 0 0 0.3 0.3 {}
 T {negative-resistance load
 PMOS pair DC-coupled, NMOS pair
 through C7/C8 on the tail} 230 -290 0 0 0.3 0.3 {}
-T {tail, 16 copies of
-the replica finger} 440 330 0 0 0.3 0.3 {}
+T {tail, 12 copies of the replica
+wide for saturation at 1.08 V} 440 330 0 0 0.3 0.3 {}
 T {output DC blocks
 1 pF into 50 ohm} 1020 -330 0 0 0.3 0.3 {}
 T {dn padding
@@ -291,14 +291,14 @@ pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 270 0 0 {name=M9
 l=0.5u
-w=40u
-ng=16
+w=120u
+ng=48
 model=sg13_lv_nmos
 spiceprefix=X
-as=8.35p
-ad=7.6p
-ps=51.68u
-pd=46.08u
+as=23.55p
+ad=22.8p
+ps=143.8u
+pd=138.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1060 -200 3 0 {name=C5
 model=cap_cmim
