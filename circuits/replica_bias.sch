@@ -4,124 +4,129 @@ K {}
 V {}
 S {}
 E {}
-T {vbn at 0.79 of the replica
-gate voltage, near threshold} -860 70 0 0 0.3 0.3 {}
-T {NMOS replica
-one finger of M1 at iref} -620 290 0 0 0.3 0.3 {}
-T {mirror into the PMOS replica
-three fingers, for the divider's share} -260 290 0 0 0.3 0.3 {}
-T {PMOS replica
-one finger pair of M3} -200 -110 0 0 0.3 0.3 {}
-T {vbp at 0.79 of the replica
-source-gate voltage} -500 -60 0 0 0.3 0.3 {}
-T {tail reference
-one finger of M9} -40 300 0 0 0.3 0.3 {}
-T {vbnr: replica finger of M5 over 8 kohm
-so the tail node sits about 0.26 V up} 400 180 0 0 0.3 0.3 {}
-T {CBN CBP CBR CBT: decoupling to each rail
-small, so the bias settles in a few ns} 500 -60 0 0 0.3 0.3 {}
-N -860 -360 -460 -360 {}
-N -460 -360 -380 -360 {}
-N -380 -360 -220 -360 {}
-N -220 -360 80 -360 {}
-N 80 -360 340 -360 {}
-N -860 360 -660 360 {}
-N -660 360 -520 360 {}
-N -520 360 -220 360 {}
-N -220 360 80 360 {}
-N 80 360 340 360 {}
-N -860 -200 -660 -200 {}
-N -660 -200 -520 -200 {}
-N -520 -200 -520 150 {}
-N -520 150 -520 190 {}
-N -520 150 -440 150 {}
-N -440 150 -440 220 {}
-N -520 220 -520 360 {}
-N -660 -200 -660 -170 {}
-N -660 -110 -660 -70 {}
-N -660 -70 -660 -30 {}
-N -660 30 -660 360 {}
-N -760 -70 -660 -70 {}
-N -480 220 -440 220 {}
-N -440 220 -260 220 {}
-N -220 220 -220 360 {}
-N -220 -360 -220 -240 {}
-N -220 -210 -220 -160 {}
-N -220 -160 -220 -120 {}
-N -220 -120 -220 190 {}
-N -180 -240 -140 -240 {}
-N -140 -240 -140 -160 {}
-N -220 -160 -140 -160 {}
-N -140 -160 0 -160 {}
-N 0 -160 260 -160 {}
-N -380 -360 -380 -330 {}
-N -380 -270 -380 -250 {}
-N -380 -250 -380 -230 {}
-N -380 -170 -380 -120 {}
-N -380 -120 -220 -120 {}
-N -460 -360 -460 -330 {}
-N -460 -270 -460 -250 {}
-N -460 -250 -380 -250 {}
-N 80 -360 80 -240 {}
-N 0 -240 40 -240 {}
-N 0 -240 0 -160 {}
-N 80 -210 80 0 {}
-N 80 0 80 150 {}
-N 80 150 80 190 {}
-N 0 220 40 220 {}
-N 0 150 0 220 {}
-N 0 150 80 150 {}
-N 80 220 80 360 {}
-N 80 0 160 0 {}
-N 340 -360 340 -240 {}
-N 260 -240 300 -240 {}
-N 260 -240 260 -160 {}
-N 340 -210 340 0 {}
-N 340 0 340 70 {}
-N 340 70 340 110 {}
-N 260 140 300 140 {}
-N 260 70 260 140 {}
-N 260 70 340 70 {}
-N 340 140 420 140 {}
-N 340 170 340 220 {}
-N 340 280 340 360 {}
-N 340 0 420 0 {}
-C {ipin.sym} -860 -200 0 0 {name=p1 lab=iref}
-C {opin.sym} 660 -280 0 0 {name=p2 lab=vbn}
-C {opin.sym} 660 -240 0 0 {name=p3 lab=vbp}
-C {opin.sym} 660 -200 0 0 {name=p4 lab=vbnr}
-C {opin.sym} 660 -160 0 0 {name=p5 lab=vtail}
-C {iopin.sym} -860 -360 0 1 {name=p6 lab=vdd}
-C {iopin.sym} -860 360 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 220 0 1 {name=MN1
-l=0.13u
-w=2.2u
-ng=1
+C {ipin.sym} -1100 -440 0 0 {name=p1 lab=iref}
+C {opin.sym} -1100 -400 0 0 {name=p2 lab=vbn}
+C {opin.sym} -1100 -360 0 0 {name=p3 lab=vbp}
+C {opin.sym} -1100 -320 0 0 {name=p4 lab=vbnr}
+C {opin.sym} -1100 -280 0 0 {name=p5 lab=vtail}
+C {iopin.sym} -1100 -240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -1100 -200 0 0 {name=p7 lab=vss}
+T {reference diode and mirrors
+L 0.5 um against drain-voltage error} -940 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 200 0 0 {name=MN1
+l=0.5u
+w=4.4u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.748p
-ad=0.748p
-ps=5.08u
-pd=5.08u
+as=1.496p
+ad=0.836p
+ps=10.16u
+pd=5.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} -660 -140 0 0 {name=RN1
-w=0.5u
-l=8u
-model=rppd
-body=vss
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 200 0 0 {name=MN2
+l=0.5u
+w=4.4u
+ng=2
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/rppd.sym} -660 0 0 0 {name=RN2
-w=0.5u
-l=30u
-model=rppd
-body=vss
+as=1.496p
+ad=0.836p
+ps=10.16u
+pd=5.16u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MP1
+l=0.5u
+w=8.8u
+ng=4
+model=sg13_lv_pmos
 spiceprefix=X
-b=0
-format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 220 0 0 {name=MN2
+as=2.332p
+ad=1.672p
+ps=15.32u
+pd=10.32u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+T {tail reference
+MT: 4 fingers of M9, tail 12 x iref} -540 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -200 0 0 {name=MP2
+l=0.5u
+w=8.8u
+ng=4
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.332p
+ad=1.672p
+ps=15.32u
+pd=10.32u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=MT
+l=0.5u
+w=10u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.65p
+ad=1.9p
+ps=17.12u
+pd=11.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/cap_cmim.sym} -380 200 0 0 {name=CBT
+model=cap_cmim
+w=15u
+l=15u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+T {NMOS replica: 14 fingers of M1 at 75 uA
+vbn at 0.95 of its gate voltage, so M1 idles
+close to the replica density at every corner} -260 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -200 0 0 {name=MP4
+l=0.5u
+w=13.2u
+ng=6
+model=sg13_lv_pmos
+spiceprefix=X
+as=3.168p
+ad=2.508p
+ps=20.48u
+pd=15.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 200 0 0 {name=MNR
 l=0.13u
+w=30.8u
+ng=14
+model=sg13_lv_nmos
+spiceprefix=X
+as=6.512p
+ad=5.852p
+ps=41.12u
+pd=36.12u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} -100 60 0 0 {name=RN1
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=RN2
+w=0.5u
+l=60u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CBN
+model=cap_cmim
+w=8u
+l=8u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+T {PMOS replica: 8 fingers of M3 at 75 uA
+vbp at 0.92 of its source-gate voltage} 140 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=MN3
+l=0.5u
 w=6.6u
 ng=3
 model=sg13_lv_nmos
@@ -131,56 +136,53 @@ ad=1.584p
 ps=10.24u
 pd=10.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -240 0 1 {name=MP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -200 0 0 {name=MPR
 l=0.13u
-w=4.4u
-ng=2
+w=17.6u
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.496p
-ad=0.836p
-ps=10.16u
-pd=5.16u
+as=4.004p
+ad=3.344p
+ps=25.64u
+pd=20.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} -380 -300 0 0 {name=RP1
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RP1
 w=0.5u
-l=30u
+l=31u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/rppd.sym} -380 -200 0 0 {name=RP2
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RP2
 w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CBP
+model=cap_cmim
+w=8u
 l=8u
-model=rppd
-body=vss
 spiceprefix=X
-b=0
-format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -240 0 0 {name=MP2
-l=0.13u
-w=4.4u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-as=1.496p
-ad=0.836p
-ps=10.16u
-pd=5.16u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 220 0 0 {name=MT
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+T {MP5, MP3 at L 0.13 um for headroom
+under vbnr, 100 uA for a fast vbnr} 520 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MN4
 l=0.5u
-w=2.5u
+w=2.2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.85p
-ad=0.85p
-ps=5.68u
-pd=5.68u
+as=0.748p
+ad=0.748p
+ps=5.08u
+pd=5.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MP3
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MP5
 l=0.13u
 w=4.4u
 ng=2
@@ -191,56 +193,113 @@ ad=0.836p
 ps=10.16u
 pd=5.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 140 0 0 {name=MR5
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=MP3
 l=0.13u
-w=2u
-ng=1
+w=17.6u
+ng=8
+model=sg13_lv_pmos
+spiceprefix=X
+as=4.004p
+ad=3.344p
+ps=25.64u
+pd=20.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+T {MR5: 3 fingers of M5 near its density
+RR5 holds the tail node 0.19 to 0.31 V} 860 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=MR5
+l=0.13u
+w=6u
+ng=3
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=1.44p
+ad=1.44p
+ps=9.44u
+pd=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 340 250 0 0 {name=RR5
-w=0.5u
-l=16u
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=RR5
+w=2u
+l=27u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/cap_cmim.sym} -760 -40 0 0 {name=CBN
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CBR
 model=cap_cmim
-w=15u
-l=15u
+w=8u
+l=8u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {sg13g2_pr/cap_cmim.sym} -460 -300 0 0 {name=CBP
-model=cap_cmim
-w=15u
-l=15u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=CBR
-model=cap_cmim
-w=15u
-l=15u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {sg13g2_pr/cap_cmim.sym} 160 30 0 0 {name=CBT
-model=cap_cmim
-w=15u
-l=15u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {lab_pin.sym} -760 -70 0 0 {name=l1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -760 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -220 -40 0 0 {name=l3 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -460 -250 0 0 {name=l4 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 80 0 0 0 {name=l5 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} 160 60 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 140 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 200 0 0 {name=l8 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 340 0 0 0 {name=l9 sig_type=std_logic lab=vbnr}
-C {lab_pin.sym} 420 60 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {CBN CBP CBR: 0.1 pF, small so the bias settles fast
+the input DC blocks dominate vbn and vbp} -260 -420 0 0 0.3 0.3 {}
+C {lab_pin.sym} -880 170 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -920 200 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -880 230 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -880 200 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 170 0 1 {name=l5 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -720 200 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -680 230 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 200 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 -170 0 1 {name=l9 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -720 -200 0 0 {name=l10 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -680 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -680 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -170 0 1 {name=l13 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -520 -200 0 0 {name=l14 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -480 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 170 0 1 {name=l17 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -520 200 0 0 {name=l18 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -480 230 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 200 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 170 0 1 {name=l21 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -380 230 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 -170 0 1 {name=l23 sig_type=std_logic lab=gn}
+C {lab_pin.sym} -240 -200 0 0 {name=l24 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -200 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -200 -200 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -200 170 0 1 {name=l27 sig_type=std_logic lab=gn}
+C {lab_pin.sym} -240 200 0 0 {name=l28 sig_type=std_logic lab=gn}
+C {lab_pin.sym} -200 230 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 30 0 1 {name=l31 sig_type=std_logic lab=gn}
+C {lab_pin.sym} -100 90 0 1 {name=l32 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -100 170 0 1 {name=l33 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -100 230 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 170 0 1 {name=l35 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 0 230 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 170 0 1 {name=l37 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 160 200 0 0 {name=l38 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 200 230 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 200 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -170 0 1 {name=l41 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 160 -200 0 0 {name=l42 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 200 -230 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -200 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -230 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -170 0 1 {name=l46 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -90 0 1 {name=l47 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -30 0 1 {name=l48 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 400 -230 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -170 0 1 {name=l50 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 580 170 0 1 {name=l51 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 230 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 200 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -170 0 1 {name=l55 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 540 -200 0 0 {name=l56 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 580 -230 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -200 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -170 0 1 {name=l59 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 740 -200 0 0 {name=l60 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 780 -230 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -200 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 30 0 1 {name=l63 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 740 60 0 0 {name=l64 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 780 90 0 1 {name=l65 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 780 60 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 170 0 1 {name=l67 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 780 230 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -130 0 1 {name=l69 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 900 -70 0 1 {name=l70 sig_type=std_logic lab=vss}
