@@ -9,9 +9,12 @@ Lsup vsup vsupl 0.5n
 Rsup vsupl vdd 0.5
 Iref vsup iref pwl(0 0 5n 50u)
 
+* The post script times the settling of the 2f amplitude from the end of the ramp
+* and takes the gain from the last 16 periods, so the run must go on for at least
+* 10 ns after the bias has settled.
 .control
-save v(outp) v(outn)
-tran 1p 16.33n 0 4p
-write function.raw v(outp) v(outn)
+save v(outp) v(outn) v(vsup)
+tran 1p 40n 0 4p
+write function.raw v(outp) v(outn) v(vsup)
 .endc
 .end

@@ -22,7 +22,14 @@ PERIODS = 16
 # vectors that the decks write
 TONE = "v(fmark)"
 POWER = "v(pmark)"
+SUPPLY = "v(vsup)"
 GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
+
+# settling of the function bench
+SETTLE_DB = 0.5
+HOLD_S = 10e-9
+DRIFT_DB = 0.1
+RAMP_TOLERANCE = 1e-6
 
 # Four harmonics keep the time step at or below 1/(16 fin), 5.2 ps at 12.06 GHz,
 # where cubic interpolation of the 2f tone is good to about 0.1 %.
@@ -61,11 +68,56 @@ def output_diff(record):
     return record.phasors(record.vector("v(outp)") - record.vector("v(outn)"))
 
 
+def ramp_end(time, supply):
+    """First time at which the supply is within RAMP_TOLERANCE of its last value."""
+    final = float(supply[-1])
+    if not final > 0:
+        raise ValueError(f"supply ends at {final:.4g} V, so it never ramped up")
+    return float(time[np.argmax(supply >= final * (1 - RAMP_TOLERANCE))])
+
+
+def settling_time(time, signal, tone, start, periods=PERIODS):
+    """Seconds from start until the 2f amplitude stays within SETTLE_DB of its last value.
+
+    Each amplitude is a coherent window of periods input periods, stamped with the time
+    at which the window ends. The windows step by one period back from the end of the
+    record, so the last one is the window that the gain is taken from.
+    """
+    period = 1 / tone
+    width = periods * period
+    count = int(np.floor((time[-1] - start - width) / period + 1e-6)) + 1
+    if count < 1:
+        raise ValueError(f"record ends {(time[-1] - start) * 1e9:.3g} ns after the supply ramp, "
+                         f"shorter than one window of {periods} periods")
+    stops = time[-1] - period * np.arange(count)[::-1]
+    amplitudes = np.array([abs(harmonics(time, signal, tone, periods, stop=stop, count=HARMONICS)[2])
+                           for stop in stops])
+    final = amplitudes[-1]
+    if not final > 0:
+        raise ValueError("no 2f amplitude at the end of the record")
+    levels = 20 * np.log10(amplitudes / final)
+
+    outside = np.flatnonzero(np.abs(levels) > SETTLE_DB)
+    settled = stops[outside[-1] + 1] if len(outside) else stops[0]
+    if time[-1] - settled < HOLD_S:
+        raise ValueError(f"2f amplitude has not stayed within {SETTLE_DB} dB of its last value "
+                         f"for {HOLD_S * 1e9:.3g} ns before the record ends")
+    tail = levels[stops >= time[-1] - HOLD_S]
+    drift = float(np.max(tail) - np.min(tail))
+    if drift > DRIFT_DB:
+        raise ValueError(f"2f amplitude still drifts by {drift:.3g} dB over the last "
+                         f"{HOLD_S * 1e9:.3g} ns")
+    return float(settled - start)
+
+
 # benches
 
 def function_bench(records):
     (record,) = records
-    return {"cg_db": conversion_gain_db(output_diff(record)[2], FUNCTION_PIN_DBM, LOAD_OHMS)}
+    diff = record.vector("v(outp)") - record.vector("v(outn)")
+    start = ramp_end(record.time, record.vector(SUPPLY))
+    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
+            "settle_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
 
 
 def cg_bench(records):

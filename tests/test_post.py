@@ -51,16 +51,109 @@ def outputs(outp_2f, outn_2f, swap):
 
 # function
 
+WINDOW = 16 / CENTRE
+RAMP_END = 5e-9
+RECORD_END = RAMP_END + 374 / CENTRE
+
+
+def write_function(path, envelope, stop=RECORD_END, supply=True, supply_final=1.2, swap=False):
+    """Supply ramp to RAMP_END and a 2f tone of differential peak envelope(t) from then on."""
+    period = 1 / CENTRE
+    steps = period / 80 * np.random.default_rng(11).uniform(0.5, 1.5, int(stop / period * 80) + 200)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    # the simulator puts a time point on each corner of the ramp
+    time = np.union1d(np.append(time[time < stop], stop), [RAMP_END])
+
+    peak = np.where(time >= RAMP_END, envelope(np.maximum(time - RAMP_END, 0)), 0.0)
+    tone = np.cos(2 * np.pi * 2 * CENTRE * time + np.radians(40))
+    fundamental = 0.3 * np.cos(2 * np.pi * CENTRE * time)
+    ports = {"v(outp)": 0.6 + fundamental + 0.6 * peak * tone, "v(outn)": 0.6 + fundamental - 0.4 * peak * tone}
+    if swap:
+        ports = {"v(outp)": ports["v(outn)"], "v(outn)": ports["v(outp)"]}
+    vectors = {"time": time, **ports}
+    if supply:
+        vectors["v(vsup)"] = supply_final * np.minimum(time / RAMP_END, 1)
+    rawfile.write(path, [Plot("synthetic bench", "Transient Analysis", "real", vectors)])
+
+
+def exponential_settling(tau):
+    """Time after the ramp at which the mean of 1 - exp(-t/tau) over the window ending at t
+    first comes within 0.5 dB of its value in the last window."""
+    # window mean 1 - k exp(-t/tau)
+    k = tau / WINDOW * np.expm1(WINDOW / tau)
+    final = 1 - k * np.exp(-(RECORD_END - RAMP_END) / tau)
+    return tau * np.log(k / (1 - 10 ** (-0.5 / 20) * final))
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_function_conversion_gain(tmp_path, capsys, swap):
-    # 0.15 + 0.10 = 0.25 V peak differential at 2f into 100 ohm:
+    # 0.25 V peak differential at 2f into 100 ohm:
     # 0.0625 / 200 = 0.3125 mW = -5.0515 dBm, with 0 dBm in: -5.0515 dB
-    write_record(tmp_path / "function.raw", CENTRE, outputs(0.15, 0.10, swap), fin=False)
+    write_function(tmp_path / "function.raw", lambda t: np.full_like(t, 0.25), swap=swap)
+
+    status, figures, _ = run("function", tmp_path, capsys)
+
+    # a tone that is there from the end of the ramp settles within the first window,
+    # which ends 16 periods after the ramp
+    assert status == 0
+    assert figures == pytest.approx({"cg_db": -5.0515, "settle_ns": 1.3267}, abs=1e-4)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 4e-9])
+def test_function_settling_time(tmp_path, capsys, tau):
+    # 6.47 ns for 2 ns, 12.18 ns for 4 ns, counted from the end of the ramp at 5 ns;
+    # the windows step by one input period, 0.083 ns
+    write_function(tmp_path / "function.raw", lambda t: 0.25 * -np.expm1(-t / tau))
+    expected = exponential_settling(tau) * 1e9
 
     status, figures, _ = run("function", tmp_path, capsys)
 
     assert status == 0
-    assert figures == {"cg_db": pytest.approx(-5.0515, abs=1e-4)}
+    assert figures["cg_db"] == pytest.approx(-5.0515, abs=0.01)
+    assert expected - 0.01 <= figures["settle_ns"] <= expected + 1e9 / CENTRE + 0.01
+
+
+def test_function_settling_time_known_values():
+    assert exponential_settling(2e-9) * 1e9 == pytest.approx(6.467, abs=1e-3)
+    assert exponential_settling(4e-9) * 1e9 == pytest.approx(12.18, abs=1e-2)
+
+
+def test_function_never_settled_fails(tmp_path, capsys):
+    write_function(tmp_path / "function.raw", lambda t: 0.25 * t / (RECORD_END - RAMP_END))
+
+    assert_failed(*run("function", tmp_path, capsys), "has not stayed within 0.5 dB")
+
+
+def test_function_drift_fails(tmp_path, capsys):
+    # 0.02 dB a nanosecond stays within 0.5 dB for 25 ns but moves 0.2 dB in the last 10 ns
+    write_function(tmp_path / "function.raw", lambda t: 0.25 * 10 ** (0.02 * t * 1e9 / 20))
+
+    assert_failed(*run("function", tmp_path, capsys), r"still drifts by 0\.(19|20)\d* dB")
+
+
+def test_function_slow_settling_fails(tmp_path, capsys):
+    # settles 22.5 ns after the ramp, only 8.5 ns before the record ends
+    write_function(tmp_path / "function.raw", lambda t: 0.25 * -np.expm1(-t / 9e-9))
+
+    assert_failed(*run("function", tmp_path, capsys), "has not stayed within 0.5 dB")
+
+
+def test_function_short_record_fails(tmp_path, capsys):
+    write_function(tmp_path / "function.raw", lambda t: np.full_like(t, 0.25), stop=RAMP_END + 1e-9)
+
+    assert_failed(*run("function", tmp_path, capsys), "shorter than one window")
+
+
+def test_function_without_supply_fails(tmp_path, capsys):
+    write_function(tmp_path / "function.raw", lambda t: np.full_like(t, 0.25), supply=False)
+
+    assert_failed(*run("function", tmp_path, capsys), r"'v\(vsup\)'")
+
+
+def test_function_dead_supply_fails(tmp_path, capsys):
+    write_function(tmp_path / "function.raw", lambda t: np.full_like(t, 0.25), supply_final=0.0)
+
+    assert_failed(*run("function", tmp_path, capsys), "never ramped up")
 
 
 # cg
@@ -184,14 +277,14 @@ def test_nan_fails(tmp_path, capsys):
 
 
 def test_command_line_reads_signoff_dir(tmp_path):
-    write_record(tmp_path / "function.raw", CENTRE, outputs(0.15, 0.10, swap=False), fin=False)
+    write_function(tmp_path / "function.raw", lambda t: np.full_like(t, 0.25))
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
 
     result = subprocess.run([sys.executable, "-m", "rising_octave.post", "function"], cwd=tmp_path,
                             env=environment, capture_output=True, text=True, timeout=120)
 
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["cg_db = -5.0515"]
+    assert result.stdout.splitlines() == ["cg_db = -5.0515", "settle_ns = 1.3267"]
 
 
 def test_command_line_fails_on_empty_folder(tmp_path):
