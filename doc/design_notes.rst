@@ -29,14 +29,18 @@ about 16 ns, because the node also charges the input DC blocks C1 and C2 through
 feeds. The function bench, which ramps vdd in 5 ns and measures 10 ns later, gave
 -21.4 dB. The decoupling is now 0.34 pF a node and the divider's Thevenin resistance is
 about 3.3 kohm, which gives -6.2 dB in the same bench. The bias still moves during the
-function bench's window, so function reads about 3 dB below cg.
+function bench's window, so function reads about 3 dB below cg. The entry "Function
+bench measuring a settling bias" below gives the later fix.
 
 Tail transistor in triode
 -------------------------
 
 A fixed vbnr left M9 with 50 to 60 mV across it, so the load current followed vbnr and
-not vtail. vbnr now comes from a replica finger of M5 above an rppd resistor, which
-holds the tail node near 0.26 V at every corner.
+not vtail. vbnr then came from a replica finger of M5 above an rppd resistor. That did
+not hold the tail node near 0.26 V at every corner, as this note first said: it sat at
+0.259, 0.236, 0.149 and 0.272 V at typical, slow_hot, slow_cold and fast_cold, and M9
+was still out of saturation at both slow corners (see "Tail out of saturation at the
+slow corners").
 
 Output tank tuned far below 24 GHz
 ----------------------------------
@@ -62,12 +66,119 @@ device's present value, not as the saved vector, so the pair currents came out a
 The names would also change once the core is extracted. The cg bench now derives
 I_N - I_P from the supply current and the DC current of L3, taking the tail and bias
 currents at their idle values. The figure is good to some tens of uA. The kick bench
-still reads gm of M5 and M7 by their schematic names for its rn_margin print (a device
-query at the bias point, which works), so that print must change when the core is
-extracted.
+read gm of M5 and M7 by their schematic names for an rn_margin print, which stops the
+run on an extracted core, so that print was dropped. The negative-resistance margin
+belongs to the model's .ac benches, which are not built yet.
 
 Noise analysis with a save list
 -------------------------------
 
 ngspice ran no .noise after a ``save`` command had limited the saved vectors. The noise
 bench runs .noise first and the carrier transient after it.
+
+Python packages missing outside CI
+----------------------------------
+
+Only .ci/run installed numpy, scipy and pytest, so ``make typical`` on a machine
+without scipy failed in every post script. The packages are now pinned in
+requirements.txt, and the Makefile installs them into build/venv, whose interpreter
+the post scripts of signoff/doubler.toml call by path.
+
+DC power repeated from the previous tone
+----------------------------------------
+
+The cg bench measured DC power with ``meas`` inside its tone loop, and a failed measure
+keeps the previous value. DC power, I_N - I_P and V(dp) - V(dn) now come from the raw
+file of the centre tone, averaged over the same coherent window as the harmonics.
+
+cg make target refused by signoff
+---------------------------------
+
+signoff sets a parameter only where a deck writes it as ``{band}``, and cg used band
+only inside a longer expression, so ``make cg`` stopped before it ran. The deck now
+passes ``{band}`` to the control section with ``.csparam`` and to a marker source,
+and band=0 runs the centre tone at FIN alone, which the post script reads from the
+marker.
+
+Function bench measuring a settling bias
+----------------------------------------
+
+At slow_cold the function bench read -9.4 dB at 16 ns, -5.6 dB at 32 ns and -4.9 dB
+at 46 ns. The slowest node was vbnr. MP3 fed only 20 to 35 uA into CBR and, through R5
+and R6, into C7 and C8 (about 0.9 pF in all) from about 10 kohm, a time constant of 10
+to 16 ns. The output common mode also fell about 0.55 V as the core came up, and C7
+and C8 coupled that step back onto vbnr. vbn charged CBN and, through the feeds, C1 and
+C2 from a share of iref (about 7 ns), and every PMOS branch waited on the iref node,
+which the vbn divider loaded.
+
+iref now has a diode of its own, vbn and vbnr are fed from mirror branches of 75 and
+100 uA, and CBN, CBP and CBR are 0.1 pF. The noise estimate moved by less than 0.2 dB.
+The function bench runs to 40 ns, takes its gain from the last 16 periods and prints
+settle_ns, the time from the end of the supply ramp until the 2f amplitude stays within
+0.5 dB of its final value. On the schematic that is 9.2 to 13.1 ns, against about
+33 ns before at slow_cold, and function agrees with cg's 12.06 GHz figure within
+0.02 dB at every corner. The gates of M5 and M6 and the tail node settle last, within
+about 12 mV at 40 ns at slow_cold. Cutting R5 and R6 to a quarter gained about 10 ns
+there but cost 0.1 dB of gain, so they were kept.
+
+Tail out of saturation at the slow corners
+------------------------------------------
+
+With 16 fingers, M9 needed 0.27 V of overdrive at slow_hot. M7's source-gate drop
+(0.60 V), M5's Vdsat (0.21 V) and M9's Vdsat (0.26 V) add to 1.07 V against the 1.08 V
+supply. M9 now has 48 fingers (120 um) and its replica MT 4 fingers, so the tail
+carries 12 times 50 uA and M9's overdrive is 0.11 to 0.13 V. Operating points on the
+schematic, from a scratch op deck run with ``signoff sim --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail current (uA)
+     - tail node (V)
+     - Vds - (Vgs - Vth) of M9 (mV)
+     - Vds - Vdsat of M9 (mV)
+   * - typical
+     - 586
+     - 0.276
+     - 162
+     - 119
+   * - slow_hot
+     - 527
+     - 0.241
+     - 110
+     - 52
+   * - slow_cold
+     - 461
+     - 0.193
+     - 97
+     - 67
+   * - fast_cold
+     - 663
+     - 0.309
+     - 201
+     - 174
+
+At the crossings of slow MOS with fast passives the margin is smaller, because vbnr
+follows the sheet resistance of RR5: 71 mV by Vds - (Vgs - Vth) and 41 mV by the
+model's Vdsat at 1.08 V and -40 C, and 80 and 22 mV at 105 C. M9 stays in saturation
+there, and the gain figures are in the crossings table.
+
+Idle current not tracking
+-------------------------
+
+M1 idled at 9.7 uA at slow_cold, 37 uA at typical and 35 uA at fast_cold. The rppd
+dividers took a fixed 0.79 of each replica's Vgs, and the offset that this leaves is
+worth more in current where Vgs is high and the temperature low. Short-channel mirrors
+with unequal drain voltages added to the spread. The replicas now run at low current
+density, with dividers of 0.95 (vbn) and 0.92 (vbp), and the mirrors use L = 0.5 um.
+M1 idles at 16 to 45 uA and M3 at 44 to 81 uA over the four corners, a spread of 2.8
+and 1.9 where it was 4.1 and 6.9. We did not trace the rest of M1's spread. One
+candidate is that M1's drain follows dn (0.45 to 0.75 V) while its replica's drain
+sits at its gate voltage.
+
+With M3 idling higher at slow_cold, I_N - I_P under drive there is now -0.12 to
+-0.01 mA, outside the 0 to 0.3 mA window that the plan kept for the load pair. The
+load pair (M7 and M8) then carries up to 0.12 mA less than the tail under drive. No row moved past its
+limit, and the model's .ac benches will show whether the negative-resistance margin
+still holds there.
