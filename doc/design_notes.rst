@@ -178,7 +178,7 @@ candidate is that M1's drain follows dn (0.45 to 0.75 V) while its replica's dra
 sits at its gate voltage.
 
 With M3 idling higher at slow_cold, I_N - I_P under drive there is now -0.12 to
--0.01 mA, outside the 0 to 0.3 mA window that the plan kept for the load pair. The
-load pair (M7 and M8) then carries up to 0.12 mA less than the tail under drive. No row moved past its
-limit, and the model's .ac benches will show whether the negative-resistance margin
-still holds there.
+-0.01 mA, outside the 0 to 0.3 mA window of the current budget. The PMOS load pair
+(M7 and M8) then carries up to 0.12 mA less than the tail under drive. No row moved
+past its limit, and the model's .ac benches will show whether the negative-resistance
+margin still holds there.
