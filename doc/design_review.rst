@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by readers who had no part in it and
 worked from the specification and the plan alone. Each finding below was shown by a
 concrete case, and the plan was changed before design started. A second reading added
-finding 9. The last column names the run that covers the finding now, or says plainly
-that nothing covers it yet.
+finding 9. Findings 10 to 17 come from a review of the first circuit, held on the
+landed schematic by reading its netlists, benches and sign-off results and by running
+the function bench and the operating point at each corner. The last column names the
+run that covers each finding now, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,11 @@ that nothing covers it yet.
      - high
      - NMOS load pair coupled through C7/C8 and biased at vbnr, tail about 0.7 mA,
        margin abs(RN) of at least 2.5 R0 at fast_cold.
-     - kick bench at every corner (kick_decay row) and its printed rn_margin. Typical
-       gives 4.1 on the schematic. The driven margin is not yet measured.
+     - kick bench at every corner (kick_decay row). The idle margin, printed by kick
+       until finding 15 removed the print, was 3.4 at fast_cold and 4.1 at typical on
+       the first schematic, and 2.9 at ff, 1.32 V, -40 C with slow passives. The
+       margin table, idle and driven, waits for the model's .ac benches and stands in
+       signoff/pending.
    * - 2
      - An 8 mA core needs 160 to 190 fF a leg, which a series coil cannot match
        better than -6.3 to -8.6 dB.
@@ -76,6 +81,70 @@ that nothing covers it yet.
      - No configuration judges the extracted core, so rows that the specification
        holds to the extracted netlist could pass on the schematic alone.
      - high
-     - A configuration of kind analog for doubler_core, with cg, fr, kick and model on
-       the extracted core at all four corners and the same limits.
-     - Not built yet. It is listed in signoff/pending until the core is drawn.
+     - doubler_core gets its layout key in signoff/doubler.toml, so every bench runs
+       with the core extracted, and a configuration of kind analog judges the drawn
+       core alone.
+     - signoff/doubler_core.toml (DRC, LVS and cg at four corners on the extracted
+       core) and signoff/doubler.toml, both run whole by ``make test`` in CI.
+   * - 10
+     - On a machine without scipy, ``make typical`` failed in every post script,
+       because only .ci/run installed the Python packages.
+     - medium
+     - Packages pinned in requirements.txt and installed by the Makefile into
+       build/venv, which the post scripts and .ci/run use.
+     - ``make typical`` and ``make test`` from a fresh clone, run by .ci/run.
+   * - 11
+     - The function bench measured a bias that was still settling: -9.4 dB at 16 ns
+       against -4.9 dB at 46 ns at slow_cold, with vbnr still rising at 46 ns.
+     - high
+     - vbn and vbnr fed from mirror branches of 75 and 100 uA, iref on a diode of its
+       own, 0.1 pF decoupling; the function window placed after settling, and the
+       settling time printed.
+     - function at every corner (function row) prints settle_ns and lies within
+       0.02 dB of cg's 12.06 GHz figure on the schematic; the extracted figures are
+       in the README.
+   * - 12
+     - M9 left saturation at the slow corners (Vds 0.149 V against Vgs - Vth of
+       0.149 V at slow_cold), and the tail current spanned 0.32 to 0.76 mA.
+     - medium
+     - M9 widened to 48 fingers with its replica at 4 fingers, for 97 mV or more of
+       Vds - (Vgs - Vth) at every corner.
+     - A scratch operating-point deck with ``signoff sim --schematic`` at the four
+       corners and the passive crossings, recorded in the design notes. No CI bench
+       prints the margin, because device names change on the extracted core.
+   * - 13
+     - M1 idled at 9.7 uA at slow_cold and 37 uA at typical, though the README said
+       that the idle current tracks.
+     - low
+     - Low-density replicas, dividers at 0.95 and 0.92, L = 0.5 um mirrors. M1 now
+       idles at 16 to 45 uA and M3 at 44 to 81 uA, and the README states the spread.
+     - The same scratch operating-point runs, recorded in the design notes.
+   * - 14
+     - dc_power was a ``meas`` inside the cg tone loop, so a failed measure repeated
+       the previous tone's value.
+     - medium
+     - DC power, I_N - I_P and V(dp) - V(dn) from the raw file in the post script.
+     - tests/test_post.py (known supply and tank currents, missing vectors); cg at
+       every corner (dc_power row).
+   * - 15
+     - The kick bench queried gm of M5 and M7 by schematic names, which stops the run
+       on an extracted core.
+     - high
+     - kick keeps to its kick figures. The margin moves to the model's .ac benches.
+     - kick at every corner with the core extracted (kick_decay row). The margin
+       table is not built yet and stands in signoff/pending.
+   * - 16
+     - Imbalance had the least margin (0.64 dB at slow_cold on the schematic), and
+       routing asymmetry adds to it directly.
+     - medium
+     - Mirror-image dp and dn routes; C10 sized against the extracted capacitance.
+     - cg at every corner with the core extracted (amplitude_imbalance row), and the
+       [[fault]] asymmetric_output_route.
+   * - 17
+     - ``make cg PIN=-3`` stopped, because the deck used band only inside a longer
+       expression, so the cg target had never run.
+     - medium
+     - The deck passes ``{band}`` to its control section and a marker, and band=0
+       runs the centre tone alone.
+     - ``make cg``, ``make fr`` and ``make typical`` from a fresh clone;
+       tests/test_post.py (centre tone alone, missing marker).
