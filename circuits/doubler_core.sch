@@ -8,8 +8,6 @@ T {input DC blocks
 about 10x the gate they feed} -1080 -440 0 0 0.3 0.3 {}
 T {gate feeds, 1.4 kohm each
 R1 || R3 sets the real part of the input match with L1} -1060 -10 0 0 0.3 0.3 {}
-T {CW: estimated
-wire loads} -1260 -440 0 0 0.3 0.3 {}
 T {push-push pairs
 2.2 um fingers shared with the replica
 PMOS twice the NMOS for equal drive} -520 -230 0 0 0.3 0.3 {}
@@ -21,8 +19,9 @@ the replica finger} 440 330 0 0 0.3 0.3 {}
 T {output DC blocks
 1 pF into 50 ohm} 1020 -330 0 0 0.3 0.3 {}
 T {dn padding
-the PMOS drains load dp more
-than the NMOS drains load dn} 820 300 0 0 0.3 0.3 {}
+the PMOS drains load dp more than the NMOS
+drains load dn; sized on the extracted core
+for the least imbalance over the corners} 820 300 0 0 0.3 0.3 {}
 T {supply decoupling} 1020 -560 0 0 0.3 0.3 {}
 N -620 -520 -460 -520 {}
 N -460 -520 -200 -520 {}
@@ -320,62 +319,16 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 980 230 0 0 {name=C10
 model=cap_cmim
-w=7.3u
-l=7.3u
+w=5.5u
+l=5.5u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {sg13g2_pr/cap_cpara.sym} -900 -90 0 0 {name=CW1
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -900 350 0 0 {name=CW2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -900 -290 0 0 {name=CW3
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -900 150 0 0 {name=CW4
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1200 -190 0 0 {name=CW5
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1200 250 0 0 {name=CW6
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 -170 0 0 {name=CW7
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 230 0 0 {name=CW8
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1140 -170 0 0 {name=CW9
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1140 230 0 0 {name=CW10
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -1200 -160 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -900 -260 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -700 -320 0 1 {name=l4 sig_type=std_logic lab=g3}
-C {lab_pin.sym} -900 -60 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 -60 0 0 {name=l6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -700 -120 0 1 {name=l7 sig_type=std_logic lab=g1}
-C {lab_pin.sym} -1200 280 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -900 180 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 180 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -700 120 0 1 {name=l11 sig_type=std_logic lab=g4}
-C {lab_pin.sym} -900 380 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 380 0 0 {name=l13 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -700 320 0 1 {name=l14 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -540 -420 0 0 {name=l15 sig_type=std_logic lab=g3}
@@ -394,10 +347,6 @@ C {lab_pin.sym} 430 40 0 1 {name=l27 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 620 200 0 1 {name=l28 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 800 -200 0 0 {name=l30 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 840 -140 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 -140 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 200 0 0 {name=l33 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 840 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 260 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -460 0 0 {name=l37 sig_type=std_logic lab=vss}

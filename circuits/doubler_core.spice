@@ -25,15 +25,5 @@ XM9 tail vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68
 XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u
-XC10 dn vss cap_cmim w=7.3u l=7.3u
-XCW1 g1 vss cparasitic C=2f
-XCW2 g2 vss cparasitic C=2f
-XCW3 g3 vss cparasitic C=2f
-XCW4 g4 vss cparasitic C=2f
-XCW5 xp vss cparasitic C=4f
-XCW6 xn vss cparasitic C=4f
-XCW7 dp vss cparasitic C=5f
-XCW8 dn vss cparasitic C=5f
-XCW9 outp vss cparasitic C=5f
-XCW10 outn vss cparasitic C=5f
+XC10 dn vss cap_cmim w=5.5u l=5.5u
 .ends
