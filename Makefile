@@ -11,6 +11,7 @@ SEED ?= 1
 all: netlist venv
 
 include Makefile.netlist
+include Makefile.layout
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.
