@@ -1,6 +1,7 @@
 # DEVICE SIZES
-# Finger width w, length l and fingers nf of each MOS pair, plate sides of each cmim,
-# width and length of each resistor, all in um as in circuits/doubler_core.sch.
+# One entry a matched pair (M1 stands for M1 and M2, C1 for C1 and C2, R5 for
+# R5 and R6): finger width, length and fingers of MOS, plate sides of cmim,
+# width and length of resistors, in um as in circuits/doubler_core.sch.
 set size {
     M1  {w 2.2 l 0.13 nf 10}
     M3  {w 2.2 l 0.13 nf 20}
@@ -33,8 +34,9 @@ set blocktop 22.6     ;# dp and dn leave the trunks for C5 and C6 here
 set inner 8.5         ;# inner edge of C7 and C8
 set column 26.5       ;# inner edge of the input-cap column
 set vtailx -7.5       ;# vtail vertical
-set feeds {R3 49.2 R1 52.4}
+set feeds {R3 49.2 R1 52.4}   ;# x of the gate piece of each folded feed
 set bus {vbn -53.0 vbp -54.6 vbnr -56.2}
+set busx 56.0
 
 # HELPERS
 proc param {name key} {dict get $::size $name $key}
@@ -64,6 +66,7 @@ proc via {n x y {hw 0.1} {hh 0.1}} {
 }
 
 # A stack pads each metal between its ends to at least 0.4 um square (M2.d).
+# Metal5 needs no pad, as the TopVia1 box is larger.
 proc stack {from to x y {hw 0.1} {hh 0.1}} {
     for {set n $from} {$n < $to} {incr n} {via $n $x $y $hw $hh}
     for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
@@ -89,10 +92,10 @@ proc device {type anchor args} {
     return [dict get $::made $key]
 }
 
-proc place {dev x y {orient ""}} {
+proc place {dev x y} {
     lassign $dev cell cx cy
     area $x $y $x $y
-    getcell $cell {*}$orient child ${cx}um ${cy}um
+    getcell $cell child ${cx}um ${cy}um
 }
 
 proc pin {name layer x y} {
@@ -202,19 +205,20 @@ proc tap {kind x1 x2 y} {
 }
 
 # CAPACITORS AND RESISTORS
-# Each is placed by its body centre. A resistor returns the height of its head
-# contacts above and below that centre.
+# A cap is placed by its centre, a resistor by its top head contact, and it
+# returns the height of its bottom head. half gives a cap's bottom plate edge
+# from its centre.
 proc cap {name x y} {
     place [device cap_cmim mimcap w [param $name w] l [param $name l]] $x $y
 }
 
-proc res {name type x y {pieces 1}} {
+proc res {name type x top {pieces 1}} {
     set l [expr {[param $name l] / $pieces}]
-    place [device $type $type w [param $name w] l $l guard 0 bar 0] $x $y
-    return [expr {$l / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}]
+    set head [expr {$l / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}]
+    place [device $type $type w [param $name w] l $l guard 0 bar 0] $x [expr {$top - $head}]
+    return [expr {$top - 2 * $head}]
 }
 
-# bottom plate edge from the body centre, for caps placed by an edge
 proc half {name key} {expr {[param $name $key] / 2.0 + 0.6}}
 
 # BUILD
@@ -256,7 +260,6 @@ proc tie {x yrange} {
 }
 set c9top [expr {$y1 - 5.5}]
 foreach side {-1 1} {
-    set dp [expr {$side < 0 ? "dp" : "dn"}]
     set x [expr {$side*$trunk}]
     rect m4 [expr {$x-0.4}] [expr {$y1-0.95}] [expr {$x+0.4}] [expr {$blocktop+0.45}]
     if {$side < 0} {
@@ -295,8 +298,10 @@ foreach side {-1 1} {stack 4 6 [expr {$side*$vddx}] $c9stack}
 # OUTPUT BLOCKS AND LOAD COUPLING
 # C5/C6 sit over the trunk ends, C8/C7 beside the load pair. Both are fed on
 # TopMetal1 from a stack at the trunk, so the dp and dn routes stay mirrored.
-set c1top [expr {[dict get $rowy M3] + 2*[half C3 l] + 2.0 + 2*[half C1 l] - [half C3 l]}]
-set c5bottom [expr {max($blocktop + 4.4, $c1top + 0.6)}]
+# C3/C4 are level with the M3/M4 row and C1/C2 above them, which C5/C6 clear.
+set y3 [dict get $rowy M3]
+set y1 [expr {$y3 + [half C3 l] + 2.0 + [half C1 l]}]
+set c5bottom [expr {max($blocktop + 4.4, $y1 + [half C1 l] + 0.6)}]
 set yload [expr {([dict get $gate M3A] + [dict get $gate M1B]) / 2.0}]
 foreach side {-1 1} {
     set x [expr {$side*$trunk}]
@@ -338,7 +343,6 @@ proc drop {layer x from to} {
     via 2 $x $to 0.1 0.15
 }
 
-set busx 56.0
 foreach {net y} $bus {
     rect m3 -$busx [expr {$y-0.25}] $busx [expr {$y+0.25}]
     pin $net m3 [expr {-$busx+0.3}] $y
@@ -347,13 +351,9 @@ foreach {net y} $bus {
 foreach side {-1 1} {
     set gA [expr {$side < 0 ? "A" : "B"}]
 
-    # input blocks, C3/C4 level with the M3/M4 row and C1/C2 above them
-    set x3 [expr {$side*($column + [half C3 w])}]
-    set y3 [dict get $rowy M3]
-    set x1 [expr {$side*($column + [half C1 w])}]
-    set y1 [expr {$y3 + [half C3 l] + 2.0 + [half C1 l]}]
-    cap C1 $x1 $y1
-    cap C3 $x3 $y3
+    # input blocks and the xp or xn bridge
+    cap C1 [expr {$side*($column + [half C1 w])}] $y1
+    cap C3 [expr {$side*($column + [half C3 w])}] $y3
     set xbridge [expr {$side*($column + 8.0)}]
     rect m6 [expr {$xbridge-2.5}] $y3 [expr {$xbridge+2.5}] $y1
     pin [expr {$side < 0 ? "xp" : "xn"}] m6 $xbridge [expr {$y3 + [half C3 l] + 1.0}]
@@ -367,14 +367,12 @@ foreach side {-1 1} {
     # that the gate head sits at the far edge of its block and the bias end
     # leaves on metal2 for the bus.
     foreach {name x} $feeds {
-        set plate [expr {$name eq "R1" ? "C1" : "C3"}]
-        set key [expr {$name eq "R1" ? "M1$gA" : "M3$gA"}]
-        set y [dict get $gate $key]
+        set plate C[string index $name 1]
+        set y [dict get $gate M[string index $name 1]$gA]
         set xa [expr {$side*$x}]
         set xb [expr {$side*($x + 1.2)}]
-        set head [res $name rsil $xa [expr {$y - ([param $name l] / 4.0 + 0.2)}] 2]
-        res $name rsil $xb [expr {$y - $head}] 2
-        set bottom [expr {$y - 2*$head}]
+        set bottom [res $name rsil $xa $y 2]
+        res $name rsil $xb $y 2
         set far [expr {$side*($column + 2*[half $plate w] - 0.3)}]
         head $xa $y
         rect m3 $xa [expr {$y-0.13}] $far [expr {$y+0.13}]
@@ -393,9 +391,9 @@ foreach side {-1 1} key {M5B M5A} {
     set xr [expr {$side*($column - 1.4)}]
     set y [exit $key $side $xr]
     plate [expr {$side*($inner + 0.3)}] $y
-    set head [res R5 rppd $xr [expr {$y - [param R5 l] / 2.0 - 0.28}]]
+    set bottom [res R5 rppd $xr $y]
     head $xr $y
-    drop m2 $xr [expr {$y - 2*$head}] [dict get $bus vbnr]
+    drop m2 $xr $bottom [dict get $bus vbnr]
 }
 
 # TAIL BIAS
