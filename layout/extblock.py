@@ -1,7 +1,6 @@
-# Run as: klayout -zz -r layout/extblock.py -rd gds=build/layout/doubler_core.gds
 # Magic writes rppd without the EXTBlock layer that marks it as a resistor, so
-# each rppd cell gets EXTBlock 0.18 um around its GatPoly, as the kit's own PCell
-# draws it (rule Rppd.d).
+# each rppd cell gets EXTBlock 0.18 um around its GatPoly (rule Rppd.d). gds
+# comes from klayout's -rd option.
 import pya
 
 GATPOLY = (5, 0)

@@ -1,6 +1,5 @@
-# Run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
-# Draws the whole core with the kit's layer colours, then records in the PNG
-# that this script made it and from which layout.
+# gds, png and lyp come from klayout's -rd options. The PNG records in a text
+# chunk that this script made it and from which layout.
 import struct
 import zlib
 
