@@ -11,6 +11,7 @@ SEED ?= 1
 all: netlist venv
 
 include Makefile.netlist
+include Makefile.layout
 include Makefile.crossings
 
 # PYTHON ENVIRONMENT
