@@ -7,7 +7,7 @@ set size {
     M3  {w 2.2 l 0.13 nf 20}
     M5  {w 2.0 l 0.13 nf 8}
     M7  {w 2.0 l 0.13 nf 12}
-    M9  {w 2.5 l 0.5  nf 16}
+    M9  {w 2.5 l 0.5  nf 48}
     C1  {w 16 l 16}
     C3  {w 20 l 20}
     C5  {w 26 l 26}
