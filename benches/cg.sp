@@ -15,7 +15,7 @@ foreach index 1 2 3
   if band_edges > 0 | $index = 2
     alterparam tone = $index
     reset
-    tran 1p 11.4n 0 4p
+    tran 1p 6.4n 0 4p
     write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
   end
 end

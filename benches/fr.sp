@@ -6,7 +6,7 @@ fr: fundamental rejection of one mismatch sample at 12.06 GHz
 
 .control
 save v(outp) v(outn) v(fmark)
-tran 1p 11.33n 0 4p
+tran 1p 6.33n 0 4p
 write fr.raw v(outp) v(outn) v(fmark)
 .endc
 .end

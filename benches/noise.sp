@@ -14,7 +14,7 @@ write noise_density.raw onoise_spectrum
 
 * carrier at 24.12 GHz
 save v(outp) v(outn) v(fmark)
-tran 1p 11.33n 0 4p
+tran 1p 6.33n 0 4p
 write noise_carrier.raw v(outp) v(outn) v(fmark)
 .endc
 .end

@@ -10,7 +10,7 @@ save v(inp) v(inn) v(sp) v(sn) v(outp) v(outn) v(fmark)
 foreach index 1 2 3
   alterparam tone = $index
   reset
-  tran 1p 11.4n 0 4p
+  tran 1p 6.4n 0 4p
   write rl_{$index}.raw v(inp) v(inn) v(sp) v(sn) v(outp) v(outn) v(fmark)
 end
 .endc

@@ -182,3 +182,26 @@ With M3 idling higher at slow_cold, I_N - I_P under drive there is now -0.12 to
 (M7 and M8) then carries up to 0.12 mA less than the tail under drive. No row moved
 past its limit, and the model's .ac benches will show whether the negative-resistance
 margin still holds there.
+
+Sign-off run over its CPU budget on the extracted core
+------------------------------------------------------
+
+With the core extracted, a whole ``signoff run signoff/doubler.toml`` took 4210 CPU
+seconds on 8 cores against a budget of 3000, where the schematic had taken about 850.
+Magic extracts every finger as a device of its own, so ngspice evaluates about 150 MOS
+in the core instead of 9, and each transient costs six to seven times as much. The 80
+mismatch samples of fr took 2640 of those seconds.
+
+The cg, rl, fr and noise transients now settle for 5 ns after the tone starts, instead
+of 10 ns, before their 16-period window. On the extracted core the figures moved by at
+most 0.11 dB of rejection (40 to 47 dB, typical, slow_cold and fast_cold, two to four
+samples each), 0.01 dB of gain and return loss, and 0.01 dB of imbalance (typical,
+slow_hot and slow_cold), so the shorter window was kept.
+
+We also tried merging the parallel fingers of the extracted netlist into multi-finger
+devices, as the schematic has them. That ran as fast as the schematic but gave 1.65 dB
+more gain at typical, because the kit's MOS model scales the outer fringe capacitance
+as cfrw = 2e-16/ng: a device of ten fingers carries a tenth of the fringe of ten
+single-finger devices, about 4 fF less between gate and drain for M1. Part of the gain
+that extraction costs is therefore this term of the model and not the wiring. We kept
+Magic's netlist of single fingers, which is the pessimistic one, and sign off on it.
