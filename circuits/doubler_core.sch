@@ -15,7 +15,8 @@ T {negative-resistance load
 PMOS pair DC-coupled, NMOS pair
 through C7/C8 on the tail} 230 -290 0 0 0.3 0.3 {}
 T {tail, 12 copies of the replica
-wide for saturation at 1.08 V} 440 330 0 0 0.3 0.3 {}
+wide for saturation at 1.08 V
+drawn as three rows of 16 fingers} 440 330 0 0 0.3 0.3 {}
 T {output DC blocks
 1 pF into 50 ohm} 1020 -330 0 0 0.3 0.3 {}
 T {dn padding
@@ -294,9 +295,9 @@ w=120u
 ng=48
 model=sg13_lv_nmos
 spiceprefix=X
-as=23.55p
+as=25.05p
 ad=22.8p
-ps=143.8u
+ps=155.04u
 pd=138.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1060 -200 3 0 {name=C5

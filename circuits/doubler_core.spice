@@ -21,7 +21,7 @@ XR5 g5 vbnr vss rppd w=0.5u l=20u b=0
 XR6 g6 vbnr vss rppd w=0.5u l=20u b=0
 XM5 dp g5 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XM6 dn g6 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM9 tail vtail vss vss sg13_lv_nmos w=120u l=0.5u ng=48 as=23.55p ad=22.8p ps=143.8u pd=138.2u
+XM9 tail vtail vss vss sg13_lv_nmos w=120u l=0.5u ng=48 as=25.05p ad=22.8p ps=155.04u pd=138.2u
 XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u

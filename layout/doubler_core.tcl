@@ -25,17 +25,22 @@ set gds $root/build/layout/doubler_core.gds
 # FLOORPLAN
 # The core is mirrored about x = 0: dp, xp and the odd-numbered halves of
 # each pair's wiring on the left, dn and xn on the right.
+# M9 keeps the 2.5 um fingers of its replica, because wider fingers shift the
+# 12:1 mirror by 16 to 45 percent. Its three rows of 16 stay clear of C7 and
+# C8. One lies between M5 and M1, and two lie below the PMOS rows, outside the
+# span of the dp and dn trunks.
 set trunk 3.0         ;# dp and dn verticals, metal4
 set vddx 4.8          ;# vdd verticals over the PMOS rows
 set vssx 6.4          ;# vss verticals, top to C9
-set rowy {M3 0 M7 4.2 M5 9.6 M9 13.9 M1 18.3}
-set tapy {n {-2.1 2.1 6.2} p {7.6 11.6 16.1 20.4}}
+set rowy {M3 0 M7 4.2 M5 9.6 M9 {-10.25 -5.75 13.9} M1 18.3}
+set tapy {n {-2.1 2.1 6.2} p {-12.55 -8.05 -3.55 7.6 11.6 16.1 20.4}}
+set ptap 7.3          ;# half width of the p taps
 set blocktop 22.6     ;# dp and dn leave the trunks for C5 and C6 here
 set inner 8.5         ;# inner edge of C7 and C8
 set column 26.5       ;# inner edge of the input-cap column
 set vtailx -7.5       ;# vtail vertical
 set feeds {R3 49.2 R1 52.4}   ;# x of the gate piece of each folded feed
-set bus {vbn -53.0 vbp -54.6 vbnr -56.2}
+set busdepth {vbn 6.3 vbp 7.9 vbnr 9.5}   ;# below the bottom plate of C9
 set busx 56.0
 
 # HELPERS
@@ -111,8 +116,9 @@ proc pin {name layer x y} {
 # the two devices of a pair never have gate contacts side by side. The contacts
 # cover only part of each finger (cover) and the metal3 bands for nets, top
 # first, lie over them, which keeps the drains' side-wall capacitance down.
+# A device with several y in rowy is drawn as that many copies of its row,
+# named key.1 upwards from the lowest, and LVS merges them.
 proc row {key type source pattern roles nets cover} {
-    set y [dict get $::rowy $key]
     set w [param $key w]
     set l [param $key l]
     set pitch [expr {$l + 0.38}]
@@ -124,15 +130,6 @@ proc row {key type source pattern roles nets cover} {
             w $w l $l nf 1 topc $topc botc $botc viasrc 0 viadrn 0 diffcov $cover]
     }
     dict set roles d [list drain $source side bottom]
-
-    # fingers
-    set fingers {}
-    for {set i 0} {$i < $n} {incr i} {
-        set owner [string index $pattern $i]
-        set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
-        place [dict get $cells [dict get $roles $owner side]] $x $y
-        dict lappend fingers $owner $x
-    }
 
     # contact nets, alternately source and the drain of the fingers either side
     set first [expr {[string index $pattern 0] eq "d"}]
@@ -148,47 +145,65 @@ proc row {key type source pattern roles nets cover} {
         }
     }
 
-    # bands, each contact joined to its own band only
     set half [expr {min(($w - 0.14) * $cover / 200.0, $w / 2.0 - 0.2)}]
     set height [grid [expr {(2 * $half - 0.24 * ([llength $nets] - 1)) / [llength $nets]}]]
     set half [expr {($height * [llength $nets] + 0.24 * ([llength $nets] - 1)) / 2.0}]
     set edge [expr {max($n / 2.0 * $pitch + 0.2, 7.2)}]
-    set high [expr {$y + $half}]
-    foreach net $nets {
-        set low [expr {$high - $height}]
-        dict set ::band $key$net [list $low $high]
-        rect m3 -$edge $low $edge $high
-        for {set k 0} {$k <= $n} {incr k} {
-            if {[lindex $contacts $k] ne $net} continue
-            set x [expr {($k - $n / 2.0) * $pitch}]
-            foreach level {1 2} {via $level $x [expr {($low + $high) / 2.0}] 0.1 [expr {$height / 2.0 - 0.05}]}
-            rect m2 [expr {$x-0.3}] $low [expr {$x+0.3}] $high
-        }
-        set high [expr {$low - 0.24}]
+    set ys [lsort -real [dict get $::rowy $key]]
+    set names $key
+    if {[llength $ys] > 1} {
+        set names {}
+        for {set r 1} {$r <= [llength $ys]} {incr r} {lappend names $key.$r}
     }
+    foreach y $ys name $names {
+        # fingers
+        set fingers {}
+        for {set i 0} {$i < $n} {incr i} {
+            set owner [string index $pattern $i]
+            set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
+            place [dict get $cells [dict get $roles $owner side]] $x $y
+            dict lappend fingers $owner $x
+        }
 
-    # gate straps on metal1 and metal2 along each device's contacts
-    set pad [expr {$w / 2.0 + 0.22}]
-    dict for {owner xs} $fingers {
-        set side [dict get $roles $owner side]
-        set py [expr {$side eq "top" ? $y + $pad : $y - $pad}]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {$owner eq "d"} {
-            # dummy gate to its outer contact
-            foreach x $xs {
-                set outer [expr {$x < 0 ? $x - $pitch / 2.0 : $x + $pitch / 2.0}]
-                rect m1 [expr {$outer-0.13}] [expr {$py-0.105}] [expr {$outer+0.13}] $y
-                rect m1 [expr {$x-0.215}] [expr {$py-0.105}] [expr {$outer+0.13}] [expr {$py+0.105}]
-                rect m2 [expr {$x-0.28}] [expr {$py-0.145}] [expr {$x+0.28}] [expr {$py+0.145}]
+        # bands, each contact joined to its own band only
+        set high [expr {$y + $half}]
+        foreach net $nets {
+            set low [expr {$high - $height}]
+            dict set ::band $name$net [list $low $high]
+            rect m3 -$edge $low $edge $high
+            for {set k 0} {$k <= $n} {incr k} {
+                if {[lindex $contacts $k] ne $net} continue
+                set x [expr {($k - $n / 2.0) * $pitch}]
+                foreach level {1 2} {via $level $x [expr {($low + $high) / 2.0}] 0.1 [expr {$height / 2.0 - 0.05}]}
+                rect m2 [expr {$x-0.3}] $low [expr {$x+0.3}] $high
             }
-            continue
+            set high [expr {$low - 0.24}]
         }
-        rect m1 [expr {$x1-0.215}] [expr {$py-0.105}] [expr {$x2+0.215}] [expr {$py+0.105}]
-        rect m2 [expr {$x1-0.1}] [expr {$py-0.145}] [expr {$x2+0.1}] [expr {$py+0.145}]
-        dict set ::gate $key$owner $py
-        dict set ::ends $key$owner [list $x1 $x2]
+
+        # gate straps on metal1 and metal2 along each device's contacts
+        set pad [expr {$w / 2.0 + 0.22}]
+        dict for {owner xs} $fingers {
+            set side [dict get $roles $owner side]
+            set py [expr {$side eq "top" ? $y + $pad : $y - $pad}]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {$owner eq "d"} {
+                # dummy gate to its outer contact
+                foreach x $xs {
+                    set outer [expr {$x < 0 ? $x - $pitch / 2.0 : $x + $pitch / 2.0}]
+                    rect m1 [expr {$outer-0.13}] [expr {$py-0.105}] [expr {$outer+0.13}] $y
+                    rect m1 [expr {$x-0.215}] [expr {$py-0.105}] [expr {$outer+0.13}] [expr {$py+0.105}]
+                    rect m2 [expr {$x-0.28}] [expr {$py-0.145}] [expr {$x+0.28}] [expr {$py+0.145}]
+                }
+                continue
+            }
+            rect m1 [expr {$x1-0.215}] [expr {$py-0.105}] [expr {$x2+0.215}] [expr {$py+0.105}]
+            rect m2 [expr {$x1-0.1}] [expr {$py-0.145}] [expr {$x2+0.1}] [expr {$py+0.145}]
+            dict set ::gate $name$owner $py
+            dict set ::ends $name$owner [list $x1 $x2]
+        }
     }
+    dict set ::rows $key $names
 }
 
 # ABBA at finger level for pairs that share a drain, and at the level of
@@ -227,12 +242,13 @@ load doubler_core
 set gate {}
 set band {}
 set ends {}
+set rows {}
 set made {}
 
 row M3 pmos vdd [abba [param M3 nf] 1] {A {drain dp side top} B {drain dp side bottom}} {vdd dp} 50
 row M7 pmos vdd [abba [param M7 nf] 2] {A {drain dp side top} B {drain dn side bottom}} {dp vdd dn} 75
 row M5 nmos tail [abba [param M5 nf] 2] {A {drain dp side top} B {drain dn side bottom}} {dp tail dn} 75
-row M9 nmos vss [string repeat T [param M9 nf]] {T {drain tail side top}} {tail vss} 100
+row M9 nmos vss [string repeat T [expr {[param M9 nf] / [llength [dict get $rowy M9]]}]] {T {drain tail side top}} {tail vss} 100
 row M1 nmos vss [abba [param M1 nf] 1] {A {drain dn side top} B {drain dn side bottom}} {dn vss} 50
 
 # WELL AND SUBSTRATE TIES
@@ -245,7 +261,7 @@ foreach y [dict get $tapy n] {
     foreach side {-1 1} {stack 1 4 [expr {$side*$vddx}] $y}
 }
 foreach y [dict get $tapy p] {
-    tap p -6.9 6.9 $y
+    tap p -$ptap $ptap $y
     foreach side {-1 1} {stack 1 4 [expr {$side*$vssx}] $y}
 }
 
@@ -258,7 +274,7 @@ proc tie {x yrange} {
     lassign $yrange low high
     via 3 $x [expr {($low+$high)/2.0}] 0.3 [expr {($high-$low)/2.0}]
 }
-set c9top [expr {$y1 - 5.5}]
+set c9top [expr {[tcl::mathfunc::min {*}[dict get $tapy n] {*}[dict get $tapy p]] - 3.4}]
 foreach side {-1 1} {
     set x [expr {$side*$trunk}]
     rect m4 [expr {$x-0.4}] [expr {$y1-0.95}] [expr {$x+0.4}] [expr {$blocktop+0.45}]
@@ -281,19 +297,25 @@ foreach side {-1 1} {
 
     set x [expr {$side*$vssx}]
     rect m4 [expr {$x-0.4}] [expr {$c9top-0.6}] [expr {$x+0.4}] [expr {[lindex [dict get $tapy p] end]+1.8}]
-    tie $x [band M9 vss]
+    foreach name [dict get $rows M9] {tie $x [band $name vss]}
     tie $x [band M1 vss]
     via 4 $x [expr {$c9top-0.3}]
 }
-rect m4 -0.4 [expr {[dict get $rowy M5]-0.2}] 0.4 [expr {[dict get $rowy M9]+1.0}]
-tie 0 [band M5 tail]
-tie 0 [band M9 tail]
+
+# tail, from the lower M9 rows through M5 to the upper one
+set spans [list [band M5 tail]]
+foreach name [dict get $rows M9] {lappend spans [band $name tail]}
+set edges [join $spans]
+rect m4 -0.4 [expr {[tcl::mathfunc::min {*}$edges]-0.05}] 0.4 [expr {[tcl::mathfunc::max {*}$edges]+0.05}]
+foreach span $spans {tie 0 $span}
 
 # SUPPLY DECOUPLING
 cap C9 0 [expr {$c9top - [half C9 l]}]
 set c9stack [expr {$c9top + 1.5}]
 rect m6 -5.7 [expr {$c9top-1.0}] 5.7 [expr {$c9stack+0.82}]
 foreach side {-1 1} {stack 4 6 [expr {$side*$vddx}] $c9stack}
+set bus {}
+foreach {net depth} $busdepth {dict set bus $net [expr {$c9top - 2*[half C9 l] - $depth}]}
 
 # OUTPUT BLOCKS AND LOAD COUPLING
 # C5/C6 sit over the trunk ends, C8/C7 beside the load pair. Both are fed on
@@ -397,8 +419,10 @@ foreach side {-1 1} key {M5B M5A} {
 }
 
 # TAIL BIAS
-set y [exit M9T -1 $vtailx]
-via 3 $vtailx $y
+foreach name [dict get $rows M9] {
+    set y [exit ${name}T -1 $vtailx]
+    via 3 $vtailx $y
+}
 rect m4 [expr {$vtailx-0.4}] [expr {[dict get $bus vbnr] - 1.6}] [expr {$vtailx+0.4}] $y
 pin vtail m4 $vtailx [expr {[dict get $bus vbnr] - 1.3}]
 
