@@ -8,7 +8,7 @@ SEED ?= 1
 
 .PHONY: all netlist venv typical cg fr test pytest signoff clean
 
-all: netlist venv
+all: netlist venv layout
 
 include Makefile.netlist
 include Makefile.layout
@@ -24,21 +24,23 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # whole doubler at the typical corner, every bench once, no mismatch
-typical: netlist venv
+typical: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) function cg fr rl kick noise --corner typical --samples 0
 
 # one tone at FIN and one power
-cg: netlist venv
+cg: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) cg --corner $(CORNER) --at pin=$(PIN) --at fin=$(FIN) --at band=0
 
 # two mismatch samples from the draw SEED
-fr: netlist venv
+fr: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist venv
+# the drawn core alone, then the whole doubler with the core extracted
+signoff: netlist venv layout
+	signoff run signoff/doubler_core.toml
 	signoff run $(SIGNOFF_CONFIG)
 
 test: pytest signoff
