@@ -20,15 +20,20 @@ VALUES = [
     ("dc_power", "4.832574", "mW"),
     ("conversion_gain_stretch", "-4.0671", "dB"),
 ]
+EXTRACTED = ("* The cells of bench cg\n* doubler_core, extracted by Magic\n"
+             ".subckt doubler_core xp xn\n.ends doubler_core\n* replica_bias\n.subckt replica_bias iref\n.ends\n")
+SCHEMATIC = EXTRACTED.replace(", extracted by Magic", "")
 POST = "cg_db = -3.9244\ncg_min_db = -4.0671\nimbalance_db = 0.3920\ngate_swing_v = 0.7634\n"
 
 
-def write_run(folder, values=VALUES, post=POST, title=TITLE, where=WHERE, netlist="schematic", kick_title=None):
+def write_run(folder, values=VALUES, post=POST, title=TITLE, where=WHERE, netlist="schematic", kick_title=None,
+              cells=EXTRACTED, kick_cells=None):
     spec = folder / "spec"
     run = where.replace(" ", "_").replace("=", "_")
-    for bench, deck_title in (("cg", title), ("kick", kick_title or title)):
+    for bench, deck_title, bench_cells in (("cg", title, cells), ("kick", kick_title or title, kick_cells or cells)):
         (spec / bench / run).mkdir(parents=True)
         (spec / bench / run / "run.sp").write_text(f"{deck_title}\n.temp 105.0\n")
+        (spec / bench / run / "cells.spice").write_text(bench_cells)
     if post is not None:
         (spec / "cg" / run / "post.log").write_text(post)
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},{netlist}" for row, value, unit in values]
@@ -72,25 +77,28 @@ def test_known_run_gives_known_table(tmp_path):
     assert conditions == [["fast_hot_low_supply", "--corner", "fast_cold", "--at", "temp=105.0", "--at", "vdd=1.08",
                            "ff", "1.08", "105", "bcs", "bcs"]]
     assert figures == [
-        ["fast_hot_low_supply", "cg.cg_min_db", "-4.07", ">=", "-12", "dB", "met", "schematic"],
-        ["fast_hot_low_supply", "cg.cg_db", "-3.92", ">=", "-12", "dB", "met", "schematic"],
-        ["fast_hot_low_supply", "cg.imbalance_db", "0.39", "<=", "1", "dB", "met", "schematic"],
-        ["fast_hot_low_supply", "kick.residual_dbm", "-143.40", "<=", "-60", "dBm", "met", "schematic"],
-        ["fast_hot_low_supply", "cg.pdc_mw", "4.93", "<=", "18", "mW", "met", "schematic"],
+        ["fast_hot_low_supply", "cg.cg_min_db", "-4.07", ">=", "-12", "dB", "met"],
+        ["fast_hot_low_supply", "cg.cg_db", "-3.92", ">=", "-12", "dB", "met"],
+        ["fast_hot_low_supply", "cg.imbalance_db", "0.39", "<=", "1", "dB", "met"],
+        ["fast_hot_low_supply", "kick.residual_dbm", "-143.40", "<=", "-60", "dBm", "met"],
+        ["fast_hot_low_supply", "cg.pdc_mw", "4.93", "<=", "18", "mW", "met"],
     ]
     assert "All 5 figures are met." in text
 
 
-def test_passives_and_netlist_come_from_the_run(tmp_path):
+@pytest.mark.parametrize("cells, views", [(EXTRACTED, "doubler_core extracted, replica_bias schematic"),
+                                          (SCHEMATIC, "doubler_core schematic, replica_bias schematic")])
+def test_passives_and_views_come_from_the_run(tmp_path, cells, views):
     title = "* run at ss, 1.08 V, -40 C, res bcs, cap wcs, hbt wcs"
-    folder = write_run(tmp_path / "slow", title=title, where="slow_cold_fast_passives", netlist="extracted")
+    folder = write_run(tmp_path / "slow", title=title, where="slow_cold_fast_passives", cells=cells)
 
     status, output = generate(tmp_path, folder)
 
     assert status == 0
-    conditions, figures = tables(output.read_text())
+    text = output.read_text()
+    conditions, _ = tables(text)
     assert conditions == [["slow", "--corner", "slow_cold_fast_passives", "ss", "1.08", "-40", "bcs", "wcs"]]
-    assert {row[-1] for row in figures} == {"extracted"}
+    assert f"Every run simulated {views}," in " ".join(text.split())
 
 
 # misses
@@ -105,7 +113,7 @@ def test_worst_power_is_the_greatest(tmp_path, reverse):
 
     assert status == 0
     text = output.read_text()
-    assert tables(text)[1][4] == ["run", "cg.pdc_mw", "18.60", "<=", "18", "mW", "missed", "schematic"]
+    assert tables(text)[1][4] == ["run", "cg.pdc_mw", "18.60", "<=", "18", "mW", "missed"]
     assert "- run: cg.pdc_mw = 18.60 against <= 18 mW" in text
 
 
@@ -114,7 +122,7 @@ def test_gain_against_its_floor(tmp_path, gain, result):
     status, output = generate(tmp_path, write_run(tmp_path / "run", values=replace("conversion_gain", gain)))
 
     assert status == 0
-    assert tables(output.read_text())[1][0][-2] == result
+    assert tables(output.read_text())[1][0][-1] == result
 
 
 @pytest.mark.parametrize("residual, result", [("-59.0", "missed"), ("-61.0", "met")])
@@ -122,7 +130,7 @@ def test_residual_against_its_ceiling(tmp_path, residual, result):
     status, output = generate(tmp_path, write_run(tmp_path / "run", values=replace("kick_decay", residual)))
 
     assert status == 0
-    assert tables(output.read_text())[1][3][-2] == result
+    assert tables(output.read_text())[1][3][-1] == result
 
 
 def test_centre_tone_miss_is_listed(tmp_path):
@@ -145,7 +153,7 @@ def test_crossings_keep_their_order(tmp_path):
     assert status == 0
     conditions, figures = tables(output.read_text())
     assert [row[0] for row in conditions] == ["second_name", "first_name"]
-    assert figures[7] == ["first_name", "cg.imbalance_db", "1.25", "<=", "1", "dB", "missed", "schematic"]
+    assert figures[7] == ["first_name", "cg.imbalance_db", "1.25", "<=", "1", "dB", "missed"]
 
 
 # missing or garbled input
@@ -194,7 +202,16 @@ def test_garbled_centre_tone_fails(tmp_path, capsys):
 
 
 def test_unknown_netlist_fails(tmp_path, capsys):
-    refused(tmp_path, write_run(tmp_path / "run", netlist="estimated"), capsys, "neither schematic nor extracted")
+    refused(tmp_path, write_run(tmp_path / "run", netlist="estimated"), capsys, "neither schematic nor layout")
+
+
+def test_cell_without_view_header_fails(tmp_path, capsys):
+    cells = EXTRACTED.replace("* replica_bias\n", "")
+    refused(tmp_path, write_run(tmp_path / "run", cells=cells), capsys, "no header line names the view of replica_bias")
+
+
+def test_runs_of_different_views_fail(tmp_path, capsys):
+    refused(tmp_path, write_run(tmp_path / "run", kick_cells=SCHEMATIC), capsys, "different views")
 
 
 def test_unread_title_fails(tmp_path, capsys):
