@@ -205,3 +205,69 @@ as cfrw = 2e-16/ng: a device of ten fingers carries a tenth of the fringe of ten
 single-finger devices, about 4 fF less between gate and drain for M1. Part of the gain
 that extraction costs is therefore this term of the model and not the wiring. We kept
 Magic's netlist of single fingers, which is the pessimistic one, and sign off on it.
+
+Drain wiring of the first drawn rows
+------------------------------------
+
+The first extraction had 77 fF on dp and 61 fF on dn, and the worst gain fell to
+-7.1 dB at typical. Every contact carried a metal2 strap of the full finger height, so
+each drain ran beside two source straps on metal1 and metal2 along the whole finger.
+Each contact now has vias only under its own metal3 band, and the contacts cover 50 or
+75 % of the finger. dp and dn came down to about 48 and 42 fF.
+
+Gate wiring and imbalance
+-------------------------
+
+With the extracted wiring of every net except dp, dn, outp and outn removed, the gain
+rose by 0.7 dB and the imbalance fell from 0.71 to 0.25 dB, while removing the output
+wiring alone changed little. g1 and g2 carried about 15 fF of wiring against 21 fF on
+g3 and g4, and the NMOS gates, at half the PMOS width, lose a larger share of their
+swing to it. The 2f currents of the two pairs then differ and flow as common mode into
+the loads. The feeds were folded with their gate end at the far edge of the DC block,
+the input blocks moved closer, and C1 and C3 placed 2 um apart, which brought g1 to
+12.1 fF and g3 to 17.0 fF.
+
+dn padding sized on the extracted core
+--------------------------------------
+
+With C10 at 7.3 um, as sized on the schematic, the extracted imbalance was 1.26 dB at
+slow_hot and 1.19 dB at slow_cold, with outp the larger. A sweep of C10 in the
+extracted netlist put the lowest worst-corner imbalance near 5.5 um, which is now
+drawn. The imbalance moves by about 0.025 dB per fF of padding, so C10 must follow any
+change of the dp or dn wiring.
+
+rppd drawn without its marker layer
+-----------------------------------
+
+Magic writes rppd without the EXTBlock layer, so LVS found no R5 and R6.
+layout/extblock.py adds EXTBlock 0.18 um round each rppd body after Magic has written
+the GDS.
+
+First DRC errors of the drawn core
+----------------------------------
+
+Small via landings broke the minimum area of metal2 to metal4, so each via stack pads
+its inner metals. The metal bands of the M9 row came within 0.165 um of its gate pads,
+so the bands are clamped below the pads. A TopVia1 landing of 1.26 um sat on a
+narrower end of a TopMetal1 branch, which now covers the landing.
+
+Tail row wider than the transistor block
+----------------------------------------
+
+Widening M9 to 48 fingers drew it as one strip of 42.5 um, about twice the M3 row, 14 um
+past the substrate ties and under C7 and C8. Fewer, wider fingers would have fitted,
+but M9 mirrors the 2.5 um fingers of its replica MT. In an operating-point check, 24
+fingers of 5 um carried 16 to 25 % and 16 of 7.5 um 29 to 45 % more current than 48 of
+2.5 um at the same vtail. M9 is now three rows of 16 fingers with substrate ties on
+both sides. One row stays between M5 and M1, and two lie below the PMOS rows, so the
+dp and dn trunks keep their length. The cell grew from 12925 to 14095 um2, dp kept
+47.8 fF and dn gained 0.2 fF.
+
+Feed-resistor fault lost on the extracted core
+----------------------------------------------
+
+Once doubler_core had its layout key, the feed-resistor fault patched only the
+schematic, which the benches no longer simulate, so return loss stayed met. The patch
+now draws the feeds in rppd in the layout script too, and the fault rebuilds the
+netlist and the layout. LVS still matches, and return loss falls to about -5.2 dB at
+every corner.
