@@ -271,3 +271,15 @@ schematic, which the benches no longer simulate, so return loss stayed met. The 
 now draws the feeds in rppd in the layout script too, and the fault rebuilds the
 netlist and the layout. LVS still matches, and return loss falls to about -5.2 dB at
 every corner.
+
+Schematic imbalance after C10 was sized on the extracted core
+-------------------------------------------------------------
+
+With the estimated wire loads gone from doubler_core and C10 cut to 5.5 um against the
+extracted capacitance, the schematic alone shows 1.20 dB of imbalance at typical and
+1.36 dB at fast_cold, while the extracted core gives 0.32 and 0.40 dB (``signoff sim
+--schematic`` against the whole sign-off run). The extracted single fingers carry more
+fringe capacitance than the schematic's multi-finger devices, and more of it on dn's
+side relative to its padding, so the schematic no longer predicts the balance. The
+specification holds imbalance to the extracted core. Work on the schematic alone must
+take C10 from the layout, not from a schematic sweep.
