@@ -278,8 +278,8 @@ Schematic imbalance after C10 was sized on the extracted core
 With the estimated wire loads gone from doubler_core and C10 cut to 5.5 um against the
 extracted capacitance, the schematic alone shows 1.20 dB of imbalance at typical and
 1.36 dB at fast_cold, while the extracted core gives 0.32 and 0.40 dB (``signoff sim
---schematic`` against the whole sign-off run). The extracted single fingers carry more
-fringe capacitance than the schematic's multi-finger devices, and more of it on dn's
-side relative to its padding, so the schematic no longer predicts the balance. The
+--schematic`` against the whole sign-off run). The extracted core differs from the
+schematic in its drawn wiring and in the fringe capacitance of its single fingers, and
+we did not split the two, so the schematic no longer predicts the balance. The
 specification holds imbalance to the extracted core. Work on the schematic alone must
 take C10 from the layout, not from a schematic sweep.
