@@ -22,7 +22,6 @@ PERIODS = 16
 # vectors that the decks write
 TONE = "v(fmark)"
 POWER = "v(pmark)"
-SUPPLY = "v(vsup)"
 GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
 BAND = "v(bmark)"
 SUPPLY_V, SUPPLY_I, TANK_I = "v(vsup)", "i(vsup)", "i(l.xdut.xl3.l1)"
@@ -72,8 +71,8 @@ def tone_number(record):
 
 
 def centre(records):
-    """Number of the record whose tone is nearest the centre frequency."""
-    return tone_number(min(records, key=lambda record: abs(record.tone - CENTRE_HZ)))
+    """The record whose tone is nearest the centre frequency."""
+    return min(records, key=lambda record: abs(record.tone - CENTRE_HZ))
 
 
 def output_diff(record):
@@ -127,7 +126,7 @@ def settling_time(time, signal, tone, start, periods=PERIODS):
 def function_bench(records):
     (record,) = records
     diff = record.vector("v(outp)") - record.vector("v(outn)")
-    start = ramp_end(record.time, record.vector(SUPPLY))
+    start = ramp_end(record.time, record.vector(SUPPLY_V))
     return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
             "settle_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
 
@@ -163,8 +162,8 @@ def cg_bench(records):
         gains[number] = conversion_gain_db(output_diff(record)[2], record.constant(POWER), LOAD_OHMS)
         imbalances[number] = imbalance_db(record.phasors(record.vector("v(outp)"))[2],
                                           record.phasors(record.vector("v(outn)"))[2])
-    middle = centre(records)
-    record = next(record for record in records if tone_number(record) == middle)
+    record = centre(records)
+    middle = tone_number(record)
     gate = record.phasors(record.vector(GATE_P) - record.vector(GATE_N))[1]
     return {**supply_figures(record),
             "cg_db": gains[middle],
@@ -195,7 +194,7 @@ def rl_bench(records):
         current = record.phasors(((sp - inp) - (sn - inn)) / (2 * SOURCE_OHMS))[1]
         losses[number] = return_loss_db(voltage, current, DIFF_Z0_OHMS)
         impedances[number] = voltage / current
-    middle = impedances[centre(records)]
+    middle = impedances[tone_number(centre(records))]
     return {"rl_db": worst(losses, "return_loss")[1],
             **{f"rl_db_{number}": loss for number, loss in losses.items()},
             "zin_re_ohm": float(middle.real),
