@@ -16,7 +16,11 @@ and M3 at 44 to 81 uA over the four corners.
                                                         L3 0.42 nH, tank at 24 GHz
  inn ----mmm---- xn --C2--> M2 (vbn via R2)             |
            L2 2.0 nH   '--C4--> M4 (vbp via R4)  M1/M2 drains = dn --||-- outn -> 50 ohm
-                   ## Results
+                                                                       C6
+        M5..M8 cross-coupled across dp/dn, M9 tail    replica_bias: iref -> vbn, vbp, vbnr, vtail
+```
+
+## Results
 
 doubler_core is drawn in Magic (layout/doubler_core.tcl) and every figure in the first
 columns below comes from the whole doubler with doubler_core extracted from that layout
@@ -45,10 +49,12 @@ model scales the outer fringe capacitance with 1/ng, so the single fingers that 
 extracts carry more gate-drain fringe than the multi-finger devices of the schematic. In
 a trial on the layout before M9 was folded, the extracted netlist with its fingers merged
 into multi-finger devices gave -3.1 dB at typical, as the schematic does (see the design
-notes). The sign-off keeps Magic's single fingers, the pessimistic view. The schematic's imbalance misses its limit at typical (1.20 dB) and
-fast_cold (1.36 dB), because the dn padding C10 is sized against the extracted dp and dn
-capacitance and the schematic no longer carries estimated wire loads for the core. The
-specification holds imbalance to the extracted core, where it is met at every corner.
+notes). The sign-off keeps Magic's single fingers, the pessimistic view.
+
+The schematic's imbalance misses its limit at typical (1.20 dB) and fast_cold
+(1.36 dB), because the dn padding C10 is sized against the extracted core and the
+schematic no longer carries estimated wire loads for the core. The specification holds
+imbalance to the extracted core, where it is met at every corner.
 
 The function bench ramps the supply and the reference in 5 ns and then measures the 2f
 tone. The bias settles, to within 0.5 dB of the final 2f amplitude, 9.5 to 14.3 ns
