@@ -87,10 +87,6 @@ three rows of 16 fingers. The kit's KLayout deck finds no DRC error, and LVS mat
 
 ![doubler_core as drawn](doc/layout.png)
 
-l agreement to
-the extracted core. Those rows stand in signoff/pending until doubler_core is drawn and
-extracted, together with the model and the datasheet.
-
 ## Set-up
 
 The project needs ngspice, xschem, Magic, KLayout, the ihp-sg13g2 kit under
