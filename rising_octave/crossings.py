@@ -188,6 +188,7 @@ def conditions(folder):
 def crossing(folder, rows):
     """Conditions and figures of one crossing, or CrossingError for anything missing or unparsed."""
     entries = read_values(folder)
+    simulated = {bench: views(folder, bench) for bench in BENCHES}
     results = []
     for figure, bench, name, source in FIGURES:
         row = rows[figure]
@@ -202,9 +203,9 @@ def crossing(folder, rows):
                 raise CrossingError(f"{path}: {figure} is missing")
             value = number(printed[figure], f"{path}: {figure}")
             if not matches:
-                raise CrossingError(f"{folder}: no {name} row in spec/values.csv to say which netlist made {figure}")
+                raise CrossingError(f"{folder}: no {name} row in spec/values.csv beside {figure}")
         results.append({"figure": f"{bench}.{figure}", "value": value, "row": row,
-                        "met": meets(value, row), "netlist": views(folder, bench)})
+                        "met": meets(value, row), "netlist": simulated[bench]})
     return {"name": Path(folder).name, "where": entries[0]["where"], **conditions(folder), "figures": results}
 
 
@@ -258,8 +259,8 @@ def render(crossings, config):
     out += ["", "Figures", "-------", "",
             *paragraph("cg_db is the centre tone (24.12 GHz out) and is held to the conversion_gain limit. "
                        "The specification bounds DC power at the typical corner only, and pdc_mw is shown "
-                       "against that limit for reference. Where a bench prints a figure more than once "
-                       "(pdc_mw, once a tone), the table gives the worst.")]
+                       "against that limit for reference. Where a run gives a figure more than once, the "
+                       "table gives the worst.")]
     out += table(["Crossing", "Figure", "Value", "Limit", "Result"],
                  [[item["name"], result["figure"], f"{result['value']:.2f}", limit_text(result["row"]),
                    "met" if result["met"] else "missed"]

@@ -10,7 +10,7 @@ CONFIG = "crossings/doubler.toml"
 WHERE = "fast_cold temp=105.0 vdd=1.08"
 TITLE = "* run at ff, 1.08 V, 105 C, res bcs, cap bcs, hbt bcs"
 
-# row, value as printed; dc_power comes once a tone
+# row, value as printed; dc_power three times, so that the worst is picked
 VALUES = [
     ("conversion_gain", "-4.0671", "dB"),
     ("amplitude_imbalance", "0.392", "dB"),
