@@ -10,13 +10,13 @@ cg: conversion gain at three tones across the band, imbalance and DC power
 Vband bmark 0 {band}
 
 .control
-save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
+save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
 foreach index 1 2 3
   if band_edges > 0 | $index = 2
     alterparam tone = $index
     reset
     tran 1p 6.4n 0 4p
-    write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
+    write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
   end
 end
 .endc

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from rising_octave import rawfile
 from rising_octave.figures import conversion_gain_db, imbalance_db, rejection_db, return_loss_db, worst
@@ -26,6 +27,21 @@ GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
 BAND = "v(bmark)"
 SUPPLY_V, SUPPLY_I, TANK_I = "v(vsup)", "i(vsup)", "i(l.xdut.xl3.l1)"
 DRAIN_P, DRAIN_N = "v(xdut.dp)", "v(xdut.dn)"
+CORE_SUPPLY, TAIL = "v(vdd)", "v(xdut.xcore.tail)"
+
+# gate, drain and source of each core device, None for vss; the extracted netlist
+# renumbers the devices, so they are reached through the nets that keep their names
+DEVICES = {
+    "m1": ("v(xdut.xcore.g1)", DRAIN_N, None),
+    "m2": ("v(xdut.xcore.g2)", DRAIN_N, None),
+    "m3": ("v(xdut.xcore.g3)", DRAIN_P, CORE_SUPPLY),
+    "m4": ("v(xdut.xcore.g4)", DRAIN_P, CORE_SUPPLY),
+    "m5": ("v(xdut.xcore.g5)", DRAIN_P, TAIL),
+    "m6": ("v(xdut.xcore.g6)", DRAIN_N, TAIL),
+    "m7": (DRAIN_N, DRAIN_P, CORE_SUPPLY),
+    "m8": (DRAIN_P, DRAIN_N, CORE_SUPPLY),
+}
+PEAK_POINTS_PER_PERIOD = 256
 
 # settling of the function bench
 SETTLE_DB = 0.5
@@ -63,6 +79,18 @@ class Record:
     def average(self, signal):
         """Mean over the coherent window."""
         return float(self.phasors(signal)[0].real)
+
+    def peak(self, signal):
+        """Largest magnitude over the coherent window, from a spline through the time points."""
+        stop = self.time[-1]
+        start = stop - PERIODS / self.tone
+        keep = np.concatenate(([True], np.diff(self.time) != 0))
+        time, signal = self.time[keep], np.asarray(signal)[keep]
+        if time[0] > start:
+            raise ValueError(f"{self.path}: record starts after the {PERIODS}-period window")
+        first = max(np.searchsorted(time, start, side="right") - 1, 0)
+        grid = np.linspace(start, stop, PERIODS * PEAK_POINTS_PER_PERIOD + 1)
+        return float(np.max(np.abs(CubicSpline(time[first:], signal[first:])(grid))))
 
 
 def tone_number(record):
@@ -147,6 +175,20 @@ def supply_figures(record):
             "dp_minus_dn_mv": 1e3 * record.average(record.vector(DRAIN_P) - record.vector(DRAIN_N))}
 
 
+def device_voltages(record):
+    """Peak gate-source and gate-drain voltage of M1 to M8 over the window, the worst of each first."""
+    def node(name):
+        return np.zeros(len(record.time)) if name is None else record.vector(name)
+
+    peaks = {}
+    for device, (gate, drain, source) in DEVICES.items():
+        peaks[f"vgs_peak_{device}_v"] = record.peak(node(gate) - node(source))
+        peaks[f"vgd_peak_{device}_v"] = record.peak(node(gate) - node(drain))
+    return {"vgs_peak_v": max(value for name, value in peaks.items() if name.startswith("vgs")),
+            "vgd_peak_v": max(value for name, value in peaks.items() if name.startswith("vgd")),
+            **peaks}
+
+
 def cg_files(folder):
     """The three tones, or the centre tone alone from a run with band = 0."""
     centre_file = Path(folder) / "cg_2.raw"
@@ -171,7 +213,8 @@ def cg_bench(records):
             "imbalance_db": imbalances[middle],
             "imbalance_max_db": worst(imbalances, "imbalance")[1],
             "gate_swing_v": float(abs(gate)) / 2,
-            **{f"cg_db_{number}": gain for number, gain in gains.items()}}
+            **{f"cg_db_{number}": gain for number, gain in gains.items()},
+            **device_voltages(record)}
 
 
 def fr_bench(records):

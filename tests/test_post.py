@@ -166,6 +166,22 @@ SUPPLY = {"v(vsup)": [1.2, 0], "i(vsup)": [-4e-3, -1e-3], "i(l.xdut.xl3.l1)": [3
           "v(xdut.dp)": [0.62, 0.1], "v(xdut.dn)": [0.60, -0.1]}
 SUPPLY_FIGURES = {"pdc_mw": 4.8, "in_minus_ip_ma": -2.0, "dp_minus_dn_mv": 20.0}
 
+# core nets, fundamental in phase with dp (0.62 + 0.1 cos) and against dn (0.60 - 0.1 cos)
+CORE_NETS = {"v(vdd)": [1.2, 0], "v(xdut.xcore.tail)": [0.3, 0],
+             "v(xdut.xcore.g1)": [0.40, 0.5], "v(xdut.xcore.g2)": [0.40, -0.5],
+             "v(xdut.xcore.g3)": [0.70, 0.5], "v(xdut.xcore.g4)": [0.70, -0.5],
+             "v(xdut.xcore.g5)": [0.55, 0.2], "v(xdut.xcore.g6)": [0.55, -0.2]}
+
+# M1: g1 = 0.40 + 0.5 cos to vss, and g1 - dn = -0.20 + 0.6 cos
+# M3: g3 - vdd = -0.50 + 0.5 cos, and g3 - dp = 0.08 + 0.4 cos
+# M5: g5 - tail = 0.25 + 0.2 cos, and g5 - dp = -0.07 + 0.1 cos
+# M7: dn - vdd = -0.60 - 0.1 cos, and dn - dp = -0.02 - 0.2 cos
+DEVICE_FIGURES = {"vgs_peak_v": 1.00, "vgd_peak_v": 0.80,
+                  "vgs_peak_m1_v": 0.90, "vgd_peak_m1_v": 0.80, "vgs_peak_m2_v": 0.90, "vgd_peak_m2_v": 0.60,
+                  "vgs_peak_m3_v": 1.00, "vgd_peak_m3_v": 0.48, "vgs_peak_m4_v": 1.00, "vgd_peak_m4_v": 0.68,
+                  "vgs_peak_m5_v": 0.45, "vgd_peak_m5_v": 0.17, "vgs_peak_m6_v": 0.45, "vgd_peak_m6_v": 0.15,
+                  "vgs_peak_m7_v": 0.70, "vgd_peak_m7_v": 0.22, "vgs_peak_m8_v": 0.68, "vgd_peak_m8_v": 0.22}
+
 
 def write_cg(folder, worst_last=True, swap=False, band=1):
     # per tone: outp and outn 2f peaks, available input power
@@ -176,7 +192,7 @@ def write_cg(folder, worst_last=True, swap=False, band=1):
         if band == 0 and number != 2:
             continue
         gate = 0.4 if tone == CENTRE else 0.3
-        phasors = {**outputs(outp, outn, swap), **SUPPLY,
+        phasors = {**outputs(outp, outn, swap), **SUPPLY, **CORE_NETS,
                    "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
         write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2, band=band)
 
@@ -192,7 +208,7 @@ def test_cg_figures(tmp_path, capsys, worst_last, swap):
 
     assert status == 0
     assert figures == pytest.approx({
-        **SUPPLY_FIGURES,
+        **SUPPLY_FIGURES, **DEVICE_FIGURES,
         "cg_db": 0.9691,
         "cg_min_db": -6.9897,
         "imbalance_db": 0.0,
@@ -208,7 +224,7 @@ def test_cg_centre_tone_alone(tmp_path, capsys):
     status, figures, _ = run("cg", tmp_path, capsys)
 
     assert status == 0
-    assert figures == pytest.approx({**SUPPLY_FIGURES, "cg_db": 0.9691, "cg_min_db": 0.9691, "imbalance_db": 0.0,
+    assert figures == pytest.approx({**SUPPLY_FIGURES, **DEVICE_FIGURES, "cg_db": 0.9691, "cg_min_db": 0.9691, "imbalance_db": 0.0,
                                      "imbalance_max_db": 0.0, "gate_swing_v": 0.4, "cg_db_2": 0.9691}, abs=1e-4)
 
 
@@ -219,6 +235,32 @@ def test_cg_without_band_marker_fails(tmp_path, capsys):
     rawfile.write(tmp_path / "cg_2.raw", plots)
 
     assert_failed(*run("cg", tmp_path, capsys), r"'v\(bmark\)'")
+
+
+def test_cg_device_peaks_ignore_the_start(tmp_path, capsys):
+    # 1.5 V on g1 in the first two of 20 periods, before the 16-period window
+    write_cg(tmp_path, band=0)
+    path = tmp_path / "cg_2.raw"
+    plots = rawfile.read(path)
+    vectors = plots[0].vectors
+    vectors["v(xdut.xcore.g1)"] = np.where(vectors["time"] < 2 / CENTRE, 1.5, vectors["v(xdut.xcore.g1)"])
+    rawfile.write(path, plots)
+
+    status, figures, _ = run("cg", tmp_path, capsys)
+
+    assert status == 0
+    assert figures["vgs_peak_m1_v"] == pytest.approx(0.90, abs=1e-3)
+    assert figures["vgs_peak_v"] == pytest.approx(1.00, abs=1e-3)
+
+
+@pytest.mark.parametrize("net", ["v(xdut.xcore.tail)", "v(vdd)", "v(xdut.xcore.g4)"])
+def test_cg_without_core_net_fails(tmp_path, capsys, net):
+    write_cg(tmp_path, band=0)
+    plots = rawfile.read(tmp_path / "cg_2.raw")
+    del plots[0].vectors[net]
+    rawfile.write(tmp_path / "cg_2.raw", plots)
+
+    assert_failed(*run("cg", tmp_path, capsys), re.escape(f"'{net}'"))
 
 
 # fr
