@@ -6,7 +6,7 @@ PIN ?= 0
 FIN ?= 12.06e9
 SEED ?= 1
 
-.PHONY: all netlist venv typical cg fr test pytest signoff clean
+.PHONY: all netlist venv typical cg fr datasheet test pytest signoff clean
 
 all: netlist venv layout
 
@@ -34,6 +34,17 @@ cg: netlist venv layout
 # two mismatch samples from the draw SEED
 fr: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
+
+# doc/datasheet.rst and its plots, from the whole sign-off runs of both configurations and
+# the long records of make model at LONG_CORNERS. Folders of signoff sim named in
+# DATASHEET_SIMS take the place of the same bench and corner in the whole run.
+LONG_CORNERS ?= typical
+DATASHEET_SIMS ?=
+
+datasheet: venv
+	$(PYTHON) -m rising_octave.datasheet --signoff build/signoff/doubler --core build/signoff/doubler_core \
+	    --model build/model --long-corners $(LONG_CORNERS) $(addprefix --sim ,$(DATASHEET_SIMS)) \
+	    --output doc/datasheet.rst
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

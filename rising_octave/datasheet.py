@@ -1,0 +1,911 @@
+"""Datasheet of the doubler, from the sign-off runs and the model's records."""
+
+import argparse
+import csv
+import hashlib
+import io
+import json
+import math
+import os
+import re
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+from rising_octave.crossings import FIGURE_LINE, CELL_HEADER, limit_text, meets, paragraph, table  # noqa: E402
+
+COMMAND = "make datasheet"
+CONFIG = "signoff/doubler.toml"
+CORE_CONFIG = "signoff/doubler_core.toml"
+CORE = "doubler_core"
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic", "layout"}
+SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
+
+# Gate oxide rating of the thin-oxide MOS, the kit's own figure. No separate gate-drain
+# figure is given, so the same oxide limit is applied to Vgd.
+RATING_V = 1.65
+RATING_SOURCE = ("the kit's SG13G2 Process Specification, Rev. 1.2, sections 2.1 (NMOS) and 2.2 (PMOS), "
+                 "which state VGS <= 1.65 V at 125 C for the thin-oxide devices (sg13_lv)")
+LETTER = ("the IEICE Electronics Express letter of 2017 on a 48 GHz frequency doubler in 65 nm CMOS with a "
+          "complementary push-push structure and negative resistance")
+
+# cg's three tones, input offsets from fin = 12.06 GHz
+TONE_OFFSETS_HZ = {1: -185e6, 2: 0.0, 3: 190e6}
+CENTRE_HZ = 12.06e9
+
+DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
+CG_FIGURES = (["pdc_mw", "in_minus_ip_ma", "cg_db_1", "cg_db_2", "cg_db_3", "vgs_peak_v", "vgd_peak_v"]
+              + [f"{kind}_peak_{device}_v" for device in DEVICES for kind in ("vgs", "vgd")])
+PARAMETERS = ["kn_a_per_v2", "kp_a_per_v2", "vtn_v", "vtp_v", "rds_ohm", "cp_ff", "cn_ff", "rn_ohm",
+              "rn_driven_ohm", "rp_ohm", "rl_ohm", "gate_swing_n_v", "gate_swing_p_v"]
+CURRENTS = ["nmos_pair_idle", "pmos_pair_idle", "tail"]
+MARGIN_TOLERANCE = 0.01
+MODEL_SAMPLES = 200
+TRANSISTOR_SAMPLES = 20
+TRANSISTOR_POWERS = 5
+
+PLOT_SIZE = (6, 4)
+PLOT_DPI = 100
+PLOTS = {"frequency": "datasheet_gain_frequency.png", "power": "datasheet_gain_power.png",
+         "rejection": "datasheet_rejection.png"}
+LAYOUT_PICTURE = "layout.png"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# READING
+
+def number(value, where):
+    try:
+        result = float(value)
+    except ValueError:
+        raise DatasheetError(f"{where}: '{value}' is not a number") from None
+    if not math.isfinite(result):
+        raise DatasheetError(f"{where}: {value} is not a finite figure")
+    return result
+
+
+def json_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"{where}: {value!r} is not a number")
+    return number(value, where)
+
+
+def numbers(values, where, length=None):
+    if not isinstance(values, list) or not values:
+        raise DatasheetError(f"{where}: expected a list of numbers")
+    if length is not None and len(values) != length:
+        raise DatasheetError(f"{where}: {len(values)} values, expected {length}")
+    return [json_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
+
+
+def read_json(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not a JSON object")
+    return data
+
+
+def field(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise DatasheetError(f"{where}: no '{key}'")
+    return data[key]
+
+
+def configuration(config, root):
+    """Rows by name and corners in order, from config and the files it includes."""
+    rows, corners = {}, []
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(Path(root) / path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        includes = data.get("include", [])
+        pending.extend(Path(name) for name in ([includes] if isinstance(includes, str) else includes))
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+        corners += data.get("corner", [])
+    if not rows or not corners:
+        raise DatasheetError(f"{config}: no specification rows or no corners")
+    return rows, corners
+
+
+# RUN FOLDERS
+
+class Run:
+    """The records of one signoff run or signoff sim folder."""
+
+    def __init__(self, folder, corners, simulation=False):
+        self.folder = Path(folder)
+        self.corners = corners
+        self.simulation = simulation
+        self.values = self.read_values()
+        self.benches = self.read_benches()
+        self.report = None if simulation else read_json(self.folder / "report.json")
+        self.key = ""
+
+    def corner_of(self, text, where):
+        if text not in self.corners:
+            raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
+        return text
+
+    def read_values(self):
+        path = self.folder / "spec" / "values.csv"
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.DictReader(handle)
+                if reader.fieldnames != VALUES_COLUMNS:
+                    raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+                lines = list(reader)
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+
+        values = {}
+        for line_number, line in enumerate(lines, 2):
+            place = f"{path}:{line_number}"
+            if None in line or any(line[column] is None for column in VALUES_COLUMNS):
+                raise DatasheetError(f"{place}: not {len(VALUES_COLUMNS)} columns")
+            if line["netlist"] not in NETLISTS:
+                raise DatasheetError(f"{place}: netlist '{line['netlist']}' is neither schematic nor layout")
+            sample = SAMPLE_WHERE.match(line["where"])
+            corner = self.corner_of(sample["corner"] if sample else line["where"], place)
+            values.setdefault((line["row"], corner), []).append(number(line["value"], place))
+        if not values:
+            raise DatasheetError(f"{path}: no figures")
+        return values
+
+    def read_benches(self):
+        """Run folders of each bench at each corner."""
+        benches = {}
+        spec = self.folder / "spec"
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+                sample = SAMPLE_DIRECTORY.match(run.name)
+                corner = self.corner_of(sample["corner"] if sample else run.name, run)
+                benches.setdefault((bench.name, corner), []).append(run)
+        return benches
+
+    def label(self):
+        if self.simulation:
+            benches = sorted({bench for bench, _ in self.benches})
+            corners = [corner for corner in self.corners if any(key[1] == corner for key in self.benches)]
+            return f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(corners)}"
+        name = field(self.report, "name", self.folder / "report.json")
+        verdict = field(self.report, "verdict", self.folder / "report.json")
+        skipped = field(self.report, "not_run", self.folder / "report.json")
+        text = f"signoff run signoff/{name}.toml, verdict {verdict}"
+        if skipped:
+            text += f", partial (not run: {', '.join(skipped)})"
+        return text
+
+    def changed_inputs(self, root):
+        """Inputs whose files differ from the run's record of them, built files left out."""
+        inputs = field(self.report, "inputs", self.folder / "report.json")
+        changed = []
+        for name, digest in sorted(inputs.items()):
+            path = Path(root) / name
+            if Path(os.path.normpath(name)).parts[0] == "build":
+                continue
+            try:
+                current = hashlib.sha256(path.read_bytes()).hexdigest()
+            except OSError:
+                current = None
+            if current != digest:
+                changed.append(os.path.normpath(name))
+        return changed
+
+
+def views(directories):
+    """Each cell of the runs as schematic or extracted, from the header above its .subckt."""
+    found = set()
+    for directory in directories:
+        path = directory / "cells.spice"
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        cells = {}
+        for index, line in enumerate(lines):
+            if not line.lower().startswith(".subckt"):
+                continue
+            name = line.split()[1]
+            match = CELL_HEADER.match(lines[index - 1]) if index else None
+            if not match or match["name"] != name:
+                raise DatasheetError(f"{path}:{index + 1}: no header line names the view of {name}")
+            cells[name] = "extracted" if match["extracted"] else "schematic"
+        if CORE not in cells:
+            raise DatasheetError(f"{path}: no {CORE}")
+        found.add(tuple(sorted(cells.items())))
+    if len(found) != 1:
+        raise DatasheetError(f"{directories[0].parent}: the runs simulated different views")
+    return dict(found.pop())
+
+
+def view_mark(cells):
+    return "extracted" if cells[CORE] == "extracted" else "schematic"
+
+
+def view_text(cells):
+    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != CORE))
+
+
+class Records:
+    """Every record the datasheet reads, each from the last run that holds it."""
+
+    def __init__(self, signoff, core, sims, model_folder, long_corners, root):
+        self.root = root
+        self.rows, corner_list = configuration(CONFIG, root)
+        self.core_rows, _ = configuration(CORE_CONFIG, root)
+        self.corner_list = corner_list
+        self.corners = [corner["name"] for corner in corner_list]
+        self.signoff = Run(signoff, self.corners)
+        self.core = Run(core, self.corners)
+        self.sims = [Run(folder, self.corners, simulation=True) for folder in sims]
+        self.runs = [self.signoff, *self.sims]
+        for number_, run in enumerate([self.signoff, self.core, *self.sims], 1):
+            run.key = f"R{number_}"
+        for run, name in ((self.signoff, "doubler"), (self.core, CORE)):
+            if field(run.report, "name", run.folder / "report.json") != name:
+                raise DatasheetError(f"{run.folder}: a run of {run.report['name']}, expected {name}")
+        self.model_folder = Path(model_folder)
+        self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
+                     for index, corner in enumerate(long_corners)}
+
+    def source(self, bench, corner):
+        for run in reversed(self.runs):
+            if (bench, corner) in run.benches:
+                return run
+        raise DatasheetError(f"no run of bench {bench} at {corner} in "
+                             f"{', '.join(str(run.folder) for run in self.runs)}")
+
+    def row_values(self, name, corner):
+        bench = self.rows[name]["figure"].split(".")[0]
+        run = self.source(bench, corner)
+        if (name, corner) not in run.values:
+            raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: no {name} at {corner}")
+        return run.values[(name, corner)], run
+
+    def bench_views(self, bench, corner):
+        run = self.source(bench, corner)
+        return views(run.benches[(bench, corner)])
+
+    def post(self, bench, corner, names):
+        run = self.source(bench, corner)
+        (directory, *more) = run.benches[(bench, corner)]
+        if more:
+            raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")
+        path = directory / "post.log"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        printed = {}
+        for line in text.splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                if match["name"] in printed:
+                    raise DatasheetError(f"{path}: {match['name']} printed twice")
+                printed[match["name"]] = match["value"]
+        figures = {}
+        for name in names:
+            if name not in printed:
+                raise DatasheetError(f"{path}: {name} is missing")
+            figures[name] = number(printed[name], f"{path}: {name}")
+        return figures, run
+
+    def model(self, corner):
+        run = self.source("model", corner)
+        (directory, *more) = run.benches[("model", corner)]
+        if more:
+            raise DatasheetError(f"{run.folder}: model ran more than once at {corner}")
+        return ModelRecord(directory / "model.json", corner), run
+
+
+class ModelRecord:
+    """model.json of one corner."""
+
+    def __init__(self, path, corner):
+        data = read_json(path)
+        where = str(path)
+        if field(data, "corner", where) != corner:
+            raise DatasheetError(f"{where}: corner '{data['corner']}', expected '{corner}'")
+        self.netlist = field(data, "netlist", where)
+        if self.netlist not in ("extracted", "schematic"):
+            raise DatasheetError(f"{where}: netlist '{self.netlist}' is neither extracted nor schematic")
+        parameters = field(data, "parameters", where)
+        self.parameters = {name: json_number(field(parameters, name, where), f"{where}: {name}")
+                           for name in PARAMETERS}
+        margin = field(data, "margin", where)
+        self.margin = {name: json_number(field(margin, name, where), f"{where}: margin {name}")
+                       for name in ("idle", "driven")}
+        currents = field(data, "currents_ma", where)
+        self.currents = {name: json_number(field(currents, name, where), f"{where}: {name}") for name in CURRENTS}
+        self.gain = {name: json_number(field(data, name, where), f"{where}: {name}")
+                     for name in ("cg_model_db", "cg_transistor_db", "cg_error_db")}
+        for state, resistance in (("idle", "rn_ohm"), ("driven", "rn_driven_ohm")):
+            expected = abs(self.parameters[resistance]) / self.load_ohms()
+            if abs(self.margin[state] - expected) > MARGIN_TOLERANCE * expected:
+                raise DatasheetError(f"{where}: {state} margin {self.margin[state]:.4g} is not abs(RN) / "
+                                     f"(RDS || RP || RL) = {expected:.4g}")
+        curve = field(data, "gain_vs_output_frequency", where)
+        self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
+        self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
+
+    def load_ohms(self):
+        """RDS || RP || RL."""
+        values = [self.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm")]
+        if min(values) <= 0:
+            raise DatasheetError(f"RDS, RP and RL must be positive, got {values}")
+        return 1 / sum(1 / value for value in values)
+
+
+class LongRecords:
+    """gain_vs_pin.json and rejection.json of one corner, from make model."""
+
+    def __init__(self, folder, corner, key):
+        self.corner, self.key = corner, key
+        path = folder / "gain_vs_pin.json"
+        data = read_json(path)
+        self.check_corner(data, path)
+        self.pin_dbm = numbers(field(data, "pin_dbm", path), f"{path}: pin_dbm")
+        self.model_db = numbers(field(data, "model_db", path), f"{path}: model_db", len(self.pin_dbm))
+        self.transistor_pin_dbm = numbers(field(data, "transistor_pin_dbm", path), f"{path}: transistor_pin_dbm",
+                                          TRANSISTOR_POWERS)
+        self.transistor_db = numbers(field(data, "transistor_db", path), f"{path}: transistor_db", TRANSISTOR_POWERS)
+        self.power_run = self.text(data, "transistor_run", path)
+
+        path = folder / "rejection.json"
+        data = read_json(path)
+        self.check_corner(data, path)
+        self.rejection_model_db = numbers(field(data, "model_db", path), f"{path}: model_db", MODEL_SAMPLES)
+        self.rejection_transistor_db = numbers(field(data, "transistor_db", path), f"{path}: transistor_db",
+                                               TRANSISTOR_SAMPLES)
+        self.seed = field(data, "seed", path)
+        if isinstance(self.seed, bool) or not isinstance(self.seed, int):
+            raise DatasheetError(f"{path}: seed {self.seed!r} is not a whole number")
+        self.rejection_run = self.text(data, "transistor_run", path)
+
+    def check_corner(self, data, path):
+        if field(data, "corner", path) != self.corner:
+            raise DatasheetError(f"{path}: corner '{data['corner']}', expected '{self.corner}'")
+
+    @staticmethod
+    def text(data, key, path):
+        value = field(data, key, path)
+        if not isinstance(value, str) or not value.strip():
+            raise DatasheetError(f"{path}: '{key}' is not a run")
+        return value.strip()
+
+
+# FIGURES
+
+def worst(values, row):
+    return max(values) if "max" in row else min(values)
+
+
+def specification_lines(records):
+    """Row, corner, value, limit, result, view and run of every row at each of its corners."""
+    lines = []
+    for name, row in records.rows.items():
+        bench = row["figure"].split(".")[0]
+        for corner in row.get("corners", records.corners):
+            values, run = records.row_values(name, corner)
+            samples = row.get("samples")
+            if samples and len(values) != samples:
+                raise DatasheetError(f"{run.folder}: {len(values)} samples of {name} at {corner}, "
+                                     f"the specification asks for {samples}")
+            value = worst(values, row)
+            if bench == "model":
+                model, _ = records.model(corner)
+                view = f"model against {model.netlist}"
+            else:
+                view = view_mark(records.bench_views(bench, corner))
+            lines.append({"row": name, "corner": corner, "value": value, "unit": row.get("unit", ""),
+                          "limit": limit_text(row), "met": meets(value, row), "stretch": row.get("stretch", False),
+                          "samples": len(values) if samples else None, "view": view, "run": run.key})
+    return lines
+
+
+def format_value(value, unit):
+    return f"{value:.2f} {unit}".rstrip()
+
+
+def result_text(line):
+    text = "met" if line["met"] else "missed"
+    return f"{text} (stretch)" if line["stretch"] else text
+
+
+def core_lines(records):
+    """Rows of the drawn core's own configuration, and its DRC and LVS checks."""
+    lines = []
+    for name, row in records.core_rows.items():
+        for corner in row.get("corners", records.corners):
+            if (name, corner) not in records.core.values:
+                raise DatasheetError(f"{records.core.folder / 'spec' / 'values.csv'}: no {name} at {corner}")
+            value = worst(records.core.values[(name, corner)], row)
+            lines.append([name, corner, format_value(value, row.get("unit", "")), limit_text(row),
+                          "met" if meets(value, row) else "missed", records.core.key])
+    checks = field(records.core.report, "checks", records.core.folder / "report.json")
+    skipped = records.core.report["not_run"]
+    drawn = []
+    for check in ("drc", "lvs"):
+        if check in skipped:
+            drawn.append([check.upper(), f"not run in {records.core.key}"])
+            continue
+        entry = field(checks, check, records.core.folder / "report.json")
+        status = field(entry, "status", records.core.folder / "report.json")
+        texts = "; ".join(item["text"] for item in entry.get("items", []) if item.get("text"))
+        drawn.append([check.upper(), f"{status}, {texts}" if texts else status])
+    return lines, drawn
+
+
+def margin_lines(records):
+    lines = []
+    for corner in records.corners:
+        model, run = records.model(corner)
+        load = model.load_ohms()
+        lines.append({"corner": corner, "rds": model.parameters["rds_ohm"], "rp": model.parameters["rp_ohm"],
+                      "rl": model.parameters["rl_ohm"], "load": load, "rn": model.parameters["rn_ohm"],
+                      "rn_driven": model.parameters["rn_driven_ohm"], "idle": model.margin["idle"],
+                      "driven": model.margin["driven"], "netlist": model.netlist, "run": run.key})
+    return lines
+
+
+def current_lines(records):
+    lines = []
+    for corner in records.corners:
+        model, model_run = records.model(corner)
+        cg, cg_run = records.post("cg", corner, ["pdc_mw", "in_minus_ip_ma"])
+        function, function_run = records.post("function", corner, ["settle_ns"])
+        lines.append({"corner": corner, **model.currents, **cg, **function,
+                      "runs": sorted({model_run.key, cg_run.key, function_run.key}),
+                      "model_netlist": model.netlist,
+                      "cg_view": view_mark(records.bench_views("cg", corner)),
+                      "function_view": view_mark(records.bench_views("function", corner))})
+    return lines
+
+
+def voltage_lines(records):
+    lines = []
+    for corner in records.corners:
+        figures, run = records.post("cg", corner, CG_FIGURES)
+        lines.append({"corner": corner, "figures": figures, "run": run.key,
+                      "view": view_mark(records.bench_views("cg", corner))})
+    return lines
+
+
+# PLOTS
+
+def png(figure):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+    pyplot.close(figure)
+    return buffer.getvalue()
+
+
+def footnote(figure, text):
+    lines = textwrap.wrap(text, 120)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom", ha="left")
+    return 0.03 + 0.03 * len(lines)
+
+
+def frequency_plot(records):
+    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    runs = set()
+    for index, corner in enumerate(records.corners):
+        model, model_run = records.model(corner)
+        cg, cg_run = records.post("cg", corner, ["cg_db_1", "cg_db_2", "cg_db_3"])
+        runs |= {model_run.key, cg_run.key}
+        colour = f"C{index}"
+        axes.plot([value / 1e9 for value in model.frequency_hz], model.gain_db, color=colour,
+                  label=f"{corner}, model")
+        axes.plot([2 * (CENTRE_HZ + TONE_OFFSETS_HZ[tone]) / 1e9 for tone in (1, 2, 3)],
+                  [cg[f"cg_db_{tone}"] for tone in (1, 2, 3)], "o", color=colour,
+                  label=f"{corner}, extracted")
+    axes.axvspan(24.0, 24.25, color="0.9", zorder=0)
+    axes.set_xlabel("output frequency (GHz)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Conversion gain at 0 dBm input")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    bottom = footnote(figure, f"Lines: model. Points: transistors with doubler_core extracted, the cg bench's three "
+                              f"tones. Runs {', '.join(sorted(runs))}. Shaded: the 24.0 to 24.25 GHz carrier.")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    return png(figure)
+
+
+def power_plot(records):
+    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    runs = []
+    for index, (corner, long) in enumerate(records.long.items()):
+        colour = f"C{index}"
+        axes.plot(long.pin_dbm, long.model_db, color=colour, label=f"{corner}, model")
+        axes.plot(long.transistor_pin_dbm, long.transistor_db, "o", color=colour, label=f"{corner}, extracted")
+        runs.append(f"{long.key}; points: {long.power_run}")
+    axes.set_xlabel("available input power, differential (dBm)")
+    axes.set_ylabel("conversion gain at 24.12 GHz (dB)")
+    axes.set_title("Conversion gain against input power")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    bottom = footnote(figure, "Lines: model, " + "; ".join(runs) + ".")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    return png(figure)
+
+
+def rejection_plot(records):
+    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    limit = records.rows["fundamental_rejection"].get("min")
+    runs = []
+    for index, (corner, long) in enumerate(records.long.items()):
+        colour = f"C{index}"
+        axes.hist(long.rejection_model_db, bins=25, color=colour, alpha=0.5,
+                  label=f"{corner}, model, {MODEL_SAMPLES} samples")
+        axes.plot(long.rejection_transistor_db, [-0.6 - index * 0.6] * TRANSISTOR_SAMPLES, "|", color=colour,
+                  markersize=12, label=f"{corner}, extracted, {TRANSISTOR_SAMPLES} samples")
+        runs.append(f"{long.key} (seed {long.seed}); marks: {long.rejection_run}")
+    if limit is not None:
+        axes.axvline(limit, color="k", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
+    axes.set_xlabel("fundamental rejection at the differential output (dB)")
+    axes.set_ylabel("model samples")
+    axes.set_title("Fundamental rejection under mismatch, 0 dBm at 12.06 GHz")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    bottom = footnote(figure, "Histogram: model, " + "; ".join(runs) + ".")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    return png(figure)
+
+
+# DOCUMENT
+
+DIAGRAM = r"""           L1 2.0 nH              doubler_core                         C5
+ inp ----mmm---- xp --C1--> M1 (vbn via R1)     M3/M4 drains = dp --||-- outp -> 50 ohm
+              '----C3--> M3 (vbp via R3)                |
+                                                        L3 0.42 nH, tank at 24 GHz
+ inn ----mmm---- xn --C2--> M2 (vbn via R2)             |
+           L2 2.0 nH   '--C4--> M4 (vbp via R4)  M1/M2 drains = dn --||-- outn -> 50 ohm
+                                                                       C6
+        M5..M8 cross-coupled across dp/dn, M9 tail    replica_bias: iref -> vbn, vbp, vbnr, vtail"""
+
+PINS = [
+    ["inp, inn", "input", "12.0 to 12.125 GHz differential, 0 dBm available from 100 ohm"],
+    ["outp, outn", "output", "24.0 to 24.25 GHz, AC-coupled, each into 50 ohm to ground"],
+    ["iref", "input", "50 uA reference current into the replica bias"],
+    ["vdd", "supply", "1.08 to 1.32 V"],
+    ["vss", "supply", "ground"],
+]
+
+CONDITIONS = [
+    ["supply vdd", "1.08 to 1.32 V, 1.2 V nominal"],
+    ["junction temperature", "-40 to 105 C"],
+    ["input frequency", "12.0 to 12.125 GHz"],
+    ["input drive", "0 dBm available, differential, from 100 ohm"],
+    ["reference current", "50 uA, from the chip's bias block"],
+    ["loads", "50 ohm from each output to ground"],
+]
+
+
+def bullet(text):
+    lines = paragraph(text)[:-1]
+    return ["- " + lines[0], *("  " + line for line in lines[1:]), ""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def rows_table(header, lines):
+    return [*table(header, lines), ""]
+
+
+def runs_text(records):
+    runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
+    runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
+             for corner, long in records.long.items()]
+    return runs
+
+
+def header(records, command):
+    lines = [f".. Generated by {COMMAND} ({command}) with rising_octave/datasheet.py.",
+             ".. Do not edit by hand. Runs:"]
+    lines += [f"..   {key} {text}" for key, text in runs_text(records)]
+    return lines + [""]
+
+
+def introduction():
+    out = heading("rising-octave datasheet", "=")
+    out += paragraph("rising-octave is a fully differential frequency doubler for the 24 GHz FMCW radar on "
+                     "IHP SG13G2. It takes the chip's 12.0 to 12.125 GHz VCO and delivers the 24.0 to 24.25 GHz "
+                     "carrier into two 50 ohm loads. The core is a complementary push-push pair in sg13_lv MOS "
+                     "(M1 to M4) loaded by a complementary cross-coupled negative resistance (M5 to M8), whose "
+                     "current is bounded by the tail M9. A replica bias sets the core near threshold from a 50 uA "
+                     "reference. doubler_core is a hard macro drawn in Magic, and the coils L1 to L3 lie outside "
+                     "it as lumped coils of Q = 12.")
+    out += ["::", "", *("    " + line for line in DIAGRAM.splitlines()), ""]
+    out += heading("Pins", "-") + rows_table(["Pin", "Direction", "Function"], PINS)
+    out += heading("Operating conditions", "-") + rows_table(["Condition", "Range"], CONDITIONS)
+    return out
+
+
+def corners_section(records):
+    out = heading("Corners", "-")
+    out += paragraph("The specification holds every row at these four corners unless it names fewer.")
+    lines = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+              corner.get("res", "typ"), corner.get("cap", "typ")] for corner in records.corner_list]
+    return out + rows_table(["Corner", "MOS", "Supply (V)", "Temp (C)", "res", "cap"], lines)
+
+
+def bench_corners(records):
+    """Each bench and corner that a row of the specification reads, the model aside."""
+    pairs = []
+    for row in records.rows.values():
+        bench = row["figure"].split(".")[0]
+        for corner in row.get("corners", records.corners):
+            if bench != "model" and (bench, corner) not in pairs:
+                pairs.append((bench, corner))
+    return pairs
+
+
+def specification_section(records, lines):
+    out = heading("Performance", "-")
+    simulated = sorted({view_text(records.bench_views(bench, corner)) for bench, corner in bench_corners(records)})
+    rl_views = sorted({view_text(records.bench_views("rl", corner)) for corner in records.corners})
+    out += paragraph("Every row of the specification is listed at each corner where it holds. The netlist "
+                     "column gives the view of doubler_core that was simulated, and the runs simulated "
+                     f"{'; '.join(simulated)}. Where a row takes mismatch samples, the value is the worst sample "
+                     "at that corner. Run keys refer to the list of runs at the end.")
+    table_lines = []
+    for line in lines:
+        corner = line["corner"] + (f", {line['samples']} samples" if line["samples"] else "")
+        table_lines.append([line["row"], corner, format_value(line["value"], line["unit"]), line["limit"],
+                            result_text(line), line["view"], line["run"]])
+    out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Netlist", "Run"], table_lines)
+    out += paragraph("The specification states return loss on the schematic with estimated wire loads. The "
+                     f"return loss figures above come from rl runs with {'; '.join(rl_views)}.")
+    misses = [line for line in lines if not line["met"]]
+    if misses:
+        out += [f"{len(misses)} of {len(lines)} figures miss their limit:", ""]
+        out += [f"- {line['row']} at {line['corner']}: {format_value(line['value'], line['unit'])} against "
+                f"{line['limit']}" for line in misses]
+        out += [""]
+    else:
+        out += paragraph(f"All {len(lines)} figures meet their limits.")
+    return out
+
+
+def core_section(records):
+    lines, drawn = core_lines(records)
+    out = heading("Drawn core", "-")
+    out += paragraph("doubler_core has a sign-off configuration of its own, which judges its layout and the "
+                     "whole doubler's gain with the core extracted.")
+    out += rows_table(["Check", "Result"], drawn)
+    out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Run"], lines)
+    out += [f".. image:: {LAYOUT_PICTURE}", "   :width: 600", "   :alt: doubler_core as drawn", ""]
+    return out
+
+
+def margin_section(lines):
+    out = heading("Negative-resistance margin", "-")
+    out += paragraph("The load must not oscillate, so abs(RN) must stay above R0 = RDS || RP || RL, where RL is "
+                     "the 100 ohm differential load and RP the parallel loss of L3. The margin is abs(RN) / R0, "
+                     "idle (input off) and driven (0 dBm). Figures come from the model's .ac benches.")
+    table_lines = [[line["corner"], f"{line['rds']:.0f}", f"{line['rp']:.0f}", f"{line['rl']:.0f}",
+                    f"{line['load']:.1f}", f"{abs(line['rn']):.0f}", f"{line['idle']:.2f}",
+                    f"{abs(line['rn_driven']):.0f}", f"{line['driven']:.2f}",
+                    line["netlist"], line["run"]] for line in lines]
+    out += rows_table(["Corner", "RDS (ohm)", "RP (ohm)", "RL (ohm)", "R0 (ohm)", "abs(RN) idle", "Margin idle",
+                       "abs(RN) driven", "Margin driven", "Netlist", "Run"], table_lines)
+    least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
+    state = "idle" if least["idle"] <= least["driven"] else "driven"
+    out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
+    return out
+
+
+def netlists_text(line):
+    netlists = {line["model_netlist"], line["cg_view"], line["function_view"]}
+    if len(netlists) == 1:
+        return netlists.pop()
+    return f"model {line['model_netlist']}, cg {line['cg_view']}, function {line['function_view']}"
+
+
+def currents_section(lines):
+    out = heading("Currents, power and bias settling", "-")
+    out += paragraph("Idle currents and the tail current are from the model's operating points. DC power and "
+                     "I_N - I_P (the NMOS pair's average current less the PMOS pair's) are from the cg bench "
+                     "under 0 dBm drive. Settling is the time from the end of a 5 ns supply and reference ramp "
+                     "until the 2f output stays within 0.5 dB of its final amplitude, from the function bench.")
+    table_lines = [[line["corner"], f"{line['nmos_pair_idle']:.3f}", f"{line['pmos_pair_idle']:.3f}",
+                    f"{line['tail']:.3f}", f"{line['in_minus_ip_ma']:.3f}", f"{line['pdc_mw']:.2f}",
+                    f"{line['settle_ns']:.1f}", netlists_text(line),
+                    ", ".join(line["runs"])] for line in lines]
+    out += rows_table(["Corner", "NMOS pair idle (mA)", "PMOS pair idle (mA)", "Tail (mA)", "I_N - I_P (mA)",
+                       "DC power (mW)", "Settling (ns)", "Netlist", "Runs"], table_lines)
+    return out
+
+
+def voltages_section(lines):
+    out = heading("Device voltages", "-")
+    out += paragraph("The cg bench takes the peak magnitude of each gate-source and gate-drain voltage of M1 to M8 "
+                     "over its 16-period window at 12.06 GHz and 0 dBm, from the core's inner nets. The rating is "
+                     f"{RATING_V:g} V, from {RATING_SOURCE}. No separate gate-drain rating is given there, so we hold "
+                     "Vgd to the same oxide limit.")
+    table_lines = []
+    for device in DEVICES:
+        cells = [f"{line['figures'][f'vgs_peak_{device}_v']:.2f} / {line['figures'][f'vgd_peak_{device}_v']:.2f}"
+                 for line in lines]
+        table_lines.append([device.upper(), *cells])
+    table_lines.append(["worst", *(f"{line['figures']['vgs_peak_v']:.2f} / {line['figures']['vgd_peak_v']:.2f}"
+                                   for line in lines)])
+    out += rows_table(["Device", *(f"{line['corner']} (V)" for line in lines)], table_lines)
+    peak = max(max(line["figures"]["vgs_peak_v"], line["figures"]["vgd_peak_v"]) for line in lines)
+    within = "within" if peak <= RATING_V else "above"
+    runs = "; ".join(sorted({f"doubler_core {line['view']}, {line['run']}" for line in lines}))
+    out += paragraph(f"Each cell gives Vgs / Vgd from the cg bench ({runs}). The largest is {peak:.2f} V, {within} "
+                     f"the {RATING_V:g} V rating.")
+    return out
+
+
+def curves_section(records):
+    out = heading("Curves", "-")
+    out += paragraph("Lines are the model and points the transistors with doubler_core extracted. Each plot names "
+                     "the runs that made it.")
+    captions = {"frequency": "Conversion gain against output frequency at each corner.",
+                "power": f"Conversion gain against input power at {', '.join(records.long)}.",
+                "rejection": (f"Fundamental rejection of {MODEL_SAMPLES} model samples against "
+                              f"{TRANSISTOR_SAMPLES} transistor samples at {', '.join(records.long)}.")}
+    for name, picture in PLOTS.items():
+        out += [f".. figure:: {picture}", "   :width: 600", "", f"   {captions[name]}", ""]
+    return out
+
+
+def porting_section(records, specification):
+    typical, _ = records.model("typical")
+    gains = {line["corner"]: line["value"] for line in specification if line["row"] == "conversion_gain"}
+    rejections = [line["value"] for line in specification if line["row"] == "fundamental_rejection"]
+    power = next(line["value"] for line in specification if line["row"] == "dc_power")
+    losses = [line["value"] for line in specification if line["row"] == "return_loss"]
+    worst_corner = min(gains, key=gains.get)
+    idle = [records.model(corner)[0].currents["nmos_pair_idle"] for corner in records.corners]
+
+    # letter's eq. (10): gain goes as R0 RN / (RN - R0), here with the coil's loss taken away
+    rds, rp, rl = (typical.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm"))
+    rn = abs(typical.parameters["rn_ohm"])
+    load = typical.load_ohms()
+    lossless = 1 / (1 / rds + 1 / rl)
+    if rn > lossless:
+        boost = 20 * math.log10((lossless * rn / (rn - lossless)) / (load * rn / (rn - load)))
+        coil = (f"Without that loss R0 would be {lossless:.0f} ohm and the margin {rn / lossless:.2f}, and the "
+                f"letter's peak-gain equation (section 2.2, eq. (10)) puts the gain {boost:.1f} dB higher. This is "
+                f"a calculation from the typical model parameters, not a simulation.")
+    else:
+        coil = (f"Without that loss R0 would be {lossless:.0f} ohm, above abs(RN) = {rn:.0f} ohm, and the load "
+                f"would oscillate at typical (letter, section 2.2), so the coil's loss is part of the stability "
+                f"margin. This is a calculation from the typical model parameters, not a simulation.")
+
+    out = heading("Porting note", "-")
+    out += paragraph(f"The technique comes from {LETTER}. That design doubles to 48 GHz in 65 nm CMOS. The letter "
+                     "reports -6.1 dB of measured conversion gain (-5.2 dB simulated), fundamental rejection above "
+                     "29.5 dB, and 16 mW from 1.2 V with 11.5 mA in the core and 1.8 mA in the negative resistance "
+                     "(section 3). Figures called ours below come from the runs of this datasheet. We ran no "
+                     "version of rising-octave without each change, so the effect of each change is argued from "
+                     "our figures and the letter's equations, not measured.")
+    out += [*bullet("The lower fT of the 0.13 um sg13_lv devices sets 24 GHz, half the letter's output frequency, so "
+            "the doubler works from a 12 GHz VCO and L3 (0.42 nH) tunes out a larger drain, gate and load "
+            f"capacitance. Our worst gain over the band is {gains[worst_corner]:.1f} dB ({worst_corner}, extracted) "
+            f"and {gains['typical']:.1f} dB at typical, against the letter's -6.1 dB at 48 GHz."),
+            *bullet("The bias is near threshold from a replica, in place of the letter's fixed subthreshold gate "
+            "voltages (VBN 0.4 V and VBP 0.8 V, section 2.3). The replica follows process and temperature, and "
+            f"our NMOS pair idles at {min(idle):.3f} to {max(idle):.3f} mA over the four corners (model, "
+            f"{typical.netlist} core). Our gain spreads by {max(gains.values()) - min(gains.values()):.1f} dB over "
+            f"the corners, and our DC power at typical is {power:.1f} mW against the letter's 16 mW. The core is "
+            "sized for about 3 mA, which keeps each input leg light enough for a series coil to match. Our worst "
+            f"rejection over 20 mismatch samples at each corner is {min(rejections):.1f} dB, against the letter's "
+            "29.5 dB measured on its chip. No run separates the bias scheme's share of it."),
+            *bullet("Lumped coils of Q = 12 take the place of the letter's slow-wave shielded lines (section 2.3). "
+            f"At typical the loss of L3 appears as RP = {rp:.0f} ohm in R0 = {load:.0f} ohm (model). {coil} "
+            f"The input coils L1 and L2 set the input match, and our worst return loss is {max(losses):.1f} dB. "
+            "We ran no coil of another Q, so the coils' effect on rejection is not known here.")]
+    return out
+
+
+def runs_section(records):
+    out = heading("Runs", "-")
+    lines = []
+    for key, text in runs_text(records):
+        lines.append(f"- {key}: {text}")
+    for run in (records.signoff, records.core):
+        changed = run.changed_inputs(records.root)
+        if changed:
+            lines.append(f"- Files changed since {run.key}: {', '.join(changed)}.")
+        else:
+            lines.append(f"- {run.key}'s inputs, built files aside, are the files this datasheet was made with.")
+    for corner, long in records.long.items():
+        lines.append(f"- {long.key} runs its transistor points as {long.power_run} and {long.rejection_run}.")
+    return out + lines + [""]
+
+
+def render(records, command):
+    specification = specification_lines(records)
+    out = header(records, command)
+    out += introduction()
+    out += corners_section(records)
+    out += specification_section(records, specification)
+    out += core_section(records)
+    out += margin_section(margin_lines(records))
+    out += currents_section(current_lines(records))
+    out += voltages_section(voltage_lines(records))
+    out += curves_section(records)
+    out += porting_section(records, specification)
+    out += runs_section(records)
+    return "\n".join(out).rstrip() + "\n"
+
+
+def write_all(files):
+    """Write every file beside its target first, so a failure leaves the old ones whole."""
+    partials = []
+    for path, data in files.items():
+        partial = path.with_name(path.name + ".partial")
+        partial.write_bytes(data)
+        partials.append((partial, path))
+    for partial, path in partials:
+        os.replace(partial, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.datasheet")
+    parser.add_argument("--signoff", default="build/signoff/doubler", help=f"signoff run {CONFIG} folder")
+    parser.add_argument("--core", default="build/signoff/doubler_core", help=f"signoff run {CORE_CONFIG} folder")
+    parser.add_argument("--sim", action="append", default=[],
+                        help="signoff sim folder whose bench runs replace the same bench and corner")
+    parser.add_argument("--model", default="build/model", help="make model folder")
+    parser.add_argument("--long-corners", default="typical")
+    parser.add_argument("--output", default="doc/datasheet.rst")
+    parser.add_argument("--root", default=".")
+    arguments = parser.parse_args(argv)
+    command = " ".join(["python3 -m rising_octave.datasheet", *(argv if argv is not None else sys.argv[1:])])
+
+    output = Path(arguments.output)
+    try:
+        long_corners = [corner for corner in arguments.long_corners.split(",") if corner]
+        if not long_corners:
+            raise DatasheetError("no corner for the long records")
+        records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
+                          arguments.root)
+        unknown = [corner for corner in long_corners if corner not in records.corners]
+        if unknown:
+            raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")
+        picture = output.with_name(LAYOUT_PICTURE)
+        if not picture.is_file():
+            raise DatasheetError(f"{picture}: no such file")
+        files = {output: render(records, command).encode()}
+        files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
+        files[output.with_name(PLOTS["power"])] = power_plot(records)
+        files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)
+    except DatasheetError as error:
+        print(f"datasheet: {error}; nothing written", file=sys.stderr)
+        return 1
+
+    write_all(files)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
