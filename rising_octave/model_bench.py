@@ -1,0 +1,392 @@
+"""The model's command bench: parameter runs, one transistor transient, and the model against it."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rising_octave import post, rawfile
+from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, GateGain, Sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "doubler.spice"
+BENCHES = ROOT / "benches"
+KIT = "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+OUTPUT_HZ = 2 * CENTRE_IN_HZ
+INPUT_HZ = np.linspace(10.5e9, 13.5e9, 31)
+GATE_STEPS = np.round(np.arange(-1.6, 1.6001, 0.1), 3)
+OUTPUT_STEPS = np.round(np.arange(-0.8, 0.8001, 0.1), 3)
+RUN_TIMEOUT_S = 1800
+
+# The cg bench's 4 ps steps with gear damp the 12 GHz input resonance and read 0.44 dB low
+# at typical; 1 ps is within 0.1 dB of 0.25 ps.
+REFERENCE_STEP = "1p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def coils(top=TOP):
+    """Coil instances of the top level: name -> (inductance, f0)."""
+    found = {}
+    for line in Path(top).read_text().splitlines():
+        match = re.match(r"\s*(XL\d+)\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+f0=(\S+)", line, re.IGNORECASE)
+        if match:
+            found[match.group(1).upper()] = (spice_number(match.group(2)), spice_number(match.group(3)))
+    for name in ("XL1", "XL2", "XL3"):
+        if name not in found:
+            raise BenchError(f"{top}: no coil instance {name}")
+    return found
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read the number '{text}'")
+    suffix = match.group(2)
+    return float(match.group(1)) * (1e6 if suffix == "meg" else scale.get(suffix, 1.0))
+
+
+def top_level():
+    """The doubler subcircuit without the cell includes, which come from the sign-off's netlist."""
+    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
+    return "\n".join([f".include {ROOT / 'circuits' / 'coil.spice'}", *lines])
+
+
+def preamble(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+def supply():
+    return (BENCHES / "supply.inc").read_text()
+
+
+def idle_deck(header, netlist):
+    """Operating point and gate gain of the whole doubler with the input quiet."""
+    return (preamble("model: idle operating point", header, netlist) + top_level() + f"""
+Vsp sp 0 dc 0
+Vsn sn 0 dc 0
+Rsp sp inp 50
+Rsn sn inn 50
+Xdut inp inn outp outn iref vdd 0 doubler
+Rlp outp 0 50
+Rln outn 0 50
+{supply()}
+.control
+op
+write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(vdd)
+.endc
+.end
+""")
+
+
+def held_points(drains):
+    """(name, gate offset n, gate offset p, tail offset, dp, dn) of each held operating point."""
+    dp, dn = drains
+    points = [("idle", 0.0, 0.0, 0.0, dp, dn), ("tail_off", 0.0, 0.0, None, dp, dn)]
+    points += [(f"n{index}", step, 0.0, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"p{index}", 0.0, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"g{index}", step, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"d{index}", 0.0, 0.0, 0.0, dp + step / 2, dn - step / 2)
+               for index, step in enumerate(OUTPUT_STEPS)]
+    return points
+
+
+# Every .ac run solves its own operating point, so each point runs only what it needs.
+ANALYSES = {
+    "op": ["op", "write held.raw i(vhp) i(vhn)"],
+    "drains": [line for driven, quiet in (("vhp", "vhn"), ("vhn", "vhp"))
+               for line in (f"alter @{driven}[acmag] = 1", f"alter @{quiet}[acmag] = 0",
+                            f"ac lin 1 {OUTPUT_HZ:.6g} {OUTPUT_HZ:.6g}",
+                            "write held.raw i(vhp) i(vhn) v(outp) v(outn)")] + ["alter @vhn[acmag] = 0"],
+    "gate": ["alter @vsp[acmag] = 1", "alter @vsn[acmag] = 1",
+             f"ac lin {len(INPUT_HZ)} {INPUT_HZ[0]:.6g} {INPUT_HZ[-1]:.6g}",
+             "write held.raw v(xcore.g1) v(xcore.g3)",
+             "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0"],
+}
+
+
+def analyses(name):
+    """What each held point runs: currents and admittance on the gate sweeps, gate gain on the joint one."""
+    if name == "tail_off":
+        return ["op"]
+    if name.startswith("g"):
+        return ["gate"]
+    if name.startswith("d"):
+        return ["drains"]
+    return ["op", "drains"]
+
+
+def held_deck(header, netlist, drains, tail_voltage):
+    """The core with dp and dn held by sources, biased from the replica through offset sources.
+
+    The sources' DC currents give the pair currents, and two .ac runs at 2f, one driving dp
+    and one dn, give the core's 2 x 2 admittance. The points that move both pairs' gates
+    together run .ac from the input sources for the gate gain. The coils at the inputs stay,
+    because the gates load the drains through Cgd.
+    """
+    xl = coils()
+    body = [preamble("model: core admittance and pair currents with the drains held", header, netlist),
+            f".include {ROOT / 'circuits' / 'coil.spice'}",
+            "Vsp sp 0 dc 0 ac 0", "Vsn sn 0 dc 0 ac 0 180", "Rsp sp inp 50", "Rsn sn inn 50",
+            f"XL1 inp xp coil l={xl['XL1'][0]:.6g} f0={xl['XL1'][1]:.6g}",
+            f"XL2 inn xn coil l={xl['XL2'][0]:.6g} f0={xl['XL2'][1]:.6g}",
+            "Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd 0 doubler_core",
+            "Xbias iref vbn_bias vbp_bias vbnr vtail_bias vdd 0 replica_bias",
+            "Vgn vbn vbn_bias dc 0", "Vgp vbp vbp_bias dc 0", "Vtl vtail vtail_bias dc 0",
+            f"Vhp dp 0 dc {drains[0]:.6g} ac 0", f"Vhn dn 0 dc {drains[1]:.6g} ac 0",
+            "Rlp outp 0 50", "Rln outn 0 50", supply(),
+            ".control", "set appendwrite"]
+    for name, step_n, step_p, tail, dp, dn in held_points(drains):
+        body += [f"* {name}",
+                 f"alter @vgn[dc] = {step_n:.6g}", f"alter @vgp[dc] = {step_p:.6g}",
+                 f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
+                 f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
+        body += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
+    body += [".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def transient_deck(header, netlist, pin_dbm):
+    """The cg bench's deck at its centre tone alone, on the sign-off's netlist, with a finer step."""
+    text = (BENCHES / "cg.sp").read_text()
+    title, rest = text.split("\n", 1)
+    include = ".include ../circuits/doubler.spice"
+    if include not in rest:
+        raise BenchError(f"benches/cg.sp no longer includes the top level as '{include}'")
+    rest = rest.replace(include, top_level())
+    rest = re.sub(r"\.include (\S+\.inc)", lambda match: f".include {BENCHES / match.group(1)}", rest)
+    rest, changed = re.subn(r"(\.param pin=)\S+(.*?)band=\S+", rf"\g<1>{pin_dbm:g}\g<2>band=0", rest, count=1)
+    if changed != 1:
+        raise BenchError("benches/cg.sp has no '.param pin=... band=...' line to set")
+    rest, changed = re.subn(r"(\btran\s+\S+\s+\S+\s+\S+\s+)\S+", rf"\g<1>{REFERENCE_STEP}", rest)
+    if changed != 1:
+        raise BenchError(f"benches/cg.sp has {changed} tran lines, one expected")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+# RUNS
+
+def spiceinit(folder):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's device models cannot be loaded")
+    osdi = Path(root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI if not (osdi / name).is_file()]
+    if missing:
+        raise BenchError(f"{osdi}: missing {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {osdi / name}" for name in OSDI)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck, writes=()):
+    folder = Path(folder)
+    for stale in writes:
+        (folder / stale).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                            timeout=RUN_TIMEOUT_S, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"ngspice run '{name}' failed: {detail} (see {log})")
+
+
+def scalar(plots, name):
+    values = rawfile.vector(plots, name)
+    if len(values) != 1:
+        raise BenchError(f"vector {name} has {len(values)} points, one expected")
+    return values[0]
+
+
+def idle_results(folder):
+    operating = rawfile.read(Path(folder) / "idle_op.raw")
+    return {"dp": float(scalar(operating, "v(xdut.dp)").real), "dn": float(scalar(operating, "v(xdut.dn)").real),
+            "vbn": float(scalar(operating, "v(xdut.vbn)").real), "vbp": float(scalar(operating, "v(xdut.vbp)").real),
+            "vtail": float(scalar(operating, "v(xdut.vtail)").real),
+            "supply": float(scalar(operating, "v(vdd)").real)}
+
+
+def held_results(folder, drains):
+    """Per point: DC currents of the drain sources, the core's admittance without the loads, and gate gains."""
+    plots = rawfile.read(Path(folder) / "held.raw")
+    points = held_points(drains)
+    sizes = {"op": 1, "drains": 2, "gate": 1}
+    expected = sum(sizes[analysis] for point in points for analysis in analyses(point[0]))
+    if len(plots) != expected:
+        raise BenchError(f"held.raw has {len(plots)} analyses, {expected} expected")
+    results, blocks, position = {}, [], 0
+    for point in points:
+        result = results.setdefault(point[0], {})
+        for analysis in analyses(point[0]):
+            taken = plots[position: position + sizes[analysis]]
+            position += sizes[analysis]
+            if analysis == "op":
+                result["current"] = (float(scalar(taken, "i(vhp)").real), float(scalar(taken, "i(vhn)").real))
+            elif analysis == "drains":
+                admittance = np.empty((2, 2), dtype=complex)
+                loads = []
+                for column, plot in enumerate(taken):
+                    admittance[0, column] = -scalar([plot], "i(vhp)")
+                    admittance[1, column] = -scalar([plot], "i(vhn)")
+                    loads.append(scalar([plot], "v(outp)" if column == 0 else "v(outn)"))
+                blocks.extend(1 / (2j * np.pi * OUTPUT_HZ * (50.0 / transfer - 50.0)) for transfer in loads)
+                result["admittance"] = admittance - np.diag(np.array(loads) / 50.0)
+            else:
+                if len(rawfile.vector(taken, "frequency")) != len(INPUT_HZ):
+                    raise BenchError(f"held.raw: gate gain of point {point[0]} has the wrong frequencies")
+                result["gate"] = (rawfile.vector(taken, "v(xcore.g1)").astype(complex),
+                                  rawfile.vector(taken, "v(xcore.g3)").astype(complex))
+    c_block = float(np.mean([block.real for block in blocks[:2]]))
+    return results, c_block
+
+
+def measure(folder, header, netlist):
+    simulate(folder, "idle", idle_deck(header, netlist), ["idle_op.raw"])
+    idle = idle_results(folder)
+    drains = (idle["dp"], idle["dn"])
+    simulate(folder, "held", held_deck(header, netlist, drains, idle["vtail"]), ["held.raw"])
+    held, c_block = held_results(folder, drains)
+
+    def sweep(prefix, steps, centre, current):
+        names = [f"{prefix}{index}" for index in range(len(steps))]
+        return Sweep(voltage=centre + steps,
+                     admittance=np.array([held[name]["admittance"] for name in names]),
+                     current=None if current is None else np.array([current(held[name]) for name in names]))
+
+    off_n = held["n0"]["current"][1]
+    off_p = held[f"p{len(GATE_STEPS) - 1}"]["current"][0]
+    xl3 = coils()["XL3"]
+    characterisation = Characterisation(
+        frequency=OUTPUT_HZ, coil=Coil(*xl3), c_block=c_block, supply=idle["supply"],
+        bias_n=idle["vbn"], bias_p=idle["vbp"], idle=held["idle"]["admittance"],
+        nmos=sweep("n", GATE_STEPS, idle["vbn"], lambda point: -(point["current"][1] - off_n)),
+        pmos=sweep("p", GATE_STEPS, idle["vbp"], lambda point: point["current"][0] - off_p),
+        output=Sweep(voltage=OUTPUT_STEPS,
+                     admittance=np.array([held[f"d{index}"]["admittance"] for index in range(len(OUTPUT_STEPS))])),
+        gate=GateGain(offset=GATE_STEPS, frequency=INPUT_HZ,
+                      gain_n=np.array([held[f"g{index}"]["gate"][0] for index in range(len(GATE_STEPS))]),
+                      gain_p=np.array([held[f"g{index}"]["gate"][1] for index in range(len(GATE_STEPS))])))
+    idle_currents = {
+        "nmos_pair_idle": -(held["idle"]["current"][1] - off_n),
+        "pmos_pair_idle": held["idle"]["current"][0] - off_p,
+        "tail": -(sum(held["idle"]["current"]) - sum(held["tail_off"]["current"])),
+    }
+    return characterisation, idle_currents
+
+
+def transistor_gain(folder, header, netlist, pin_dbm=0.0):
+    simulate(folder, "transient", transient_deck(header, netlist, pin_dbm), ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
+    return post.figures("cg", folder)
+
+
+# FIGURES
+
+def figures(characterisation, currents, transistor):
+    doubler, swing = characterisation.driven(0.0)
+    idle = characterisation.idle_doubler(0.0)
+    tank = doubler.tank
+    model_db = doubler.conversion_gain_db(0.0)
+    frequencies = np.linspace(2 * INPUT_HZ[0], 2 * INPUT_HZ[-1], 61)
+    sweep = [characterisation.driven(0.0, frequency / 2)[0].conversion_gain_db(0.0, frequency / 2)
+             for frequency in frequencies]
+    parameters = {
+        "kn_a_per_v2": doubler.nmos.k, "kp_a_per_v2": doubler.pmos.k,
+        "vtn_v": doubler.nmos.vt, "vtp_v": doubler.pmos.vt,
+        "rds_ohm": tank.rds_p + tank.rds_n, "rds_p_ohm": tank.rds_p, "rds_n_ohm": tank.rds_n,
+        "cp_ff": tank.cp * 1e15, "cn_ff": tank.cn * 1e15, "cpn_ff": tank.cpn * 1e15,
+        "rn_ohm": idle.tank.rn, "rn_driven_ohm": tank.rn, "rp_ohm": tank.coil.parallel_ohms,
+        "rl_ohm": 100.0, "c_block_ff": tank.c_block * 1e15,
+        "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
+    }
+    parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(0.0)[2:]
+    record = {
+        "parameters": parameters,
+        "margin": {"idle": idle.tank.margin, "driven": tank.margin},
+        "currents_ma": {name: 1e3 * value for name, value in currents.items()},
+        "cg_model_db": model_db,
+        "cg_model_idle_db": idle.conversion_gain_db(0.0),
+        "cg_transistor_db": transistor["cg_db"],
+        "cg_error_db": abs(model_db - transistor["cg_db"]),
+        "cg_model_minus_transistor_db": model_db - transistor["cg_db"],
+        "imbalance_model_db": doubler.imbalance_db(0.0),
+        "imbalance_transistor_db": transistor["imbalance_db"],
+        "gate_swing_transistor_v": transistor["gate_swing_v"],
+        "pn_floor_model_dbchz": doubler.noise_floor_dbchz(0.0),
+        "gain_vs_output_frequency": {"frequency_hz": frequencies.tolist(), "gain_db": sweep},
+    }
+    return record
+
+
+PRINTED = [("cg_error_db", "cg_error_db"), ("cg_model_minus_transistor_db", "cg_model_minus_transistor_db"),
+           ("cg_model_db", "cg_model_db"), ("cg_model_idle_db", "cg_model_idle_db"),
+           ("cg_transistor_db", "cg_transistor_db"), ("imbalance_model_db", "imbalance_model_db"),
+           ("pn_floor_model_dbchz", "pn_floor_model_dbchz"), ("gate_swing_transistor_v", "gate_swing_transistor_v")]
+
+
+def report(record):
+    lines = [f"{name} = {record[key]:.4f}" for name, key in PRINTED]
+    scale = {"kn_a_per_v2": ("kn_ma_per_v2", 1e3), "kp_a_per_v2": ("kp_ma_per_v2", 1e3)}
+    for key, value in record["parameters"].items():
+        name, factor = scale.get(key, (key, 1.0))
+        lines.append(f"{name} = {value * factor:.4f}")
+    lines += [f"rn_margin_{key} = {value:.4f}" for key, value in record["margin"].items()]
+    lines += [f"{key}_ma = {value:.4f}" for key, value in record["currents_ma"].items()]
+    for line in lines:
+        value = float(line.rsplit("=", 1)[1])
+        if not math.isfinite(value):
+            raise BenchError(f"figure is not finite: {line}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.model_bench")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    arguments = parser.parse_args(argv)
+
+    try:
+        for name in ("folder", "header", "netlist"):
+            value = getattr(arguments, name)
+            if not value or not Path(value).exists():
+                raise BenchError(f"no {name}: set SIGNOFF_{name.upper() if name != 'folder' else 'DIR'}")
+        folder = Path(arguments.folder)
+        header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
+        spiceinit(folder)
+        characterisation, currents = measure(folder, header, netlist)
+        transistor = transistor_gain(folder, header, netlist)
+        with np.errstate(all="raise"):
+            record = figures(characterisation, currents, transistor)
+        netlist_kind = "extracted" if "extracted by Magic" in netlist.read_text()[:2000] else "schematic"
+        record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
+        lines = report(record)
+    except (OSError, ValueError, FloatingPointError, BenchError, subprocess.TimeoutExpired) as error:
+        message = str(error).replace(" = ", "=")
+        print(f"model bench: {message}", file=sys.stderr)
+        return 1
+
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
