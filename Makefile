@@ -13,6 +13,7 @@ all: netlist venv layout
 include Makefile.netlist
 include Makefile.layout
 include Makefile.crossings
+include Makefile.model
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.

@@ -8,6 +8,7 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
 CENTRE_IN_HZ = 12.06e9
 PHASES = 512
+FIT_HALF_WIDTH_MIN_V = 0.25
 BOLTZMANN = 1.380649e-23
 
 
@@ -34,10 +35,11 @@ class Coil:
     inductance: float
     f0: float
     q: float = 12.0
+    metal_per_henry: float = 1e9
 
     @property
     def metal_ohms(self):
-        return self.inductance * 1e9
+        return self.inductance * self.metal_per_henry
 
     @property
     def parallel_ohms(self):
@@ -340,10 +342,13 @@ class Characterisation:
         else:
             gain_n, gain_p = self.gate.small_signal(input_hz)
         amplitude_n, amplitude_p = source * abs(gain_n), source * abs(gain_p)
-        k_n, vt_n = fit_square_law(self.nmos.voltage, self.nmos.current, self.bias_n - amplitude_n,
-                                   self.bias_n + amplitude_n, (0.0, 1.0))
-        k_p, vt_p = fit_square_law(self.pmos.voltage, self.pmos.current, self.bias_p - amplitude_p,
-                                   self.bias_p + amplitude_p, (self.supply, -1.0))
+
+        # A small drive still fits over a few swept points, where the curvature is what counts.
+        width_n, width_p = (max(amplitude, FIT_HALF_WIDTH_MIN_V) for amplitude in (amplitude_n, amplitude_p))
+        k_n, vt_n = fit_square_law(self.nmos.voltage, self.nmos.current, self.bias_n - width_n,
+                                   self.bias_n + width_n, (0.0, 1.0))
+        k_p, vt_p = fit_square_law(self.pmos.voltage, self.pmos.current, self.bias_p - width_p,
+                                   self.bias_p + width_p, (self.supply, -1.0))
         return (Pair(bias=self.bias_n, k=k_n, vt=vt_n), Pair(bias=self.supply - self.bias_p, k=k_p, vt=vt_p),
                 amplitude_n, amplitude_p)
 
@@ -371,3 +376,47 @@ class Characterisation:
                 break
             swing = 0.5 * (swing + new)
         return doubler, swing
+
+
+# MISMATCH
+
+# The kit's sg13_lv mismatch: delvto and factuo scale as 1/sqrt(W L in um^2), dw and dl are
+# absolute and shrink as 1/sqrt(fingers).
+MISMATCH = {
+    "nmos": {"vt": 0.0039, "mobility": 0.005, "dw": 4e-9, "dl": 2e-9},
+    "pmos": {"vt": 0.0022, "mobility": 0.0033, "dw": 4e-9, "dl": 2e-9},
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    width: float
+    length: float
+    fingers: int
+
+    def sigmas(self):
+        """Standard deviations of vt (V) and of k relative to its value."""
+        coefficients = MISMATCH[self.kind]
+        area = self.width * self.length * 1e12
+        finger_width = self.width / self.fingers
+        k = np.sqrt((coefficients["mobility"] / np.sqrt(area)) ** 2
+                    + (coefficients["dw"] / finger_width) ** 2 / self.fingers
+                    + (coefficients["dl"] / self.length) ** 2 / self.fingers)
+        return coefficients["vt"] / np.sqrt(area), float(k)
+
+
+def with_mismatch(doubler, nmos, pmos, generator):
+    """The doubler with one random draw of vt and k for each of the four input devices."""
+    pairs = []
+    for pair, device in ((doubler.nmos, nmos), (doubler.pmos, pmos)):
+        sigma_vt, sigma_k = device.sigmas()
+        pairs.append(replace(pair, vt_mismatch=tuple(generator.normal(0, sigma_vt, 2)),
+                             k_mismatch=tuple(generator.normal(0, sigma_k, 2))))
+    return replace(doubler, nmos=pairs[0], pmos=pairs[1])
+
+
+def rejection_samples(doubler, nmos, pmos, count=200, seed=1, pin_dbm=0.0):
+    generator = np.random.default_rng(seed)
+    return np.array([with_mismatch(doubler, nmos, pmos, generator).rejection_db(pin_dbm)
+                     for _ in range(count)])

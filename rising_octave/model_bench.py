@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave import post, rawfile
-from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, GateGain, Sweep
+from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
@@ -295,15 +295,54 @@ def transistor_gain(folder, header, netlist, pin_dbm=0.0):
     return post.figures("cg", folder)
 
 
+# RECORDS
+
+def save(characterisation, path):
+    c = characterisation
+    np.savez(path, frequency=c.frequency, coil=[c.coil.inductance, c.coil.f0, c.coil.q], c_block=c.c_block,
+             supply=c.supply, bias_n=c.bias_n, bias_p=c.bias_p, idle=c.idle,
+             nmos_voltage=c.nmos.voltage, nmos_admittance=c.nmos.admittance, nmos_current=c.nmos.current,
+             pmos_voltage=c.pmos.voltage, pmos_admittance=c.pmos.admittance, pmos_current=c.pmos.current,
+             output_voltage=c.output.voltage, output_admittance=c.output.admittance,
+             gate_offset=c.gate.offset, gate_frequency=c.gate.frequency,
+             gate_n=c.gate.gain_n, gate_p=c.gate.gain_p)
+
+
+def load(path):
+    with np.load(path) as data:
+        a = {name: data[name] for name in data.files}
+    return Characterisation(
+        frequency=float(a["frequency"]), coil=Coil(*(float(value) for value in a["coil"])),
+        c_block=float(a["c_block"]), supply=float(a["supply"]), bias_n=float(a["bias_n"]),
+        bias_p=float(a["bias_p"]), idle=a["idle"],
+        nmos=Sweep(a["nmos_voltage"], a["nmos_admittance"], a["nmos_current"]),
+        pmos=Sweep(a["pmos_voltage"], a["pmos_admittance"], a["pmos_current"]),
+        output=Sweep(a["output_voltage"], a["output_admittance"]),
+        gate=GateGain(a["gate_offset"], a["gate_frequency"], a["gate_n"], a["gate_p"]))
+
+
+def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
+    """M1 and M3 as drawn in the core's schematic netlist, for their mismatch."""
+    found = {}
+    for line in Path(core).read_text().splitlines():
+        match = re.match(r"XM([13])\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", line)
+        if match:
+            found[match.group(1)] = Device(match.group(2), spice_number(match.group(3)),
+                                           spice_number(match.group(4)), int(match.group(5)))
+    if set(found) != {"1", "3"}:
+        raise BenchError(f"{core}: M1 and M3 not both found")
+    return found["1"], found["3"]
+
+
 # FIGURES
 
-def figures(characterisation, currents, transistor):
-    doubler, swing = characterisation.driven(0.0)
-    idle = characterisation.idle_doubler(0.0)
+def figures(characterisation, currents, transistor, pin_dbm=0.0):
+    doubler, swing = characterisation.driven(pin_dbm)
+    idle = characterisation.idle_doubler(pin_dbm)
     tank = doubler.tank
-    model_db = doubler.conversion_gain_db(0.0)
+    model_db = doubler.conversion_gain_db(pin_dbm)
     frequencies = np.linspace(2 * INPUT_HZ[0], 2 * INPUT_HZ[-1], 61)
-    sweep = [characterisation.driven(0.0, frequency / 2)[0].conversion_gain_db(0.0, frequency / 2)
+    sweep = [characterisation.driven(pin_dbm, frequency / 2)[0].conversion_gain_db(pin_dbm, frequency / 2)
              for frequency in frequencies]
     parameters = {
         "kn_a_per_v2": doubler.nmos.k, "kp_a_per_v2": doubler.pmos.k,
@@ -314,20 +353,21 @@ def figures(characterisation, currents, transistor):
         "rl_ohm": 100.0, "c_block_ff": tank.c_block * 1e15,
         "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
     }
-    parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(0.0)[2:]
+    parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(pin_dbm)[2:]
     record = {
+        "pin_dbm": pin_dbm,
         "parameters": parameters,
         "margin": {"idle": idle.tank.margin, "driven": tank.margin},
         "currents_ma": {name: 1e3 * value for name, value in currents.items()},
         "cg_model_db": model_db,
-        "cg_model_idle_db": idle.conversion_gain_db(0.0),
+        "cg_model_idle_db": idle.conversion_gain_db(pin_dbm),
         "cg_transistor_db": transistor["cg_db"],
         "cg_error_db": abs(model_db - transistor["cg_db"]),
         "cg_model_minus_transistor_db": model_db - transistor["cg_db"],
-        "imbalance_model_db": doubler.imbalance_db(0.0),
+        "imbalance_model_db": doubler.imbalance_db(pin_dbm),
         "imbalance_transistor_db": transistor["imbalance_db"],
         "gate_swing_transistor_v": transistor["gate_swing_v"],
-        "pn_floor_model_dbchz": doubler.noise_floor_dbchz(0.0),
+        "pn_floor_model_dbchz": doubler.noise_floor_dbchz(pin_dbm),
         "gain_vs_output_frequency": {"frequency_hz": frequencies.tolist(), "gain_db": sweep},
     }
     return record
@@ -360,6 +400,7 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("--pin", type=float, default=float(os.environ.get("SIGNOFF_PIN") or 0.0))
     arguments = parser.parse_args(argv)
 
     try:
@@ -371,9 +412,10 @@ def main(argv=None):
         header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
         spiceinit(folder)
         characterisation, currents = measure(folder, header, netlist)
-        transistor = transistor_gain(folder, header, netlist)
+        save(characterisation, folder / "characterisation.npz")
+        transistor = transistor_gain(folder, header, netlist, arguments.pin)
         with np.errstate(all="raise"):
-            record = figures(characterisation, currents, transistor)
+            record = figures(characterisation, currents, transistor, arguments.pin)
         netlist_kind = "extracted" if "extracted by Magic" in netlist.read_text()[:2000] else "schematic"
         record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
         lines = report(record)

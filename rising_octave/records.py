@@ -1,0 +1,86 @@
+"""Long records of the model: gain against input power, and the rejection histogram."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rising_octave import model, model_bench
+
+PIN_DBM = np.arange(-20.0, 6.01, 1.0)
+SAMPLES = 200
+SEED = 1
+
+
+def transistor_points(folder):
+    """(pin, gain) of each model-bench run kept under folder/pin_P/model.json."""
+    points = []
+    for path in sorted(Path(folder).glob("pin_*/model.json")):
+        record = json.loads(path.read_text())
+        points.append((float(record["pin_dbm"]), float(record["cg_transistor_db"])))
+    if not points:
+        raise FileNotFoundError(f"{folder}: no pin_*/model.json from the model bench")
+    return sorted(points)
+
+
+def signoff_rejection(values, corner):
+    """The fr samples of a whole sign-off run at one corner, from its values table."""
+    found = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            match = re.fullmatch(rf"{re.escape(corner)} sample (\d+)", row["where"])
+            if row["row"] == "fundamental_rejection" and match:
+                found[int(match.group(1))] = float(row["value"])
+    if not found:
+        raise ValueError(f"{values}: no fundamental_rejection samples at {corner}")
+    return [found[number] for number in sorted(found)]
+
+
+def gain_record(characterisation, corner, points):
+    gains = [characterisation.driven(pin)[0].conversion_gain_db(pin) for pin in PIN_DBM]
+    return {"corner": corner, "pin_dbm": PIN_DBM.tolist(), "model_db": gains,
+            "transistor_pin_dbm": [pin for pin, _ in points],
+            "transistor_db": [gain for _, gain in points],
+            "transistor_run": f"signoff sim signoff/doubler.toml model --corner {corner} --at pin=P, "
+                              "core extracted, 1 ps reference transient"}
+
+
+def rejection_record(characterisation, corner, transistor):
+    doubler, _ = characterisation.driven(0.0)
+    nmos, pmos = model_bench.input_devices()
+    samples = model.rejection_samples(doubler, nmos, pmos, count=SAMPLES, seed=SEED)
+    return {"corner": corner, "model_db": samples.tolist(), "seed": SEED,
+            "transistor_db": transistor,
+            "transistor_run": "signoff run signoff/doubler.toml, fr, 20 samples, core extracted"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.records")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--folder", required=True, help="build/model/CORNER, with the model bench's runs")
+    parser.add_argument("--values", default="build/signoff/doubler/spec/values.csv")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.folder)
+    try:
+        characterisation = model_bench.load(folder / "characterisation.npz")
+        with np.errstate(all="raise"):
+            gain = gain_record(characterisation, arguments.corner, transistor_points(folder))
+            rejection = rejection_record(characterisation, arguments.corner,
+                                         signoff_rejection(arguments.values, arguments.corner))
+    except (OSError, ValueError, KeyError, FloatingPointError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+
+    (folder / "gain_vs_pin.json").write_text(json.dumps(gain, indent=1) + "\n")
+    (folder / "rejection.json").write_text(json.dumps(rejection, indent=1) + "\n")
+    print(f"{folder}: gain_vs_pin.json, rejection.json")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
