@@ -261,8 +261,8 @@ class Records:
         self.core = Run(core, self.corners)
         self.sims = [Run(folder, self.corners, simulation=True) for folder in sims]
         self.runs = [self.signoff, *self.sims]
-        for number_, run in enumerate([self.signoff, self.core, *self.sims], 1):
-            run.key = f"R{number_}"
+        for index, run in enumerate([self.signoff, self.core, *self.sims], 1):
+            run.key = f"R{index}"
         for run, name in ((self.signoff, "doubler"), (self.core, CORE)):
             if field(run.report, "name", run.folder / "report.json") != name:
                 raise DatasheetError(f"{run.folder}: a run of {run.report['name']}, expected {name}")
@@ -328,6 +328,9 @@ class ModelRecord:
         where = str(path)
         if field(data, "corner", where) != corner:
             raise DatasheetError(f"{where}: corner '{data['corner']}', expected '{corner}'")
+        pin = json_number(field(data, "pin_dbm", where), f"{where}: pin_dbm")
+        if pin != 0:
+            raise DatasheetError(f"{where}: model at {pin:g} dBm, the datasheet's figures are at 0 dBm")
         self.netlist = field(data, "netlist", where)
         if self.netlist not in ("extracted", "schematic"):
             raise DatasheetError(f"{where}: netlist '{self.netlist}' is neither extracted nor schematic")
@@ -341,11 +344,13 @@ class ModelRecord:
         self.currents = {name: json_number(field(currents, name, where), f"{where}: {name}") for name in CURRENTS}
         self.gain = {name: json_number(field(data, name, where), f"{where}: {name}")
                      for name in ("cg_model_db", "cg_transistor_db", "cg_error_db")}
-        for state, resistance in (("idle", "rn_ohm"), ("driven", "rn_driven_ohm")):
-            expected = abs(self.parameters[resistance]) / self.load_ohms()
-            if abs(self.margin[state] - expected) > MARGIN_TOLERANCE * expected:
-                raise DatasheetError(f"{where}: {state} margin {self.margin[state]:.4g} is not abs(RN) / "
-                                     f"(RDS || RP || RL) = {expected:.4g}")
+        if not self.margin["idle"] > 0:
+            raise DatasheetError(f"{where}: idle margin {self.margin['idle']:.4g} is not positive")
+        # RDS is recorded under drive only, so only the driven margin can be checked
+        expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms()
+        if abs(self.margin["driven"] - expected) > MARGIN_TOLERANCE * expected:
+            raise DatasheetError(f"{where}: driven margin {self.margin['driven']:.4g} is not abs(RN) / "
+                                 f"(RDS || RP || RL) = {expected:.4g}")
         curve = field(data, "gain_vs_output_frequency", where)
         self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
         self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
@@ -462,11 +467,12 @@ def margin_lines(records):
     lines = []
     for corner in records.corners:
         model, run = records.model(corner)
-        load = model.load_ohms()
-        lines.append({"corner": corner, "rds": model.parameters["rds_ohm"], "rp": model.parameters["rp_ohm"],
-                      "rl": model.parameters["rl_ohm"], "load": load, "rn": model.parameters["rn_ohm"],
-                      "rn_driven": model.parameters["rn_driven_ohm"], "idle": model.margin["idle"],
-                      "driven": model.margin["driven"], "netlist": model.netlist, "run": run.key})
+        rn, rn_driven = abs(model.parameters["rn_ohm"]), abs(model.parameters["rn_driven_ohm"])
+        lines.append({"corner": corner, "rp": model.parameters["rp_ohm"], "rl": model.parameters["rl_ohm"],
+                      "rn": rn, "load": rn / model.margin["idle"], "idle": model.margin["idle"],
+                      "rds": model.parameters["rds_ohm"], "load_driven": model.load_ohms(),
+                      "rn_driven": rn_driven, "driven": model.margin["driven"],
+                      "netlist": model.netlist, "run": run.key})
     return lines
 
 
@@ -706,13 +712,15 @@ def margin_section(lines):
     out = heading("Negative-resistance margin", "-")
     out += paragraph("The load must not oscillate, so abs(RN) must stay above R0 = RDS || RP || RL, where RL is "
                      "the 100 ohm differential load and RP the parallel loss of L3. The margin is abs(RN) / R0, "
-                     "idle (input off) and driven (0 dBm). Figures come from the model's .ac benches.")
-    table_lines = [[line["corner"], f"{line['rds']:.0f}", f"{line['rp']:.0f}", f"{line['rl']:.0f}",
-                    f"{line['load']:.1f}", f"{abs(line['rn']):.0f}", f"{line['idle']:.2f}",
-                    f"{abs(line['rn_driven']):.0f}", f"{line['driven']:.2f}",
-                    line["netlist"], line["run"]] for line in lines]
-    out += rows_table(["Corner", "RDS (ohm)", "RP (ohm)", "RL (ohm)", "R0 (ohm)", "abs(RN) idle", "Margin idle",
-                       "abs(RN) driven", "Margin driven", "Netlist", "Run"], table_lines)
+                     "idle (input off) and driven (0 dBm), from the model's .ac benches with the drains held. "
+                     "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
+                     "margin.")
+    table_lines = [[line["corner"], f"{line['rp']:.0f}", f"{line['rl']:.0f}", f"{line['rn']:.0f}",
+                    f"{line['load']:.1f}", f"{line['idle']:.2f}", f"{line['rds']:.0f}", f"{line['rn_driven']:.0f}",
+                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", line["netlist"], line["run"]]
+                   for line in lines]
+    out += rows_table(["Corner", "RP (ohm)", "RL (ohm)", "abs(RN) idle", "R0 idle", "Margin idle", "RDS driven",
+                       "abs(RN) driven", "R0 driven", "Margin driven", "Netlist", "Run"], table_lines)
     least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
     state = "idle" if least["idle"] <= least["driven"] else "driven"
     out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
@@ -787,7 +795,7 @@ def porting_section(records, specification):
 
     # letter's eq. (10): gain goes as R0 RN / (RN - R0), here with the coil's loss taken away
     rds, rp, rl = (typical.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm"))
-    rn = abs(typical.parameters["rn_ohm"])
+    rn = abs(typical.parameters["rn_driven_ohm"])
     load = typical.load_ohms()
     lossless = 1 / (1 / rds + 1 / rl)
     if rn > lossless:
@@ -797,8 +805,8 @@ def porting_section(records, specification):
                 f"a calculation from the typical model parameters, not a simulation.")
     else:
         coil = (f"Without that loss R0 would be {lossless:.0f} ohm, above abs(RN) = {rn:.0f} ohm, and the load "
-                f"would oscillate at typical (letter, section 2.2), so the coil's loss is part of the stability "
-                f"margin. This is a calculation from the typical model parameters, not a simulation.")
+                f"would oscillate at typical under drive (letter, section 2.2), so the coil's loss is part of the "
+                f"stability margin. This is a calculation from the typical model parameters, not a simulation.")
 
     out = heading("Porting note", "-")
     out += paragraph(f"The technique comes from {LETTER}. That design doubles to 48 GHz in 65 nm CMOS. The letter "
@@ -820,7 +828,8 @@ def porting_section(records, specification):
             f"rejection over 20 mismatch samples at each corner is {min(rejections):.1f} dB, against the letter's "
             "29.5 dB measured on its chip. No run separates the bias scheme's share of it."),
             *bullet("Lumped coils of Q = 12 take the place of the letter's slow-wave shielded lines (section 2.3). "
-            f"At typical the loss of L3 appears as RP = {rp:.0f} ohm in R0 = {load:.0f} ohm (model). {coil} "
+            f"At typical under drive the loss of L3 appears as RP = {rp:.0f} ohm in R0 = {load:.0f} ohm "
+            f"(model). {coil} "
             f"The input coils L1 and L2 set the input match, and our worst return loss is {max(losses):.1f} dB. "
             "We ran no coil of another Q, so the coils' effect on rejection is not known here.")]
     return out

@@ -128,9 +128,11 @@ def test_known_records_give_known_tables(tmp_path):
     assert len(rows) == 32
     assert "All 32 figures meet their limits." in text
 
-    # R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm; 180 / 66.16 = 2.72, 165 / 66.16 = 2.49
-    margins = table_with(text, "RDS (ohm)")
-    assert ["typical", "600", "290", "100", "66.2", "180", "2.72", "165", "2.49", "extracted", "R1"] in margins
+    # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
+    # idle R0 = 180 / 2.7207 = 66.16 ohm
+    margins = table_with(text, "Margin idle")
+    assert ["typical", "290", "100", "180", "66.2", "2.72", "600", "165", "66.2", "2.49", "extracted", "R1"] in margins
+    assert "The smallest margin is 2.49, driven at typical." in text
 
     voltages = table_with(text, "Device")
     assert voltages[0] == ["M1", "1.07 / 0.73", "1.14 / 0.74", "1.14 / 0.78", "0.98 / 0.83"]
@@ -348,7 +350,9 @@ def test_garbled_post_figure_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("change, says", [
     (lambda data: data["margin"].update(idle="2.7207"), "'2.7207' is not a number"),
-    (lambda data: data["margin"].update(idle=1.5), r"idle margin 1\.5 is not abs\(RN\)"),
+    (lambda data: data["margin"].update(driven=1.5), r"driven margin 1\.5 is not abs\(RN\)"),
+    (lambda data: data["margin"].update(idle=0), "idle margin 0 is not positive"),
+    (lambda data: data.update(pin_dbm=-6.0), "model at -6 dBm"),
     (lambda data: data["parameters"].pop("rp_ohm"), "no 'rp_ohm'"),
     (lambda data: data["currents_ma"].update(tail=None), "None is not a number"),
     (lambda data: data.update(netlist="layout"), "netlist 'layout' is neither extracted nor schematic"),
