@@ -127,13 +127,21 @@ class GateGain:
     """Gate voltage over the open-circuit voltage of its 50 ohm source.
 
     gain_n and gain_p are tables against the gate bias offset (rows) and input frequency
-    (columns); the offset moves the NMOS and PMOS gates of one input together.
+    (columns); the offset moves the NMOS and PMOS gates of one input together. balance_n
+    and balance_p are each pair's second gate over minus its first, 1 for a balanced input.
+    feed_p and feed_n, tabled alike, are the currents at the input frequency that the
+    drawn core passes into dp and dn with both drains held, which a symmetric core would
+    cancel.
     """
 
     offset: np.ndarray
     frequency: np.ndarray
     gain_n: np.ndarray
     gain_p: np.ndarray
+    balance_n: complex = 1.0
+    balance_p: complex = 1.0
+    feed_p: np.ndarray = None
+    feed_n: np.ndarray = None
 
     def _column(self, table, frequency):
         if not self.frequency[0] - 1 <= frequency <= self.frequency[-1] + 1:
@@ -156,6 +164,20 @@ class GateGain:
     def small_signal(self, frequency):
         gain_n, gain_p = self.at_offset(np.zeros(1), frequency)
         return complex(gain_n[0]), complex(gain_p[0])
+
+    def feedthrough(self, amplitude, frequency):
+        """(into dp, into dn) per volt of source, weighted over a gate swing of amplitude."""
+        if self.feed_p is None or self.feed_n is None:
+            return 0j, 0j
+        theta = 2 * np.pi * np.arange(PHASES) / PHASES
+        offsets = amplitude * np.cos(theta)
+        weight = 2 * np.sin(theta) ** 2
+        feeds = []
+        for table in (self.feed_p, self.feed_n):
+            column = self._column(table, frequency)
+            values = np.interp(offsets, self.offset, column.real) + 1j * np.interp(offsets, self.offset, column.imag)
+            feeds.append(complex(np.mean(values * weight)))
+        return feeds[0], feeds[1]
 
     def large_signal(self, source, frequency, iterations=50):
         """Gains at a drive of source volts, weighted over the gate's own swing like a describing function.
@@ -191,14 +213,23 @@ class Doubler:
     def output(self, order, pin_dbm=0.0, input_hz=CENTRE_IN_HZ, imbalance=0.0, skew=0.0):
         """Load voltages (outp, outn) at order times the input.
 
+        imbalance and skew are the source's own, on top of what the core's gates show.
+
         The PMOS gates follow the NMOS gates of the same input, so the PMOS pair sees the
         drive half a period later and both pairs peak together at 2f.
         """
         source = source_amplitude(pin_dbm)
         gain_n, gain_p = self.gate_gains(pin_dbm, input_hz)
-        current_n = self.nmos.harmonic(order, source * abs(gain_n), np.angle(gain_n), imbalance, skew)
-        current_p = self.pmos.harmonic(order, source * abs(gain_p), np.angle(gain_p) + np.pi,
-                                       imbalance, skew)
+        currents = []
+        for pair, gain, balance, phase in ((self.nmos, gain_n, self.gate.balance_n, 0.0),
+                                           (self.pmos, gain_p, self.gate.balance_p, np.pi)):
+            currents.append(pair.harmonic(order, source * abs(gain), np.angle(gain) + phase,
+                                          abs(balance) * (1 + imbalance) - 1, np.angle(balance) + skew))
+        current_n, current_p = currents
+        if order == 1:
+            amplitude = source * abs(gain_n) if self.large_signal else 0.0
+            feed_p, feed_n = self.gate.feedthrough(amplitude, input_hz)
+            current_p, current_n = current_p + source * feed_p, current_n - source * feed_n
         return self.tank.outputs(order * input_hz, current_p, current_n)
 
     def conversion_gain_db(self, pin_dbm=0.0, input_hz=CENTRE_IN_HZ):

@@ -113,7 +113,7 @@ ANALYSES = {
                             "write held.raw i(vhp) i(vhn) v(outp) v(outn)")] + ["alter @vhn[acmag] = 0"],
     "gate": ["alter @vsp[acmag] = 1", "alter @vsn[acmag] = 1",
              f"ac lin {len(INPUT_HZ)} {INPUT_HZ[0]:.6g} {INPUT_HZ[-1]:.6g}",
-             "write held.raw v(xcore.g1) v(xcore.g3)",
+             "write held.raw v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4) i(vhp) i(vhn)",
              "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0"],
 }
 
@@ -250,8 +250,10 @@ def held_results(folder, drains):
             else:
                 if len(rawfile.vector(taken, "frequency")) != len(INPUT_HZ):
                     raise BenchError(f"held.raw: gate gain of point {point[0]} has the wrong frequencies")
-                result["gate"] = (rawfile.vector(taken, "v(xcore.g1)").astype(complex),
-                                  rawfile.vector(taken, "v(xcore.g3)").astype(complex))
+                result["gate"] = tuple(rawfile.vector(taken, f"v(xcore.g{number})").astype(complex)
+                                       for number in (1, 2, 3, 4))
+                result["feed"] = tuple(rawfile.vector(taken, f"i({source})").astype(complex)
+                                       for source in ("vhp", "vhn"))
     c_block = float(np.mean([block.real for block in blocks[:2]]))
     return results, c_block
 
@@ -269,6 +271,13 @@ def measure(folder, header, netlist):
                      admittance=np.array([held[name]["admittance"] for name in names]),
                      current=None if current is None else np.array([current(held[name]) for name in names]))
 
+    centre = int(np.argmin(np.abs(GATE_STEPS)))
+
+    def balance(second, first):
+        """Second gate over minus the first, at the centre input frequency, with the gates idle."""
+        return complex(np.interp(CENTRE_IN_HZ, INPUT_HZ, (second / -first).real)
+                       + 1j * np.interp(CENTRE_IN_HZ, INPUT_HZ, (second / -first).imag))
+
     off_n = held["n0"]["current"][1]
     off_p = held[f"p{len(GATE_STEPS) - 1}"]["current"][0]
     xl3 = coils()["XL3"]
@@ -281,7 +290,11 @@ def measure(folder, header, netlist):
                      admittance=np.array([held[f"d{index}"]["admittance"] for index in range(len(OUTPUT_STEPS))])),
         gate=GateGain(offset=GATE_STEPS, frequency=INPUT_HZ,
                       gain_n=np.array([held[f"g{index}"]["gate"][0] for index in range(len(GATE_STEPS))]),
-                      gain_p=np.array([held[f"g{index}"]["gate"][1] for index in range(len(GATE_STEPS))])))
+                      gain_p=np.array([held[f"g{index}"]["gate"][2] for index in range(len(GATE_STEPS))]),
+                      balance_n=balance(held[f"g{centre}"]["gate"][1], held[f"g{centre}"]["gate"][0]),
+                      balance_p=balance(held[f"g{centre}"]["gate"][3], held[f"g{centre}"]["gate"][2]),
+                      feed_p=np.array([held[f"g{index}"]["feed"][0] for index in range(len(GATE_STEPS))]),
+                      feed_n=np.array([held[f"g{index}"]["feed"][1] for index in range(len(GATE_STEPS))])))
     idle_currents = {
         "nmos_pair_idle": -(held["idle"]["current"][1] - off_n),
         "pmos_pair_idle": held["idle"]["current"][0] - off_p,
@@ -305,7 +318,8 @@ def save(characterisation, path):
              pmos_voltage=c.pmos.voltage, pmos_admittance=c.pmos.admittance, pmos_current=c.pmos.current,
              output_voltage=c.output.voltage, output_admittance=c.output.admittance,
              gate_offset=c.gate.offset, gate_frequency=c.gate.frequency,
-             gate_n=c.gate.gain_n, gate_p=c.gate.gain_p)
+             gate_n=c.gate.gain_n, gate_p=c.gate.gain_p, gate_balance=[c.gate.balance_n, c.gate.balance_p],
+             feed_p=c.gate.feed_p, feed_n=c.gate.feed_n)
 
 
 def load(path):
@@ -318,7 +332,8 @@ def load(path):
         nmos=Sweep(a["nmos_voltage"], a["nmos_admittance"], a["nmos_current"]),
         pmos=Sweep(a["pmos_voltage"], a["pmos_admittance"], a["pmos_current"]),
         output=Sweep(a["output_voltage"], a["output_admittance"]),
-        gate=GateGain(a["gate_offset"], a["gate_frequency"], a["gate_n"], a["gate_p"]))
+        gate=GateGain(a["gate_offset"], a["gate_frequency"], a["gate_n"], a["gate_p"], *a["gate_balance"],
+                      a["feed_p"], a["feed_n"]))
 
 
 def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
@@ -365,6 +380,9 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "cg_error_db": abs(model_db - transistor["cg_db"]),
         "cg_model_minus_transistor_db": model_db - transistor["cg_db"],
         "imbalance_model_db": doubler.imbalance_db(pin_dbm),
+        "fr_model_db": doubler.rejection_db(pin_dbm),
+        "input_balance_n": [abs(doubler.gate.balance_n), float(np.angle(doubler.gate.balance_n))],
+        "input_balance_p": [abs(doubler.gate.balance_p), float(np.angle(doubler.gate.balance_p))],
         "imbalance_transistor_db": transistor["imbalance_db"],
         "gate_swing_transistor_v": transistor["gate_swing_v"],
         "pn_floor_model_dbchz": doubler.noise_floor_dbchz(pin_dbm),
@@ -376,6 +394,7 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
 PRINTED = [("cg_error_db", "cg_error_db"), ("cg_model_minus_transistor_db", "cg_model_minus_transistor_db"),
            ("cg_model_db", "cg_model_db"), ("cg_model_idle_db", "cg_model_idle_db"),
            ("cg_transistor_db", "cg_transistor_db"), ("imbalance_model_db", "imbalance_model_db"),
+           ("fr_model_db", "fr_model_db"),
            ("pn_floor_model_dbchz", "pn_floor_model_dbchz"), ("gate_swing_transistor_v", "gate_swing_transistor_v")]
 
 
