@@ -283,3 +283,76 @@ schematic in its drawn wiring and in the fringe capacitance of its single finger
 we did not split the two, so the schematic no longer predicts the balance. The
 specification holds imbalance to the extracted core. Work on the schematic alone must
 take C10 from the layout, not from a schematic sweep.
+
+Transient benches read the gain low at 4 ps steps
+-------------------------------------------------
+
+The first model agreed with the cg bench to 1.1 to 1.35 dB at the four corners, always
+high. A held-drain transient showed the gate swing 4.6 % below the small-signal gate gain,
+but the .ac runs found no large-signal cause. The cause was the bench. With gear
+integration and steps of at most 4 ps (20 a period at 12.06 GHz), the transient damps
+the input resonance of L1 and the gates. On the extracted core at typical, the cg centre
+tone reads -4.33 dB at 4 ps, -4.22 dB at 2 ps, -3.99 dB at 1 ps, -3.91 dB at 0.5 ps and
+-3.89 dB at 0.25 ps (one run each of the cg deck with the step changed). The model bench
+therefore runs its own reference transient at 1 ps, which costs about 15 CPU s against
+13.5 s. The sign-off benches keep 4 ps for their CPU budget, so every gain row they judge
+reads about 0.4 dB low, which is on the safe side.
+
+Model from idle parameters misses by about 1.5 dB
+------------------------------------------------
+
+With the tank's conductances taken at the idle point (held drains, gates at their bias),
+the model gave -2.48 dB at typical against -3.99 dB from the 1 ps transient. Under the
+0 dBm drive the input pairs conduct for part of each cycle, and the negative-resistance
+pair sees a differential swing of about 0.3 V. The model now averages each node's
+admittance over the gate swing (a time average, since the drain voltage at 2f multiplies
+the mean conductance) and the admittance between dp and dn over the output swing
+(weighted by 2 sin^2 like a describing function), and finds the output swing by
+iteration. abs(RN) falls from 198 to 156 ohm at typical, the margin from 2.76 to 2.51,
+and the model gives -3.31 dB, 0.67 dB from the transistors.
+
+Model rejection without the drawn core's feedthrough
+----------------------------------------------------
+
+The first 200-sample histogram of the model, with the kit's threshold and gain mismatch
+of M1 to M4, had a median of 54 dB against 43.5 dB for the 20 transistor samples of the
+sign-off, whose spread was only 39 to 45 dB. Capacitor mismatch is one draw shared by
+every cmim in the kit's models, so C1 and C2 do not differ. With the drains held and the
+input driven in antiphase at 12.06 GHz, the extracted core passes 0.13 mA per volt of
+source into dp and 0.09 mA into dn at idle, which a symmetric core would cancel. The
+model now takes that feedthrough from the held .ac runs, weighted over the gate swing,
+and its nominal rejection at typical is 43.5 dB.
+
+Replica divider fault not caught at the top tap
+-----------------------------------------------
+
+The planted fault was first drawn as vbn taken from gn, the top of the RN1/RN2 divider.
+That tap is only 5 % above the right one, so vbn rose by 22 to 27 mV, M1 idled at 1.5
+to 2 times its normal current in moderate inversion, and function rose by 0.22 to
+0.51 dB at the four corners (`signoff sim signoff/doubler.toml function` on a patched
+copy, core extracted). The model's kn moved by only -1.3 % at typical (14.62 against
+14.81 mA/V^2). The patch stays in tests/faults/ as a listed miss with no [[fault]]
+entry. Two other slips of the same divider were run at the four corners with the cg
+bench:
+
+- vbn taken from the bottom of the divider idles the NMOS pair off, and cg_min_db falls
+  to -18.5 to -25.3 dB. This is the planted fault replica_bias_tap, caught by
+  conversion_gain at every corner, and it moves kn from 14.81 to 9.07 mA/V^2 at typical.
+- The divider hung from vbnr idles M1 and M2 in strong inversion at 3.29 mA for the
+  pair, against 0.073 mA. Gain stays between -2.5 and -7.0 dB, imbalance misses at three
+  corners but reads 0.96 dB at fast_cold, and the function bench's 2f amplitude never
+  settles, so its post script gives no figure. No row catches it cleanly.
+
+Under replica_bias_tap the model misses the transistors by 10.2 dB, because the square
+law cannot follow a pair biased off. The fault is not aimed at model_agreement.
+
+spicelib's reader not adopted
+-----------------------------
+
+spicelib 1.6.4 read the 30 raw files that the benches write (cg, fr, rl, function and
+noise, from one `signoff sim` of each at typical with two samples) with values equal to
+ours. It failed the cases of tests/test_rawfile.py. It rejects ngspice's own unpadded
+ascii file, pads a one-point vector with zeros to the plot's length, and reads without
+error an empty file, a header cut short, a binary file with its last plot cut off, an
+ascii value cut short, unknown flags and a misnumbered variable. It raises only when a
+binary file is cut inside its last plot's data. The project keeps its own reader.
