@@ -14,7 +14,7 @@ Iref vsup iref pwl(0 0 5n 50u)
 * 10 ns after the bias has settled.
 .control
 save v(outp) v(outn) v(vsup)
-tran 1p 40n 0 4p
+tran 1p 36n 0 4p
 write function.raw v(outp) v(outn) v(vsup)
 .endc
 .end

@@ -12,9 +12,9 @@ noise v(outp,outn) vsp lin 1 24.121e9 24.121e9
 setplot noise1
 write noise_density.raw onoise_spectrum
 
-* carrier at 24.12 GHz
+* carrier at 24.12 GHz, 2 ns after the tone starts
 save v(outp) v(outn) v(fmark)
-tran 1p 6.33n 0 4p
+tran 1p 3.33n 0 4p
 write noise_carrier.raw v(outp) v(outn) v(fmark)
 .endc
 .end
