@@ -9,13 +9,18 @@ cg: conversion gain at three tones across the band, imbalance and DC power
 .csparam band_edges={band}
 Vband bmark 0 {band}
 
+* The tone starts from the operating point and the window opens 2 ns later. vbnr and
+* the tail are still recovering from the drive then, but the figures in dB move by
+* about 0.02 dB at most against a window that ends 8 ns later.
+* Steps stay at or below 1 ps, because gear at 4 ps damps the 12 GHz input resonance
+* and reads the gain about 0.4 dB low.
 .control
 save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
 foreach index 1 2 3
   if band_edges > 0 | $index = 2
     alterparam tone = $index
     reset
-    tran 1p 6.4n 0 4p
+    tran 1p 3.4n 0 1p
     write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
   end
 end

@@ -113,7 +113,7 @@ which the vbn divider loaded.
 
 iref now has a diode of its own, vbn and vbnr are fed from mirror branches of 75 and
 100 uA, and CBN, CBP and CBR are 0.1 pF. The noise estimate moved by less than 0.2 dB.
-The function bench runs to 40 ns, takes its gain from the last 16 periods and prints
+The function bench ran to 40 ns (36 ns since the second CPU cut below), takes its gain from the last 16 periods and prints
 settle_ns, the time from the end of the supply ramp until the 2f amplitude stays within
 0.5 dB of its final value. On the schematic that is 9.2 to 13.1 ns, against about
 33 ns before at slow_cold, and function agrees with cg's 12.06 GHz figure within
@@ -197,6 +197,18 @@ of 10 ns, before their 16-period window. On the extracted core the figures moved
 most 0.11 dB of rejection (40 to 47 dB, typical, slow_cold and fast_cold, two to four
 samples each), 0.01 dB of gain and return loss, and 0.01 dB of imbalance (typical,
 slow_hot and slow_cold), so the shorter window was kept.
+
+The model bench and a third fault then needed about 400 CPU seconds more. The cg, rl and
+noise transients now open their window 2 ns after the tone starts, and the function
+bench runs to 36 ns instead of 40. At 4 ps steps no figure moved by more than 0.023 dB
+at any corner. The function bench is held at 36 ns by the post script's drift check, not
+by settle_ns: at slow_cold the 2f amplitude drifts 0.107 dB over the last 10 ns of a
+34 ns run, which the check refuses, and 0.057 dB at 36 ns. Loosening reltol to 1e-3, or
+trtol, saved up to half the CPU but moved the gain by 0.15 to 2.3 dB, so the [spice]
+options stay at reltol 1e-4 with gear. In cg, rl and noise the bias is still recovering
+from the drive when the window opens (vbnr 902 mV at 2.4 ns, 893 mV at 11.4 ns at
+slow_cold), but the figures in dB move by about 0.02 dB between a 3.4 ns and an 11.4 ns
+run, so only the function bench measures a settled bias.
 
 We also tried merging the parallel fingers of the extracted netlist into multi-finger
 devices, as the schematic has them. That ran as fast as the schematic but gave 1.65 dB
@@ -292,11 +304,16 @@ high. A held-drain transient showed the gate swing 4.6 % below the small-signal 
 but the .ac runs found no large-signal cause. The cause was the bench. With gear
 integration and steps of at most 4 ps (20 a period at 12.06 GHz), the transient damps
 the input resonance of L1 and the gates. On the extracted core at typical, the cg centre
-tone reads -4.33 dB at 4 ps, -4.22 dB at 2 ps, -3.99 dB at 1 ps, -3.91 dB at 0.5 ps and
--3.89 dB at 0.25 ps (one run each of the cg deck with the step changed). The model bench
-therefore runs its own reference transient at 1 ps, which costs about 15 CPU s against
-13.5 s. The sign-off benches keep 4 ps for their CPU budget, so every gain row they judge
-reads about 0.4 dB low, which is on the safe side.
+tone read -4.33 dB at 4 ps, -4.22 dB at 2 ps, -3.99 dB at 1 ps, -3.91 dB at 0.5 ps and
+-3.89 dB at 0.25 ps (one run each of the 6.4 ns cg deck with the step changed). At
+fast_cold and slow_hot, 1 ps and 0.5 ps differ by 0.08 and 0.07 dB. Return loss read
+0.37 dB worse at 4 ps, and the noise floor 0.34 dB worse. Rejection scattered by about
+0.3 dB as the window moved, against 0.05 dB at 1 ps. The step was not what limited the
+CPU time, because the tolerances already held the average step near 1.5 ps: a 3.4 ns cg
+tone takes 27 CPU s at 1 ps against 24 s at 4 ps. Every transient bench except kick now
+steps at 1 ps or less, and fr opens its window 3 ns after the tone starts instead of
+5 ns. kick keeps 5 ps, because its maximum step does set its time, and a decay check
+must not be helped by numerical damping.
 
 Model from idle parameters misses by about 1.5 dB
 ------------------------------------------------

@@ -26,10 +26,6 @@ GATE_STEPS = np.round(np.arange(-1.6, 1.6001, 0.1), 3)
 OUTPUT_STEPS = np.round(np.arange(-0.8, 0.8001, 0.1), 3)
 RUN_TIMEOUT_S = 1800
 
-# The cg bench's 4 ps steps with gear damp the 12 GHz input resonance and read 0.44 dB low
-# at typical; 1 ps is within 0.1 dB of 0.25 ps.
-REFERENCE_STEP = "1p"
-
 
 class BenchError(RuntimeError):
     pass
@@ -160,7 +156,7 @@ def held_deck(header, netlist, drains, tail_voltage):
 
 
 def transient_deck(header, netlist, pin_dbm):
-    """The cg bench's deck at its centre tone alone, on the sign-off's netlist, with a finer step."""
+    """The cg bench's deck at its centre tone alone, on the sign-off's netlist."""
     text = (BENCHES / "cg.sp").read_text()
     title, rest = text.split("\n", 1)
     include = ".include ../circuits/doubler.spice"
@@ -171,9 +167,6 @@ def transient_deck(header, netlist, pin_dbm):
     rest, changed = re.subn(r"(\.param pin=)\S+(.*?)band=\S+", rf"\g<1>{pin_dbm:g}\g<2>band=0", rest, count=1)
     if changed != 1:
         raise BenchError("benches/cg.sp has no '.param pin=... band=...' line to set")
-    rest, changed = re.subn(r"(\btran\s+\S+\s+\S+\s+\S+\s+)\S+", rf"\g<1>{REFERENCE_STEP}", rest)
-    if changed != 1:
-        raise BenchError(f"benches/cg.sp has {changed} tran lines, one expected")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 

@@ -102,11 +102,11 @@ def test_coils_refuse_a_top_level_without_the_tank(tmp_path):
         model_bench.coils(top)
 
 
-def test_transient_deck_is_the_cg_bench_at_one_tone_with_a_fine_step(tmp_path):
+def test_transient_deck_is_the_cg_bench_at_one_tone(tmp_path):
     deck = model_bench.transient_deck(tmp_path / "header.spice", tmp_path / "cells.spice", -6.0)
     assert ".include ../circuits/doubler.spice" not in deck
     assert ".param pin=-6 " in deck and "band=0" in deck
-    assert f"0 {model_bench.REFERENCE_STEP}\n" in deck
+    assert "tran 1p 3.4n 0 1p" in deck
     assert f".include {tmp_path / 'header.spice'}" in deck.splitlines()[1]
 
 
