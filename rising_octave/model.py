@@ -1,6 +1,6 @@
 """Square-law push-push model of the doubler, with its negative-resistance tank."""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
