@@ -373,3 +373,14 @@ ascii file, pads a one-point vector with zeros to the plot's length, and reads w
 error an empty file, a header cut short, a binary file with its last plot cut off, an
 ascii value cut short, unknown flags and a misnumbered variable. It raises only when a
 binary file is cut inside its last plot's data. The project keeps its own reader.
+
+Kinks in the model's gain against frequency
+-------------------------------------------
+
+The first datasheet plot of the model's gain against output frequency had small steps
+at a few frequencies at every corner. The gate swing changes with frequency, and the
+square-law fit took only the swept points inside the swing, 0.1 V apart, so k and vt
+jumped each time a point entered the window. The fit now runs on a fine grid
+interpolated between the swept points (monotone cubic), and the curve is smooth to
+0.005 dB in its second difference. The centre figure at typical moved from -3.31 to
+-3.37 dB.

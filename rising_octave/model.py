@@ -9,6 +9,7 @@ LOAD_OHMS = 100.0
 CENTRE_IN_HZ = 12.06e9
 PHASES = 512
 FIT_HALF_WIDTH_MIN_V = 0.25
+FIT_POINTS = 121
 BOLTZMANN = 1.380649e-23
 
 
@@ -312,14 +313,18 @@ def fit_square_law(gate, current, low, high, source):
 
     source is the pair's source voltage and the sign of vgs: vgs = sign (gate - source).
     """
+    from scipy.interpolate import PchipInterpolator
     from scipy.optimize import least_squares
 
-    voltage, sign = source
-    overdrive = sign * (np.asarray(gate) - voltage)
+    gate = np.asarray(gate)
     inside = (gate >= low - 1e-9) & (gate <= high + 1e-9)
     if inside.sum() < 4:
         raise ValueError(f"only {inside.sum()} swept points between {low:.3f} and {high:.3f} V")
-    x, y = overdrive[inside], np.asarray(current)[inside] / 2
+
+    # Fit on a fine grid between the swept points, so the fit moves smoothly with the swing.
+    voltage, sign = source
+    fine = np.linspace(low, high, FIT_POINTS)
+    x, y = sign * (fine - voltage), PchipInterpolator(gate, np.asarray(current))(fine) / 2
     if y.max() <= 0:
         raise ValueError("the pair carries no current over its swing")
 

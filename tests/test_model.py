@@ -189,15 +189,16 @@ def test_sweep_refuses_a_swing_beyond_its_range():
 
 
 def test_square_law_fit_recovers_k_and_vt():
+    # 0.1 V steps, as the bench sweeps; the fit's interpolation between them costs about 0.05 %
     gate = np.linspace(-1.0, 2.0, 31)
     current = 2 * model.square_law(0.015, 0.42, gate)
     k, vt = model.fit_square_law(gate, current, 0.0, 1.2, (0.0, 1.0))
-    assert (k, vt) == (pytest.approx(0.015, rel=1e-4), pytest.approx(0.42, abs=1e-4))
+    assert (k, vt) == (pytest.approx(0.015, rel=1e-3), pytest.approx(0.42, abs=1e-3))
 
     # PMOS: vsg = supply - gate
     current = 2 * model.square_law(0.012, 0.37, 1.2 - gate)
     k, vt = model.fit_square_law(gate, current, 0.0, 1.2, (1.2, -1.0))
-    assert (k, vt) == (pytest.approx(0.012, rel=1e-4), pytest.approx(0.37, abs=1e-4))
+    assert (k, vt) == (pytest.approx(0.012, rel=1e-3), pytest.approx(0.37, abs=1e-3))
 
 
 def test_square_law_fit_needs_points_and_current():
@@ -211,3 +212,15 @@ def test_square_law_fit_needs_points_and_current():
 def test_gate_gain_refuses_a_frequency_outside_its_table():
     with pytest.raises(ValueError, match="outside"):
         flat_gate(1.0).small_signal(20e9)
+
+
+def test_square_law_fit_moves_smoothly_with_its_window():
+    # a velocity-saturated device, which no square law fits exactly
+    gate = np.linspace(-1.0, 2.0, 31)
+    overdrive = np.maximum(gate - 0.42, 0.0)
+    current = 2 * 0.015 * overdrive**2 / (1 + 2.0 * overdrive)
+    fits = [model.fit_square_law(gate, current, 0.42 - width, 0.42 + width, (0.0, 1.0))[0]
+            for width in np.arange(0.60, 0.70, 0.005)]
+    # no step where a swept point enters the window: every change is near the typical one
+    changes = np.abs(np.diff(fits))
+    assert changes.max() < 1.5 * np.median(changes)
