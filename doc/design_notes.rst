@@ -384,3 +384,14 @@ jumped each time a point entered the window. The fit now runs on a fine grid
 interpolated between the swept points (monotone cubic), and the curve is smooth to
 0.005 dB in its second difference. The centre figure at typical moved from -3.31 to
 -3.37 dB.
+
+Tank peaks below the band
+-------------------------
+
+With the core extracted, the model's gain peaks near 22 GHz at every corner, and the
+band from 23.75 to 24.5 GHz lies on its upper side: the transistors lose 0.6 to 0.9 dB
+across it (cg bench, three tones), as the model does. L3 was tuned on the schematic,
+and the extracted core adds drain capacitance, mostly the fringe of its single fingers.
+Every row is met as it stands, so L3 was not retuned in this work. A smaller L3 would
+centre the peak on the band and raise the gain there by about 1 dB, on the model's
+curve, at the cost of a new check of the negative-resistance margin.

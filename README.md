@@ -35,16 +35,16 @@ of `make model CORNER=typical`'s 200 samples.
 
 | row | limit | typical, extracted | worst corner | worst, extracted | worst, schematic | model, typical |
 |---|---|---|---|---|---|---|
-| conversion gain, 23.75 to 24.5 GHz | >= -12 dB | -4.3 dB | slow_hot | -5.8 dB | -4.7 dB (slow_hot) | -3.3 dB at 24.12 GHz |
+| conversion gain, 23.75 to 24.5 GHz | >= -12 dB | -4.3 dB | slow_hot | -5.8 dB | -4.7 dB (slow_hot) | -3.4 dB at 24.12 GHz |
 | function, after power-up | >= -12 dB | -4.0 dB | slow_hot | -5.5 dB | -4.5 dB (slow_hot) | |
 | fundamental rejection, worst of 20 samples | >= 25 dB | 39.3 dB | slow_hot | 38.6 dB | 35.9 dB (fast_cold) | 37.4 dB (of 200) |
 | input return loss, 12.0 to 12.125 GHz | <= -8 dB | -14.0 dB | slow_hot | -12.1 dB | -10.9 dB (slow_hot) | |
-| amplitude imbalance at 24.12 GHz | <= 1 dB | 0.33 dB | fast_cold | 0.42 dB | 1.37 dB (fast_cold) | 0.13 dB |
+| amplitude imbalance at 24.12 GHz | <= 1 dB | 0.33 dB | fast_cold | 0.42 dB | 1.37 dB (fast_cold) | 0.11 dB |
 | kick residual 50 ns after the kick | <= -60 dBm | -156.8 dBm | slow_hot | -144.0 dBm | -143.2 dBm (slow_hot) | |
 | DC power, typical | <= 18 mW | 4.9 mW | | | 5.4 mW (typical) | |
-| model against transistors at 24.12 GHz | <= 1.5 dB | 0.68 dB | slow_cold | 0.91 dB | | |
+| model against transistors at 24.12 GHz | <= 1.5 dB | 0.62 dB | slow_cold | 0.91 dB | | |
 | conversion gain, stretch | >= -8 dB | -4.3 dB | | | | |
-| phase-noise floor at 1 MHz, estimate | <= -140 dBc/Hz | -164.2 dBc/Hz | | | | -166.6 dBc/Hz |
+| phase-noise floor at 1 MHz, estimate | <= -140 dBc/Hz | -164.2 dBc/Hz | | | | -166.5 dBc/Hz |
 
 Every transient bench steps at 1 ps or less. With gear integration at 4 ps, as the
 benches ran before, the input resonance was damped and the gain read about 0.4 dB low
@@ -102,25 +102,25 @@ the netlists that the sign-off simulates (the core extracted):
 kn, kp and their thresholds are fitted over the gate voltages that the drive visits. RDS
 and the node capacitances are averaged over the gate swing, and RN over the output swing
 as a describing function, with the output swing found by iteration. Parameters taken at
-the idle point alone put the model 1.5 to 1.8 dB above the transistors. The model bench
+the idle point alone put the model 1.4 to 1.8 dB above the transistors. The model bench
 prints cg_error_db, the parameters, and the margin abs(RN) / (RDS || RP || RL), idle and
 driven, at each corner.
 
 | corner | model | transistors | error | kn, kp (mA/V^2) | abs(RN) idle, driven (ohm) | margin idle, driven |
 |---|---|---|---|---|---|---|
-| typical | -3.31 dB | -3.99 dB | 0.68 dB | 14.8, 11.5 | 198, 156 | 2.76, 2.51 |
-| slow_hot | -4.80 dB | -5.48 dB | 0.68 dB | 9.5, 8.3 | 235, 189 | 3.20, 2.92 |
-| slow_cold | -3.72 dB | -4.64 dB | 0.91 dB | 14.7, 13.1 | 209, 161 | 2.88, 2.60 |
-| fast_cold | -2.95 dB | -3.72 dB | 0.77 dB | 19.0, 15.8 | 169, 135 | 2.43, 2.24 |
+| typical | -3.37 dB | -3.99 dB | 0.62 dB | 14.7, 11.3 | 198, 156 | 2.76, 2.51 |
+| slow_hot | -4.76 dB | -5.48 dB | 0.72 dB | 9.6, 8.4 | 235, 189 | 3.20, 2.92 |
+| slow_cold | -3.73 dB | -4.64 dB | 0.91 dB | 14.7, 13.1 | 209, 161 | 2.88, 2.60 |
+| fast_cold | -2.99 dB | -3.72 dB | 0.73 dB | 19.1, 15.5 | 169, 135 | 2.43, 2.24 |
 
 From the whole `signoff run signoff/doubler.toml` above, core extracted. The model's
-imbalance (0.13 to 0.83 dB) follows the transistors' (0.16 to 0.42 dB) poorly at the
+imbalance (0.11 to 0.82 dB) follows the transistors' (0.16 to 0.42 dB) poorly at the
 slow corners; no row judges it.
 
 `make model CORNER=typical` writes the long records: the model's gain from -20 to
 +6 dBm with the model bench's transistor figure at five powers, and a 200-sample
 rejection histogram with the 20 transistor samples of the sign-off. The model is within
-1.3 dB of the transistors from -12 to +6 dBm and 2.4 dB high at -20 dBm, where the
+1.3 dB of the transistors from -12 to +6 dBm and 2.7 dB high at -20 dBm, where the
 square law does not follow a pair biased near threshold. Its rejection samples lie from
 37.4 to 43.8 dB (median 43.1 dB), the transistors' from 39.3 to 45.5 dB (median
 43.6 dB).
@@ -206,11 +206,14 @@ signoff/pending.
 ## Sign-off run time
 
 `signoff run signoff/doubler_core.toml` followed by `signoff run signoff/doubler.toml`
-(`make signoff`) took 5 min 25 s of wall time on 8 cores, with 2094 s of user and 32 s
-of system CPU time, against a budget of 3000 CPU seconds. The runs covered DRC, LVS,
+(`make signoff`) took 7 min 3 s of wall time on 8 cores, with 2691 s of user and 39 s
+of system CPU time, against a budget of 3000 CPU seconds. This is the run that the
+datasheet is made from. Two earlier runs of the same benches took 2126 s (before the
+model's last fit change) and 2594 s (with `make model` running beside it), so the CPU
+time of one run varies by about a quarter on this machine. The runs covered DRC, LVS,
 extraction and cg at four corners for the core, then every bench of the doubler at the
 four corners with the core extracted, 20 mismatch samples of fr at each corner, the
 model bench at each corner, and the three faults at four corners. Both runs ended in
 `SIGNOFF PASS`. Extraction makes each transient six to seven times slower than on the
 schematic. The transients were shortened to stay inside the budget (see the design
-notes), and fr's 80 samples are still more than half of the time.
+notes), and fr's 80 samples take about 40 % of the time.
