@@ -147,15 +147,10 @@ def read_post(folder, bench):
     return path, figures
 
 
-def views(folder, bench):
-    """Each cell of the bench's run as schematic or extracted, from the header line above its .subckt.
-
-    signoff's own netlist column says schematic as soon as any one cell is, so it cannot
-    tell a run with doubler_core extracted from one without.
-    """
-    path = one_file(folder, bench, "cells.spice")
-    lines = path.read_text().splitlines()
-    found = []
+def cell_views(path):
+    """{cell: "extracted" or "schematic"}, from the header line above each .subckt of a sign-off netlist."""
+    lines = Path(path).read_text().splitlines()
+    found = {}
     for index, line in enumerate(lines):
         if not line.lower().startswith(".subckt"):
             continue
@@ -163,10 +158,21 @@ def views(folder, bench):
         match = CELL_HEADER.match(lines[index - 1]) if index else None
         if not match or match["name"] != name:
             raise CrossingError(f"{path}:{index + 1}: no header line names the view of {name}")
-        found.append(f"{name} {'extracted' if match['extracted'] else 'schematic'}")
+        found[name] = "extracted" if match["extracted"] else "schematic"
+    return found
+
+
+def views(folder, bench):
+    """Each cell of the bench's run as schematic or extracted.
+
+    signoff's own netlist column says schematic as soon as any one cell is, so it cannot
+    tell a run with doubler_core extracted from one without.
+    """
+    path = one_file(folder, bench, "cells.spice")
+    found = cell_views(path)
     if not found:
         raise CrossingError(f"{path}: no cell")
-    return ", ".join(found)
+    return ", ".join(f"{name} {view}" for name, view in found.items())
 
 
 def conditions(folder):

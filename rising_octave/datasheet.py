@@ -18,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from rising_octave.crossings import FIGURE_LINE, CELL_HEADER, limit_text, meets, paragraph, table  # noqa: E402
+from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 
 COMMAND = "make datasheet"
 CONFIG = "signoff/doubler.toml"
@@ -220,18 +220,11 @@ def views(directories):
     for directory in directories:
         path = directory / "cells.spice"
         try:
-            lines = path.read_text().splitlines()
+            cells = cell_views(path)
         except OSError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        cells = {}
-        for index, line in enumerate(lines):
-            if not line.lower().startswith(".subckt"):
-                continue
-            name = line.split()[1]
-            match = CELL_HEADER.match(lines[index - 1]) if index else None
-            if not match or match["name"] != name:
-                raise DatasheetError(f"{path}:{index + 1}: no header line names the view of {name}")
-            cells[name] = "extracted" if match["extracted"] else "schematic"
+        except CrossingError as error:
+            raise DatasheetError(str(error)) from None
         if CORE not in cells:
             raise DatasheetError(f"{path}: no {CORE}")
         found.add(tuple(sorted(cells.items())))

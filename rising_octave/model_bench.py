@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave import post, rawfile
+from rising_octave.crossings import CrossingError, cell_views
 from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -428,10 +429,12 @@ def main(argv=None):
         transistor = transistor_gain(folder, header, netlist, arguments.pin)
         with np.errstate(all="raise"):
             record = figures(characterisation, currents, transistor, arguments.pin)
-        netlist_kind = "extracted" if "extracted by Magic" in netlist.read_text()[:2000] else "schematic"
+        netlist_kind = cell_views(netlist).get("doubler_core")
+        if netlist_kind is None:
+            raise BenchError(f"{netlist}: no doubler_core")
         record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
         lines = report(record)
-    except (OSError, ValueError, FloatingPointError, BenchError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, FloatingPointError, BenchError, CrossingError, subprocess.TimeoutExpired) as error:
         message = str(error).replace(" = ", "=")
         print(f"model bench: {message}", file=sys.stderr)
         return 1
