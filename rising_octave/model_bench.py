@@ -259,36 +259,33 @@ def measure(folder, header, netlist):
     simulate(folder, "held", held_deck(header, netlist, drains, idle["vtail"]), ["held.raw"])
     held, c_block = held_results(folder, drains)
 
-    def sweep(prefix, steps, centre, current):
+    def sweep(prefix, steps, centre, current=None):
         names = [f"{prefix}{index}" for index in range(len(steps))]
         return Sweep(voltage=centre + steps,
                      admittance=np.array([held[name]["admittance"] for name in names]),
                      current=None if current is None else np.array([current(held[name]) for name in names]))
 
-    centre = int(np.argmin(np.abs(GATE_STEPS)))
+    def gate_table(key, position):
+        return np.array([held[f"g{index}"][key][position] for index in range(len(GATE_STEPS))])
 
     def balance(second, first):
         """Second gate over minus the first, at the centre input frequency, with the gates idle."""
-        return complex(np.interp(CENTRE_IN_HZ, INPUT_HZ, (second / -first).real)
-                       + 1j * np.interp(CENTRE_IN_HZ, INPUT_HZ, (second / -first).imag))
+        ratio = gate_table("gate", second)[centre] / -gate_table("gate", first)[centre]
+        return complex(np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.real) + 1j * np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.imag))
 
+    centre = int(np.argmin(np.abs(GATE_STEPS)))
     off_n = held["n0"]["current"][1]
     off_p = held[f"p{len(GATE_STEPS) - 1}"]["current"][0]
-    xl3 = coils()["XL3"]
     characterisation = Characterisation(
-        frequency=OUTPUT_HZ, coil=Coil(*xl3), c_block=c_block, supply=idle["supply"],
+        frequency=OUTPUT_HZ, coil=Coil(*coils()["XL3"]), c_block=c_block, supply=idle["supply"],
         bias_n=idle["vbn"], bias_p=idle["vbp"], idle=held["idle"]["admittance"],
         nmos=sweep("n", GATE_STEPS, idle["vbn"], lambda point: -(point["current"][1] - off_n)),
         pmos=sweep("p", GATE_STEPS, idle["vbp"], lambda point: point["current"][0] - off_p),
-        output=Sweep(voltage=OUTPUT_STEPS,
-                     admittance=np.array([held[f"d{index}"]["admittance"] for index in range(len(OUTPUT_STEPS))])),
+        output=sweep("d", OUTPUT_STEPS, 0.0),
         gate=GateGain(offset=GATE_STEPS, frequency=INPUT_HZ,
-                      gain_n=np.array([held[f"g{index}"]["gate"][0] for index in range(len(GATE_STEPS))]),
-                      gain_p=np.array([held[f"g{index}"]["gate"][2] for index in range(len(GATE_STEPS))]),
-                      balance_n=balance(held[f"g{centre}"]["gate"][1], held[f"g{centre}"]["gate"][0]),
-                      balance_p=balance(held[f"g{centre}"]["gate"][3], held[f"g{centre}"]["gate"][2]),
-                      feed_p=np.array([held[f"g{index}"]["feed"][0] for index in range(len(GATE_STEPS))]),
-                      feed_n=np.array([held[f"g{index}"]["feed"][1] for index in range(len(GATE_STEPS))])))
+                      gain_n=gate_table("gate", 0), gain_p=gate_table("gate", 2),
+                      balance_n=balance(1, 0), balance_p=balance(3, 2),
+                      feed_p=gate_table("feed", 0), feed_n=gate_table("feed", 1)))
     idle_currents = {
         "nmos_pair_idle": -(held["idle"]["current"][1] - off_n),
         "pmos_pair_idle": held["idle"]["current"][0] - off_p,
