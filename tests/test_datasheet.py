@@ -37,9 +37,9 @@ def write_records(folder):
             continue
         shutil.copy(CASES / "cells.spice", run / "cells.spice")
         if bench == "cg":
-            shutil.copy(CASES / f"cg_{name}_post.log", run / "post.log")
+            shutil.copy(CASES / f"cg_{name}_post.txt", run / "post.log")
         if bench == "function":
-            shutil.copy(CASES / "function_post.log", run / "post.log")
+            shutil.copy(CASES / "function_post.txt", run / "post.log")
 
     core = folder / "build" / "signoff" / "doubler_core"
     (core / "spec").mkdir(parents=True)
@@ -197,7 +197,7 @@ def test_simulation_replaces_its_bench_and_corner(tmp_path):
     run = simulation / "spec" / "cg" / "typical"
     run.mkdir(parents=True)
     shutil.copy(CASES / "cells.spice", run)
-    (run / "post.log").write_text((CASES / "cg_typical_post.log").read_text()
+    (run / "post.log").write_text((CASES / "cg_typical_post.txt").read_text()
                                   .replace("vgs_peak_m1_v = 1.0717", "vgs_peak_m1_v = 1.2500"))
     # every row of cg at typical comes from the simulation, so it must hold them all
     (simulation / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -221,7 +221,7 @@ def test_simulation_without_a_row_fails(tmp_path, capsys):
     run = simulation / "spec" / "cg" / "typical"
     run.mkdir(parents=True)
     shutil.copy(CASES / "cells.spice", run)
-    shutil.copy(CASES / "cg_typical_post.log", run / "post.log")
+    shutil.copy(CASES / "cg_typical_post.txt", run / "post.log")
     (simulation / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                     "conversion_gain,typical,-4.9000,dB,schematic\n")
 
