@@ -14,6 +14,7 @@ include Makefile.netlist
 include Makefile.layout
 include Makefile.crossings
 include Makefile.model
+include Makefile.rfmode
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.
