@@ -84,6 +84,7 @@ Rln outn 0 50
 .control
 op
 write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(vdd)
+rusage all
 .endc
 .end
 """)
@@ -152,7 +153,7 @@ def held_deck(header, netlist, drains, tail_voltage):
                  f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
                  f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
         body += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
-    body += [".endc", ".end", ""]
+    body += ["rusage all", ".endc", ".end", ""]
     return "\n".join(body)
 
 
