@@ -18,6 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
+from rising_octave import rfmode  # noqa: E402
 from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -244,7 +245,7 @@ def view_text(cells):
 class Records:
     """Every record the datasheet reads, each from the last run that holds it."""
 
-    def __init__(self, signoff, core, sims, model_folder, long_corners, root):
+    def __init__(self, signoff, core, sims, model_folder, long_corners, rfmode_folder, root):
         self.root = root
         self.rows, corner_list = configuration(CONFIG, root)
         self.core_rows, _ = configuration(CORE_CONFIG, root)
@@ -262,6 +263,12 @@ class Records:
         self.model_folder = Path(model_folder)
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
+        self.rfmode_folder = Path(rfmode_folder)
+        self.rfmode_key = f"R{len(self.runs) + 2 + len(self.long)}"
+        try:
+            self.rfmode = rfmode.sensitivity(self.rfmode_folder, CONFIG, root)
+        except rfmode.RfModeError as error:
+            raise DatasheetError(str(error)) from None
 
     def source(self, bench, corner):
         for run in reversed(self.runs):
@@ -619,6 +626,7 @@ def runs_text(records):
     runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
     runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
              for corner, long in records.long.items()]
+    runs += [(records.rfmode_key, f"{rfmode.COMMAND} ({records.rfmode_folder})")]
     return runs
 
 
@@ -698,6 +706,30 @@ def core_section(records):
     out += rows_table(["Check", "Result"], drawn)
     out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Run"], lines)
     out += [f".. image:: {LAYOUT_PICTURE}", "   :width: 600", "   :alt: doubler_core as drawn", ""]
+    return out
+
+
+def model_form_section(records):
+    record = records.rfmode
+    cells = " and ".join(record["cells"])
+    out = heading("MOS model", "-")
+    out += paragraph("Every run of the sign-off, and so every figure above, simulates sg13_lv_nmos and "
+                     "sg13_lv_pmos in the kit's plain form (rfmode=0). doubler_core is drawn in Magic from the "
+                     "kit's plain MOS generators as single fingers, and the plain form describes those devices, "
+                     "while the extraction adds their wiring and each finger's own fringe. The kit's RF form "
+                     "(rfmode=1) is non-quasi-static PSP with its own fringe capacitance, gate and substrate "
+                     "resistance and a wider charge width. The kit pairs it with its RF PCells (rfnmos and rfpmos), which it "
+                     "describes as whole multi-finger devices and which the core does not use, so no row is "
+                     "judged with it.")
+    out += paragraph(f"We ran the RF form as a sensitivity ({records.rfmode_key}): cg at its three tones and the "
+                     f"stability bench with {rfmode.settings_text(record['settings']['stability'])}, with "
+                     f"rfmode=1 on all {record['mos']['cg']} MOS of {cells}, beside the same runs in the plain "
+                     "form. Both forms run on the schematic, where each MOS is one multi-finger device as the RF "
+                     "form expects, so the difference is that of the model form alone. The limit column gives "
+                     "the rows that judge a figure at that corner and setting, on the extracted core in the "
+                     "sign-off.")
+    out += rows_table(*rfmode.table_rows(record))
+    out += paragraph(rfmode.summary(record))
     return out
 
 
@@ -851,6 +883,7 @@ def render(records, command):
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
+    out += model_form_section(records)
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
@@ -879,6 +912,7 @@ def main(argv=None):
                         help="signoff sim folder whose bench runs replace the same bench and corner")
     parser.add_argument("--model", default="build/model", help="make model folder")
     parser.add_argument("--long-corners", default="typical")
+    parser.add_argument("--rfmode", default="build/rfmode", help=f"{rfmode.COMMAND} folder")
     parser.add_argument("--output", default="doc/datasheet.rst")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
@@ -890,7 +924,7 @@ def main(argv=None):
         if not long_corners:
             raise DatasheetError("no corner for the long records")
         records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
-                          arguments.root)
+                          arguments.rfmode, arguments.root)
         unknown = [corner for corner in long_corners if corner not in records.corners]
         if unknown:
             raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")

@@ -346,7 +346,7 @@ def figure_text(value, digits, sign=""):
     return f"{value:{sign}.3g}" if digits is None else f"{value:{sign}.{digits}f}"
 
 
-def table_lines(record):
+def table_rows(record):
     header = ["Corner", "Figure", "Unit", "Plain", "RF", "RF - plain", "Limit", "Plain result", "RF result"]
     body = []
     for line in record["lines"]:
@@ -355,11 +355,29 @@ def table_lines(record):
         body.append([line["corner"], line["figure"], line["unit"], figure_text(line["plain"], digits),
                      figure_text(line["rf"], digits), figure_text(line["rf"] - line["plain"], digits, "+"), limits,
                      result(line, "plain") or "-", result(line, "rf") or "-"])
-    return table(header, body)
+    return header, body
+
+
+def table_lines(record):
+    return table(*table_rows(record))
 
 
 def settings_text(settings):
-    return ", ".join(f"{name}={value}" for name, value in settings.items()) or "the deck's defaults"
+    return ", ".join(f"{name}={float(value):g}" for name, value in settings.items()) or "the deck's defaults"
+
+
+def places(lines):
+    """"a at c1 and c2, b at c3", grouping the corners of each figure."""
+    figures = {}
+    for line in lines:
+        figures.setdefault(line["figure"], []).append(line["corner"])
+    return ", ".join(f"{figure} at {' and '.join(corners)}" for figure, corners in figures.items())
+
+
+def span(lines, form):
+    values = [line[form] for line in lines]
+    digits = lines[0]["digits"]
+    return f"{figure_text(min(values), digits)} to {figure_text(max(values), digits)} {lines[0]['unit']}"
 
 
 def misses(record, form):
@@ -376,6 +394,7 @@ def summary(record):
             f"over the {len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.")
     new = [line for line in misses(record, "rf") if result(line, "plain") == "met"]
     old = misses(record, "plain")
+    residuals = [line for line in record["lines"] if line["figure"] == "stability.residual_mvpp"]
     if new:
         text += " The RF form puts " + ", ".join(
             f"{line['figure']} at {line['corner']} ({figure_text(line['rf'], line['digits'])} {line['unit']})"
@@ -383,17 +402,18 @@ def summary(record):
     else:
         text += " The RF form puts no figure outside a limit that the plain form meets."
     if old:
-        text += (" The plain form already misses " + ", ".join(f"{line['figure']} at {line['corner']}"
-                                                                for line in old) + " on the schematic.")
+        text += f" The plain form already misses {places(old)} on the schematic."
+    text += (f" The open-load residual is {span(residuals, 'plain')} in the plain form and "
+             f"{span(residuals, 'rf')} in the RF form.")
     return text
 
 
 def render(record, folder):
-    cells = ", ".join(f"{name} {view}" for name, view in record["cells"].items())
+    cells = " and ".join(record["cells"])
     out = [f"The RF form of the MOS model against the plain form, from ``{COMMAND}`` ({folder}).", ""]
     out += paragraph(f"Both forms ran cg (three tones) with {settings_text(record['settings']['cg'])} and the "
-                     f"stability bench with {settings_text(record['settings']['stability'])}, on {cells}, "
-                     f"with {record['mos']['cg']} MOS in each run.")
+                     f"stability bench with {settings_text(record['settings']['stability'])}, on the schematics "
+                     f"of {cells}, with {record['mos']['cg']} MOS in each run.")
     out += table_lines(record) + [""]
     out += paragraph(summary(record))
     return "\n".join(out)

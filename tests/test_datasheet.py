@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from rfmode_runs import cells as rfmode_cells, write_form
 from rising_octave import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,19 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 OLD_SHEET = "old datasheet\n"
+
+# make rfmode figures by corner, plain and RF: cg_min_db, cg_db, imbalance_db, pdc_mw, gate_swing_v,
+# residual_mvpp, residual_dbm
+RFMODE = {
+    "plain": {"typical": (-3.08, -3.02, 1.21, 5.45, 0.755, 885.4, -43.1),
+              "slow_hot": (-4.68, -4.58, 0.71, 4.38, 0.837, 537.3, -47.4),
+              "slow_cold": (-3.86, -3.82, 0.56, 4.40, 0.725, 647.3, -45.8),
+              "fast_cold": (-2.75, -2.72, 1.37, 6.00, 0.657, 1136.1, -40.9)},
+    "rf": {"typical": (-6.52, -6.31, 1.21, 4.49, 0.657, 7.7e-9, -264.3),
+           "slow_hot": (-12.4, -7.54, 0.71, 3.67, 0.727, 1.2e-9, -280.2),
+           "slow_cold": (-7.04, -6.85, 0.52, 3.65, 0.636, 4.4e-9, -269.2),
+           "fast_cold": (-6.60, -6.33, 1.23, 4.93, 0.577, 2.1e-8, -255.5)},
+}
 
 
 def write_records(folder):
@@ -51,6 +65,9 @@ def write_records(folder):
     shutil.copy(CASES / "gain_vs_pin.json", long)
     shutil.copy(CASES / "rejection.json", long)
 
+    for form, figures in RFMODE.items():
+        write_form(folder / "build" / "rfmode", form, figures, rfmode_cells(form, name="doubler_core", mos=9))
+
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
@@ -61,7 +78,8 @@ def generate(folder, *extra):
     build = folder / "build"
     return datasheet.main(["--signoff", str(build / "signoff" / "doubler"),
                            "--core", str(build / "signoff" / "doubler_core"),
-                           "--model", str(build / "model"), "--output", str(folder / "doc" / "datasheet.rst"),
+                           "--model", str(build / "model"), "--rfmode", str(build / "rfmode"),
+                           "--output", str(folder / "doc" / "datasheet.rst"),
                            "--root", str(ROOT), *extra])
 
 
@@ -141,6 +159,32 @@ def test_known_records_give_known_tables(tmp_path):
 
     for name in datasheet.PLOTS.values():
         assert png_size(folder / "doc" / name) == (600, 400)
+
+
+def test_model_form_section_gives_both_forms(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    assert "..   R4 make rfmode (" in text
+    rows = table_with(text, "RF - plain")
+    assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-3.08", "-6.52", "-3.44", ">= -12", "met", "met"]
+    assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.21", "1.21", "+0.00", "<= 1", "missed", "missed"]
+    assert rows[7] == ["slow_hot", "cg.cg_min_db", "dB", "-4.68", "-12.40", "-7.72", ">= -12", "met", "missed"]
+    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "537", "1.2e-09", "-537", "none", "-", "-"]
+    assert len(rows) == 28
+    words = " ".join(text.split())
+    assert "simulates sg13_lv_nmos and sg13_lv_pmos in the kit's plain form (rfmode=0)" in words
+    assert "with rfmode=1 on all 9 MOS of doubler_core, beside" in words
+    assert "The RF form puts cg.cg_min_db at slow_hot (-12.40 dB) outside its limit" in words
+
+
+def test_missing_rfmode_runs_fail(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    shutil.rmtree(folder / "build" / "rfmode" / "rf")
+
+    refused(folder, capsys, "no runs of cg")
 
 
 def test_currents_come_from_model_cg_and_function(tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from rfmode_runs import cells, write_form
 from rising_octave import rfmode
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,7 +95,6 @@ PLAIN = {"typical": (-3.2, -3.0, 1.21, 5.45, 0.755, 885.4, -43.1),
          "slow_hot": (-4.8, -4.6, 0.64, 4.9, 0.70, 0.0002, -160.0)}
 RF = {"typical": (-6.5, -6.3, 1.2, 4.49, 0.657, 640.0, -45.9),
       "slow_hot": (-7.9, -7.5, 0.5, 4.1, 0.61, 0.0001, -166.0)}
-NAMES = ["cg_min_db", "cg_db", "imbalance_db", "pdc_mw", "gate_swing_v", "residual_mvpp", "residual_dbm"]
 
 
 def project(tmp_path, stability=True):
@@ -102,28 +102,6 @@ def project(tmp_path, stability=True):
     (tmp_path / "core.spice").write_text(NETLIST)
     (tmp_path / "config.toml").write_text(CONFIG.format(stability=STABILITY if stability else ""))
     return tmp_path
-
-
-def cells(form, view="", mos=2):
-    flag = " rfmode=1" if form == "rf" else ""
-    devices = "".join(f"XM{index} d g s b sg13_lv_nmos w=1u l=0.13u{flag}\n" for index in range(mos))
-    return f"* The cells of bench cg\n* core{view}\n.subckt core d g s b\n{devices}.ends\n"
-
-
-def write_form(folder, form, figures, cell_text=None):
-    for corner, values in figures.items():
-        named = dict(zip(NAMES, values))
-        cg = folder / form / "cg" / "spec" / "cg" / corner
-        cg.mkdir(parents=True)
-        (cg / "cells.spice").write_text(cell_text or cells(form))
-        (cg / "post.log").write_text("".join(f"{name} = {named[name]}\n" for name in NAMES[:5]))
-        stability = folder / form / "stability" / "spec" / "stability" / f"{corner}_rload_1000000.0"
-        stability.mkdir(parents=True)
-        (stability / "cells.spice").write_text(cell_text or cells(form))
-        (stability / "run.log").write_text("Circuit: stability\nearly_pp = 0.88\n"
-                                           f"residual_mvpp = {named['residual_mvpp']}\n"
-                                           f"residual_dbm = {named['residual_dbm']}\n"
-                                           "Total elapsed time (seconds) = 16.055 \n")
 
 
 def runs(tmp_path, plain=PLAIN, rf=RF):
@@ -238,7 +216,9 @@ def test_known_runs_give_known_table(tmp_path):
     assert "moves by -3.30 to -3.10 dB over the 2 corners" in text
     assert "lowest figure is -7.90 dB at slow_hot" in text
     assert "puts no figure outside a limit that the plain form meets" in text
-    assert "stability bench with rload=1000000.0" in text
+    assert "The plain form already misses stability.residual_mvpp at typical on the schematic." in text
+    assert "residual is 0.0002 to 885 mV in the plain form and 0.0001 to 640 mV in the RF form." in text
+    assert "stability bench with rload=1e+06" in text
 
 
 @pytest.mark.parametrize("reverse", [False, True])
