@@ -6,7 +6,7 @@ PIN ?= 0
 FIN ?= 12.06e9
 SEED ?= 1
 
-.PHONY: all netlist venv typical cg fr datasheet test pytest signoff clean
+.PHONY: all netlist venv typical cg fr datasheet cputime test pytest signoff clean
 
 all: netlist venv layout
 
@@ -37,16 +37,21 @@ cg: netlist venv layout
 fr: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
 
-# doc/datasheet.rst and its plots, from the whole sign-off runs of both configurations and
-# the long records of make model at LONG_CORNERS. Folders of signoff sim named in
-# DATASHEET_SIMS take the place of the same bench and corner in the whole run.
+# doc/datasheet.rst and its plots, from the whole sign-off runs of both configurations, the
+# long records of make model at LONG_CORNERS and the runs of make rfmode. Folders of
+# signoff sim named in DATASHEET_SIMS take the place of the same bench and corner in the
+# whole run.
 LONG_CORNERS ?= typical
 DATASHEET_SIMS ?=
 
 datasheet: venv
 	$(PYTHON) -m rising_octave.datasheet --signoff build/signoff/doubler --core build/signoff/doubler_core \
-	    --model build/model --long-corners $(LONG_CORNERS) $(addprefix --sim ,$(DATASHEET_SIMS)) \
-	    --output doc/datasheet.rst
+	    --model build/model --long-corners $(LONG_CORNERS) --rfmode $(RFMODE_OUT) \
+	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
+
+# seconds of simulation by bench and corner, from the logs of the last whole runs
+cputime: venv
+	$(PYTHON) -m rising_octave.cputime build/signoff/doubler_core build/signoff/doubler
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
