@@ -13,10 +13,12 @@ T {push-push pairs
 PMOS twice the NMOS for equal drive} -520 -230 0 0 0.3 0.3 {}
 T {negative-resistance load
 PMOS pair DC-coupled, NMOS pair
-through C7/C8 on the tail} 230 -290 0 0 0.3 0.3 {}
-T {tail, 12 copies of the replica
+through C7/C8 on the tail
+4 fingers each: weak enough that the
+tank holds with the outputs open} 230 -290 0 0 0.3 0.3 {}
+T {tail, 3 copies of the replica
 wide for saturation at 1.08 V
-drawn as three rows of 16 fingers} 440 330 0 0 0.3 0.3 {}
+drawn as three rows of 6 fingers} 440 330 0 0 0.3 0.3 {}
 T {output DC blocks
 1 pF into 50 ohm} 1020 -330 0 0 0.3 0.3 {}
 T {dn padding
@@ -219,36 +221,36 @@ pd=51.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 1 {name=M7
 l=0.13u
-w=24u
-ng=12
+w=8u
+ng=4
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.16p
-ad=4.56p
-ps=33.16u
-pd=28.56u
+as=2.12p
+ad=1.52p
+ps=14.12u
+pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M8
 l=0.13u
-w=24u
-ng=12
+w=8u
+ng=4
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.16p
-ad=4.56p
-ps=33.16u
-pd=28.56u
+as=2.12p
+ad=1.52p
+ps=14.12u
+pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 270 -60 0 0 {name=C7
 model=cap_cmim
-w=14u
-l=14u
+w=4u
+l=4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 430 -60 0 1 {name=C8
 model=cap_cmim
-w=14u
-l=14u
+w=4u
+l=4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/rppd.sym} 270 110 0 1 {name=R5
@@ -269,36 +271,36 @@ b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 1 {name=M5
 l=0.13u
-w=16u
-ng=8
+w=8u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.64p
-ad=3.04p
-ps=23.64u
-pd=19.04u
+as=2.12p
+ad=1.52p
+ps=14.12u
+pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M6
 l=0.13u
-w=16u
-ng=8
+w=8u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.64p
-ad=3.04p
-ps=23.64u
-pd=19.04u
+as=2.12p
+ad=1.52p
+ps=14.12u
+pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 270 0 0 {name=M9
 l=0.5u
-w=120u
-ng=48
+w=45u
+ng=18
 model=sg13_lv_nmos
 spiceprefix=X
-as=25.05p
-ad=22.8p
-ps=155.04u
-pd=138.2u
+as=10.8p
+ad=8.55p
+ps=68.64u
+pd=51.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1060 -200 3 0 {name=C5
 model=cap_cmim
@@ -320,8 +322,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 980 230 0 0 {name=C10
 model=cap_cmim
-w=5.5u
-l=5.5u
+w=6.2u
+l=6.2u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} -780 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}

@@ -13,17 +13,17 @@ XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd
 XM2 dn g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u
 XM3 dp g3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
 XM4 dp g4 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
-XM7 dp dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XM8 dn dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XC7 dn g5 cap_cmim w=14u l=14u
-XC8 dp g6 cap_cmim w=14u l=14u
+XM7 dp dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM8 dn dp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XC7 dn g5 cap_cmim w=4u l=4u
+XC8 dp g6 cap_cmim w=4u l=4u
 XR5 g5 vbnr vss rppd w=0.5u l=20u b=0
 XR6 g6 vbnr vss rppd w=0.5u l=20u b=0
-XM5 dp g5 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM6 dn g6 tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM9 tail vtail vss vss sg13_lv_nmos w=120u l=0.5u ng=48 as=25.05p ad=22.8p ps=155.04u pd=138.2u
+XM5 dp g5 tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM6 dn g6 tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM9 tail vtail vss vss sg13_lv_nmos w=45u l=0.5u ng=18 as=10.8p ad=8.55p ps=68.64u pd=51.84u
 XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u
-XC10 dn vss cap_cmim w=5.5u l=5.5u
+XC10 dn vss cap_cmim w=6.2u l=6.2u
 .ends

@@ -47,7 +47,7 @@ ps=15.32u
 pd=10.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 T {tail reference
-MT: 4 fingers of M9, tail 12 x iref} -540 280 0 0 0.3 0.3 {}
+MT: 6 fingers of M9, tail 3 x iref} -540 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -200 0 0 {name=MP2
 l=0.5u
 w=8.8u
@@ -61,14 +61,14 @@ pd=10.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=MT
 l=0.5u
-w=10u
-ng=4
+w=15u
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.65p
-ad=1.9p
-ps=17.12u
-pd=11.52u
+as=3.6p
+ad=2.85p
+ps=22.88u
+pd=17.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} -380 200 0 0 {name=CBT
 model=cap_cmim

@@ -5,7 +5,7 @@ XMN1 iref iref vss vss sg13_lv_nmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10
 XMN2 gp iref vss vss sg13_lv_nmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u
 XMP1 gp gp vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u
 XMP2 vtail gp vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u
-XMT vtail vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+XMT vtail vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
 XCBT vtail vss cap_cmim w=15u l=15u
 XMP4 gn gp vdd vdd sg13_lv_pmos w=13.2u l=0.5u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
 XMNR gn gn vss vss sg13_lv_nmos w=30.8u l=0.13u ng=14 as=6.512p ad=5.852p ps=41.12u pd=36.12u

@@ -312,8 +312,9 @@ fast_cold and slow_hot, 1 ps and 0.5 ps differ by 0.08 and 0.07 dB. Return loss 
 CPU time, because the tolerances already held the average step near 1.5 ps: a 3.4 ns cg
 tone takes 27 CPU s at 1 ps against 24 s at 4 ps. Every transient bench except kick now
 steps at 1 ps or less, and fr opens its window 3 ns after the tone starts instead of
-5 ns. kick keeps 5 ps, because its maximum step does set its time, and a decay check
-must not be helped by numerical damping.
+5 ns. kick kept 5 ps at first, on the belief that a decay check at the larger step stays
+honest. It does not, because gear damps a ring at 5 ps (see "Kick bench damped by its
+own integration"), and kick now steps at 1 ps as well.
 
 Model from idle parameters misses by about 1.5 dB
 ------------------------------------------------
@@ -392,6 +393,41 @@ With the core extracted, the model's gain peaks near 22 GHz at every corner, and
 band from 23.75 to 24.5 GHz lies on its upper side: the transistors lose 0.6 to 0.9 dB
 across it (cg bench, three tones), as the model does. L3 was tuned on the schematic,
 and the extracted core adds drain capacitance, mostly the fringe of its single fingers.
-Every row is met as it stands, so L3 was not retuned in this work. A smaller L3 would
-centre the peak on the band and raise the gain there by about 1 dB, on the model's
-curve, at the cost of a new check of the negative-resistance margin.
+Every row was met as it stood, so L3 was not retuned at first. It was retuned with the
+weaker load of "Oscillation with the outputs open", which took most of the drain
+capacitance away.
+
+Kick bench damped by its own integration
+----------------------------------------
+
+kick stepped at up to 5 ps with gear, which is 8.5 points a cycle at 23.4 GHz. At that
+step second-order gear shrinks a ring to 0.77 of itself each cycle, as if about 700 ohm
+sat across the tank, so a tank that oscillated on its own still read as decaying. Every
+bench that judges a decay or an oscillation now steps at 1 ps or less.
+
+Oscillation with the outputs open
+---------------------------------
+
+With each output into 1 Mohm, the input off and a 10 mA, 1 ns differential kick at the
+outputs, the landed doubler still rang at 23.3 GHz after 55 ns: 1.00 V peak to peak
+between the outputs at typical and 1.26 V at fast_cold (a 55 ns deck at 1 ps, core
+extracted). The load pair had been sized for a tank loaded by the two 50 ohm loads, and
+its negative resistance (198 ohm at typical, 169 ohm at fast_cold, idle, model bench) was
+smaller than the tank's own loss, RDS in parallel with the feed resistors. The unloaded
+margin abs(RN) / (RDS || RP) was 0.78 at typical and 0.74 at fast_cold.
+
+- The load pairs went from 12 and 8 fingers to 4 each (M5 to M8), and C7 and C8 from 14
+  to 4 um a side. The tail went from 12 to 3 times iref, so M9 has 18 fingers and MT 6.
+- The smaller drain capacitance raised the tank peak, so L3 went from 0.42 to 0.5 nH to
+  centre it on the band. L1 and L2 went from 2.0 to 1.8 nH, because the gate gain had
+  peaked at 11 GHz. C10 was swept again on the extracted core (5.5, 6.0, 6.2 and 6.5 um),
+  and 6.2 um gave the least worst-corner imbalance.
+- On the extracted core the model bench now gives the driven negative resistance as
+  295 ohm at fast_cold against 216 ohm for RDS || RP. A tank kick (0.5 mA for 20 ps,
+  outputs into 1 Mohm, 55 ns at 1 ps) dies to below 0.02 mV peak to peak at all four
+  corners.
+- The cost is gain. The worst cg tone at 0 dBm is -5.94 dB at slow_hot, against -5.8 dB
+  before (cg at four corners, three tones, core extracted). Return loss is at worst
+  -11.56 dB, at slow_hot. The PMOS loads were also tried at L 0.2 um, which cost a further
+  0.13 dB at slow_hot for 2 % more margin.
+

@@ -5,15 +5,15 @@
 set size {
     M1  {w 2.2 l 0.13 nf 10}
     M3  {w 2.2 l 0.13 nf 20}
-    M5  {w 2.0 l 0.13 nf 8}
-    M7  {w 2.0 l 0.13 nf 12}
-    M9  {w 2.5 l 0.5  nf 48}
+    M5  {w 2.0 l 0.13 nf 4}
+    M7  {w 2.0 l 0.13 nf 4}
+    M9  {w 2.5 l 0.5  nf 18}
     C1  {w 16 l 16}
     C3  {w 20 l 20}
     C5  {w 26 l 26}
-    C7  {w 14 l 14}
+    C7  {w 4 l 4}
     C9  {w 40 l 40}
-    C10 {w 5.5 l 5.5}
+    C10 {w 6.2 l 6.2}
     R1  {w 0.5 l 100}
     R3  {w 0.5 l 100}
     R5  {w 0.5 l 20}
@@ -26,7 +26,7 @@ set gds $root/build/layout/doubler_core.gds
 # The core is mirrored about x = 0: dp, xp and the odd-numbered halves of
 # each pair's wiring on the left, dn and xn on the right.
 # M9 keeps the 2.5 um fingers of its replica, because wider fingers shift the
-# 12:1 mirror by 16 to 45 percent. Its three rows of 16 stay clear of C7 and
+# 3:1 mirror by 16 to 45 percent. Its three rows of 6 stay clear of C7 and
 # C8. One lies between M5 and M1, and two lie below the PMOS rows, outside the
 # span of the dp and dn trunks.
 set trunk 3.0         ;# dp and dn verticals, metal4
@@ -274,6 +274,19 @@ proc tie {x yrange} {
     lassign $yrange low high
     via 3 $x [expr {($low+$high)/2.0}] 0.3 [expr {($high-$low)/2.0}]
 }
+# A load gate strap shorter than the trunk spacing continues on metal3 to its trunk.
+proc reach {key x} {
+    set y [dict get $::gate $key]
+    lassign [dict get $::ends $key] x1 x2
+    if {$x >= $x1 - 0.1 && $x <= $x2 + 0.1} {
+        stack 2 4 $x $y
+        return
+    }
+    set end [expr {$x < $x1 ? $x1 : $x2}]
+    via 2 $end $y
+    rect m3 [expr {min($end, $x) - 0.1}] [expr {$y-0.13}] [expr {max($end, $x) + 0.1}] [expr {$y+0.13}]
+    via 3 $x $y
+}
 set c9top [expr {[tcl::mathfunc::min {*}[dict get $tapy n] {*}[dict get $tapy p]] - 3.4}]
 foreach side {-1 1} {
     set x [expr {$side*$trunk}]
@@ -282,12 +295,12 @@ foreach side {-1 1} {
         tie $x [band M3 dp]
         tie $x [band M7 dp]
         tie $x [band M5 dp]
-        stack 2 4 $x [dict get $gate M7B]
+        reach M7B $x
     } else {
         tie $x [band M7 dn]
         tie $x [band M5 dn]
         tie $x [band M1 dn]
-        stack 2 4 $x [dict get $gate M7A]
+        reach M7A $x
     }
 
     set x [expr {$side*$vddx}]
