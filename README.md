@@ -187,9 +187,7 @@ doubler):
 | `picture` | redraws doc/layout.png from the GDS |
 | `crossings` | cg and kick at the five crossings, then regenerates doc/crossings.rst |
 | `model CORNER=` | the model bench at five input powers, then the model's gain against input power and its 200-sample rejection histogram in build/model/CORNER |
-| `rfmode` | cg and the open-load stability bench with rfmode=1 on every MOS and in the plain form, on the schematic at the four corners, then prints the table in build/rfmode/table.rst |
-| `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs, `make model` and `make rfmode` |
-| `cputime` | seconds of simulation by bench and corner, from the logs of the last whole sign-off runs |
+| `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs and `make model` |
 | `signoff` | `signoff run` of signoff/doubler_core.toml, then of signoff/doubler.toml |
 
 ## Planted faults
