@@ -49,9 +49,13 @@ datasheet: venv
 	    --model build/model --long-corners $(LONG_CORNERS) --rfmode $(RFMODE_OUT) \
 	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
 
-# seconds of simulation by bench and corner, from the logs of the last whole runs
+# CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of both
+# configurations, against the budget for the two together
+CPU_BUDGET_S = 4500
+
 cputime: venv
-	$(PYTHON) -m rising_octave.cputime build/signoff/doubler_core build/signoff/doubler
+	$(PYTHON) -m rising_octave.cputime build/signoff/doubler_core build/signoff/doubler \
+	    --budget $(CPU_BUDGET_S) --output build/cputime.md
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

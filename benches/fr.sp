@@ -10,6 +10,6 @@ fr: fundamental rejection of one mismatch sample at 12.06 GHz
 save v(outp) v(outn) v(fmark)
 tran 1p 4.33n 0 1p
 write fr.raw v(outp) v(outn) v(fmark)
-rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -16,6 +16,6 @@ Iref vsup iref pwl(0 0 5n 50u)
 save v(outp) v(outn) v(vsup)
 tran 1p 36n 0 1p
 write function.raw v(outp) v(outn) v(vsup)
-rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

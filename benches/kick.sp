@@ -24,6 +24,6 @@ print kick_dbm residual_dbm
 if kick_dbm < -10
   echo Error: the kick reached the output at only $&kick_dbm dBm, so the bench cannot judge the decay
 end
-rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -16,6 +16,6 @@ write noise_density.raw onoise_spectrum
 save v(outp) v(outn) v(fmark)
 tran 1p 3.33n 0 1p
 write noise_carrier.raw v(outp) v(outn) v(fmark)
-rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

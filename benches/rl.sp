@@ -16,6 +16,6 @@ foreach index 1 2 3
   tran 1p 3.4n 0 1p
   write rl_{$index}.raw v(inp) v(inn) v(sp) v(sn) v(outp) v(outn) v(fmark)
 end
-rusage all
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

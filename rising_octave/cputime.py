@@ -1,17 +1,20 @@
-"""Simulation time of the last whole sign-off runs, bench by bench, from each run's ngspice logs."""
+"""CPU time of the last whole sign-off runs, bench by bench, from the ngspice logs of each run."""
 
 import argparse
+import hashlib
 import json
 import re
+import subprocess
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
-from rising_octave.crossings import table
 from rising_octave.rfmode import RfModeError, configuration_rows, run_place
 
 COMMAND = "make cputime"
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (?P<seconds>\S+)\s*$")
+CPU_LINE = re.compile(r"^ngspice CPU time \(seconds\) = (?P<seconds>\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<place>.+)_sample_(?P<sample>\d+)$")
+SIMULATING_CHECKS = ("spec", "faults")
 
 
 class CpuTimeError(Exception):
@@ -21,21 +24,21 @@ class CpuTimeError(Exception):
 # LOGS
 
 def log_seconds(path):
-    """The one elapsed time that `rusage all` printed in an ngspice log."""
+    """The one CPU time that benches/cpu_time.sh printed into an ngspice log."""
     try:
         lines = Path(path).read_text(errors="replace").splitlines()
     except OSError as error:
         raise CpuTimeError(f"{path}: {error}") from None
-    found = [match["seconds"] for match in map(ELAPSED.match, lines) if match]
+    found = [match["seconds"] for match in map(CPU_LINE.match, lines) if match]
     if len(found) != 1:
-        raise CpuTimeError(f"{path}: {len(found)} lines 'Total elapsed time', one expected; "
-                           "the deck needs 'rusage all' at the end of its .control")
+        raise CpuTimeError(f"{path}: {len(found)} lines 'ngspice CPU time', one expected; the deck must end its "
+                           ".control with 'shell sh $ROOT/benches/cpu_time.sh', and a run cut short prints none")
     try:
         seconds = float(found[0])
     except ValueError:
-        raise CpuTimeError(f"{path}: elapsed time '{found[0]}' is not a number") from None
+        raise CpuTimeError(f"{path}: CPU time '{found[0]}' is not a number") from None
     if not seconds >= 0:
-        raise CpuTimeError(f"{path}: elapsed time {found[0]} is not a time")
+        raise CpuTimeError(f"{path}: CPU time {found[0]} is not a time")
     return seconds
 
 
@@ -57,7 +60,7 @@ def run_seconds(directory):
 # RUN FOLDERS
 
 def whole_run(folder):
-    """Name of the configuration, refusing a partial run."""
+    """The run's report, refusing a partial one."""
     path = Path(folder) / "report.json"
     try:
         report = json.loads(path.read_text())
@@ -69,12 +72,14 @@ def whole_run(folder):
         raise CpuTimeError(f"{path}: no configuration name")
     if report.get("not_run"):
         raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")
-    return report["name"], report.get("verdict", "")
+    if not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
+        raise CpuTimeError(f"{path}: no spec check")
+    return report
 
 
-def bench_runs(folder, corners):
-    """(bench, corner, run folder, seconds) of every bench run under folder/spec."""
-    spec = Path(folder) / "spec"
+def bench_runs(spec, corners, purpose):
+    """(bench, corner, purpose, run folder, seconds) of every bench run under spec."""
+    spec = Path(spec)
     if not spec.is_dir():
         raise CpuTimeError(f"{spec}: no bench runs")
     runs = []
@@ -85,23 +90,67 @@ def bench_runs(folder, corners):
                 corner, _ = run_place(sample["place"] if sample else directory.name, corners)
             except RfModeError as error:
                 raise CpuTimeError(f"{directory}: {error}") from None
-            runs.append((bench.name, corner, directory, run_seconds(directory)))
+            runs.append((bench.name, corner, purpose, directory, run_seconds(directory)))
     if not runs:
         raise CpuTimeError(f"{spec}: no bench runs")
     return runs
+
+
+def fault_runs(folder, report, corners):
+    """The runs that each planted fault made in its copy of the project."""
+    items = report["checks"].get("faults", {}).get("items", [])
+    runs = []
+    for item in items:
+        fault = Path(folder) / "faults" / item["name"]
+        if (fault / "command.log").is_file():
+            continue
+        runs += bench_runs(fault / "run" / "spec", corners, f"fault {item['name']}")
+    return runs
+
+
+def inputs_state(report, root):
+    """How many of the run's inputs differ from the working tree now."""
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        try:
+            now = hashlib.sha256((Path(root) / name).read_bytes()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            changed.append(name)
+    return changed
+
+
+def commit(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CpuTimeError(f"git cannot name the commit: {error}") from None
+    return head, not status
 
 
 def record(folders, root="."):
     """Every run of each configuration, in the order given."""
     configurations = []
     for folder in folders:
-        name, verdict = whole_run(folder)
+        report = whole_run(folder)
+        name = report["name"]
         try:
             _, corners = configuration_rows(Path("signoff") / f"{name}.toml", root)
         except RfModeError as error:
             raise CpuTimeError(str(error)) from None
-        configurations.append({"name": name, "verdict": verdict, "folder": Path(folder),
-                               "runs": bench_runs(folder, corners), "corners": corners})
+        changed = inputs_state(report, root)
+        if changed:
+            raise CpuTimeError(f"{folder}: {len(changed)} inputs of the run differ from the working tree "
+                               f"({', '.join(changed[:3])}), so the run cannot be named by a commit")
+        runs = bench_runs(Path(folder) / "spec", corners, "rows") + fault_runs(folder, report, corners)
+        finished = datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, timezone.utc)
+        checks = {check: entry.get("seconds") for check, entry in report["checks"].items()}
+        configurations.append({"name": name, "verdict": report.get("verdict", ""), "folder": Path(folder),
+                               "runs": runs, "corners": corners, "finished": finished, "checks": checks})
     names = [configuration["name"] for configuration in configurations]
     if len(set(names)) != len(names):
         raise CpuTimeError(f"the same configuration twice: {', '.join(names)}")
@@ -110,29 +159,37 @@ def record(folders, root="."):
 
 # TABLES
 
+def markdown(header, lines):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
+            *("| " + " | ".join(line) + " |" for line in lines)]
+
+
 def seconds_text(value):
     return f"{value:.0f}"
 
 
-def bench_table(configurations):
-    header = ["Configuration", "Bench", "Runs", "Total (s)", "Mean (s)", "Max (s)", "Slowest run"]
+def total(runs):
+    return sum(run[4] for run in runs)
+
+
+def bench_lines(configurations):
+    """The runs of each configuration grouped by bench and purpose, the largest total first."""
     lines = []
     for configuration in configurations:
-        benches = {}
-        for bench, _, directory, seconds in configuration["runs"]:
-            benches.setdefault(bench, []).append((seconds, directory.name))
-        for bench, runs in benches.items():
-            total = sum(seconds for seconds, _ in runs)
+        groups = {}
+        for bench, _, purpose, directory, seconds in configuration["runs"]:
+            groups.setdefault((bench, purpose), []).append((seconds, directory.name))
+        for (bench, purpose), runs in sorted(groups.items(), key=lambda item: -sum(run[0] for run in item[1])):
+            spent = sum(seconds for seconds, _ in runs)
             slowest = max(runs)
-            lines.append([configuration["name"], bench, str(len(runs)), seconds_text(total),
-                          seconds_text(total / len(runs)), seconds_text(slowest[0]), slowest[1]])
-        total = sum(run[3] for run in configuration["runs"])
-        lines.append([configuration["name"], "all", str(len(configuration["runs"])), seconds_text(total),
-                      "", "", ""])
-    everything = [run for configuration in configurations for run in configuration["runs"]]
-    lines.append(["both", "all", str(len(everything)), seconds_text(sum(run[3] for run in everything)),
-                  "", "", ""])
-    return table(header, lines)
+            lines.append([configuration["name"], bench, purpose, str(len(runs)), seconds_text(spent),
+                          seconds_text(spent / len(runs)), seconds_text(slowest[0]), slowest[1]])
+    return lines
+
+
+def bench_table(configurations):
+    header = ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
+    return markdown(header, bench_lines(configurations))
 
 
 def corner_table(configurations):
@@ -143,32 +200,59 @@ def corner_table(configurations):
     lines = []
     for configuration in configurations:
         totals = {corner: 0.0 for corner in corners}
-        for _, corner, _, seconds in configuration["runs"]:
+        for _, corner, _, _, seconds in configuration["runs"]:
             totals[corner] += seconds
         lines.append([configuration["name"], *(seconds_text(totals[corner]) for corner in corners),
                       seconds_text(sum(totals.values()))])
-    return table(header, lines)
+    everything = [run for configuration in configurations for run in configuration["runs"]]
+    lines.append(["both", *(seconds_text(sum(run[4] for run in everything if run[1] == corner))
+                            for corner in corners), seconds_text(total(everything))])
+    return markdown(header, lines)
 
 
-def render(configurations):
-    runs = "; ".join(f"signoff run signoff/{configuration['name']}.toml ({configuration['folder']}, "
-                     f"verdict {configuration['verdict']})" for configuration in configurations)
-    out = [f"Seconds of simulation from ngspice's elapsed time in each run's log, one thread a run: {runs}.",
-           "", "By bench", "", *bench_table(configurations), "", "By corner", "", *corner_table(configurations)]
+def check_table(configurations):
+    header = ["Configuration", "Check", "Wall (s)"]
+    lines = [[configuration["name"], check, f"{seconds:.1f}"] for configuration in configurations
+             for check, seconds in configuration["checks"].items()
+             if check not in SIMULATING_CHECKS and isinstance(seconds, (int, float)) and seconds >= 0.05]
+    return markdown(header, lines) if lines else ["No other check took as much as 0.1 s."]
+
+
+def render(configurations, head, clean, budget=None):
+    everything = [run for configuration in configurations for run in configuration["runs"]]
+    spent = total(everything)
+    runs = ", ".join(f"`signoff run signoff/{configuration['name']}.toml` (verdict {configuration['verdict']}, "
+                     f"finished {configuration['finished']:%Y-%m-%d %H:%M} UTC)" for configuration in configurations)
+    tree = f"commit {head}" + ("" if clean else " with uncommitted changes")
+    text = (f"From {runs}, on {tree}, made by `{COMMAND}`. The figures are ngspice's own CPU time, user and "
+            f"system, one thread a run, read from each run's log. Every bench run of the rows and of the planted "
+            f"faults is counted. The post scripts, the model's Python and the builds are not.")
+    out = [text, "", f"The {len(everything)} ngspice runs took {spent:.0f} CPU s in all"]
+    if budget:
+        out[-1] += f", {100 * spent / budget:.0f} % of the budget of {budget:.0f} CPU s"
+    out[-1] += "."
+    out += ["", *bench_table(configurations), "", *corner_table(configurations), "",
+            "The other checks, by wall-clock time from each report:", "", *check_table(configurations)]
     return "\n".join(out) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.cputime")
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME of each whole run")
+    parser.add_argument("--budget", type=float, help="CPU seconds that both configurations may take")
+    parser.add_argument("--output", help="also write the record here")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
     try:
-        text = render(record(arguments.folders, arguments.root))
+        configurations = record(arguments.folders, arguments.root)
+        head, clean = commit(arguments.root)
+        text = render(configurations, head, clean, arguments.budget)
     except CpuTimeError as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
     print(text, end="")
+    if arguments.output:
+        Path(arguments.output).write_text(text)
     return 0
 
 

@@ -18,6 +18,7 @@ from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, Ga
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
 BENCHES = ROOT / "benches"
+CPU_TIME = f"shell sh {BENCHES / 'cpu_time.sh'}"
 KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -84,7 +85,7 @@ Rln outn 0 50
 .control
 op
 write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(vdd)
-rusage all
+{CPU_TIME}
 .endc
 .end
 """)
@@ -153,7 +154,7 @@ def held_deck(header, netlist, drains, tail_voltage):
                  f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
                  f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
         body += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
-    body += ["rusage all", ".endc", ".end", ""]
+    body += [CPU_TIME, ".endc", ".end", ""]
     return "\n".join(body)
 
 
@@ -166,6 +167,7 @@ def transient_deck(header, netlist, pin_dbm):
         raise BenchError(f"benches/cg.sp no longer includes the top level as '{include}'")
     rest = rest.replace(include, top_level())
     rest = re.sub(r"\.include (\S+\.inc)", lambda match: f".include {BENCHES / match.group(1)}", rest)
+    rest = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), rest)
     rest, changed = re.subn(r"(\.param pin=)\S+(.*?)band=\S+", rf"\g<1>{pin_dbm:g}\g<2>band=0", rest, count=1)
     if changed != 1:
         raise BenchError("benches/cg.sp has no '.param pin=... band=...' line to set")

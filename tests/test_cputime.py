@@ -1,5 +1,7 @@
+import hashlib
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -8,11 +10,11 @@ from rising_octave import cputime
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
-TAIL = "Total analysis time (seconds) = 1.5\n"
 
 
 def ngspice_log(seconds):
-    return f"Circuit: bench\nfoo = 1\nTotal elapsed time (seconds) = {seconds} \nTotal DRAM available = 1 MB.\n{TAIL}"
+    return (f"Circuit: bench\nfoo = 1\nTotal analysis time (seconds) = 99.5\nngspice CPU time (seconds) = {seconds}\n"
+            "Note: Simulation executed from .control section\n")
 
 
 def deck_run(folder, bench, name, seconds):
@@ -34,9 +36,12 @@ def command_run(folder, bench, name, seconds):
     return run
 
 
-def whole_run(folder, name, not_run=()):
+def whole_run(folder, name, not_run=(), faults=(), inputs=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "PASS", "not_run": list(not_run)}))
+    checks = {"lock": {"seconds": 0.1}, "drc": {"seconds": 6.7}, "spec": {"seconds": 300.0},
+              "faults": {"seconds": 120.0, "items": [{"name": fault} for fault in faults]}}
+    report = {"name": name, "verdict": "PASS", "not_run": list(not_run), "checks": checks, "inputs": inputs or {}}
+    (folder / "report.json").write_text(json.dumps(report))
     return folder
 
 
@@ -44,7 +49,9 @@ def records(tmp_path):
     core = whole_run(tmp_path / "doubler_core", "doubler_core")
     for corner, seconds in zip(CORNERS, (35.2, 29.1, 26.5, 29.9)):
         deck_run(core, "cg", corner, seconds)
-    doubler = whole_run(tmp_path / "doubler", "doubler")
+    doubler = whole_run(tmp_path / "doubler", "doubler", faults=["replica_bias_tap"])
+    for corner, seconds in zip(CORNERS, (6.0, 8.0, 7.0, 5.0)):
+        deck_run(doubler / "faults" / "replica_bias_tap" / "run", "cg", corner, seconds)
     for corner, seconds in zip(CORNERS, (100.0, 140.0, 120.0, 90.0)):
         deck_run(doubler, "function", corner, seconds)
         command_run(doubler, "model", corner, (2.0, 30.0, seconds / 10))
@@ -54,20 +61,21 @@ def records(tmp_path):
     return core, doubler
 
 
-def generate(*folders):
-    return cputime.main([*map(str, folders), "--root", str(ROOT)])
+def generate(*folders, budget=None):
+    extra = ["--budget", str(budget)] if budget else []
+    return cputime.main([*map(str, folders), "--root", str(ROOT), *extra])
 
 
 def tables(text):
-    found, body, rules = [], [], 0
-    for line in text.splitlines():
-        if re.fullmatch(r"=+( +=+)+", line):
-            rules += 1
-            if rules == 3:
-                found.append(body)
-                body, rules = [], 0
-        elif rules:
-            body.append(re.split(r"\s{2,}", line.strip()))
+    """Body rows of each Markdown table, header first."""
+    found, body = [], []
+    for line in text.splitlines() + [""]:
+        if line.startswith("|"):
+            if not re.fullmatch(r"\|(---\|)+", line):
+                body.append([cell.strip() for cell in line.strip("|").split("|")])
+        elif body:
+            found.append(body)
+            body = []
     return found
 
 
@@ -76,27 +84,31 @@ def tables(text):
 def test_known_runs_give_known_tables(tmp_path, capsys):
     core, doubler = records(tmp_path)
 
-    assert generate(core, doubler) == 0
+    assert generate(core, doubler, budget=4500) == 0
 
     text = capsys.readouterr().out
-    benches, corners = tables(text)
-    assert benches[0] == ["Configuration", "Bench", "Runs", "Total (s)", "Mean (s)", "Max (s)", "Slowest run"]
+    benches, corners, checks = tables(text)
+    assert benches[0] == ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
     assert benches[1:] == [
-        ["doubler_core", "cg", "4", "121", "30", "35", "typical"],
-        ["doubler_core", "all", "4", "121"],
-        ["doubler", "cg", "1", "50", "50", "50", "typical_band_0.0_pin_-3.0"],
-        ["doubler", "fr", "3", "36", "12", "14", "slow_hot_sample_2"],
-        ["doubler", "function", "4", "450", "112", "140", "slow_hot"],
+        ["doubler_core", "cg", "rows", "4", "121", "30", "35", "typical"],
+        ["doubler", "function", "rows", "4", "450", "112", "140", "slow_hot"],
         # each model run adds its three decks: 32 + seconds / 10
-        ["doubler", "model", "4", "173", "43", "46", "slow_hot"],
-        ["doubler", "all", "12", "709"],
-        ["both", "all", "16", "830"],
+        ["doubler", "model", "rows", "4", "173", "43", "46", "slow_hot"],
+        ["doubler", "cg", "rows", "1", "50", "50", "50", "typical_band_0.0_pin_-3.0"],
+        ["doubler", "fr", "rows", "3", "36", "12", "14", "slow_hot_sample_2"],
+        ["doubler", "cg", "fault replica_bias_tap", "4", "26", "6", "8", "slow_hot"],
     ]
     assert corners[0] == ["Configuration", *CORNERS, "All (s)"]
     assert corners[1] == ["doubler_core", "35", "29", "26", "30", "121"]
-    # typical: function 100 + model 42 + cg 50; slow_hot: 140 + 46 + fr 36
-    assert corners[2] == ["doubler", "192", "222", "164", "131", "709"]
-    assert "signoff run signoff/doubler_core.toml" in text and "verdict PASS" in text
+    # typical: function 100 + model 42 + cg 50 + fault 6; slow_hot: 140 + 46 + fr 36 + fault 8
+    assert corners[2] == ["doubler", "198", "230", "171", "136", "735"]
+    assert corners[3] == ["both", "233", "259", "198", "166", "856"]
+    assert checks[1:] == [["doubler_core", "lock", "0.1"], ["doubler_core", "drc", "6.7"],
+                          ["doubler", "lock", "0.1"], ["doubler", "drc", "6.7"]]
+    flat = " ".join(text.split())
+    assert "The 20 ngspice runs took 856 CPU s in all, 19 % of the budget of 4500 CPU s." in flat
+    assert "`signoff run signoff/doubler_core.toml` (verdict PASS, finished" in flat
+    assert "made by `make cputime`" in flat and "on commit " in flat
 
 
 @pytest.mark.parametrize("order", [(140.0, 100.0), (100.0, 140.0)])
@@ -107,8 +119,9 @@ def test_slowest_run_in_either_order(tmp_path, capsys, order):
 
     assert generate(folder) == 0
 
-    benches, _ = tables(capsys.readouterr().out)
-    assert benches[1] == ["doubler", "kick", "2", "240", "120", "140", "typical" if order[0] > order[1] else "fast_cold"]
+    benches = tables(capsys.readouterr().out)[0]
+    assert benches[1] == ["doubler", "kick", "rows", "2", "240", "120", "140",
+                          "typical" if order[0] > order[1] else "fast_cold"]
 
 
 # missing or garbled logs
@@ -123,8 +136,8 @@ def refused(capsys, *folders, says):
 def test_log_without_its_time_fails(tmp_path, capsys):
     core, doubler = records(tmp_path)
     log = doubler / "spec" / "fr" / "slow_hot_sample_2" / "run.log"
-    log.write_text(log.read_text().replace("Total elapsed time (seconds) = 14.0 \n", ""))
-    refused(capsys, core, doubler, says="slow_hot_sample_2/run.log: 0 lines 'Total elapsed time'")
+    log.write_text(log.read_text().replace("ngspice CPU time (seconds) = 14.0\n", ""))
+    refused(capsys, core, doubler, says="slow_hot_sample_2/run.log: 0 lines 'ngspice CPU time'")
 
 
 def test_missing_command_log_fails(tmp_path, capsys):
@@ -136,8 +149,8 @@ def test_missing_command_log_fails(tmp_path, capsys):
 def test_time_printed_twice_fails(tmp_path, capsys):
     core, doubler = records(tmp_path)
     log = core / "spec" / "cg" / "typical" / "run.log"
-    log.write_text(log.read_text() + "Total elapsed time (seconds) = 3.0 \n")
-    refused(capsys, core, doubler, says="2 lines 'Total elapsed time'")
+    log.write_text(log.read_text() + "ngspice CPU time (seconds) = 3.0\n")
+    refused(capsys, core, doubler, says="2 lines 'ngspice CPU time'")
 
 
 def test_garbled_time_fails(tmp_path, capsys):
@@ -171,3 +184,23 @@ def test_command_bench_without_decks_fails(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "run.log").write_text("model bench: failed\n")
     refused(capsys, folder, says="no ngspice deck")
+
+
+def test_missing_fault_runs_fail(tmp_path, capsys):
+    core, doubler = records(tmp_path)
+    shutil.rmtree(doubler / "faults" / "replica_bias_tap" / "run" / "spec")
+    refused(capsys, core, doubler, says="replica_bias_tap/run/spec: no bench runs")
+
+
+def test_run_of_another_tree_fails(tmp_path, capsys):
+    core, _ = records(tmp_path)
+    doubler = whole_run(tmp_path / "doubler", "doubler", inputs={"benches/cg.sp": "0" * 64})
+    deck_run(doubler, "cg", "typical", 5.0)
+    refused(capsys, core, doubler, says="1 inputs of the run differ from the working tree (benches/cg.sp)")
+
+
+def test_run_of_this_tree_passes(tmp_path, capsys):
+    digest = hashlib.sha256((ROOT / "benches" / "cg.sp").read_bytes()).hexdigest()
+    doubler = whole_run(tmp_path / "doubler", "doubler", inputs={"benches/cg.sp": digest})
+    deck_run(doubler, "cg", "typical", 5.0)
+    assert generate(doubler) == 0
