@@ -17,22 +17,26 @@ FORM_NAMES = {"plain": "plain", "rf": "RF"}
 BENCHES = ("cg", "stability")
 NETLISTS = "netlists"
 
-# figure, bench, file it is printed in, unit, decimals (None: three significant figures, for
-# residuals that span many decades)
+LOGS = ("run.log", "post.log")
+
+# figure, bench, unit, decimals (None: three significant figures, for residuals that span
+# many decades)
 FIGURES = [
-    ("cg_min_db", "cg", "post.log", "dB", 2),
-    ("cg_db", "cg", "post.log", "dB", 2),
-    ("imbalance_db", "cg", "post.log", "dB", 2),
-    ("pdc_mw", "cg", "post.log", "mW", 2),
-    ("gate_swing_v", "cg", "post.log", "V", 3),
-    ("residual_mvpp", "stability", "run.log", "mV", None),
-    ("residual_dbm", "stability", "run.log", "dBm", 1),
+    ("cg_min_db", "cg", "dB", 2),
+    ("cg_db", "cg", "dB", 2),
+    ("imbalance_db", "cg", "dB", 2),
+    ("pdc_mw", "cg", "mW", 2),
+    ("gate_swing_v", "cg", "V", 3),
+    ("residual_mvpp", "stability", "mV", None),
+    ("residual_dbm", "stability", "dBm", 1),
 ]
 
 INSTANCE = re.compile(r"^\s*x\S*\s", re.IGNORECASE)
 LV_MOS = re.compile(r"\ssg13_lv_(nmos|pmos)(\s|$)", re.IGNORECASE)
 OTHER_MOS = re.compile(r"\s(sg13_hv_(nmos|pmos)|rfn?p?mos\w*)(\s|$)", re.IGNORECASE)
 RF_PARAMETER = re.compile(r"\srfmode\s*=\s*(\S+)", re.IGNORECASE)
+NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|[Tt]imestep too small")
+RELATIVE_INCLUDE = re.compile(r"^(\.include\s+)(?![/$])(\S+)(.*)$", re.IGNORECASE)
 SETTING = re.compile(r"_(?P<name>[a-z]\w*?)_(?P<value>-?[0-9][0-9.e+-]*)(?=_[a-z]|$)")
 
 
@@ -136,7 +140,32 @@ def toml_table(header, entries):
     return lines + [""]
 
 
-def configure(config, out, root=".", stability_deck=None):
+def scratch_deck(deck, out, root):
+    """A copy of deck in out whose relative includes reach the project's own benches/.
+
+    The scratch deck is written to sit in benches/, and it may come from another checkout,
+    whose circuits must not stand in for ours.
+    """
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise RfModeError(f"{deck}: {error}") from None
+    benches = (Path(root) / "benches").resolve()
+    lines = []
+    for line in text.splitlines():
+        match = RELATIVE_INCLUDE.match(line)
+        if match:
+            target = os.path.normpath(benches / match[2])
+            if not Path(target).is_file():
+                raise RfModeError(f"{deck}: {match[2]} is not in this project")
+            line = f"{match[1]}{target}{match[3]}"
+        lines.append(line)
+    path = Path(out) / "stability.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return os.path.relpath(Path(path).resolve(), Path(root).resolve())
+
+
+def configure(config, out, root=".", stability_deck=None, stability_post=None):
     """Write out/plain.toml and out/rf.toml, which differ only in the MOS model form of their cells.
 
     Both take the corners and rows of config's own include, its cells as schematics, its
@@ -156,11 +185,16 @@ def configure(config, out, root=".", stability_deck=None):
     if not cells:
         raise RfModeError(f"{config}: no cells")
     benches = {bench["name"]: bench for bench in data.get("bench", [])}
+    if stability_post and not stability_deck:
+        raise RfModeError("a scratch post script needs its scratch deck")
     if stability_deck:
         if "stability" in benches:
             raise RfModeError(f"{config} has a stability bench of its own, so a scratch deck would stand in "
                               "for the sign-off's")
-        benches["stability"] = {"name": "stability", "deck": str(stability_deck)}
+        out.mkdir(parents=True, exist_ok=True)
+        benches["stability"] = {"name": "stability", "deck": scratch_deck(stability_deck, out, root)}
+        if stability_post:
+            benches["stability"]["post"] = stability_post
     missing = [name for name in BENCHES if name not in benches]
     if missing:
         raise RfModeError(f"{config}: no bench {', '.join(missing)}")
@@ -208,19 +242,30 @@ def run_place(name, corners):
     raise RfModeError(f"run folder '{name}' is at no corner of the specification")
 
 
-def printed(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RfModeError(f"{path}: {error}") from None
+def printed(folder):
+    """{name: [values]} of every 'name = value' line in the run's logs.
+
+    A bench prints its figures into run.log from the deck or into post.log from its post
+    script. A run whose ngspice log holds an error, or that has no log at all, is refused.
+    """
+    folder = Path(folder)
+    if not (folder / "run.log").is_file():
+        raise RfModeError(f"{folder / 'run.log'}: no such file, so the run did not finish")
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
+    for name in LOGS:
+        path = folder / name
+        if not path.is_file():
             continue
-        if match["name"] in figures:
-            raise RfModeError(f"{path}: {match['name']} printed twice")
-        figures[match["name"]] = match["value"]
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise RfModeError(f"{path}: {error}") from None
+        for line in text.splitlines():
+            if name == "run.log" and NGSPICE_FAILURE.search(line):
+                raise RfModeError(f"{path}: ngspice failed: {line.strip()[:120]}")
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures.setdefault(match["name"], []).append(match["value"])
     return figures
 
 
@@ -246,14 +291,16 @@ def read_form(folder, form, corners):
                                   f"{forms['plain']} in the plain form, in a run of the {form} form")
             if any(view != "schematic" for view in cells.values()):
                 raise RfModeError(f"{directory / 'cells.spice'}: a cell was not simulated as its schematic")
+            values = printed(directory)
             figures = {}
-            for figure, figure_bench, log, _, _ in FIGURES:
+            for figure, figure_bench, _, _ in FIGURES:
                 if figure_bench != bench:
                     continue
-                values = printed(directory / log)
                 if figure not in values:
-                    raise RfModeError(f"{directory / log}: {figure} is missing")
-                figures[figure] = number(values[figure], f"{directory / log}: {figure}")
+                    raise RfModeError(f"{directory}: {figure} is missing")
+                if len(values[figure]) != 1:
+                    raise RfModeError(f"{directory}: {figure} printed {len(values[figure])} times")
+                figures[figure] = number(values[figure][0], f"{directory}: {figure}")
             runs[(bench, corner)] = {"figures": figures, "settings": settings, "cells": cells,
                                      "mos": sum(forms.values()), "folder": directory}
     return runs
@@ -301,15 +348,25 @@ def applies(row, figure, corner, settings, corners):
     return True
 
 
-def sensitivity(folder, config, root="."):
-    """Both forms' figures at each corner, with the limits of the rows that judge them there."""
+def sensitivity(folder, config, root=".", wanted=None):
+    """Both forms' figures at each corner, with the limits of the rows that judge them there.
+
+    wanted names the corners that were run, all of the specification's by default, and each
+    must have both benches in both forms.
+    """
     rows, corners = configuration_rows(config, root)
+    wanted = list(wanted or corners)
+    unknown = [corner for corner in wanted if corner not in corners]
+    if unknown:
+        raise RfModeError(f"{', '.join(unknown)}: no corner of the specification")
     runs = {form: read_form(folder, form, corners) for form in FORMS}
+    for form in FORMS:
+        missing = [f"{bench} at {corner}" for corner in wanted for bench in BENCHES if (bench, corner) not in runs[form]]
+        if missing:
+            raise RfModeError(f"{folder}: no {FORM_NAMES[form]} run of {', '.join(missing)}")
     if set(runs["plain"]) != set(runs["rf"]):
         raise RfModeError(f"{folder}: the plain and RF runs cover different benches or corners")
     ran = [corner for corner in corners if all((bench, corner) in runs["plain"] for bench in BENCHES)]
-    if not ran:
-        raise RfModeError(f"{folder}: no corner with both cg and stability")
     for key in runs["plain"]:
         plain, rf = runs["plain"][key], runs["rf"][key]
         if plain["settings"] != rf["settings"] or plain["mos"] != rf["mos"] or plain["cells"] != rf["cells"]:
@@ -319,7 +376,7 @@ def sensitivity(folder, config, root="."):
 
     lines = []
     for corner in ran:
-        for figure, bench, _, unit, digits in FIGURES:
+        for figure, bench, unit, digits in FIGURES:
             plain, rf = (runs[form][(bench, corner)] for form in FORMS)
             judging = [row for row in rows
                        if applies(row, f"{bench}.{figure}", corner, plain["settings"], corners)]
@@ -426,17 +483,21 @@ def main(argv=None):
     setup.add_argument("--config", required=True)
     setup.add_argument("--out", required=True)
     setup.add_argument("--stability-deck", help="a scratch deck for the stability bench, while the config has none")
+    setup.add_argument("--stability-post", help="the post command of the scratch deck")
     setup.add_argument("--root", default=".")
     report = commands.add_parser("table", help="print the sensitivity table from the runs of both forms")
     report.add_argument("folder")
     report.add_argument("--config", required=True, help="the configuration whose rows give the limits")
+    report.add_argument("--corners", help="the corners that were run, with commas; all of the specification's "
+                        "by default")
     report.add_argument("--output", help="also write the table here")
     report.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "configure":
         try:
-            counts = configure(arguments.config, arguments.out, arguments.root, arguments.stability_deck)
+            counts = configure(arguments.config, arguments.out, arguments.root, arguments.stability_deck,
+                               arguments.stability_post)
         except RfModeError as error:
             print(f"rfmode: {error}; no configuration written", file=sys.stderr)
             return 1
@@ -445,7 +506,8 @@ def main(argv=None):
         return 0
 
     try:
-        text = render(sensitivity(arguments.folder, arguments.config, arguments.root), arguments.folder)
+        wanted = arguments.corners.split(",") if arguments.corners else None
+        text = render(sensitivity(arguments.folder, arguments.config, arguments.root, wanted), arguments.folder)
     except RfModeError as error:
         print(f"rfmode: {error}; no table written", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rfmode_runs import cells, write_form
+from rfmode_runs import OPEN_LOAD, cells, write_form
 from rising_octave import rfmode
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,14 +79,14 @@ name = "open_load"
 figure = "stability.residual_mvpp"
 max = 1
 unit = "mV"
-at = {{rload = [1e6, 200]}}
+at = {{rload = [1e6, 200], cload = 0}}
 
 [[spec]]
 name = "loaded"
 figure = "stability.residual_mvpp"
 max = 0.001
 unit = "mV"
-at = {{rload = 50}}
+at = {{rload = 50, cload = 0}}
 """
 STABILITY = '\n[[bench]]\nname = "stability"\ndeck = "benches/stability.sp"\n'
 
@@ -172,13 +172,46 @@ def test_configure_writes_two_forms_of_the_same_benches(tmp_path):
     assert rfmode.model_forms(tmp_path / "out" / "netlists" / "core.spice") == {"plain": 0, "rf": 2}
 
 
+SCRATCH_DECK = """stability: a scratch deck
+.include ../circuits/doubler.spice
+.include supply.inc
+.include /opt/kit/models.lib
+.end
+"""
+
+
+def scratch(tmp_path, text=SCRATCH_DECK):
+    """A deck in another checkout, and this project's own benches and circuits."""
+    for folder in ("benches", "circuits"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    (tmp_path / "benches" / "supply.inc").write_text("* supply\n")
+    (tmp_path / "circuits" / "doubler.spice").write_text("* doubler\n")
+    other = tmp_path / "other" / "benches"
+    other.mkdir(parents=True)
+    (other / "supply.inc").write_text("* another supply\n")
+    (other / "stability.sp").write_text(text)
+    return other / "stability.sp"
+
+
 def test_scratch_deck_fills_in_a_missing_stability_bench(tmp_path):
     project(tmp_path, stability=False)
+    deck = scratch(tmp_path)
 
-    rfmode.configure("config.toml", tmp_path / "out", tmp_path, "build/scratch/stability.sp")
+    rfmode.configure("config.toml", tmp_path / "out", tmp_path, deck, "python3 -m post stability")
 
     rf = tomllib.loads((tmp_path / "out" / "rf.toml").read_text())
-    assert rf["bench"][1] == {"name": "stability", "deck": "build/scratch/stability.sp"}
+    assert rf["bench"][1] == {"name": "stability", "deck": "out/stability.sp", "post": "python3 -m post stability"}
+    lines = (tmp_path / "out" / "stability.sp").read_text().splitlines()
+    assert lines[1] == f".include {tmp_path / 'circuits' / 'doubler.spice'}"
+    assert lines[2] == f".include {tmp_path / 'benches' / 'supply.inc'}"
+    assert lines[3] == ".include /opt/kit/models.lib"
+
+
+def test_scratch_deck_reaching_outside_the_project_fails(tmp_path):
+    project(tmp_path, stability=False)
+    deck = scratch(tmp_path, SCRATCH_DECK.replace("supply.inc", "harness.inc"))
+    with pytest.raises(rfmode.RfModeError, match="harness.inc is not in this project"):
+        rfmode.configure("config.toml", tmp_path / "out", tmp_path, deck)
 
 
 def test_missing_stability_bench_fails(tmp_path, capsys):
@@ -192,7 +225,7 @@ def test_missing_stability_bench_fails(tmp_path, capsys):
 def test_scratch_deck_beside_the_real_bench_fails(tmp_path):
     project(tmp_path)
     with pytest.raises(rfmode.RfModeError, match="stability bench of its own"):
-        rfmode.configure("config.toml", tmp_path / "out", tmp_path, "build/scratch/stability.sp")
+        rfmode.configure("config.toml", tmp_path / "out", tmp_path, scratch(tmp_path))
 
 
 # table
@@ -218,7 +251,7 @@ def test_known_runs_give_known_table(tmp_path):
     assert "puts no figure outside a limit that the plain form meets" in text
     assert "The plain form already misses stability.residual_mvpp at typical on the schematic." in text
     assert "residual is 0.0002 to 885 mV in the plain form and 0.0001 to 640 mV in the RF form." in text
-    assert "stability bench with rload=1e+06" in text
+    assert "stability bench with cload=0, rload=1e+06" in text
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -247,10 +280,21 @@ def refused(tmp_path, folder, capsys, says):
     assert says in capsys.readouterr().err
 
 
+def test_figures_printed_by_the_deck_are_read(tmp_path):
+    project(tmp_path)
+    folder = tmp_path / "rfmode"
+    write_form(folder, "plain", PLAIN, stability_log="run.log")
+    write_form(folder, "rf", RF)
+    status, output = generate(tmp_path, folder)
+
+    assert status == 0
+    assert body(output.read_text())[5][3:5] == ["885", "640"]
+
+
 def test_missing_figure_fails(tmp_path, capsys):
     project(tmp_path)
     folder = runs(tmp_path)
-    path = folder / "rf" / "stability" / "spec" / "stability" / "slow_hot_rload_1000000.0" / "run.log"
+    path = folder / "rf" / "stability" / "spec" / "stability" / f"slow_hot_{OPEN_LOAD}" / "post.log"
     path.write_text(path.read_text().replace("residual_mvpp", "residual_v"))
     refused(tmp_path, folder, capsys, "residual_mvpp is missing")
 
@@ -268,7 +312,7 @@ def test_missing_corner_in_one_form_fails(tmp_path, capsys):
     folder = tmp_path / "rfmode"
     write_form(folder, "plain", PLAIN)
     write_form(folder, "rf", {"typical": RF["typical"]})
-    refused(tmp_path, folder, capsys, "different benches or corners")
+    refused(tmp_path, folder, capsys, "no RF run of cg at slow_hot, stability at slow_hot")
 
 
 def test_missing_form_fails(tmp_path, capsys):
@@ -305,7 +349,63 @@ def test_rows_apply_only_at_their_own_settings():
     row = {"figure": "stability.residual_mvpp", "max": 1, "at": {"rload": [1e6, 200]}}
 
     assert rfmode.applies(row, "stability.residual_mvpp", "typical", {"rload": "1000000.0"}, ["typical"])
+    assert not rfmode.applies(row, "stability.residual_mvpp", "typical", {"rload": "1e6", "cload": "0"}, ["typical"])
     assert not rfmode.applies(row, "stability.residual_mvpp", "typical", {"rload": "50.0"}, ["typical"])
     assert not rfmode.applies(row, "stability.residual_mvpp", "typical", {}, ["typical"])
     assert not rfmode.applies({**row, "at": {}}, "stability.residual_mvpp", "typical", {"rload": "1e6"},
                               ["typical"])
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(outp)", "doAnalyses: TRAN:  Timestep too small",
+                                  "tran simulation(s) aborted"])
+def test_failed_ngspice_run_fails(tmp_path, capsys, line):
+    project(tmp_path)
+    folder = runs(tmp_path)
+    path = folder / "rf" / "cg" / "spec" / "cg" / "slow_hot" / "run.log"
+    path.write_text(path.read_text() + line + "\n")
+    refused(tmp_path, folder, capsys, "ngspice failed")
+
+
+def test_run_without_its_log_fails(tmp_path, capsys):
+    project(tmp_path)
+    folder = runs(tmp_path)
+    (folder / "plain" / "stability" / "spec" / "stability" / f"typical_{OPEN_LOAD}" / "run.log").unlink()
+    refused(tmp_path, folder, capsys, "the run did not finish")
+
+
+def test_figure_printed_twice_fails(tmp_path, capsys):
+    project(tmp_path)
+    folder = tmp_path / "rfmode"
+    write_form(folder, "plain", PLAIN)
+    write_form(folder, "rf", RF)
+    path = folder / "rf" / "stability" / "spec" / "stability" / f"typical_{OPEN_LOAD}" / "run.log"
+    path.write_text(path.read_text() + "residual_mvpp = 0.5\n")
+    refused(tmp_path, folder, capsys, "residual_mvpp printed 2 times")
+
+
+def test_corner_missing_from_both_forms_fails(tmp_path, capsys):
+    project(tmp_path)
+    folder = tmp_path / "rfmode"
+    write_form(folder, "plain", {"typical": PLAIN["typical"]})
+    write_form(folder, "rf", {"typical": RF["typical"]})
+    refused(tmp_path, folder, capsys, "no plain run of cg at slow_hot, stability at slow_hot")
+
+
+def test_corners_asked_for_are_all_that_is_needed(tmp_path):
+    project(tmp_path)
+    folder = tmp_path / "rfmode"
+    write_form(folder, "plain", {"typical": PLAIN["typical"]})
+    write_form(folder, "rf", {"typical": RF["typical"]})
+    output = tmp_path / "table.rst"
+    status = rfmode.main(["table", str(folder), "--config", "config.toml", "--root", str(tmp_path),
+                          "--corners", "typical", "--output", str(output)])
+    assert status == 0
+    assert {row[0] for row in body(output.read_text())} == {"typical"}
+
+
+def test_unknown_corner_asked_for_fails(tmp_path, capsys):
+    project(tmp_path)
+    status = rfmode.main(["table", str(runs(tmp_path)), "--config", "config.toml", "--root", str(tmp_path),
+                          "--corners", "typical,nominal"])
+    assert status == 1
+    assert "nominal: no corner of the specification" in capsys.readouterr().err
