@@ -204,9 +204,10 @@ def corner_table(configurations):
             totals[corner] += seconds
         lines.append([configuration["name"], *(seconds_text(totals[corner]) for corner in corners),
                       seconds_text(sum(totals.values()))])
-    everything = [run for configuration in configurations for run in configuration["runs"]]
-    lines.append(["both", *(seconds_text(sum(run[4] for run in everything if run[1] == corner))
-                            for corner in corners), seconds_text(total(everything))])
+    if len(configurations) > 1:
+        everything = [run for configuration in configurations for run in configuration["runs"]]
+        lines.append(["all", *(seconds_text(sum(run[4] for run in everything if run[1] == corner))
+                               for corner in corners), seconds_text(total(everything))])
     return markdown(header, lines)
 
 
@@ -218,11 +219,16 @@ def check_table(configurations):
     return markdown(header, lines) if lines else ["No other check took as much as 0.1 s."]
 
 
+def wall(configuration):
+    return sum(seconds for seconds in configuration["checks"].values() if isinstance(seconds, (int, float)))
+
+
 def render(configurations, head, clean, budget=None):
     everything = [run for configuration in configurations for run in configuration["runs"]]
     spent = total(everything)
     runs = ", ".join(f"`signoff run signoff/{configuration['name']}.toml` (verdict {configuration['verdict']}, "
-                     f"finished {configuration['finished']:%Y-%m-%d %H:%M} UTC)" for configuration in configurations)
+                     f"finished {configuration['finished']:%Y-%m-%d %H:%M} UTC, its checks "
+                     f"{wall(configuration):.0f} s of wall-clock time)" for configuration in configurations)
     tree = f"commit {head}" + ("" if clean else " with uncommitted changes")
     text = (f"From {runs}, on {tree}, made by `{COMMAND}`. The figures are ngspice's own CPU time, user and "
             f"system, one thread a run, read from each run's log. Every bench run of the rows and of the planted "

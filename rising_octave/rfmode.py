@@ -433,8 +433,9 @@ def places(lines):
 
 def span(lines, form):
     values = [line[form] for line in lines]
-    digits = lines[0]["digits"]
-    return f"{figure_text(min(values), digits)} to {figure_text(max(values), digits)} {lines[0]['unit']}"
+    digits, unit = lines[0]["digits"], lines[0]["unit"]
+    low, high = figure_text(min(values), digits), figure_text(max(values), digits)
+    return f"{low} {unit} at every corner" if low == high else f"{low} to {high} {unit}"
 
 
 def misses(record, form):

@@ -102,12 +102,13 @@ def test_known_runs_give_known_tables(tmp_path, capsys):
     assert corners[1] == ["doubler_core", "35", "29", "26", "30", "121"]
     # typical: function 100 + model 42 + cg 50 + fault 6; slow_hot: 140 + 46 + fr 36 + fault 8
     assert corners[2] == ["doubler", "198", "230", "171", "136", "735"]
-    assert corners[3] == ["both", "233", "259", "198", "166", "856"]
+    assert corners[3] == ["all", "233", "259", "198", "166", "856"]
     assert checks[1:] == [["doubler_core", "lock", "0.1"], ["doubler_core", "drc", "6.7"],
                           ["doubler", "lock", "0.1"], ["doubler", "drc", "6.7"]]
     flat = " ".join(text.split())
     assert "The 20 ngspice runs took 856 CPU s in all, 19 % of the budget of 4500 CPU s." in flat
     assert "`signoff run signoff/doubler_core.toml` (verdict PASS, finished" in flat
+    assert "its checks 427 s of wall-clock time" in flat
     assert "made by `make cputime`" in flat and "on commit " in flat
 
 
@@ -204,3 +205,4 @@ def test_run_of_this_tree_passes(tmp_path, capsys):
     doubler = whole_run(tmp_path / "doubler", "doubler", inputs={"benches/cg.sp": digest})
     deck_run(doubler, "cg", "typical", 5.0)
     assert generate(doubler) == 0
+    assert len(tables(capsys.readouterr().out)[1]) == 2

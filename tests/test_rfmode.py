@@ -409,3 +409,22 @@ def test_unknown_corner_asked_for_fails(tmp_path, capsys):
                           "--corners", "typical,nominal"])
     assert status == 1
     assert "nominal: no corner of the specification" in capsys.readouterr().err
+
+
+def test_equal_residuals_are_given_once(tmp_path):
+    project(tmp_path)
+    plain = {corner: (*values[:5], 1e-06, -186.5) for corner, values in PLAIN.items()}
+    status, output = generate(tmp_path, runs(tmp_path, plain=plain))
+
+    assert status == 0
+    text = " ".join(output.read_text().split())
+    assert "residual is 1e-06 mV at every corner in the plain form and 0.0001 to 640 mV in the RF form." in text
+
+
+def test_recipe_ignores_no_failure_but_a_missed_row():
+    recipe = [line.strip() for line in (ROOT / "Makefile.rfmode").read_text().splitlines() if line.startswith("\t")]
+    runs = [line for line in recipe if "RFMODE_SIM" in line]
+
+    assert not [line for line in recipe if re.match(r"-(?!-)", line)]
+    assert len(runs) == 4
+    assert all(line.endswith("|| [ $$? -eq 1 ]") for line in runs)
