@@ -408,7 +408,7 @@ def table_rows(record):
     body = []
     for line in record["lines"]:
         digits = line["digits"]
-        limits = " and ".join(limit_text(row).rsplit(" ", 1)[0] for row in line["rows"]) or "none"
+        limits = " and ".join(dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in line["rows"])) or "none"
         body.append([line["corner"], line["figure"], line["unit"], figure_text(line["plain"], digits),
                      figure_text(line["rf"], digits), figure_text(line["rf"] - line["plain"], digits, "+"), limits,
                      result(line, "plain") or "-", result(line, "rf") or "-"])

@@ -82,6 +82,15 @@ unit = "mV"
 at = {{rload = [1e6, 200], cload = 0}}
 
 [[spec]]
+name = "open_load_mismatch"
+figure = "stability.residual_mvpp"
+max = 1
+unit = "mV"
+samples = 4
+corners = ["typical"]
+at = {{rload = 1e6, cload = 0}}
+
+[[spec]]
 name = "loaded"
 figure = "stability.residual_mvpp"
 max = 0.001
