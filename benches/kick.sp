@@ -14,7 +14,8 @@ Ikcn 0 outn pulse(0 10m 3n 50p 50p 0.9n 1)
 .control
 * kick and residual
 save v(outp) v(outn)
-tran 1p 55n 0 5p
+* Gear at 5 ps shrinks a 23.4 GHz ring to 0.77 of itself each cycle, so steps stay at 1 ps.
+tran 1p 55n 0 1p
 let output_power = (v(outp)^2 + v(outn)^2)/50
 meas tran kick_peak max output_power from=1n to=2n
 meas tran residual_w avg output_power from=54n to=55n
