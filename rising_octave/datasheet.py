@@ -28,6 +28,7 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic", "layout"}
 SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
+CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
 
 # Gate oxide rating of the thin-oxide MOS, the kit's own figure. No separate gate-drain
 # figure is given, so the same oxide limit is applied to Vgd.
@@ -144,9 +145,15 @@ class Run:
         self.key = ""
 
     def corner_of(self, text, where):
-        if text not in self.corners:
-            raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
-        return text
+        """The corner that a place or a run folder names, ahead of a row's own parameters (rload=25).
+
+        A supply or temperature after it is a crossing, not a corner of the specification.
+        """
+        for corner in sorted(self.corners, key=len, reverse=True):
+            rest = text[len(corner):]
+            if text.startswith(corner) and (not rest or rest[0] in " _") and not CROSSING.search(rest):
+                return corner
+        raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
 
     def read_values(self):
         path = self.folder / "spec" / "values.csv"
@@ -332,7 +339,7 @@ class ModelRecord:
                            for name in PARAMETERS}
         margin = field(data, "margin", where)
         self.margin = {name: json_number(field(margin, name, where), f"{where}: margin {name}")
-                       for name in ("idle", "driven")}
+                       for name in ("idle", "driven", "unloaded_idle", "unloaded_driven")}
         currents = field(data, "currents_ma", where)
         self.currents = {name: json_number(field(currents, name, where), f"{where}: {name}") for name in CURRENTS}
         self.gain = {name: json_number(field(data, name, where), f"{where}: {name}")
@@ -344,15 +351,21 @@ class ModelRecord:
         if abs(self.margin["driven"] - expected) > MARGIN_TOLERANCE * expected:
             raise DatasheetError(f"{where}: driven margin {self.margin['driven']:.4g} is not abs(RN) / "
                                  f"(RDS || RP || RL) = {expected:.4g}")
+        expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms(loaded=False)
+        if abs(self.margin["unloaded_driven"] - expected) > MARGIN_TOLERANCE * expected:
+            raise DatasheetError(f"{where}: unloaded driven margin {self.margin['unloaded_driven']:.4g} is not "
+                                 f"abs(RN) / (RDS || RP) = {expected:.4g}")
         curve = field(data, "gain_vs_output_frequency", where)
         self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
         self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
 
-    def load_ohms(self):
-        """RDS || RP || RL."""
+    def load_ohms(self, loaded=True):
+        """RDS || RP || RL, or RDS || RP with the outputs open."""
         values = [self.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm")]
         if min(values) <= 0:
             raise DatasheetError(f"RDS, RP and RL must be positive, got {values}")
+        if not loaded:
+            values = values[:2]
         return 1 / sum(1 / value for value in values)
 
 
@@ -424,7 +437,8 @@ def specification_lines(records):
 
 
 def format_value(value, unit):
-    return f"{value:.2f} {unit}".rstrip()
+    text = f"{value:.2g}" if 0 < abs(value) < 0.005 else f"{value:.2f}"
+    return f"{text} {unit}".rstrip()
 
 
 def result_text(line):
@@ -465,6 +479,8 @@ def margin_lines(records):
                       "rn": rn, "load": rn / model.margin["idle"], "idle": model.margin["idle"],
                       "rds": model.parameters["rds_ohm"], "load_driven": model.load_ohms(),
                       "rn_driven": rn_driven, "driven": model.margin["driven"],
+                      "unloaded_idle": model.margin["unloaded_idle"],
+                      "unloaded_driven": model.margin["unloaded_driven"],
                       "netlist": model.netlist, "run": run.key})
     return lines
 
@@ -707,16 +723,23 @@ def margin_section(lines):
                      "the 100 ohm differential load and RP the parallel loss of L3. The margin is abs(RN) / R0, "
                      "idle (input off) and driven (0 dBm), from the model's .ac benches with the drains held. "
                      "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
-                     "margin.")
+                     "margin. With both outputs open R0 falls to RDS || RP, and the unloaded margins are "
+                     "abs(RN) / (RDS || RP).")
     table_lines = [[line["corner"], f"{line['rp']:.0f}", f"{line['rl']:.0f}", f"{line['rn']:.0f}",
                     f"{line['load']:.1f}", f"{line['idle']:.2f}", f"{line['rds']:.0f}", f"{line['rn_driven']:.0f}",
-                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", line["netlist"], line["run"]]
+                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", f"{line['unloaded_idle']:.2f}",
+                    f"{line['unloaded_driven']:.2f}", line["netlist"], line["run"]]
                    for line in lines]
     out += rows_table(["Corner", "RP (ohm)", "RL (ohm)", "abs(RN) idle", "R0 idle", "Margin idle", "RDS driven",
-                       "abs(RN) driven", "R0 driven", "Margin driven", "Netlist", "Run"], table_lines)
+                       "abs(RN) driven", "R0 driven", "Margin driven", "Unloaded idle", "Unloaded driven",
+                       "Netlist", "Run"], table_lines)
     least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
     state = "idle" if least["idle"] <= least["driven"] else "driven"
     out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
+    least = min(lines, key=lambda line: min(line["unloaded_idle"], line["unloaded_driven"]))
+    state = "idle" if least["unloaded_idle"] <= least["unloaded_driven"] else "driven"
+    out += paragraph(f"With the outputs open the smallest margin is {least['unloaded_' + state]:.2f}, {state} at "
+                     f"{least['corner']}.")
     return out
 
 

@@ -122,6 +122,11 @@ class Tank:
     def margin(self):
         return abs(self.rn) / self.r0
 
+    @property
+    def margin_unloaded(self):
+        """abs(RN) over RDS || RP, the margin with both outputs open."""
+        return abs(self.rn) * (1 / (self.rds_p + self.rds_n) + 1 / self.coil.parallel_ohms)
+
 
 @dataclass(frozen=True)
 class GateGain:

@@ -363,7 +363,8 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
     record = {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
-        "margin": {"idle": idle.tank.margin, "driven": tank.margin},
+        "margin": {"idle": idle.tank.margin, "driven": tank.margin,
+                   "unloaded_idle": idle.tank.margin_unloaded, "unloaded_driven": tank.margin_unloaded},
         "currents_ma": {name: 1e3 * value for name, value in currents.items()},
         "cg_model_db": model_db,
         "cg_model_idle_db": idle.conversion_gain_db(pin_dbm),

@@ -14,6 +14,8 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 OLD_SHEET = "old datasheet\n"
+STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
+                   "cload_2e-13_rload_1000000.0"]
 
 
 def write_records(folder):
@@ -28,6 +30,8 @@ def write_records(folder):
     runs = [(bench, corner) for bench in CORNER_BENCHES for corner in CORNERS]
     runs += [("noise", "typical")] + [("fr", f"{corner}_sample_{sample}") for corner in CORNERS
                                       for sample in range(1, 21)]
+    runs += [("stability", f"{corner}_{load}") for corner in CORNERS for load in STABILITY_LOADS]
+    runs += [("stability", f"fast_cold_{STABILITY_LOADS[0]}_sample_{sample}") for sample in range(1, 5)]
     model = json.loads((CASES / "model.json").read_text())
     for bench, name in runs:
         run = spec / bench / name
@@ -125,14 +129,19 @@ def test_known_records_give_known_tables(tmp_path):
     assert ["phase_noise_floor", "typical", "-163.88 dBc/Hz", "<= -140 dBc/Hz", "met (stretch)", "extracted",
             "R1"] in rows
     assert [row[1] for row in rows if row[0] == "dc_power"] == ["typical"]
-    assert len(rows) == 32
-    assert "All 32 figures meet their limits." in text
+    assert ["stability_open_mismatch", "fast_cold, 4 samples", "9.9e-07 mV", "<= 1 mV", "met", "extracted",
+            "R1"] in rows
+    assert ["stability_25_ohm", "slow_cold", "-163.46 dBm", "<= -60 dBm", "met", "extracted", "R1"] in rows
+    assert len(rows) == 57
+    assert "All 57 figures meet their limits." in text
 
     # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
-    # idle R0 = 180 / 2.7207 = 66.16 ohm
+    # idle R0 = 180 / 2.7207 = 66.16 ohm; unloaded, 165 x (1/600 + 1/290) = 0.84
     margins = table_with(text, "Margin idle")
-    assert ["typical", "290", "100", "180", "66.2", "2.72", "600", "165", "66.2", "2.49", "extracted", "R1"] in margins
+    assert ["typical", "290", "100", "180", "66.2", "2.72", "600", "165", "66.2", "2.49", "0.92", "0.84",
+            "extracted", "R1"] in margins
     assert "The smallest margin is 2.49, driven at typical." in text
+    assert "With the outputs open the smallest margin is 0.84, driven at typical." in text
 
     voltages = table_with(text, "Device")
     assert voltages[0] == ["M1", "1.07 / 0.73", "1.14 / 0.74", "1.14 / 0.78", "0.98 / 0.83"]
@@ -175,7 +184,7 @@ def test_missed_row_is_listed(tmp_path):
 
     text = sheet(folder)
     assert ["return_loss", "slow_hot", "-7.50 dB", "<= -8 dB", "missed", "extracted", "R1"] in table_with(text, "Row", "Netlist")
-    assert "1 of 32 figures miss their limit:" in text
+    assert "1 of 57 figures miss their limit:" in text
     assert "- return_loss at slow_hot: -7.50 dB against <= -8 dB" in text
 
 
@@ -352,6 +361,8 @@ def test_garbled_post_figure_fails(tmp_path, capsys):
     (lambda data: data["margin"].update(idle="2.7207"), "'2.7207' is not a number"),
     (lambda data: data["margin"].update(driven=1.5), r"driven margin 1\.5 is not abs\(RN\)"),
     (lambda data: data["margin"].update(idle=0), "idle margin 0 is not positive"),
+    (lambda data: data["margin"].update(unloaded_driven=1.2), r"unloaded driven margin 1\.2 is not abs\(RN\)"),
+    (lambda data: data["margin"].pop("unloaded_idle"), "no 'unloaded_idle'"),
     (lambda data: data.update(pin_dbm=-6.0), "model at -6 dBm"),
     (lambda data: data["parameters"].pop("rp_ohm"), "no 'rp_ohm'"),
     (lambda data: data["currents_ma"].update(tail=None), "None is not a number"),

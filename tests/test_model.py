@@ -63,6 +63,9 @@ def test_negative_resistance_boosts_by_rn_over_rn_minus_r0():
     assert gain == pytest.approx(2.5 * r0 / (2.5 * r0 - r0), rel=1e-9)
     assert boosted.margin == pytest.approx(2.5, rel=1e-6)
 
+    # with the outputs open R0 is RDS alone, 200 ohm, against abs(RN) = 2.5 x 66.7 ohm
+    assert boosted.margin_unloaded == pytest.approx(2.5 * r0 / 200.0, rel=1e-6)
+
 
 def differential_by_hand(tank, frequency, current):
     """V(dp) - V(dn) by Cramer's rule for current into dp and out of dn."""
