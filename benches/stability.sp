@@ -35,5 +35,6 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(rmark) v(kmark)
 tran 1p 8.5n 0 1p
 write stability.raw v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(rmark) v(kmark)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

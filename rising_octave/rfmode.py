@@ -36,7 +36,6 @@ LV_MOS = re.compile(r"\ssg13_lv_(nmos|pmos)(\s|$)", re.IGNORECASE)
 OTHER_MOS = re.compile(r"\s(sg13_hv_(nmos|pmos)|rfn?p?mos\w*)(\s|$)", re.IGNORECASE)
 RF_PARAMETER = re.compile(r"\srfmode\s*=\s*(\S+)", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|[Tt]imestep too small")
-RELATIVE_INCLUDE = re.compile(r"^(\.include\s+)(?![/$])(\S+)(.*)$", re.IGNORECASE)
 SETTING = re.compile(r"_(?P<name>[a-z]\w*?)_(?P<value>-?[0-9][0-9.e+-]*)(?=_[a-z]|$)")
 
 
@@ -140,32 +139,7 @@ def toml_table(header, entries):
     return lines + [""]
 
 
-def scratch_deck(deck, out, root):
-    """A copy of deck in out whose relative includes reach the project's own benches/.
-
-    The scratch deck is written to sit in benches/, and it may come from another checkout,
-    whose circuits must not stand in for ours.
-    """
-    try:
-        text = Path(deck).read_text()
-    except OSError as error:
-        raise RfModeError(f"{deck}: {error}") from None
-    benches = (Path(root) / "benches").resolve()
-    lines = []
-    for line in text.splitlines():
-        match = RELATIVE_INCLUDE.match(line)
-        if match:
-            target = os.path.normpath(benches / match[2])
-            if not Path(target).is_file():
-                raise RfModeError(f"{deck}: {match[2]} is not in this project")
-            line = f"{match[1]}{target}{match[3]}"
-        lines.append(line)
-    path = Path(out) / "stability.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return os.path.relpath(Path(path).resolve(), Path(root).resolve())
-
-
-def configure(config, out, root=".", stability_deck=None, stability_post=None):
+def configure(config, out, root="."):
     """Write out/plain.toml and out/rf.toml, which differ only in the MOS model form of their cells.
 
     Both take the corners and rows of config's own include, its cells as schematics, its
@@ -185,16 +159,6 @@ def configure(config, out, root=".", stability_deck=None, stability_post=None):
     if not cells:
         raise RfModeError(f"{config}: no cells")
     benches = {bench["name"]: bench for bench in data.get("bench", [])}
-    if stability_post and not stability_deck:
-        raise RfModeError("a scratch post script needs its scratch deck")
-    if stability_deck:
-        if "stability" in benches:
-            raise RfModeError(f"{config} has a stability bench of its own, so a scratch deck would stand in "
-                              "for the sign-off's")
-        out.mkdir(parents=True, exist_ok=True)
-        benches["stability"] = {"name": "stability", "deck": scratch_deck(stability_deck, out, root)}
-        if stability_post:
-            benches["stability"]["post"] = stability_post
     missing = [name for name in BENCHES if name not in benches]
     if missing:
         raise RfModeError(f"{config}: no bench {', '.join(missing)}")
@@ -483,8 +447,6 @@ def main(argv=None):
     setup = commands.add_parser("configure", help="write the variant netlists and the two scratch configurations")
     setup.add_argument("--config", required=True)
     setup.add_argument("--out", required=True)
-    setup.add_argument("--stability-deck", help="a scratch deck for the stability bench, while the config has none")
-    setup.add_argument("--stability-post", help="the post command of the scratch deck")
     setup.add_argument("--root", default=".")
     report = commands.add_parser("table", help="print the sensitivity table from the runs of both forms")
     report.add_argument("folder")
@@ -497,8 +459,7 @@ def main(argv=None):
 
     if arguments.command == "configure":
         try:
-            counts = configure(arguments.config, arguments.out, arguments.root, arguments.stability_deck,
-                               arguments.stability_post)
+            counts = configure(arguments.config, arguments.out, arguments.root)
         except RfModeError as error:
             print(f"rfmode: {error}; no configuration written", file=sys.stderr)
             return 1

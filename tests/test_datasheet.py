@@ -181,7 +181,7 @@ def test_model_form_section_gives_both_forms(tmp_path):
     assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-3.08", "-6.52", "-3.44", ">= -12", "met", "met"]
     assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.21", "1.21", "+0.00", "<= 1", "missed", "missed"]
     assert rows[7] == ["slow_hot", "cg.cg_min_db", "dB", "-4.68", "-12.40", "-7.72", ">= -12", "met", "missed"]
-    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "537", "1.2e-09", "-537", "none", "-", "-"]
+    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "537", "1.2e-09", "-537", "<= 1", "missed", "met"]
     assert len(rows) == 28
     words = " ".join(text.split())
     assert "simulates sg13_lv_nmos and sg13_lv_pmos in the kit's plain form (rfmode=0)" in words

@@ -181,60 +181,12 @@ def test_configure_writes_two_forms_of_the_same_benches(tmp_path):
     assert rfmode.model_forms(tmp_path / "out" / "netlists" / "core.spice") == {"plain": 0, "rf": 2}
 
 
-SCRATCH_DECK = """stability: a scratch deck
-.include ../circuits/doubler.spice
-.include supply.inc
-.include /opt/kit/models.lib
-.end
-"""
-
-
-def scratch(tmp_path, text=SCRATCH_DECK):
-    """A deck in another checkout, and this project's own benches and circuits."""
-    for folder in ("benches", "circuits"):
-        (tmp_path / folder).mkdir(exist_ok=True)
-    (tmp_path / "benches" / "supply.inc").write_text("* supply\n")
-    (tmp_path / "circuits" / "doubler.spice").write_text("* doubler\n")
-    other = tmp_path / "other" / "benches"
-    other.mkdir(parents=True)
-    (other / "supply.inc").write_text("* another supply\n")
-    (other / "stability.sp").write_text(text)
-    return other / "stability.sp"
-
-
-def test_scratch_deck_fills_in_a_missing_stability_bench(tmp_path):
-    project(tmp_path, stability=False)
-    deck = scratch(tmp_path)
-
-    rfmode.configure("config.toml", tmp_path / "out", tmp_path, deck, "python3 -m post stability")
-
-    rf = tomllib.loads((tmp_path / "out" / "rf.toml").read_text())
-    assert rf["bench"][1] == {"name": "stability", "deck": "out/stability.sp", "post": "python3 -m post stability"}
-    lines = (tmp_path / "out" / "stability.sp").read_text().splitlines()
-    assert lines[1] == f".include {tmp_path / 'circuits' / 'doubler.spice'}"
-    assert lines[2] == f".include {tmp_path / 'benches' / 'supply.inc'}"
-    assert lines[3] == ".include /opt/kit/models.lib"
-
-
-def test_scratch_deck_reaching_outside_the_project_fails(tmp_path):
-    project(tmp_path, stability=False)
-    deck = scratch(tmp_path, SCRATCH_DECK.replace("supply.inc", "harness.inc"))
-    with pytest.raises(rfmode.RfModeError, match="harness.inc is not in this project"):
-        rfmode.configure("config.toml", tmp_path / "out", tmp_path, deck)
-
-
 def test_missing_stability_bench_fails(tmp_path, capsys):
     project(tmp_path, stability=False)
     status = rfmode.main(["configure", "--config", "config.toml", "--out", str(tmp_path / "out"),
                           "--root", str(tmp_path)])
     assert status == 1
     assert "no bench stability" in capsys.readouterr().err
-
-
-def test_scratch_deck_beside_the_real_bench_fails(tmp_path):
-    project(tmp_path)
-    with pytest.raises(rfmode.RfModeError, match="stability bench of its own"):
-        rfmode.configure("config.toml", tmp_path / "out", tmp_path, scratch(tmp_path))
 
 
 # table
