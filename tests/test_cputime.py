@@ -1,7 +1,9 @@
 import hashlib
 import json
 import re
+import resource
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -206,3 +208,52 @@ def test_run_of_this_tree_passes(tmp_path, capsys):
     deck_run(doubler, "cg", "typical", 5.0)
     assert generate(doubler) == 0
     assert len(tables(capsys.readouterr().out)[1]) == 2
+
+
+# the decks' own CPU time
+
+def test_every_deck_prints_its_cpu_time():
+    decks = set()
+    for config in ("signoff/doubler.toml", "signoff/doubler_core.toml"):
+        decks |= set(re.findall(r'(?m)^deck = "(.+)"', (ROOT / config).read_text()))
+    assert decks
+    for deck in sorted(decks):
+        control = (ROOT / deck).read_text().split(".control", 1)[1]
+        lines = [line.strip() for line in control.splitlines() if line.strip()]
+        assert lines[-3:] == ["shell sh $ROOT/benches/cpu_time.sh", ".endc", ".end"], deck
+
+
+CPU_DECK = """cpu time: an RC driven for 400k steps
+V1 a 0 sin(0 1 1g)
+R1 a b 1k
+C1 b 0 1p
+.control
+set num_threads=1
+tran 1p 400n
+shell sh {script}
+.endc
+.end
+"""
+
+
+def test_cpu_time_matches_the_process_accounting(tmp_path):
+    (tmp_path / "cpu.sp").write_text(CPU_DECK.format(script=ROOT / "benches" / "cpu_time.sh"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "cpu.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    assert done.returncode == 0
+    (tmp_path / "cpu.log").write_text(done.stdout)
+    printed = cputime.log_seconds(tmp_path / "cpu.log")
+    accounted = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert accounted > 0.3
+    assert printed == pytest.approx(accounted, rel=0.25, abs=0.05)
+
+
+def test_cpu_time_outside_ngspice_prints_no_time(tmp_path):
+    done = subprocess.run(["sh", str(ROOT / "benches" / "cpu_time.sh")], capture_output=True, text=True, timeout=30)
+    (tmp_path / "run.log").write_text(done.stdout)
+
+    assert "no ngspice process" in done.stdout
+    with pytest.raises(cputime.CpuTimeError, match="0 lines 'ngspice CPU time'"):
+        cputime.log_seconds(tmp_path / "run.log")

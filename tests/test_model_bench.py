@@ -108,6 +108,17 @@ def test_transient_deck_is_the_cg_bench_at_one_tone(tmp_path):
     assert ".param pin=-6 " in deck and "band=0" in deck
     assert "tran 1p 3.4n 0 1p" in deck
     assert f".include {tmp_path / 'header.spice'}" in deck.splitlines()[1]
+    assert "$ROOT" not in deck and model_bench.CPU_TIME in deck.splitlines()
+
+
+def test_every_deck_ends_with_its_cpu_time(tmp_path):
+    decks = [model_bench.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice"),
+             model_bench.held_deck(tmp_path / "header.spice", tmp_path / "cells.spice", (0.6, 0.6), 0.3),
+             model_bench.transient_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 0.0)]
+    for deck in decks:
+        lines = [line for line in deck.splitlines() if line.strip()]
+        assert lines[-3:] == [model_bench.CPU_TIME, ".endc", ".end"]
+        assert (model_bench.BENCHES / "cpu_time.sh").is_file()
 
 
 def test_spice_numbers():
