@@ -426,8 +426,41 @@ margin abs(RN) / (RDS || RP) was 0.78 at typical and 0.74 at fast_cold.
   295 ohm at fast_cold against 216 ohm for RDS || RP. A tank kick (0.5 mA for 20 ps,
   outputs into 1 Mohm, 55 ns at 1 ps) dies to below 0.02 mV peak to peak at all four
   corners.
+- The stability bench, written for this case, shows the same on both circuits. On the
+  landed circuit its open-load row read 969, 1225, 718 and 623 mV peak to peak at
+  typical, fast_cold, slow_cold and slow_hot, ringing at 23.1 to 23.4 GHz, and 0.2 pF
+  each side rang at 794 mV (17.65 GHz, typical). On the new circuit every stability row
+  reaches the bench's floor of 1e-6 mV, with 4 mismatch samples at each corner (signoff
+  sim of stability at the four corners, core extracted).
 - The cost is gain. The worst cg tone at 0 dBm is -5.94 dB at slow_hot, against -5.8 dB
   before (cg at four corners, three tones, core extracted). Return loss is at worst
   -11.56 dB, at slow_hot. The PMOS loads were also tried at L 0.2 um, which cost a further
   0.13 dB at slow_hot for 2 % more margin.
 
+Load pair alone not a fault of the open-load row
+------------------------------------------------
+
+The planted fault for the open-load row was first to be the load pair drawn at its old
+width. With M5 to M8 at their old sizes and everything else as fixed, the doubler stays
+stable with the outputs open at all four corners, because the small C7 and C8 and the
+lower tail current hold the negative resistance down. Old C7 and C8 alone, the old tail
+alone, and the old pair with old C7 and C8 were stable too (schematic, fast_cold). The
+old pair with the old tail rang at 141 mV, and the whole old load side at 810 mV. The
+fault therefore draws the whole load side at its sizes from before the fix, and the
+open-load row reads 344 to 929 mV over the four corners (core extracted).
+
+Model bench test pinned to the old coils
+----------------------------------------
+
+The retuned coils were committed without a pytest run, and the model bench's test of
+the coil values read from the top level still expected L1 at 2.0 nH and L3 at 0.42 nH.
+The test now expects 1.8 and 0.5 nH, and `make pytest` runs before each circuit commit.
+
+CPU record read wall-clock time
+-------------------------------
+
+The first `make cputime` read ngspice's `rusage` total, which is elapsed time: a deck
+that ran `shell sleep 3` reported 3.6 s. Every deck now ends by reading the CPU time
+of its ngspice process from /proc (benches/cpu_time.sh), and a test holds that figure
+to the process accounting within 25 %. CPU time still moves with the load of the
+machine (24 to 34 s for the same cg run), so the record comes from an otherwise idle run.
