@@ -322,8 +322,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 980 230 0 0 {name=C10
 model=cap_cmim
-w=6.2u
-l=6.2u
+w=5.7u
+l=5.7u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} -780 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}

@@ -25,5 +25,5 @@ XM9 tail vtail vss vss sg13_lv_nmos w=45u l=0.5u ng=18 as=10.8p ad=8.55p ps=68.6
 XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u
-XC10 dn vss cap_cmim w=6.2u l=6.2u
+XC10 dn vss cap_cmim w=5.7u l=5.7u
 .ends
