@@ -176,7 +176,7 @@ def supply_figures(record):
 
 
 def device_voltages(record):
-    """Peak gate-source and gate-drain voltage of M1 to M8 over the window, the worst of each first."""
+    """Peak gate-source, gate-drain and drain-source voltage of M1 to M8 over the window, the worst of each first."""
     def node(name):
         return np.zeros(len(record.time)) if name is None else record.vector(name)
 
@@ -184,9 +184,10 @@ def device_voltages(record):
     for device, (gate, drain, source) in DEVICES.items():
         peaks[f"vgs_peak_{device}_v"] = record.peak(node(gate) - node(source))
         peaks[f"vgd_peak_{device}_v"] = record.peak(node(gate) - node(drain))
-    return {"vgs_peak_v": max(value for name, value in peaks.items() if name.startswith("vgs")),
-            "vgd_peak_v": max(value for name, value in peaks.items() if name.startswith("vgd")),
-            **peaks}
+        peaks[f"vds_peak_{device}_v"] = record.peak(node(drain) - node(source))
+    worst = {f"{kind}_peak_v": max(value for name, value in peaks.items() if name.startswith(kind))
+             for kind in ("vgs", "vgd", "vds")}
+    return {**worst, **peaks}
 
 
 def cg_files(folder):

@@ -176,11 +176,15 @@ CORE_NETS = {"v(vdd)": [1.2, 0], "v(xdut.xcore.tail)": [0.3, 0],
 # M3: g3 - vdd = -0.50 + 0.5 cos, and g3 - dp = 0.08 + 0.4 cos
 # M5: g5 - tail = 0.25 + 0.2 cos, and g5 - dp = -0.07 + 0.1 cos
 # M7: dn - vdd = -0.60 - 0.1 cos, and dn - dp = -0.02 - 0.2 cos
-DEVICE_FIGURES = {"vgs_peak_v": 1.00, "vgd_peak_v": 0.80,
+# drain to source: dn 0.70 (M1, M2), dp - vdd 0.68 (M3, M4, M7), dp - tail 0.42,
+# dn - tail 0.40, dn - vdd 0.70 (M8)
+DEVICE_FIGURES = {"vgs_peak_v": 1.00, "vgd_peak_v": 0.80, "vds_peak_v": 0.70,
                   "vgs_peak_m1_v": 0.90, "vgd_peak_m1_v": 0.80, "vgs_peak_m2_v": 0.90, "vgd_peak_m2_v": 0.60,
                   "vgs_peak_m3_v": 1.00, "vgd_peak_m3_v": 0.48, "vgs_peak_m4_v": 1.00, "vgd_peak_m4_v": 0.68,
                   "vgs_peak_m5_v": 0.45, "vgd_peak_m5_v": 0.17, "vgs_peak_m6_v": 0.45, "vgd_peak_m6_v": 0.15,
-                  "vgs_peak_m7_v": 0.70, "vgd_peak_m7_v": 0.22, "vgs_peak_m8_v": 0.68, "vgd_peak_m8_v": 0.22}
+                  "vgs_peak_m7_v": 0.70, "vgd_peak_m7_v": 0.22, "vgs_peak_m8_v": 0.68, "vgd_peak_m8_v": 0.22,
+                  "vds_peak_m1_v": 0.70, "vds_peak_m2_v": 0.70, "vds_peak_m3_v": 0.68, "vds_peak_m4_v": 0.68,
+                  "vds_peak_m5_v": 0.42, "vds_peak_m6_v": 0.40, "vds_peak_m7_v": 0.68, "vds_peak_m8_v": 0.70}
 
 
 def write_cg(folder, worst_last=True, swap=False, band=1):
@@ -251,6 +255,26 @@ def test_cg_device_peaks_ignore_the_start(tmp_path, capsys):
     assert status == 0
     assert figures["vgs_peak_m1_v"] == pytest.approx(0.90, abs=1e-3)
     assert figures["vgs_peak_v"] == pytest.approx(1.00, abs=1e-3)
+
+
+# dn raised by 0.3 V puts the worst drain-source peak on M1 and M2 (first), vdd raised
+# by 0.3 V puts it on M8 (last), 1.00 V both times
+@pytest.mark.parametrize("net, worst_device", [("v(xdut.dn)", "m1"), ("v(vdd)", "m8")])
+def test_cg_worst_drain_source_peak(tmp_path, capsys, net, worst_device):
+    write_cg(tmp_path, band=0)
+    path = tmp_path / "cg_2.raw"
+    plots = rawfile.read(path)
+    plots[0].vectors[net] = plots[0].vectors[net] + 0.3
+    rawfile.write(path, plots)
+
+    status, figures, _ = run("cg", tmp_path, capsys)
+
+    assert status == 0
+    assert figures[f"vds_peak_{worst_device}_v"] == pytest.approx(1.00, abs=1e-3)
+    assert figures["vds_peak_v"] == pytest.approx(1.00, abs=1e-3)
+    others = [value for name, value in figures.items()
+              if name.startswith("vds_peak_m") and value < 0.999]
+    assert others and max(others) < 0.99
 
 
 @pytest.mark.parametrize("net", ["v(xdut.xcore.tail)", "v(vdd)", "v(xdut.xcore.g4)"])
