@@ -18,6 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
+from rising_octave import rfmode  # noqa: E402
 from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -28,6 +29,7 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic", "layout"}
 SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
+CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
 
 # Gate oxide rating of the thin-oxide MOS, the kit's own figure. No separate gate-drain
 # figure is given, so the same oxide limit is applied to Vgd.
@@ -144,9 +146,15 @@ class Run:
         self.key = ""
 
     def corner_of(self, text, where):
-        if text not in self.corners:
-            raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
-        return text
+        """The corner that a place or a run folder names, ahead of a row's own parameters (rload=25).
+
+        A supply or temperature after it is a crossing, not a corner of the specification.
+        """
+        for corner in sorted(self.corners, key=len, reverse=True):
+            rest = text[len(corner):]
+            if text.startswith(corner) and (not rest or rest[0] in " _") and not CROSSING.search(rest):
+                return corner
+        raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
 
     def read_values(self):
         path = self.folder / "spec" / "values.csv"
@@ -244,7 +252,7 @@ def view_text(cells):
 class Records:
     """Every record the datasheet reads, each from the last run that holds it."""
 
-    def __init__(self, signoff, core, sims, model_folder, long_corners, root):
+    def __init__(self, signoff, core, sims, model_folder, long_corners, rfmode_folder, root):
         self.root = root
         self.rows, corner_list = configuration(CONFIG, root)
         self.core_rows, _ = configuration(CORE_CONFIG, root)
@@ -262,6 +270,12 @@ class Records:
         self.model_folder = Path(model_folder)
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
+        self.rfmode_folder = Path(rfmode_folder)
+        self.rfmode_key = f"R{len(self.runs) + 2 + len(self.long)}"
+        try:
+            self.rfmode = rfmode.sensitivity(self.rfmode_folder, CONFIG, root)
+        except rfmode.RfModeError as error:
+            raise DatasheetError(str(error)) from None
 
     def source(self, bench, corner):
         for run in reversed(self.runs):
@@ -332,7 +346,7 @@ class ModelRecord:
                            for name in PARAMETERS}
         margin = field(data, "margin", where)
         self.margin = {name: json_number(field(margin, name, where), f"{where}: margin {name}")
-                       for name in ("idle", "driven")}
+                       for name in ("idle", "driven", "unloaded_idle", "unloaded_driven")}
         currents = field(data, "currents_ma", where)
         self.currents = {name: json_number(field(currents, name, where), f"{where}: {name}") for name in CURRENTS}
         self.gain = {name: json_number(field(data, name, where), f"{where}: {name}")
@@ -344,15 +358,21 @@ class ModelRecord:
         if abs(self.margin["driven"] - expected) > MARGIN_TOLERANCE * expected:
             raise DatasheetError(f"{where}: driven margin {self.margin['driven']:.4g} is not abs(RN) / "
                                  f"(RDS || RP || RL) = {expected:.4g}")
+        expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms(loaded=False)
+        if abs(self.margin["unloaded_driven"] - expected) > MARGIN_TOLERANCE * expected:
+            raise DatasheetError(f"{where}: unloaded driven margin {self.margin['unloaded_driven']:.4g} is not "
+                                 f"abs(RN) / (RDS || RP) = {expected:.4g}")
         curve = field(data, "gain_vs_output_frequency", where)
         self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
         self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
 
-    def load_ohms(self):
-        """RDS || RP || RL."""
+    def load_ohms(self, loaded=True):
+        """RDS || RP || RL, or RDS || RP with the outputs open."""
         values = [self.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm")]
         if min(values) <= 0:
             raise DatasheetError(f"RDS, RP and RL must be positive, got {values}")
+        if not loaded:
+            values = values[:2]
         return 1 / sum(1 / value for value in values)
 
 
@@ -424,7 +444,8 @@ def specification_lines(records):
 
 
 def format_value(value, unit):
-    return f"{value:.2f} {unit}".rstrip()
+    text = f"{value:.2g}" if 0 < abs(value) < 0.005 else f"{value:.2f}"
+    return f"{text} {unit}".rstrip()
 
 
 def result_text(line):
@@ -465,6 +486,8 @@ def margin_lines(records):
                       "rn": rn, "load": rn / model.margin["idle"], "idle": model.margin["idle"],
                       "rds": model.parameters["rds_ohm"], "load_driven": model.load_ohms(),
                       "rn_driven": rn_driven, "driven": model.margin["driven"],
+                      "unloaded_idle": model.margin["unloaded_idle"],
+                      "unloaded_driven": model.margin["unloaded_driven"],
                       "netlist": model.netlist, "run": run.key})
     return lines
 
@@ -619,6 +642,7 @@ def runs_text(records):
     runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
     runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
              for corner, long in records.long.items()]
+    runs += [(records.rfmode_key, f"{rfmode.COMMAND} ({records.rfmode_folder})")]
     return runs
 
 
@@ -701,22 +725,53 @@ def core_section(records):
     return out
 
 
+def model_form_section(records):
+    record = records.rfmode
+    cells = " and ".join(record["cells"])
+    out = heading("MOS model", "-")
+    out += paragraph("Every run of the sign-off, and so every figure above, simulates sg13_lv_nmos and "
+                     "sg13_lv_pmos in the kit's plain form (rfmode=0). doubler_core is drawn in Magic from the "
+                     "kit's plain MOS generators as single fingers, and the plain form describes those devices, "
+                     "while the extraction adds their wiring and each finger's own fringe. The kit's RF form "
+                     "(rfmode=1) is non-quasi-static PSP with its own fringe capacitance, gate and substrate "
+                     "resistance and a wider charge width. The kit pairs it with its RF PCells (rfnmos and rfpmos), which it "
+                     "describes as whole multi-finger devices and which the core does not use, so no row is "
+                     "judged with it.")
+    out += paragraph(f"We ran the RF form as a sensitivity ({records.rfmode_key}): cg at its three tones and the "
+                     f"stability bench with {rfmode.settings_text(record['settings']['stability'])}, with "
+                     f"rfmode=1 on all {record['mos']['cg']} MOS of {cells}, beside the same runs in the plain "
+                     "form. Both forms run on the schematic, where each MOS is one multi-finger device as the RF "
+                     "form expects, so the difference is that of the model form alone. The limit column gives "
+                     "the rows that judge a figure at that corner and setting, on the extracted core in the "
+                     "sign-off.")
+    out += rows_table(*rfmode.table_rows(record))
+    out += paragraph(rfmode.summary(record))
+    return out
+
+
 def margin_section(lines):
     out = heading("Negative-resistance margin", "-")
     out += paragraph("The load must not oscillate, so abs(RN) must stay above R0 = RDS || RP || RL, where RL is "
                      "the 100 ohm differential load and RP the parallel loss of L3. The margin is abs(RN) / R0, "
                      "idle (input off) and driven (0 dBm), from the model's .ac benches with the drains held. "
                      "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
-                     "margin.")
+                     "margin. With both outputs open R0 falls to RDS || RP, and the unloaded margins are "
+                     "abs(RN) / (RDS || RP).")
     table_lines = [[line["corner"], f"{line['rp']:.0f}", f"{line['rl']:.0f}", f"{line['rn']:.0f}",
                     f"{line['load']:.1f}", f"{line['idle']:.2f}", f"{line['rds']:.0f}", f"{line['rn_driven']:.0f}",
-                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", line["netlist"], line["run"]]
+                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", f"{line['unloaded_idle']:.2f}",
+                    f"{line['unloaded_driven']:.2f}", line["netlist"], line["run"]]
                    for line in lines]
     out += rows_table(["Corner", "RP (ohm)", "RL (ohm)", "abs(RN) idle", "R0 idle", "Margin idle", "RDS driven",
-                       "abs(RN) driven", "R0 driven", "Margin driven", "Netlist", "Run"], table_lines)
+                       "abs(RN) driven", "R0 driven", "Margin driven", "Unloaded idle", "Unloaded driven",
+                       "Netlist", "Run"], table_lines)
     least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
     state = "idle" if least["idle"] <= least["driven"] else "driven"
     out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
+    least = min(lines, key=lambda line: min(line["unloaded_idle"], line["unloaded_driven"]))
+    state = "idle" if least["unloaded_idle"] <= least["unloaded_driven"] else "driven"
+    out += paragraph(f"With the outputs open the smallest margin is {least['unloaded_' + state]:.2f}, {state} at "
+                     f"{least['corner']}.")
     return out
 
 
@@ -851,6 +906,7 @@ def render(records, command):
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
+    out += model_form_section(records)
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
@@ -879,6 +935,7 @@ def main(argv=None):
                         help="signoff sim folder whose bench runs replace the same bench and corner")
     parser.add_argument("--model", default="build/model", help="make model folder")
     parser.add_argument("--long-corners", default="typical")
+    parser.add_argument("--rfmode", default="build/rfmode", help=f"{rfmode.COMMAND} folder")
     parser.add_argument("--output", default="doc/datasheet.rst")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
@@ -890,7 +947,7 @@ def main(argv=None):
         if not long_corners:
             raise DatasheetError("no corner for the long records")
         records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
-                          arguments.root)
+                          arguments.rfmode, arguments.root)
         unknown = [corner for corner in long_corners if corner not in records.corners]
         if unknown:
             raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")

@@ -18,6 +18,7 @@ from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, Ga
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
 BENCHES = ROOT / "benches"
+CPU_TIME = f"shell sh {BENCHES / 'cpu_time.sh'}"
 KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -84,6 +85,7 @@ Rln outn 0 50
 .control
 op
 write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(vdd)
+{CPU_TIME}
 .endc
 .end
 """)
@@ -152,7 +154,7 @@ def held_deck(header, netlist, drains, tail_voltage):
                  f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
                  f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
         body += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
-    body += [".endc", ".end", ""]
+    body += [CPU_TIME, ".endc", ".end", ""]
     return "\n".join(body)
 
 
@@ -165,6 +167,7 @@ def transient_deck(header, netlist, pin_dbm):
         raise BenchError(f"benches/cg.sp no longer includes the top level as '{include}'")
     rest = rest.replace(include, top_level())
     rest = re.sub(r"\.include (\S+\.inc)", lambda match: f".include {BENCHES / match.group(1)}", rest)
+    rest = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), rest)
     rest, changed = re.subn(r"(\.param pin=)\S+(.*?)band=\S+", rf"\g<1>{pin_dbm:g}\g<2>band=0", rest, count=1)
     if changed != 1:
         raise BenchError("benches/cg.sp has no '.param pin=... band=...' line to set")
@@ -363,7 +366,8 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
     record = {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
-        "margin": {"idle": idle.tank.margin, "driven": tank.margin},
+        "margin": {"idle": idle.tank.margin, "driven": tank.margin,
+                   "unloaded_idle": idle.tank.margin_unloaded, "unloaded_driven": tank.margin_unloaded},
         "currents_ma": {name: 1e3 * value for name, value in currents.items()},
         "cg_model_db": model_db,
         "cg_model_idle_db": idle.conversion_gain_db(pin_dbm),

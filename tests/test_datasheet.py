@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from rfmode_runs import cells as rfmode_cells, write_form
 from rising_octave import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,21 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 OLD_SHEET = "old datasheet\n"
+STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
+                   "cload_2e-13_rload_1000000.0"]
+
+# make rfmode figures by corner, plain and RF: cg_min_db, cg_db, imbalance_db, pdc_mw, gate_swing_v,
+# residual_mvpp, residual_dbm
+RFMODE = {
+    "plain": {"typical": (-3.08, -3.02, 1.21, 5.45, 0.755, 885.4, -43.1),
+              "slow_hot": (-4.68, -4.58, 0.71, 4.38, 0.837, 537.3, -47.4),
+              "slow_cold": (-3.86, -3.82, 0.56, 4.40, 0.725, 647.3, -45.8),
+              "fast_cold": (-2.75, -2.72, 1.37, 6.00, 0.657, 1136.1, -40.9)},
+    "rf": {"typical": (-6.52, -6.31, 1.21, 4.49, 0.657, 7.7e-9, -264.3),
+           "slow_hot": (-12.4, -7.54, 0.71, 3.67, 0.727, 1.2e-9, -280.2),
+           "slow_cold": (-7.04, -6.85, 0.52, 3.65, 0.636, 4.4e-9, -269.2),
+           "fast_cold": (-6.60, -6.33, 1.23, 4.93, 0.577, 2.1e-8, -255.5)},
+}
 
 
 def write_records(folder):
@@ -28,6 +44,8 @@ def write_records(folder):
     runs = [(bench, corner) for bench in CORNER_BENCHES for corner in CORNERS]
     runs += [("noise", "typical")] + [("fr", f"{corner}_sample_{sample}") for corner in CORNERS
                                       for sample in range(1, 21)]
+    runs += [("stability", f"{corner}_{load}") for corner in CORNERS for load in STABILITY_LOADS]
+    runs += [("stability", f"fast_cold_{STABILITY_LOADS[0]}_sample_{sample}") for sample in range(1, 5)]
     model = json.loads((CASES / "model.json").read_text())
     for bench, name in runs:
         run = spec / bench / name
@@ -51,6 +69,9 @@ def write_records(folder):
     shutil.copy(CASES / "gain_vs_pin.json", long)
     shutil.copy(CASES / "rejection.json", long)
 
+    for form, figures in RFMODE.items():
+        write_form(folder / "build" / "rfmode", form, figures, rfmode_cells(form, name="doubler_core", mos=9))
+
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
@@ -61,7 +82,8 @@ def generate(folder, *extra):
     build = folder / "build"
     return datasheet.main(["--signoff", str(build / "signoff" / "doubler"),
                            "--core", str(build / "signoff" / "doubler_core"),
-                           "--model", str(build / "model"), "--output", str(folder / "doc" / "datasheet.rst"),
+                           "--model", str(build / "model"), "--rfmode", str(build / "rfmode"),
+                           "--output", str(folder / "doc" / "datasheet.rst"),
                            "--root", str(ROOT), *extra])
 
 
@@ -125,14 +147,19 @@ def test_known_records_give_known_tables(tmp_path):
     assert ["phase_noise_floor", "typical", "-163.88 dBc/Hz", "<= -140 dBc/Hz", "met (stretch)", "extracted",
             "R1"] in rows
     assert [row[1] for row in rows if row[0] == "dc_power"] == ["typical"]
-    assert len(rows) == 32
-    assert "All 32 figures meet their limits." in text
+    assert ["stability_open_mismatch", "fast_cold, 4 samples", "9.9e-07 mV", "<= 1 mV", "met", "extracted",
+            "R1"] in rows
+    assert ["stability_25_ohm", "slow_cold", "-163.46 dBm", "<= -60 dBm", "met", "extracted", "R1"] in rows
+    assert len(rows) == 57
+    assert "All 57 figures meet their limits." in text
 
     # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
-    # idle R0 = 180 / 2.7207 = 66.16 ohm
+    # idle R0 = 180 / 2.7207 = 66.16 ohm; unloaded, 165 x (1/600 + 1/290) = 0.84
     margins = table_with(text, "Margin idle")
-    assert ["typical", "290", "100", "180", "66.2", "2.72", "600", "165", "66.2", "2.49", "extracted", "R1"] in margins
+    assert ["typical", "290", "100", "180", "66.2", "2.72", "600", "165", "66.2", "2.49", "0.92", "0.84",
+            "extracted", "R1"] in margins
     assert "The smallest margin is 2.49, driven at typical." in text
+    assert "With the outputs open the smallest margin is 0.84, driven at typical." in text
 
     voltages = table_with(text, "Device")
     assert voltages[0] == ["M1", "1.07 / 0.73", "1.14 / 0.74", "1.14 / 0.78", "0.98 / 0.83"]
@@ -141,6 +168,32 @@ def test_known_records_give_known_tables(tmp_path):
 
     for name in datasheet.PLOTS.values():
         assert png_size(folder / "doc" / name) == (600, 400)
+
+
+def test_model_form_section_gives_both_forms(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    assert "..   R4 make rfmode (" in text
+    rows = table_with(text, "RF - plain")
+    assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-3.08", "-6.52", "-3.44", ">= -12", "met", "met"]
+    assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.21", "1.21", "+0.00", "<= 1", "missed", "missed"]
+    assert rows[7] == ["slow_hot", "cg.cg_min_db", "dB", "-4.68", "-12.40", "-7.72", ">= -12", "met", "missed"]
+    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "537", "1.2e-09", "-537", "<= 1", "missed", "met"]
+    assert len(rows) == 28
+    words = " ".join(text.split())
+    assert "simulates sg13_lv_nmos and sg13_lv_pmos in the kit's plain form (rfmode=0)" in words
+    assert "with rfmode=1 on all 9 MOS of doubler_core, beside" in words
+    assert "The RF form puts cg.cg_min_db at slow_hot (-12.40 dB) outside its limit" in words
+
+
+def test_missing_rfmode_runs_fail(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    shutil.rmtree(folder / "build" / "rfmode" / "rf")
+
+    refused(folder, capsys, "no runs of cg")
 
 
 def test_currents_come_from_model_cg_and_function(tmp_path):
@@ -175,7 +228,7 @@ def test_missed_row_is_listed(tmp_path):
 
     text = sheet(folder)
     assert ["return_loss", "slow_hot", "-7.50 dB", "<= -8 dB", "missed", "extracted", "R1"] in table_with(text, "Row", "Netlist")
-    assert "1 of 32 figures miss their limit:" in text
+    assert "1 of 57 figures miss their limit:" in text
     assert "- return_loss at slow_hot: -7.50 dB against <= -8 dB" in text
 
 
@@ -352,6 +405,8 @@ def test_garbled_post_figure_fails(tmp_path, capsys):
     (lambda data: data["margin"].update(idle="2.7207"), "'2.7207' is not a number"),
     (lambda data: data["margin"].update(driven=1.5), r"driven margin 1\.5 is not abs\(RN\)"),
     (lambda data: data["margin"].update(idle=0), "idle margin 0 is not positive"),
+    (lambda data: data["margin"].update(unloaded_driven=1.2), r"unloaded driven margin 1\.2 is not abs\(RN\)"),
+    (lambda data: data["margin"].pop("unloaded_idle"), "no 'unloaded_idle'"),
     (lambda data: data.update(pin_dbm=-6.0), "model at -6 dBm"),
     (lambda data: data["parameters"].pop("rp_ohm"), "no 'rp_ohm'"),
     (lambda data: data["currents_ma"].update(tail=None), "None is not a number"),

@@ -91,8 +91,8 @@ def test_held_points_cover_both_gate_sweeps_and_the_output_sweep():
 
 def test_coils_come_from_the_top_level():
     coils = model_bench.coils()
-    assert coils["XL3"] == (pytest.approx(0.42e-9), pytest.approx(24.12e9))
-    assert coils["XL1"] == (pytest.approx(2.0e-9), pytest.approx(12.06e9))
+    assert coils["XL3"] == (pytest.approx(0.5e-9), pytest.approx(24.12e9))
+    assert coils["XL1"] == (pytest.approx(1.8e-9), pytest.approx(12.06e9))
 
 
 def test_coils_refuse_a_top_level_without_the_tank(tmp_path):
@@ -108,6 +108,17 @@ def test_transient_deck_is_the_cg_bench_at_one_tone(tmp_path):
     assert ".param pin=-6 " in deck and "band=0" in deck
     assert "tran 1p 3.4n 0 1p" in deck
     assert f".include {tmp_path / 'header.spice'}" in deck.splitlines()[1]
+    assert "$ROOT" not in deck and model_bench.CPU_TIME in deck.splitlines()
+
+
+def test_every_deck_ends_with_its_cpu_time(tmp_path):
+    decks = [model_bench.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice"),
+             model_bench.held_deck(tmp_path / "header.spice", tmp_path / "cells.spice", (0.6, 0.6), 0.3),
+             model_bench.transient_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 0.0)]
+    for deck in decks:
+        lines = [line for line in deck.splitlines() if line.strip()]
+        assert lines[-3:] == [model_bench.CPU_TIME, ".endc", ".end"]
+        assert (model_bench.BENCHES / "cpu_time.sh").is_file()
 
 
 def test_spice_numbers():
