@@ -15,6 +15,7 @@ include Makefile.layout
 include Makefile.crossings
 include Makefile.model
 include Makefile.rfmode
+include Makefile.drive
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.

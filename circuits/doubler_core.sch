@@ -23,8 +23,8 @@ T {output DC blocks
 1 pF into 50 ohm} 1020 -330 0 0 0.3 0.3 {}
 T {dn padding
 the PMOS drains load dp more than the NMOS
-drains load dn; sized on the extracted core
-for the least imbalance over the corners} 820 300 0 0 0.3 0.3 {}
+drains load dn; sized on the extracted core for
+the least imbalance over the corners and -3 to +3 dBm} 820 300 0 0 0.3 0.3 {}
 T {supply decoupling} 1020 -560 0 0 0.3 0.3 {}
 N -620 -520 -460 -520 {}
 N -460 -520 -200 -520 {}

@@ -297,7 +297,11 @@ class Records:
 
     def post(self, bench, corner, names):
         run = self.source(bench, corner)
-        (directory, *more) = run.benches[(bench, corner)]
+        # Rows with their own parameters (pin=3) add runs at the same corner; the
+        # figures here are those of the run at the deck's own settings.
+        directories = run.benches[(bench, corner)]
+        plain = [directory for directory in directories if directory.name == corner]
+        (directory, *more) = plain or directories
         if more:
             raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")
         path = directory / "post.log"
@@ -619,7 +623,7 @@ CONDITIONS = [
     ["supply vdd", "1.08 to 1.32 V, 1.2 V nominal"],
     ["junction temperature", "-40 to 105 C"],
     ["input frequency", "12.0 to 12.125 GHz"],
-    ["input drive", "0 dBm available, differential, from 100 ohm"],
+    ["input drive", "-3 to +3 dBm available (0 dBm nominal), differential, from 100 ohm"],
     ["reference current", "50 uA, from the chip's bias block"],
     ["loads", "50 ohm from each output to ground"],
 ]
@@ -819,6 +823,102 @@ def voltages_section(lines):
     return out
 
 
+# beside the datasheet, made by make drive-fr and make drive-peaks
+DRIVE_RECORDS = {"rejection": "drive_rejection.json", "peaks": "drive_peaks.json"}
+DRIVE_ROWS = ["conversion_gain_drive", "amplitude_imbalance_drive", "return_loss_drive"]
+
+
+def drive_record(folder, kind):
+    """One record of make drive-fr or make drive-peaks, with the fields that the section reads."""
+    path = Path(folder) / DRIVE_RECORDS[kind]
+    data = read_json(path)
+    for key in ("generator", "command", "cells", "cpu_s", "rows"):
+        field(data, key, path)
+    json_number(data["cpu_s"], f"{path}: cpu_s")
+    if not isinstance(data["rows"], list) or not data["rows"]:
+        raise DatasheetError(f"{path}: no rows")
+    if kind == "peaks":
+        if json_number(field(data, "rating_v", path), f"{path}: rating_v") != RATING_V:
+            raise DatasheetError(f"{path}: rating {data['rating_v']} V, the datasheet's is {RATING_V:g} V")
+        json_number(field(data, "absolute_maximum_dbm", path), f"{path}: absolute_maximum_dbm")
+    return data, path
+
+
+def drive_table(rows, path, corners, pins, cell):
+    """Rows of one record by corner and power, refusing a corner or power that is missing."""
+    found = {}
+    for index, row in enumerate(rows):
+        where = f"{path}: rows[{index}]"
+        key = (field(row, "corner", where), json_number(field(row, "pin_dbm", where), f"{where}: pin_dbm"))
+        found[key] = cell(row, where)
+    missing = [f"{corner} {pin:g} dBm" for corner in corners for pin in pins if (corner, pin) not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no figures at {', '.join(missing)}")
+    return found
+
+
+def drive_section(records, folder):
+    rejection, rejection_path = drive_record(folder, "rejection")
+    peaks, peaks_path = drive_record(folder, "peaks")
+    maximum = peaks["absolute_maximum_dbm"]
+    ends = [-3.0, 3.0]
+    out = heading("Drive range", "-")
+    out += paragraph("The VCO's swing moves by about 3 dB over process, supply and temperature, so the doubler is "
+                     "specified from -3 to +3 dBm available drive. The rows " + ", ".join(DRIVE_ROWS[:-1]) +
+                     f" and {DRIVE_ROWS[-1]} in the performance table hold gain, imbalance and return loss there "
+                     "at every corner. "
+                     f"The absolute maximum drive is {maximum:+g} dBm available, the highest drive at which every "
+                     f"peak Vgs, Vgd and Vds of M1 to M8 stays within the {RATING_V:g} V rating at all four "
+                     "corners.")
+
+    samples = {int(json_number(field(row, "samples", rejection_path), f"{rejection_path}: samples"))
+               for row in rejection["rows"]}
+    table = drive_table(rejection["rows"], rejection_path, records.corners, ends,
+                        lambda row, where: (json_number(field(row, "fr_db", where), where),
+                                            json_number(field(row, "fr_port_db", where), where)))
+    lines = [[corner, *(f"{table[(corner, pin)][0]:.1f} / {table[(corner, pin)][1]:.1f}" for pin in ends)]
+             for corner in records.corners]
+    out += paragraph("Fundamental rejection at the two ends of the range is the worst of "
+                     f"{'/'.join(str(count) for count in sorted(samples))} mismatch samples at each corner, "
+                     "at the differential output and at the worse single port. The specification's 25 dB holds "
+                     "at the differential output.")
+    out += rows_table(["Corner", "-3 dBm (dB)", "+3 dBm (dB)"], lines)
+    out += paragraph(f"Made by {rejection['generator']} from {rejection['command']}, with "
+                     f"{view_text(rejection['cells'])}, in {rejection['cpu_s']:.0f} CPU seconds.")
+
+    table = drive_table(peaks["rows"], peaks_path, records.corners, [maximum],
+                        lambda row, where: {name: json_number(value, f"{where}: {name}")
+                                            for name, value in field(row, "peaks_v", where).items()})
+    lines = []
+    for device in DEVICES:
+        cells = []
+        for corner in records.corners:
+            values = table[(corner, maximum)]
+            names = [f"{kind}_peak_{device}_v" for kind in ("vgs", "vgd", "vds")]
+            for name in names:
+                if name not in values:
+                    raise DatasheetError(f"{peaks_path}: no {name} at {corner}")
+            cells.append(" / ".join(f"{values[name]:.2f}" for name in names))
+        lines.append([device.upper(), *cells])
+    worst = max(max(table[(corner, maximum)].values()) for corner in records.corners)
+    out += paragraph(f"Peak Vgs / Vgd / Vds of each device at {maximum:+g} dBm, from cg's centre tone over its "
+                     f"16-period window. The rating is that of the device voltages section.")
+    out += rows_table(["Device", *(f"{corner} (V)" for corner in records.corners)], lines)
+    above = sorted({json_number(row["pin_dbm"], peaks_path) for row in peaks["rows"]
+                    if row["pin_dbm"] > maximum and max(row["peaks_v"].values()) > RATING_V})
+    beyond = ""
+    if above:
+        first = max((row for row in peaks["rows"] if row["pin_dbm"] == above[0]),
+                    key=lambda row: max(row["peaks_v"].values()))
+        name = max(first["peaks_v"], key=first["peaks_v"].get)
+        kind, _, device, _ = name.split("_")
+        beyond = (f" At {above[0]:+g} dBm the {kind.capitalize()} of {device.upper()} reaches "
+                  f"{first['peaks_v'][name]:.2f} V at {first['corner']}, above the rating.")
+    out += paragraph(f"The largest is {worst:.2f} V.{beyond} Made by {peaks['generator']} from {peaks['command']}, "
+                     f"with {view_text(peaks['cells'])}.")
+    return out
+
+
 def curves_section(records):
     out = heading("Curves", "-")
     out += paragraph("Lines are the model and points the transistors with doubler_core extracted. Each plot names "
@@ -899,7 +999,7 @@ def runs_section(records):
     return out + lines + [""]
 
 
-def render(records, command):
+def render(records, command, folder):
     specification = specification_lines(records)
     out = header(records, command)
     out += introduction()
@@ -910,6 +1010,7 @@ def render(records, command):
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
+    out += drive_section(records, folder)
     out += curves_section(records)
     out += porting_section(records, specification)
     out += runs_section(records)
@@ -954,7 +1055,7 @@ def main(argv=None):
         picture = output.with_name(LAYOUT_PICTURE)
         if not picture.is_file():
             raise DatasheetError(f"{picture}: no such file")
-        files = {output: render(records, command).encode()}
+        files = {output: render(records, command, output.parent).encode()}
         files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
         files[output.with_name(PLOTS["power"])] = power_plot(records)
         files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)

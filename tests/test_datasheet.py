@@ -17,6 +17,10 @@ CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 OLD_SHEET = "old datasheet\n"
 STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
                    "cload_2e-13_rload_1000000.0"]
+DRIVE_VALUES = "".join(f"{row},typical band=0 pin={pin},{value},dB,schematic\n"
+                       for row, value in (("conversion_gain_drive", -6.5), ("amplitude_imbalance_drive", 0.1))
+                       for pin in (-3, 3))
+DRIVE_RUNS = {"cg": ["band_0_pin_-3", "band_0_pin_3"], "rl": ["pin_-3.0", "pin_3.0"]}
 
 # make rfmode figures by corner, plain and RF: cg_min_db, cg_db, imbalance_db, pdc_mw, gate_swing_v,
 # residual_mvpp, residual_dbm
@@ -46,6 +50,8 @@ def write_records(folder):
                                       for sample in range(1, 21)]
     runs += [("stability", f"{corner}_{load}") for corner in CORNERS for load in STABILITY_LOADS]
     runs += [("stability", f"fast_cold_{STABILITY_LOADS[0]}_sample_{sample}") for sample in range(1, 5)]
+    runs += [(bench, f"{corner}_{setting}") for bench, settings in DRIVE_RUNS.items() for corner in CORNERS
+             for setting in settings]
     model = json.loads((CASES / "model.json").read_text())
     for bench, name in runs:
         run = spec / bench / name
@@ -54,7 +60,7 @@ def write_records(folder):
             (run / "model.json").write_text(json.dumps({**model, "corner": name}))
             continue
         shutil.copy(CASES / "cells.spice", run / "cells.spice")
-        if bench == "cg":
+        if bench == "cg" and name in CORNERS:
             shutil.copy(CASES / f"cg_{name}_post.txt", run / "post.log")
         if bench == "function":
             shutil.copy(CASES / "function_post.txt", run / "post.log")
@@ -74,6 +80,8 @@ def write_records(folder):
 
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
+    for name in datasheet.DRIVE_RECORDS.values():
+        shutil.copy(CASES / name, folder / "doc" / name)
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
     return folder
 
@@ -150,8 +158,10 @@ def test_known_records_give_known_tables(tmp_path):
     assert ["stability_open_mismatch", "fast_cold, 4 samples", "9.9e-07 mV", "<= 1 mV", "met", "extracted",
             "R1"] in rows
     assert ["stability_25_ohm", "slow_cold", "-163.46 dBm", "<= -60 dBm", "met", "extracted", "R1"] in rows
-    assert len(rows) == 57
-    assert "All 57 figures meet their limits." in text
+    assert ["amplitude_imbalance_drive", "slow_cold", "0.56 dB", "<= 1 dB", "met", "extracted", "R1"] in rows
+    assert ["return_loss_drive", "slow_hot", "-11.52 dB", "<= -8 dB", "met", "extracted", "R1"] in rows
+    assert len(rows) == 69
+    assert "All 69 figures meet their limits." in text
 
     # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
     # idle R0 = 180 / 2.7207 = 66.16 ohm; unloaded, 165 x (1/600 + 1/290) = 0.84
@@ -228,7 +238,7 @@ def test_missed_row_is_listed(tmp_path):
 
     text = sheet(folder)
     assert ["return_loss", "slow_hot", "-7.50 dB", "<= -8 dB", "missed", "extracted", "R1"] in table_with(text, "Row", "Netlist")
-    assert "1 of 57 figures miss their limit:" in text
+    assert "1 of 69 figures miss their limit:" in text
     assert "- return_loss at slow_hot: -7.50 dB against <= -8 dB" in text
 
 
@@ -257,7 +267,8 @@ def test_simulation_replaces_its_bench_and_corner(tmp_path):
                                                     "conversion_gain,typical,-4.9000,dB,schematic\n"
                                                     "amplitude_imbalance,typical,0.3159,dB,schematic\n"
                                                     "dc_power,typical,4.8976,mW,schematic\n"
-                                                    "conversion_gain_stretch,typical,-4.9000,dB,schematic\n")
+                                                    "conversion_gain_stretch,typical,-4.9000,dB,schematic\n"
+                                                    + DRIVE_VALUES)
 
     assert generate(folder, "--sim", str(simulation)) == 0
 
@@ -276,7 +287,8 @@ def test_simulation_without_a_row_fails(tmp_path, capsys):
     shutil.copy(CASES / "cells.spice", run)
     shutil.copy(CASES / "cg_typical_post.txt", run / "post.log")
     (simulation / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
-                                                    "conversion_gain,typical,-4.9000,dB,schematic\n")
+                                                    "conversion_gain,typical,-4.9000,dB,schematic\n"
+                                                    + DRIVE_VALUES)
 
     refused(folder, capsys, r"sim/spec/values\.csv: no amplitude_imbalance at typical", "--sim", str(simulation))
 
@@ -460,3 +472,47 @@ def test_run_of_the_wrong_configuration_fails(tmp_path, capsys):
 
     refused(folder, capsys, "a run of doubler_core, expected doubler",
             "--signoff", str(folder / "build" / "signoff" / "doubler_core"))
+
+
+# drive range
+
+def test_drive_section_gives_the_range_and_the_maximum(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    words = " ".join(text.split())
+    assert "specified from -3 to +3 dBm available drive" in words
+    assert "The absolute maximum drive is +4 dBm available" in words
+    rejection = table_with(text, "-3 dBm (dB)")
+    assert rejection[1] == ["slow_hot", "41.7 / 33.5", "44.9 / 35.1"]
+    peaks = table_with(text[text.index("Drive range"):], "Device", "fast_cold (V)")
+    assert peaks[0] == ["M1", "1.48 / 1.17 / 0.78", "1.59 / 1.30 / 0.67", "1.55 / 1.31 / 0.66", "1.35 / 0.95 / 0.95"]
+    assert "The largest is 1.59 V. At +4.5 dBm the Vgs of M2 reaches 1.66 V at slow_hot, above the rating." in words
+    assert "in 1433 CPU seconds" in words
+
+
+def test_drive_record_at_another_rating_fails(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    edit(folder / "doc" / "drive_peaks.json", '"rating_v": 1.65', '"rating_v": 1.8')
+
+    refused(folder, capsys, r"drive_peaks\.json: rating 1\.8 V")
+
+
+def test_drive_record_without_a_corner_fails(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    path = folder / "doc" / "drive_rejection.json"
+    data = json.loads(path.read_text())
+    data["rows"] = [row for row in data["rows"] if not (row["corner"] == "fast_cold" and row["pin_dbm"] == 3.0)]
+    path.write_text(json.dumps(data))
+
+    refused(folder, capsys, r"drive_rejection\.json: no figures at fast_cold 3 dBm")
+
+
+@pytest.mark.parametrize("name", ["drive_rejection.json", "drive_peaks.json"])
+def test_missing_drive_record_fails(tmp_path, capsys, name):
+    folder = write_records(tmp_path)
+    (folder / "doc" / name).unlink()
+
+    refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
