@@ -10,7 +10,7 @@ T {gate feeds, 1.4 kohm each
 R1 || R3 sets the real part of the input match with L1} -1060 -10 0 0 0.3 0.3 {}
 T {push-push pairs
 2.2 um fingers shared with the replica
-PMOS twice the NMOS for equal drive} -520 -230 0 0 0.3 0.3 {}
+PMOS 1.8 times the NMOS, where their 2f currents part least with drive} -520 -230 0 0 0.3 0.3 {}
 T {negative-resistance load
 PMOS pair DC-coupled, NMOS pair
 through C7/C8 on the tail
@@ -199,25 +199,25 @@ pd=25.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -420 0 0 {name=M3
 l=0.13u
-w=44u
-ng=20
+w=39.6u
+ng=18
 model=sg13_lv_pmos
 spiceprefix=X
-as=9.02p
-ad=8.36p
-ps=56.6u
-pd=51.6u
+as=8.184p
+ad=7.524p
+ps=51.44u
+pd=46.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -420 0 0 {name=M4
 l=0.13u
-w=44u
-ng=20
+w=39.6u
+ng=18
 model=sg13_lv_pmos
 spiceprefix=X
-as=9.02p
-ad=8.36p
-ps=56.6u
-pd=51.6u
+as=8.184p
+ad=7.524p
+ps=51.44u
+pd=46.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 1 {name=M7
 l=0.13u
@@ -322,8 +322,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {sg13g2_pr/cap_cmim.sym} 980 230 0 0 {name=C10
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=5.85u
+l=5.85u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} -780 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}

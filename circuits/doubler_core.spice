@@ -11,8 +11,8 @@ XR3 g3 vbp vss rsil w=0.5u l=100u b=0
 XR4 g4 vbp vss rsil w=0.5u l=100u b=0
 XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u
 XM2 dn g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u
-XM3 dp g3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
-XM4 dp g4 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u
+XM3 dp g3 vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=18 as=8.184p ad=7.524p ps=51.44u pd=46.44u
+XM4 dp g4 vdd vdd sg13_lv_pmos w=39.6u l=0.13u ng=18 as=8.184p ad=7.524p ps=51.44u pd=46.44u
 XM7 dp dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM8 dn dp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XC7 dn g5 cap_cmim w=4u l=4u
@@ -25,5 +25,5 @@ XM9 tail vtail vss vss sg13_lv_nmos w=45u l=0.5u ng=18 as=10.8p ad=8.55p ps=68.6
 XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u
-XC10 dn vss cap_cmim w=5.7u l=5.7u
+XC10 dn vss cap_cmim w=5.85u l=5.85u
 .ends

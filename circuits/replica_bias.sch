@@ -77,7 +77,8 @@ l=15u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 T {NMOS replica: 14 fingers of M1 at 75 uA
-vbn at 0.98 of its gate voltage} -260 280 0 0 0.3 0.3 {}
+vbn at 0.95 of its gate voltage, so M1 idles
+close to the replica density at every corner} -260 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -200 0 0 {name=MP4
 l=0.5u
 w=13.2u
@@ -102,7 +103,7 @@ pd=36.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} -100 60 0 0 {name=RN1
 w=0.5u
-l=1u
+l=3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -123,8 +124,7 @@ l=8u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 T {PMOS replica: 8 fingers of M3 at 75 uA
-vbp at 0.86 of its source-gate voltage, so the
-2f currents of both pairs grow alike with drive} 140 -300 0 0 0.3 0.3 {}
+vbp at 0.92 of its source-gate voltage} 140 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=MN3
 l=0.5u
 w=6.6u
@@ -157,7 +157,7 @@ b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RP2
 w=0.5u
-l=5u
+l=2.3u
 model=rppd
 body=vss
 spiceprefix=X

@@ -9,13 +9,13 @@ XMT vtail vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3.6p ad=2.85p ps=22.88
 XCBT vtail vss cap_cmim w=15u l=15u
 XMP4 gn gp vdd vdd sg13_lv_pmos w=13.2u l=0.5u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
 XMNR gn gn vss vss sg13_lv_nmos w=30.8u l=0.13u ng=14 as=6.512p ad=5.852p ps=41.12u pd=36.12u
-XRN1 gn vbn vss rppd w=0.5u l=1u b=0
+XRN1 gn vbn vss rppd w=0.5u l=3u b=0
 XRN2 vbn vss vss rppd w=0.5u l=60u b=0
 XCBN vbn vss cap_cmim w=8u l=8u
 XMN3 gq iref vss vss sg13_lv_nmos w=6.6u l=0.5u ng=3 as=1.584p ad=1.584p ps=10.24u pd=10.24u
 XMPR gq gq vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
 XRP1 vdd vbp vss rppd w=0.5u l=31u b=0
-XRP2 vbp gq vss rppd w=0.5u l=5u b=0
+XRP2 vbp gq vss rppd w=0.5u l=2.3u b=0
 XCBP vdd vbp cap_cmim w=8u l=8u
 XMN4 gs iref vss vss sg13_lv_nmos w=2.2u l=0.5u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XMP5 gs gs vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u

@@ -4,7 +4,7 @@
 # width and length of resistors, in um as in circuits/doubler_core.sch.
 set size {
     M1  {w 2.2 l 0.13 nf 10}
-    M3  {w 2.2 l 0.13 nf 20}
+    M3  {w 2.2 l 0.13 nf 18}
     M5  {w 2.0 l 0.13 nf 4}
     M7  {w 2.0 l 0.13 nf 4}
     M9  {w 2.5 l 0.5  nf 18}
@@ -13,7 +13,7 @@ set size {
     C5  {w 26 l 26}
     C7  {w 4 l 4}
     C9  {w 40 l 40}
-    C10 {w 5.7 l 5.7}
+    C10 {w 5.85 l 5.85}
     R1  {w 0.5 l 100}
     R3  {w 0.5 l 100}
     R5  {w 0.5 l 20}
