@@ -132,7 +132,7 @@ def test_spice_numbers():
 def test_input_devices_are_m1_and_m3():
     nmos, pmos = model_bench.input_devices()
     assert (nmos.kind, nmos.width, nmos.fingers) == ("nmos", pytest.approx(22e-6), 10)
-    assert (pmos.kind, pmos.width, pmos.fingers) == ("pmos", pytest.approx(44e-6), 20)
+    assert (pmos.kind, pmos.width, pmos.fingers) == ("pmos", pytest.approx(39.6e-6), 18)
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
