@@ -421,7 +421,8 @@ margin abs(RN) / (RDS || RP) was 0.78 at typical and 0.74 at fast_cold.
 - The smaller drain capacitance raised the tank peak, so L3 went from 0.42 to 0.5 nH to
   centre it on the band. L1 and L2 went from 2.0 to 1.8 nH, because the gate gain had
   peaked at 11 GHz. C10 was swept again on the extracted core (5.5, 6.0, 6.2 and 6.5 um),
-  and 6.2 um gave the least worst-corner imbalance.
+  and 6.2 um gave the least worst-corner imbalance at 0 dBm. It moved to 5.85 um with
+  the PMOS pairs of "Imbalance parting with drive".
 - On the extracted core the model bench now gives the driven negative resistance as
   295 ohm at fast_cold against 216 ohm for RDS || RP. A tank kick (0.5 mA for 20 ps,
   outputs into 1 Mohm, 55 ns at 1 ps) dies to below 0.02 mV peak to peak at all four
@@ -464,3 +465,33 @@ that ran `shell sleep 3` reported 3.6 s. Every deck now ends by reading the CPU 
 of its ngspice process from /proc (benches/cpu_time.sh), and a test holds that figure
 to the process accounting within 25 %. CPU time still moves with the load of the
 machine (24 to 34 s for the same cg run), so the record comes from an otherwise idle run.
+
+Imbalance parting with drive
+----------------------------
+
+On the landed doubler the imbalance reached 1.02 dB at +3 dBm (fast_cold) and 0.80 dB
+at -3 dBm (slow_cold). With 0 V probes in the drains of M1 to M4 (scratch copies of the
+cg deck, core extracted, circuit of the weaker load), the PMOS pair's 2f current falls
+behind the NMOS pair's as the drive rises. Their ratio moved by 1.02 dB from -3 to
++3 dBm at fast_cold, 0.53 dB at typical, 0.51 dB at slow_cold and 0.44 dB at
+slow_hot, and the PMOS current lagged by 10 to 14.5 degrees. The imbalance follows a
+fixed offset for each corner plus about 1 dB per dB of that ratio, because the
+difference flows as common mode into the loads.
+
+- A 30 pF supply decoupling capacitor and a lower output common mode did not help.
+  An ideal capacitor in place of C10 cut the spread over the corners at 0 dBm from
+  0.99 to 0.69 dB, so about 0.15 dB each way comes from the cmim padding, which does
+  not track the PMOS drain capacitance over the cap corners.
+- Moving the replica taps (RN1 3 to 1 um, RP2 2.3 to 5 um) so both pairs idle alike
+  in class B held the parting to 0.10 to 0.37 dB and the worst imbalance to 0.56 dB.
+  It nearly doubled the current of M7 and M8 at idle and took the unloaded idle margin
+  to 1.14 at fast_cold, under its 1.2, so it was taken out.
+- The PMOS pairs at 18 fingers in place of 20, with C10 at 5.85 um, hold the parting
+  to 0.16 to 0.73 dB. Over -3, 0 and +3 dBm the worst imbalance is 0.61 dB (slow_cold,
+  -3 dBm), against 0.75 dB before, for 0.16 dB of gain at 0 dBm (-6.10 dB at slow_hot)
+  and a worst unloaded margin of 1.24. Two more PMOS fingers made it worse. This is
+  what was kept.
+- I_N - I_P under drive reaches 0.42 mA at fast_cold and +3 dBm, past the plan's
+  budget of 0 to 0.3 mA (0.29 mA before). No row judges it, and the model agreement
+  holds at 0 dBm. A C10 that tracks the PMOS drains (dummy PMOS drains in place of
+  cmim) or a centre-tapped L3 would remove the rest, and neither was tried.

@@ -6,8 +6,11 @@ worked from the specification and the plan alone. Each finding below was shown b
 concrete case, and the plan was changed before design started. A second reading added
 finding 9. Findings 10 to 17 come from a review of the first circuit, held on the
 landed schematic by reading its netlists, benches and sign-off results and by running
-the function bench and the operating point at each corner. The last column names the
-run that covers each finding now, or says plainly that nothing covers it yet.
+the function bench and the operating point at each corner. Findings 18 to 22 come from a
+review of the landed doubler with its core drawn and extracted, by reading its
+netlists, benches, layout script and reports and by running the kick decks and cg
+outside CI. The last column names the run that covers each finding now, or says plainly
+that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +151,56 @@ run that covers each finding now, or says plainly that nothing covers it yet.
        runs the centre tone alone.
      - ``make cg``, ``make fr`` and ``make typical`` from a fresh clone;
        tests/test_post.py (centre tone alone, missing marker).
+   * - 18
+     - kick stepped at up to 5 ps with gear, 8.5 points a cycle at 23.4 GHz, where gear
+       shrinks a ring to 0.77 of itself each cycle. With the loads open at typical a
+       25 ns run at 5 ps decayed by 10 ns, and the same deck at 1 ps rang at 23.3 GHz.
+     - high
+     - kick and the stability bench step at 1 ps. The design note that defended 5 ps
+       is corrected.
+     - kick at every corner at 1 ps (kick_decay row); the stability rows below, which
+       the landed circuit fails with its loads open.
+   * - 19
+     - With each output into 1 Mohm and the input off, a kick left a 23.3 GHz
+       oscillation of 0.64 to 1.24 V peak to peak after 50 ns at all four corners. The
+       unloaded margin abs(RN) / (RDS || RP) was 0.79 at typical and 0.74 at fast_cold.
+     - high
+     - Load pairs at 4 fingers, C7 and C8 at 4 um, tail at 3 times iref, L3 retuned to
+       0.5 nH to centre the tank on the band.
+     - stability bench with the core extracted: stability_open and
+       stability_capacitive at every corner (below 1 mV peak to peak),
+       stability_25_ohm and stability_200_ohm at every corner (below -60 dBm),
+       stability_open_mismatch at fast_cold with 4 samples. The landed circuit read
+       623 to 1225 mV on stability_open. The model bench's unloaded margin rows
+       (unloaded_margin_idle and unloaded_margin_driven, at least 1.2 at every corner)
+       and the [[fault]] load_sizes_before_fix.
+   * - 20
+     - At +3 dBm the imbalance reached 1.02 dB at fast_cold, and -3 dBm gave 0.80 dB at
+       slow_cold. The datasheet gave no drive range or absolute maximum, and
+       ``make model`` drove the gates to +6 dBm, past the rating of Vgs.
+     - medium
+     - The PMOS input pairs go from 20 to 18 fingers, so the 2f currents of the two
+       pairs part by 0.16 to 0.73 dB over the 6 dB instead of 0.44 to 1.02 dB, and C10
+       goes to 5.85 um. The datasheet states the drive range and an absolute maximum
+       of +4 dBm, where Vgs peaks at 1.62 V against the kit's 1.65 V, and ``make
+       model`` stops at +4 dBm.
+     - conversion_gain_drive, amplitude_imbalance_drive and return_loss_drive at -3
+       and +3 dBm at every corner; ``make drive-fr`` (rejection, worst of 20 samples)
+       and ``make drive-peaks`` (device voltages) recorded in the datasheet.
+   * - 21
+     - The sign-off's MOS model form was written down nowhere. With rfmode=1 on every
+       MOS, cg on the old schematic fell from -3.02 to -6.31 dB at typical.
+     - medium
+     - The datasheet names the plain form and its reason, and tabulates the RF form.
+       On the new schematic the RF form costs 1.85 to 2.33 dB and the doubler stays
+       stable in both forms, so no row is put under its limit.
+     - ``make rfmode`` (cg and the open-load stability bench in both forms on the
+       schematic at the four corners), recorded in the datasheet. It runs outside CI.
+   * - 22
+     - The README's CPU figure could not be traced to a record, and the first
+       ``make cputime`` read elapsed time in place of CPU time.
+     - low
+     - Every deck prints the CPU time of its ngspice process. ``make cputime`` adds
+       them up by bench, purpose and corner from the last whole runs and names them.
+     - The CPU record in the README, from the sign-off run it names;
+       tests/test_cputime.py.
