@@ -21,7 +21,12 @@ FIGURES = [
     ("imbalance_db", "cg", "amplitude_imbalance", "values"),
     ("residual_dbm", "kick", "kick_decay", "values"),
     ("pdc_mw", "cg", "dc_power", "values"),
+    ("cg_min_db", "cg", "conversion_gain_drive", "values"),
+    ("imbalance_db", "cg", "amplitude_imbalance_drive", "values"),
 ]
+
+# settings that a row's own `at` adds to the crossing's place
+ROW_SETTINGS = {"band", "pin"}
 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic", "layout"}
@@ -77,8 +82,16 @@ def limits(config, root="."):
             raise CrossingError(f"{config}: row {name} judges {row['figure']}, not {bench}.{figure}")
         if "min" not in row and "max" not in row:
             raise CrossingError(f"{config}: row {name} has no limit")
-        chosen[figure] = row
+        chosen[name if source == "values" else figure] = row
     return chosen
+
+
+def label(figure, bench, row):
+    """bench.figure, with the input powers of a row that sets its own: cg.cg_min_db[pin=-3,3]."""
+    pins = row.get("at", {}).get("pin")
+    if pins is None:
+        return f"{bench}.{figure}"
+    return f"{bench}.{figure}[pin={','.join(f'{pin:g}' for pin in pins)}]"
 
 
 def meets(value, row):
@@ -100,11 +113,16 @@ def limit_text(row):
 
 # RUN FOLDER
 
-def one_file(folder, bench, name):
-    paths = sorted((Path(folder) / "spec" / bench).glob(f"*/{name}"))
-    if len(paths) != 1:
-        raise CrossingError(f"{folder}: expected one {bench} {name}, found {len(paths)}")
-    return paths[0]
+def run_folder(place):
+    """signoff sim's run folder for a place: 'fast_cold temp=105.0' is fast_cold_temp_105.0."""
+    return re.sub(r"[ =]", "_", place)
+
+
+def one_file(folder, bench, name, place):
+    path = Path(folder) / "spec" / bench / run_folder(place) / name
+    if not path.is_file():
+        raise CrossingError(f"{folder}: no {bench} {name} at {place}")
+    return path
 
 
 def read_values(folder):
@@ -127,14 +145,20 @@ def read_values(folder):
             raise CrossingError(f"{place}: netlist '{line['netlist']}' is neither schematic nor layout")
         entries.append({**line, "value": number(line["value"], place)})
 
+    # one place, and the same place with the band and pin of a row's own `at`
     places = {entry["where"] for entry in entries}
-    if len(places) != 1:
+    bases = {" ".join(word for word in place.split() if word.split("=")[0] not in ROW_SETTINGS)
+             for place in places}
+    if len(bases) != 1:
         raise CrossingError(f"{path}: expected runs at one place, found {sorted(places) or 'none'}")
-    return entries
+    base = bases.pop()
+    if base not in places:
+        raise CrossingError(f"{path}: no run at {base} itself, only {sorted(places)}")
+    return base, entries
 
 
-def read_post(folder, bench):
-    path = one_file(folder, bench, "post.log")
+def read_post(folder, bench, place):
+    path = one_file(folder, bench, "post.log", place)
     figures = {}
     for line in path.read_text().splitlines():
         match = FIGURE_LINE.match(line)
@@ -162,24 +186,24 @@ def cell_views(path):
     return found
 
 
-def views(folder, bench):
+def views(folder, bench, place):
     """Each cell of the bench's run as schematic or extracted.
 
     signoff's own netlist column says schematic as soon as any one cell is, so it cannot
     tell a run with doubler_core extracted from one without.
     """
-    path = one_file(folder, bench, "cells.spice")
+    path = one_file(folder, bench, "cells.spice", place)
     found = cell_views(path)
     if not found:
         raise CrossingError(f"{path}: no cell")
     return ", ".join(f"{name} {view}" for name, view in found.items())
 
 
-def conditions(folder):
+def conditions(folder, place):
     """Process, supply, temperature, res and cap from the title line of each bench's run deck."""
     found = {}
     for bench in BENCHES:
-        path = one_file(folder, bench, "run.sp")
+        path = one_file(folder, bench, "run.sp", place)
         with open(path) as handle:
             title = handle.readline()
         match = DECK_TITLE.match(title)
@@ -193,26 +217,26 @@ def conditions(folder):
 
 def crossing(folder, rows):
     """Conditions and figures of one crossing, or CrossingError for anything missing or unparsed."""
-    entries = read_values(folder)
-    simulated = {bench: views(folder, bench) for bench in BENCHES}
+    place, entries = read_values(folder)
+    simulated = {bench: views(folder, bench, place) for bench in BENCHES}
     results = []
     for figure, bench, name, source in FIGURES:
-        row = rows[figure]
+        row = rows[name if source == "values" else figure]
         matches = [entry for entry in entries if entry["row"] == name]
         if source == "values":
             if not matches:
                 raise CrossingError(f"{folder}: no {name} row in spec/values.csv, so {bench}.{figure} is missing")
             value = worst([entry["value"] for entry in matches], row)
         else:
-            path, printed = read_post(folder, bench)
+            path, printed = read_post(folder, bench, place)
             if figure not in printed:
                 raise CrossingError(f"{path}: {figure} is missing")
             value = number(printed[figure], f"{path}: {figure}")
             if not matches:
                 raise CrossingError(f"{folder}: no {name} row in spec/values.csv beside {figure}")
-        results.append({"figure": f"{bench}.{figure}", "value": value, "row": row,
+        results.append({"figure": label(figure, bench, row), "value": value, "row": row,
                         "met": meets(value, row), "netlist": simulated[bench]})
-    return {"name": Path(folder).name, "where": entries[0]["where"], **conditions(folder), "figures": results}
+    return {"name": Path(folder).name, "where": place, **conditions(folder, place), "figures": results}
 
 
 # TABLE
@@ -265,7 +289,8 @@ def render(crossings, config):
     out += ["", "Figures", "-------", "",
             *paragraph("cg_db is the centre tone (24.12 GHz out) and is held to the conversion_gain limit. "
                        "The specification bounds DC power at the typical corner only, and pdc_mw is shown "
-                       "against that limit for reference. Where a run gives a figure more than once, the "
+                       "against that limit for reference. The drive rows run the centre tone alone at the "
+                       "two ends of the drive range. Where a run gives a figure more than once, the "
                        "table gives the worst.")]
     out += table(["Crossing", "Figure", "Value", "Limit", "Result"],
                  [[item["name"], result["figure"], f"{result['value']:.2f}", limit_text(result["row"]),

@@ -23,11 +23,18 @@ VALUES = [
 EXTRACTED = ("* The cells of bench cg\n* doubler_core, extracted by Magic\n"
              ".subckt doubler_core xp xn\n.ends doubler_core\n* replica_bias\n.subckt replica_bias iref\n.ends\n")
 SCHEMATIC = EXTRACTED.replace(", extracted by Magic", "")
+# the drive rows, each at two places beside the crossing's own
+DRIVE = [
+    ("conversion_gain_drive", "-6.5012", "dB", " band=0 pin=-3"),
+    ("conversion_gain_drive", "-3.1034", "dB", " band=0 pin=3"),
+    ("amplitude_imbalance_drive", "0.6110", "dB", " band=0 pin=-3"),
+    ("amplitude_imbalance_drive", "0.2254", "dB", " band=0 pin=3"),
+]
 POST = "cg_db = -3.9244\ncg_min_db = -4.0671\nimbalance_db = 0.3920\ngate_swing_v = 0.7634\n"
 
 
 def write_run(folder, values=VALUES, post=POST, title=TITLE, where=WHERE, netlist="schematic", kick_title=None,
-              cells=EXTRACTED, kick_cells=None):
+              cells=EXTRACTED, kick_cells=None, drive=DRIVE):
     spec = folder / "spec"
     run = where.replace(" ", "_").replace("=", "_")
     for bench, deck_title, bench_cells in (("cg", title, cells), ("kick", kick_title or title, kick_cells or cells)):
@@ -37,6 +44,7 @@ def write_run(folder, values=VALUES, post=POST, title=TITLE, where=WHERE, netlis
     if post is not None:
         (spec / "cg" / run / "post.log").write_text(post)
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},{netlist}" for row, value, unit in values]
+    lines += [f"{row},{where}{settings},{value},{unit},{netlist}" for row, value, unit, settings in drive]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -82,8 +90,10 @@ def test_known_run_gives_known_table(tmp_path):
         ["fast_hot_low_supply", "cg.imbalance_db", "0.39", "<=", "1", "dB", "met"],
         ["fast_hot_low_supply", "kick.residual_dbm", "-143.40", "<=", "-60", "dBm", "met"],
         ["fast_hot_low_supply", "cg.pdc_mw", "4.93", "<=", "18", "mW", "met"],
+        ["fast_hot_low_supply", "cg.cg_min_db[pin=-3,3]", "-6.50", ">=", "-12", "dB", "met"],
+        ["fast_hot_low_supply", "cg.imbalance_db[pin=-3,3]", "0.61", "<=", "1", "dB", "met"],
     ]
-    assert "All 5 figures are met." in text
+    assert "All 7 figures are met." in text
 
 
 @pytest.mark.parametrize("cells, views", [(EXTRACTED, "doubler_core extracted, replica_bias schematic"),
@@ -140,7 +150,7 @@ def test_centre_tone_miss_is_listed(tmp_path):
 
     assert status == 0
     text = output.read_text()
-    assert "1 of 5 figures are missed:" in text
+    assert "1 of 7 figures are missed:" in text
     assert "- run: cg.cg_db = -12.20 against >= -12 dB" in text
 
 
@@ -153,7 +163,7 @@ def test_crossings_keep_their_order(tmp_path):
     assert status == 0
     conditions, figures = tables(output.read_text())
     assert [row[0] for row in conditions] == ["second_name", "first_name"]
-    assert figures[7] == ["first_name", "cg.imbalance_db", "1.25", "<=", "1", "dB", "missed"]
+    assert figures[9] == ["first_name", "cg.imbalance_db", "1.25", "<=", "1", "dB", "missed"]
 
 
 # missing or garbled input
@@ -178,7 +188,7 @@ def test_missing_centre_tone_fails(tmp_path, capsys):
 
 
 def test_missing_post_log_fails(tmp_path, capsys):
-    refused(tmp_path, write_run(tmp_path / "run", post=None), capsys, "expected one cg post.log, found 0")
+    refused(tmp_path, write_run(tmp_path / "run", post=None), capsys, "no cg post.log at fast_cold temp=105.0 vdd=1.08")
 
 
 def test_missing_values_file_fails(tmp_path, capsys):
@@ -229,3 +239,29 @@ def test_two_places_in_one_folder_fail(tmp_path, capsys):
     with open(folder / "spec" / "values.csv", "a") as handle:
         handle.write("kick_decay,typical,-130.0,dBm,schematic\n")
     refused(tmp_path, folder, capsys, "expected runs at one place")
+
+
+def test_missing_drive_row_fails(tmp_path, capsys):
+    drive = [entry for entry in DRIVE if entry[0] != "amplitude_imbalance_drive"]
+    refused(tmp_path, write_run(tmp_path / "run", drive=drive), capsys,
+            "no amplitude_imbalance_drive row in spec/values.csv")
+
+
+def test_drive_place_at_another_supply_fails(tmp_path, capsys):
+    drive = [(row, value, unit, settings.replace("band=0", "band=0 vdd=1.32")) for row, value, unit, settings in DRIVE]
+    refused(tmp_path, write_run(tmp_path / "run", drive=drive), capsys, "expected runs at one place")
+
+
+def test_drive_rows_without_the_crossing_itself_fail(tmp_path, capsys):
+    folder = write_run(tmp_path / "run", values=[], drive=DRIVE)
+    refused(tmp_path, folder, capsys, "no run at fast_cold temp=105.0 vdd=1.08 itself")
+
+
+@pytest.mark.parametrize("gain, result", [("-12.4", "missed"), ("-11.6", "met")])
+def test_worst_drive_gain_is_judged(tmp_path, gain, result):
+    drive = [(row, gain if settings.endswith("pin=-3") and row == "conversion_gain_drive" else value, unit, settings)
+             for row, value, unit, settings in DRIVE]
+    status, output = generate(tmp_path, write_run(tmp_path / "run", drive=drive))
+
+    assert status == 0
+    assert tables(output.read_text())[1][5][2:] == [f"{float(gain):.2f}", ">=", "-12", "dB", result]
