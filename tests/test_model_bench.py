@@ -92,7 +92,7 @@ def test_held_points_cover_both_gate_sweeps_and_the_output_sweep():
 def test_coils_come_from_the_top_level():
     coils = model_bench.coils()
     assert coils["XL3"] == (pytest.approx(0.5e-9), pytest.approx(24.12e9))
-    assert coils["XL1"] == (pytest.approx(1.8e-9), pytest.approx(12.06e9))
+    assert coils["XL1"] == (pytest.approx(2.0e-9), pytest.approx(12.06e9))
 
 
 def test_coils_refuse_a_top_level_without_the_tank(tmp_path):
