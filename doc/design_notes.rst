@@ -419,8 +419,9 @@ margin abs(RN) / (RDS || RP) was 0.78 at typical and 0.74 at fast_cold.
 - The load pairs went from 12 and 8 fingers to 4 each (M5 to M8), and C7 and C8 from 14
   to 4 um a side. The tail went from 12 to 3 times iref, so M9 has 18 fingers and MT 6.
 - The smaller drain capacitance raised the tank peak, so L3 went from 0.42 to 0.5 nH to
-  centre it on the band. L1 and L2 went from 2.0 to 1.8 nH, because the gate gain had
-  peaked at 11 GHz. C10 was swept again on the extracted core (5.5, 6.0, 6.2 and 6.5 um),
+  centre it on the band. L1 and L2 went from 2.0 to 1.8 nH at first, because the gate
+  gain had peaked at 11 GHz, and came back to 2.0 nH (see "Input coils tuned on the
+  extracted core alone"). C10 was swept again on the extracted core (5.5, 6.0, 6.2 and 6.5 um),
   and 6.2 um gave the least worst-corner imbalance at 0 dBm. It moved to 5.85 um with
   the PMOS pairs of "Imbalance parting with drive".
 - On the extracted core the model bench now gives the driven negative resistance as
@@ -495,3 +496,24 @@ difference flows as common mode into the loads.
   budget of 0 to 0.3 mA (0.29 mA before). No row judges it, and the model agreement
   holds at 0 dBm. A C10 that tracks the PMOS drains (dummy PMOS drains in place of
   cmim) or a centre-tapped L3 would remove the rest, and neither was tried.
+
+Input coils tuned on the extracted core alone
+---------------------------------------------
+
+L1 and L2 went to 1.8 nH with the weaker load, chosen on the extracted core, where the
+worst return loss was -11.1 dB. The same benches on the schematic then read -6.4 dB at
+slow_hot, under the specification's -8 dB, because the schematic's multi-finger devices
+carry less gate capacitance than Magic's single fingers. The truth lies between the two
+views, so the match must hold in both. The four corners were run at each value (rl, core
+extracted and schematic, and cg with the core extracted):
+
+======  ================  ================  ===================
+L1      rl, extracted     rl, schematic     cg, extracted
+======  ================  ================  ===================
+1.8 nH  -11.1 dB          -6.4 dB           -6.10 dB
+1.9 nH  -13.0 dB          -7.6 dB
+2.0 nH  -14.0 dB          -9.1 dB           -6.23 dB
+======  ================  ================  ===================
+
+The coils went back to 2.0 nH, which costs 0.13 dB of gain at slow_hot and holds return
+loss in both views (worst figures over the four corners, 0 dBm).
