@@ -19,6 +19,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from rising_octave import rfmode  # noqa: E402
+from rising_octave.model_bench import coils  # noqa: E402
 from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -602,12 +603,12 @@ def rejection_plot(records):
 
 # DOCUMENT
 
-DIAGRAM = r"""           L1 2.0 nH              doubler_core                         C5
+DIAGRAM = r"""           L1 {l1} nH              doubler_core                         C5
  inp ----mmm---- xp --C1--> M1 (vbn via R1)     M3/M4 drains = dp --||-- outp -> 50 ohm
               '----C3--> M3 (vbp via R3)                |
-                                                        L3 0.42 nH, tank at 24 GHz
+                                                        L3 {l3} nH, tank at 24 GHz
  inn ----mmm---- xn --C2--> M2 (vbn via R2)             |
-           L2 2.0 nH   '--C4--> M4 (vbp via R4)  M1/M2 drains = dn --||-- outn -> 50 ohm
+           L2 {l2} nH   '--C4--> M4 (vbp via R4)  M1/M2 drains = dn --||-- outn -> 50 ohm
                                                                        C6
         M5..M8 cross-coupled across dp/dn, M9 tail    replica_bias: iref -> vbn, vbp, vbnr, vtail"""
 
@@ -625,8 +626,15 @@ CONDITIONS = [
     ["input frequency", "12.0 to 12.125 GHz"],
     ["input drive", "-3 to +3 dBm available (0 dBm nominal), differential, from 100 ohm"],
     ["reference current", "50 uA, from the chip's bias block"],
-    ["loads", "50 ohm from each output to ground"],
+    ["loads", "50 ohm from each output to ground for the rows, and stable with each output open, "
+              "into 0.2 pF, 25 ohm or 200 ohm"],
 ]
+
+
+def nanohenry(name):
+    """Inductance of a coil of the top level in nH, as the schematic writes it (2.0, 0.5)."""
+    text = f"{coils()[name][0] * 1e9:.2f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
 
 
 def bullet(text):
@@ -666,7 +674,8 @@ def introduction():
                      "current is bounded by the tail M9. A replica bias sets the core near threshold from a 50 uA "
                      "reference. doubler_core is a hard macro drawn in Magic, and the coils L1 to L3 lie outside "
                      "it as lumped coils of Q = 12.")
-    out += ["::", "", *("    " + line for line in DIAGRAM.splitlines()), ""]
+    diagram = DIAGRAM.format(l1=nanohenry("XL1"), l2=nanohenry("XL2"), l3=nanohenry("XL3"))
+    out += ["::", "", *("    " + line for line in diagram.splitlines()), ""]
     out += heading("Pins", "-") + rows_table(["Pin", "Direction", "Function"], PINS)
     out += heading("Operating conditions", "-") + rows_table(["Condition", "Range"], CONDITIONS)
     return out
@@ -964,7 +973,7 @@ def porting_section(records, specification):
                      "version of rising-octave without each change, so the effect of each change is argued from "
                      "our figures and the letter's equations, not measured.")
     out += [*bullet("The lower fT of the 0.13 um sg13_lv devices sets 24 GHz, half the letter's output frequency, so "
-            "the doubler works from a 12 GHz VCO and L3 (0.42 nH) tunes out a larger drain, gate and load "
+            f"the doubler works from a 12 GHz VCO and L3 ({nanohenry('XL3')} nH) tunes out a larger drain, gate and load "
             f"capacitance. Our worst gain over the band is {gains[worst_corner]:.1f} dB ({worst_corner}, extracted) "
             f"and {gains['typical']:.1f} dB at typical, against the letter's -6.1 dB at 48 GHz."),
             *bullet("The bias is near threshold from a replica, in place of the letter's fixed subthreshold gate "
