@@ -40,14 +40,32 @@ class CrossingError(Exception):
     pass
 
 
-def number(text, where):
+def number(text, where, error=CrossingError):
+    """A finite figure, or error naming where it was read."""
     try:
         value = float(text)
     except ValueError:
-        raise CrossingError(f"{where}: '{text}' is not a number") from None
+        raise error(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise CrossingError(f"{where}: {text} is not a finite figure")
+        raise error(f"{where}: {text} is not a finite figure")
     return value
+
+
+def printed_figures(path, error=CrossingError):
+    """{name: text} of the 'name = value' lines of a log, refusing a name printed twice."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise error(f"{path}: {failure}") from None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        if match["name"] in figures:
+            raise error(f"{path}: {match['name']} printed twice")
+        figures[match["name"]] = match["value"]
+    return figures
 
 
 # SPECIFICATION ROWS
@@ -159,16 +177,7 @@ def read_values(folder):
 
 def read_post(folder, bench, place):
     path = one_file(folder, bench, "post.log", place)
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name = match["name"]
-        if name in figures:
-            raise CrossingError(f"{path}: {name} printed twice")
-        figures[name] = match["value"]
-    return path, figures
+    return path, printed_figures(path)
 
 
 def cell_views(path):

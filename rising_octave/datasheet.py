@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import hashlib
 import io
 import json
@@ -18,9 +19,9 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from rising_octave import rfmode  # noqa: E402
+from rising_octave import crossings, rfmode  # noqa: E402
+from rising_octave.crossings import CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 from rising_octave.model_bench import coils  # noqa: E402
-from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 
 COMMAND = "make datasheet"
 CONFIG = "signoff/doubler.toml"
@@ -68,14 +69,7 @@ class DatasheetError(Exception):
 
 # READING
 
-def number(value, where):
-    try:
-        result = float(value)
-    except ValueError:
-        raise DatasheetError(f"{where}: '{value}' is not a number") from None
-    if not math.isfinite(result):
-        raise DatasheetError(f"{where}: {value} is not a finite figure")
-    return result
+number = functools.partial(crossings.number, error=DatasheetError)
 
 
 def json_number(value, where):
@@ -306,17 +300,7 @@ class Records:
         if more:
             raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")
         path = directory / "post.log"
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        printed = {}
-        for line in text.splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                if match["name"] in printed:
-                    raise DatasheetError(f"{path}: {match['name']} printed twice")
-                printed[match["name"]] = match["value"]
+        printed = crossings.printed_figures(path, DatasheetError)
         figures = {}
         for name in names:
             if name not in printed:

@@ -1,13 +1,14 @@
 """Records of the drive range: rejection at its two ends and device voltages at the absolute maximum."""
 
 import argparse
+import functools
 import json
-import math
 import re
 import sys
 from pathlib import Path
 
-from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views
+from rising_octave import crossings
+from rising_octave.crossings import CrossingError, cell_views
 
 DEVICES = [f"m{index}" for index in range(1, 9)]
 KINDS = ("vgs", "vgd", "vds")
@@ -27,31 +28,13 @@ class DriveError(Exception):
 
 # READING
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DriveError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise DriveError(f"{where}: {text} is not a finite figure")
-    return value
+number = functools.partial(crossings.number, error=DriveError)
 
 
 def printed_figures(path):
-    """name = value lines of a post script's log."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DriveError(f"{path}: {error}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        if match["name"] in figures:
-            raise DriveError(f"{path}: {match['name']} printed twice")
-        figures[match["name"]] = number(match["value"], f"{path}: {match['name']}")
-    return figures
+    """name = value lines of a post script's log, as numbers."""
+    return {name: number(text, f"{path}: {name}")
+            for name, text in crossings.printed_figures(path, DriveError).items()}
 
 
 def runs(folder, bench):

@@ -1,14 +1,15 @@
 """Sensitivity of the doubler to the kit's RF form of the MOS model, plain form against rfmode=1."""
 
 import argparse
+import functools
 import json
-import math
 import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+from rising_octave import crossings
 from rising_octave.crossings import FIGURE_LINE, CrossingError, cell_views, limit_text, meets, paragraph, table
 
 COMMAND = "make rfmode"
@@ -43,14 +44,7 @@ class RfModeError(Exception):
     pass
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RfModeError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RfModeError(f"{where}: {text} is not a finite figure")
-    return value
+number = functools.partial(crossings.number, error=RfModeError)
 
 
 # NETLIST VARIANT
