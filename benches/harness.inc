@@ -6,7 +6,7 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * device under test and its 50 ohm loads
-Xdut inp inn outp outn iref vdd 0 doubler
+Xdut inp inn outp outn iref vdd vdd 0 doubler
 Rlp outp 0 50
 Rln outn 0 50
 

@@ -10,7 +10,7 @@ Vsn sn 0 dc 0
 Rsp sp inp 50
 Rsn sn inn 50
 
-Xdut inp inn outp outn iref vdd 0 doubler
+Xdut inp inn outp outn iref vdd vdd 0 doubler
 
 * load of each output
 Rlp outp 0 {rload}

@@ -3,12 +3,12 @@
 .include doubler_core.spice
 .include replica_bias.spice
 
-.subckt doubler inp inn outp outn iref vdd vss
+.subckt doubler inp inn outp outn iref en vdd vss
 * series input coils match the 100 ohm source into the gate feeds and gate capacitance
 XL1 inp xp coil l=2.0n f0=12.06e9
 XL2 inn xn coil l=2.0n f0=12.06e9
 * output tank across dp and dn, tuned to 24.12 GHz with the drain and load capacitance
 XL3 dp dn coil l=0.5n f0=24.12e9
 Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vss doubler_core
-Xbias iref vbn vbp vbnr vtail vdd vss replica_bias
+Xbias iref en vbn vbp vbnr vtail vdd vss replica_bias
 .ends doubler

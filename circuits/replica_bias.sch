@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -1100 -440 0 0 {name=p1 lab=iref}
+C {ipin.sym} -1100 -480 0 0 {name=p8 lab=en}
 C {opin.sym} -1100 -400 0 0 {name=p2 lab=vbn}
 C {opin.sym} -1100 -360 0 0 {name=p3 lab=vbp}
 C {opin.sym} -1100 -320 0 0 {name=p4 lab=vbnr}
@@ -233,12 +234,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 T {CBN CBP CBR: 0.1 pF, small so the bias settles fast
 the input DC blocks dominate vbn and vbp} -260 -420 0 0 0.3 0.3 {}
-C {lab_pin.sym} -880 170 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -920 200 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -880 170 0 1 {name=l1 sig_type=std_logic lab=ir}
+C {lab_pin.sym} -920 200 0 0 {name=l2 sig_type=std_logic lab=ir}
 C {lab_pin.sym} -880 230 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -880 200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 170 0 1 {name=l5 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -720 200 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -720 200 0 0 {name=l6 sig_type=std_logic lab=ir}
 C {lab_pin.sym} -680 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 -170 0 1 {name=l9 sig_type=std_logic lab=gp}
@@ -270,7 +271,7 @@ C {lab_pin.sym} -100 230 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 170 0 1 {name=l35 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 0 230 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 170 0 1 {name=l37 sig_type=std_logic lab=gq}
-C {lab_pin.sym} 160 200 0 0 {name=l38 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 160 200 0 0 {name=l38 sig_type=std_logic lab=ir}
 C {lab_pin.sym} 200 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -170 0 1 {name=l41 sig_type=std_logic lab=gq}
@@ -284,7 +285,7 @@ C {lab_pin.sym} 300 -30 0 1 {name=l48 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 400 -230 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 -170 0 1 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 170 0 1 {name=l51 sig_type=std_logic lab=gs}
-C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=ir}
 C {lab_pin.sym} 580 230 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 -170 0 1 {name=l55 sig_type=std_logic lab=gs}
@@ -303,3 +304,157 @@ C {lab_pin.sym} 780 170 0 1 {name=l67 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 780 230 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -130 0 1 {name=l69 sig_type=std_logic lab=vbnr}
 C {lab_pin.sym} 900 -70 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {power-down: en low opens the reference path,
+pulls the NMOS bias nodes to vss and the PMOS ones to vdd
+MSI: PMOS, so iref's own swing turns it on at 1.08 V
+pull devices at 1 um: speed matters only at wake-up} -940 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 560 0 0 {name=MSI
+l=0.13u
+w=4u
+ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 560 0 0 {name=MDI
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 560 0 0 {name=MUG
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 560 0 0 {name=MUS
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 560 0 0 {name=MUP
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=MDN
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 560 0 0 {name=MDT
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MDR
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=MIP
+l=0.13u
+w=2u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 760 0 0 {name=MIN
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -880 590 0 1 {name=l201 sig_type=std_logic lab=ir}
+C {lab_pin.sym} -920 560 0 1 {name=l202 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -880 530 0 1 {name=l203 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -880 560 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -680 530 0 1 {name=l205 sig_type=std_logic lab=ir}
+C {lab_pin.sym} -720 560 0 1 {name=l206 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -680 590 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 560 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 590 0 1 {name=l209 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -520 560 0 1 {name=l210 sig_type=std_logic lab=en}
+C {lab_pin.sym} -480 530 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 560 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 590 0 1 {name=l213 sig_type=std_logic lab=gs}
+C {lab_pin.sym} -320 560 0 1 {name=l214 sig_type=std_logic lab=en}
+C {lab_pin.sym} -280 530 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 560 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 590 0 1 {name=l217 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -120 560 0 1 {name=l218 sig_type=std_logic lab=en}
+C {lab_pin.sym} -80 530 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 560 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 530 0 1 {name=l221 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 80 560 0 1 {name=l222 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 120 590 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 560 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 530 0 1 {name=l225 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 280 560 0 1 {name=l226 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 590 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 560 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 530 0 1 {name=l229 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 480 560 0 1 {name=l230 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 590 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 560 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 590 0 1 {name=l233 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 560 0 1 {name=l234 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 530 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 560 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 730 0 1 {name=l237 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 760 0 1 {name=l238 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 790 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 760 0 1 {name=l240 sig_type=std_logic lab=vss}

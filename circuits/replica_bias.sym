@@ -14,6 +14,9 @@ L 4 -120 100 -120 -100 {}
 B 5 -142.5 -42.5 -137.5 -37.5 {name=iref dir=in}
 L 7 -140 -40 -120 -40 {}
 T {iref} -115 -46 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=en dir=in}
+L 7 -140 40 -120 40 {}
+T {en} -115 34 0 0 0.2 0.2 {}
 B 5 137.5 -62.5 142.5 -57.5 {name=vbn dir=out}
 L 7 120 -60 140 -60 {}
 T {vbn} 115 -66 0 1 0.2 0.2 {}
