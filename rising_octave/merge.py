@@ -1,0 +1,212 @@
+"""Extracted netlist with its parallel MOS fingers merged back into the schematic's multi-finger devices."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+COMMAND = "make merged"
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+JUNCTIONS = ("as", "ad", "ps", "pd")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^(?P<mantissa>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(?P<suffix>meg|[tgkmunpf])?$", re.IGNORECASE)
+SIZE_TOLERANCE = 1e-6
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text, where):
+    """A SPICE number with its scale suffix: 0.31086m is 3.1086e-4."""
+    match = VALUE.match(text)
+    if not match:
+        raise MergeError(f"{where}: '{text}' is not a number")
+    return float(match["mantissa"]) * SCALE.get((match["suffix"] or "").lower(), 1.0)
+
+
+def close(a, b):
+    return math.isclose(a, b, rel_tol=SIZE_TOLERANCE, abs_tol=1e-18)
+
+
+# NETLIST
+
+def logical_lines(text):
+    """(line number, text) with '+' continuations joined and blank lines dropped."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not lines or lines[-1][1].startswith("*"):
+                raise MergeError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        elif stripped:
+            lines.append((number, stripped))
+    return lines
+
+
+def mos(line, where):
+    """A MOS instance as a dict, or None for any other line."""
+    words = line.split()
+    if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
+        return None
+    name, drain, gate, source, bulk, model = words[:6]
+    parameters = {}
+    for word in words[6:]:
+        key, equals, text = word.partition("=")
+        if not equals or not key or not text:
+            raise MergeError(f"{where}: '{word}' is not key=value")
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"{where}: {name} has no {key}")
+    sizes = {key: value(text, f"{where}: {key}") for key, text in parameters.items()
+             if key in ("w", "l", "ng", "m", *JUNCTIONS)}
+    if sizes.get("m", 1) != 1:
+        raise MergeError(f"{where}: {name} has m={parameters['m']}, and only fingers are merged")
+    return {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": model.lower(),
+            "parameters": parameters, "sizes": sizes, "where": where}
+
+
+def subcircuit(text, label):
+    """Header line, body lines and MOS devices of the one .subckt in text."""
+    lines = logical_lines(text)
+    starts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise MergeError(f"{label}: {len(starts)} .subckt and {len(ends)} .ends lines, one of each expected")
+    body = lines[starts[0] + 1:ends[0]]
+    devices = []
+    for number, line in body:
+        if line.startswith("*"):
+            continue
+        if line.startswith("."):
+            raise MergeError(f"{label}:{number}: '{line.split()[0]}' inside the subcircuit is not understood")
+        if line[0].lower() not in "xcrld":
+            raise MergeError(f"{label}:{number}: '{line}' is not an instance")
+        found = mos(line, f"{label}:{number}")
+        if found:
+            devices.append(found)
+    return lines[:starts[0] + 1], body, lines[ends[0]:], devices
+
+
+# GROUPING
+
+def is_dummy(device):
+    return device["drain"] == device["source"]
+
+
+def finger_key(device):
+    """What parallel fingers share: model, gate, bulk, the drain and source nets in either order, l, w and the rest."""
+    others = tuple(sorted((key, text) for key, text in device["parameters"].items()
+                          if key not in ("w", "l", "ng", *JUNCTIONS)))
+    return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
+            device["sizes"]["l"], device["sizes"]["w"] / device["sizes"].get("ng", 1), others)
+
+
+def groups(devices):
+    found = {}
+    for device in devices:
+        if device["sizes"].get("ng", 1) != 1:
+            raise MergeError(f"{device['where']}: {device['name']} already has ng={device['parameters']['ng']}")
+        found.setdefault(finger_key(device), []).append(device)
+    return found
+
+
+def schematic_match(device, key, fingers):
+    model, gate, bulk, ends, length, width, _ = key
+    sizes = device["sizes"]
+    return (device["model"] == model and device["gate"] == gate and device["bulk"] == bulk
+            and frozenset((device["drain"], device["source"])) == ends and close(sizes["l"], length)
+            and sizes.get("ng", 1) == len(fingers) and close(sizes["w"], width * len(fingers)))
+
+
+def merged_line(reference, fingers):
+    """The schematic's device in place of its fingers: its name, drain and source, sizes and junctions."""
+    sizes = reference["parameters"]
+    missing = [key for key in JUNCTIONS if key not in sizes]
+    if missing:
+        raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
+    extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items()
+             if key not in ("w", "l", "ng", *JUNCTIONS)]
+    words = [reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
+             fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
+             *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra]
+    return " ".join(words)
+
+
+def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
+    """Netlist text of extracted with each schematic MOS device in place of its fingers.
+
+    Every schematic MOS must be found as a set of parallel fingers, and every finger that is
+    not a dummy (drain and source on one net) must belong to one of them. Dummies, the other
+    devices and the wiring capacitors pass through unchanged.
+    """
+    head, body, tail, devices = subcircuit(extracted, label)
+    _, _, _, references = subcircuit(schematic, schematic_label)
+    if not references:
+        raise MergeError(f"{schematic_label}: no MOS device")
+    names = [device["name"] for device in devices]
+    if len(set(names)) != len(names):
+        raise MergeError(f"{label}: an instance name is used twice")
+
+    sets = groups([device for device in devices if not is_dummy(device)])
+    replaced = {}
+    for reference in references:
+        matches = [key for key, fingers in sets.items() if schematic_match(reference, key, fingers)]
+        if len(matches) != 1:
+            raise MergeError(f"{reference['where']}: {reference['name']} ({reference['drain']} {reference['gate']} "
+                             f"{reference['source']}, w={reference['parameters']['w']}, "
+                             f"ng={reference['parameters'].get('ng', '1')}) matches {len(matches)} sets of "
+                             f"fingers in {label}, one expected")
+        if matches[0] in replaced:
+            raise MergeError(f"{reference['where']}: {reference['name']} and {replaced[matches[0]][0]['name']} "
+                             "match the same fingers")
+        replaced[matches[0]] = (reference, sets[matches[0]])
+    left = [fingers for key, fingers in sets.items() if key not in replaced]
+    if left:
+        fingers = left[0]
+        raise MergeError(f"{fingers[0]['where']}: {len(fingers)} fingers like {fingers[0]['name']} "
+                         f"({fingers[0]['drain']} {fingers[0]['gate']} {fingers[0]['source']}) match no "
+                         f"schematic device")
+
+    first = {fingers[0]["where"]: merged_line(reference, fingers) for reference, fingers in replaced.values()}
+    dropped = {finger["where"] for _, fingers in replaced.values() for finger in fingers[1:]}
+    out = [line for _, line in head] + [f"* parallel fingers merged by {COMMAND}"]
+    for number, line in body:
+        where = f"{label}:{number}"
+        if where in first:
+            out.append(first[where])
+        elif where not in dropped:
+            out.append(line)
+    out += [line for _, line in tail]
+    return "\n".join(out) + "\n", {reference["name"]: len(fingers) for reference, fingers in replaced.values()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.merge")
+    parser.add_argument("extracted", help="Magic's netlist of single fingers")
+    parser.add_argument("--schematic", required=True, help="the cell's schematic netlist")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        text, merged = merge(Path(arguments.extracted).read_text(), Path(arguments.schematic).read_text(),
+                             arguments.extracted, arguments.schematic)
+    except (OSError, MergeError) as error:
+        print(f"merge: {error}; no netlist written", file=sys.stderr)
+        return 1
+
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, output)
+    print(" ".join(f"{name}={count}" for name, count in sorted(merged.items())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
