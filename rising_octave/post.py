@@ -199,12 +199,13 @@ def cg_files(folder):
 
 
 def cg_bench(records):
-    gains, imbalances = {}, {}
+    gains, imbalances, ratios = {}, {}, {}
     for record in records:
         number = tone_number(record)
         gains[number] = conversion_gain_db(output_diff(record)[2], record.constant(POWER), LOAD_OHMS)
-        imbalances[number] = imbalance_db(record.phasors(record.vector("v(outp)"))[2],
-                                          record.phasors(record.vector("v(outn)"))[2])
+        outp, outn = record.phasors(record.vector("v(outp)"))[2], record.phasors(record.vector("v(outn)"))[2]
+        imbalances[number] = imbalance_db(outp, outn)
+        ratios[number] = float(20 * np.log10(np.abs(outp) / np.abs(outn)))
     record = centre(records)
     middle = tone_number(record)
     gate = record.phasors(record.vector(GATE_P) - record.vector(GATE_N))[1]
@@ -213,6 +214,7 @@ def cg_bench(records):
             "cg_min_db": worst(gains, "gain")[1],
             "imbalance_db": imbalances[middle],
             "imbalance_max_db": worst(imbalances, "imbalance")[1],
+            "outp_over_outn_db": ratios[middle],
             "gate_swing_v": float(abs(gate)) / 2,
             **{f"cg_db_{number}": gain for number, gain in gains.items()},
             **device_voltages(record)}

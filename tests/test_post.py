@@ -217,6 +217,7 @@ def test_cg_figures(tmp_path, capsys, worst_last, swap):
         "cg_min_db": -6.9897,
         "imbalance_db": 0.0,
         "imbalance_max_db": 3.5218,       # 20 log10(0.30 / 0.20)
+        "outp_over_outn_db": 0.0,
         "gate_swing_v": 0.4,
         "cg_db_1": gains[0], "cg_db_2": gains[1], "cg_db_3": gains[2],
     }, abs=1e-4)
@@ -229,7 +230,22 @@ def test_cg_centre_tone_alone(tmp_path, capsys):
 
     assert status == 0
     assert figures == pytest.approx({**SUPPLY_FIGURES, **DEVICE_FIGURES, "cg_db": 0.9691, "cg_min_db": 0.9691, "imbalance_db": 0.0,
-                                     "imbalance_max_db": 0.0, "gate_swing_v": 0.4, "cg_db_2": 0.9691}, abs=1e-4)
+                                     "imbalance_max_db": 0.0, "outp_over_outn_db": 0.0, "gate_swing_v": 0.4,
+                                     "cg_db_2": 0.9691}, abs=1e-4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_cg_signed_ratio_follows_the_larger_output(tmp_path, capsys, swap):
+    # centre tone alone, 0.30 V against 0.20 V: 3.5218 dB, negative with the ports swapped
+    phasors = {**outputs(0.30, 0.20, swap), **SUPPLY, **CORE_NETS,
+               "v(xdut.xp)": [0.9, 0.4j], "v(xdut.xn)": [0.9, -0.4j]}
+    write_record(tmp_path / "cg_2.raw", CENTRE, phasors, 0.0, fin_full_length=True, band=0)
+
+    status, figures, _ = run("cg", tmp_path, capsys)
+
+    assert status == 0
+    assert figures["imbalance_db"] == pytest.approx(3.5218, abs=1e-4)
+    assert figures["outp_over_outn_db"] == pytest.approx(-3.5218 if swap else 3.5218, abs=1e-4)
 
 
 def test_cg_without_band_marker_fails(tmp_path, capsys):
