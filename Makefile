@@ -50,12 +50,13 @@ datasheet: venv
 	    --model build/model --long-corners $(LONG_CORNERS) --rfmode $(RFMODE_OUT) \
 	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
 
-# CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of both
-# configurations, against the budget for the two together
+# CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of the
+# three configurations, against the budget for all three together
 CPU_BUDGET_S = 4500
+CPU_CONFIGURATIONS = doubler_core replica_bias doubler
 
 cputime: venv
-	$(PYTHON) -m rising_octave.cputime build/signoff/doubler_core build/signoff/doubler \
+	$(PYTHON) -m rising_octave.cputime $(addprefix build/signoff/,$(CPU_CONFIGURATIONS)) \
 	    --budget $(CPU_BUDGET_S) --output build/cputime.md
 
 pytest: venv

@@ -132,14 +132,14 @@ def commit(root):
     return head, not status
 
 
-def record(folders, root="."):
+def record(folders, root=".", configs="signoff"):
     """Every run of each configuration, in the order given."""
     configurations = []
     for folder in folders:
         report = whole_run(folder)
         name = report["name"]
         try:
-            _, corners = configuration_rows(Path("signoff") / f"{name}.toml", root)
+            _, corners = configuration_rows(Path(configs) / f"{name}.toml", root)
         except RfModeError as error:
             raise CpuTimeError(str(error)) from None
         changed = inputs_state(report, root)
@@ -245,12 +245,13 @@ def render(configurations, head, clean, budget=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.cputime")
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME of each whole run")
-    parser.add_argument("--budget", type=float, help="CPU seconds that both configurations may take")
+    parser.add_argument("--budget", type=float, help="CPU seconds that the configurations may take together")
+    parser.add_argument("--configs", default="signoff", help="folder of the configuration files, under --root")
     parser.add_argument("--output", help="also write the record here")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
     try:
-        configurations = record(arguments.folders, arguments.root)
+        configurations = record(arguments.folders, arguments.root, arguments.configs)
         head, clean = commit(arguments.root)
         text = render(configurations, head, clean, arguments.budget)
     except CpuTimeError as error:

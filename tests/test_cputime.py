@@ -257,3 +257,126 @@ def test_cpu_time_outside_ngspice_prints_no_time(tmp_path):
     assert "no ngspice process" in done.stdout
     with pytest.raises(cputime.CpuTimeError, match="0 lines 'ngspice CPU time'"):
         cputime.log_seconds(tmp_path / "run.log")
+
+
+# three configurations
+
+REPLICA_CONFIG = """kind = "analog"
+kit = "ihp-sg13g2"
+[[corner]]
+name = "typical"
+process = "tt"
+[[corner]]
+name = "slow_hot"
+process = "ss"
+[[corner]]
+name = "slow_cold"
+process = "ss"
+[[corner]]
+name = "fast_cold"
+process = "ff"
+"""
+
+
+def configs_with_replica(tmp_path):
+    configs = tmp_path / "configs"
+    configs.mkdir()
+    for name in ("doubler", "doubler_core"):
+        shutil.copy(ROOT / "signoff" / f"{name}.toml", configs)
+    (configs / "replica_bias.toml").write_text(REPLICA_CONFIG)
+    return configs
+
+
+def test_three_configurations_add_up(tmp_path, capsys):
+    core, doubler = records(tmp_path)
+    replica = whole_run(tmp_path / "replica_bias", "replica_bias")
+    for corner, seconds in zip(CORNERS, (4.0, 6.5, 5.5, 3.0)):
+        deck_run(replica, "function", corner, seconds)
+    configs = configs_with_replica(tmp_path)
+
+    assert cputime.main([str(core), str(replica), str(doubler), "--root", str(ROOT), "--configs", str(configs),
+                         "--budget", "4500"]) == 0
+
+    text = capsys.readouterr().out
+    benches, corners, _ = tables(text)
+    assert ["replica_bias", "function", "rows", "4", "19", "5", "6", "slow_hot"] in benches
+    assert [line[0] for line in corners[1:]] == ["doubler_core", "replica_bias", "doubler", "all"]
+    assert corners[2] == ["replica_bias", "4", "6", "6", "3", "19"]
+    # 856 for the core and the doubler, as in test_known_runs_give_known_tables, and 19 more
+    assert corners[4] == ["all", "237", "266", "203", "169", "875"]
+    flat = " ".join(text.split())
+    assert "The 24 ngspice runs took 875 CPU s in all, 19 % of the budget of 4500 CPU s." in flat
+    assert "`signoff run signoff/replica_bias.toml` (verdict PASS" in flat
+
+
+def test_third_configuration_without_its_file_fails(tmp_path, capsys):
+    core, doubler = records(tmp_path)
+    replica = whole_run(tmp_path / "replica_bias", "replica_bias")
+    deck_run(replica, "function", "typical", 4.0)
+    configs = configs_with_replica(tmp_path)
+    (configs / "replica_bias.toml").unlink()
+
+    assert cputime.main([str(core), str(replica), str(doubler), "--root", str(ROOT), "--configs",
+                         str(configs)]) == 1
+    assert "replica_bias.toml" in capsys.readouterr().err
+
+
+def test_configuration_given_twice_fails(tmp_path, capsys):
+    core, doubler = records(tmp_path)
+    again = whole_run(tmp_path / "again", "doubler_core")
+    deck_run(again, "cg", "typical", 3.0)
+    refused(capsys, core, doubler, again, says="the same configuration twice")
+
+
+# the commit that the record names
+
+def git(root, *arguments):
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *arguments], cwd=root,
+                   check=True, capture_output=True)
+
+
+def committed_tree(tmp_path):
+    root = tmp_path / "tree"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "replica_bias.toml").write_text(REPLICA_CONFIG)
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "configuration")
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    replica = whole_run(tmp_path / "replica_bias", "replica_bias")
+    deck_run(replica, "function", "typical", 4.0)
+    return root, head, replica
+
+
+def test_record_names_a_clean_commit(tmp_path, capsys):
+    root, head, replica = committed_tree(tmp_path)
+    (root / "untracked.txt").write_text("not part of the tree\n")
+
+    assert cputime.main([str(replica), "--root", str(root)]) == 0
+
+    flat = " ".join(capsys.readouterr().out.split())
+    assert f"on commit {head}, made by" in flat
+    assert "uncommitted" not in flat
+
+
+def test_record_says_when_the_tree_was_dirty(tmp_path, capsys):
+    root, head, replica = committed_tree(tmp_path)
+    with open(root / "signoff" / "replica_bias.toml", "a") as handle:
+        handle.write("# edited after the commit\n")
+
+    assert cputime.main([str(replica), "--root", str(root)]) == 0
+
+    flat = " ".join(capsys.readouterr().out.split())
+    assert f"on commit {head} with uncommitted changes, made by" in flat
+
+
+def test_record_outside_a_repository_fails(tmp_path, capsys):
+    root = tmp_path / "tree"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "replica_bias.toml").write_text(REPLICA_CONFIG)
+    replica = whole_run(tmp_path / "replica_bias", "replica_bias")
+    deck_run(replica, "function", "typical", 4.0)
+
+    assert cputime.main([str(replica), "--root", str(root)]) == 1
+    assert "git cannot name the commit" in capsys.readouterr().err
