@@ -5,6 +5,12 @@ cg: conversion gain at three tones across the band, imbalance and DC power
 .include harness.inc
 .include supply.inc
 
+* Routing capacitance at each output for the routing budget (make routing). Both are
+* 0 in every sign-off row.
+.param cextp=0 cextn=0
+Cextp outp 0 {cextp}
+Cextn outn 0 {cextn}
+
 * band edges only when band is set; band=0 runs the centre tone at fin alone
 .csparam band_edges={band}
 Vband bmark 0 {band}
