@@ -16,6 +16,7 @@ include Makefile.crossings
 include Makefile.model
 include Makefile.rfmode
 include Makefile.drive
+include Makefile.merged
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.

@@ -1,0 +1,201 @@
+"""Gain and imbalance of the core's two extracted forms, single fingers and fingers merged, side by side."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, limit_text, meets, number, paragraph,
+                                     printed_figures, run_folder, spec_rows, table)
+
+COMMAND = "make merged"
+CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
+DRIVES = (-3.0, 0.0, 3.0)
+FORMS = ("single", "merged")
+# figure in the table: row at 0 dBm, row at -3 and +3 dBm
+ROWS = {"gain": ("conversion_gain", "conversion_gain_drive"),
+        "imbalance": ("amplitude_imbalance", "amplitude_imbalance_drive")}
+RATIO = "outp_over_outn_db"
+PLACE = re.compile(r"^(?P<corner>\w+)(?P<settings>( \w+=\S+)*)$")
+MOS_LINE = re.compile(r"^x\S*( \S+){4} sg13_(lv|hv)_(nmos|pmos)\b", re.IGNORECASE)
+CORE = "doubler_core"
+
+
+class MergedError(CrossingError):
+    pass
+
+
+def place_drive(where, path):
+    """(corner, input power) of a place such as 'typical band=0.0 pin=-3.0'; no pin is 0 dBm."""
+    match = PLACE.match(where)
+    if not match:
+        raise MergedError(f"{path}: place '{where}' not understood")
+    settings = dict(word.split("=", 1) for word in match["settings"].split())
+    unknown = set(settings) - {"band", "pin"}
+    if unknown:
+        raise MergedError(f"{path}: place '{where}' sets {', '.join(sorted(unknown))}")
+    return match["corner"], number(settings.get("pin", "0"), f"{path}: pin of '{where}'", MergedError)
+
+
+def read_values(folder):
+    """{(row, corner, pin): [(value, where)]} from signoff sim's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != VALUES_COLUMNS:
+                raise MergedError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+            lines = list(reader)
+    except OSError as error:
+        raise MergedError(f"{path}: {error}") from None
+    found = {}
+    for line_number, line in enumerate(lines, 2):
+        where = f"{path}:{line_number}"
+        if None in line or any(line[column] is None for column in VALUES_COLUMNS):
+            raise MergedError(f"{where}: not {len(VALUES_COLUMNS)} columns")
+        corner, pin = place_drive(line["where"], where)
+        found.setdefault((line["row"], corner, pin), []).append(
+            (number(line["value"], where, MergedError), line["where"]))
+    return found
+
+
+def core_form(folder, where):
+    """'single' or 'merged', from the MOS lines of the core that the run simulated."""
+    path = Path(folder) / "spec" / "cg" / run_folder(where) / "cells.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MergedError(f"{path}: {error}") from None
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CORE]]
+    if len(starts) != 1 or not lines[starts[0] - 1].startswith(f"* {CORE}, extracted by"):
+        raise MergedError(f"{path}: {CORE} is not there once as an extracted netlist")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line)
+    devices = [line for line in body if MOS_LINE.match(line)]
+    if not devices:
+        raise MergedError(f"{path}: no MOS device in {CORE}")
+    fingers = [re.search(r" ng=(\S+)", line) for line in devices]
+    return "merged" if any(found and found[1] != "1" for found in fingers) else "single"
+
+
+def ratio(folder, where):
+    path = Path(folder) / "spec" / "cg" / run_folder(where) / "post.log"
+    printed = printed_figures(path, MergedError)
+    if RATIO not in printed:
+        raise MergedError(f"{path}: {RATIO} is missing")
+    return number(printed[RATIO], f"{path}: {RATIO}", MergedError)
+
+
+def form_figures(folder, form, rows):
+    """{(corner, pin): {gain, imbalance, ratio}} of one form, refusing a run of the other form."""
+    values = read_values(folder)
+    figures = {}
+    for corner in CORNERS:
+        for pin in DRIVES:
+            entry = {}
+            for figure, names in ROWS.items():
+                name = names[0] if pin == 0 else names[1]
+                found = values.get((name, corner, pin))
+                if not found:
+                    raise MergedError(f"{folder}: no {name} at {corner}, {pin:+g} dBm")
+                value, where = (max if "max" in rows[name] else min)(found)
+                entry[figure] = value
+                entry[f"{figure}_row"] = rows[name]
+                if figure == "imbalance":
+                    entry["ratio"] = ratio(folder, where)
+                    if abs(abs(entry["ratio"]) - value) > 0.002:
+                        raise MergedError(f"{folder}: {RATIO} {entry['ratio']} at {where} does not match "
+                                          f"imbalance {value}")
+                simulated = core_form(folder, where)
+                if simulated != form:
+                    raise MergedError(f"{folder}: {corner}, {pin:+g} dBm simulated the {simulated} form, "
+                                      f"not the {form} one")
+            figures[(corner, pin)] = entry
+    return figures
+
+
+def render(forms, config, merged_config):
+    gain_row = forms["single"][(CORNERS[0], 0.0)]["gain_row"]
+    imbalance_row = forms["single"][(CORNERS[0], 0.0)]["imbalance_row"]
+    lines = []
+    misses = []
+    for corner in CORNERS:
+        for pin in DRIVES:
+            cells = [corner, f"{pin:+g}"]
+            for figure, text in (("gain", "{:.2f}"), ("ratio", "{:+.2f}")):
+                for form in FORMS:
+                    entry = forms[form][(corner, pin)]
+                    value = entry[figure]
+                    row = entry["gain_row" if figure == "gain" else "imbalance_row"]
+                    met = meets(value if figure == "gain" else abs(value), row)
+                    if not met:
+                        name = "gain" if figure == "gain" else "imbalance"
+                        misses.append(f"{form} fingers, {corner}, {pin:+g} dBm: {name} {value:.2f} dB "
+                                      f"against {limit_text(row)}")
+                    cells.append(text.format(value) + ("" if met else " (missed)"))
+            lines.append(cells)
+
+    worst = {form: max(abs(entry["ratio"]) for entry in forms[form].values()) for form in FORMS}
+    out = [f".. Generated by {COMMAND} with rising_octave/merged.py. Do not edit by hand.", "",
+           "Imbalance with the fingers merged", "=================================", "",
+           *paragraph("Magic extracts each finger of the core as its own device, and the kit's MOS model "
+                      "gives a multi-finger device 1/ng of the outer fringe capacitance of that many single "
+                      "fingers. The device capacitance of the drawn core therefore lies between Magic's "
+                      "netlist of single fingers, which the sign-off simulates, and the same netlist with "
+                      "each set of parallel fingers merged back into the schematic's multi-finger device "
+                      "(same total width, ng the number of fingers, the schematic's junction areas and "
+                      "perimeters, every wiring capacitor kept). C10 is chosen so that both forms hold."),
+           *paragraph(f"Every figure comes from the cg bench, three tones at 0 dBm and the centre tone at "
+                      f"-3 and +3 dBm, as its rows run in the sign-off. The single fingers run as "
+                      f"``signoff sim {config} cg`` and the merged form as ``signoff sim {merged_config} cg``, "
+                      f"each with ``--corner {','.join(CORNERS)}``, and ``{COMMAND}`` runs both and "
+                      "regenerates this page. Gain is the worst tone at 0 dBm and the centre tone at the "
+                      "other drives. Imbalance is 20 log10 of the outp amplitude over the outn amplitude at "
+                      "24.12 GHz, so a negative figure means outn is the larger."),
+           f"Limits: gain {limit_text(gain_row)}, imbalance magnitude {limit_text(imbalance_row)}.", ""]
+    out += table(["Corner", "Drive (dBm)", "Gain, single (dB)", "Gain, merged (dB)",
+                  "Imbalance, single (dB)", "Imbalance, merged (dB)"], lines)
+    out += ["", f"The worst imbalance is {worst['single']:.2f} dB with single fingers and "
+                f"{worst['merged']:.2f} dB with the fingers merged.", ""]
+    if misses:
+        out += [f"{len(misses)} figures are missed:", "", *(f"- {miss}" for miss in misses)]
+    else:
+        out += ["Every figure is met in both forms."]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.merged")
+    parser.add_argument("--single", required=True, help="signoff sim --out folder of the single fingers")
+    parser.add_argument("--merged", required=True, help="signoff sim --out folder of the merged form")
+    parser.add_argument("--config", required=True, help="configuration of the single fingers")
+    parser.add_argument("--merged-config", required=True)
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        rows = spec_rows(arguments.config)
+        missing = [name for names in ROWS.values() for name in names if name not in rows]
+        if missing:
+            raise MergedError(f"{arguments.config}: no row {', '.join(missing)}")
+        forms = {"single": form_figures(arguments.single, "single", rows),
+                 "merged": form_figures(arguments.merged, "merged", rows)}
+        text = render(forms, arguments.config, arguments.merged_config)
+    except CrossingError as error:
+        print(f"merged: {error}; no table written", file=sys.stderr)
+        return 1
+
+    output = Path(arguments.output)
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
