@@ -69,7 +69,13 @@ def core_form(folder, where):
     except OSError as error:
         raise MergedError(f"{path}: {error}") from None
     starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CORE]]
-    if len(starts) != 1 or not lines[starts[0] - 1].startswith(f"* {CORE}, extracted by"):
+    comments = []
+    if len(starts) == 1:
+        index = starts[0] - 1
+        while index >= 0 and lines[index].startswith("*"):
+            comments.append(lines[index])
+            index -= 1
+    if not any(line.startswith(f"* {CORE}, extracted by") for line in comments):
         raise MergedError(f"{path}: {CORE} is not there once as an extracted netlist")
     body = []
     for line in lines[starts[0] + 1:]:
