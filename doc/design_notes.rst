@@ -517,3 +517,58 @@ L1      rl, extracted     rl, schematic     cg, extracted
 
 The coils went back to 2.0 nH, which costs 0.13 dB of gain at slow_hot and holds return
 loss in both views (worst figures over the four corners, 0 dBm).
+
+Imbalance in both views of the device capacitance
+-------------------------------------------------
+
+Magic extracts single fingers, each with the full outer fringe, while the kit's model gives a
+multi-finger device 1/ng of it. C10, L3, L1 and L2 were tuned on the single fingers, and the
+schematic read 1.16 dB of imbalance at typical and 1.49 dB at fast_cold and +3 dBm. We
+therefore built the other view of the drawn core. rising_octave/merge.py takes Magic's
+netlist and puts each schematic MOS device in place of its parallel fingers (same total
+width, ng the number of fingers, the schematic's as, ad, ps and pd). Dummies, resistors,
+capacitors and every wiring capacitor stay as extracted. merged/doubler.toml simulates that
+netlist through `extracted`, and `make merged` runs the cg rows on both forms into
+doc/merged.rst.
+
+- The merged form holds imbalance at every corner and drive: 0.66 dB at worst (fast_cold,
+  +3 dBm, outn the larger) against 0.64 dB for single fingers (slow_cold, -3 dBm, outp the
+  larger). The schematic's miss comes from the drawn wiring that it lacks, not from the
+  fringe term.
+- The merged form has 0.3 to 0.7 dB more gain than the single fingers. The 1.65 dB noted
+  in "Transient benches read the gain low at 4 ps steps" was for the core before the
+  weaker load.
+- Note that Magic gives some dummies the area of the shared diffusion next to them (8.6 pm2
+  of tail junction on one dummy of the M9 rows). The merge keeps it, so the tail carries
+  that junction twice in the merged form. The tail is a common-mode node.
+
+C10 was swept on both forms with the netlists edited in place (scratch copies of the
+extracted and schematic netlists, since signoff refuses a project netlist whose C10
+differs from the schematic's). Each point is cg's centre tone at the four corners and at
+-3, 0 and +3 dBm:
+
+=======  ===================  ===================  ======================
+C10      worst, single        worst, merged        worst at 0 dBm, both
+=======  ===================  ===================  ======================
+5.6 um   0.65 dB              0.75 dB              0.61 dB
+5.85 um  0.64 dB              0.66 dB              0.51 dB
+6.1 um   0.78 dB              0.62 dB              0.53 dB
+=======  ===================  ===================  ======================
+
+Interpolated, the worst of the two forms is lowest near 5.87 um, so C10 stays at
+5.85 um and the layout is unchanged. Return loss with it is -13.99 dB at slow_hot on the
+single fingers (-13.74 dB at +3 dBm) and -10.97 dB on the merged form (-10.75 dB at
+-3 dBm), from `signoff sim` of rl at typical and slow_hot on each configuration.
+
+Routing budget of the outputs
+-----------------------------
+
+The cg bench now takes a capacitor from each output to ground (cextp and cextn, 0 in every
+row, and the figures at typical were identical to four places with the capacitors in).
+`make routing` adds 20 and 40 fF at one output at a time, at the four corners and three
+drives, on the signed-off form. At typical and 0 dBm, outp moves the imbalance by
+-0.021 dB per fF and outn by +0.027 dB per fF, so outn is the more sensitive. Imbalance
+stays within 1 dB up to 25 fF on outp alone (fast_cold, +3 dBm) and 13 fF on outn alone
+(slow_cold, -3 dBm), so the routing budget is 13 fF, or 22 fF at 0 dBm alone
+(doc/routing_budget.rst). The merged form has its worst places at the other sign, and
+from its table and these slopes it would allow about 18 fF (an estimate, not run).

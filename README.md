@@ -85,7 +85,15 @@ The schematic's imbalance misses its limit at typical (1.16 dB) and fast_cold (1
 and at +3 dBm at fast_cold (1.49 dB), because the dn padding C10 is sized against the
 extracted core and the schematic carries no estimated wire loads for the core. The
 specification holds imbalance to the extracted core, where it is met at every corner and
-drive.
+drive. The extracted core with its fingers merged back into multi-finger devices, which
+carries the model's smaller fringe but keeps the drawn wiring, holds it too, at 0.66 dB at
+worst against 0.64 dB for single fingers (doc/merged.rst, made by `make merged`). C10 at
+5.85 um is the best size for the two forms together.
+
+Capacitance that the macro's user adds to one output and not the other unbalances it by
+-0.021 dB per fF on outp and +0.027 dB per fF on outn (typical, 0 dBm). Imbalance stays
+within 1 dB at every corner and drive for up to 13 fF on either output alone, which is the
+routing budget of the outputs (doc/routing_budget.rst, made by `make routing`).
 
 The function bench ramps the supply and the reference in 5 ns and then measures the 2f
 tone. The bias settles, to within 0.5 dB of the final 2f amplitude, 8.8 to 11.9 ns
@@ -205,8 +213,9 @@ doubler):
 | rising_octave/ | raw file reader, coherent harmonic extraction, figures, the benches' post script, the model, its command bench and long records, the crossings table and the datasheet generator |
 | signoff/ | doubler.toml (every row, core extracted), doubler_core.toml (the drawn core), the copied specification limits, and pending |
 | crossings/ | the configuration that adds the MOS-against-passives corners for `make crossings` |
+| merged/ | the configuration that simulates the extracted core with its fingers merged, for `make merged` |
 | tests/ | pytest tests, cases/ (own inputs) and faults/ (planted bugs) |
-| doc/ | datasheet and its plots (generated), design review, design notes, crossings table and the layout picture |
+| doc/ | datasheet and its plots (generated), design review, design notes, crossings table, merged-form table, routing budget and the layout picture |
 
 | make target | what it does |
 |---|---|
@@ -222,7 +231,9 @@ doubler):
 | `drive-fr` | fr at -3 and +3 dBm, worst of 20 mismatch samples at each corner, into doc/drive_rejection.json (outside CI) |
 | `drive-peaks` | cg's centre tone at +4 and +4.5 dBm at each corner, the peak Vgs, Vgd and Vds of M1 to M8, into doc/drive_peaks.json (outside CI) |
 | `rfmode` | cg and the open-load stability bench with rfmode=1 on every MOS and in the plain form, on the schematic at the four corners, into build/rfmode/table.rst (outside CI) |
-| `cputime` | ngspice CPU seconds by bench, purpose and corner from the logs of the last whole sign-off runs, against the budget, into build/cputime.md |
+| `merged` | cg at the four corners and three drives on the extracted core with single fingers and with its fingers merged, then regenerates doc/merged.rst |
+| `routing` | cg's centre tone at the four corners and three drives with 20 and 40 fF at outp, then at outn, then regenerates doc/routing_budget.rst |
+| `cputime` | ngspice CPU seconds by bench, purpose and corner from the logs of the last whole runs of doubler_core, replica_bias and doubler, against the budget, into build/cputime.md |
 | `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs and `make model` |
 | `signoff` | `signoff run` of signoff/doubler_core.toml, then of signoff/doubler.toml |
 
@@ -243,7 +254,8 @@ signoff/pending.
 
 ## CPU time
 
-The budget is 4500 CPU s for both configurations together on 8 cores. Every deck ends by
+The budget is 4500 CPU s for the three configurations (doubler_core, replica_bias and
+doubler) together on 8 cores. Every deck ends by
 printing the CPU time of its ngspice process, which benches/cpu_time.sh reads from /proc
 because ngspice's own `rusage` gives elapsed time. `make cputime` adds these up from the
 last whole runs in build/signoff, fault reruns included, and names the runs and the
