@@ -538,7 +538,7 @@ doc/merged.rst.
 - The merged form has 0.3 to 0.7 dB more gain than the single fingers. The 1.65 dB noted
   in "Transient benches read the gain low at 4 ps steps" was for the core before the
   weaker load.
-- Note that Magic gives some dummies the area of the shared diffusion next to them (8.6 pm2
+- Note that Magic gives some dummies the area of the shared diffusion next to them (8.6 um2
   of tail junction on one dummy of the M9 rows). The merge keeps it, so the tail carries
   that junction twice in the merged form. The tail is a common-mode node.
 
