@@ -9,6 +9,6 @@ XL1 inp xp coil l=2.0n f0=12.06e9
 XL2 inn xn coil l=2.0n f0=12.06e9
 * output tank across dp and dn, tuned to 24.12 GHz with the drain and load capacitance
 XL3 dp dn coil l=0.5n f0=24.12e9
-Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vss doubler_core
+Xcore xp xn dp dn outp outn vbn vbp vbnr vtail en vdd vss doubler_core
 Xbias iref en vbn vbp vbnr vtail vdd vss replica_bias
 .ends doubler

@@ -353,3 +353,34 @@ C {lab_pin.sym} 800 -200 0 0 {name=l30 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 800 200 0 0 {name=l33 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 260 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -460 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -420 0 0 {name=M10
+l=0.13u
+w=4u
+ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -420 0 0 {name=M11
+l=0.13u
+w=4u
+ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 -390 0 1 {name=l40 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1380 -420 0 0 {name=l41 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 -450 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -420 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -390 0 1 {name=l44 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1580 -420 0 0 {name=l45 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1620 -450 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -420 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {ipin.sym} -1180 600 0 0 {name=p13 lab=en}

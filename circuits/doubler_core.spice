@@ -1,6 +1,6 @@
 * generated from doubler_core.sch by make netlist
-.subckt doubler_core xp xn dp dn outp outn vbn vbp vbnr vtail vdd vss
-*.PININFO xp:I xn:I dp:B dn:B outp:O outn:O vbn:I vbp:I vbnr:I vtail:I vdd:B vss:B
+.subckt doubler_core xp xn dp dn outp outn vbn vbp vbnr vtail en vdd vss
+*.PININFO xp:I xn:I dp:B dn:B outp:O outn:O vbn:I vbp:I vbnr:I vtail:I vdd:B vss:B en:I
 XC1 xp g1 cap_cmim w=16u l=16u
 XC2 xn g2 cap_cmim w=16u l=16u
 XC3 xp g3 cap_cmim w=20u l=20u
@@ -26,4 +26,6 @@ XC5 dp outp cap_cmim w=26u l=26u
 XC6 dn outn cap_cmim w=26u l=26u
 XC9 vdd vss cap_cmim w=40u l=40u
 XC10 dn vss cap_cmim w=5.85u l=5.85u
+XM10 dp en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM11 dn en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends

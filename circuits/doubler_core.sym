@@ -41,6 +41,9 @@ T {vbnr} -135 94 0 0 0.2 0.2 {}
 B 5 -162.5 137.5 -157.5 142.5 {name=vtail dir=in}
 L 7 -160 140 -140 140 {}
 T {vtail} -135 134 0 0 0.2 0.2 {}
+B 5 157.5 137.5 162.5 142.5 {name=en dir=in}
+L 7 140 140 160 140 {}
+T {en} 135 134 0 1 0.2 0.2 {}
 B 5 -2.5 -202.5 2.5 -197.5 {name=vdd dir=inout}
 L 7 0 -200 0 -180 {}
 T {vdd} 5 -175 0 0 0.2 0.2 {}

@@ -40,7 +40,8 @@ set inner 8.5         ;# inner edge of C7 and C8
 set column 26.5       ;# inner edge of the input-cap column
 set vtailx -7.5       ;# vtail vertical
 set feeds {R3 49.2 R1 52.4}   ;# x of the gate piece of each folded feed
-set busdepth {vbn 6.3 vbp 7.9 vbnr 9.5}   ;# below the bottom plate of C9
+set busdepth {vbn 6.3 vbp 7.9 vbnr 9.5 en 12.7}   ;# below the bottom plate of C9
+set enx 10.6          ;# en verticals on metal2
 set busx 56.0
 
 # HELPERS
@@ -246,7 +247,9 @@ set rows {}
 set made {}
 
 row M3 pmos vdd [abba [param M3 nf] 1] {A {drain dp side top} B {drain dp side bottom}} {vdd dp} 50
-row M7 pmos vdd [abba [param M7 nf] 2] {A {drain dp side top} B {drain dn side bottom}} {dp vdd dn} 75
+# The en pull-ups M10 (dp) and M11 (dn) take the place of the load row's dummies.
+row M7 pmos vdd PP[string range [abba [param M7 nf] 2] 1 end-1]NN \
+    {A {drain dp side top} B {drain dn side bottom} P {drain dp side bottom} N {drain dn side bottom}} {dp vdd dn} 75
 row M5 nmos tail [abba [param M5 nf] 2] {A {drain dp side top} B {drain dn side bottom}} {dp tail dn} 75
 row M9 nmos vss [string repeat T [expr {[param M9 nf] / [llength [dict get $rowy M9]]}]] {T {drain tail side top}} {tail vss} 100
 row M1 nmos vss [abba [param M1 nf] 1] {A {drain dn side top} B {drain dn side bottom}} {dn vss} 50
@@ -438,6 +441,16 @@ foreach name [dict get $rows M9] {
 }
 rect m4 [expr {$vtailx-0.4}] [expr {[dict get $bus vbnr] - 1.6}] [expr {$vtailx+0.4}] $y
 pin vtail m4 $vtailx [expr {[dict get $bus vbnr] - 1.3}]
+
+# PULL-UP GATES
+# The gate straps of M10 and M11 continue outwards on metal2 and drop to the en bus.
+foreach side {-1 1} key {M7P M7N} {
+    set y [dict get $gate $key]
+    lassign [dict get $ends $key] x1 x2
+    set x [expr {$side < 0 ? $x1 : $x2}]
+    rect m2 $x [expr {$y-0.145}] [expr {$side*$enx}] [expr {$y+0.145}]
+    drop m2 [expr {$side*$enx}] $y [dict get $bus en]
+}
 
 # PORTS ON METAL
 pin dp m4 -$trunk [expr {$blocktop - 0.2}]
