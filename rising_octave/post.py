@@ -10,11 +10,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from rising_octave import rawfile
-from rising_octave.figures import conversion_gain_db, imbalance_db, rejection_db, return_loss_db, worst
+from rising_octave.figures import conversion_gain_db, imbalance_db, power_dbm, rejection_db, return_loss_db, worst
 from rising_octave.harmonics import harmonics
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
+PORT_OHMS = 50.0
 DIFF_Z0_OHMS = 2 * SOURCE_OHMS
 CENTRE_HZ = 12.06e9
 FUNCTION_PIN_DBM = 0.0
@@ -26,6 +27,7 @@ POWER = "v(pmark)"
 GATE_P, GATE_N = "v(xdut.xp)", "v(xdut.xn)"
 BAND = "v(bmark)"
 SUPPLY_V, SUPPLY_I, TANK_I = "v(vsup)", "i(vsup)", "i(l.xdut.xl3.l1)"
+ENABLE, REFERENCE_I = "v(ensrc)", "i(viref)"
 DRAIN_P, DRAIN_N = "v(xdut.dp)", "v(xdut.dn)"
 CORE_SUPPLY, TAIL = "v(vdd)", "v(xdut.xcore.tail)"
 
@@ -159,6 +161,28 @@ def function_bench(records):
             "settle_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
 
 
+def wake_up_bench(records):
+    (record,) = records
+    diff = record.vector("v(outp)") - record.vector("v(outn)")
+    start = ramp_end(record.time, record.vector(ENABLE))
+    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
+            "wake_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
+
+
+def mute_bench(records):
+    """2f power into each 50 ohm load and the current drawn, with en low and the tone on."""
+    (record,) = records
+    ports = {port: power_dbm(record.phasors(record.vector(f"v({port})"))[2], PORT_OHMS)
+             for port in ("outp", "outn")}
+    supply = record.average(-record.vector(SUPPLY_I))
+    reference = record.average(record.vector(REFERENCE_I))
+    return {"mute_outp_dbm": ports["outp"],
+            "mute_outn_dbm": ports["outn"],
+            "mute_dbm": max(ports.values()),
+            "mute_supply_ua": 1e6 * supply,
+            "mute_iref_ua": 1e6 * reference}
+
+
 def supply_figures(record):
     """DC power, pair balance and tank offset over the window, against the operating point at t = 0.
 
@@ -258,6 +282,8 @@ def noise_bench(records):
 
 BENCHES = {
     "function": (["function.raw"], function_bench, CENTRE_HZ),
+    "wake_up": (["wake_up.raw"], wake_up_bench, CENTRE_HZ),
+    "mute": (["mute.raw"], mute_bench, None),
     "cg": (cg_files, cg_bench, None),
     "fr": (["fr.raw"], fr_bench, None),
     "rl": (["rl_1.raw", "rl_2.raw", "rl_3.raw"], rl_bench, None),

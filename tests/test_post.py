@@ -58,15 +58,16 @@ RAMP_END = 5e-9
 RECORD_END = RAMP_END + 374 / CENTRE
 
 
-def write_function(path, envelope, stop=RECORD_END, supply=True, supply_final=1.2, swap=False):
-    """Supply ramp to RAMP_END and a 2f tone of differential peak envelope(t) from then on."""
+def write_function(path, envelope, stop=RECORD_END, supply=True, supply_final=1.2, swap=False,
+                   ramp_end=RAMP_END, marker="v(vsup)"):
+    """Ramp of marker to ramp_end and a 2f tone of differential peak envelope(t) from then on."""
     period = 1 / CENTRE
     steps = period / 80 * np.random.default_rng(11).uniform(0.5, 1.5, int(stop / period * 80) + 200)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     # the simulator puts a time point on each corner of the ramp
-    time = np.union1d(np.append(time[time < stop], stop), [RAMP_END])
+    time = np.union1d(np.append(time[time < stop], stop), [ramp_end])
 
-    peak = np.where(time >= RAMP_END, envelope(np.maximum(time - RAMP_END, 0)), 0.0)
+    peak = np.where(time >= ramp_end, envelope(np.maximum(time - ramp_end, 0)), 0.0)
     tone = np.cos(2 * np.pi * 2 * CENTRE * time + np.radians(40))
     fundamental = 0.3 * np.cos(2 * np.pi * CENTRE * time)
     ports = {"v(outp)": 0.6 + fundamental + 0.6 * peak * tone, "v(outn)": 0.6 + fundamental - 0.4 * peak * tone}
@@ -74,7 +75,7 @@ def write_function(path, envelope, stop=RECORD_END, supply=True, supply_final=1.
         ports = {"v(outp)": ports["v(outn)"], "v(outn)": ports["v(outp)"]}
     vectors = {"time": time, **ports}
     if supply:
-        vectors["v(vsup)"] = supply_final * np.minimum(time / RAMP_END, 1)
+        vectors[marker] = supply_final * np.minimum(time / ramp_end, 1)
     rawfile.write(path, [Plot("synthetic bench", "Transient Analysis", "real", vectors)])
 
 
@@ -426,3 +427,70 @@ def test_noise_with_several_points_fails(tmp_path, capsys):
     write_density(tmp_path / "noise_density.raw", 2e-9, points=3)
 
     assert_failed(*run("noise", tmp_path, capsys), "one noise point")
+
+
+# wake-up
+
+EDGE_END = 1.1e-9
+
+
+def write_wake_up(path, envelope, **options):
+    write_function(path, envelope, stop=EDGE_END + RECORD_END - RAMP_END, ramp_end=EDGE_END,
+                   marker="v(ensrc)", **options)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 4e-9])
+def test_wake_up_time_and_gain(tmp_path, capsys, tau):
+    # the same envelope as the function bench's, timed from the end of the en edge
+    write_wake_up(tmp_path / "wake_up.raw", lambda t: 0.25 * -np.expm1(-t / tau))
+    expected = exponential_settling(tau) * 1e9
+
+    status, figures, _ = run("wake_up", tmp_path, capsys)
+
+    assert status == 0
+    assert figures["cg_db"] == pytest.approx(-5.0515, abs=0.01)
+    assert expected - 0.01 <= figures["wake_ns"] <= expected + 1e9 / CENTRE + 0.01
+
+
+def test_wake_up_late_settling_fails(tmp_path, capsys):
+    write_wake_up(tmp_path / "wake_up.raw", lambda t: 0.25 * -np.expm1(-t / 9e-9))
+
+    assert_failed(*run("wake_up", tmp_path, capsys), "has not stayed within 0.5 dB")
+
+
+def test_wake_up_without_enable_fails(tmp_path, capsys):
+    write_wake_up(tmp_path / "wake_up.raw", lambda t: np.full_like(t, 0.25), supply=False)
+
+    assert_failed(*run("wake_up", tmp_path, capsys), r"'v\(ensrc\)'")
+
+
+# mute
+
+def write_mute(path, outp_2f, outn_2f, reference=True):
+    phasors = {"v(outp)": [0.0, 0.002, outp_2f], "v(outn)": [0.0, -0.002, -outn_2f],
+               "i(vsup)": [-375e-6, 20e-6, 50e-6]}
+    if reference:
+        phasors["i(viref)"] = [1e-9, 0.0]
+    write_record(path, CENTRE, phasors)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mute_figures(tmp_path, capsys, swap):
+    # 10 mV peak into 50 ohm is 1 uW, -30 dBm; 20 mV is -23.98 dBm, the worse
+    low, high = 0.01, 0.02
+    write_mute(tmp_path / "mute.raw", *((high, low) if swap else (low, high)))
+
+    status, figures, _ = run("mute", tmp_path, capsys)
+
+    ports = {"mute_outp_dbm": -30.0, "mute_outn_dbm": -23.9794}
+    if swap:
+        ports = {"mute_outp_dbm": -23.9794, "mute_outn_dbm": -30.0}
+    assert status == 0
+    assert figures == pytest.approx({**ports, "mute_dbm": -23.9794, "mute_supply_ua": 375.0,
+                                     "mute_iref_ua": 0.001}, abs=1e-3)
+
+
+def test_mute_without_reference_current_fails(tmp_path, capsys):
+    write_mute(tmp_path / "mute.raw", 0.01, 0.02, reference=False)
+
+    assert_failed(*run("mute", tmp_path, capsys), r"'i\(viref\)'")
