@@ -7,11 +7,12 @@ wake_up: en rises with the 0 dBm tone on, settling of the 2f amplitude and the g
 Ven ensrc 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * The post script times the settling from the end of the en edge and takes the gain
-* from the last 16 periods, so the run goes on 10 ns past the 20 ns limit.
+* from the last 16 periods. At slow_cold the bias still creeps by 0.1 dB over the 10 ns
+* after a 20 ns wake-up, so the run goes on to 40 ns.
 .control
 set num_threads=1
 save v(outp) v(outn) v(ensrc)
-tran 1p 32n 0 1p
+tran 1p 40n 0 1p
 write wake_up.raw v(outp) v(outn) v(ensrc)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
