@@ -131,23 +131,27 @@ def configuration(config, root):
 class Run:
     """The records of one signoff run or signoff sim folder."""
 
-    def __init__(self, folder, corners, simulation=False):
+    def __init__(self, folder, corners, simulation=False, crossing_rows=None):
         self.folder = Path(folder)
         self.corners = corners
         self.simulation = simulation
+        # rows whose own supply or temperature is a crossing of their corner, and their benches
+        self.crossing_rows = dict(crossing_rows or {})
         self.values = self.read_values()
         self.benches = self.read_benches()
         self.report = None if simulation else read_json(self.folder / "report.json")
         self.key = ""
 
-    def corner_of(self, text, where):
+    def corner_of(self, text, where, crossing=False):
         """The corner that a place or a run folder names, ahead of a row's own parameters (rload=25).
 
-        A supply or temperature after it is a crossing, not a corner of the specification.
+        A supply or temperature after it is a crossing, not a corner of the specification,
+        unless crossing is set for a row that asks for it.
         """
         for corner in sorted(self.corners, key=len, reverse=True):
             rest = text[len(corner):]
-            if text.startswith(corner) and (not rest or rest[0] in " _") and not CROSSING.search(rest):
+            if (text.startswith(corner) and (not rest or rest[0] in " _")
+                    and (crossing or not CROSSING.search(rest))):
                 return corner
         raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
 
@@ -170,7 +174,8 @@ class Run:
             if line["netlist"] not in NETLISTS:
                 raise DatasheetError(f"{place}: netlist '{line['netlist']}' is neither schematic nor layout")
             sample = SAMPLE_WHERE.match(line["where"])
-            corner = self.corner_of(sample["corner"] if sample else line["where"], place)
+            corner = self.corner_of(sample["corner"] if sample else line["where"], place,
+                                    line["row"] in self.crossing_rows)
             values.setdefault((line["row"], corner), []).append(number(line["value"], place))
         if not values:
             raise DatasheetError(f"{path}: no figures")
@@ -183,7 +188,8 @@ class Run:
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for run in sorted(path for path in bench.iterdir() if path.is_dir()):
                 sample = SAMPLE_DIRECTORY.match(run.name)
-                corner = self.corner_of(sample["corner"] if sample else run.name, run)
+                corner = self.corner_of(sample["corner"] if sample else run.name, run,
+                                        bench.name in self.crossing_rows.values())
                 benches.setdefault((bench.name, corner), []).append(run)
         return benches
 
@@ -253,9 +259,11 @@ class Records:
         self.core_rows, _ = configuration(CORE_CONFIG, root)
         self.corner_list = corner_list
         self.corners = [corner["name"] for corner in corner_list]
-        self.signoff = Run(signoff, self.corners)
+        crossing_rows = {name: row["figure"].split(".")[0] for name, row in self.rows.items()
+                         if {"vdd", "temp"} & set(row.get("at", {}))}
+        self.signoff = Run(signoff, self.corners, crossing_rows=crossing_rows)
         self.core = Run(core, self.corners)
-        self.sims = [Run(folder, self.corners, simulation=True) for folder in sims]
+        self.sims = [Run(folder, self.corners, simulation=True, crossing_rows=crossing_rows) for folder in sims]
         self.runs = [self.signoff, *self.sims]
         for index, run in enumerate([self.signoff, self.core, *self.sims], 1):
             run.key = f"R{index}"
@@ -426,7 +434,10 @@ def specification_lines(records):
                 view = f"model against {model.netlist}"
             else:
                 view = view_mark(records.bench_views(bench, corner))
-            lines.append({"row": name, "corner": corner, "value": value, "unit": row.get("unit", ""),
+            crossing = row.get("at", {})
+            place = ", ".join([corner] + [f"{crossing[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C"))
+                                          if key in crossing])
+            lines.append({"row": name, "corner": corner, "place": place, "value": value, "unit": row.get("unit", ""),
                           "limit": limit_text(row), "met": meets(value, row), "stretch": row.get("stretch", False),
                           "samples": len(values) if samples else None, "view": view, "run": run.key})
     return lines
@@ -694,7 +705,7 @@ def specification_section(records, lines):
                      "at that corner. Run keys refer to the list of runs at the end.")
     table_lines = []
     for line in lines:
-        corner = line["corner"] + (f", {line['samples']} samples" if line["samples"] else "")
+        corner = line["place"] + (f", {line['samples']} samples" if line["samples"] else "")
         table_lines.append([line["row"], corner, format_value(line["value"], line["unit"]), line["limit"],
                             result_text(line), line["view"], line["run"]])
     out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Netlist", "Run"], table_lines)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
+POWER_DOWN_BENCHES = ["off_current", "wake_up"]
 OLD_SHEET = "old datasheet\n"
 STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
                    "cload_2e-13_rload_1000000.0"]
@@ -52,6 +53,9 @@ def write_records(folder):
     runs += [("stability", f"fast_cold_{STABILITY_LOADS[0]}_sample_{sample}") for sample in range(1, 5)]
     runs += [(bench, f"{corner}_{setting}") for bench, settings in DRIVE_RUNS.items() for corner in CORNERS
              for setting in settings]
+    runs += [(bench, corner) for bench in POWER_DOWN_BENCHES for corner in CORNERS]
+    runs += [("off_current", "fast_cold_temp_105")]
+    runs += [("mute", f"{corner}_pin_{pin}") for corner in CORNERS for pin in ("0.0", "3.0")]
     model = json.loads((CASES / "model.json").read_text())
     for bench, name in runs:
         run = spec / bench / name
@@ -160,8 +164,11 @@ def test_known_records_give_known_tables(tmp_path):
     assert ["stability_25_ohm", "slow_cold", "-163.46 dBm", "<= -60 dBm", "met", "extracted", "R1"] in rows
     assert ["amplitude_imbalance_drive", "slow_cold", "0.56 dB", "<= 1 dB", "met", "extracted", "R1"] in rows
     assert ["return_loss_drive", "slow_hot", "-11.52 dB", "<= -8 dB", "met", "extracted", "R1"] in rows
-    assert len(rows) == 69
-    assert "All 69 figures meet their limits." in text
+    assert ["off_current", "slow_cold", "5.6e-05 uA", "<= 1 uA", "met", "extracted", "R1"] in rows
+    assert ["off_current_hot", "fast_cold, 105 C", "0.79 uA", "<= 1 uA", "met", "extracted", "R1"] in rows
+    assert ["mute_output", "slow_hot", "-10.82 dBm", "<= -40 dBm", "missed (stretch)", "extracted", "R1"] in rows
+    assert len(rows) == 86
+    assert "4 of 86 figures miss their limit:" in text
 
     # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
     # idle R0 = 180 / 2.7207 = 66.16 ohm; unloaded, 165 x (1/600 + 1/290) = 0.84
@@ -238,7 +245,7 @@ def test_missed_row_is_listed(tmp_path):
 
     text = sheet(folder)
     assert ["return_loss", "slow_hot", "-7.50 dB", "<= -8 dB", "missed", "extracted", "R1"] in table_with(text, "Row", "Netlist")
-    assert "1 of 69 figures miss their limit:" in text
+    assert "5 of 86 figures miss their limit:" in text
     assert "- return_loss at slow_hot: -7.50 dB against <= -8 dB" in text
 
 
@@ -404,6 +411,14 @@ def test_unknown_corner_fails(tmp_path, capsys):
     edit(folder / SIGNOFF / "spec" / "values.csv", "kick_decay,slow_cold,", "kick_decay,slow_cold vdd=1.32,")
 
     refused(folder, capsys, "'slow_cold vdd=1.32' is not a corner of the specification")
+
+
+def test_crossing_of_a_row_without_one_fails(tmp_path, capsys):
+    # only off_current_hot asks for 105 C; the same place under off_current is no corner
+    folder = write_records(tmp_path)
+    edit(folder / SIGNOFF / "spec" / "values.csv", "off_current,fast_cold,", "off_current,fast_cold temp=105,")
+
+    refused(folder, capsys, "'fast_cold temp=105' is not a corner of the specification")
 
 
 def test_garbled_post_figure_fails(tmp_path, capsys):
