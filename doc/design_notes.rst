@@ -517,3 +517,46 @@ L1      rl, extracted     rl, schematic     cg, extracted
 
 The coils went back to 2.0 nH, which costs 0.13 dB of gain at slow_hot and holds return
 loss in both views (worst figures over the four corners, 0 dBm).
+
+Power-down
+----------
+
+With en low, replica_bias pulls its bias nodes to the rails and only M7 and M8 held dp
+and dn, as diodes through L3. Those nodes and the 2.2 pF on them then recharged by
+subthreshold conduction for microseconds. M10 and M11, PMOS pull-ups of 4 um from vdd
+to dp and dn with their gates on en, now hold both nodes at vdd within nanoseconds.
+They are drawn as the outer fingers of the M7/M8 row, in place of its dummies, so they
+add the same drain capacitance to dp and dn. They cost no measurable gain (core
+extracted, 0 dBm, band 0):
+
+==========  =========  ===============  ===============
+Corner      pin        cg without       cg with M10/M11
+==========  =========  ===============  ===============
+typical     -3 dBm     -6.997 dB        -6.988 dB
+typical     0 dBm      -4.805 dB        -4.798 dB
+typical     +3 dBm     -4.113 dB        -4.110 dB
+slow_hot    -3 dBm     -7.704 dB        -7.697 dB
+slow_hot    0 dBm      -6.071 dB        -6.065 dB
+slow_hot    +3 dBm     -5.853 dB        -5.850 dB
+==========  =========  ===============  ===============
+
+The off current settles within 17 to 101 ns after en falls and is flat to 0.7 % over
+the last microsecond of a 3 us run. It is dominated by the supply leakage, 0.79 uA at
+ff, 1.32 V and 105 C, 35 nA at slow_hot and 56 pA at slow_cold. The reference of the
+power-down benches is a PMOS mirror on a supply of its own. At slow_cold it delivers
+47.1 uA into iref, against 50.4 uA with 1.5 V on its source, because iref sits at
+0.76 V (MSI drops 0.23 V and is in saturation, with ir at 0.53 V below its threshold
+of 0.58 V).
+
+Wake-up is set by the bias capacitors, which the pull-downs have emptied and the
+replica currents must recharge. It takes 16.0 ns at slow_cold. The 2f amplitude still
+moved 0.105 dB over the last 10 ns of a 32 ns record there, which the settling check
+refuses, so the wake-up bench runs to 40 ns.
+
+Mute stays far from the -40 dBm stretch goal (-21 to -32 dBm at 0 dBm, -11 to -15 dBm
+at +3 dBm). The gates swing 0.7 V past the rails, and M1 and M2 conduct on the peaks
+into dn (outn is the worse port at every corner). A PMOS of 8 um across dp and dn on
+en was tried on the schematic at typical and 0 dBm, and moved the worse port only from
+-22.9 to -24.1 dBm (outp went from -32.2 to -36.9 dBm). What is left on outn is not
+a difference between dp and dn, so a switch across the tank cannot short it. It was not
+built.
