@@ -137,7 +137,11 @@ def held_deck(header, netlist, drains, tail_voltage):
     because the gates load the drains through Cgd.
     """
     xl = coils()
+    # With M10 and M11 in the extracted core, one held point at typical started its
+    # operating point from a singular matrix on a feed's midpoint. A 1e15 ohm shunt on
+    # every node avoids that, and left all 34 figures at fast_cold unchanged.
     body = [preamble("model: core admittance and pair currents with the drains held", header, netlist),
+            ".options rshunt=1e15",
             f".include {ROOT / 'circuits' / 'coil.spice'}",
             "Vsp sp 0 dc 0 ac 0", "Vsn sn 0 dc 0 ac 0 180", "Rsp sp inp 50", "Rsn sn inn 50",
             f"XL1 inp xp coil l={xl['XL1'][0]:.6g} f0={xl['XL1'][1]:.6g}",
