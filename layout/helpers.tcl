@@ -3,6 +3,9 @@ proc param {name key} {dict get $::size $name $key}
 # coordinates snap to the 5 nm grid
 proc grid {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
 
+# shortest band of a row, in um
+set bandmin 7.2
+
 # dx shifts everything drawn, so that a row can be drawn about its own centre
 set dx 0
 proc area {x1 y1 x2 y2} {
@@ -87,7 +90,7 @@ proc row {key type source pattern roles nets cover {outer {}}} {
             [expr {$type eq "nmos" ? "nfet" : "pfet"}] \
             w $w l $l nf 1 topc $topc botc $botc viasrc 0 viadrn 0 diffcov $cover]
     }
-    dict set roles d [list drain $source side bottom]
+    if {![dict exists $roles d]} {dict set roles d [list drain $source side bottom]}
 
     # contact nets, alternately source and the drain of the fingers either side
     set first [expr {[string index $pattern 0] eq "d"}]
@@ -106,7 +109,7 @@ proc row {key type source pattern roles nets cover {outer {}}} {
     set half [expr {min(($w - 0.14) * $cover / 200.0, $w / 2.0 - 0.2)}]
     set height [grid [expr {(2 * $half - 0.24 * ([llength $nets] - 1)) / [llength $nets]}]]
     set half [expr {($height * [llength $nets] + 0.24 * ([llength $nets] - 1)) / 2.0}]
-    set edge [expr {max($n / 2.0 * $pitch + 0.2, 7.2)}]
+    set edge [expr {max($n / 2.0 * $pitch + 0.2, $::bandmin)}]
     set ys [lsort -real [dict get $::rowy $key]]
     set names $key
     if {[llength $ys] > 1} {
@@ -167,7 +170,7 @@ proc row {key type source pattern roles nets cover {outer {}}} {
                 # dummy gate to its outer contact
                 foreach x $xs {
                     set outer [expr {$x < 0 ? $x - $pitch / 2.0 : $x + $pitch / 2.0}]
-                    rect m1 [expr {$outer-0.13}] [expr {$py-0.105}] [expr {$outer+0.13}] $y
+                    rect m1 [expr {$outer-0.13}] [expr {$py + ($py > $y ? 0.105 : -0.105)}] [expr {$outer+0.13}] $y
                     rect m1 [expr {$x-0.215}] [expr {$py-0.105}] [expr {$outer+0.13}] [expr {$py+0.105}]
                     rect m2 [expr {$x-0.28}] [expr {$py-0.145}] [expr {$x+0.28}] [expr {$py+0.145}]
                 }
