@@ -17,24 +17,24 @@ L 0.5 um against drain-voltage error} -940 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 200 0 0 {name=MN1
 l=0.5u
 w=4.4u
-ng=2
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.496p
+as=1.166p
 ad=0.836p
-ps=10.16u
-pd=5.16u
+ps=8.72u
+pd=5.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 200 0 0 {name=MN2
 l=0.5u
 w=4.4u
-ng=2
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.496p
+as=1.166p
 ad=0.836p
-ps=10.16u
-pd=5.16u
+ps=8.72u
+pd=5.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MP1
 l=0.5u
@@ -110,9 +110,9 @@ body=vss
 spiceprefix=X
 b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=RN2
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=RN2_1
 w=0.5u
-l=60u
+l=3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -129,13 +129,13 @@ vbp at 0.92 of its source-gate voltage} 140 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=MN3
 l=0.5u
 w=6.6u
-ng=3
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X
 as=1.584p
-ad=1.584p
-ps=10.24u
-pd=10.24u
+ad=1.254p
+ps=11.68u
+pd=8.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -200 0 0 {name=MPR
 l=0.13u
@@ -148,9 +148,9 @@ ad=3.344p
 ps=25.64u
 pd=20.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RP1
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RP1_1
 w=0.5u
-l=31u
+l=2.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -174,25 +174,25 @@ T {MP5, MP3 at L 0.13 um for headroom
 under vbnr, 100 uA for a fast vbnr} 520 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MN4
 l=0.5u
-w=2.2u
-ng=1
+w=4.4u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.748p
-ad=0.748p
-ps=5.08u
-pd=5.08u
+as=1.166p
+ad=0.836p
+ps=8.72u
+pd=5.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MP5
 l=0.13u
-w=4.4u
-ng=2
+w=8.8u
+ng=4
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.496p
-ad=0.836p
-ps=10.16u
-pd=5.16u
+as=2.332p
+ad=1.672p
+ps=15.32u
+pd=10.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=MP3
 l=0.13u
@@ -209,18 +209,18 @@ T {MR5: 3 fingers of M5 near its density
 RR5 holds the tail node 0.19 to 0.31 V} 860 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=MR5
 l=0.13u
-w=6u
-ng=3
+w=8u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.44p
-ad=1.44p
-ps=9.44u
-pd=9.44u
+as=2.12p
+ad=1.52p
+ps=14.12u
+pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=RR5
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=RR5_1
 w=2u
-l=27u
+l=9.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -267,7 +267,7 @@ C {lab_pin.sym} -200 200 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 30 0 1 {name=l31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -100 90 0 1 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -100 170 0 1 {name=l33 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -100 230 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 230 0 1 {name=l34 sig_type=std_logic lab=rn2_1}
 C {lab_pin.sym} 0 170 0 1 {name=l35 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 0 230 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 170 0 1 {name=l37 sig_type=std_logic lab=gq}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 160 -200 0 0 {name=l42 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 200 -230 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -230 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 -170 0 1 {name=l46 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -170 0 1 {name=l46 sig_type=std_logic lab=rp1_1}
 C {lab_pin.sym} 300 -90 0 1 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 300 -30 0 1 {name=l48 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 400 -230 0 1 {name=l49 sig_type=std_logic lab=vdd}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 740 60 0 0 {name=l64 sig_type=std_logic lab=vbnr}
 C {lab_pin.sym} 780 90 0 1 {name=l65 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 780 60 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 170 0 1 {name=l67 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 780 230 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 230 0 1 {name=l68 sig_type=std_logic lab=rr5_1}
 C {lab_pin.sym} 900 -130 0 1 {name=l69 sig_type=std_logic lab=vbnr}
 C {lab_pin.sym} 900 -70 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {power-down: en low opens the reference path,
@@ -458,3 +458,304 @@ C {lab_pin.sym} 720 730 0 1 {name=l237 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 680 760 0 1 {name=l238 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 790 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 760 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {divider units in series, one instance a segment of the layout} -940 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -940 1060 0 0 {name=RN2_2
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -940 1030 0 1 {name=l300 sig_type=std_logic lab=rn2_1}
+C {lab_pin.sym} -940 1090 0 1 {name=l301 sig_type=std_logic lab=rn2_2}
+C {sg13g2_pr/rppd.sym} -840 1060 0 0 {name=RN2_3
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -840 1030 0 1 {name=l302 sig_type=std_logic lab=rn2_2}
+C {lab_pin.sym} -840 1090 0 1 {name=l303 sig_type=std_logic lab=rn2_3}
+C {sg13g2_pr/rppd.sym} -740 1060 0 0 {name=RN2_4
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -740 1030 0 1 {name=l304 sig_type=std_logic lab=rn2_3}
+C {lab_pin.sym} -740 1090 0 1 {name=l305 sig_type=std_logic lab=rn2_4}
+C {sg13g2_pr/rppd.sym} -640 1060 0 0 {name=RN2_5
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -640 1030 0 1 {name=l306 sig_type=std_logic lab=rn2_4}
+C {lab_pin.sym} -640 1090 0 1 {name=l307 sig_type=std_logic lab=rn2_5}
+C {sg13g2_pr/rppd.sym} -540 1060 0 0 {name=RN2_6
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -540 1030 0 1 {name=l308 sig_type=std_logic lab=rn2_5}
+C {lab_pin.sym} -540 1090 0 1 {name=l309 sig_type=std_logic lab=rn2_6}
+C {sg13g2_pr/rppd.sym} -440 1060 0 0 {name=RN2_7
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -440 1030 0 1 {name=l310 sig_type=std_logic lab=rn2_6}
+C {lab_pin.sym} -440 1090 0 1 {name=l311 sig_type=std_logic lab=rn2_7}
+C {sg13g2_pr/rppd.sym} -340 1060 0 0 {name=RN2_8
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -340 1030 0 1 {name=l312 sig_type=std_logic lab=rn2_7}
+C {lab_pin.sym} -340 1090 0 1 {name=l313 sig_type=std_logic lab=rn2_8}
+C {sg13g2_pr/rppd.sym} -240 1060 0 0 {name=RN2_9
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -240 1030 0 1 {name=l314 sig_type=std_logic lab=rn2_8}
+C {lab_pin.sym} -240 1090 0 1 {name=l315 sig_type=std_logic lab=rn2_9}
+C {sg13g2_pr/rppd.sym} -140 1060 0 0 {name=RN2_10
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -140 1030 0 1 {name=l316 sig_type=std_logic lab=rn2_9}
+C {lab_pin.sym} -140 1090 0 1 {name=l317 sig_type=std_logic lab=rn2_10}
+C {sg13g2_pr/rppd.sym} -40 1060 0 0 {name=RN2_11
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -40 1030 0 1 {name=l318 sig_type=std_logic lab=rn2_10}
+C {lab_pin.sym} -40 1090 0 1 {name=l319 sig_type=std_logic lab=rn2_11}
+C {sg13g2_pr/rppd.sym} 60 1060 0 0 {name=RN2_12
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 60 1030 0 1 {name=l320 sig_type=std_logic lab=rn2_11}
+C {lab_pin.sym} 60 1090 0 1 {name=l321 sig_type=std_logic lab=rn2_12}
+C {sg13g2_pr/rppd.sym} 160 1060 0 0 {name=RN2_13
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 160 1030 0 1 {name=l322 sig_type=std_logic lab=rn2_12}
+C {lab_pin.sym} 160 1090 0 1 {name=l323 sig_type=std_logic lab=rn2_13}
+C {sg13g2_pr/rppd.sym} 260 1060 0 0 {name=RN2_14
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 260 1030 0 1 {name=l324 sig_type=std_logic lab=rn2_13}
+C {lab_pin.sym} 260 1090 0 1 {name=l325 sig_type=std_logic lab=rn2_14}
+C {sg13g2_pr/rppd.sym} 360 1060 0 0 {name=RN2_15
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 360 1030 0 1 {name=l326 sig_type=std_logic lab=rn2_14}
+C {lab_pin.sym} 360 1090 0 1 {name=l327 sig_type=std_logic lab=rn2_15}
+C {sg13g2_pr/rppd.sym} 460 1060 0 0 {name=RN2_16
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 460 1030 0 1 {name=l328 sig_type=std_logic lab=rn2_15}
+C {lab_pin.sym} 460 1090 0 1 {name=l329 sig_type=std_logic lab=rn2_16}
+C {sg13g2_pr/rppd.sym} 560 1060 0 0 {name=RN2_17
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 560 1030 0 1 {name=l330 sig_type=std_logic lab=rn2_16}
+C {lab_pin.sym} 560 1090 0 1 {name=l331 sig_type=std_logic lab=rn2_17}
+C {sg13g2_pr/rppd.sym} 660 1060 0 0 {name=RN2_18
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 660 1030 0 1 {name=l332 sig_type=std_logic lab=rn2_17}
+C {lab_pin.sym} 660 1090 0 1 {name=l333 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -940 1220 0 0 {name=RP1_2
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -940 1190 0 1 {name=l334 sig_type=std_logic lab=rp1_1}
+C {lab_pin.sym} -940 1250 0 1 {name=l335 sig_type=std_logic lab=rp1_2}
+C {sg13g2_pr/rppd.sym} -840 1220 0 0 {name=RP1_3
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -840 1190 0 1 {name=l336 sig_type=std_logic lab=rp1_2}
+C {lab_pin.sym} -840 1250 0 1 {name=l337 sig_type=std_logic lab=rp1_3}
+C {sg13g2_pr/rppd.sym} -740 1220 0 0 {name=RP1_4
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -740 1190 0 1 {name=l338 sig_type=std_logic lab=rp1_3}
+C {lab_pin.sym} -740 1250 0 1 {name=l339 sig_type=std_logic lab=rp1_4}
+C {sg13g2_pr/rppd.sym} -640 1220 0 0 {name=RP1_5
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -640 1190 0 1 {name=l340 sig_type=std_logic lab=rp1_4}
+C {lab_pin.sym} -640 1250 0 1 {name=l341 sig_type=std_logic lab=rp1_5}
+C {sg13g2_pr/rppd.sym} -540 1220 0 0 {name=RP1_6
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -540 1190 0 1 {name=l342 sig_type=std_logic lab=rp1_5}
+C {lab_pin.sym} -540 1250 0 1 {name=l343 sig_type=std_logic lab=rp1_6}
+C {sg13g2_pr/rppd.sym} -440 1220 0 0 {name=RP1_7
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -440 1190 0 1 {name=l344 sig_type=std_logic lab=rp1_6}
+C {lab_pin.sym} -440 1250 0 1 {name=l345 sig_type=std_logic lab=rp1_7}
+C {sg13g2_pr/rppd.sym} -340 1220 0 0 {name=RP1_8
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -340 1190 0 1 {name=l346 sig_type=std_logic lab=rp1_7}
+C {lab_pin.sym} -340 1250 0 1 {name=l347 sig_type=std_logic lab=rp1_8}
+C {sg13g2_pr/rppd.sym} -240 1220 0 0 {name=RP1_9
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -240 1190 0 1 {name=l348 sig_type=std_logic lab=rp1_8}
+C {lab_pin.sym} -240 1250 0 1 {name=l349 sig_type=std_logic lab=rp1_9}
+C {sg13g2_pr/rppd.sym} -140 1220 0 0 {name=RP1_10
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -140 1190 0 1 {name=l350 sig_type=std_logic lab=rp1_9}
+C {lab_pin.sym} -140 1250 0 1 {name=l351 sig_type=std_logic lab=rp1_10}
+C {sg13g2_pr/rppd.sym} -40 1220 0 0 {name=RP1_11
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -40 1190 0 1 {name=l352 sig_type=std_logic lab=rp1_10}
+C {lab_pin.sym} -40 1250 0 1 {name=l353 sig_type=std_logic lab=rp1_11}
+C {sg13g2_pr/rppd.sym} 60 1220 0 0 {name=RP1_12
+w=0.5u
+l=2.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} 60 1190 0 1 {name=l354 sig_type=std_logic lab=rp1_11}
+C {lab_pin.sym} 60 1250 0 1 {name=l355 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} -940 1380 0 0 {name=RR5_2
+w=2u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -940 1350 0 1 {name=l356 sig_type=std_logic lab=rr5_1}
+C {lab_pin.sym} -940 1410 0 1 {name=l357 sig_type=std_logic lab=rr5_2}
+C {sg13g2_pr/rppd.sym} -840 1380 0 0 {name=RR5_3
+w=2u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {lab_pin.sym} -840 1350 0 1 {name=l358 sig_type=std_logic lab=rr5_2}
+C {lab_pin.sym} -840 1410 0 1 {name=l359 sig_type=std_logic lab=vss}

@@ -22,7 +22,7 @@ set size {
     MIN {w 1.0 l 0.13 nf 1}
     RN  {w 0.5 l 3.0}
     RP  {w 0.5 l 2.3}
-    RR  {w 2.0 l 8.8}
+    RR  {w 2.0 l 9.5}
     CBT {w 15 l 15}
     CBN {w 8 l 8}
     CBP {w 8 l 8}
@@ -306,7 +306,7 @@ shifted MN nmos vss [pairs CABDCDBAC] \
     [list A {drain ir side bottom} B {drain gp side bottom} C {drain gq side bottom} D {drain gs side bottom} {*}$dummy] {vss} 60 {ir gp gq gs}
 shifted MPG pmos vdd [pairs CABCBAC] \
     {A {drain gp side bottom} B {drain vtail side bottom} C {drain gn side bottom} d {drain vdd side top}} {vdd} 50 {gp vtail gn}
-shifted MPS pmos vdd [pairs TTFTT] \
+shifted MPS pmos vdd [pairs TFTTFT] \
     {F {drain gs side bottom} T {drain vbnr side bottom} d {drain vdd side top}} {vdd} 50 {gs vbnr}
 
 # WELLS AND TIES
