@@ -1,11 +1,13 @@
-# gds, png and lyp come from klayout's -rd options. The PNG records in a text
-# chunk that this script made it and from which layout.
+# gds, png and lyp come from klayout's -rd options, target (the make target) and
+# size (720x640) may. The PNG records in a text chunk that this script made it and
+# from which layout.
 import struct
 import zlib
 
 import pya
 
-WIDTH, HEIGHT = 720, 640
+WIDTH, HEIGHT = (int(v) for v in globals().get("size", "720x640").split("x"))
+TARGET = globals().get("target", "picture")
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -18,7 +20,7 @@ view.zoom_fit()
 view.save_image(png, WIDTH, HEIGHT)
 
 # tEXt chunk after IHDR
-note = f"doubler_core layout from {gds}, drawn by layout/picture.py (make picture)"
+note = f"{view.cellview(0).cell.name} layout from {gds}, drawn by layout/picture.py (make {TARGET})"
 with open(png, "rb") as stream:
     data = stream.read()
 body = b"Comment\0" + note.encode("latin-1")
