@@ -213,28 +213,34 @@ proc divider {key x0 top units external} {
     }
     dict for {net list} $heads {
         set list [lsort -index 0 -integer $list]
+        set alone {}
         for {set k 1} {$k < [llength $list]} {incr k} {
             lassign [lindex $list [expr {$k-1}]] i1 x1 y1 s1
             lassign [lindex $list $k] i2 x2 y2 s2
             if {$s1 == $s2 && $i2 == $i1 + 1} {
                 rect m1 $x1 [expr {$y1-0.15}] $x2 [expr {$y1+0.15}]
-                continue
-            }
-            if {$s1 == $s2} {
+            } elseif {$s1 == $s2} {
                 set yo [expr {$y1 + $s1 * 0.7}]
                 rect m2 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] $yo
                 rect m2 [expr {$x2-0.15}] $y1 [expr {$x2+0.15}] $yo
                 rect m2 [expr {$x1-0.15}] [expr {$yo-0.15}] [expr {$x2+0.15}] [expr {$yo+0.15}]
-            } else {
+            } elseif {$i2 == $i1 + 1} {
                 set xm [expr {($x1 + $x2) / 2.0}]
                 rect m2 $x1 [expr {$y1-0.15}] $xm [expr {$y1+0.15}]
                 rect m2 $x2 [expr {$y2-0.15}] $xm [expr {$y2+0.15}]
                 rect m2 [expr {$xm-0.15}] [expr {min($y1,$y2)-0.15}] [expr {$xm+0.15}] [expr {max($y1,$y2)+0.15}]
+            } elseif {[dict exists $external $net]} {
+                # far apart and on opposite sides: each rises to the track
+                lappend alone [lindex $list $k]
+            } else {
+                error "$key: $net joins units $i1 and $i2 on opposite sides"
             }
         }
         if {[dict exists $external $net]} {
-            lassign [lindex $list [dict get $external $net]] i x y s
-            wire $net 2 $x $y
+            foreach head [list [lindex $list [dict get $external $net]] {*}$alone] {
+                lassign $head i x y s
+                wire $net 2 $x $y
+            }
         }
     }
 }
