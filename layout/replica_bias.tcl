@@ -79,7 +79,7 @@ proc claim {net x1 y1 x2 y2} {
     rect m4 $x1 $y1 $x2 $y2
 }
 
-proc riser {net x y1 y2 {tries 80}} {
+proc riser {net x y1 y2 {tries 160}} {
     set low [expr {min($y1,$y2)}]
     set high [expr {max($y1,$y2)}]
     for {set k 0} {$k < $tries} {incr k} {
@@ -196,7 +196,7 @@ proc single {name type x y source drain gate strip} {
 
 # Units of a divider stand side by side, each given as {top bottom} nets.
 # Neighbours on one net are joined on metal1, others on metal2, beyond the
-# heads or through the gap between the units.
+# heads and through the gaps between the units.
 proc divider {key x0 top units external} {
     set step [expr {[param $key w] + 0.8}]
     set heads {}
@@ -213,7 +213,6 @@ proc divider {key x0 top units external} {
     }
     dict for {net list} $heads {
         set list [lsort -index 0 -integer $list]
-        set alone {}
         for {set k 1} {$k < [llength $list]} {incr k} {
             lassign [lindex $list [expr {$k-1}]] i1 x1 y1 s1
             lassign [lindex $list $k] i2 x2 y2 s2
@@ -229,18 +228,22 @@ proc divider {key x0 top units external} {
                 rect m2 $x1 [expr {$y1-0.15}] $xm [expr {$y1+0.15}]
                 rect m2 $x2 [expr {$y2-0.15}] $xm [expr {$y2+0.15}]
                 rect m2 [expr {$xm-0.15}] [expr {min($y1,$y2)-0.15}] [expr {$xm+0.15}] [expr {max($y1,$y2)+0.15}]
-            } elseif {[dict exists $external $net]} {
-                # far apart and on opposite sides: each rises to the track
-                lappend alone [lindex $list $k]
             } else {
-                error "$key: $net joins units $i1 and $i2 on opposite sides"
+                # far apart on opposite sides: out beyond the first head's
+                # side, along the array and up the gap beside the second
+                set yo [expr {$y1 + $s1 * 1.4}]
+                set xg [expr {$x2 + ($x1 < $x2 ? -1 : 1) * $step / 2.0}]
+                rect m2 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] $yo
+                rect m2 [expr {$x1-0.15}] [expr {$yo-0.15}] [expr {$xg+0.15}] [expr {$yo+0.15}]
+                rect m2 [expr {$xg-0.15}] $yo [expr {$xg+0.15}] $y2
+                rect m2 $xg [expr {$y2-0.15}] $x2 [expr {$y2+0.15}]
             }
         }
-        if {[dict exists $external $net]} {
-            foreach head [list [lindex $list [dict get $external $net]] {*}$alone] {
-                lassign $head i x y s
-                wire $net 2 $x $y
-            }
+        # an outside net rises from its first top head, if it has one
+        if {$net in $external} {
+            set k [lsearch -index 3 $list 1]
+            lassign [lindex $list [expr {max($k, 0)}]] i x y s
+            wire $net 2 $x $y
         }
     }
 }
@@ -375,17 +378,17 @@ set units [chain $order vbn vss n]
 dict set units 9 {gn vbn}
 set list {}
 for {set i 0} {$i < 19} {incr i} {lappend list [dict get $units $i]}
-divider RN [expr {$left + 0.65}] $resistortop $list {gn 0 vbn 0 vss 0}
+divider RN [expr {$left + 0.65}] $resistortop $list {gn vbn vss}
 
 set units [chain {5 4 3 2 1 0 7 8 9 10 11 12} vbp vdd p]
 dict set units 6 {vbp gq}
 set list {}
 for {set i 0} {$i < 13} {incr i} {lappend list [dict get $units $i]}
-divider RP 4.1 $resistortop $list {vbp 0 gq 0 vdd 0}
+divider RP 4.1 $resistortop $list {vbp gq vdd}
 
 set list {}
 dict for {i unit} [chain {0 1 2} nr vss r] {lappend list $unit}
-divider RR 22.0 $resistortop $list {nr 0 vss 0}
+divider RR 22.0 $resistortop $list {nr vss}
 
 # DECOUPLING
 set x $left
