@@ -78,7 +78,7 @@ Vsp sp 0 dc 0
 Vsn sn 0 dc 0
 Rsp sp inp 50
 Rsn sn inn 50
-Xdut inp inn outp outn iref vdd 0 doubler
+Xdut inp inn outp outn iref vdd vdd 0 doubler
 Rlp outp 0 50
 Rln outn 0 50
 {supply()}
