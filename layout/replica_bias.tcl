@@ -195,8 +195,8 @@ proc single {name type x y source drain gate strip} {
 }
 
 # Units of a divider stand side by side, each given as {top bottom} nets.
-# Neighbours on one net are joined on metal1, others on metal2, beyond the
-# heads and through the gaps between the units.
+# Neighbours on one net are joined on metal1, others on metal2 or metal3,
+# beyond the heads and through the gaps between the units.
 proc divider {key x0 top units external} {
     set step [expr {[param $key w] + 0.8}]
     set heads {}
@@ -229,14 +229,17 @@ proc divider {key x0 top units external} {
                 rect m2 $x2 [expr {$y2-0.15}] $xm [expr {$y2+0.15}]
                 rect m2 [expr {$xm-0.15}] [expr {min($y1,$y2)-0.15}] [expr {$xm+0.15}] [expr {max($y1,$y2)+0.15}]
             } else {
-                # far apart on opposite sides: out beyond the first head's
-                # side, along the array and up the gap beside the second
+                # Far apart on opposite sides: on metal3 out beyond the first
+                # head, along the array and up the gap beside the second, which
+                # crosses the metal2 links.
                 set yo [expr {$y1 + $s1 * 1.4}]
                 set xg [expr {$x2 + ($x1 < $x2 ? -1 : 1) * $step / 2.0}]
-                rect m2 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] $yo
-                rect m2 [expr {$x1-0.15}] [expr {$yo-0.15}] [expr {$xg+0.15}] [expr {$yo+0.15}]
-                rect m2 [expr {$xg-0.15}] $yo [expr {$xg+0.15}] $y2
-                rect m2 $xg [expr {$y2-0.15}] $x2 [expr {$y2+0.15}]
+                via 2 $x1 $y1
+                via 2 $x2 $y2
+                rect m3 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] $yo
+                rect m3 [expr {$x1-0.15}] [expr {$yo-0.15}] [expr {$xg+0.15}] [expr {$yo+0.15}]
+                rect m3 [expr {$xg-0.15}] $yo [expr {$xg+0.15}] $y2
+                rect m3 $xg [expr {$y2-0.15}] $x2 [expr {$y2+0.15}]
             }
         }
         # an outside net rises from its first top head, if it has one
