@@ -517,3 +517,113 @@ L1      rl, extracted     rl, schematic     cg, extracted
 
 The coils went back to 2.0 nH, which costs 0.13 dB of gain at slow_hot and holds return
 loss in both views (worst figures over the four corners, 0 dBm).
+
+Drawn replica_bias
+------------------
+
+replica_bias is drawn by layout/replica_bias.tcl with the helpers it shares with the core
+(layout/helpers.tcl). Its top edge abuts the bottom edge of doubler_core, both cells
+centred on x = 0, so that the core's vbn, vbp and vbnr buses run along the seam and its
+vtail vertical (x = -7.5 um) meets the bias cell's vtail port end to end. The cell is
+53.6 um by 51.9 um (2782 um2, against a budget of 4000 um2).
+
+From the top edge down, the cell holds:
+
+- The replicas of the core devices in one row facing the core: MPR (8 fingers), MNR
+  (14), MT (6) and MR5 (4). Each keeps its core device's finger width and length, the
+  vertical fingers and the dummies at the row ends (MT has none, as M9 has none). Their
+  gate straps face the channel and the dummies' gates face the core.
+- A routing channel of metal5 tracks, one for each net, that every pin reaches on a
+  metal4 riser. The script checks every riser against the metal4 already drawn and
+  moves it sideways where it would pass too close.
+- The mirrors, each a row of drain-sharing finger pairs mirrored about its centre, with
+  a dummy at each end and the drains routed on metal3 bands above the diffusion:
+
+  ===========  ============================================  ============================
+  row          pairs, left to right                          devices
+  ===========  ============================================  ============================
+  NMOS, 1.1 um C A B D C D B A C                             MN1 (A), MN2, MN3, MN4
+  PMOS, L 0.5  C A B C B A C                                 MP1 (A), MP2, MP4
+  PMOS, L 0.13 T F T T F T                                   MP5 (F), MP3
+  ===========  ============================================  ============================
+
+- The power-down switches as single devices, pull-ups on one n-tap strip, pull-downs on
+  one p-tap strip.
+- The dividers as equal rppd units side by side, then the decoupling caps.
+
+A device with an odd number of pairs can sit at the centre of its row only if it is the
+only one. The NMOS mirror therefore went to 1.1 um fingers (MN1, MN2 and MN4 four fingers
+each, MN3 six), and MN4 and MP5 were doubled so that the gs branch has two pairs on each
+side. That branch now carries 50 uA instead of 25 uA. MP3 still sees 100 uA, and the
+supply current at typical rose from 662 to 686 uA. MR5 went from three fingers to four,
+because a row of drain-sharing pairs needs an even count.
+
+Divider units
+-------------
+
+Each divider is built from equal unit segments in series, one instance each in the
+schematic, and the resistor that sets the tap sits in the middle of its partner's units.
+The head resistance of rppd (about 70 ohm a head at 0.5 um) makes the units worth more
+than their length, so the counts were chosen on the unit values.
+
+=======  ================  =====================  ========================
+divider  unit              before                 drawn
+=======  ================  =====================  ========================
+vbn      0.5 x 3 um        RN1 3 um, RN2 60 um    RN1 1 unit, RN2 18 units
+vbp      0.5 x 2.3 um      RP1 31 um, RP2 2.3 um  RP1 12 units, RP2 1 unit
+RR5      2 x 9.5 um        27 um                  3 units
+=======  ================  =====================  ========================
+
+The operating point of the whole doubler at typical moves as follows:
+
+=======  ==========  ==========  ========
+node     before      drawn       change
+=======  ==========  ==========  ========
+vbn      0.42225 V   0.42140 V   -0.20 %
+vbp      0.75226 V   0.75329 V   +0.14 %
+vbnr     0.91184 V   0.91210 V   +0.03 %
+tail     0.32588 V   0.32625 V   +0.11 %
+=======  ==========  ==========  ========
+
+RR5's unit was set at 9.5 um so that vbnr holds with MR5 at four fingers.
+
+Supply drop between the cells
+-----------------------------
+
+The currents of the core's pairs are set across the seam: MNR sets M1 and M2, MPR sets
+M3 and M4, MT sets M9 and MR5 sets M5 and M6. An offset between the bias cell's supply
+and the core's adds straight to the gate drive of the core devices. `make supply-drop`
+runs benches/supply_drop.sp, which feeds the bias cell through DC sources in its vss and
+vdd and takes the current shift from a central difference of 1 mV, on the schematics.
+
+========== ======= ======= ======= ======= ======= ======= ======= ======= =========
+corner     M1 vss  M3 vss  M9 vss  M5 vss  M1 vdd  M3 vdd  M9 vdd  M5 vdd  5 % at
+========== ======= ======= ======= ======= ======= ======= ======= ======= =========
+typical    1.79    0.19    1.39    1.39    0.14    1.65    -0.05   -0.05   2.8 mV
+slow_hot   1.60    0.16    1.14    1.14    0.20    1.42    -0.06   -0.06   3.1 mV
+slow_cold  2.49    0.19    1.77    1.77    0.14    2.42    -0.08   -0.08   2.0 mV
+fast_cold  1.92    0.22    1.61    1.61    0.10    1.86    -0.05   -0.05   2.6 mV
+========== ======= ======= ======= ======= ======= ======= ======= ======= =========
+
+Figures are percent per mV, for the bias cell's vss above the core's and its vdd below
+the core's. The last column is the smaller of the two offsets that move the most
+sensitive device by 5 %. The estimate of 2 to 2.5 % a mV for M1 holds at slow_cold, and
+it is 1.6 to 1.9 % elsewhere. M9 moves 1.1 to 1.8 % a mV against the estimate of 1.5 %.
+M5 follows M9, since the two share the tail. M3 is set from vdd through vbp, so only the
+vdd offset moves it.
+
+The floorplan therefore allows 2 mV between the cells on either supply. The bias cell
+draws about 0.45 mA of its own, so the integrator must join the vss and vdd of the two
+cells with less than 4 ohm between them, or feed each cell from the same point of a
+supply that carries the core's current elsewhere.
+
+Problems met while drawing replica_bias:
+
+- A tap painted before the n-well over it came out of Magic as nBuLay and ThickGateOx,
+  and the PMOS switches then failed DRC as 3.3 V devices. The well is painted first.
+- The rppd PCell puts a via1 and a small metal2 pad on each head, under the minimum
+  metal2 area. Every head gets a wider pad, and links to a head never add their own via1.
+- A dummy with its gate strap on the same side as the real fingers' strap breaks the
+  metal1 and metal2 spacing at L = 0.13 um, so the dummies' gates face the other way.
+- The model bench's idle deck left the new en pin off the doubler instance, so every
+  model run failed since the power-down was added. The deck ties en to vdd now.
