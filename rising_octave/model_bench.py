@@ -63,8 +63,11 @@ def top_level():
     return "\n".join([f".include {ROOT / 'circuits' / 'coil.spice'}", *lines])
 
 
+# With both cells extracted, the operating points started from a singular matrix on the
+# midpoints of series resistors (a folded feed, a divider unit). A 1e15 ohm shunt on every
+# node avoids that, and left all 34 figures at fast_cold unchanged.
 def preamble(title, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n.options rshunt=1e15\n"
 
 
 def supply():
@@ -137,11 +140,7 @@ def held_deck(header, netlist, drains, tail_voltage):
     because the gates load the drains through Cgd.
     """
     xl = coils()
-    # With M10 and M11 in the extracted core, one held point at typical started its
-    # operating point from a singular matrix on a feed's midpoint. A 1e15 ohm shunt on
-    # every node avoids that, and left all 34 figures at fast_cold unchanged.
     body = [preamble("model: core admittance and pair currents with the drains held", header, netlist),
-            ".options rshunt=1e15",
             f".include {ROOT / 'circuits' / 'coil.spice'}",
             "Vsp sp 0 dc 0 ac 0", "Vsn sn 0 dc 0 ac 0 180", "Rsp sp inp 50", "Rsn sn inn 50",
             f"XL1 inp xp coil l={xl['XL1'][0]:.6g} f0={xl['XL1'][1]:.6g}",
