@@ -63,9 +63,10 @@ cputime: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core alone, then the whole doubler with the core extracted
+# each drawn cell alone, then the whole doubler with both cells extracted
 signoff: netlist venv layout
 	signoff run signoff/doubler_core.toml
+	signoff run signoff/replica_bias.toml
 	signoff run $(SIGNOFF_CONFIG)
 
 test: pytest signoff
