@@ -1,5 +1,7 @@
 cg: conversion gain at three tones across the band, imbalance and DC power
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fin=12.06e9 band=1 tone=2 tone_delay=0
 .param fs={fin + band*((tone==1)*(-185e6) + (tone==3)*190e6)}
 .include harness.inc

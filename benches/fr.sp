@@ -1,5 +1,7 @@
 fr: fundamental rejection of one mismatch sample at 12.06 GHz
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fs=12.06e9 tone_delay=0
 .include harness.inc
 .include supply.inc

@@ -1,5 +1,7 @@
 function: power-up from a supply ramp, then a 0 dBm tone at 12.06 GHz
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fs=12.06e9 tone_delay=5n
 .include harness.inc
 

@@ -1,5 +1,7 @@
 kick: decay of a differential and a common-mode output kick with the input off
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fs=12.06e9 tone_delay=0
 .include harness.inc
 .param amp=0

@@ -1,5 +1,7 @@
 mute: output and supply current with en low and the tone on
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fs=12.06e9 tone_delay=0 tone_on=1
 .include powerdown.inc
 

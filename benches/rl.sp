@@ -1,5 +1,7 @@
 rl: differential input return loss at 12.0, 12.06 and 12.125 GHz, 0 dBm
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 tone=2 tone_delay=0
 .param fs={(tone==1)*12.0e9 + (tone==2)*12.06e9 + (tone==3)*12.125e9}
 .include harness.inc

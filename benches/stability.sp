@@ -1,5 +1,7 @@
 stability: ring of the tank after a differential kick, input off, each output into rload and cload
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param rload=1e6 cload=0
 .param kick_at=0.5n kick_amps=30m kick_width=10p
 .include supply.inc

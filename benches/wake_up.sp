@@ -1,5 +1,7 @@
 wake_up: en rises with the 0 dBm tone on, settling of the 2f amplitude and the gain after it
 .include ../circuits/doubler.spice
+* KLU: Sparse factors the extracted cells' matrix about 14 times slower
+.options klu
 .param pin=0 fs=12.06e9 tone_delay=0 tone_on=1
 .include powerdown.inc
 

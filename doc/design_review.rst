@@ -9,8 +9,12 @@ landed schematic by reading its netlists, benches and sign-off results and by ru
 the function bench and the operating point at each corner. Findings 18 to 22 come from a
 review of the landed doubler with its core drawn and extracted, by reading its
 netlists, benches, layout script and reports and by running the kick decks and cg
-outside CI. The last column names the run that covers each finding now, or says plainly
-that nothing covers it yet.
+outside CI. Findings 23 to 27 come from a review of the doubler made stable into any load,
+by a clean-clone CI run, runs outside the project, reading the netlists, benches and
+datasheet, and a reading of the plan for the drawn bias and the power-down, with an
+operating point of the extracted core with its bias at the rails and a transient with
+trial switches across the gate pairs. The last column names the run that covers each
+finding now, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +208,62 @@ that nothing covers it yet.
        them up by bench, purpose and corner from the last whole runs and names them.
      - The CPU record in the README, from the sign-off run it names;
        tests/test_cputime.py.
+   * - 23
+     - Mute switches across the gate pairs conduct while the doubler runs. At slow_hot
+       and +3 dBm g1 swings to -0.61 V and g3 to 1.60 V against 1.08 V, and trial
+       switches of 4 and 8 um cost 0.60 dB of 2f output and raised the per-port
+       fundamental by 4 to 13 dB.
+     - high
+     - No switch across the gate pairs. M10 and M11 pull dp and dn to vdd with en low,
+       a node inside the rails in both states, and cost 0.01 dB of gain at most. A
+       mute PMOS of 8 um across dp and dn was tried on the schematic and moved the
+       worse port only from -22.9 to -24.1 dBm, because the residue on outn is not a
+       difference between dp and dn. It was not built.
+     - conversion_gain_drive, amplitude_imbalance_drive and return_loss_drive at -3
+       and +3 dBm at every corner with M10 and M11 in place. The mute bench at 0 and
+       +3 dBm at every corner, with the stretch row mute_output (-40 dBm), which is
+       not met.
+   * - 24
+     - A short transient reads the bench, not the leakage. With en low only M7 and M8
+       held dp and dn, whose 2.2 pF recharged by subthreshold conduction for
+       microseconds, and a reference mirror whose diode hangs on the macro's supply
+       would add its own 50 uA.
+     - high
+     - M10 and M11 hold dp and dn at vdd, so the off current settles within about
+       0.1 us. The power-down benches take iref from a PMOS mirror whose diode has a
+       source of its own, and the off current is the supply current plus the current
+       into iref, judged only where it stays within 10 % over the last microsecond of
+       a 3 us run.
+     - off_current at every corner and off_current_hot at ff, 1.32 V and 105 C, with
+       the settling and flatness printed. The [[fault]] ir_pull_down_on_pin.
+   * - 25
+     - The matches that set the core's currents (MNR to M1 and M2, MPR to M3 and M4, MT
+       to M9, MR5 to M5 and M6) cross the cell boundary, so no common centroid inside
+       replica_bias holds them, and no extraction shows a drop between the cells.
+     - medium
+     - replica_bias abuts the core's bottom edge with the four replicas in its top row,
+       each at its core device's finger width, length and orientation. Its own mirrors
+       are common-centroid rows with dummies, and its dividers are equal rppd units.
+       The current shift is 1.6 to 2.5 % a mV for M1, so the floorplan allows 2 mV
+       between the cells' supplies.
+     - ``make supply-drop`` at the four corners, recorded in the design notes and the
+       datasheet. DRC, LVS and the function row with replica_bias extracted in its own
+       sign-off. Every bench of the doubler with both cells extracted.
+   * - 26
+     - Imbalance was signed off in one view of the device capacitance, single fingers,
+       while the kit's model gives a multi-finger device 1/ng of their outer fringe.
+       The extracted core with its fingers merged back had never been run for
+       imbalance.
+     - medium
+     - ``make merged`` runs cg on both forms. C10 stays at 5.85 um, near the size
+       where the worse form is least. The datasheet gives imbalance per fF on outp and
+       outn, and the routing budget that holds 1 dB.
+     - ``make merged`` (doc/merged.rst) at the four corners and at -3, 0 and +3 dBm,
+       and ``make routing`` (doc/routing_budget.rst), both outside CI.
+   * - 27
+     - The tone on with en low is a state with current: the gates sit at the rails and
+       swing 0.7 V at 0 dBm, so both pairs conduct at their peaks.
+     - medium
+     - The off-current rows are taken with the tone off, and the supply current and
+       the output with en low and the tone on are recorded.
+     - The mute bench at 0 and +3 dBm at every corner, recorded in the datasheet.
