@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -66,6 +67,35 @@ def printed_figures(path, error=CrossingError):
             raise error(f"{path}: {match['name']} printed twice")
         figures[match["name"]] = match["value"]
     return figures
+
+
+def json_number(value, where, error=CrossingError):
+    """A finite number of a JSON record; a string, a boolean or null is refused."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise error(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise error(f"{where}: {value} is not a finite figure")
+    return float(value)
+
+
+def read_json(path, error=CrossingError):
+    """The object of a JSON record."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (OSError, ValueError) as failure:
+        raise error(f"{path}: {failure}") from None
+    if not isinstance(data, dict):
+        raise error(f"{path}: not a JSON object")
+    return data
+
+
+def record_field(data, key, where, error=CrossingError):
+    if not isinstance(data, dict) or key not in data:
+        raise error(f"{where}: no '{key}'")
+    return data[key]
 
 
 # SPECIFICATION ROWS

@@ -2,13 +2,15 @@
 
 import argparse
 import csv
+import json
 import os
 import re
 import sys
 from pathlib import Path
 
-from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, limit_text, meets, number, paragraph,
-                                     printed_figures, run_folder, spec_rows, table)
+from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, limit_text, meets,
+                                     number, paragraph, printed_figures, read_json, record_field, run_folder,
+                                     spec_rows, table)
 
 COMMAND = "make merged"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
@@ -21,6 +23,8 @@ RATIO = "outp_over_outn_db"
 PLACE = re.compile(r"^(?P<corner>\w+)(?P<settings>( \w+=\S+)*)$")
 MOS_LINE = re.compile(r"^x\S*( \S+){4} sg13_(lv|hv)_(nmos|pmos)\b", re.IGNORECASE)
 CORE = "doubler_core"
+GENERATOR = f"{COMMAND} (rising_octave/merged.py)"
+FIGURES = [f"{figure}_{form}_db" for figure in ("gain", "imbalance") for form in FORMS]
 
 
 class MergedError(CrossingError):
@@ -86,7 +90,11 @@ def core_form(folder, where):
     if not devices:
         raise MergedError(f"{path}: no MOS device in {CORE}")
     fingers = [re.search(r" ng=(\S+)", line) for line in devices]
-    return "merged" if any(found and found[1] != "1" for found in fingers) else "single"
+    try:
+        cells = cell_views(path)
+    except CrossingError as error:
+        raise MergedError(str(error)) from None
+    return "merged" if any(found and found[1] != "1" for found in fingers) else "single", cells
 
 
 def ratio(folder, where):
@@ -98,9 +106,9 @@ def ratio(folder, where):
 
 
 def form_figures(folder, form, rows):
-    """{(corner, pin): {gain, imbalance, ratio}} of one form, refusing a run of the other form."""
+    """{(corner, pin): {gain, imbalance, ratio}} and the cells' views of one form, refusing the other form."""
     values = read_values(folder)
-    figures = {}
+    figures, views = {}, set()
     for corner in CORNERS:
         for pin in DRIVES:
             entry = {}
@@ -117,36 +125,135 @@ def form_figures(folder, form, rows):
                     if abs(abs(entry["ratio"]) - value) > 0.002:
                         raise MergedError(f"{folder}: {RATIO} {entry['ratio']} at {where} does not match "
                                           f"imbalance {value}")
-                simulated = core_form(folder, where)
+                simulated, cells = core_form(folder, where)
+                views.add(tuple(sorted(cells.items())))
                 if simulated != form:
                     raise MergedError(f"{folder}: {corner}, {pin:+g} dBm simulated the {simulated} form, "
                                       f"not the {form} one")
             figures[(corner, pin)] = entry
-    return figures
+    if len(views) != 1:
+        raise MergedError(f"{folder}: the runs simulated different views of the cells")
+    return figures, dict(views.pop())
 
 
-def render(forms, config, merged_config):
-    gain_row = forms["single"][(CORNERS[0], 0.0)]["gain_row"]
-    imbalance_row = forms["single"][(CORNERS[0], 0.0)]["imbalance_row"]
-    lines = []
-    misses = []
+# RECORD
+# doc/merged.json holds the figures, and both doc/merged.rst and the datasheet are made from it.
+
+def record(forms, views, rows, config, merged_config):
+    names = [name for names in ROWS.values() for name in names]
+    figures = []
     for corner in CORNERS:
         for pin in DRIVES:
+            entry = {"corner": corner, "pin_dbm": pin}
+            for form in FORMS:
+                entry[f"gain_{form}_db"] = forms[form][(corner, pin)]["gain"]
+                entry[f"imbalance_{form}_db"] = forms[form][(corner, pin)]["ratio"]
+            figures.append(entry)
+    return {"generator": GENERATOR, "config": config, "merged_config": merged_config,
+            "corners": list(CORNERS), "pin_dbm": list(DRIVES), "cells": views,
+            "rows": {name: {key: rows[name][key] for key in ("min", "max", "unit") if key in rows[name]}
+                     for name in names},
+            "figures": figures}
+
+
+def text_field(data, key, where):
+    value = record_field(data, key, where, MergedError)
+    if not isinstance(value, str) or not value.strip():
+        raise MergedError(f"{where}: '{key}' is not a text")
+    return value
+
+
+def check_record(data, where):
+    """The record with its figures by (corner, pin), or MergedError for anything missing or garbled.
+
+    Imbalance is the signed outp over outn ratio in dB, as the table gives it.
+    """
+    for key in ("generator", "config", "merged_config"):
+        text_field(data, key, where)
+    corners = record_field(data, "corners", where, MergedError)
+    if not isinstance(corners, list) or not corners or not all(isinstance(corner, str) for corner in corners):
+        raise MergedError(f"{where}: 'corners' is not a list of corners")
+    pins = record_field(data, "pin_dbm", where, MergedError)
+    if not isinstance(pins, list) or not pins:
+        raise MergedError(f"{where}: 'pin_dbm' is not a list of powers")
+    pins = [json_number(pin, f"{where}: pin_dbm", MergedError) for pin in pins]
+    if 0 not in pins:
+        raise MergedError(f"{where}: no figures at 0 dBm")
+
+    cells = record_field(data, "cells", where, MergedError)
+    for form in FORMS:
+        views = record_field(cells, form, f"{where}: cells", MergedError)
+        if not isinstance(views, dict) or record_field(views, CORE, f"{where}: cells {form}", MergedError) != "extracted":
+            raise MergedError(f"{where}: the {form} form does not simulate {CORE} extracted")
+        if any(view not in ("extracted", "schematic") for view in views.values()):
+            raise MergedError(f"{where}: cells {form}: a view is neither extracted nor schematic")
+
+    rows = record_field(data, "rows", where, MergedError)
+    for names in ROWS.values():
+        for name in names:
+            row = record_field(rows, name, f"{where}: rows", MergedError)
+            if not isinstance(row, dict) or not ({"min", "max"} & set(row)):
+                raise MergedError(f"{where}: row {name} has no limit")
+            for key in {"min", "max"} & set(row):
+                json_number(row[key], f"{where}: row {name} {key}", MergedError)
+
+    entries = record_field(data, "figures", where, MergedError)
+    if not isinstance(entries, list):
+        raise MergedError(f"{where}: 'figures' is not a list")
+    found = {}
+    for index, entry in enumerate(entries):
+        place = f"{where}: figures[{index}]"
+        key = (record_field(entry, "corner", place, MergedError),
+               json_number(record_field(entry, "pin_dbm", place, MergedError), f"{place}: pin_dbm", MergedError))
+        if key[0] not in corners or key[1] not in pins:
+            raise MergedError(f"{place}: {key[0]}, {key[1]:+g} dBm is not a corner and drive of the record")
+        if key in found:
+            raise MergedError(f"{place}: {key[0]}, {key[1]:+g} dBm given twice")
+        found[key] = {name: json_number(record_field(entry, name, place, MergedError), f"{place}: {name}",
+                                        MergedError) for name in FIGURES}
+    missing = [f"{corner} {pin:+g} dBm" for corner in corners for pin in pins if (corner, pin) not in found]
+    if missing:
+        raise MergedError(f"{where}: no figures at {', '.join(missing)}")
+    return {**data, "corners": corners, "pin_dbm": pins, "figures": found}
+
+
+def read_record(path):
+    return check_record(read_json(path, MergedError), path)
+
+
+def views_text(cells):
+    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != CORE))
+
+
+def row_of(record, figure, pin):
+    names = ROWS[figure]
+    return record["rows"][names[0] if pin == 0 else names[1]]
+
+
+def render(record):
+    corners, pins = record["corners"], record["pin_dbm"]
+    config, merged_config = record["config"], record["merged_config"]
+    gain_row = row_of(record, "gain", 0)
+    imbalance_row = row_of(record, "imbalance", 0)
+    lines = []
+    misses = []
+    for corner in corners:
+        for pin in pins:
             cells = [corner, f"{pin:+g}"]
-            for figure, text in (("gain", "{:.2f}"), ("ratio", "{:+.2f}")):
+            entry = record["figures"][(corner, pin)]
+            for figure, text in (("gain", "{:.2f}"), ("imbalance", "{:+.2f}")):
+                row = row_of(record, figure, pin)
                 for form in FORMS:
-                    entry = forms[form][(corner, pin)]
-                    value = entry[figure]
-                    row = entry["gain_row" if figure == "gain" else "imbalance_row"]
+                    value = entry[f"{figure}_{form}_db"]
                     met = meets(value if figure == "gain" else abs(value), row)
                     if not met:
-                        name = "gain" if figure == "gain" else "imbalance"
-                        misses.append(f"{form} fingers, {corner}, {pin:+g} dBm: {name} {value:.2f} dB "
+                        misses.append(f"{form} fingers, {corner}, {pin:+g} dBm: {figure} {value:.2f} dB "
                                       f"against {limit_text(row)}")
                     cells.append(text.format(value) + ("" if met else " (missed)"))
             lines.append(cells)
 
-    worst = {form: max(abs(entry["ratio"]) for entry in forms[form].values()) for form in FORMS}
+    worst = {form: max(abs(entry[f"imbalance_{form}_db"]) for entry in record["figures"].values())
+             for form in FORMS}
     out = [f".. Generated by {COMMAND} with rising_octave/merged.py. Do not edit by hand.", "",
            "Imbalance with the fingers merged", "=================================", "",
            *paragraph("Magic extracts each finger of the core as its own device, and the kit's MOS model "
@@ -159,10 +266,12 @@ def render(forms, config, merged_config):
            *paragraph(f"Every figure comes from the cg bench, three tones at 0 dBm and the centre tone at "
                       f"-3 and +3 dBm, as its rows run in the sign-off. The single fingers run as "
                       f"``signoff sim {config} cg`` and the merged form as ``signoff sim {merged_config} cg``, "
-                      f"each with ``--corner {','.join(CORNERS)}``, and ``{COMMAND}`` runs both and "
+                      f"each with ``--corner {','.join(corners)}``, and ``{COMMAND}`` runs both and "
                       "regenerates this page. Gain is the worst tone at 0 dBm and the centre tone at the "
                       "other drives. Imbalance is 20 log10 of the outp amplitude over the outn amplitude at "
                       "24.12 GHz, so a negative figure means outn is the larger."),
+           *paragraph(f"The single fingers ran with {views_text(record['cells']['single'])}, and the merged form "
+                      f"with {views_text(record['cells']['merged'])}."),
            f"Limits: gain {limit_text(gain_row)}, imbalance magnitude {limit_text(imbalance_row)}.", ""]
     out += table(["Corner", "Drive (dBm)", "Gain, single (dB)", "Gain, merged (dB)",
                   "Imbalance, single (dB)", "Imbalance, merged (dB)"], lines)
@@ -175,12 +284,19 @@ def render(forms, config, merged_config):
     return "\n".join(out) + "\n"
 
 
+def write(path, text):
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    return partial, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.merged")
     parser.add_argument("--single", required=True, help="signoff sim --out folder of the single fingers")
     parser.add_argument("--merged", required=True, help="signoff sim --out folder of the merged form")
     parser.add_argument("--config", required=True, help="configuration of the single fingers")
     parser.add_argument("--merged-config", required=True)
+    parser.add_argument("--record", required=True, help="JSON record of the figures")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
@@ -189,17 +305,18 @@ def main(argv=None):
         missing = [name for names in ROWS.values() for name in names if name not in rows]
         if missing:
             raise MergedError(f"{arguments.config}: no row {', '.join(missing)}")
-        forms = {"single": form_figures(arguments.single, "single", rows),
-                 "merged": form_figures(arguments.merged, "merged", rows)}
-        text = render(forms, arguments.config, arguments.merged_config)
+        forms, views = {}, {}
+        for form in FORMS:
+            forms[form], views[form] = form_figures(getattr(arguments, form), form, rows)
+        data = json.dumps(record(forms, views, rows, arguments.config, arguments.merged_config), indent=1) + "\n"
+        text = render(check_record(json.loads(data), arguments.record))
     except CrossingError as error:
         print(f"merged: {error}; no table written", file=sys.stderr)
         return 1
 
-    output = Path(arguments.output)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, output)
+    files = [write(Path(arguments.record), data), write(Path(arguments.output), text)]
+    for partial, path in files:
+        os.replace(partial, path)
     return 0
 
 

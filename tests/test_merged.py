@@ -1,4 +1,5 @@
 import csv
+import json
 
 import pytest
 
@@ -22,7 +23,7 @@ XMT vtail vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3p ad=3p ps=20u pd=20u
 .ends
 """
 # signoff names the project's netlist in its own header line above the netlist's
-MERGED_CELLS = (SINGLE_CELLS.replace("extracted by Magic", "extracted by the project\n* doubler_core")
+MERGED_CELLS = (SINGLE_CELLS.replace("extracted by Magic", "extracted by the project\n* doubler_core, extracted by Magic")
                 .replace("X8 dn g1 vss vss sg13_lv_nmos ad=0.418p pd=2.58u as=0.418p ps=2.58u w=2.2u",
                          "XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u"))
 
@@ -60,7 +61,8 @@ def write_form(folder, form, value=known, cells=None):
 def generate(tmp_path, single, merged_folder):
     output = tmp_path / "merged.rst"
     status = merged.main(["--single", str(single), "--merged", str(merged_folder), "--config", CONFIG,
-                          "--merged-config", MERGED_CONFIG, "--output", str(output)])
+                          "--merged-config", MERGED_CONFIG, "--record", str(tmp_path / "merged.json"),
+                          "--output", str(output)])
     return status, output
 
 
@@ -169,3 +171,65 @@ def test_garbled_values_fail(tmp_path, capsys):
 
     assert status == 1
     assert "is not a number" in capsys.readouterr().err
+
+
+# record
+
+def known_record(tmp_path):
+    status, _ = generate(tmp_path, write_form(tmp_path / "single", "single"),
+                         write_form(tmp_path / "merged", "merged"))
+    assert status == 0
+    return tmp_path / "merged.json"
+
+
+def test_record_holds_the_signed_figures(tmp_path):
+    path = known_record(tmp_path)
+
+    record = merged.read_record(path)
+
+    assert record["figures"][("fast_cold", 3.0)] == {"gain_single_db": pytest.approx(-3.2),
+                                                      "gain_merged_db": pytest.approx(-2.7),
+                                                      "imbalance_single_db": pytest.approx(-0.49),
+                                                      "imbalance_merged_db": pytest.approx(-0.59)}
+    assert record["figures"][("slow_cold", -3.0)]["imbalance_single_db"] == pytest.approx(0.55)
+    assert record["cells"]["merged"] == {"doubler_core": "extracted", "replica_bias": "schematic"}
+    assert record["rows"]["amplitude_imbalance_drive"] == {"max": 1, "unit": "dB"}
+
+
+def test_page_is_made_from_the_record(tmp_path):
+    path = known_record(tmp_path)
+
+    text = merged.render(merged.read_record(path))
+
+    assert text == (tmp_path / "merged.rst").read_text()
+    assert "The single fingers ran with doubler_core extracted, replica_bias schematic" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["figures"].pop(), r"no figures at fast_cold \+3 dBm"),
+    (lambda data: data["figures"][0].update(imbalance_single_db="0.1"), "'0.1' is not a number"),
+    (lambda data: data["figures"][0].update(gain_merged_db=float("nan")), "not a finite figure"),
+    (lambda data: data["figures"].append(dict(data["figures"][0])), "given twice"),
+    (lambda data: data["figures"][0].update(corner="slow_warm"), "is not a corner and drive"),
+    (lambda data: data["cells"]["single"].update(doubler_core="schematic"), "does not simulate doubler_core"),
+    (lambda data: data["rows"].pop("conversion_gain"), "no 'conversion_gain'"),
+    (lambda data: data.pop("generator"), "no 'generator'"),
+])
+def test_garbled_record_fails(tmp_path, change, says):
+    path = known_record(tmp_path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(merged.MergedError, match=says):
+        merged.read_record(path)
+
+
+def test_missing_or_unreadable_record_fails(tmp_path):
+    path = known_record(tmp_path)
+    path.write_text(path.read_text()[:100])
+
+    with pytest.raises(merged.MergedError, match="merged.json: "):
+        merged.read_record(path)
+    with pytest.raises(merged.MergedError, match="no such file"):
+        merged.read_record(tmp_path / "none.json")

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import re
 
@@ -10,6 +11,14 @@ from rising_octave.crossings import run_folder
 CONFIG = "signoff/doubler.toml"
 CORNERS = routing.CORNERS
 DRIVES = routing.DRIVES
+CELLS = """* The cells of bench cg
+* doubler_core, extracted by Magic
+.subckt doubler_core xp xn dp dn outp outn vbn vbp vbnr vtail en vdd vss
+.ends doubler_core
+* replica_bias
+.subckt replica_bias iref en vbn vbp vbnr vtail vdd vss
+.ends
+"""
 
 
 def ratio_at(corner, pin, cextp, cextn):
@@ -29,6 +38,7 @@ def write_sweep(folder, name, capacitances, value=ratio_at):
                 ratio = value(corner, pin, added["cextp"], added["cextn"])
                 run = folder / "spec" / "cg" / run_folder(where)
                 run.mkdir(parents=True)
+                (run / "cells.spice").write_text(CELLS)
                 (run / "post.log").write_text(f"cg_db = -4.1\noutp_over_outn_db = {ratio:.6f}\nimbalance_db = "
                                               f"{abs(ratio):.6f}\n")
                 lines.append(["amplitude_imbalance", where, f"{abs(ratio):.6f}", "dB", "layout"])
@@ -48,7 +58,8 @@ def sweeps(tmp_path, value=ratio_at):
 
 def generate(tmp_path, outp, outn):
     output = tmp_path / "routing.rst"
-    status = routing.main(["--outp", str(outp), "--outn", str(outn), "--config", CONFIG, "--output", str(output)])
+    status = routing.main(["--outp", str(outp), "--outn", str(outn), "--config", CONFIG,
+                           "--record", str(tmp_path / "routing.json"), "--output", str(output)])
     return status, output
 
 
@@ -172,3 +183,79 @@ def test_run_of_another_tone_fails(tmp_path, capsys):
 
     assert status == 1
     assert "is not the centre tone" in capsys.readouterr().err
+
+
+def test_schematic_core_fails(tmp_path, capsys):
+    outp, outn = sweeps(tmp_path)
+    for path in (outn / "spec" / "cg").glob("*/cells.spice"):
+        path.write_text(CELLS.replace("* doubler_core, extracted by Magic", "* doubler_core"))
+
+    status, _ = generate(tmp_path, outp, outn)
+
+    assert status == 1
+    assert "different views" in capsys.readouterr().err
+
+
+# record
+
+def known_record(tmp_path):
+    status, _ = generate(tmp_path, *sweeps(tmp_path))
+    assert status == 0
+    return tmp_path / "routing.json"
+
+
+def test_record_gives_the_slopes_and_budget(tmp_path):
+    path = known_record(tmp_path)
+
+    result = routing.read_record(path)
+
+    place = next(entry for entry in result["places"] if (entry["corner"], entry["pin_dbm"]) == ("slow_cold", 3.0))
+    assert place["imbalance_db"] == pytest.approx(0.63)
+    assert place["outp"]["slope_db_per_ff"] == pytest.approx(-0.01)
+    assert place["outn"]["slope_db_per_ff"] == pytest.approx(0.02)
+    assert place["outn"]["reach_ff"] == pytest.approx(18.5)
+    assert result["budgets"]["outn"] == {"ff": pytest.approx(18.5), "corner": "slow_cold", "pin_dbm": 3.0,
+                                         "past_sweep": False}
+    assert result["budget_ff"] == pytest.approx(18.5)
+    assert result["centre_budget_ff"] == pytest.approx(20)
+    assert result["cells"] == {"doubler_core": "extracted", "replica_bias": "schematic"}
+
+
+def test_page_is_made_from_the_record(tmp_path):
+    path = known_record(tmp_path)
+
+    assert routing.render(routing.read_record(path)) == (tmp_path / "routing.rst").read_text()
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["points"].remove({"output": "outn", "corner": "fast_cold", "pin_dbm": 3.0, "added_ff": 0.0,
+                                         "imbalance_db": pytest.approx(-0.47)}),
+     "outn at fast_cold, \\+3 dBm needs a point without added capacitance"),
+    (lambda data: data["points"][1].update(imbalance_db="0.3"), "'0.3' is not a number"),
+    (lambda data: data["points"][1].update(added_ff=None), "None is not a number"),
+    (lambda data: data["points"].append(dict(data["points"][1])), "given twice"),
+    (lambda data: data["points"][1].update(output="out"), "is not an output"),
+    (lambda data: data["points"][0].update(imbalance_db=0.5), "outp and outn disagree"),
+    (lambda data: data.update(limit_db=0), "is not positive"),
+    (lambda data: data.update(row="conversion_gain"), "expected amplitude_imbalance"),
+    (lambda data: data["cells"].update(doubler_core="schematic"), "do not hold doubler_core extracted"),
+    (lambda data: data.pop("points"), "no 'points'"),
+])
+def test_garbled_record_fails(tmp_path, change, says):
+    path = known_record(tmp_path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(routing.RoutingError, match=says):
+        routing.read_record(path)
+
+
+def test_missing_or_unreadable_record_fails(tmp_path):
+    path = known_record(tmp_path)
+    path.write_text("[1, 2]")
+
+    with pytest.raises(routing.RoutingError, match="not a JSON object"):
+        routing.read_record(path)
+    with pytest.raises(routing.RoutingError, match="no such file"):
+        routing.read_record(tmp_path / "none.json")
