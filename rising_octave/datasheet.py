@@ -5,7 +5,6 @@ import csv
 import functools
 import hashlib
 import io
-import json
 import math
 import os
 import re
@@ -19,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from rising_octave import crossings, rfmode  # noqa: E402
+from rising_octave import crossings, merged, rfmode, routing  # noqa: E402
 from rising_octave.crossings import CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
 from rising_octave.model_bench import coils  # noqa: E402
 
@@ -32,6 +31,7 @@ NETLISTS = {"schematic", "layout"}
 SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
+PIN_SETTING = re.compile(r"(?:^|[ _])pin[=_](?P<pin>-?[0-9.]+)(?=[ _]|$)")
 
 # Gate oxide rating of the thin-oxide MOS, the kit's own figure. No separate gate-drain
 # figure is given, so the same oxide limit is applied to Vgd.
@@ -72,10 +72,9 @@ class DatasheetError(Exception):
 number = functools.partial(crossings.number, error=DatasheetError)
 
 
-def json_number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DatasheetError(f"{where}: {value!r} is not a number")
-    return number(value, where)
+json_number = functools.partial(crossings.json_number, error=DatasheetError)
+read_json = functools.partial(crossings.read_json, error=DatasheetError)
+field = functools.partial(crossings.record_field, error=DatasheetError)
 
 
 def numbers(values, where, length=None):
@@ -84,25 +83,6 @@ def numbers(values, where, length=None):
     if length is not None and len(values) != length:
         raise DatasheetError(f"{where}: {len(values)} values, expected {length}")
     return [json_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
-
-
-def read_json(path):
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{path}: not a JSON object")
-    return data
-
-
-def field(data, key, where):
-    if not isinstance(data, dict) or key not in data:
-        raise DatasheetError(f"{where}: no '{key}'")
-    return data[key]
 
 
 def configuration(config, root):
@@ -167,6 +147,7 @@ class Run:
             raise DatasheetError(f"{path}: {error}") from None
 
         values = {}
+        self.places = {}
         for line_number, line in enumerate(lines, 2):
             place = f"{path}:{line_number}"
             if None in line or any(line[column] is None for column in VALUES_COLUMNS):
@@ -176,7 +157,9 @@ class Run:
             sample = SAMPLE_WHERE.match(line["where"])
             corner = self.corner_of(sample["corner"] if sample else line["where"], place,
                                     line["row"] in self.crossing_rows)
-            values.setdefault((line["row"], corner), []).append(number(line["value"], place))
+            value = number(line["value"], place)
+            values.setdefault((line["row"], corner), []).append(value)
+            self.places.setdefault((line["row"], corner), []).append((line["where"], value))
         if not values:
             raise DatasheetError(f"{path}: no figures")
         return values
@@ -298,23 +281,51 @@ class Records:
         run = self.source(bench, corner)
         return views(run.benches[(bench, corner)])
 
-    def post(self, bench, corner, names):
+    def post(self, bench, corner, names, log="post.log", crossing=False):
+        """Figures printed into log at the deck's own settings, or with crossing at a row's own supply or
+        temperature."""
         run = self.source(bench, corner)
         # Rows with their own parameters (pin=3) add runs at the same corner; the
         # figures here are those of the run at the deck's own settings.
         directories = run.benches[(bench, corner)]
-        plain = [directory for directory in directories if directory.name == corner]
-        (directory, *more) = plain or directories
+        if crossing:
+            chosen = [directory for directory in directories if CROSSING.search(directory.name[len(corner):])]
+            if not chosen:
+                raise DatasheetError(f"{run.folder}: no run of {bench} at {corner} with a supply or temperature "
+                                     "of its own")
+        else:
+            chosen = [directory for directory in directories if directory.name == corner] or directories
+        (directory, *more) = chosen
         if more:
             raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")
-        path = directory / "post.log"
-        printed = crossings.printed_figures(path, DatasheetError)
-        figures = {}
-        for name in names:
-            if name not in printed:
-                raise DatasheetError(f"{path}: {name} is missing")
-            figures[name] = number(printed[name], f"{path}: {name}")
-        return figures, run
+        return printed_numbers(directory / log, names), run
+
+    def post_by_pin(self, bench, corner, names):
+        """Figures of each run of a bench at one corner by its input power (pin=3)."""
+        run = self.source(bench, corner)
+        found = {}
+        for directory in run.benches[(bench, corner)]:
+            match = PIN_SETTING.search(directory.name[len(corner):])
+            if not match:
+                raise DatasheetError(f"{directory}: the run's name gives no input power")
+            pin = number(match["pin"], f"{directory}: input power")
+            if pin in found:
+                raise DatasheetError(f"{run.folder}: {bench} ran twice at {corner} and {pin:+g} dBm")
+            found[pin] = printed_numbers(directory / "post.log", names)
+        return found, run
+
+    def row_by_pin(self, name, corner):
+        """{input power: value} of a row at one corner, 0 dBm where the place sets none."""
+        _, run = self.row_values(name, corner)
+        found = {}
+        for where, value in run.places[(name, corner)]:
+            match = PIN_SETTING.search(where)
+            pin = number(match["pin"], f"{run.folder}: {name} at {where}") if match else 0.0
+            if pin in found:
+                raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: {name} twice at {corner}, "
+                                     f"{pin:+g} dBm")
+            found[pin] = value
+        return found, run
 
     def model(self, corner):
         run = self.source("model", corner)
@@ -322,6 +333,16 @@ class Records:
         if more:
             raise DatasheetError(f"{run.folder}: model ran more than once at {corner}")
         return ModelRecord(directory / "model.json", corner), run
+
+
+def printed_numbers(path, names):
+    printed = crossings.printed_figures(path, DatasheetError)
+    figures = {}
+    for name in names:
+        if name not in printed:
+            raise DatasheetError(f"{path}: {name} is missing")
+        figures[name] = number(printed[name], f"{path}: {name}")
+    return figures
 
 
 class ModelRecord:
@@ -605,12 +626,14 @@ DIAGRAM = r"""           L1 {l1} nH              doubler_core                   
  inn ----mmm---- xn --C2--> M2 (vbn via R2)             |
            L2 {l2} nH   '--C4--> M4 (vbp via R4)  M1/M2 drains = dn --||-- outn -> 50 ohm
                                                                        C6
-        M5..M8 cross-coupled across dp/dn, M9 tail    replica_bias: iref -> vbn, vbp, vbnr, vtail"""
+        M5..M8 cross-coupled across dp/dn, M9 tail    replica_bias: iref -> vbn, vbp, vbnr, vtail
+        M10/M11 pull dp, dn to vdd while en is low    en --> MIP/MIN -> enb: iref open, bias off"""
 
 PINS = [
     ["inp, inn", "input", "12.0 to 12.125 GHz differential, 0 dBm available from 100 ohm"],
     ["outp, outn", "output", "24.0 to 24.25 GHz, AC-coupled, each into 50 ohm to ground"],
     ["iref", "input", "50 uA reference current into the replica bias"],
+    ["en", "input", "power-down, CMOS level on vdd: high operates, low turns the doubler off"],
     ["vdd", "supply", "1.08 to 1.32 V"],
     ["vss", "supply", "ground"],
 ]
@@ -923,6 +946,302 @@ def drive_section(records, folder):
     return out
 
 
+# POWER-DOWN
+
+POWER_DOWN_ROWS = ["off_current", "wake_up", "gain_after_wake_up", "en_threshold", "en_input_current"]
+HOT_ROW = "off_current_hot"
+MUTE_ROW = "mute_output"
+MUTE_FIGURES = ["mute_outp_dbm", "mute_outn_dbm", "mute_dbm", "mute_supply_ua"]
+
+
+def power_down_lines(records):
+    """Figures of the power-down rows at each corner, the 105 C off current, and the mute record by drive."""
+    lines = []
+    for corner in records.corners:
+        line = {"corner": corner, "runs": set(), "views": set()}
+        for name in POWER_DOWN_ROWS:
+            values, run = records.row_values(name, corner)
+            line[name] = worst(values, records.rows[name])
+            line["runs"].add(run.key)
+        settling, run = records.post("off_current", corner, ["off_settle_ns"], log="run.log")
+        threshold, _ = records.post("en_input", corner, ["en_threshold_v"], log="run.log")
+        line.update(settling, **threshold)
+        line["runs"].add(run.key)
+        for bench in ("off_current", "wake_up", "en_input"):
+            line["views"].add(view_mark(records.bench_views(bench, corner)))
+        lines.append(line)
+
+    row = records.rows[HOT_ROW]
+    hot = []
+    for corner in row.get("corners", records.corners):
+        values, run = records.row_values(HOT_ROW, corner)
+        settling, _ = records.post("off_current", corner, ["off_settle_ns"], log="run.log", crossing=True)
+        place = ", ".join([corner] + [f"{row['at'][key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C"))
+                                      if key in row.get("at", {})])
+        hot.append({"place": place, "value": worst(values, row), **settling, "run": run.key,
+                    "view": view_mark(records.bench_views("off_current", corner))})
+
+    mute = []
+    pins = records.rows[MUTE_ROW].get("at", {}).get("pin")
+    if not pins:
+        raise DatasheetError(f"{CONFIG}: row {MUTE_ROW} names no input powers")
+    for corner in records.corners:
+        figures, run = records.post_by_pin("mute", corner, MUTE_FIGURES)
+        rows, _ = records.row_by_pin(MUTE_ROW, corner)
+        for pin in pins:
+            if pin not in figures or pin not in rows:
+                raise DatasheetError(f"{run.folder}: no mute run or {MUTE_ROW} at {corner}, {pin:+g} dBm")
+            found = figures[pin]
+            if abs(found["mute_dbm"] - max(found["mute_outp_dbm"], found["mute_outn_dbm"])) > 0.01:
+                raise DatasheetError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm "
+                                     f"{found['mute_dbm']} is not the worse port")
+            if abs(found["mute_dbm"] - rows[pin]) > 0.01:
+                raise DatasheetError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm {found['mute_dbm']} "
+                                     f"is not the {MUTE_ROW} row's {rows[pin]}")
+            mute.append({"corner": corner, "pin": pin, **found, "run": run.key,
+                         "view": view_mark(records.bench_views("mute", corner))})
+    return lines, hot, mute
+
+
+def power_down_section(records):
+    lines, hot, mute = power_down_lines(records)
+    rows = records.rows
+    out = heading("Power-down", "-")
+    out += paragraph("en is a CMOS-level input on vdd, high for operation and low for power-down. With en low, "
+                     "the inverter MIP/MIN in replica_bias drives enb high. The PMOS switch MSI then opens the "
+                     "reference path from iref, so the pin rises to the rail of the chip's reference mirror, and "
+                     "small switches pull ir, vbn, vtail and vbnr to vss and gp, gs and vbp to vdd, which turns "
+                     "off every mirror, the replicas and the core's tail. In doubler_core, M10 and M11 pull dp and "
+                     "dn to vdd, so the tank and the output capacitors do not float. When en rises, the replica "
+                     "currents recharge the bias capacitors, and that sets the wake-up time.")
+    out += paragraph("The off current is the supply current plus the current into iref with the tone off, read at "
+                     "the end of a 3 us run after en falls, where it has stayed within 10 % of its final value "
+                     "over the last microsecond. Its settling time runs from en's fall until it stays within "
+                     "those 10 %. The power-down benches take iref from a PMOS mirror on a supply of its own, as "
+                     "on the chip. Wake-up runs from the end of en's 100 ps rise, with the 0 dBm tone on, until "
+                     "the 24.12 GHz amplitude stays within 0.5 dB of its final value, and the gain after wake-up "
+                     "is taken over the last 16 periods of the 40 ns record. The en threshold is the voltage at "
+                     "the pin where enb crosses vdd/2, with en swept from vss to vdd through 1 kohm and the tone "
+                     "off, and the input current is the largest DC current into en over that sweep.")
+    table_lines = []
+    for line in lines:
+        table_lines.append([line["corner"], f"{line['off_current']:.2g}",
+                            f"{line['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
+                            f"{line['gain_after_wake_up']:.2f}",
+                            f"{line['en_threshold']:.3f} ({line['en_threshold_v']:.3f} V)",
+                            f"{line['en_input_current']:.3g}", ", ".join(sorted(line["views"])),
+                            ", ".join(sorted(line["runs"]))])
+    for line in hot:
+        table_lines.append([line["place"], f"{line['value']:.2g}", f"{line['off_settle_ns']:.0f}",
+                            "not run", "not run", "not run", "not run", line["view"], line["run"]])
+    out += rows_table(["Corner", "Off current (uA)", "Off settling (ns)", "Wake-up (ns)", "Gain after wake-up (dB)",
+                       "en threshold (vdd)", "en input current (nA)", "Netlist", "Runs"], table_lines)
+    limits = {name: limit_text(rows[name]) for name in [*POWER_DOWN_ROWS, HOT_ROW, MUTE_ROW]}
+    missed = [f"{name} at {line['corner']}" for line in lines for name in POWER_DOWN_ROWS
+              if not meets(line[name], rows[name])]
+    missed += [f"{HOT_ROW} at {line['place']}" for line in hot if not meets(line["value"], rows[HOT_ROW])]
+    out += paragraph(f"The limits are {limits['off_current']} off current at every corner and at ff, 1.32 V and "
+                     f"105 C, the corner of the most leakage ({HOT_ROW}), {limits['wake_up']} wake-up, "
+                     f"{limits['gain_after_wake_up']} gain after wake-up, a threshold {limits['en_threshold']} "
+                     f"(the window of VIL and VIH) and {limits['en_input_current']} into en. "
+                     + (f"Missed: {', '.join(missed)}." if missed else "All are met."))
+
+    table_lines = [[line["corner"], drive_text(line["pin"]), f"{line['mute_outp_dbm']:.1f}",
+                    f"{line['mute_outn_dbm']:.1f}", f"{line['mute_dbm']:.1f}", f"{line['mute_supply_ua']:.1f}",
+                    line["view"], line["run"]] for line in mute]
+    out += paragraph("With en low and the tone on, the 24.12 GHz power into each 50 ohm load and the supply "
+                     "current are taken over the last 16 periods of a 6 ns run:")
+    out += rows_table(["Corner", "Drive (dBm)", "outp (dBm)", "outn (dBm)", "Worse (dBm)", "Supply (uA)",
+                       "Netlist", "Run"], table_lines)
+    out += mute_text(mute, rows[MUTE_ROW])
+    return out
+
+
+def drive_text(pin):
+    return f"{pin:+g}" if pin else "0"
+
+
+def and_list(texts):
+    return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + f" and {texts[-1]}"
+
+
+def range_text(values):
+    low, high = min(values), max(values)
+    return f"{low:+.4f}" if f"{low:+.4f}" == f"{high:+.4f}" else f"{low:+.4f} to {high:+.4f}"
+
+
+def mute_text(mute, row):
+    failing = [line for line in mute if not meets(line["mute_dbm"], row)]
+    goal = "stretch row" if row.get("stretch") else "row"
+    if not failing:
+        return paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is met at every corner and drive.")
+    worse = {"outn" if line["mute_outn_dbm"] >= line["mute_outp_dbm"] else "outp" for line in mute}
+    port = (f"{worse.pop()} is the worse port everywhere" if len(worse) == 1
+            else "the worse port changes with corner and drive")
+    by_pin = {}
+    for line in failing:
+        if line["pin"] not in by_pin or line["mute_dbm"] > by_pin[line["pin"]]["mute_dbm"]:
+            by_pin[line["pin"]] = line
+    highest = and_list([f"{line['mute_dbm']:.1f} dBm at {drive_text(pin)} dBm drive ({line['corner']})"
+                        for pin, line in sorted(by_pin.items())])
+    return paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is not met. {len(failing)} of {len(mute)} "
+                     f"figures miss it, the worst being {highest}, and {port}. As the design notes explain (section "
+                     "Power-down), the gates still swing about 0.7 V past the rails under drive with the bias "
+                     "off, and M1 and M2 conduct on the peaks into dn. What remains is not a difference between "
+                     "dp and dn, so a switch across the tank cannot short it. An 8 um PMOS across dp and dn on "
+                     "en, tried on the schematic at typical and 0 dBm, moved the worse port by 1.2 dB and "
+                     "was not built. The row gates nothing.")
+
+
+# IMBALANCE, ROUTING AND FLOORPLAN RECORDS
+# beside the datasheet, made by make merged and make routing
+
+MERGED_RECORD = "merged.json"
+ROUTING_RECORD = "routing_budget.json"
+SUPPLY_DROP_RECORD = "supply_drop.json"
+
+
+def imbalance_lines(records, record):
+    """Signed-off gain and imbalance beside both forms of make merged, by corner and drive."""
+    lines = []
+    for corner in records.corners:
+        signed = {}
+        for figure, names in merged.ROWS.items():
+            at_zero, run = records.row_values(names[0], corner)
+            driven, driven_run = records.row_by_pin(names[1], corner)
+            signed[figure] = {0.0: worst(at_zero, records.rows[names[0]]), **driven}
+            signed[f"{figure}_runs"] = {run.key, driven_run.key}
+        for pin in record["pin_dbm"]:
+            if pin not in signed["gain"] or pin not in signed["imbalance"]:
+                raise DatasheetError(f"no signed-off gain or imbalance at {corner}, {pin:+g} dBm")
+            if (corner, pin) not in record["figures"]:
+                raise DatasheetError(f"{MERGED_RECORD}: no figures at {corner}, {pin:+g} dBm")
+            lines.append({"corner": corner, "pin": pin, "gain": signed["gain"][pin],
+                          "imbalance": signed["imbalance"][pin],
+                          "runs": signed["gain_runs"] | signed["imbalance_runs"],
+                          "view": view_mark(records.bench_views("cg", corner)), **record["figures"][(corner, pin)]})
+    return lines
+
+
+def imbalance_section(records, folder):
+    path = Path(folder) / MERGED_RECORD
+    try:
+        record = merged.read_record(path)
+    except CrossingError as error:
+        raise DatasheetError(str(error)) from None
+    lines = imbalance_lines(records, record)
+    out = heading("Imbalance in both views of the device capacitance", "-")
+    out += paragraph("Magic extracts each finger of the core as a device of its own, and the kit's MOS model "
+                     "gives a multi-finger device less outer fringe capacitance than as many single fingers. The "
+                     "drawn core's device capacitance therefore lies between the netlist of single fingers, which "
+                     "the sign-off simulates, and the same netlist with each set of parallel fingers merged back "
+                     "into the schematic's device. Both forms run cg's rows, three tones at 0 dBm and the centre "
+                     "tone at -3 and +3 dBm. The imbalance of both forms is signed (outp over outn, so a negative "
+                     "figure means outn is the larger), and the sign-off's is its magnitude.")
+    table_lines = [[line["corner"], drive_text(line["pin"]), f"{line['gain']:.2f}", f"{line['gain_single_db']:.2f}",
+                    f"{line['gain_merged_db']:.2f}", f"{line['imbalance']:.2f}",
+                    f"{line['imbalance_single_db']:+.2f}", f"{line['imbalance_merged_db']:+.2f}",
+                    ", ".join(sorted(line["runs"]))] for line in lines]
+    out += rows_table(["Corner", "Drive (dBm)", "Gain, sign-off (dB)", "Gain, single (dB)", "Gain, merged (dB)",
+                       "Imbalance, sign-off (dB)", "Imbalance, single (dB)", "Imbalance, merged (dB)", "Run"],
+                      table_lines)
+    largest = {name: max(abs(line[name]) for line in lines)
+               for name in ("imbalance", "imbalance_single_db", "imbalance_merged_db")}
+    spread = max(abs(abs(line["imbalance_single_db"]) - line["imbalance"]) for line in lines)
+    limit = limit_text(records.rows["amplitude_imbalance"])
+    views = sorted({line["view"] for line in lines})
+    out += paragraph(f"The largest imbalance is {largest['imbalance']:.2f} dB in the sign-off, "
+                     f"{largest['imbalance_single_db']:.2f} dB with single fingers and "
+                     f"{largest['imbalance_merged_db']:.2f} dB with the fingers merged, against {limit}. The "
+                     f"sign-off's figures are those of doubler_core {', '.join(views)}. The single and merged "
+                     f"columns were made by {record['generator']}, with "
+                     f"{view_text(record['cells']['single'])} and the fingers of doubler_core merged in the "
+                     f"second form. Its single-finger imbalance differs from the sign-off's by at most "
+                     f"{spread:.2f} dB.")
+    return out
+
+
+def routing_section(folder):
+    path = Path(folder) / ROUTING_RECORD
+    try:
+        result = routing.read_record(path)
+    except CrossingError as error:
+        raise DatasheetError(str(error)) from None
+    limit = result["limit_db"]
+    table_lines = []
+    for place in result["places"]:
+        table_lines.append([place["corner"], drive_text(place["pin_dbm"]), f"{place['imbalance_db']:+.2f}",
+                            f"{place['outp']['slope_db_per_ff']:+.4f}", routing.reach_text(place["outp"]),
+                            f"{place['outn']['slope_db_per_ff']:+.4f}", routing.reach_text(place["outn"])])
+    slopes = {output: [place[output]["slope_db_per_ff"] for place in result["places"]] for output in routing.OUTPUTS}
+    budgets = result["budgets"]
+    binding = min(routing.OUTPUTS, key=lambda output: budgets[output]["ff"])
+    out = heading("Routing budget of the outputs", "-")
+    out += paragraph("The doubler is balanced with its own output wiring, so capacitance that a route adds to one "
+                     "output and not the other unbalances it. The cg bench's centre tone was run with "
+                     f"{and_list([f'{value:g}' for value in result['swept_ff'] if value])} fF from one output to "
+                     f"ground and none at the other, at every corner and at "
+                     f"{and_list([drive_text(pin) for pin in result['pin_dbm']])} dBm, with "
+                     f"{view_text(result['cells'])}, by {result['generator']}.")
+    out += paragraph(f"The imbalance (outp over outn) moves by {range_text(slopes['outp'])} dB per fF on outp and "
+                     f"{range_text(slopes['outn'])} dB per fF on outn. It stays within {limit:g} dB up to "
+                     f"{budgets['outp']['ff']:.0f} fF on outp alone and {budgets['outn']['ff']:.0f} fF on outn "
+                     f"alone, so the routing budget is {result['budget_ff']:.0f} fF, the capacitance that either "
+                     f"output's route, up to the next stage's input, may carry beyond the other's. It is set on "
+                     f"{binding} at {budgets[binding]['corner']} and {drive_text(budgets[binding]['pin_dbm'])} dBm"
+                     + (", past the swept points" if budgets[binding]["past_sweep"] else "")
+                     + ". Capacitance added equally to both outputs was not run.")
+    out += rows_table(["Corner", "Drive (dBm)", "Imbalance (dB)", "outp (dB/fF)", "outp reach (fF)",
+                       "outn (dB/fF)", "outn reach (fF)"], table_lines)
+    return out
+
+
+def supply_drop_record(path, corners):
+    """The floorplan picture and the supply-drop figures by corner, from make supply-drop's record."""
+    data = read_json(path)
+    for key in ("generator", "command", "floorplan"):
+        if not isinstance(field(data, key, path), str) or not data[key].strip():
+            raise DatasheetError(f"{path}: '{key}' is not a text")
+    cells = field(data, "cells", path)
+    if not isinstance(cells, dict) or not cells or any(view not in ("extracted", "schematic")
+                                                         for view in cells.values()):
+        raise DatasheetError(f"{path}: 'cells' does not give each cell's view")
+    rows = field(data, "rows", path)
+    if not isinstance(rows, list):
+        raise DatasheetError(f"{path}: 'rows' is not a list")
+    found = {}
+    for index, row in enumerate(rows):
+        where = f"{path}: rows[{index}]"
+        corner = field(row, "corner", where)
+        if corner not in corners or corner in found:
+            raise DatasheetError(f"{where}: '{corner}' is not a corner of the specification or is given twice")
+        found[corner] = {name: json_number(field(row, name, where), f"{where}: {name}")
+                         for name in ("vss_drop_5pct_mv", "vdd_drop_5pct_mv")}
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no figures at {', '.join(missing)}")
+    picture = Path(path).with_name(data["floorplan"])
+    if not picture.is_file():
+        raise DatasheetError(f"{path}: floorplan {picture}: no such file")
+    return data, found
+
+
+def floorplan_section(records, folder):
+    """Floorplan and supply drop, once make supply-drop has written its record; nothing before that."""
+    path = Path(folder) / SUPPLY_DROP_RECORD
+    if not path.exists():
+        return []
+    data, found = supply_drop_record(path, records.corners)
+    out = heading("Floorplan and supply drop", "-")
+    out += [f".. image:: {data['floorplan']}", "   :width: 600", "   :alt: floorplan of the doubler", ""]
+    out += paragraph("The supply-drop figures give the offset between the ground (or the supply) of replica_bias "
+                     "and that of doubler_core which moves the current of the most sensitive core device by 5 %. "
+                     f"Made by {data['generator']} from {data['command']}, with {view_text(data['cells'])}.")
+    lines = [[corner, f"{found[corner]['vss_drop_5pct_mv']:.1f}", f"{found[corner]['vdd_drop_5pct_mv']:.1f}"]
+             for corner in records.corners]
+    return out + rows_table(["Corner", "vss offset for 5 % (mV)", "vdd offset for 5 % (mV)"], lines)
+
+
 def curves_section(records):
     out = heading("Curves", "-")
     out += paragraph("Lines are the model and points the transistors with doubler_core extracted. Each plot names "
@@ -1010,11 +1329,15 @@ def render(records, command, folder):
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
+    out += floorplan_section(records, folder)
     out += model_form_section(records)
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
+    out += power_down_section(records)
     out += drive_section(records, folder)
+    out += imbalance_section(records, folder)
+    out += routing_section(folder)
     out += curves_section(records)
     out += porting_section(records, specification)
     out += runs_section(records)

@@ -90,8 +90,10 @@ def core_form(folder, where):
     if not devices:
         raise MergedError(f"{path}: no MOS device in {CORE}")
     fingers = [re.search(r" ng=(\S+)", line) for line in devices]
+    # A netlist that the project extracted has signoff's header two lines above its .subckt,
+    # which cell_views does not read, so the core's view is the one found here.
     try:
-        cells = cell_views(path)
+        cells = {**cell_views(path), CORE: "extracted"}
     except CrossingError as error:
         raise MergedError(str(error)) from None
     return "merged" if any(found and found[1] != "1" for found in fingers) else "single", cells

@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
-POWER_DOWN_BENCHES = ["off_current", "wake_up"]
+POWER_DOWN_BENCHES = ["off_current", "wake_up", "en_input"]
+# doc records beside the datasheet, from the cases
+DOC_RECORDS = [*datasheet.DRIVE_RECORDS.values(), datasheet.MERGED_RECORD, datasheet.ROUTING_RECORD]
 OLD_SHEET = "old datasheet\n"
 STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
                    "cload_2e-13_rload_1000000.0"]
@@ -54,7 +56,7 @@ def write_records(folder):
     runs += [(bench, f"{corner}_{setting}") for bench, settings in DRIVE_RUNS.items() for corner in CORNERS
              for setting in settings]
     runs += [(bench, corner) for bench in POWER_DOWN_BENCHES for corner in CORNERS]
-    runs += [("off_current", "fast_cold_temp_105")]
+    runs += [("off_current", "fast_cold_temp_105.0")]
     runs += [("mute", f"{corner}_pin_{pin}") for corner in CORNERS for pin in ("0.0", "3.0")]
     model = json.loads((CASES / "model.json").read_text())
     for bench, name in runs:
@@ -68,6 +70,8 @@ def write_records(folder):
             shutil.copy(CASES / f"cg_{name}_post.txt", run / "post.log")
         if bench == "function":
             shutil.copy(CASES / "function_post.txt", run / "post.log")
+    for name, text in json.loads((CASES / "power_down_logs.json").read_text()).items():
+        (spec / name).write_text(text)
 
     core = folder / "build" / "signoff" / "doubler_core"
     (core / "spec").mkdir(parents=True)
@@ -84,7 +88,7 @@ def write_records(folder):
 
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
-    for name in datasheet.DRIVE_RECORDS.values():
+    for name in DOC_RECORDS:
         shutil.copy(CASES / name, folder / "doc" / name)
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
     return folder
@@ -167,8 +171,10 @@ def test_known_records_give_known_tables(tmp_path):
     assert ["off_current", "slow_cold", "5.6e-05 uA", "<= 1 uA", "met", "extracted", "R1"] in rows
     assert ["off_current_hot", "fast_cold, 105 C", "0.79 uA", "<= 1 uA", "met", "extracted", "R1"] in rows
     assert ["mute_output", "slow_hot", "-10.82 dBm", "<= -40 dBm", "missed (stretch)", "extracted", "R1"] in rows
-    assert len(rows) == 86
-    assert "4 of 86 figures miss their limit:" in text
+    assert ["en_threshold", "slow_cold", "0.51 vdd", ">= 0.3 and <= 0.7 vdd", "met", "extracted", "R1"] in rows
+    assert ["en_input_current", "fast_cold", "0.57 nA", "<= 1000 nA", "met", "extracted", "R1"] in rows
+    assert len(rows) == 94
+    assert "4 of 94 figures miss their limit:" in text
 
     # driven R0 = 1 / (1/600 + 1/290 + 1/100) = 66.16 ohm and 165 / 66.16 = 2.49;
     # idle R0 = 180 / 2.7207 = 66.16 ohm; unloaded, 165 x (1/600 + 1/290) = 0.84
@@ -245,7 +251,7 @@ def test_missed_row_is_listed(tmp_path):
 
     text = sheet(folder)
     assert ["return_loss", "slow_hot", "-7.50 dB", "<= -8 dB", "missed", "extracted", "R1"] in table_with(text, "Row", "Netlist")
-    assert "5 of 86 figures miss their limit:" in text
+    assert "5 of 94 figures miss their limit:" in text
     assert "- return_loss at slow_hot: -7.50 dB against <= -8 dB" in text
 
 
@@ -531,3 +537,238 @@ def test_missing_drive_record_fails(tmp_path, capsys, name):
     (folder / "doc" / name).unlink()
 
     refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
+
+
+# power-down
+
+def test_power_down_section_gives_known_figures(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    rows = table_with(text, "Off current (uA)")
+    assert rows[0] == ["typical", "0.0067", "23", "11.5", "-4.78", "0.515 (0.618 V)", "0.194", "extracted", "R1"]
+    assert rows[2] == ["slow_cold", "5.6e-05", "101", "16.0", "-5.27", "0.506 (0.546 V)", "0.0287", "extracted", "R1"]
+    assert rows[4] == ["fast_cold, 105 C", "0.79", "31", "not run", "not run", "not run", "not run", "extracted", "R1"]
+    mute = table_with(text, "Worse (dBm)")
+    assert mute[0] == ["typical", "0", "-32.2", "-23.5", "-23.5", "3.1", "extracted", "R1"]
+    assert mute[3] == ["slow_hot", "+3", "-17.0", "-10.8", "-10.8", "42.0", "extracted", "R1"]
+    words = " ".join(text.split())
+    assert "<= 1000 nA into en. All are met." in words
+    assert ("The mute stretch row (mute_output, <= -40 dBm) is not met. 8 of 8 figures miss it, the worst being "
+            "-21.2 dBm at 0 dBm drive (slow_hot) and -10.8 dBm at +3 dBm drive (slow_hot), and outn is the worse "
+            "port everywhere.") in words
+    assert "M1 and M2 conduct on the peaks into dn" in words
+
+
+def write_mute(folder, corner, pin, outp, outn):
+    path = folder / SIGNOFF / "spec" / "mute" / f"{corner}_pin_{pin}" / "post.log"
+    path.write_text(f"mute_outp_dbm = {outp}\nmute_outn_dbm = {outn}\nmute_dbm = {max(outp, outn)}\n"
+                    "mute_supply_ua = 3.0\n")
+    values = folder / SIGNOFF / "spec" / "values.csv"
+    text = values.read_text()
+    place = f"mute_output,{corner} pin={pin.removesuffix('.0')},"
+    line = next(line for line in text.splitlines() if line.startswith(place))
+    values.write_text(text.replace(line, f"{place}{max(outp, outn)},dBm,schematic"))
+
+
+@pytest.mark.parametrize("order", [(-18.0, -25.0), (-25.0, -18.0)])
+def test_mute_takes_the_worse_port_in_either_order(tmp_path, order):
+    folder = write_records(tmp_path)
+    write_mute(folder, "typical", "0.0", *order)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    assert table_with(text, "Worse (dBm)")[0][2:5] == [f"{order[0]:.1f}", f"{order[1]:.1f}", "-18.0"]
+    words = " ".join(text.split())
+    assert "the worst being -18.0 dBm at 0 dBm drive (typical)" in words
+    if order[0] > order[1]:
+        assert "the worse port changes with corner and drive" in words
+    else:
+        assert "outn is the worse port everywhere" in words
+
+
+def test_mute_met_everywhere_is_said(tmp_path):
+    folder = write_records(tmp_path)
+    for corner in CORNERS:
+        for pin in ("0.0", "3.0"):
+            write_mute(folder, corner, pin, -52.0, -45.0)
+
+    assert generate(folder) == 0
+
+    words = " ".join(sheet(folder).split())
+    assert "The mute stretch row (mute_output, <= -40 dBm) is met at every corner and drive." in words
+    assert "M1 and M2 conduct" not in words
+
+
+def test_missed_power_down_row_is_named(tmp_path):
+    folder = write_records(tmp_path)
+    edit(folder / SIGNOFF / "spec" / "values.csv", "en_threshold,slow_hot,0.5126", "en_threshold,slow_hot,0.7400")
+
+    assert generate(folder) == 0
+
+    words = " ".join(sheet(folder).split())
+    assert "Missed: en_threshold at slow_hot." in words
+
+
+@pytest.mark.parametrize("path, says", [
+    (Path("off_current") / "slow_hot" / "run.log", r"off_current/slow_hot/run\.log"),
+    (Path("off_current") / "fast_cold_temp_105.0" / "run.log", r"fast_cold_temp_105\.0/run\.log"),
+    (Path("en_input") / "fast_cold" / "run.log", r"en_input/fast_cold/run\.log"),
+    (Path("mute") / "slow_cold_pin_3.0" / "post.log", r"mute/slow_cold_pin_3\.0/post\.log"),
+])
+def test_missing_power_down_log_fails(tmp_path, capsys, path, says):
+    folder = write_records(tmp_path)
+    (folder / SIGNOFF / "spec" / path).unlink()
+
+    refused(folder, capsys, says)
+
+
+@pytest.mark.parametrize("bench, run, says", [
+    ("en_input", "slow_cold", "no run of bench en_input at slow_cold"),
+    ("off_current", "fast_cold_temp_105.0", "no run of off_current at fast_cold with a supply or temperature"),
+    ("mute", "fast_cold_pin_3.0", r"no mute run or mute_output at fast_cold, \+3 dBm"),
+])
+def test_missing_power_down_run_fails(tmp_path, capsys, bench, run, says):
+    folder = write_records(tmp_path)
+    shutil.rmtree(folder / SIGNOFF / "spec" / bench / run)
+
+    refused(folder, capsys, says)
+
+
+@pytest.mark.parametrize("path, old, new, says", [
+    ("en_input/typical/run.log", "en_threshold_v      =  6.183100e-01", "en_threshold_v = 0.61.8",
+     "en_threshold_v: '0.61.8' is not a number"),
+    ("off_current/typical/run.log", "off_settle_ns = 23.4", "off_settle_ns = nan", "not a finite figure"),
+    ("off_current/typical/run.log", "off_settle_ns = 23.4", "off_settle = 23.4", "off_settle_ns is missing"),
+    ("mute/typical_pin_0.0/post.log", "mute_dbm = -23.5190", "mute_dbm = -32.2000", "is not the worse port"),
+    ("mute/typical_pin_3.0/post.log", "mute_outn_dbm = -11.2610\nmute_dbm = -11.2610",
+     "mute_outn_dbm = -12.2610\nmute_dbm = -12.2610", "is not the mute_output row's -11.261"),
+])
+def test_garbled_power_down_figure_fails(tmp_path, capsys, path, old, new, says):
+    folder = write_records(tmp_path)
+    edit(folder / SIGNOFF / "spec" / path, old, new)
+
+    refused(folder, capsys, says)
+
+
+def test_pins_and_diagram_show_en():
+    assert ["en", "input", "power-down, CMOS level on vdd: high operates, low turns the doubler off"] in datasheet.PINS
+    assert "en --> MIP/MIN -> enb" in datasheet.DIAGRAM
+    assert "M10/M11 pull dp, dn to vdd while en is low" in datasheet.DIAGRAM
+
+
+# imbalance in both views and the routing budget
+
+def test_imbalance_section_sets_both_forms_beside_the_sign_off(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    rows = table_with(text, "Imbalance, sign-off (dB)")
+    assert len(rows) == 12
+    assert rows[1] == ["typical", "0", "-4.72", "-4.97", "-4.34", "0.32", "-0.13", "-0.24", "R1"]
+    assert rows[11] == ["fast_cold", "+3", "-2.69", "-3.16", "-2.78", "0.53", "-0.55", "-0.65", "R1"]
+    words = " ".join(text.split())
+    assert ("The largest imbalance is 0.56 dB in the sign-off, 0.65 dB with single fingers and 0.65 dB with the "
+            "fingers merged, against <= 1 dB.") in words
+    # typical at 0 dBm: 0.3159 signed off against 0.13 from make merged
+    assert "differs from the sign-off's by at most 0.21 dB." in words
+
+
+def test_routing_section_gives_slopes_and_budget(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    rows = table_with(text, "outp reach (fF)")
+    # slow_cold at +3 dBm: 0.63 dB, +0.02 dB per fF on outn reaches 1 dB at 18.5 fF
+    assert rows[8] == ["slow_cold", "+3", "+0.63", "-0.0100", "163 (past the sweep)", "+0.0200", "18"]
+    words = " ".join(text.split())
+    assert "moves by -0.0100 dB per fF on outp and +0.0200 dB per fF on outn" in words
+    assert "up to 47 fF on outp alone and 18 fF on outn alone, so the routing budget is 18 fF" in words
+    assert "It is set on outn at slow_cold and +3 dBm." in words
+    assert "run with 20 and 40 fF from one output" in words
+
+
+@pytest.mark.parametrize("name", ["merged.json", "routing_budget.json"])
+def test_missing_doc_record_fails(tmp_path, capsys, name):
+    folder = write_records(tmp_path)
+    (folder / "doc" / name).unlink()
+
+    refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
+
+
+@pytest.mark.parametrize("name, change, says", [
+    ("merged.json", lambda data: data["figures"].pop(3), r"no figures at slow_hot -3 dBm"),
+    ("merged.json", lambda data: data["figures"][0].update(imbalance_merged_db="x"), "'x' is not a number"),
+    ("merged.json", lambda data: data.update(pin_dbm=[-3.0, 0.0, 3.0, 6.0]), r"no figures at .*\+6 dBm"),
+    ("routing_budget.json", lambda data: data["points"][0].update(imbalance_db=None), "None is not a number"),
+    ("routing_budget.json", lambda data: data.update(limit_db=-1), "is not positive"),
+])
+def test_garbled_doc_record_fails(tmp_path, capsys, name, change, says):
+    folder = write_records(tmp_path)
+    path = folder / "doc" / name
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+    refused(folder, capsys, says)
+
+
+# floorplan and supply drop, from the replica_bias layout once it is merged
+
+SUPPLY_DROP = {"generator": "make supply-drop", "command": "signoff sim signoff/replica_bias.toml supply_drop",
+               "cells": {"doubler_core": "extracted", "replica_bias": "extracted"}, "floorplan": "floorplan.png",
+               "rows": [{"corner": corner, "vss_drop_5pct_mv": 12.5 + index, "vdd_drop_5pct_mv": 30.25 - index}
+                        for index, corner in enumerate(CORNERS)]}
+
+
+def test_floorplan_section_waits_for_its_record(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    assert "Floorplan and supply drop" not in sheet(folder)
+
+
+def test_floorplan_section_renders_its_record(tmp_path):
+    folder = write_records(tmp_path)
+    (folder / "doc" / "supply_drop.json").write_text(json.dumps(SUPPLY_DROP))
+    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    assert ".. image:: floorplan.png" in text
+    assert table_with(text, "vss offset for 5 % (mV)") == [["typical", "12.5", "30.2"], ["slow_hot", "13.5", "29.2"],
+                                                           ["slow_cold", "14.5", "28.2"], ["fast_cold", "15.5", "27.2"]]
+    assert "with doubler_core extracted, replica_bias extracted." in " ".join(text.split())
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["rows"].pop(), "no figures at fast_cold"),
+    (lambda data: data["rows"][0].update(vss_drop_5pct_mv="12.5"), "'12.5' is not a number"),
+    (lambda data: data["rows"][1].update(corner="typical"), "given twice"),
+    (lambda data: data.update(floorplan="nowhere.png"), r"nowhere\.png: no such file"),
+    (lambda data: data.pop("cells"), "no 'cells'"),
+])
+def test_garbled_floorplan_record_fails(tmp_path, capsys, change, says):
+    folder = write_records(tmp_path)
+    data = json.loads(json.dumps(SUPPLY_DROP))
+    change(data)
+    (folder / "doc" / "supply_drop.json").write_text(json.dumps(data))
+    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
+
+    refused(folder, capsys, says)
+
+
+def test_unreadable_floorplan_record_fails(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    (folder / "doc" / "supply_drop.json").write_text('{"generator": ')
+
+    refused(folder, capsys, r"supply_drop\.json: ")

@@ -23,7 +23,7 @@ XMT vtail vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3p ad=3p ps=20u pd=20u
 .ends
 """
 # signoff names the project's netlist in its own header line above the netlist's
-MERGED_CELLS = (SINGLE_CELLS.replace("extracted by Magic", "extracted by the project\n* doubler_core, extracted by Magic")
+MERGED_CELLS = (SINGLE_CELLS.replace("extracted by Magic", "extracted by the project\n* doubler_core")
                 .replace("X8 dn g1 vss vss sg13_lv_nmos ad=0.418p pd=2.58u as=0.418p ps=2.58u w=2.2u",
                          "XM1 dn g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=10 as=4.84p ad=4.18p ps=30.8u pd=25.8u"))
 
