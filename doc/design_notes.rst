@@ -608,6 +608,15 @@ replica currents must recharge. It takes 16.0 ns at slow_cold. The 2f amplitude 
 moved 0.105 dB over the last 10 ns of a 32 ns record there, which the settling check
 refuses, so the wake-up bench runs to 40 ns.
 
+en is a CMOS-level input, held to a threshold within 0.3 to 0.7 of vdd (the window of VIL
+and VIH) and to 1 uA of input current by rows of our own. The en_input bench sweeps en from
+vss to vdd through 1 kohm with the tone off, and reads the threshold at the pin where enb,
+the output of the inverter MIP/MIN, crosses vdd/2. With the core extracted and
+replica_bias on its schematic (``signoff sim signoff/doubler.toml en_input --corner
+typical,slow_hot,slow_cold,fast_cold``), en switches at 0.506 to 0.519 of vdd (0.546 V at
+slow_cold to 0.685 V at fast_cold). The pin reaches gates only, so its current is gate
+leakage, at most 0.57 nA (fast_cold). At ff, 1.32 V and 105 C it is 1.27 nA.
+
 Mute stays far from the -40 dBm stretch goal (-21 to -32 dBm at 0 dBm, -11 to -15 dBm
 at +3 dBm). The gates swing 0.7 V past the rails, and M1 and M2 conduct on the peaks
 into dn (outn is the worse port at every corner). A PMOS of 8 um across dp and dn on
