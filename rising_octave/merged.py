@@ -185,7 +185,8 @@ def check_record(data, where):
     cells = record_field(data, "cells", where, MergedError)
     for form in FORMS:
         views = record_field(cells, form, f"{where}: cells", MergedError)
-        if not isinstance(views, dict) or record_field(views, CORE, f"{where}: cells {form}", MergedError) != "extracted":
+        core = record_field(views, CORE, f"{where}: cells {form}", MergedError)
+        if core != "extracted":
             raise MergedError(f"{where}: the {form} form does not simulate {CORE} extracted")
         if any(view not in ("extracted", "schematic") for view in views.values()):
             raise MergedError(f"{where}: cells {form}: a view is neither extracted nor schematic")
