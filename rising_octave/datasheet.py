@@ -287,14 +287,12 @@ class Records:
         run = self.source(bench, corner)
         # Rows with their own parameters (pin=3) add runs at the same corner; the
         # figures here are those of the run at the deck's own settings.
-        directories = run.benches[(bench, corner)]
-        if crossing:
-            chosen = [directory for directory in directories if CROSSING.search(directory.name[len(corner):])]
-            if not chosen:
-                raise DatasheetError(f"{run.folder}: no run of {bench} at {corner} with a supply or temperature "
-                                     "of its own")
-        else:
-            chosen = [directory for directory in directories if directory.name == corner] or directories
+        directories = [directory for directory in run.benches[(bench, corner)]
+                       if bool(CROSSING.search(directory.name[len(corner):])) == crossing]
+        if not directories:
+            raise DatasheetError(f"{run.folder}: no run of {bench} at {corner}"
+                                 + (" with a supply or temperature of its own" if crossing else ""))
+        chosen = [directory for directory in directories if directory.name == corner] or directories
         (directory, *more) = chosen
         if more:
             raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")

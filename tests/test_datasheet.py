@@ -772,3 +772,10 @@ def test_unreadable_floorplan_record_fails(tmp_path, capsys):
     (folder / "doc" / "supply_drop.json").write_text('{"generator": ')
 
     refused(folder, capsys, r"supply_drop\.json: ")
+
+
+def test_hot_run_does_not_stand_in_for_the_corner(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    shutil.rmtree(folder / SIGNOFF / "spec" / "off_current" / "fast_cold")
+
+    refused(folder, capsys, r"no run of off_current at fast_cold;")
