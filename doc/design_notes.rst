@@ -534,7 +534,8 @@ doc/merged.rst.
 - The merged form holds imbalance at every corner and drive: 0.66 dB at worst (fast_cold,
   +3 dBm, outn the larger) against 0.64 dB for single fingers (slow_cold, -3 dBm, outp the
   larger). The schematic's miss comes from the drawn wiring that it lacks, not from the
-  fringe term.
+  fringe term. Run again with M10 and M11 in the core, the worst is 0.65 dB in both
+  forms, at the same places.
 - The merged form has 0.3 to 0.7 dB more gain than the single fingers. The 1.65 dB noted
   in "Transient benches read the gain low at 4 ps steps" was for the core before the
   weaker load.
@@ -571,7 +572,9 @@ drives, on the signed-off form. At typical and 0 dBm, outp moves the imbalance b
 stays within 1 dB up to 25 fF on outp alone (fast_cold, +3 dBm) and 13 fF on outn alone
 (slow_cold, -3 dBm), so the routing budget is 13 fF, or 22 fF at 0 dBm alone
 (doc/routing_budget.rst). The merged form has its worst places at the other sign, and
-from its table and these slopes it would allow about 18 fF (an estimate, not run).
+from its table and these slopes it would allow about 18 fF (an estimate, not run). Run
+again with M10 and M11 in the core, outn reaches 1 dB at 12 fF (slow_cold, -3 dBm), so
+the budget is now 12 fF, with -0.0212 and +0.0267 dB per fF at typical and 0 dBm.
 
 Power-down
 ----------

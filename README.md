@@ -86,13 +86,13 @@ and at +3 dBm at fast_cold (1.49 dB), because the dn padding C10 is sized agains
 extracted core and the schematic carries no estimated wire loads for the core. The
 specification holds imbalance to the extracted core, where it is met at every corner and
 drive. The extracted core with its fingers merged back into multi-finger devices, which
-carries the model's smaller fringe but keeps the drawn wiring, holds it too, at 0.66 dB at
-worst against 0.64 dB for single fingers (doc/merged.rst, made by `make merged`). C10 at
-5.85 um is the best size for the two forms together.
+carries the model's smaller fringe but keeps the drawn wiring, holds it too, at 0.65 dB at
+worst, as do the single fingers (doc/merged.rst, made by `make merged`). C10 at 5.85 um is
+the best size for the two forms together.
 
 Capacitance that the macro's user adds to one output and not the other unbalances it by
 -0.021 dB per fF on outp and +0.027 dB per fF on outn (typical, 0 dBm). Imbalance stays
-within 1 dB at every corner and drive for up to 13 fF on either output alone, which is the
+within 1 dB at every corner and drive for up to 12 fF on either output alone, which is the
 routing budget of the outputs (doc/routing_budget.rst, made by `make routing`).
 
 The function bench ramps the supply and the reference in 5 ns and then measures the 2f
@@ -231,10 +231,10 @@ doubler):
 | `drive-fr` | fr at -3 and +3 dBm, worst of 20 mismatch samples at each corner, into doc/drive_rejection.json (outside CI) |
 | `drive-peaks` | cg's centre tone at +4 and +4.5 dBm at each corner, the peak Vgs, Vgd and Vds of M1 to M8, into doc/drive_peaks.json (outside CI) |
 | `rfmode` | cg and the open-load stability bench with rfmode=1 on every MOS and in the plain form, on the schematic at the four corners, into build/rfmode/table.rst (outside CI) |
-| `merged` | cg at the four corners and three drives on the extracted core with single fingers and with its fingers merged, then regenerates doc/merged.rst |
-| `routing` | cg's centre tone at the four corners and three drives with 20 and 40 fF at outp, then at outn, then regenerates doc/routing_budget.rst |
+| `merged` | cg at the four corners and three drives on the extracted core with single fingers and with its fingers merged, then regenerates doc/merged.json and doc/merged.rst from it |
+| `routing` | cg's centre tone at the four corners and three drives with 20 and 40 fF at outp, then at outn, then regenerates doc/routing_budget.json and doc/routing_budget.rst from it |
 | `cputime` | ngspice CPU seconds by bench, purpose and corner from the logs of the last whole runs of doubler_core, replica_bias and doubler, against the budget, into build/cputime.md |
-| `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs and `make model` |
+| `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs, `make model` and the records in doc/ |
 | `signoff` | `signoff run` of signoff/doubler_core.toml, then of signoff/doubler.toml |
 
 ## Planted faults
