@@ -1051,6 +1051,10 @@ def power_down_section(records):
                      "current are taken over the last 16 periods of a 6 ns run:")
     out += rows_table(["Corner", "Drive (dBm)", "outp (dBm)", "outn (dBm)", "Worse (dBm)", "Supply (uA)",
                        "Netlist", "Run"], table_lines)
+    supply = [line["mute_supply_ua"] for line in mute]
+    out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
+                     f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
+                     "four corners, so the off current holds only while the VCO is stopped.")
     out += mute_text(mute, rows[MUTE_ROW])
     return out
 

@@ -556,6 +556,7 @@ def test_power_down_section_gives_known_figures(tmp_path):
     assert mute[3] == ["slow_hot", "+3", "-17.0", "-10.8", "-10.8", "42.0", "extracted", "R1"]
     words = " ".join(text.split())
     assert "<= 1000 nA into en. All are met." in words
+    assert "the supply draws 0.4 to 42 uA while en is low, against at most 0.035 uA with the tone off" in words
     assert ("The mute stretch row (mute_output, <= -40 dBm) is not met. 8 of 8 figures miss it, the worst being "
             "-21.2 dBm at 0 dBm drive (slow_hot) and -10.8 dBm at +3 dBm drive (slow_hot), and outn is the worse "
             "port everywhere.") in words
