@@ -534,7 +534,8 @@ doc/merged.rst.
 - The merged form holds imbalance at every corner and drive: 0.66 dB at worst (fast_cold,
   +3 dBm, outn the larger) against 0.64 dB for single fingers (slow_cold, -3 dBm, outp the
   larger). The schematic's miss comes from the drawn wiring that it lacks, not from the
-  fringe term.
+  fringe term. Run again with M10 and M11 in the core, the worst is 0.65 dB in both
+  forms, at the same places.
 - The merged form has 0.3 to 0.7 dB more gain than the single fingers. The 1.65 dB noted
   in "Transient benches read the gain low at 4 ps steps" was for the core before the
   weaker load.
@@ -571,7 +572,9 @@ drives, on the signed-off form. At typical and 0 dBm, outp moves the imbalance b
 stays within 1 dB up to 25 fF on outp alone (fast_cold, +3 dBm) and 13 fF on outn alone
 (slow_cold, -3 dBm), so the routing budget is 13 fF, or 22 fF at 0 dBm alone
 (doc/routing_budget.rst). The merged form has its worst places at the other sign, and
-from its table and these slopes it would allow about 18 fF (an estimate, not run).
+from its table and these slopes it would allow about 18 fF (an estimate, not run). Run
+again with M10 and M11 in the core, outn reaches 1 dB at 12 fF (slow_cold, -3 dBm), so
+the budget is now 12 fF, with -0.0212 and +0.0267 dB per fF at typical and 0 dBm.
 
 Power-down
 ----------
@@ -607,6 +610,15 @@ Wake-up is set by the bias capacitors, which the pull-downs have emptied and the
 replica currents must recharge. It takes 16.0 ns at slow_cold. The 2f amplitude still
 moved 0.105 dB over the last 10 ns of a 32 ns record there, which the settling check
 refuses, so the wake-up bench runs to 40 ns.
+
+en is a CMOS-level input, held to a threshold within 0.3 to 0.7 of vdd (the window of VIL
+and VIH) and to 1 uA of input current by rows of our own. The en_input bench sweeps en from
+vss to vdd through 1 kohm with the tone off, and reads the threshold at the pin where enb,
+the output of the inverter MIP/MIN, crosses vdd/2. With the core extracted and
+replica_bias on its schematic (``signoff sim signoff/doubler.toml en_input --corner
+typical,slow_hot,slow_cold,fast_cold``), en switches at 0.506 to 0.519 of vdd (0.546 V at
+slow_cold to 0.685 V at fast_cold). The pin reaches gates only, so its current is gate
+leakage, at most 0.57 nA (fast_cold). At ff, 1.32 V and 105 C it is 1.27 nA.
 
 Mute stays far from the -40 dBm stretch goal (-21 to -32 dBm at 0 dBm, -11 to -15 dBm
 at +3 dBm). The gates swing 0.7 V past the rails, and M1 and M2 conduct on the peaks
