@@ -6,7 +6,7 @@ Vsup vdd 0 {vdd}
 Vdb vdd vddb dc 0
 Vsb vssb 0 dc 0
 Iref vddb iref 50u
-Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd 0 doubler_core
+Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vdd 0 doubler_core
 Xbias iref vddb vbn vbp vbnr vtail vddb vssb replica_bias
 XL1 inp xp coil l=2.0n f0=12.06e9
 XL2 inn xn coil l=2.0n f0=12.06e9

@@ -192,6 +192,21 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def failures(text):
+    """Lines of an ngspice log that void its run. A singular matrix at the operating point
+    that gmin or source stepping then solves is a start-up aid, not a failure."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE):
+            continue
+        if re.search(r"singular matrix", line, re.IGNORECASE) and any(
+                re.search(r"stepping completed", later, re.IGNORECASE) for later in lines[index + 1:index + 6]):
+            continue
+        found.append(line)
+    return found
+
+
 def simulate(folder, name, deck, writes=()):
     folder = Path(folder)
     for stale in writes:
@@ -201,8 +216,7 @@ def simulate(folder, name, deck, writes=()):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
                             timeout=RUN_TIMEOUT_S, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace") if log.is_file() else ""
-    errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)]
+    errors = failures(text)
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"ngspice run '{name}' failed: {detail} (see {log})")

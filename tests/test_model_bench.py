@@ -147,3 +147,17 @@ def test_report_refuses_a_figure_that_is_not_finite():
     record.update(parameters={"kn_a_per_v2": float("nan")}, margin={}, currents_ma={})
     with pytest.raises(model_bench.BenchError, match="not finite"):
         model_bench.report(record)
+
+
+def test_singular_start_solved_by_stepping_is_no_failure():
+    log = "Warning: singular matrix:  check node x.enb\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert model_bench.failures(log) == []
+
+
+def test_singular_matrix_left_unsolved_fails():
+    log = "Warning: singular matrix:  check node x.enb\nError: no convergence\n"
+    assert len(model_bench.failures(log)) == 2
+
+
+def test_timestep_too_small_fails():
+    assert model_bench.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
