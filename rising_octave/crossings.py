@@ -30,7 +30,9 @@ FIGURES = [
 ROW_SETTINGS = {"band", "pin"}
 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic", "layout"}
+# signoff writes "configured" once more than one cell has its layout; the views come from
+# the run's own netlists
+NETLISTS = {"schematic", "layout", "configured"}
 CELL_HEADER = re.compile(r"^\* (?P<name>\w+)(?P<extracted>, extracted by .+)?$")
 DECK_TITLE = re.compile(r"^\* run at (?P<process>tt|ss|ff|sf|fs), (?P<vdd>-?[0-9.]+) V, (?P<temp>-?[0-9.]+) C, "
                         r"res (?P<res>bcs|wcs|typ), cap (?P<cap>bcs|wcs|typ)\b")
@@ -190,7 +192,7 @@ def read_values(folder):
         if None in line or any(line[column] is None for column in VALUES_COLUMNS):
             raise CrossingError(f"{place}: not {len(VALUES_COLUMNS)} columns")
         if line["netlist"] not in NETLISTS:
-            raise CrossingError(f"{place}: netlist '{line['netlist']}' is neither schematic nor layout")
+            raise CrossingError(f"{place}: netlist '{line['netlist']}' is not one that signoff writes")
         entries.append({**line, "value": number(line["value"], place)})
 
     # one place, and the same place with the band and pin of a row's own `at`

@@ -27,7 +27,9 @@ CONFIG = "signoff/doubler.toml"
 CORE_CONFIG = "signoff/doubler_core.toml"
 CORE = "doubler_core"
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic", "layout"}
+# signoff writes "configured" once more than one cell has its layout; the views come from
+# the run's own netlists
+NETLISTS = {"schematic", "layout", "configured"}
 SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
@@ -153,7 +155,7 @@ class Run:
             if None in line or any(line[column] is None for column in VALUES_COLUMNS):
                 raise DatasheetError(f"{place}: not {len(VALUES_COLUMNS)} columns")
             if line["netlist"] not in NETLISTS:
-                raise DatasheetError(f"{place}: netlist '{line['netlist']}' is neither schematic nor layout")
+                raise DatasheetError(f"{place}: netlist '{line['netlist']}' is not one that signoff writes")
             sample = SAMPLE_WHERE.match(line["where"])
             corner = self.corner_of(sample["corner"] if sample else line["where"], place,
                                     line["row"] in self.crossing_rows)

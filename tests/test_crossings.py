@@ -212,7 +212,7 @@ def test_garbled_centre_tone_fails(tmp_path, capsys):
 
 
 def test_unknown_netlist_fails(tmp_path, capsys):
-    refused(tmp_path, write_run(tmp_path / "run", netlist="estimated"), capsys, "neither schematic nor layout")
+    refused(tmp_path, write_run(tmp_path / "run", netlist="estimated"), capsys, "not one that signoff writes")
 
 
 def test_cell_without_view_header_fails(tmp_path, capsys):
