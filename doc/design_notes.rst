@@ -737,3 +737,35 @@ Problems met while drawing replica_bias:
   metal1 and metal2 spacing at L = 0.13 um, so the dummies' gates face the other way.
 - The model bench's idle deck left the new en pin off the doubler instance, so every
   model run failed since the power-down was added. The deck ties en to vdd now.
+
+Both cells extracted
+--------------------
+
+The first whole run with both cells extracted failed and took too long, for three reasons:
+
+- The model bench failed at typical and slow_cold. Its operating points and its reference
+  transient started from a singular matrix on the midpoints of series resistors (a folded
+  feed, a divider unit) and, with KLU, on enb, and the bench refused every log line with
+  "singular" in it. ngspice solved each of these by gmin stepping. The bench's decks now
+  shunt every node with 1e15 ohm, and a singular start that gmin or source stepping then
+  solves no longer voids a run. An unsolved one still does.
+- The ngspice total rose from 1799 to 6894 CPU s, 153 % of the budget. An fr sample took
+  22 CPU s against 7 s before. Circuit equations doubled (962 against 481, with the bias
+  cell's 99 extracted fingers and 35 divider units), but the sparse solver's factor time
+  went from 0.29 to 8.3 s, the fill-in of the extracted cells' coupling capacitance. With
+  `.options klu` on every transient deck the sample takes 12 CPU s, its rejection moves
+  by 0.01 dB and cg at typical is unchanged to four places. The noise deck stays on the
+  sparse solver, because KLU breaks .noise. The whole run then took 4433 CPU s, 99 % of
+  the budget.
+- signoff writes "configured" in the netlist column of its values once more than one cell
+  has its layout, and the crossings table and the datasheet refused it. Both read the
+  views from each run's netlists anyway, so they now take it.
+
+The supply-drop deck instantiated the core without en, which it gained on another
+branch, and failed at every corner until the port was added.
+
+Note that crossings.cell_views reads only the comment line directly above a `.subckt`.
+signoff puts its "extracted by the project" line above a plain cell-name line in the
+netlists of merged/doubler.toml, so cell_views reports the merged core as schematic.
+rising_octave/merged.py reads the whole comment block for its own table, and no other
+record is taken from merged/doubler.toml.

@@ -570,7 +570,7 @@ def frequency_plot(records):
     axes.set_title("Conversion gain at 0 dBm input")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    bottom = footnote(figure, f"Lines: model. Points: transistors with doubler_core extracted, the cg bench's three "
+    bottom = footnote(figure, f"Lines: model. Points: transistors with doubler_core and replica_bias extracted, the cg bench's three "
                               f"tones. Runs {', '.join(sorted(runs))}. Shaded: the 24.0 to 24.25 GHz carrier.")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return png(figure)
@@ -1248,7 +1248,7 @@ def floorplan_section(records, folder):
 
 def curves_section(records):
     out = heading("Curves", "-")
-    out += paragraph("Lines are the model and points the transistors with doubler_core extracted. Each plot names "
+    out += paragraph("Lines are the model and points the transistors with doubler_core and replica_bias extracted. Each plot names "
                      "the runs that made it.")
     captions = {"frequency": "Conversion gain against output frequency at each corner.",
                 "power": f"Conversion gain against input power at {', '.join(records.long)}.",

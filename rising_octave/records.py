@@ -46,7 +46,7 @@ def gain_record(characterisation, corner, points):
             "transistor_pin_dbm": [pin for pin, _ in points],
             "transistor_db": [gain for _, gain in points],
             "transistor_run": f"signoff sim signoff/doubler.toml model --corner {corner} --at pin=P, "
-                              "core extracted, 1 ps reference transient"}
+                              "both cells extracted, 1 ps reference transient"}
 
 
 def rejection_record(characterisation, corner, transistor):
@@ -55,7 +55,7 @@ def rejection_record(characterisation, corner, transistor):
     samples = model.rejection_samples(doubler, nmos, pmos, count=SAMPLES, seed=SEED)
     return {"corner": corner, "model_db": samples.tolist(), "seed": SEED,
             "transistor_db": transistor,
-            "transistor_run": "signoff run signoff/doubler.toml, fr, 20 samples, core extracted"}
+            "transistor_run": "signoff run signoff/doubler.toml, fr, 20 samples, both cells extracted"}
 
 
 def main(argv=None):
