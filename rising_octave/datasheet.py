@@ -1243,7 +1243,15 @@ def floorplan_section(records, folder):
                      f"Made by {data['generator']} from {data['command']}, with {view_text(data['cells'])}.")
     lines = [[corner, f"{found[corner]['vss_drop_5pct_mv']:.1f}", f"{found[corner]['vdd_drop_5pct_mv']:.1f}"]
              for corner in records.corners]
-    return out + rows_table(["Corner", "vss offset for 5 % (mV)", "vdd offset for 5 % (mV)"], lines)
+    out += rows_table(["Corner", "vss offset for 5 % (mV)", "vdd offset for 5 % (mV)"], lines)
+    allowed = min(min(figures.values()) for figures in found.values())
+    return out + paragraph("replica_bias abuts the bottom edge of doubler_core, where the core's vbn, vbp and vbnr "
+                           "buses run, with both cells drawn about the same axis. The replicas that set the core's "
+                           "currents (MNR for M1 and M2, MPR for M3 and M4, MT for M9, MR5 for M5 and M6) sit in "
+                           "the row of replica_bias that faces the core, each with its core device's finger width, "
+                           f"length and orientation. This floorplan allows {allowed:.1f} mV between the cells on "
+                           "either supply, the smallest offset above, which the integrator must hold with the "
+                           "current of both cells flowing.")
 
 
 def curves_section(records):

@@ -104,7 +104,7 @@ for microseconds. The power-down benches take iref from a PMOS mirror whose diod
 has a source of its own, as the chip supplies it, so the pin rises to the rail once
 nothing sinks it. The off current is the macro's supply current plus the current into
 iref, taken 3 us after en falls with the tone off and judged only where it stays within
-10 % of its final value over the last microsecond. It settles in 49 to 101 ns and is
+10 % of its final value over the last microsecond. It settles in 43 to 109 ns and is
 6.5 nA at typical and 0.82 uA at ff, 1.32 V, 105 C.
 
 M10 and M11 are drawn as the outer fingers of the M7/M8 row, in place of its dummies, so
