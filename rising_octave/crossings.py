@@ -175,16 +175,28 @@ def one_file(folder, bench, name, place):
     return path
 
 
-def read_values(folder):
+def values_lines(folder, error=CrossingError):
+    """The path of signoff sim's spec/values.csv in folder and its lines, refusing other columns."""
     path = Path(folder) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames != VALUES_COLUMNS:
-                raise CrossingError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-            lines = list(reader)
-    except OSError as error:
-        raise CrossingError(f"{path}: {error}") from None
+                raise error(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+            return path, list(reader)
+    except OSError as failure:
+        raise error(f"{path}: {failure}") from None
+
+
+def staged(path, text):
+    """Writes text beside path, to be moved into place once every file of a record is written."""
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    return partial, path
+
+
+def read_values(folder):
+    path, lines = values_lines(folder)
 
     entries = []
     for line_number, line in enumerate(lines, 2):

@@ -8,9 +8,9 @@ import re
 import sys
 from pathlib import Path
 
-from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, limit_text, meets,
-                                     number, paragraph, printed_figures, read_json, record_field, run_folder,
-                                     spec_rows, table)
+from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, limit_text, meets, number,
+                                     paragraph, printed_figures, read_json, record_field, run_folder, spec_rows, staged,
+                                     table, values_lines)
 
 COMMAND = "make merged"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
@@ -45,15 +45,7 @@ def place_drive(where, path):
 
 def read_values(folder):
     """{(row, corner, pin): [(value, where)]} from signoff sim's spec/values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != VALUES_COLUMNS:
-                raise MergedError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-            lines = list(reader)
-    except OSError as error:
-        raise MergedError(f"{path}: {error}") from None
+    path, lines = values_lines(folder, MergedError)
     found = {}
     for line_number, line in enumerate(lines, 2):
         where = f"{path}:{line_number}"
@@ -287,11 +279,6 @@ def render(record):
     return "\n".join(out) + "\n"
 
 
-def write(path, text):
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    return partial, path
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.merged")
@@ -317,7 +304,7 @@ def main(argv=None):
         print(f"merged: {error}; no table written", file=sys.stderr)
         return 1
 
-    files = [write(Path(arguments.record), data), write(Path(arguments.output), text)]
+    files = [staged(Path(arguments.record), data), staged(Path(arguments.output), text)]
     for partial, path in files:
         os.replace(partial, path)
     return 0

@@ -1,7 +1,6 @@
 """Routing budget of the outputs: imbalance per fF added at outp or outn, and the fF that keeps it within its limit."""
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -12,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, number, paragraph,
-                                     printed_figures, read_json, record_field, run_folder, spec_rows, table)
+                                     printed_figures, read_json, record_field, run_folder, spec_rows, staged, table,
+                                     values_lines)
 
 COMMAND = "make routing"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
@@ -32,15 +32,7 @@ class RoutingError(CrossingError):
 
 def places(folder):
     """Every place of the cg runs in signoff sim's spec/values.csv, with its settings."""
-    path = Path(folder) / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != VALUES_COLUMNS:
-                raise RoutingError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-            lines = list(reader)
-    except OSError as error:
-        raise RoutingError(f"{path}: {error}") from None
+    path, lines = values_lines(folder, RoutingError)
     found = {}
     for line_number, line in enumerate(lines, 2):
         where = f"{path}:{line_number}"
@@ -300,11 +292,6 @@ def render(result):
     return "\n".join(out) + "\n"
 
 
-def write(path, text):
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    return partial, path
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.routing")
@@ -333,7 +320,7 @@ def main(argv=None):
         print(f"routing: {error}; no budget written", file=sys.stderr)
         return 1
 
-    files = [write(Path(arguments.record), data), write(Path(arguments.output), text)]
+    files = [staged(Path(arguments.record), data), staged(Path(arguments.output), text)]
     for partial, path in files:
         os.replace(partial, path)
     return 0
