@@ -29,7 +29,7 @@ $(VENV)/installed: requirements.txt
 
 # whole doubler at the typical corner, every bench once, no mismatch
 typical: netlist venv layout
-	signoff sim $(SIGNOFF_CONFIG) function cg fr rl kick noise stability --corner typical --samples 0
+	signoff sim $(SIGNOFF_CONFIG) function cg fr rl kick noise stability off_current wake_up mute en_input --corner typical --samples 0
 
 # one tone at FIN and one power
 cg: netlist venv layout
