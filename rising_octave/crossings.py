@@ -188,11 +188,15 @@ def values_lines(folder, error=CrossingError):
         raise error(f"{path}: {failure}") from None
 
 
-def staged(path, text):
-    """Writes text beside path, to be moved into place once every file of a record is written."""
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    return partial, path
+def write_together(texts):
+    """Writes {path: text}, each beside its path first, and moves them into place only once all are written."""
+    partials = []
+    for path, text in texts.items():
+        partial = Path(path).with_name(Path(path).name + ".partial")
+        partial.write_text(text)
+        partials.append((partial, path))
+    for partial, path in partials:
+        os.replace(partial, path)
 
 
 def read_values(folder):

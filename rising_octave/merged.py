@@ -3,14 +3,13 @@
 import argparse
 import csv
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
 from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, limit_text, meets, number,
-                                     paragraph, printed_figures, read_json, record_field, run_folder, spec_rows, staged,
-                                     table, values_lines)
+                                     paragraph, printed_figures, read_json, record_field, run_folder, spec_rows, table,
+                                     values_lines, write_together)
 
 COMMAND = "make merged"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
@@ -304,9 +303,7 @@ def main(argv=None):
         print(f"merged: {error}; no table written", file=sys.stderr)
         return 1
 
-    files = [staged(Path(arguments.record), data), staged(Path(arguments.output), text)]
-    for partial, path in files:
-        os.replace(partial, path)
+    write_together({arguments.record: data, arguments.output: text})
     return 0
 
 

@@ -153,20 +153,24 @@ def settling_time(time, signal, tone, start, periods=PERIODS):
 
 # benches
 
+def gain_after_ramp(record, ramp):
+    """The 2f gain at the end of the record, and the ns the 2f amplitude took to settle after the ramp."""
+    diff = record.vector("v(outp)") - record.vector("v(outn)")
+    start = ramp_end(record.time, record.vector(ramp))
+    return (conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
+            settling_time(record.time, diff, record.tone, start) * 1e9)
+
+
 def function_bench(records):
     (record,) = records
-    diff = record.vector("v(outp)") - record.vector("v(outn)")
-    start = ramp_end(record.time, record.vector(SUPPLY_V))
-    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
-            "settle_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
+    gain, settle = gain_after_ramp(record, SUPPLY_V)
+    return {"cg_db": gain, "settle_ns": settle}
 
 
 def wake_up_bench(records):
     (record,) = records
-    diff = record.vector("v(outp)") - record.vector("v(outn)")
-    start = ramp_end(record.time, record.vector(ENABLE))
-    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
-            "wake_ns": settling_time(record.time, diff, record.tone, start) * 1e9}
+    gain, wake = gain_after_ramp(record, ENABLE)
+    return {"cg_db": gain, "wake_ns": wake}
 
 
 def mute_bench(records):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave.crossings import (VALUES_COLUMNS, CrossingError, cell_views, json_number, number, paragraph,
-                                     printed_figures, read_json, record_field, run_folder, spec_rows, staged, table,
-                                     values_lines)
+                                     printed_figures, read_json, record_field, run_folder, spec_rows, table,
+                                     values_lines, write_together)
 
 COMMAND = "make routing"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
@@ -93,13 +92,18 @@ def sweep(found, output):
         added, other = (cextp, cextn) if output == "outp" else (cextn, cextp)
         if other == 0:
             curves.setdefault((corner, pin), {})[added] = value
-    for corner in CORNERS:
-        for pin in DRIVES:
+    complete(curves, output, CORNERS, DRIVES, "runs")
+    return {key: sorted(points.items()) for key, points in curves.items() if key[0] in CORNERS and key[1] in DRIVES}
+
+
+def complete(curves, where, corners, pins, kind):
+    """Refuses a curve without a point at 0 fF and one with added capacitance."""
+    for corner in corners:
+        for pin in pins:
             points = curves.get((corner, pin), {})
             if 0 not in points or len(points) < 2:
-                raise RoutingError(f"{output}: {corner} at {pin:+g} dBm needs a run without added capacitance "
+                raise RoutingError(f"{where} at {corner}, {pin:+g} dBm needs {kind} without added capacitance "
                                    f"and at least one with, found {sorted(points)} fF")
-    return {key: sorted(points.items()) for key, points in curves.items() if key[0] in CORNERS and key[1] in DRIVES}
 
 
 def slope(points):
@@ -198,12 +202,7 @@ def check_record(data, where):
             raise RoutingError(f"{place}: {output} at {corner}, {pin:+g} dBm and {added:g} fF given twice")
         curve[added] = value
     for output, found in curves.items():
-        for corner in corners:
-            for pin in pins:
-                points = found.get((corner, pin), {})
-                if 0 not in points or len(points) < 2:
-                    raise RoutingError(f"{where}: {output} at {corner}, {pin:+g} dBm needs a point without added "
-                                       f"capacitance and at least one with, found {sorted(points)} fF")
+        complete(found, f"{where}: {output}", corners, pins, "a point")
         found.update({key: sorted(points.items()) for key, points in found.items()})
     for corner in corners:
         for pin in pins:
@@ -320,9 +319,7 @@ def main(argv=None):
         print(f"routing: {error}; no budget written", file=sys.stderr)
         return 1
 
-    files = [staged(Path(arguments.record), data), staged(Path(arguments.output), text)]
-    for partial, path in files:
-        os.replace(partial, path)
+    write_together({arguments.record: data, arguments.output: text})
     return 0
 
 
