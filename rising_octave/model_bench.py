@@ -65,8 +65,7 @@ def top_level():
 
 # With both cells extracted, the operating points started from a singular matrix on the
 # midpoints of series resistors (a folded feed, a divider unit). A 1e15 ohm shunt on every
-# node avoids that, and left all 34 figures at fast_cold unchanged. The transient deck
-# takes the same shunt.
+# node avoids that, and left all 34 figures at fast_cold unchanged.
 def preamble(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n.options rshunt=1e15\n"
 
@@ -175,7 +174,7 @@ def transient_deck(header, netlist, pin_dbm):
     rest, changed = re.subn(r"(\.param pin=)\S+(.*?)band=\S+", rf"\g<1>{pin_dbm:g}\g<2>band=0", rest, count=1)
     if changed != 1:
         raise BenchError("benches/cg.sp has no '.param pin=... band=...' line to set")
-    return f"{title}\n.include {header}\n.include {netlist}\n.options rshunt=1e15\n{rest}"
+    return preamble(title, header, netlist) + rest
 
 
 # RUNS
