@@ -23,13 +23,13 @@ Vband bmark 0 {band}
 * Steps stay at or below 1 ps, because gear at 4 ps damps the 12 GHz input resonance
 * and reads the gain about 0.4 dB low.
 .control
-save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
+save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xmacro.xcore.g1) v(xdut.xmacro.xcore.g2) v(xdut.xmacro.xcore.g3) v(xdut.xmacro.xcore.g4) v(xdut.xmacro.xcore.g5) v(xdut.xmacro.xcore.g6) v(xdut.xmacro.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
 foreach index 1 2 3
   if band_edges > 0 | $index = 2
     alterparam tone = $index
     reset
     tran 1p 3.4n 0 1p
-    write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
+    write cg_{$index}.raw v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn) v(xdut.xmacro.xcore.g1) v(xdut.xmacro.xcore.g2) v(xdut.xmacro.xcore.g3) v(xdut.xmacro.xcore.g4) v(xdut.xmacro.xcore.g5) v(xdut.xmacro.xcore.g6) v(xdut.xmacro.xcore.tail) v(vdd) v(vsup) i(vsup) l.xdut.xl3.l1#branch v(fmark) v(pmark) v(bmark)
   end
 end
 shell sh $ROOT/benches/cpu_time.sh

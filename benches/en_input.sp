@@ -10,10 +10,10 @@ Ven ensrc 0 dc 0
 .csparam supply={vdd}
 .control
 set num_threads=1
-save v(en) v(xdut.xbias.enb) i(ven)
+save v(en) v(xdut.xmacro.xbias.enb) i(ven)
 dc ven 0 $&supply 2m
 let half = supply / 2
-meas dc en_threshold_v find v(en) when v(xdut.xbias.enb)=half
+meas dc en_threshold_v find v(en) when v(xdut.xmacro.xbias.enb)=half
 let en_threshold = en_threshold_v / supply
 let input_na = vecmax(abs(i(ven))) * 1e9
 echo "en_threshold = $&en_threshold"

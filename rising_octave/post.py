@@ -29,17 +29,17 @@ BAND = "v(bmark)"
 SUPPLY_V, SUPPLY_I, TANK_I = "v(vsup)", "i(vsup)", "i(l.xdut.xl3.l1)"
 ENABLE, REFERENCE_I = "v(ensrc)", "i(viref)"
 DRAIN_P, DRAIN_N = "v(xdut.dp)", "v(xdut.dn)"
-CORE_SUPPLY, TAIL = "v(vdd)", "v(xdut.xcore.tail)"
+CORE_SUPPLY, TAIL = "v(vdd)", "v(xdut.xmacro.xcore.tail)"
 
 # gate, drain and source of each core device, None for vss; the extracted netlist
 # renumbers the devices, so they are reached through the nets that keep their names
 DEVICES = {
-    "m1": ("v(xdut.xcore.g1)", DRAIN_N, None),
-    "m2": ("v(xdut.xcore.g2)", DRAIN_N, None),
-    "m3": ("v(xdut.xcore.g3)", DRAIN_P, CORE_SUPPLY),
-    "m4": ("v(xdut.xcore.g4)", DRAIN_P, CORE_SUPPLY),
-    "m5": ("v(xdut.xcore.g5)", DRAIN_P, TAIL),
-    "m6": ("v(xdut.xcore.g6)", DRAIN_N, TAIL),
+    "m1": ("v(xdut.xmacro.xcore.g1)", DRAIN_N, None),
+    "m2": ("v(xdut.xmacro.xcore.g2)", DRAIN_N, None),
+    "m3": ("v(xdut.xmacro.xcore.g3)", DRAIN_P, CORE_SUPPLY),
+    "m4": ("v(xdut.xmacro.xcore.g4)", DRAIN_P, CORE_SUPPLY),
+    "m5": ("v(xdut.xmacro.xcore.g5)", DRAIN_P, TAIL),
+    "m6": ("v(xdut.xmacro.xcore.g6)", DRAIN_N, TAIL),
     "m7": (DRAIN_N, DRAIN_P, CORE_SUPPLY),
     "m8": (DRAIN_P, DRAIN_N, CORE_SUPPLY),
 }

@@ -168,10 +168,10 @@ SUPPLY = {"v(vsup)": [1.2, 0], "i(vsup)": [-4e-3, -1e-3], "i(l.xdut.xl3.l1)": [3
 SUPPLY_FIGURES = {"pdc_mw": 4.8, "in_minus_ip_ma": -2.0, "dp_minus_dn_mv": 20.0}
 
 # core nets, fundamental in phase with dp (0.62 + 0.1 cos) and against dn (0.60 - 0.1 cos)
-CORE_NETS = {"v(vdd)": [1.2, 0], "v(xdut.xcore.tail)": [0.3, 0],
-             "v(xdut.xcore.g1)": [0.40, 0.5], "v(xdut.xcore.g2)": [0.40, -0.5],
-             "v(xdut.xcore.g3)": [0.70, 0.5], "v(xdut.xcore.g4)": [0.70, -0.5],
-             "v(xdut.xcore.g5)": [0.55, 0.2], "v(xdut.xcore.g6)": [0.55, -0.2]}
+CORE_NETS = {"v(vdd)": [1.2, 0], "v(xdut.xmacro.xcore.tail)": [0.3, 0],
+             "v(xdut.xmacro.xcore.g1)": [0.40, 0.5], "v(xdut.xmacro.xcore.g2)": [0.40, -0.5],
+             "v(xdut.xmacro.xcore.g3)": [0.70, 0.5], "v(xdut.xmacro.xcore.g4)": [0.70, -0.5],
+             "v(xdut.xmacro.xcore.g5)": [0.55, 0.2], "v(xdut.xmacro.xcore.g6)": [0.55, -0.2]}
 
 # M1: g1 = 0.40 + 0.5 cos to vss, and g1 - dn = -0.20 + 0.6 cos
 # M3: g3 - vdd = -0.50 + 0.5 cos, and g3 - dp = 0.08 + 0.4 cos
@@ -264,7 +264,7 @@ def test_cg_device_peaks_ignore_the_start(tmp_path, capsys):
     path = tmp_path / "cg_2.raw"
     plots = rawfile.read(path)
     vectors = plots[0].vectors
-    vectors["v(xdut.xcore.g1)"] = np.where(vectors["time"] < 2 / CENTRE, 1.5, vectors["v(xdut.xcore.g1)"])
+    vectors["v(xdut.xmacro.xcore.g1)"] = np.where(vectors["time"] < 2 / CENTRE, 1.5, vectors["v(xdut.xmacro.xcore.g1)"])
     rawfile.write(path, plots)
 
     status, figures, _ = run("cg", tmp_path, capsys)
@@ -294,7 +294,7 @@ def test_cg_worst_drain_source_peak(tmp_path, capsys, net, worst_device):
     assert others and max(others) < 0.99
 
 
-@pytest.mark.parametrize("net", ["v(xdut.xcore.tail)", "v(vdd)", "v(xdut.xcore.g4)"])
+@pytest.mark.parametrize("net", ["v(xdut.xmacro.xcore.tail)", "v(vdd)", "v(xdut.xmacro.xcore.g4)"])
 def test_cg_without_core_net_fails(tmp_path, capsys, net):
     write_cg(tmp_path, band=0)
     plots = rawfile.read(tmp_path / "cg_2.raw")

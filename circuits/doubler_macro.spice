@@ -1,0 +1,8 @@
+* rising-octave doubler macro: doubler_core and replica_bias joined, the coils outside
+.include doubler_core.spice
+.include replica_bias.spice
+
+.subckt doubler_macro xp xn dp dn outp outn iref en vdd vss
+Xcore xp xn dp dn outp outn vbn vbp vbnr vtail en vdd vss doubler_core
+Xbias iref en vbn vbp vbnr vtail vdd vss replica_bias
+.ends doubler_macro
