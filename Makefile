@@ -5,8 +5,9 @@ CORNER ?= typical
 PIN ?= 0
 FIN ?= 12.06e9
 SEED ?= 1
+comma = ,
 
-.PHONY: all netlist venv typical cg fr datasheet cputime test pytest signoff clean
+.PHONY: all netlist venv typical cg fr rejection-groups datasheet cputime test pytest signoff clean
 
 all: netlist venv layout
 
@@ -38,6 +39,22 @@ cg: netlist venv layout
 # two mismatch samples from the draw SEED
 fr: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
+
+# Rejection of one mismatch sample of the sign-off's fr row with the mismatch left on one
+# device group at a time, at each of GROUP_CORNERS. signoff sim numbers samples from 1 with
+# --seed 0, as the whole run does, and runs every sample up to GROUP_SAMPLE.
+GROUP_SAMPLE ?= 17
+GROUP_CORNERS ?= typical fast_cold
+GROUP_OUT = build/rejection_groups
+
+rejection-groups: netlist venv layout
+	rm -rf $(GROUP_OUT)
+	signoff sim $(SIGNOFF_CONFIG) fr --corner $(subst $(eval) ,$(comma),$(GROUP_CORNERS)) --samples $(GROUP_SAMPLE) \
+	    --seed 0 -j 2 --out $(GROUP_OUT)/samples || [ $$? -eq 1 ]
+	for corner in $(GROUP_CORNERS); do \
+	  benches/rejection_groups.sh $(GROUP_OUT)/samples/spec/fr/$${corner}_sample_$(GROUP_SAMPLE) $(GROUP_OUT)/$$corner \
+	    > $(GROUP_OUT)/$$corner.txt || exit 1; \
+	done
 
 # doc/datasheet.rst and its plots, from the whole sign-off runs of both configurations, the
 # long records of make model at LONG_CORNERS and the runs of make rfmode. Folders of
