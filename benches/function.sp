@@ -13,10 +13,12 @@ Iref vsup iref pwl(0 0 5n 50u)
 
 * The post script times the settling of the 2f amplitude from the end of the ramp
 * and takes the gain from the last 16 periods, so the run must go on for at least
-* 10 ns after the bias has settled.
+* 10 ns after the bias has settled. slow_cold settles last (12.3 ns after the ramp) and
+* drifts too much if the run stops at 30 ns, so it runs to 34 ns; against 36 ns the
+* figures move by 0.02 ns and 0.002 dB at most.
 .control
 save v(outp) v(outn) v(vsup)
-tran 1p 36n 0 1p
+tran 1p 34n 0 1p
 write function.raw v(outp) v(outn) v(vsup)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
