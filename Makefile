@@ -17,6 +17,7 @@ include Makefile.model
 include Makefile.rfmode
 include Makefile.drive
 include Makefile.merged
+include Makefile.coils
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.
