@@ -1,13 +1,15 @@
 Supply drop: core currents against an offset between the supplies of replica_bias and doubler_core
 .include ../circuits/doubler.spice
 
-* core on the reference supplies, bias cell on its own, offset by Vsb and Vdb
+* core on the reference supplies, bias cell on its own, offset by Vsb and Vdb; the
+* replicas' own source returns follow the bias cell, so the offset is the one between
+* each replica and its core device
 Vsup vdd 0 {vdd}
 Vdb vdd vddb dc 0
 Vsb vssb 0 dc 0
 Iref vddb iref 50u
 Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vdd 0 doubler_core
-Xbias iref vddb vbn vbp vbnr vtail vddb vssb replica_bias
+Xbias iref vddb vbn vbp vbnr vtail vddb vssb vssb vddb vssb replica_bias
 XL1 inp xp coil l=2.0n f0=12.06e9
 XL2 inn xn coil l=2.0n f0=12.06e9
 XL3 dp dn coil l=0.5n f0=24.12e9

@@ -12,6 +12,9 @@ C {opin.sym} -1100 -320 0 0 {name=p4 lab=vbnr}
 C {opin.sym} -1100 -280 0 0 {name=p5 lab=vtail}
 C {iopin.sym} -1100 -240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -1100 -200 0 0 {name=p7 lab=vss}
+C {iopin.sym} -1100 -160 0 0 {name=p9 lab=vss_m1}
+C {iopin.sym} -1100 -120 0 0 {name=p10 lab=vdd_m3}
+C {iopin.sym} -1100 -80 0 0 {name=p11 lab=vss_m9}
 T {reference diode and mirrors
 L 0.5 um against drain-voltage error} -940 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 200 0 0 {name=MN1
@@ -252,7 +255,7 @@ C {lab_pin.sym} -480 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 170 0 1 {name=l17 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} -520 200 0 0 {name=l18 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} -480 230 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 230 0 1 {name=l19 sig_type=std_logic lab=vss_m9}
 C {lab_pin.sym} -480 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 170 0 1 {name=l21 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} -380 230 0 1 {name=l22 sig_type=std_logic lab=vss}
@@ -262,7 +265,7 @@ C {lab_pin.sym} -200 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -200 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 170 0 1 {name=l27 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -240 200 0 0 {name=l28 sig_type=std_logic lab=gn}
-C {lab_pin.sym} -200 230 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 230 0 1 {name=l29 sig_type=std_logic lab=vss_m1}
 C {lab_pin.sym} -200 200 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 30 0 1 {name=l31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -100 90 0 1 {name=l32 sig_type=std_logic lab=vbn}
@@ -276,7 +279,7 @@ C {lab_pin.sym} 200 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -170 0 1 {name=l41 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 160 -200 0 0 {name=l42 sig_type=std_logic lab=gq}
-C {lab_pin.sym} 200 -230 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -230 0 1 {name=l43 sig_type=std_logic lab=vdd_m3}
 C {lab_pin.sym} 200 -200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -230 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -170 0 1 {name=l46 sig_type=std_logic lab=rp1_1}

@@ -1,19 +1,19 @@
 * generated from replica_bias.sch by make netlist
-.subckt replica_bias iref en vbn vbp vbnr vtail vdd vss
-*.PININFO iref:I en:I vbn:O vbp:O vbnr:O vtail:O vdd:B vss:B
+.subckt replica_bias iref en vbn vbp vbnr vtail vdd vss vss_m1 vdd_m3 vss_m9
+*.PININFO iref:I en:I vbn:O vbp:O vbnr:O vtail:O vdd:B vss:B vss_m1:B vdd_m3:B vss_m9:B
 XMN1 ir ir vss vss sg13_lv_nmos w=4.4u l=0.5u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u
 XMN2 gp ir vss vss sg13_lv_nmos w=4.4u l=0.5u ng=4 as=1.166p ad=0.836p ps=8.72u pd=5.92u
 XMP1 gp gp vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u
 XMP2 vtail gp vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u
-XMT vtail vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
+XMT vtail vtail vss_m9 vss sg13_lv_nmos w=15u l=0.5u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
 XCBT vtail vss cap_cmim w=15u l=15u
 XMP4 gn gp vdd vdd sg13_lv_pmos w=13.2u l=0.5u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
-XMNR gn gn vss vss sg13_lv_nmos w=30.8u l=0.13u ng=14 as=6.512p ad=5.852p ps=41.12u pd=36.12u
+XMNR gn gn vss_m1 vss sg13_lv_nmos w=30.8u l=0.13u ng=14 as=6.512p ad=5.852p ps=41.12u pd=36.12u
 XRN1 gn vbn vss rppd w=0.5u l=3u b=0
 XRN2_1 vbn rn2_1 vss rppd w=0.5u l=3u b=0
 XCBN vbn vss cap_cmim w=8u l=8u
 XMN3 gq ir vss vss sg13_lv_nmos w=6.6u l=0.5u ng=6 as=1.584p ad=1.254p ps=11.68u pd=8.88u
-XMPR gq gq vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
+XMPR gq gq vdd_m3 vdd sg13_lv_pmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u
 XRP1_1 vdd rp1_1 vss rppd w=0.5u l=2.3u b=0
 XRP2 vbp gq vss rppd w=0.5u l=2.3u b=0
 XCBP vdd vbp cap_cmim w=8u l=8u

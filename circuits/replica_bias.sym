@@ -35,5 +35,14 @@ T {vdd} 5 -95 0 0 0.2 0.2 {}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 L 7 0 100 0 120 {}
 T {vss} 5 83 0 0 0.2 0.2 {}
+B 5 137.5 77.5 142.5 82.5 {name=vss_m1 dir=inout}
+L 7 120 80 140 80 {}
+T {vss_m1} 115 74 0 1 0.2 0.2 {}
+B 5 -142.5 -82.5 -137.5 -77.5 {name=vdd_m3 dir=inout}
+L 7 -140 -80 -120 -80 {}
+T {vdd_m3} -115 -86 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=vss_m9 dir=inout}
+L 7 -140 80 -120 80 {}
+T {vss_m9} -115 74 0 0 0.2 0.2 {}
 T {@symname} -80 -6 0 0 0.3 0.3 {}
 T {@name} -120 -125 0 0 0.2 0.2 {}

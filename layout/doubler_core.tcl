@@ -128,6 +128,63 @@ set edges [join $spans]
 rect m4 -0.4 [expr {[tcl::mathfunc::min {*}$edges]-0.05}] 0.4 [expr {[tcl::mathfunc::max {*}$edges]+0.05}]
 foreach span $spans {tie 0 $span}
 
+# SUPPLY STRAPS
+# M1 and M2 return through a TopMetal2 plate over the rows, and the PMOS rows take
+# vdd from a TopMetal1 plate whose legs join the top plate of C9. The source band of
+# each heavy row meets wide metal4 pads through via3 arrays along the band, and the
+# pads rise through via4 and TopVia1 arrays to the top metals. The M9 rows carry
+# the tail alone and keep their vss verticals.
+proc pads {key net spans {above 0.0}} {
+    lassign [band $key $net] low high
+    foreach span $spans {
+        lassign $span x1 x2
+        rect m4 $x1 [expr {$low-0.1}] $x2 [expr {$high+0.1+$above}]
+        via 3 [expr {($x1+$x2)/2.0}] [expr {($low+$high)/2.0}] [expr {($x2-$x1)/2.0-0.05}] [expr {($high-$low)/2.0}]
+    }
+}
+proc array4 {x1 y1 x2 y2} {
+    via 4 [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {($x2-$x1)/2.0-0.05}] [expr {($y2-$y1)/2.0-0.05}]
+}
+set sides {{-6.8 -3.62} {3.62 6.8}}
+
+# vss of M1 and M2, either side of the dp and dn trunks, with the return of MNR beside them
+lassign [band M1 vss] low high
+pads M1 vss [list {*}$sides {-2.38 0.58}] 0.6
+foreach span [list {*}$sides {-2.38 0.58}] {array4 [lindex $span 0] [expr {$low-0.1}] [lindex $span 1] [expr {$high+0.7}]}
+set m1y [expr {($low + $high) / 2.0 + 0.3}]
+rect m5 -6.8 [expr {$m1y-1.3}] 6.8 [expr {$m1y+1.4}]
+via 5 0 $m1y 6.4 1.1
+rect m6 -7.0 [expr {$m1y-1.6}] 7.0 [expr {$m1y+1.8}]
+via 6 0 $m1y 6.5 1.0
+rect m7 -8.0 -30.0 8.0 [expr {$m1y+1.8}]
+
+# vdd of the PMOS rows, one metal4 bar a side from the M3 band to the M7 band
+set bars {{-5.78 -3.62} {3.62 5.78}}
+pads M3 vdd $bars
+pads M7 vdd $bars
+set low [expr {[lindex [band M3 vdd] 0] - 0.1}]
+set high [expr {[lindex [band M7 vdd] 1] + 0.1}]
+foreach span $bars {
+    lassign $span x1 x2
+    rect m4 $x1 $low $x2 $high
+    array4 $x1 $low $x2 $high
+}
+rect m5 -5.78 $low 5.78 $high
+via 5 0 [expr {($low+$high)/2.0}] 5.4 [expr {($high-$low)/2.0-0.2}]
+rect m6 -7.0 -1.8 7.0 5.6
+foreach side {-1 1} {rect m6 [expr {$side*3.8}] [expr {$c9top+2.0}] [expr {$side*5.7}] -1.8}
+
+# REPLICA RETURNS
+# The source lines of MNR, MPR and MT from replica_bias land here, each on the band
+# of the device it copies, on a via3 array that carries no core current. The macro
+# brings each line up its own metal4 column: x 0.9 to 2.1 for MNR, -2.1 to -0.9 for
+# MPR and 7.2 to 8.4 for MT.
+pads M1 vss {{0.8 2.38}}
+pads M3 vdd {{-2.38 -0.62}}
+lassign [band M9.1 vss] low high
+rect m3 7.0 [expr {$low-0.05}] 8.45 [expr {$high+0.05}]
+pads M9.1 vss {{7.3 8.3}}
+
 # SUPPLY DECOUPLING
 cap C9 0 [expr {$c9top - [half C9 l]}]
 set c9stack [expr {$c9top + 1.5}]

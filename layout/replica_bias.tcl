@@ -299,11 +299,12 @@ set clashes {}
 # REPLICAS OF THE CORE DEVICES
 # Each keeps its core device's finger width, length, orientation and dummies
 # (none for MT, as M9 has none). Gates face the channel and dummies the core.
-set dummy [list d {drain vss side top}]
-shifted MNR nmos vss d[string repeat A 14]d [list A {drain gn side bottom} {*}$dummy] {gn vss} 50
-shifted MT nmos vss [string repeat A 6] {A {drain vtail side bottom}} {vtail vss} 100
+# Their sources are nets of their own (vss_m1, vss_m9, vdd_m3), which the macro
+# returns to the source band of the core device each one copies.
+shifted MNR nmos vss_m1 d[string repeat A 14]d {A {drain gn side bottom} d {drain vss_m1 side top}} {gn vss_m1} 50
+shifted MT nmos vss_m9 [string repeat A 6] {A {drain vtail side bottom}} {vtail vss_m9} 100
 shifted MR5 nmos nr d[string repeat A 4]d {A {drain vbnr side bottom} d {drain nr side top}} {vbnr nr} 75
-shifted MPR pmos vdd d[string repeat A 8]d {A {drain gq side bottom} d {drain vdd side top}} {vdd gq} 50
+shifted MPR pmos vdd_m3 d[string repeat A 8]d {A {drain gq side bottom} d {drain vdd_m3 side top}} {vdd_m3 gq} 50
 
 # COMMON-CENTROID MIRRORS
 # Pattern letters stand for drain-sharing finger pairs, mirrored about the
@@ -314,6 +315,7 @@ proc pairs {letters} {
     foreach c [split $letters ""] {append out $c$c}
     return ${out}d
 }
+set dummy [list d {drain vss side top}]
 shifted MN nmos vss [pairs CABDCDBAC] \
     [list A {drain ir side bottom} B {drain gp side bottom} C {drain gq side bottom} D {drain gs side bottom} {*}$dummy] {vss} 60 {ir gp gq gs}
 shifted MPG pmos vdd [pairs CABCBAC] \
@@ -338,7 +340,7 @@ tap p [xof MN -9.0] [xof MN 8.5] [expr {$ym-1.6}]
 # ROW PINS
 # offsets along each row of the risers from its bands (band) and gate strap (gate)
 foreach {key net offset} {
-    MNR gn -3.0 MNR vss 2.4 MT vtail -1.2 MT vss 1.2 MR5 vbnr -1.0 MR5 nr 1.0 MPR vdd -1.2 MPR gq 1.2
+    MNR gn -3.0 MT vtail -1.2 MR5 vbnr -1.0 MR5 nr 1.0 MPR gq 1.2
     MN ir -7.5 MN gp -4.5 MN gq -1.5 MN gs 1.5 MN vss 4.5 MPG gp -5.0 MPG vtail -2.0 MPG gn 1.0 MPG vdd 4.0
     MPS gs -2.0 MPS vbnr 0.0 MPS vdd 2.0
 } {
@@ -351,6 +353,17 @@ foreach {key owner net offset} {MNR A gn 0.8 MT A vtail 0.0 MR5 A vbnr 0.0 MPR A
 }
 wire vdd 1 [xof MPG -6.5] [expr {$ym-2.9}]
 wire vss 1 [xof MN -8.5] [expr {$ym-1.6}]
+
+# REPLICA SOURCE RETURNS
+# Each replica's source band rises to the top edge on a metal4 line 1 um wide, over
+# a via3 array along the band, and carries that replica's current alone.
+foreach {key net offset width} {MNR vss_m1 2.4 2.0 MT vss_m9 1.2 1.8 MPR vdd_m3 -1.2 2.0} {
+    set x [xof $key $offset]
+    lassign [band $key $net] low high
+    via 3 $x [expr {($low + $high) / 2.0}] [expr {$width / 2.0}] [expr {($high - $low) / 2.0}]
+    claim $net [expr {$x-0.5}] [expr {$low-0.05}] [expr {$x+0.5}] 0.2
+    pin $net m4 $x -0.3
+}
 
 # POWER-DOWN SWITCHES
 # Pull-ups and pull-downs take their sources from one tap strip each. The

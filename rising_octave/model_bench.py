@@ -146,7 +146,7 @@ def held_deck(header, netlist, drains, tail_voltage):
             f"XL1 inp xp coil l={xl['XL1'][0]:.6g} f0={xl['XL1'][1]:.6g}",
             f"XL2 inn xn coil l={xl['XL2'][0]:.6g} f0={xl['XL2'][1]:.6g}",
             "Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vdd 0 doubler_core",
-            "Xbias iref vdd vbn_bias vbp_bias vbnr vtail_bias vdd 0 replica_bias",
+            "Xbias iref vdd vbn_bias vbp_bias vbnr vtail_bias vdd 0 0 vdd 0 replica_bias",
             "Vgn vbn vbn_bias dc 0", "Vgp vbp vbp_bias dc 0", "Vtl vtail vtail_bias dc 0",
             f"Vhp dp 0 dc {drains[0]:.6g} ac 0", f"Vhn dn 0 dc {drains[1]:.6g} ac 0",
             "Rlp outp 0 50", "Rln outn 0 50", supply(),

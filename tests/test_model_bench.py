@@ -161,3 +161,12 @@ def test_singular_matrix_left_unsolved_fails():
 
 def test_timestep_too_small_fails():
     assert model_bench.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+def test_held_deck_wires_every_port_of_both_cells(tmp_path):
+    deck = model_bench.held_deck(tmp_path / "header.spice", tmp_path / "cells.spice", (0.6, 0.6), 0.3)
+    for cell in ("doubler_core", "replica_bias"):
+        netlist = (model_bench.ROOT / "circuits" / f"{cell}.spice").read_text()
+        ports = next(line.split()[2:] for line in netlist.splitlines() if line.startswith(f".subckt {cell} "))
+        instance = next(line.split() for line in deck.splitlines() if line.endswith(f" {cell}"))
+        assert len(instance) - 2 == len(ports), cell
