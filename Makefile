@@ -52,9 +52,9 @@ datasheet: venv
 	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
 
 # CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of the
-# three configurations, against the budget for all three together
+# four configurations, against the budget for all of them together
 CPU_BUDGET_S = 4500
-CPU_CONFIGURATIONS = doubler_core replica_bias doubler
+CPU_CONFIGURATIONS = doubler_core replica_bias doubler_macro doubler
 
 cputime: venv
 	$(PYTHON) -m rising_octave.cputime $(addprefix build/signoff/,$(CPU_CONFIGURATIONS)) \
@@ -63,10 +63,11 @@ cputime: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# each drawn cell alone, then the whole doubler with both cells extracted
-signoff: netlist venv layout
+# each drawn cell alone, the joined macro, then the whole doubler with both cells extracted
+signoff: netlist venv layout lef
 	signoff run signoff/doubler_core.toml
 	signoff run signoff/replica_bias.toml
+	signoff run signoff/doubler_macro.toml
 	signoff run $(SIGNOFF_CONFIG)
 
 test: pytest signoff

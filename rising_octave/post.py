@@ -226,7 +226,8 @@ def cg_files(folder):
     return ["cg_1.raw", "cg_2.raw", "cg_3.raw"]
 
 
-def cg_bench(records):
+def cg_pin_figures(records):
+    """The cg figures that need the doubler's pins alone, as a flat extraction of the macro keeps them."""
     gains, imbalances, ratios = {}, {}, {}
     for record in records:
         number = tone_number(record)
@@ -244,8 +245,11 @@ def cg_bench(records):
             "imbalance_max_db": worst(imbalances, "imbalance")[1],
             "outp_over_outn_db": ratios[middle],
             "gate_swing_v": float(abs(gate)) / 2,
-            **{f"cg_db_{number}": gain for number, gain in gains.items()},
-            **device_voltages(record)}
+            **{f"cg_db_{number}": gain for number, gain in gains.items()}}
+
+
+def cg_bench(records):
+    return {**cg_pin_figures(records), **device_voltages(centre(records))}
 
 
 def fr_bench(records):
@@ -291,6 +295,7 @@ BENCHES = {
     "wake_up": (["wake_up.raw"], wake_up_bench, CENTRE_HZ),
     "mute": (["mute.raw"], mute_bench, None),
     "cg": (cg_files, cg_bench, None),
+    "cg_macro": (cg_files, cg_pin_figures, None),
     "fr": (["fr.raw"], fr_bench, None),
     "rl": (["rl_1.raw", "rl_2.raw", "rl_3.raw"], rl_bench, None),
     "noise": (["noise_carrier.raw"], noise_bench, None),

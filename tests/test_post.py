@@ -188,7 +188,7 @@ DEVICE_FIGURES = {"vgs_peak_v": 1.00, "vgd_peak_v": 0.80, "vds_peak_v": 0.70,
                   "vds_peak_m5_v": 0.42, "vds_peak_m6_v": 0.40, "vds_peak_m7_v": 0.68, "vds_peak_m8_v": 0.70}
 
 
-def write_cg(folder, worst_last=True, swap=False, band=1):
+def write_cg(folder, worst_last=True, swap=False, band=1, core_nets=CORE_NETS):
     # per tone: outp and outn 2f peaks, available input power
     cases = [(0.30, 0.20, -2.0), (0.25, 0.25, 0.0), (0.10, 0.10, 0.0)]
     tones = TONES if worst_last else TONES[::-1]
@@ -197,7 +197,7 @@ def write_cg(folder, worst_last=True, swap=False, band=1):
         if band == 0 and number != 2:
             continue
         gate = 0.4 if tone == CENTRE else 0.3
-        phasors = {**outputs(outp, outn, swap), **SUPPLY, **CORE_NETS,
+        phasors = {**outputs(outp, outn, swap), **SUPPLY, **core_nets,
                    "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
         write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2, band=band)
 
@@ -222,6 +222,22 @@ def test_cg_figures(tmp_path, capsys, worst_last, swap):
         "gate_swing_v": 0.4,
         "cg_db_1": gains[0], "cg_db_2": gains[1], "cg_db_3": gains[2],
     }, abs=1e-4)
+
+
+def test_cg_macro_reads_the_pins_alone(tmp_path, capsys):
+    # a flat extraction of doubler_macro keeps no inner net, vdd being a pin
+    write_cg(tmp_path, core_nets={"v(vdd)": [1.2, 0]})
+
+    status, figures, _ = run("cg_macro", tmp_path, capsys)
+
+    assert status == 0
+    assert figures == pytest.approx({
+        **SUPPLY_FIGURES,
+        "cg_db": 0.9691, "cg_min_db": -6.9897, "imbalance_db": 0.0, "imbalance_max_db": 3.5218,
+        "outp_over_outn_db": 0.0, "gate_swing_v": 0.4,
+        "cg_db_1": 2.9691, "cg_db_2": 0.9691, "cg_db_3": -6.9897,
+    }, abs=1e-4)
+    assert_failed(*run("cg", tmp_path, capsys), r"'v\(xdut\.xmacro\.xcore\.g1\)'")
 
 
 def test_cg_centre_tone_alone(tmp_path, capsys):
