@@ -10,12 +10,16 @@ T {gate feeds, 1.4 kohm each
 R1 || R3 sets the real part of the input match with L1} -1060 -10 0 0 0.3 0.3 {}
 T {push-push pairs
 2.2 um fingers shared with the replica
+M1, M2 10 fingers: the core's 3 mA at 0 dBm inside the 100 fF of each input leg
 PMOS 1.8 times the NMOS, where their 2f currents part least with drive} -520 -230 0 0 0.3 0.3 {}
 T {negative-resistance load
 PMOS pair DC-coupled, NMOS pair
 through C7/C8 on the tail
 4 fingers each: weak enough that the
-tank holds with the outputs open} 230 -290 0 0 0.3 0.3 {}
+tank holds with the outputs open
+C7, C8: 4 x 4 um, some 24 fF, a few times the gate of M5
+R5, R6: 0.5 x 20 um rppd, about 10 kohm, feed vbnr
+without loading the coupled gates at 24 GHz} 230 -290 0 0 0.3 0.3 {}
 T {tail, 3 copies of the replica
 wide for saturation at 1.08 V
 drawn as three rows of 6 fingers} 440 330 0 0 0.3 0.3 {}
@@ -25,7 +29,8 @@ T {dn padding
 the PMOS drains load dp more than the NMOS
 drains load dn; sized on the extracted core for
 the least imbalance over the corners and -3 to +3 dBm} 820 300 0 0 0.3 0.3 {}
-T {supply decoupling} 1020 -560 0 0 0.3 0.3 {}
+T {supply decoupling
+C9: 40 x 40 um, some 2.4 pF, below the rows} 1020 -560 0 0 0.3 0.3 {}
 N -620 -520 -460 -520 {}
 N -460 -520 -200 -520 {}
 N -200 -520 180 -520 {}
@@ -353,6 +358,9 @@ C {lab_pin.sym} 800 -200 0 0 {name=l30 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 800 200 0 0 {name=l33 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 260 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -460 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {en pull-ups M10, M11: 4 um, 2 fingers
+dp and dn settle within about 0.1 us with en low
+and the pair costs 0.01 dB of gain with en high} 1360 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -420 0 0 {name=M10
 l=0.13u
 w=4u

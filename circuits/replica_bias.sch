@@ -16,7 +16,9 @@ C {iopin.sym} -1100 -160 0 0 {name=p9 lab=vss_m1}
 C {iopin.sym} -1100 -120 0 0 {name=p10 lab=vdd_m3}
 C {iopin.sym} -1100 -80 0 0 {name=p11 lab=vss_m9}
 T {reference diode and mirrors
-L 0.5 um against drain-voltage error} -940 280 0 0 0.3 0.3 {}
+L 0.5 um against drain-voltage error
+MN2, MN4 1:1 and MN3 1.5:1 to MN1
+MP2 1:1 and MP4 1.5:1 to MP1} -940 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 200 0 0 {name=MN1
 l=0.5u
 w=4.4u
@@ -208,7 +210,8 @@ ad=3.344p
 ps=25.64u
 pd=20.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-T {MR5: 3 fingers of M5 near its density
+T {MR5: 4 fingers of M5, as M5 has, at the 100 uA of MP3,
+near the density of M5 at half the tail
 RR5 holds the tail node 0.19 to 0.31 V} 860 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=MR5
 l=0.13u
@@ -236,7 +239,9 @@ l=8u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 T {CBN CBP CBR: 0.1 pF, small so the bias settles fast
-the input DC blocks dominate vbn and vbp} -260 -420 0 0 0.3 0.3 {}
+the input DC blocks dominate vbn and vbp
+CBT: 0.34 pF on vtail, which the 18 gates of M9
+see through their Cgd from the tail node} -260 -420 0 0 0.3 0.3 {}
 C {lab_pin.sym} -880 170 0 1 {name=l1 sig_type=std_logic lab=ir}
 C {lab_pin.sym} -920 200 0 0 {name=l2 sig_type=std_logic lab=ir}
 C {lab_pin.sym} -880 230 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -310,7 +315,9 @@ C {lab_pin.sym} 900 -70 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {power-down: en low opens the reference path,
 pulls the NMOS bias nodes to vss and the PMOS ones to vdd
 MSI: PMOS, so iref's own swing turns it on at 1.08 V
-pull devices at 1 um: speed matters only at wake-up} -940 440 0 0 0.3 0.3 {}
+MSI 4 um, so the 50 uA into the diode drops little across it
+pull devices at 1 um: speed matters only at wake-up
+MIP 2 um against MIN 1 um puts the en threshold near vdd/2} -940 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 560 0 0 {name=MSI
 l=0.13u
 w=4u
@@ -461,7 +468,10 @@ C {lab_pin.sym} 720 730 0 1 {name=l237 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 680 760 0 1 {name=l238 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 790 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 760 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {divider units in series, one instance a segment of the layout} -940 940 0 0 0.3 0.3 {}
+T {divider units in series, one instance a segment of the layout
+RN: 19 units of 0.5 x 3 um, RP: 13 units of 0.5 x 2.3 um, about 30
+and 16 kohm at the kit's typical 260 ohm/sq; the counts set the ratios
+and the totals keep each divider's current under the replica's 75 uA} -940 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -940 1060 0 0 {name=RN2_2
 w=0.5u
 l=3u
