@@ -12,11 +12,8 @@ all: netlist venv layout
 
 include Makefile.netlist
 include Makefile.layout
-include Makefile.crossings
+include Makefile.records
 include Makefile.model
-include Makefile.rfmode
-include Makefile.drive
-include Makefile.merged
 
 # PYTHON ENVIRONMENT
 # The post scripts of signoff/doubler.toml run in this environment, by its path.
@@ -40,7 +37,7 @@ fr: netlist venv layout
 	signoff sim $(SIGNOFF_CONFIG) fr --corner $(CORNER) --samples 2 --seed $(SEED)
 
 # doc/datasheet.rst and its plots, from the whole sign-off runs of both configurations, the
-# long records of make model at LONG_CORNERS and the runs of make rfmode. Folders of
+# long records of make model at LONG_CORNERS and the records beside it under doc/. Folders of
 # signoff sim named in DATASHEET_SIMS take the place of the same bench and corner in the
 # whole run.
 LONG_CORNERS ?= typical
@@ -48,7 +45,7 @@ DATASHEET_SIMS ?=
 
 datasheet: venv
 	$(PYTHON) -m rising_octave.datasheet --signoff build/signoff/doubler --core build/signoff/doubler_core \
-	    --model build/model --long-corners $(LONG_CORNERS) --rfmode $(RFMODE_OUT) \
+	    --model build/model --long-corners $(LONG_CORNERS) \
 	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
 
 # CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of the

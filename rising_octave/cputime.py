@@ -3,58 +3,16 @@
 import argparse
 import hashlib
 import json
-import re
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from rising_octave.rfmode import RfModeError, configuration_rows, run_place
+from rising_octave.record import RecordError as CpuTimeError
+from rising_octave.record import configuration, log_seconds, run_place, run_seconds  # noqa: F401
 
 COMMAND = "make cputime"
-CPU_LINE = re.compile(r"^ngspice CPU time \(seconds\) = (?P<seconds>\S+)\s*$")
-SAMPLE = re.compile(r"^(?P<place>.+)_sample_(?P<sample>\d+)$")
 SIMULATING_CHECKS = ("spec", "faults")
-
-
-class CpuTimeError(Exception):
-    pass
-
-
-# LOGS
-
-def log_seconds(path):
-    """The one CPU time that benches/cpu_time.sh printed into an ngspice log."""
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise CpuTimeError(f"{path}: {error}") from None
-    found = [match["seconds"] for match in map(CPU_LINE.match, lines) if match]
-    if len(found) != 1:
-        raise CpuTimeError(f"{path}: {len(found)} lines 'ngspice CPU time', one expected; the deck must end its "
-                           ".control with 'shell sh $ROOT/benches/cpu_time.sh', and a run cut short prints none")
-    try:
-        seconds = float(found[0])
-    except ValueError:
-        raise CpuTimeError(f"{path}: CPU time '{found[0]}' is not a number") from None
-    if not seconds >= 0:
-        raise CpuTimeError(f"{path}: CPU time {found[0]} is not a time")
-    return seconds
-
-
-def ngspice_logs(directory):
-    """A deck bench's run.log, or the logs of the decks that a command bench wrote."""
-    directory = Path(directory)
-    if (directory / "run.sp").is_file():
-        return [directory / "run.log"]
-    logs = [deck.with_suffix(".log") for deck in sorted(directory.glob("*.sp"))]
-    if not logs:
-        raise CpuTimeError(f"{directory}: no ngspice deck, so no time")
-    return logs
-
-
-def run_seconds(directory):
-    return sum(log_seconds(log) for log in ngspice_logs(directory))
 
 
 # RUN FOLDERS
@@ -85,10 +43,9 @@ def bench_runs(spec, corners, purpose):
     runs = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for directory in sorted(path for path in bench.iterdir() if path.is_dir()):
-            sample = SAMPLE.match(directory.name)
             try:
-                corner, _ = run_place(sample["place"] if sample else directory.name, corners)
-            except RfModeError as error:
+                corner, _, _ = run_place(directory.name, corners)
+            except CpuTimeError as error:
                 raise CpuTimeError(f"{directory}: {error}") from None
             runs.append((bench.name, corner, purpose, directory, run_seconds(directory)))
     if not runs:
@@ -138,10 +95,7 @@ def record(folders, root=".", configs="signoff"):
     for folder in folders:
         report = whole_run(folder)
         name = report["name"]
-        try:
-            _, corners = configuration_rows(Path(configs) / f"{name}.toml", root)
-        except RfModeError as error:
-            raise CpuTimeError(str(error)) from None
+        corners = [corner["name"] for corner in configuration(Path(configs) / f"{name}.toml", root)[1]]
         changed = inputs_state(report, root)
         if changed:
             raise CpuTimeError(f"{folder}: {len(changed)} inputs of the run differ from the working tree "

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import functools
 import hashlib
 import io
 import math
@@ -10,7 +9,6 @@ import os
 import re
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -18,8 +16,10 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from rising_octave import crossings, merged, rfmode, routing  # noqa: E402
-from rising_octave.crossings import CrossingError, cell_views, limit_text, meets, paragraph, table  # noqa: E402
+from rising_octave import record  # noqa: E402
+from rising_octave.record import (RecordError, and_list, cell_views, configuration, drive_text, field,  # noqa: E402
+                                  json_number, limit_text, meets, number, paragraph, read_json, table, worst)
+from rising_octave.record import views_text as view_text  # noqa: E402
 from rising_octave.model_bench import coils  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -63,20 +63,14 @@ PLOT_DPI = 100
 PLOTS = {"frequency": "datasheet_gain_frequency.png", "power": "datasheet_gain_power.png",
          "rejection": "datasheet_rejection.png"}
 LAYOUT_PICTURE = "layout.png"
+FLOORPLAN_PICTURE = "floorplan.png"
 
 
-class DatasheetError(Exception):
+class DatasheetError(RecordError):
     pass
 
 
 # READING
-
-number = functools.partial(crossings.number, error=DatasheetError)
-
-
-json_number = functools.partial(crossings.json_number, error=DatasheetError)
-read_json = functools.partial(crossings.read_json, error=DatasheetError)
-field = functools.partial(crossings.record_field, error=DatasheetError)
 
 
 def numbers(values, where, length=None):
@@ -85,27 +79,6 @@ def numbers(values, where, length=None):
     if length is not None and len(values) != length:
         raise DatasheetError(f"{where}: {len(values)} values, expected {length}")
     return [json_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
-
-
-def configuration(config, root):
-    """Rows by name and corners in order, from config and the files it includes."""
-    rows, corners = {}, []
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop()
-        try:
-            with open(Path(root) / path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        includes = data.get("include", [])
-        pending.extend(Path(name) for name in ([includes] if isinstance(includes, str) else includes))
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-        corners += data.get("corner", [])
-    if not rows or not corners:
-        raise DatasheetError(f"{config}: no specification rows or no corners")
-    return rows, corners
 
 
 # RUN FOLDERS
@@ -217,8 +190,6 @@ def views(directories):
             cells = cell_views(path)
         except OSError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        except CrossingError as error:
-            raise DatasheetError(str(error)) from None
         if CORE not in cells:
             raise DatasheetError(f"{path}: no {CORE}")
         found.add(tuple(sorted(cells.items())))
@@ -231,14 +202,10 @@ def view_mark(cells):
     return "extracted" if cells[CORE] == "extracted" else "schematic"
 
 
-def view_text(cells):
-    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != CORE))
-
-
 class Records:
     """Every record the datasheet reads, each from the last run that holds it."""
 
-    def __init__(self, signoff, core, sims, model_folder, long_corners, rfmode_folder, root):
+    def __init__(self, signoff, core, sims, model_folder, long_corners, folder, root):
         self.root = root
         self.rows, corner_list = configuration(CONFIG, root)
         self.core_rows, _ = configuration(CORE_CONFIG, root)
@@ -258,12 +225,8 @@ class Records:
         self.model_folder = Path(model_folder)
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
-        self.rfmode_folder = Path(rfmode_folder)
         self.rfmode_key = f"R{len(self.runs) + 2 + len(self.long)}"
-        try:
-            self.rfmode = rfmode.sensitivity(self.rfmode_folder, CONFIG, root)
-        except rfmode.RfModeError as error:
-            raise DatasheetError(str(error)) from None
+        self.rfmode = doc_record(folder, "rfmode")
 
     def source(self, bench, corner):
         for run in reversed(self.runs):
@@ -336,12 +299,12 @@ class Records:
 
 
 def printed_numbers(path, names):
-    printed = crossings.printed_figures(path, DatasheetError)
+    printed = record.printed_figures(path)
     figures = {}
     for name in names:
-        if name not in printed:
-            raise DatasheetError(f"{path}: {name} is missing")
-        figures[name] = number(printed[name], f"{path}: {name}")
+        if len(printed.get(name, [])) != 1:
+            raise DatasheetError(f"{path}: {name} is missing or printed more than once")
+        figures[name] = number(printed[name][0], f"{path}: {name}")
     return figures
 
 
@@ -433,10 +396,6 @@ class LongRecords:
 
 
 # FIGURES
-
-def worst(values, row):
-    return max(values) if "max" in row else min(values)
-
 
 def specification_lines(records):
     """Row, corner, value, limit, result, view and run of every row at each of its corners."""
@@ -672,7 +631,7 @@ def runs_text(records):
     runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
     runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
              for corner, long in records.long.items()]
-    runs += [(records.rfmode_key, f"{rfmode.COMMAND} ({records.rfmode_folder})")]
+    runs += [(records.rfmode_key, f"{records.rfmode['generator']}, {' and '.join(records.rfmode['runs'].values())}")]
     return runs
 
 
@@ -757,8 +716,8 @@ def core_section(records):
 
 
 def model_form_section(records):
-    record = records.rfmode
-    cells = " and ".join(record["cells"])
+    data, summary = records.rfmode, records.rfmode["summary"]
+    cells = " and ".join(next(iter(data["cells"].values())))
     out = heading("MOS model", "-")
     out += paragraph("Every run of the sign-off, and so every figure above, simulates sg13_lv_nmos and "
                      "sg13_lv_pmos in the kit's plain form (rfmode=0). doubler_core is drawn in Magic from the "
@@ -769,15 +728,13 @@ def model_form_section(records):
                      "describes as whole multi-finger devices and which the core does not use, so no row is "
                      "judged with it.")
     out += paragraph(f"We ran the RF form as a sensitivity ({records.rfmode_key}): cg at its three tones and the "
-                     f"stability bench with {rfmode.settings_text(record['settings']['stability'])}, with "
-                     f"rfmode=1 on all {record['mos']['cg']} MOS of {cells}, beside the same runs in the plain "
+                     f"stability bench with {record.settings_text(summary['settings']['stability'])}, with "
+                     f"rfmode=1 on all {summary['mos']} MOS of {cells}, beside the same runs in the plain "
                      "form. Both forms run on the schematic, where each MOS is one multi-finger device as the RF "
                      "form expects, so the difference is that of the model form alone. The limit column gives "
                      "the rows that judge a figure at that corner and setting, on the extracted core in the "
                      "sign-off.")
-    out += rows_table(*rfmode.table_rows(record))
-    out += paragraph(rfmode.summary(record))
-    return out
+    return out + record_table(data, data["lines"]) + paragraph(summary["summary"])
 
 
 def margin_section(lines):
@@ -850,45 +807,43 @@ def voltages_section(lines):
     return out
 
 
-# beside the datasheet, made by make drive-fr and make drive-peaks
-DRIVE_RECORDS = {"rejection": "drive_rejection.json", "peaks": "drive_peaks.json"}
+# RECORDS BESIDE THE DATASHEET
+# made by make drive-fr, drive-peaks, merged, routing, rfmode and supply-drop
+
 DRIVE_ROWS = ["conversion_gain_drive", "amplitude_imbalance_drive", "return_loss_drive"]
 
 
-def drive_record(folder, kind):
-    """One record of make drive-fr or make drive-peaks, with the fields that the section reads."""
-    path = Path(folder) / DRIVE_RECORDS[kind]
-    data = read_json(path)
-    for key in ("generator", "command", "cells", "cpu_s", "rows"):
-        field(data, key, path)
-    json_number(data["cpu_s"], f"{path}: cpu_s")
-    if not isinstance(data["rows"], list) or not data["rows"]:
-        raise DatasheetError(f"{path}: no rows")
-    if kind == "peaks":
-        if json_number(field(data, "rating_v", path), f"{path}: rating_v") != RATING_V:
-            raise DatasheetError(f"{path}: rating {data['rating_v']} V, the datasheet's is {RATING_V:g} V")
-        json_number(field(data, "absolute_maximum_dbm", path), f"{path}: absolute_maximum_dbm")
-    return data, path
-
-
-def drive_table(rows, path, corners, pins, cell):
-    """Rows of one record by corner and power, refusing a corner or power that is missing."""
-    found = {}
-    for index, row in enumerate(rows):
-        where = f"{path}: rows[{index}]"
-        key = (field(row, "corner", where), json_number(field(row, "pin_dbm", where), f"{where}: pin_dbm"))
-        found[key] = cell(row, where)
-    missing = [f"{corner} {pin:g} dBm" for corner in corners for pin in pins if (corner, pin) not in found]
+def doc_record(folder, name, corners=None, **fixed):
+    """A record of rising_octave.record beside the datasheet, and its lines at each corner where fixed holds."""
+    data = record.load(Path(folder) / f"{name}.json", name)
+    if corners is None:
+        return data
+    lines = [line for corner in corners for line in data["lines"]
+             if line["corner"] == corner and all(line.get(key) == value for key, value in fixed.items())]
+    missing = [corner for corner in corners if not any(line["corner"] == corner for line in lines)]
     if missing:
-        raise DatasheetError(f"{path}: no figures at {', '.join(missing)}")
-    return found
+        raise DatasheetError(f"{folder}/{name}.json: no lines at {', '.join(missing)}"
+                             + "".join(f", {key} {value:g}" for key, value in fixed.items()))
+    return data, lines
+
+
+def made_by(data):
+    cells = "; ".join(sorted({view_text(cells) for cells in data["cells"].values()}))
+    return (f"Made by {data['generator']} from {and_list(list(data['runs'].values()))}, with {cells}"
+            + (f", in {data['cpu_s']:.0f} CPU seconds." if data["cpu_s"] else "."))
+
+
+def record_table(data, lines, columns=None):
+    return [*record.table_lines(data, columns or record.RECORDS[data["record"]].tables[0], lines), ""]
 
 
 def drive_section(records, folder):
-    rejection, rejection_path = drive_record(folder, "rejection")
-    peaks, peaks_path = drive_record(folder, "peaks")
-    maximum = peaks["absolute_maximum_dbm"]
-    ends = [-3.0, 3.0]
+    rejection, ends = doc_record(folder, "drive_rejection", records.corners)
+    peaks = doc_record(folder, "drive_peaks")
+    maximum, rating = peaks["summary"]["absolute_maximum_dbm"], peaks["summary"]["rating_v"]
+    if rating != RATING_V:
+        raise DatasheetError(f"drive_peaks.json: rating {rating} V, the datasheet's is {RATING_V:g} V")
+    _, at_maximum = doc_record(folder, "drive_peaks", records.corners, pin_dbm=maximum)
     out = heading("Drive range", "-")
     out += paragraph("The VCO's swing moves by about 3 dB over process, supply and temperature, so the doubler is "
                      "specified from -3 to +3 dBm available drive. The rows " + ", ".join(DRIVE_ROWS[:-1]) +
@@ -897,53 +852,24 @@ def drive_section(records, folder):
                      f"The absolute maximum drive is {maximum:+g} dBm available, the highest drive at which every "
                      f"peak Vgs, Vgd and Vds of M1 to M8 stays within the {RATING_V:g} V rating at all four "
                      "corners.")
-
-    samples = {int(json_number(field(row, "samples", rejection_path), f"{rejection_path}: samples"))
-               for row in rejection["rows"]}
-    table = drive_table(rejection["rows"], rejection_path, records.corners, ends,
-                        lambda row, where: (json_number(field(row, "fr_db", where), where),
-                                            json_number(field(row, "fr_port_db", where), where)))
-    lines = [[corner, *(f"{table[(corner, pin)][0]:.1f} / {table[(corner, pin)][1]:.1f}" for pin in ends)]
-             for corner in records.corners]
-    out += paragraph("Fundamental rejection at the two ends of the range is the worst of "
-                     f"{'/'.join(str(count) for count in sorted(samples))} mismatch samples at each corner, "
-                     "at the differential output and at the worse single port. The specification's 25 dB holds "
-                     "at the differential output.")
-    out += rows_table(["Corner", "-3 dBm (dB)", "+3 dBm (dB)"], lines)
-    out += paragraph(f"Made by {rejection['generator']} from {rejection['command']}, with "
-                     f"{view_text(rejection['cells'])}, in {rejection['cpu_s']:.0f} CPU seconds.")
-
-    table = drive_table(peaks["rows"], peaks_path, records.corners, [maximum],
-                        lambda row, where: {name: json_number(value, f"{where}: {name}")
-                                            for name, value in field(row, "peaks_v", where).items()})
-    lines = []
-    for device in DEVICES:
-        cells = []
-        for corner in records.corners:
-            values = table[(corner, maximum)]
-            names = [f"{kind}_peak_{device}_v" for kind in ("vgs", "vgd", "vds")]
-            for name in names:
-                if name not in values:
-                    raise DatasheetError(f"{peaks_path}: no {name} at {corner}")
-            cells.append(" / ".join(f"{values[name]:.2f}" for name in names))
-        lines.append([device.upper(), *cells])
-    worst = max(max(table[(corner, maximum)].values()) for corner in records.corners)
+    out += paragraph("Fundamental rejection at the two ends of the range is the worst of the mismatch samples at "
+                     "each corner, at the differential output (fr) and at the worse single port (port). The "
+                     "specification's 25 dB holds at the differential output.")
+    out += record_table(rejection, ends) + paragraph(made_by(rejection))
     out += paragraph(f"Peak Vgs / Vgd / Vds of each device at {maximum:+g} dBm, from cg's centre tone over its "
                      f"16-period window. The rating is that of the device voltages section.")
-    out += rows_table(["Device", *(f"{corner} (V)" for corner in records.corners)], lines)
-    above = sorted({json_number(row["pin_dbm"], peaks_path) for row in peaks["rows"]
-                    if row["pin_dbm"] > maximum and max(row["peaks_v"].values()) > RATING_V})
+    out += record_table(peaks, at_maximum)
+    above = [line for line in peaks["lines"] if line["pin_dbm"] > maximum and line["worst_v"] > RATING_V]
     beyond = ""
     if above:
-        first = max((row for row in peaks["rows"] if row["pin_dbm"] == above[0]),
-                    key=lambda row: max(row["peaks_v"].values()))
-        name = max(first["peaks_v"], key=first["peaks_v"].get)
+        first = max((line for line in above if line["pin_dbm"] == min(line["pin_dbm"] for line in above)),
+                    key=lambda line: line["worst_v"])
+        name = max(record.PEAKS, key=first.get)
         kind, _, device, _ = name.split("_")
-        beyond = (f" At {above[0]:+g} dBm the {kind.capitalize()} of {device.upper()} reaches "
-                  f"{first['peaks_v'][name]:.2f} V at {first['corner']}, above the rating.")
-    out += paragraph(f"The largest is {worst:.2f} V.{beyond} Made by {peaks['generator']} from {peaks['command']}, "
-                     f"with {view_text(peaks['cells'])}.")
-    return out
+        beyond = (f" At {first['pin_dbm']:+g} dBm the {kind.capitalize()} of {device.upper()} reaches "
+                  f"{first[name]:.2f} V at {first['corner']}, above the rating.")
+    worst = max(line["worst_v"] for line in at_maximum)
+    return out + paragraph(f"The largest is {worst:.2f} V.{beyond} {made_by(peaks)}")
 
 
 # POWER-DOWN
@@ -1061,19 +987,6 @@ def power_down_section(records):
     return out
 
 
-def drive_text(pin):
-    return f"{pin:+g}" if pin else "0"
-
-
-def and_list(texts):
-    return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + f" and {texts[-1]}"
-
-
-def range_text(values):
-    low, high = min(values), max(values)
-    return f"{low:+.4f}" if f"{low:+.4f}" == f"{high:+.4f}" else f"{low:+.4f} to {high:+.4f}"
-
-
 def mute_text(mute, row):
     failing = [line for line in mute if not meets(line["mute_dbm"], row)]
     goal = "stretch row" if row.get("stretch") else "row"
@@ -1097,43 +1010,29 @@ def mute_text(mute, row):
                      "was not built. The row gates nothing.")
 
 
-# IMBALANCE, ROUTING AND FLOORPLAN RECORDS
-# beside the datasheet, made by make merged and make routing
-
-MERGED_RECORD = "merged.json"
-ROUTING_RECORD = "routing_budget.json"
-SUPPLY_DROP_RECORD = "supply_drop.json"
-
-
-def imbalance_lines(records, record):
-    """Signed-off gain and imbalance beside both forms of make merged, by corner and drive."""
-    lines = []
-    for corner in records.corners:
-        signed = {}
-        for figure, names in merged.ROWS.items():
-            at_zero, run = records.row_values(names[0], corner)
-            driven, driven_run = records.row_by_pin(names[1], corner)
-            signed[figure] = {0.0: worst(at_zero, records.rows[names[0]]), **driven}
-            signed[f"{figure}_runs"] = {run.key, driven_run.key}
-        for pin in record["pin_dbm"]:
-            if pin not in signed["gain"] or pin not in signed["imbalance"]:
-                raise DatasheetError(f"no signed-off gain or imbalance at {corner}, {pin:+g} dBm")
-            if (corner, pin) not in record["figures"]:
-                raise DatasheetError(f"{MERGED_RECORD}: no figures at {corner}, {pin:+g} dBm")
-            lines.append({"corner": corner, "pin": pin, "gain": signed["gain"][pin],
-                          "imbalance": signed["imbalance"][pin],
-                          "runs": signed["gain_runs"] | signed["imbalance_runs"],
-                          "view": view_mark(records.bench_views("cg", corner)), **record["figures"][(corner, pin)]})
-    return lines
+MERGED_COLUMNS = [("Corner", "{corner}"), record.DRIVE, ("Gain, sign-off (dB)", "{gain:.2f}"),
+                  ("Gain, single (dB)", "{gain_single_db:.2f}"), ("Gain, merged (dB)", "{gain_merged_db:.2f}"),
+                  ("Imbalance, sign-off (dB)", "{imbalance:.2f}"),
+                  ("Imbalance, single (dB)", "{imbalance_single_db:+.2f}"),
+                  ("Imbalance, merged (dB)", "{imbalance_merged_db:+.2f}"), ("Run", "{runs}")]
 
 
 def imbalance_section(records, folder):
-    path = Path(folder) / MERGED_RECORD
-    try:
-        record = merged.read_record(path)
-    except CrossingError as error:
-        raise DatasheetError(str(error)) from None
-    lines = imbalance_lines(records, record)
+    """Signed-off gain and imbalance beside both forms of make merged, by corner and drive."""
+    data, found = doc_record(folder, "merged", records.corners)
+    lines, views = [], set()
+    for line in found:
+        corner, pin = line["corner"], line["pin_dbm"]
+        signed = {}
+        for figure, name in (("gain", "conversion_gain"), ("imbalance", "amplitude_imbalance")):
+            name += "_drive" if pin else ""
+            values, run = records.row_by_pin(name, corner)
+            if pin not in values:
+                raise DatasheetError(f"no signed-off {name} at {corner}, {pin:+g} dBm")
+            signed[figure] = worst([values[pin]], records.rows[name])
+            signed.setdefault("runs", set()).add(run.key)
+        views.add(view_mark(records.bench_views("cg", corner)))
+        lines.append({**line, **signed, "runs": ", ".join(sorted(signed["runs"]))})
     out = heading("Imbalance in both views of the device capacitance", "-")
     out += paragraph("Magic extracts each finger of the core as a device of its own, and the kit's MOS model "
                      "gives a multi-finger device less outer fringe capacitance than as many single fingers. The "
@@ -1142,116 +1041,68 @@ def imbalance_section(records, folder):
                      "into the schematic's device. Both forms run cg's rows, three tones at 0 dBm and the centre "
                      "tone at -3 and +3 dBm. The imbalance of both forms is signed (outp over outn, so a negative "
                      "figure means outn is the larger), and the sign-off's is its magnitude.")
-    table_lines = [[line["corner"], drive_text(line["pin"]), f"{line['gain']:.2f}", f"{line['gain_single_db']:.2f}",
-                    f"{line['gain_merged_db']:.2f}", f"{line['imbalance']:.2f}",
-                    f"{line['imbalance_single_db']:+.2f}", f"{line['imbalance_merged_db']:+.2f}",
-                    ", ".join(sorted(line["runs"]))] for line in lines]
-    out += rows_table(["Corner", "Drive (dBm)", "Gain, sign-off (dB)", "Gain, single (dB)", "Gain, merged (dB)",
-                       "Imbalance, sign-off (dB)", "Imbalance, single (dB)", "Imbalance, merged (dB)", "Run"],
-                      table_lines)
+    out += record_table(data, lines, MERGED_COLUMNS)
     largest = {name: max(abs(line[name]) for line in lines)
                for name in ("imbalance", "imbalance_single_db", "imbalance_merged_db")}
     spread = max(abs(abs(line["imbalance_single_db"]) - line["imbalance"]) for line in lines)
-    limit = limit_text(records.rows["amplitude_imbalance"])
-    views = sorted({line["view"] for line in lines})
     out += paragraph(f"The largest imbalance is {largest['imbalance']:.2f} dB in the sign-off, "
                      f"{largest['imbalance_single_db']:.2f} dB with single fingers and "
-                     f"{largest['imbalance_merged_db']:.2f} dB with the fingers merged, against {limit}. The "
-                     f"sign-off's figures are those of doubler_core {', '.join(views)}. The single and merged "
-                     f"columns were made by {record['generator']}, with "
-                     f"{view_text(record['cells']['single'])} and the fingers of doubler_core merged in the "
-                     f"second form. Its single-finger imbalance differs from the sign-off's by at most "
-                     f"{spread:.2f} dB.")
+                     f"{largest['imbalance_merged_db']:.2f} dB with the fingers merged, against "
+                     f"{limit_text(records.rows['amplitude_imbalance'])}. The sign-off's figures are those of "
+                     f"doubler_core {', '.join(sorted(views))}. The single and merged columns: {made_by(data)} Its "
+                     f"single-finger imbalance differs from the sign-off's by at most {spread:.2f} dB.")
     return out
 
 
-def routing_section(folder):
-    path = Path(folder) / ROUTING_RECORD
-    try:
-        result = routing.read_record(path)
-    except CrossingError as error:
-        raise DatasheetError(str(error)) from None
-    limit = result["limit_db"]
-    table_lines = []
-    for place in result["places"]:
-        table_lines.append([place["corner"], drive_text(place["pin_dbm"]), f"{place['imbalance_db']:+.2f}",
-                            f"{place['outp']['slope_db_per_ff']:+.4f}", routing.reach_text(place["outp"]),
-                            f"{place['outn']['slope_db_per_ff']:+.4f}", routing.reach_text(place["outn"])])
-    slopes = {output: [place[output]["slope_db_per_ff"] for place in result["places"]] for output in routing.OUTPUTS}
-    budgets = result["budgets"]
-    binding = min(routing.OUTPUTS, key=lambda output: budgets[output]["ff"])
+def range_text(values):
+    low, high = min(values), max(values)
+    return f"{low:+.4f}" if f"{low:+.4f}" == f"{high:+.4f}" else f"{low:+.4f} to {high:+.4f}"
+
+
+def routing_section(records, folder):
+    data, lines = doc_record(folder, "routing_budget", records.corners)
+    summary, budgets = data["summary"], data["summary"]["budgets"]
+    binding = min(budgets, key=lambda output: budgets[output]["ff"])
     out = heading("Routing budget of the outputs", "-")
     out += paragraph("The doubler is balanced with its own output wiring, so capacitance that a route adds to one "
                      "output and not the other unbalances it. The cg bench's centre tone was run with "
-                     f"{and_list([f'{value:g}' for value in result['swept_ff'] if value])} fF from one output to "
+                     f"{and_list([f'{value:g}' for value in summary['swept_ff'] if value])} fF from one output to "
                      f"ground and none at the other, at every corner and at "
-                     f"{and_list([drive_text(pin) for pin in result['pin_dbm']])} dBm, with "
-                     f"{view_text(result['cells'])}, by {result['generator']}.")
-    out += paragraph(f"The imbalance (outp over outn) moves by {range_text(slopes['outp'])} dB per fF on outp and "
-                     f"{range_text(slopes['outn'])} dB per fF on outn. It stays within {limit:g} dB up to "
-                     f"{budgets['outp']['ff']:.0f} fF on outp alone and {budgets['outn']['ff']:.0f} fF on outn "
-                     f"alone, so the routing budget is {result['budget_ff']:.0f} fF, the capacitance that either "
-                     f"output's route, up to the next stage's input, may carry beyond the other's. It is set on "
-                     f"{binding} at {budgets[binding]['corner']} and {drive_text(budgets[binding]['pin_dbm'])} dBm"
+                     f"{and_list(sorted({drive_text(line['pin_dbm']) for line in lines}, key=float))} dBm. "
+                     + made_by(data))
+    out += paragraph(f"The imbalance (outp over outn) moves by "
+                     f"{range_text([line['outp_db_per_ff'] for line in lines])} dB per fF on outp and "
+                     f"{range_text([line['outn_db_per_ff'] for line in lines])} dB per fF on outn. It stays within "
+                     f"{summary['limit_db']:g} dB up to {budgets['outp']['ff']:.0f} fF on outp alone and "
+                     f"{budgets['outn']['ff']:.0f} fF on outn alone, so the routing budget is "
+                     f"{summary['budget_ff']:.0f} fF, the capacitance that either output's route, up to the next "
+                     f"stage's input, may carry beyond the other's. It is set on {binding} at "
+                     f"{budgets[binding]['corner']} and {drive_text(budgets[binding]['pin_dbm'])} dBm"
                      + (", past the swept points" if budgets[binding]["past_sweep"] else "")
                      + ". Capacitance added equally to both outputs was not run.")
-    out += rows_table(["Corner", "Drive (dBm)", "Imbalance (dB)", "outp (dB/fF)", "outp reach (fF)",
-                       "outn (dB/fF)", "outn reach (fF)"], table_lines)
-    return out
-
-
-def supply_drop_record(path, corners):
-    """The floorplan picture and the supply-drop figures by corner, from make supply-drop's record."""
-    data = read_json(path)
-    for key in ("generator", "command", "floorplan"):
-        if not isinstance(field(data, key, path), str) or not data[key].strip():
-            raise DatasheetError(f"{path}: '{key}' is not a text")
-    cells = field(data, "cells", path)
-    if not isinstance(cells, dict) or not cells or any(view not in ("extracted", "schematic")
-                                                         for view in cells.values()):
-        raise DatasheetError(f"{path}: 'cells' does not give each cell's view")
-    rows = field(data, "rows", path)
-    if not isinstance(rows, list):
-        raise DatasheetError(f"{path}: 'rows' is not a list")
-    found = {}
-    for index, row in enumerate(rows):
-        where = f"{path}: rows[{index}]"
-        corner = field(row, "corner", where)
-        if corner not in corners or corner in found:
-            raise DatasheetError(f"{where}: '{corner}' is not a corner of the specification or is given twice")
-        found[corner] = {name: json_number(field(row, name, where), f"{where}: {name}")
-                         for name in ("vss_drop_5pct_mv", "vdd_drop_5pct_mv")}
-    missing = [corner for corner in corners if corner not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no figures at {', '.join(missing)}")
-    picture = Path(path).with_name(data["floorplan"])
-    if not picture.is_file():
-        raise DatasheetError(f"{path}: floorplan {picture}: no such file")
-    return data, found
+    return out + record_table(data, lines)
 
 
 def floorplan_section(records, folder):
     """Floorplan and supply drop, once make supply-drop has written its record; nothing before that."""
-    path = Path(folder) / SUPPLY_DROP_RECORD
-    if not path.exists():
+    if not (Path(folder) / "supply_drop.json").exists():
         return []
-    data, found = supply_drop_record(path, records.corners)
+    data, lines = doc_record(folder, "supply_drop", records.corners)
+    if not (Path(folder) / FLOORPLAN_PICTURE).is_file():
+        raise DatasheetError(f"{Path(folder) / FLOORPLAN_PICTURE}: no such file")
     out = heading("Floorplan and supply drop", "-")
-    out += [f".. image:: {data['floorplan']}", "   :width: 600", "   :alt: floorplan of the doubler", ""]
+    out += [f".. image:: {FLOORPLAN_PICTURE}", "   :width: 600", "   :alt: floorplan of the doubler", ""]
     out += paragraph("The supply-drop figures give the offset between the ground (or the supply) of replica_bias "
-                     "and that of doubler_core which moves the current of the most sensitive core device by 5 %. "
-                     f"Made by {data['generator']} from {data['command']}, with {view_text(data['cells'])}.")
-    lines = [[corner, f"{found[corner]['vss_drop_5pct_mv']:.1f}", f"{found[corner]['vdd_drop_5pct_mv']:.1f}"]
-             for corner in records.corners]
-    out += rows_table(["Corner", "vss offset for 5 % (mV)", "vdd offset for 5 % (mV)"], lines)
-    allowed = min(min(figures.values()) for figures in found.values())
+                     "and that of doubler_core which moves the current of the most sensitive core device by 5 %, "
+                     f"in mV. {made_by(data)}")
+    out += record_table(data, lines, record.RECORDS["supply_drop"].tables[0][:3])
     return out + paragraph("replica_bias abuts the bottom edge of doubler_core, where the core's vbn, vbp and vbnr "
                            "buses run, with both cells drawn about the same axis. The replicas that set the core's "
                            "currents (MNR for M1 and M2, MPR for M3 and M4, MT for M9, MR5 for M5 and M6) sit in "
                            "the row of replica_bias that faces the core, each with its core device's finger width, "
-                           f"length and orientation. This floorplan allows {allowed:.1f} mV between the cells on "
-                           "either supply, the smallest offset above, which the integrator must hold with the "
-                           "current of both cells flowing.")
+                           f"length and orientation. This floorplan allows {data['summary']['allowed_mv']:.1f} mV "
+                           "between the cells on either supply, the smallest offset above, which the integrator "
+                           "must hold with the current of both cells flowing.")
 
 
 def curves_section(records):
@@ -1349,7 +1200,7 @@ def render(records, command, folder):
     out += power_down_section(records)
     out += drive_section(records, folder)
     out += imbalance_section(records, folder)
-    out += routing_section(folder)
+    out += routing_section(records, folder)
     out += curves_section(records)
     out += porting_section(records, specification)
     out += runs_section(records)
@@ -1375,7 +1226,6 @@ def main(argv=None):
                         help="signoff sim folder whose bench runs replace the same bench and corner")
     parser.add_argument("--model", default="build/model", help="make model folder")
     parser.add_argument("--long-corners", default="typical")
-    parser.add_argument("--rfmode", default="build/rfmode", help=f"{rfmode.COMMAND} folder")
     parser.add_argument("--output", default="doc/datasheet.rst")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
@@ -1387,7 +1237,7 @@ def main(argv=None):
         if not long_corners:
             raise DatasheetError("no corner for the long records")
         records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
-                          arguments.rfmode, arguments.root)
+                          output.parent, arguments.root)
         unknown = [corner for corner in long_corners if corner not in records.corners]
         if unknown:
             raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")
@@ -1398,7 +1248,7 @@ def main(argv=None):
         files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
         files[output.with_name(PLOTS["power"])] = power_plot(records)
         files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)
-    except DatasheetError as error:
+    except RecordError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
 

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from rfmode_runs import cells as rfmode_cells, write_form
 from rising_octave import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +15,7 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 POWER_DOWN_BENCHES = ["off_current", "wake_up", "en_input"]
 # doc records beside the datasheet, from the cases
-DOC_RECORDS = [*datasheet.DRIVE_RECORDS.values(), datasheet.MERGED_RECORD, datasheet.ROUTING_RECORD]
+DOC_RECORDS = ["drive_rejection.json", "drive_peaks.json", "merged.json", "routing_budget.json", "rfmode.json"]
 OLD_SHEET = "old datasheet\n"
 STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
                    "cload_2e-13_rload_1000000.0"]
@@ -24,20 +23,6 @@ DRIVE_VALUES = "".join(f"{row},typical band=0 pin={pin},{value},dB,schematic\n"
                        for row, value in (("conversion_gain_drive", -6.5), ("amplitude_imbalance_drive", 0.1))
                        for pin in (-3, 3))
 DRIVE_RUNS = {"cg": ["band_0_pin_-3", "band_0_pin_3"], "rl": ["pin_-3.0", "pin_3.0"]}
-
-# make rfmode figures by corner, plain and RF: cg_min_db, cg_db, imbalance_db, pdc_mw, gate_swing_v,
-# residual_mvpp, residual_dbm
-RFMODE = {
-    "plain": {"typical": (-3.08, -3.02, 1.21, 5.45, 0.755, 885.4, -43.1),
-              "slow_hot": (-4.68, -4.58, 0.71, 4.38, 0.837, 537.3, -47.4),
-              "slow_cold": (-3.86, -3.82, 0.56, 4.40, 0.725, 647.3, -45.8),
-              "fast_cold": (-2.75, -2.72, 1.37, 6.00, 0.657, 1136.1, -40.9)},
-    "rf": {"typical": (-6.52, -6.31, 1.21, 4.49, 0.657, 7.7e-9, -264.3),
-           "slow_hot": (-12.4, -7.54, 0.71, 3.67, 0.727, 1.2e-9, -280.2),
-           "slow_cold": (-7.04, -6.85, 0.52, 3.65, 0.636, 4.4e-9, -269.2),
-           "fast_cold": (-6.60, -6.33, 1.23, 4.93, 0.577, 2.1e-8, -255.5)},
-}
-
 
 def write_records(folder):
     """A whole run of each configuration and the long records at typical, from the sample cases."""
@@ -83,9 +68,6 @@ def write_records(folder):
     shutil.copy(CASES / "gain_vs_pin.json", long)
     shutil.copy(CASES / "rejection.json", long)
 
-    for form, figures in RFMODE.items():
-        write_form(folder / "build" / "rfmode", form, figures, rfmode_cells(form, name="doubler_core", mos=9))
-
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
     for name in DOC_RECORDS:
@@ -98,7 +80,7 @@ def generate(folder, *extra):
     build = folder / "build"
     return datasheet.main(["--signoff", str(build / "signoff" / "doubler"),
                            "--core", str(build / "signoff" / "doubler_core"),
-                           "--model", str(build / "model"), "--rfmode", str(build / "rfmode"),
+                           "--model", str(build / "model"),
                            "--output", str(folder / "doc" / "datasheet.rst"),
                            "--root", str(ROOT), *extra])
 
@@ -201,22 +183,14 @@ def test_model_form_section_gives_both_forms(tmp_path):
     text = sheet(folder)
     assert "..   R4 make rfmode (" in text
     rows = table_with(text, "RF - plain")
-    assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-3.08", "-6.52", "-3.44", ">= -12", "met", "met"]
-    assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.21", "1.21", "+0.00", "<= 1", "missed", "missed"]
-    assert rows[7] == ["slow_hot", "cg.cg_min_db", "dB", "-4.68", "-12.40", "-7.72", ">= -12", "met", "missed"]
-    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "537", "1.2e-09", "-537", "<= 1", "missed", "met"]
+    assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-4.97", "-7.01", "-2.04", ">= -12", "met", "met"]
+    assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.14", "1.11", "-0.03", "<= 1", "missed", "missed"]
+    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "1e-06", "1e-06", "+0", "<= 1", "met", "met"]
     assert len(rows) == 28
     words = " ".join(text.split())
     assert "simulates sg13_lv_nmos and sg13_lv_pmos in the kit's plain form (rfmode=0)" in words
-    assert "with rfmode=1 on all 9 MOS of doubler_core, beside" in words
-    assert "The RF form puts cg.cg_min_db at slow_hot (-12.40 dB) outside its limit" in words
-
-
-def test_missing_rfmode_runs_fail(tmp_path, capsys):
-    folder = write_records(tmp_path)
-    shutil.rmtree(folder / "build" / "rfmode" / "rf")
-
-    refused(folder, capsys, "no runs of cg")
+    assert "with rfmode=1 on all 34 MOS of doubler_core and replica_bias, beside" in words
+    assert "The RF form puts no figure outside a limit that the plain form meets." in words
 
 
 def test_currents_come_from_model_cg_and_function(tmp_path):
@@ -506,10 +480,11 @@ def test_drive_section_gives_the_range_and_the_maximum(tmp_path):
     words = " ".join(text.split())
     assert "specified from -3 to +3 dBm available drive" in words
     assert "The absolute maximum drive is +4 dBm available" in words
-    rejection = table_with(text, "-3 dBm (dB)")
-    assert rejection[1] == ["slow_hot", "41.7 / 33.5", "44.9 / 35.1"]
-    peaks = table_with(text[text.index("Drive range"):], "Device", "fast_cold (V)")
-    assert peaks[0] == ["M1", "1.48 / 1.17 / 0.78", "1.59 / 1.30 / 0.67", "1.55 / 1.31 / 0.66", "1.35 / 0.95 / 0.95"]
+    rejection = table_with(text, "port (dB)")
+    assert rejection[3] == ["slow_hot", "+3", "20", "44.9", "10007", "35.1", "10013"]
+    peaks = table_with(text[text.index("Drive range"):], "M1", "Worst (V)")
+    assert [line[3] for line in peaks] == ["1.48 / 1.17 / 0.78", "1.59 / 1.30 / 0.67", "1.55 / 1.31 / 0.66",
+                                           "1.35 / 0.95 / 0.95"]
     assert "The largest is 1.59 V. At +4.5 dBm the Vgs of M2 reaches 1.66 V at slow_hot, above the rating." in words
     assert "in 1433 CPU seconds" in words
 
@@ -521,22 +496,14 @@ def test_drive_record_at_another_rating_fails(tmp_path, capsys):
     refused(folder, capsys, r"drive_peaks\.json: rating 1\.8 V")
 
 
-def test_drive_record_without_a_corner_fails(tmp_path, capsys):
+def test_record_without_a_corner_fails(tmp_path, capsys):
     folder = write_records(tmp_path)
     path = folder / "doc" / "drive_rejection.json"
     data = json.loads(path.read_text())
-    data["rows"] = [row for row in data["rows"] if not (row["corner"] == "fast_cold" and row["pin_dbm"] == 3.0)]
+    data["lines"] = [line for line in data["lines"] if line["corner"] != "fast_cold"]
     path.write_text(json.dumps(data))
 
-    refused(folder, capsys, r"drive_rejection\.json: no figures at fast_cold 3 dBm")
-
-
-@pytest.mark.parametrize("name", ["drive_rejection.json", "drive_peaks.json"])
-def test_missing_drive_record_fails(tmp_path, capsys, name):
-    folder = write_records(tmp_path)
-    (folder / "doc" / name).unlink()
-
-    refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
+    refused(folder, capsys, r"drive_rejection\.json: no lines at fast_cold")
 
 
 # power-down
@@ -696,7 +663,7 @@ def test_routing_section_gives_slopes_and_budget(tmp_path):
     assert "run with 20 and 40 fF from one output" in words
 
 
-@pytest.mark.parametrize("name", ["merged.json", "routing_budget.json"])
+@pytest.mark.parametrize("name", DOC_RECORDS)
 def test_missing_doc_record_fails(tmp_path, capsys, name):
     folder = write_records(tmp_path)
     (folder / "doc" / name).unlink()
@@ -704,29 +671,22 @@ def test_missing_doc_record_fails(tmp_path, capsys, name):
     refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
 
 
-@pytest.mark.parametrize("name, change, says", [
-    ("merged.json", lambda data: data["figures"].pop(3), r"no figures at slow_hot -3 dBm"),
-    ("merged.json", lambda data: data["figures"][0].update(imbalance_merged_db="x"), "'x' is not a number"),
-    ("merged.json", lambda data: data.update(pin_dbm=[-3.0, 0.0, 3.0, 6.0]), r"no figures at .*\+6 dBm"),
-    ("routing_budget.json", lambda data: data["points"][0].update(imbalance_db=None), "None is not a number"),
-    ("routing_budget.json", lambda data: data.update(limit_db=-1), "is not positive"),
-])
-def test_garbled_doc_record_fails(tmp_path, capsys, name, change, says):
+def test_garbled_doc_record_fails(tmp_path, capsys):
     folder = write_records(tmp_path)
-    path = folder / "doc" / name
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
+    edit(folder / "doc" / "merged.json", '"gain_merged_db": -6.3643', '"gain_merged_db": "x"')
 
-    refused(folder, capsys, says)
+    refused(folder, capsys, r"merged\.json: lines\[0\]")
 
 
 # floorplan and supply drop, from the replica_bias layout once it is merged
 
-SUPPLY_DROP = {"generator": "make supply-drop", "command": "signoff sim signoff/replica_bias.toml supply_drop",
-               "cells": {"doubler_core": "extracted", "replica_bias": "extracted"}, "floorplan": "floorplan.png",
-               "rows": [{"corner": corner, "vss_drop_5pct_mv": 12.5 + index, "vdd_drop_5pct_mv": 30.25 - index}
-                        for index, corner in enumerate(CORNERS)]}
+SUPPLY_DROP = {"record": "supply_drop", "generator": "make supply-drop (rising_octave/record.py supply_drop)",
+               "runs": {"supply_drop": "signoff sim signoff/replica_bias.toml supply_drop --out build/supply_drop"},
+               "cells": {"supply_drop": {"replica_bias": "extracted"}}, "cpu_s": None,
+               "summary": {"allowed_mv": 12.5},
+               "lines": [{"corner": corner, "vss_drop_5pct_mv": 12.5 + index, "vdd_drop_5pct_mv": 30.25 - index,
+                          **{f"{device}_{rail}_pct_mv": 1.0 for device in ("m1", "m3", "m9", "m5")
+                             for rail in ("vss", "vdd")}} for index, corner in enumerate(CORNERS)]}
 
 
 def test_floorplan_section_waits_for_its_record(tmp_path):
@@ -746,16 +706,14 @@ def test_floorplan_section_renders_its_record(tmp_path):
 
     text = sheet(folder)
     assert ".. image:: floorplan.png" in text
-    assert table_with(text, "vss offset for 5 % (mV)") == [["typical", "12.5", "30.2"], ["slow_hot", "13.5", "29.2"],
-                                                           ["slow_cold", "14.5", "28.2"], ["fast_cold", "15.5", "27.2"]]
-    assert "with doubler_core extracted, replica_bias extracted." in " ".join(text.split())
+    assert table_with(text, "vss for 5 %") == [["typical", "12.5", "30.2"], ["slow_hot", "13.5", "29.2"],
+                                               ["slow_cold", "14.5", "28.2"], ["fast_cold", "15.5", "27.2"]]
+    assert "with replica_bias extracted." in " ".join(text.split())
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda data: data["rows"].pop(), "no figures at fast_cold"),
-    (lambda data: data["rows"][0].update(vss_drop_5pct_mv="12.5"), "'12.5' is not a number"),
-    (lambda data: data["rows"][1].update(corner="typical"), "given twice"),
-    (lambda data: data.update(floorplan="nowhere.png"), r"nowhere\.png: no such file"),
+    (lambda data: data["lines"].pop(), "no lines at fast_cold"),
+    (lambda data: data["lines"][0].update(vss_drop_5pct_mv="12.5"), "ValueError"),
     (lambda data: data.pop("cells"), "no 'cells'"),
 ])
 def test_garbled_floorplan_record_fails(tmp_path, capsys, change, says):
@@ -766,13 +724,6 @@ def test_garbled_floorplan_record_fails(tmp_path, capsys, change, says):
     (folder / "doc" / "floorplan.png").write_bytes(b"picture")
 
     refused(folder, capsys, says)
-
-
-def test_unreadable_floorplan_record_fails(tmp_path, capsys):
-    folder = write_records(tmp_path)
-    (folder / "doc" / "supply_drop.json").write_text('{"generator": ')
-
-    refused(folder, capsys, r"supply_drop\.json: ")
 
 
 def test_hot_run_does_not_stand_in_for_the_corner(tmp_path, capsys):

@@ -1,0 +1,879 @@
+"""Records outside the sign-off: figures of signoff sim's run folders as a JSON record and an RST table."""
+
+import argparse
+import collections
+import csv
+import itertools
+import json
+import math
+import os
+import re
+import shlex
+import string
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+# READING
+
+FIGURE_LINE = re.compile(r"^\s*(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
+CELL_HEADER = re.compile(r"^\* (?P<name>\w+)(?P<extracted>, extracted by .+)?$")
+CPU_LINE = re.compile(r"^ngspice CPU time \(seconds\) = (?P<seconds>\S+)\s*$")
+NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|[Tt]imestep too small")
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def number(text, where):
+    """A finite figure, or RecordError naming where it was read."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise RecordError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {text} is not a finite figure")
+    return value
+
+
+def json_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{where}: {value!r} is not a number")
+    return number(value, where)
+
+
+def read_json(path):
+    """The object of a JSON file, refusing NaN and infinities."""
+    def refuse(constant):
+        raise RecordError(f"{path}: {constant} is not a finite figure")
+    try:
+        data = json.loads(Path(path).read_text(), parse_constant=refuse)
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file") from None
+    except (OSError, ValueError) as failure:
+        raise RecordError(f"{path}: {failure}") from None
+    if not isinstance(data, dict):
+        raise RecordError(f"{path}: not a JSON object")
+    return data
+
+
+def field(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise RecordError(f"{where}: no '{key}'")
+    return data[key]
+
+
+def printed_figures(path):
+    """{name: [text, ...]} of the 'name = value' lines of a log, nothing if there is no log."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        return {}
+    except OSError as failure:
+        raise RecordError(f"{path}: {failure}") from None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.setdefault(match["name"], []).append(match["value"])
+    return figures
+
+
+def configuration(config, root="."):
+    """Rows by name and corners in order, from config and the files it includes."""
+    rows, corners = {}, []
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(Path(root) / path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as failure:
+            raise RecordError(f"{path}: {failure}") from None
+        includes = data.get("include", [])
+        pending.extend(Path(name) for name in ([includes] if isinstance(includes, str) else includes))
+        rows.update((row["name"], row) for row in data.get("spec", []))
+        corners += data.get("corner", [])
+    if not corners:
+        raise RecordError(f"{config}: no corners")
+    return rows, corners
+
+
+def cell_views(path):
+    """{cell: "extracted" or "schematic"}, from the header lines above each .subckt of a sign-off netlist."""
+    lines = Path(path).read_text().splitlines()
+    found = {}
+    for index, line in enumerate(lines):
+        if not line.lower().startswith(".subckt"):
+            continue
+        name, above = line.split()[1], index
+        while above and lines[above - 1].startswith("*"):
+            above -= 1
+        headers = [match for match in map(CELL_HEADER.match, lines[above:index]) if match and match["name"] == name]
+        if not headers:
+            raise RecordError(f"{path}:{index + 1}: no header line names the view of {name}")
+        found[name] = "extracted" if any(match["extracted"] for match in headers) else "schematic"
+    return found
+
+
+def log_seconds(path):
+    """The one CPU time that benches/cpu_time.sh printed into an ngspice log."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as failure:
+        raise RecordError(f"{path}: {failure}") from None
+    found = [match["seconds"] for match in map(CPU_LINE.match, lines) if match]
+    if len(found) != 1:
+        raise RecordError(f"{path}: {len(found)} lines 'ngspice CPU time', one expected; the deck must end its "
+                          ".control with 'shell sh $ROOT/benches/cpu_time.sh', and a run cut short prints none")
+    seconds = number(found[0], f"{path}: CPU time")
+    if seconds < 0:
+        raise RecordError(f"{path}: CPU time {found[0]} is not a time")
+    return seconds
+
+
+def run_seconds(directory):
+    """CPU seconds of a deck bench's run.log, or of the logs of the decks that a command bench wrote."""
+    directory = Path(directory)
+    logs = ([directory / "run.log"] if (directory / "run.sp").is_file()
+            else [deck.with_suffix(".log") for deck in sorted(directory.glob("*.sp"))])
+    if not logs:
+        raise RecordError(f"{directory}: no ngspice deck, so no time")
+    return sum(log_seconds(log) for log in logs)
+
+
+def run_place(name, corners):
+    """Corner, settings and sample of a run folder such as typical_band_0_pin_-3 or fast_cold_sample_10018."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner or name.startswith(corner + "_"):
+            words = name[len(corner) + 1:].split("_") if name != corner else []
+            if len(words) % 2:
+                break
+            settings = dict(zip(words[::2], words[1::2]))
+            sample = settings.pop("sample", None)
+            return corner, {key: number(value, name) for key, value in settings.items()}, \
+                None if sample is None else int(number(sample, name))
+    raise RecordError(f"run folder '{name}' is at no corner of the specification")
+
+
+def run_folder(where):
+    """signoff sim's run folder for a place: 'fast_cold temp=105.0' is fast_cold_temp_105.0."""
+    return re.sub(r"[ =]", "_", where)
+
+
+# RUNS
+
+class Point:
+    """One run folder of one bench: its place, the figures its logs print and its rows in values.csv."""
+
+    def __init__(self, bench, directory, corners):
+        self.bench, self.directory = bench, directory
+        self.corner, self.settings, self.sample = run_place(directory.name, corners)
+        self.rows = {}
+        self._printed = None
+
+    def setting(self, name, default=0.0):
+        return self.settings.get(name, default)
+
+    def printed(self):
+        if self._printed is None:
+            log = self.directory / "run.log"
+            if not log.is_file():
+                raise RecordError(f"{log}: no such file, so the run did not finish")
+            for line in log.read_text(errors="replace").splitlines():
+                if NGSPICE_FAILURE.search(line):
+                    raise RecordError(f"{log}: ngspice failed: {line.strip()[:120]}")
+            self._printed = printed_figures(log)
+            for name, texts in printed_figures(self.directory / "post.log").items():
+                self._printed.setdefault(name, []).extend(texts)
+        return self._printed
+
+    def figure(self, name):
+        texts = self.printed().get(name, [])
+        if len(texts) != 1:
+            raise RecordError(f"{self.directory}: {name} printed {len(texts)} times, once expected")
+        return number(texts[0], f"{self.directory}: {name}")
+
+    def row(self, name):
+        """The one value of a specification row at this place."""
+        values = self.rows.get(name, [])
+        if len(values) != 1:
+            raise RecordError(f"{self.directory}: {len(values)} values of {name} in spec/values.csv, one expected")
+        return values[0]
+
+    def cells(self):
+        try:
+            return cell_views(self.directory / "cells.spice")
+        except OSError as failure:
+            raise RecordError(f"{self.directory / 'cells.spice'}: {failure}") from None
+
+    def text(self, name):
+        try:
+            return (self.directory / name).read_text()
+        except OSError as failure:
+            raise RecordError(f"{self.directory / name}: {failure}") from None
+
+
+class Run:
+    """The folder of one signoff sim command, checked to hold every place that the command asks for."""
+
+    OPTIONS = {"--corner": "corners", "--at": "at", "--samples": "samples", "--seed": None, "-j": None,
+               "--out": "out", "--schematic": None, "-D": None}
+
+    def __init__(self, command, root="."):
+        self.command = " ".join(command.split())
+        words = shlex.split(command)
+        if words[:2] != ["signoff", "sim"] or len(words) < 4:
+            raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration and a bench")
+        self.config, self.benches, self.at, self.samples = words[2], [], {}, 0
+        self.corners = self.out = None
+        words = iter(words[3:])
+        for word in words:
+            if not word.startswith("-"):
+                self.benches.append(word)
+            elif word not in self.OPTIONS:
+                raise RecordError(f"'{self.command}': option {word} not understood")
+            elif word != "--schematic":
+                value = next(words, None)
+                if value is None:
+                    raise RecordError(f"'{self.command}': {word} without a value")
+                if word == "--at":
+                    name, _, values = value.partition("=")
+                    self.at[name] = [number(text, f"--at {value}") for text in values.split(",")]
+                elif word == "--corner":
+                    self.corners = value.split(",")
+                elif word == "--samples":
+                    self.samples = int(number(value, "--samples"))
+                elif word == "--out":
+                    self.out = Path(value)
+        if self.out is None:
+            raise RecordError(f"'{self.command}': no --out folder")
+        self.name, self.root = self.out.name, root
+        self.rows, corners = configuration(self.config, root)
+        self.corners = self.corners or [corner["name"] for corner in corners]
+        self.points = self.read_points(Path(root) / self.out)
+        self.check()
+
+    def read_points(self, folder):
+        path = folder / "spec" / "values.csv"
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.DictReader(handle)
+                if reader.fieldnames != VALUES_COLUMNS:
+                    raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+                lines = list(reader)
+        except OSError as failure:
+            raise RecordError(f"{path}: {failure}") from None
+        points = {}
+        for bench in self.benches:
+            spec = folder / "spec" / bench
+            for directory in sorted(spec.iterdir()) if spec.is_dir() else []:
+                if directory.is_dir():
+                    points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
+        for number_, line in enumerate(lines, 2):
+            if None in line or None in line.values():
+                raise RecordError(f"{path}:{number_}: not {len(VALUES_COLUMNS)} columns")
+            value = number(line["value"], f"{path}:{number_}")
+            for point in points.get(run_folder(line["where"]), []):
+                point.rows.setdefault(line["row"], []).append(value)
+        order = {corner: index for index, corner in enumerate(self.corners)}
+        return sorted((point for found in points.values() for point in found),
+                      key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
+
+    def places(self):
+        """Every (corner, settings) that the command asks for, in its order."""
+        names = sorted(self.at)
+        return [(corner, dict(zip(names, values))) for corner in self.corners
+                for values in itertools.product(*(self.at[name] for name in names))]
+
+    def check(self):
+        for bench in self.benches:
+            for corner, settings in self.places():
+                found = self.base(bench, corner, settings)
+                if len(found) != (self.samples or 1):
+                    raise RecordError(f"{self.out}: {len(found)} runs of {bench} at {place_text(corner, settings)}, "
+                                      f"{self.samples or 'one'} expected")
+
+    def base(self, bench, corner, settings):
+        """The runs of bench at exactly this place, without the settings that a row's own at adds."""
+        return [point for point in self.points if point.bench == bench and point.corner == corner
+                and point.settings == settings and (point.sample is not None) == bool(self.samples)]
+
+    def grid(self, bench):
+        """(corner, settings, runs) of bench at each place of the command."""
+        return [(corner, settings, self.base(bench, corner, settings)) for corner, settings in self.places()]
+
+    def only(self, bench, corner):
+        """The one run of bench at a corner where the command asks for one place a corner."""
+        found = [points for place, _, points in self.grid(bench) if place == corner]
+        if len(found) != 1 or len(found[0]) != 1:
+            raise RecordError(f"{self.out}: {bench} at {corner} is not one run")
+        return found[0][0]
+
+    def near(self, bench, corner, settings):
+        """The runs of bench at a place and at the places that rows with their own at add to it."""
+        return [point for point in self.points if point.bench == bench and point.corner == corner
+                and all(point.settings.get(name) == value for name, value in settings.items())]
+
+    def cells(self):
+        found = {tuple(sorted(point.cells().items())) for point in self.points}
+        if len(found) != 1:
+            raise RecordError(f"{self.out}: the runs simulated different views of the cells")
+        return dict(found.pop())
+
+    def cpu_seconds(self):
+        """ngspice CPU seconds of every run, or None where a deck prints none."""
+        try:
+            return round(sum(run_seconds(point.directory) for point in self.points), 1)
+        except RecordError:
+            return None
+
+
+def place_text(corner, settings):
+    return " ".join([corner, *(f"{name}={value:g}" for name, value in settings.items())])
+
+
+# LIMITS
+
+def meets(value, row):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def worst(values, row):
+    return max(values) if "max" in row else min(values)
+
+
+def limit_text(row):
+    parts = [f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row]
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def judged(line, key, row, magnitude=False):
+    """Adds key to the line's misses where its value, or the value's magnitude, is outside the row's limit."""
+    if "min" not in row and "max" not in row:
+        raise RecordError(f"row {row.get('name')} has no limit")
+    value = line[key]
+    if not meets(abs(value) if magnitude else value, row):
+        line.setdefault("missed", []).append(key)
+    return line
+
+
+# TABLES
+
+def table(header, lines):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def text(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, text(header), rule, *(text(cells) for cells in lines), rule]
+
+
+def paragraph(text):
+    # keep each ``literal`` on one line
+    protected = re.sub(r"``[^`]+``", lambda match: match[0].replace(" ", "\0"), text)
+    lines = textwrap.wrap(protected, 90, break_on_hyphens=False, break_long_words=False)
+    return [*(line.replace("\0", " ") for line in lines), ""]
+
+
+def cell(line, column, where):
+    """One cell of a record's table: a format of the line's fields, marked where a field is missed."""
+    try:
+        if callable(column):
+            return column(line)
+        text = column.format(**line)
+    except (KeyError, TypeError, ValueError) as failure:
+        raise RecordError(f"{where}: {failure!r} in the column {column!r}") from None
+    names = {name for _, name, _, _ in string.Formatter().parse(column) if name}
+    return text + " (missed)" * bool(names & set(line.get("missed", [])))
+
+
+def table_lines(data, columns, lines=None, where="record"):
+    """The RST table of a record's lines, or of the lines given; columns are (header, format) pairs."""
+    lines = data["lines"] if lines is None else lines
+    return table([header for header, _ in columns],
+                 [[cell(line, column, f"{where}: lines[{index}]") for _, column in columns]
+                  for index, line in enumerate(lines)])
+
+
+def lookup(data, *keys, where="record"):
+    """{(line[key], ...): line}, refusing a key given twice."""
+    found = {}
+    for line in data["lines"]:
+        key = tuple(field(line, name, where) for name in keys)
+        if key in found:
+            raise RecordError(f"{where}: {key} given twice")
+        found[key] = line
+    return found
+
+
+def and_list(texts):
+    texts = list(texts)
+    return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + f" and {texts[-1]}"
+
+
+def views_text(cells, first="doubler_core"):
+    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != first))
+
+
+def drive_text(pin):
+    return f"{pin:+g}" if pin else "0"
+
+
+def one(runs):
+    (run,) = runs.values()
+    return run
+
+
+# SUPPLY DROP
+
+SUPPLY_DROP = ["vss_drop_5pct_mv", "vdd_drop_5pct_mv",
+               *(f"{device}_{rail}_pct_mv" for device in ("m1", "m3", "m9", "m5") for rail in ("vss", "vdd"))]
+
+
+def supply_drop(runs):
+    lines = [{"corner": corner, **{name: point.figure(name) for name in SUPPLY_DROP}}
+             for corner, _, (point,) in one(runs).grid("supply_drop")]
+    return lines, {"allowed_mv": min(min(line[name] for name in SUPPLY_DROP[:2]) for line in lines)}
+
+
+# DRIVE RANGE
+
+DEVICES = [f"m{index}" for index in range(1, 9)]
+PEAKS = [f"{kind}_peak_{device}_v" for device in DEVICES for kind in ("vgs", "vgd", "vds")]
+# Gate rating of sg13_lv MOS in the kit's process specification. It gives no drain
+# rating below breakdown, so Vgd and Vds are held to the same figure.
+RATING_V = 1.65
+
+
+def drive_rejection(runs):
+    lines = []
+    for corner, settings, points in one(runs).grid("fr"):
+        line = {"corner": corner, "pin_dbm": settings["pin"], "samples": len(points)}
+        for key, name in (("fr", "fr_db"), ("fr_port", "fr_port_min_db")):
+            value, sample = min((point.figure(name), point.sample) for point in points)
+            line.update({f"{key}_db": value, f"{key}_sample": sample})
+        lines.append(line)
+    return lines, {}
+
+
+def drive_peaks(runs):
+    lines = []
+    for corner, settings, (point,) in one(runs).grid("cg"):
+        peaks = {name: point.figure(name) for name in PEAKS}
+        lines.append({"corner": corner, "pin_dbm": settings["pin"], "cg_db": point.figure("cg_db_2"), **peaks,
+                      "worst_v": max(peaks.values())})
+    allowed = None
+    for pin in sorted({line["pin_dbm"] for line in lines}):
+        if max(line["worst_v"] for line in lines if line["pin_dbm"] == pin) > RATING_V:
+            break
+        allowed = pin
+    if allowed is None:
+        raise RecordError(f"every power exceeds the {RATING_V:g} V rating somewhere")
+    return lines, {"rating_v": RATING_V, "absolute_maximum_dbm": allowed}
+
+
+# CORNER CROSSINGS
+
+DECK_TITLE = re.compile(r"^\* run at (?P<process>tt|ss|ff|sf|fs), (?P<vdd>-?[0-9.]+) V, (?P<temp>-?[0-9.]+) C, "
+                        r"res (?P<res>bcs|wcs|typ), cap (?P<cap>bcs|wcs|typ)\b")
+# key, bench, specification row of its value, row of its limit
+# cg_db is the centre tone, so it takes the limit of the band's worst, conversion_gain.
+CROSSING_FIGURES = [("cg_min_db", "cg", "conversion_gain", "conversion_gain"),
+                    ("cg_db", "cg", None, "conversion_gain"),
+                    ("imbalance_db", "cg", "amplitude_imbalance", "amplitude_imbalance"),
+                    ("residual_dbm", "kick", "kick_decay", "kick_decay"),
+                    ("pdc_mw", "cg", "dc_power", "dc_power"),
+                    ("cg_min_drive_db", "cg", "conversion_gain_drive", "conversion_gain_drive"),
+                    ("imbalance_drive_db", "cg", "amplitude_imbalance_drive", "amplitude_imbalance_drive")]
+
+
+def crossings(runs):
+    lines = []
+    for name, run in runs.items():
+        ((corner, settings),) = run.places()
+        line = {"crossing": name, "options": " ".join([f"--corner {corner}"] + [
+            f"--at {key}={value:g}" for key, value in settings.items()])}
+        titles = {bench: DECK_TITLE.match(run.base(bench, corner, settings)[0].text("run.sp"))
+                  for bench in ("cg", "kick")}
+        if not all(titles.values()) or titles["cg"].groupdict() != titles["kick"].groupdict():
+            raise RecordError(f"{run.out}: the title lines of cg's and kick's decks are not one understood place")
+        line.update(titles["cg"].groupdict())
+        for key, bench, row, limit in CROSSING_FIGURES:
+            if row is None:
+                line[key] = run.base(bench, corner, settings)[0].figure(key)
+            else:
+                values = [value for point in run.near(bench, corner, settings) for value in point.rows.get(row, [])]
+                if not values:
+                    raise RecordError(f"{run.out}: no {row} in spec/values.csv")
+                line[key] = worst(values, run.rows[row])
+            judged(line, key, run.rows[limit])
+        lines.append(line)
+    rows = next(iter(runs.values())).rows
+    return lines, {"limits": {key: limit_text(rows[limit]) for key, _, _, limit in CROSSING_FIGURES}}
+
+
+# MERGED FINGERS
+
+def core_fingers(point):
+    """'merged' if a MOS of the extracted doubler_core has more than one finger, else 'single'."""
+    body = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
+    if not body or point.cells()["doubler_core"] != "extracted":
+        raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
+    fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", body[0])
+    return "merged" if any(count != "1" for count in fingers) else "single"
+
+
+def merged(runs):
+    found = {}
+    for form, run in runs.items():
+        for corner in run.corners:
+            for point in run.near("cg", corner, {}):
+                if core_fingers(point) != form:
+                    raise RecordError(f"{point.directory}: not the {form} fingers of doubler_core")
+                suffix = "" if point.setting("pin") == 0 else "_drive"
+                ratio = point.figure("outp_over_outn_db")
+                if abs(abs(ratio) - point.row("amplitude_imbalance" + suffix)) > 0.002:
+                    raise RecordError(f"{point.directory}: outp_over_outn_db {ratio} is not the imbalance row's")
+                line = found.setdefault((corner, point.setting("pin")),
+                                        {"corner": corner, "pin_dbm": point.setting("pin")})
+                line.update({f"gain_{form}_db": point.row("conversion_gain" + suffix),
+                             f"imbalance_{form}_db": ratio})
+                judged(line, f"gain_{form}_db", run.rows["conversion_gain" + suffix])
+                judged(line, f"imbalance_{form}_db", run.rows["amplitude_imbalance" + suffix], magnitude=True)
+    corners = runs["single"].corners
+    lines = [found[key] for key in sorted(found, key=lambda key: (corners.index(key[0]), key[1]))]
+    if len({len(line) for line in lines}) != 1 or len(lines) % len(runs["single"].corners):
+        raise RecordError("the two forms did not run at the same corners and drives")
+    return lines, {"worst_db": {form: max(abs(line[f"imbalance_{form}_db"]) for line in lines) for form in runs}}
+
+
+# ROUTING BUDGET
+
+OUTPUTS = {"outp": "cextp", "outn": "cextn"}
+
+
+def reach(points, limit):
+    """The added fF at which the imbalance magnitude first reaches limit, and whether that lies past the sweep.
+
+    Linear between the swept points and along the last step beyond them. A curve that never
+    reaches the limit gives None; one already past it at none gives 0.
+    """
+    if abs(points[0][1]) >= limit:
+        return 0.0, False
+    for (c0, r0), (c1, r1) in zip(points, points[1:]):
+        for bound in (limit, -limit):
+            if (r0 - bound) * (r1 - bound) <= 0 and r1 != r0:
+                return c0 + (bound - r0) * (c1 - c0) / (r1 - r0), False
+    (c0, r0), (c1, r1) = points[-2:]
+    step = (r1 - r0) / (c1 - c0)
+    if step == 0:
+        return None, True
+    return c1 + ((limit if step > 0 else -limit) - r1) / step, True
+
+
+def routing_budget(runs):
+    curves, rows = {}, None
+    for run in runs.values():
+        rows = run.rows
+        for corner, settings, (point,) in run.grid("cg"):
+            added = {output: settings.get(name, 0.0) * 1e15 for output, name in OUTPUTS.items()}
+            for output in OUTPUTS:
+                other = added["outn" if output == "outp" else "outp"]
+                if other == 0:
+                    curve = curves.setdefault((corner, settings["pin"]), {}).setdefault(output, {})
+                    curve[round(added[output], 6)] = point.figure("outp_over_outn_db")
+    return budget(curves, rows["amplitude_imbalance"]["max"])
+
+
+def budget(curves, limit):
+    """Lines of slopes and reaches from {(corner, pin): {output: {fF: imbalance}}}, and the budgets."""
+    lines, budgets = [], {}
+    for (corner, pin), found in curves.items():
+        line = {"corner": corner, "pin_dbm": pin}
+        for output in OUTPUTS:
+            points = sorted(found.get(output, {}).items())
+            if len(points) < 2 or points[0][0] != 0:
+                raise RecordError(f"{output} at {corner}, {pin:+g} dBm needs runs without added capacitance "
+                                  f"and with, found {[added for added, _ in points]} fF")
+            capacitances, values = np.array(points).T
+            reached, beyond = reach(points, limit)
+            line.update({"imbalance_db": points[0][1], f"{output}_db_per_ff": float(np.polyfit(capacitances,
+                                                                                           values, 1)[0]),
+                         f"{output}_reach_ff": reached, f"{output}_past_sweep": beyond, f"{output}_curve": points})
+            key = math.inf if reached is None else reached
+            for name in (output, f"{output} at 0 dBm") if pin == 0 else (output,):
+                if name not in budgets or key < budgets[name]["ff"]:
+                    budgets[name] = {"ff": key, "corner": corner, "pin_dbm": pin, "past_sweep": beyond}
+        lines.append(line)
+    swept = sorted({added for line in lines for output in OUTPUTS for added, _ in line[f"{output}_curve"]})
+    return lines, {"limit_db": limit, "swept_ff": swept, "budgets": {output: budgets[output] for output in OUTPUTS},
+                   "budget_ff": min(budgets[output]["ff"] for output in OUTPUTS),
+                   "centre_budget_ff": min(budgets[f"{output} at 0 dBm"]["ff"] for output in OUTPUTS)}
+
+
+def reach_text(line, output):
+    if line[f"{output}_reach_ff"] is None:
+        return "never"
+    return f"{line[f'{output}_reach_ff']:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
+
+
+# RF FORM OF THE MOS MODEL
+
+# figure, bench, unit, decimals (None: three significant figures, for residuals that span many decades)
+RF_FIGURES = [("cg_min_db", "cg", "dB", 2), ("cg_db", "cg", "dB", 2), ("imbalance_db", "cg", "dB", 2),
+              ("pdc_mw", "cg", "mW", 2), ("gate_swing_v", "cg", "V", 3),
+              ("residual_mvpp", "stability", "mV", None), ("residual_dbm", "stability", "dBm", 1)]
+LV_MOS = re.compile(r"^x\S*\s.*\ssg13_lv_[np]mos(\s.*)?$", re.I | re.M)
+
+
+def applies(row, figure, corner, settings, corners):
+    """Whether a row judges figure at this corner and exactly these settings."""
+    at = {name: values if isinstance(values, list) else [values] for name, values in row.get("at", {}).items()}
+    return (row.get("figure") == figure and not row.get("stretch") and corner in row.get("corners", corners)
+            and set(at) == set(settings) and all(settings[name] in at[name] for name in at))
+
+
+def rf_figure_text(value, figure, sign=""):
+    digits = {name: digits for name, _, _, digits in RF_FIGURES}[figure.split(".")[1]]
+    return f"{value:{sign}.3g}" if digits is None else f"{value:{sign}.{digits}f}"
+
+
+def rfmode(runs):
+    """The figures of both forms, each with the limits that the sign-off's rows set at that corner and setting."""
+    lines, mos, settings = [], {}, {}
+    rows, _ = configuration("signoff/doubler.toml", runs["plain_cg"].root)
+    for corner in runs["plain_cg"].corners:
+        for name, bench, unit, _ in RF_FIGURES:
+            line = {"corner": corner, "figure": f"{bench}.{name}", "unit": unit}
+            for form in ("plain", "rf"):
+                run = runs[f"{form}_{bench}"]
+                point = run.only(bench, corner)
+                devices = [found[0] for found in LV_MOS.finditer(point.text("cells.spice"))]
+                forms = {" rfmode=1" in device.lower() for device in devices}
+                if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
+                    raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
+                if mos.setdefault(bench, len(devices)) != len(devices) or \
+                        settings.setdefault(bench, point.settings) != point.settings:
+                    raise RecordError(f"{point.directory}: ran differently from the other form")
+                line[form] = point.figure(name)
+            judging = [row for row in rows.values()
+                       if applies(row, line["figure"], corner, point.settings, run.corners)]
+            line["limit"] = " and ".join(dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)) or "none"
+            for form in ("plain", "rf"):
+                line[f"{form}_result"] = ("met" if all(meets(line[form], row) for row in judging) else "missed") \
+                    if judging else "-"
+            lines.append(line)
+    return lines, {"mos": mos["cg"], "settings": settings, "summary": rf_summary(lines, runs["plain_cg"].corners)}
+
+
+def rf_summary(lines, corners):
+    """Sentences on what the RF form moves and which limits it crosses."""
+    gains = [line for line in lines if line["figure"] == "cg.cg_min_db"]
+    low = min(gains, key=lambda line: line["rf"])
+    moves = [line["rf"] - line["plain"] for line in gains]
+    text = (f"With rfmode=1 the worst gain over the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB "
+            f"over the {len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.")
+    new = [line for line in lines if line["rf_result"] == "missed" and line["plain_result"] == "met"]
+    old = {}
+    for line in lines:
+        if line["plain_result"] == "missed":
+            old.setdefault(line["figure"], []).append(line["corner"])
+    text += (" The RF form puts " + ", ".join(f"{line['figure']} at {line['corner']} "
+                                             f"({rf_figure_text(line['rf'], line['figure'])} {line['unit']})"
+                                             for line in new)
+             + " outside its limit where the plain form meets it." if new
+             else " The RF form puts no figure outside a limit that the plain form meets.")
+    if old:
+        text += " The plain form already misses " + ", ".join(
+            f"{figure} at {' and '.join(found)}" for figure, found in old.items()) + " on the schematic."
+    residuals = [line for line in lines if line["figure"] == "stability.residual_mvpp"]
+    spans = []
+    for form in ("plain", "rf"):
+        low, high = (rf_figure_text(pick(line[form] for line in residuals), "stability.residual_mvpp")
+                     for pick in (min, max))
+        spans.append(f"{low} mV at every corner" if low == high else f"{low} to {high} mV")
+    return text + f" The open-load residual is {spans[0]} in the plain form and {spans[1]} in the RF form."
+
+
+def settings_text(settings):
+    return ", ".join(f"{name}={value:g}" for name, value in settings.items()) or "the deck's defaults"
+
+
+RF_COLUMNS = [("Corner", "{corner}"), ("Figure", "{figure}"), ("Unit", "{unit}"),
+              ("Plain", lambda line: rf_figure_text(line["plain"], line["figure"])),
+              ("RF", lambda line: rf_figure_text(line["rf"], line["figure"])),
+              ("RF - plain", lambda line: rf_figure_text(line["rf"] - line["plain"], line["figure"], "+")),
+              ("Limit", "{limit}"), ("Plain result", "{plain_result}"), ("RF result", "{rf_result}")]
+
+
+# RECORDS
+# lines makes the lines and the summary from the runs by name, text the page's paragraphs
+# from the record, and each table is a list of (header, format of a line) columns.
+
+Record = collections.namedtuple("Record", "target title lines text tables")
+DRIVE = ("Drive (dBm)", lambda line: drive_text(line["pin_dbm"]))
+RECORDS = {
+    "supply_drop": Record("supply-drop", "Supply drop between the cells", supply_drop, lambda data: [
+        "The offset between the ground (or the supply) of replica_bias and that of doubler_core which moves the "
+        "current of each core device by 1 %, and of the most sensitive one by 5 %, in mV. This floorplan allows "
+        f"{data['summary']['allowed_mv']:.1f} mV."],
+        [[("Corner", "{corner}"), ("vss for 5 %", "{vss_drop_5pct_mv:.1f}"), ("vdd for 5 %", "{vdd_drop_5pct_mv:.1f}"),
+          *((f"{device.upper()} {rail} for 1 %", f"{{{device}_{rail}_pct_mv:.2f}}")
+            for device in ("m1", "m3", "m9", "m5") for rail in ("vss", "vdd"))]]),
+    "drive_rejection": Record("drive-fr", "Fundamental rejection at the ends of the drive range", drive_rejection,
+                        lambda data: [
+        "The worst of the mismatch samples at each corner and drive, at the differential output (fr) and at the "
+        "worse single port (port), with the sample that gives it."],
+        [[("Corner", "{corner}"), DRIVE, ("Samples", "{samples}"), ("fr (dB)", "{fr_db:.1f}"),
+          ("Sample", "{fr_sample}"), ("port (dB)", "{fr_port_db:.1f}"), ("Sample", "{fr_port_sample}")]]),
+    "drive_peaks": Record("drive-peaks", "Device voltages at the absolute maximum drive", drive_peaks, lambda data: [
+        f"The peak Vgs, Vgd and Vds of M1 to M8 on cg's centre tone, against the {RATING_V:g} V rating of the "
+        f"kit's process specification. The absolute maximum drive is {data['summary']['absolute_maximum_dbm']:+g} "
+        "dBm, the highest drive at which every peak stays within the rating at every corner."],
+        [[("Corner", "{corner}"), DRIVE, ("Gain (dB)", "{cg_db:.2f}"),
+          *((device.upper(), f"{{vgs_peak_{device}_v:.2f}} / {{vgd_peak_{device}_v:.2f}} / {{vds_peak_{device}_v:.2f}}")
+            for device in DEVICES), ("Worst (V)", "{worst_v:.2f}")]]),
+    "crossings": Record("crossings", "Corner crossings", crossings, lambda data: [
+        "The doubler's shortest benches, cg at its three tones and kick, are run once outside CI at each crossing "
+        "below. Fast MOS runs hot at the low supply and slow MOS runs cold at the high supply, keeping the "
+        "resistor and capacitor corners of the nearest locked corner. Each MOS corner also runs against the "
+        "opposite resistor and capacitor corners, which the crossings' configuration adds to the locked ones.",
+        "cg_db is the centre tone (24.12 GHz out) and is held to the conversion_gain limit. The specification "
+        "bounds DC power at the typical corner only, and pdc_mw is shown against that limit for reference. The "
+        "drive figures run the centre tone alone at -3 and +3 dBm. Where a run gives a figure more than once, "
+        "the table gives the worst. The limits are " + and_list(
+            f"{key} {limit}" for key, limit in data["summary"]["limits"].items()) + "."],
+        [[("Crossing", "{crossing}"), ("Options", "{options}"), ("MOS", "{process}"), ("Supply (V)", "{vdd}"),
+          ("Temp (C)", "{temp}"), ("res", "{res}"), ("cap", "{cap}")],
+         [("Crossing", "{crossing}"), *((key, f"{{{key}:.2f}}") for key, *_ in CROSSING_FIGURES)]]),
+    "merged": Record("merged", "Imbalance with the fingers merged", merged, lambda data: [
+        "Magic extracts each finger of the core as its own device, and the kit's MOS model gives a multi-finger "
+        "device 1/ng of the outer fringe capacitance of that many single fingers. The device capacitance of the "
+        "drawn core therefore lies between Magic's netlist of single fingers, which the sign-off simulates, and the "
+        "same netlist with each set of parallel fingers merged back into the schematic's multi-finger device.",
+        "Gain is the worst tone at 0 dBm and the centre tone at the other drives. Imbalance is 20 log10 of the "
+        "outp amplitude over the outn amplitude at 24.12 GHz, so a negative figure means outn is the larger. The "
+        f"worst imbalance is {data['summary']['worst_db']['single']:.2f} dB with single fingers and "
+        f"{data['summary']['worst_db']['merged']:.2f} dB with the fingers merged."],
+        [[("Corner", "{corner}"), DRIVE, ("Gain, single (dB)", "{gain_single_db:.2f}"),
+          ("Gain, merged (dB)", "{gain_merged_db:.2f}"), ("Imbalance, single (dB)", "{imbalance_single_db:+.2f}"),
+          ("Imbalance, merged (dB)", "{imbalance_merged_db:+.2f}")]]),
+    "routing_budget": Record("routing", "Routing budget of the outputs", routing_budget, lambda data: [
+        "The doubler is balanced with its own output wiring, so any capacitance that the macro's user adds to one "
+        "output and not the other unbalances it. The cg bench takes a capacitor from each output to ground "
+        "(parameters cextp and cextn, 0 in every sign-off row), and its centre tone is run with "
+        f"{and_list(f'{value:g}' for value in data['summary']['swept_ff'] if value)} fF at one output and none at "
+        "the other.",
+        f"The imbalance stays within {data['summary']['limit_db']:g} dB at every corner and drive up to "
+        + and_list(f"{found['ff']:.0f} fF on {output} alone (at {found['corner']}, {drive_text(found['pin_dbm'])} "
+                   f"dBm{', past the sweep' * found['past_sweep']})"
+                   for output, found in data["summary"]["budgets"].items())
+        + f". The routing budget is therefore {data['summary']['budget_ff']:.0f} fF, the capacitance that either "
+        "output's route, up to the next stage's input, may carry beyond the other's. At 0 dBm alone it would be "
+        f"{data['summary']['centre_budget_ff']:.0f} fF. Each slope is the least-squares line over the swept points, "
+        "and each reach is the added capacitance at which the imbalance magnitude reaches the limit, linear between "
+        "the swept points and along the last step past them."],
+        [[("Corner", "{corner}"), DRIVE, ("Imbalance (dB)", "{imbalance_db:+.2f}"),
+          ("outp (dB/fF)", "{outp_db_per_ff:+.4f}"), ("outp reach (fF)", lambda line: reach_text(line, "outp")),
+          ("outn (dB/fF)", "{outn_db_per_ff:+.4f}"), ("outn reach (fF)", lambda line: reach_text(line, "outn"))]]),
+    "rfmode": Record("rfmode", "RF form of the MOS model", rfmode, lambda data: [
+        "cg at its three tones and the open-load stability bench, with rfmode=1 on every sg13_lv MOS beside the "
+        f"plain form that the sign-off uses, on the schematics, with {data['summary']['mos']} MOS in each run. "
+        "The RF form describes the kit's RF PCells as whole multi-finger devices, which the schematic has and "
+        "Magic's single fingers do not.", data["summary"]["summary"]], [RF_COLUMNS]),
+}
+
+
+def write(name, commands, output, page, root="."):
+    target, title, make_lines, text, tables = RECORDS[name]
+    runs = {}
+    for command in commands:
+        run = Run(command, root)
+        if run.name in runs:
+            raise RecordError(f"two runs named {run.name}")
+        runs[run.name] = run
+    lines, summary = make_lines(runs)
+    seconds = [run.cpu_seconds() for run in runs.values()]
+    data = {"record": name, "generator": f"make {target} (rising_octave/record.py {name})",
+            "runs": {label: run.command for label, run in runs.items()},
+            "cells": {label: run.cells() for label, run in runs.items()},
+            "cpu_s": None if None in seconds else round(sum(seconds), 1), "summary": summary, "lines": lines}
+    text = json.dumps(data, indent=1, allow_nan=False) + "\n"
+    rst = render(check(json.loads(text), name, output))
+    partials = []
+    for path, content in ((output, text), (page, rst)):
+        partial = Path(path).with_name(Path(path).name + ".partial")
+        partial.write_text(content)
+        partials.append((partial, path))
+    for partial, path in partials:
+        os.replace(partial, path)
+    return data
+
+
+def check(data, name, where):
+    """The record, refusing one of another kind or with a field of its tables missing."""
+    if data.get("record") != name:
+        raise RecordError(f"{where}: a record of {data.get('record')!r}, expected {name}")
+    for key in ("generator", "runs", "cells", "cpu_s", "summary", "lines"):
+        field(data, key, where)
+    if not isinstance(data["lines"], list) or not data["lines"]:
+        raise RecordError(f"{where}: no lines")
+    for columns in RECORDS[name].tables:
+        table_lines(data, columns, where=where)
+    try:
+        RECORDS[name].text(data)
+    except (KeyError, TypeError, ValueError) as failure:
+        raise RecordError(f"{where}: summary {failure!r}") from None
+    return data
+
+
+def load(path, name):
+    return check(read_json(path), name, path)
+
+
+def render(data):
+    target, title, _, text, tables = RECORDS[data["record"]]
+    out = [f".. Generated by make {target} with rising_octave/record.py. Do not edit by hand.", "",
+           title, "=" * len(title), ""]
+    for paragraph_text in text(data):
+        out += paragraph(paragraph_text)
+    runs = and_list(f"``{command}``" for command in data["runs"].values())
+    out += paragraph(f"The runs are {runs}, and ``make {target}`` runs them again and regenerates this page. They "
+                     "simulated " + "; ".join(sorted({views_text(cells) for cells in data["cells"].values()})) + "."
+                     + (f" They took {data['cpu_s']:.0f} CPU seconds of ngspice." if data["cpu_s"] else ""))
+    for columns in tables:
+        out += table_lines(data, columns) + [""]
+    misses = [f"{' '.join(str(value) for key, value in line.items() if key in ('crossing', 'corner', 'pin_dbm'))}: "
+              f"{key} {line[key]:.2f}" for line in data["lines"] for key in line.get("missed", [])]
+    if misses:
+        out += [f"{len(misses)} figures are missed:", "", *(f"- {miss}" for miss in misses), ""]
+    return "\n".join(out).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.record")
+    parser.add_argument("name", choices=sorted(RECORDS))
+    parser.add_argument("--run", action="append", required=True, help="a signoff sim command with its --out folder")
+    parser.add_argument("--output", required=True, help="the JSON record")
+    parser.add_argument("--page", required=True, help="the RST page")
+    parser.add_argument("--root", default=".")
+    arguments = parser.parse_args(argv)
+    try:
+        data = write(arguments.name, arguments.run, arguments.output, arguments.page, arguments.root)
+    except RecordError as error:
+        print(f"record {arguments.name}: {error}; nothing written", file=sys.stderr)
+        return 1
+    print(f"{arguments.output}: {len(data['lines'])} lines" + (f", {data['cpu_s']:.0f} CPU s" if data["cpu_s"] else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
