@@ -1,7 +1,6 @@
 """Datasheet of the doubler, from the sign-off runs and the model's records."""
 
 import argparse
-import csv
 import hashlib
 import io
 import math
@@ -26,10 +25,6 @@ COMMAND = "make datasheet"
 CONFIG = "signoff/doubler.toml"
 CORE_CONFIG = "signoff/doubler_core.toml"
 CORE = "doubler_core"
-VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-# signoff writes "configured" once more than one cell has its layout; the views come from
-# the run's own netlists
-NETLISTS = {"schematic", "layout", "configured"}
 SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
@@ -111,32 +106,17 @@ class Run:
         raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
 
     def read_values(self):
-        path = self.folder / "spec" / "values.csv"
-        try:
-            with open(path, newline="") as handle:
-                reader = csv.DictReader(handle)
-                if reader.fieldnames != VALUES_COLUMNS:
-                    raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-                lines = list(reader)
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error}") from None
-
         values = {}
         self.places = {}
-        for line_number, line in enumerate(lines, 2):
-            place = f"{path}:{line_number}"
-            if None in line or any(line[column] is None for column in VALUES_COLUMNS):
-                raise DatasheetError(f"{place}: not {len(VALUES_COLUMNS)} columns")
-            if line["netlist"] not in NETLISTS:
-                raise DatasheetError(f"{place}: netlist '{line['netlist']}' is not one that signoff writes")
+        for place, line in record.values_lines(self.folder):
             sample = SAMPLE_WHERE.match(line["where"])
             corner = self.corner_of(sample["corner"] if sample else line["where"], place,
                                     line["row"] in self.crossing_rows)
-            value = number(line["value"], place)
+            value = line["value"]
             values.setdefault((line["row"], corner), []).append(value)
             self.places.setdefault((line["row"], corner), []).append((line["where"], value))
         if not values:
-            raise DatasheetError(f"{path}: no figures")
+            raise DatasheetError(f"{self.folder / 'spec' / 'values.csv'}: no figures")
         return values
 
     def read_benches(self):

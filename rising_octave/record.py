@@ -29,6 +29,8 @@ CELL_HEADER = re.compile(r"^\* (?P<name>\w+)(?P<extracted>, extracted by .+)?$")
 CPU_LINE = re.compile(r"^ngspice CPU time \(seconds\) = (?P<seconds>\S+)\s*$")
 NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|[Tt]imestep too small")
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+# signoff writes "configured" once more than one cell has its layout
+NETLISTS = {"schematic", "layout", "configured"}
 
 
 def number(text, where):
@@ -40,6 +42,15 @@ def number(text, where):
     if not math.isfinite(value):
         raise RecordError(f"{where}: {text} is not a finite figure")
     return value
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def setting(text, where):
+    """A setting of --at or of a run folder's name, with SPICE's scale letters (0.2n)."""
+    match = re.fullmatch(r"(.*?\d\.?)(meg|[fpnumkg])", text.lower())
+    return number(match[1], where) * SCALES[match[2]] if match else number(text, where)
 
 
 def json_number(value, where):
@@ -149,17 +160,42 @@ def run_seconds(directory):
 
 
 def run_place(name, corners):
-    """Corner, settings and sample of a run folder such as typical_band_0_pin_-3 or fast_cold_sample_10018."""
+    """Corner, settings and sample of a run folder such as typical_band_0_tank_lead_0.2n or fast_cold_sample_10018."""
     for corner in sorted(corners, key=len, reverse=True):
         if name == corner or name.startswith(corner + "_"):
-            words = name[len(corner) + 1:].split("_") if name != corner else []
-            if len(words) % 2:
+            settings, words = {}, []
+            for word in name[len(corner) + 1:].split("_") if name != corner else []:
+                if words and re.match(r"-?[0-9.]", word):
+                    settings["_".join(words)], words = setting(word, name), []
+                else:
+                    words.append(word)
+            if words:
                 break
-            settings = dict(zip(words[::2], words[1::2]))
             sample = settings.pop("sample", None)
-            return corner, {key: number(value, name) for key, value in settings.items()}, \
-                None if sample is None else int(number(sample, name))
+            return corner, settings, None if sample is None else int(sample)
     raise RecordError(f"run folder '{name}' is at no corner of the specification")
+
+
+def values_lines(folder):
+    """(place, line) of each line of signoff sim's spec/values.csv in folder, its value a finite number."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != VALUES_COLUMNS:
+                raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
+            lines = list(reader)
+    except OSError as failure:
+        raise RecordError(f"{path}: {failure}") from None
+    found = []
+    for index, line in enumerate(lines, 2):
+        place = f"{path}:{index}"
+        if None in line or None in line.values():
+            raise RecordError(f"{place}: not {len(VALUES_COLUMNS)} columns")
+        if line["netlist"] not in NETLISTS:
+            raise RecordError(f"{place}: netlist '{line['netlist']}' is not one that signoff writes")
+        found.append((place, {**line, "value": number(line["value"], place)}))
+    return found
 
 
 def run_folder(where):
@@ -245,7 +281,7 @@ class Run:
                     raise RecordError(f"'{self.command}': {word} without a value")
                 if word == "--at":
                     name, _, values = value.partition("=")
-                    self.at[name] = [number(text, f"--at {value}") for text in values.split(",")]
+                    self.at[name] = [setting(text, f"--at {value}") for text in values.split(",")]
                 elif word == "--corner":
                     self.corners = value.split(",")
                 elif word == "--samples":
@@ -261,27 +297,15 @@ class Run:
         self.check()
 
     def read_points(self, folder):
-        path = folder / "spec" / "values.csv"
-        try:
-            with open(path, newline="") as handle:
-                reader = csv.DictReader(handle)
-                if reader.fieldnames != VALUES_COLUMNS:
-                    raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-                lines = list(reader)
-        except OSError as failure:
-            raise RecordError(f"{path}: {failure}") from None
         points = {}
         for bench in self.benches:
             spec = folder / "spec" / bench
             for directory in sorted(spec.iterdir()) if spec.is_dir() else []:
                 if directory.is_dir():
                     points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
-        for number_, line in enumerate(lines, 2):
-            if None in line or None in line.values():
-                raise RecordError(f"{path}:{number_}: not {len(VALUES_COLUMNS)} columns")
-            value = number(line["value"], f"{path}:{number_}")
+        for _, line in values_lines(folder):
             for point in points.get(run_folder(line["where"]), []):
-                point.rows.setdefault(line["row"], []).append(value)
+                point.rows.setdefault(line["row"], []).append(line["value"])
         order = {corner: index for index, corner in enumerate(self.corners)}
         return sorted((point for found in points.values() for point in found),
                       key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
@@ -625,6 +649,26 @@ def reach_text(line, output):
     return f"{line[f'{output}_reach_ff']:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
 
 
+# COIL TOLERANCE
+
+# line key, printed figure, and which end is the worse
+COIL_FIGURES = {"cg": [("gain_db", "cg_db", min), ("imbalance_db", "imbalance_db", max)],
+                "fr": [("fr_db", "fr_db", min), ("fr_port_db", "fr_port_min_db", min)]}
+
+
+def coils(runs):
+    """Each sweep's figures at each of its places, the worst sample where it runs samples."""
+    lines = []
+    for name, run in runs.items():
+        for bench in run.benches:
+            for corner, settings, points in run.grid(bench):
+                place = " ".join(f"{key}={value:g}" for key, value in settings.items() if key != "band")
+                for key, figure, worse in COIL_FIGURES[bench]:
+                    lines.append({"sweep": name, "point": place or "nominal", "corner": corner, "figure": key,
+                                  "samples": run.samples, "value": worse(point.figure(figure) for point in points)})
+    return lines, {}
+
+
 # RF FORM OF THE MOS MODEL
 
 # figure, bench, unit, decimals (None: three significant figures, for residuals that span many decades)
@@ -784,6 +828,12 @@ RECORDS = {
         [[("Corner", "{corner}"), DRIVE, ("Imbalance (dB)", "{imbalance_db:+.2f}"),
           ("outp (dB/fF)", "{outp_db_per_ff:+.4f}"), ("outp reach (fF)", lambda line: reach_text(line, "outp")),
           ("outn (dB/fF)", "{outn_db_per_ff:+.4f}"), ("outn reach (fF)", lambda line: reach_text(line, "outn"))]]),
+    "coils": Record("coils", "Coil tolerance", coils, lambda data: [
+        "L1 to L3 are drawn on the chip, so each quantity of the coils is moved alone from the nominal circuit: "
+        "cg's centre tone for gain and imbalance, and fr for the rejection. Where a sweep runs mismatch samples, "
+        "the value is the worst of them."],
+        [[("Sweep", "{sweep}"), ("Point", "{point}"), ("Corner", "{corner}"), ("Samples", "{samples}"),
+          ("Figure", "{figure}"), ("Value (dB)", "{value:.2f}")]]),
     "rfmode": Record("rfmode", "RF form of the MOS model", rfmode, lambda data: [
         "cg at its three tones and the open-load stability bench, with rfmode=1 on every sg13_lv MOS beside the "
         f"plain form that the sign-off uses, on the schematics, with {data['summary']['mos']} MOS in each run. "

@@ -46,7 +46,7 @@ def test_worst_sample_is_recorded_with_its_number(tmp_path):
 @pytest.mark.parametrize("damage, says", [
     (lambda folder: (folder / "spec" / "values.csv").unlink(), "values.csv"),
     (lambda folder: (folder / "spec" / "values.csv").write_text("row,where\n"), "columns"),
-    (lambda folder: (folder / "spec" / "values.csv").write_text(VALUES + "x,typical pin=3.0 sample 7,nan,dB,x\n"),
+    (lambda folder: (folder / "spec" / "values.csv").write_text(VALUES + "x,typical pin=3.0 sample 7,nan,dB,configured\n"),
      "not a finite figure"),
     (lambda folder: [path.unlink() for path in (folder / "spec" / "fr" / "typical_pin_3.0_sample_9").iterdir()]
      and (folder / "spec" / "fr" / "typical_pin_3.0_sample_9").rmdir(), "1 runs of fr at typical pin=3, 2 expected"),
@@ -78,6 +78,8 @@ def test_run_folder_names_give_corner_settings_and_sample():
     assert record.run_place("slow_cold_band_0_pin_-3_vdd_1.32", corners) == (
         "slow_cold", {"band": 0.0, "pin": -3.0, "vdd": 1.32}, None)
     assert record.run_place("slow_cold_cload_2e-13_sample_4", corners) == ("slow_cold", {"cload": 2e-13}, 4)
+    assert record.run_place("slow_cold_pin_0.0_tank_lead_0.2n", corners) == (
+        "slow_cold", {"pin": 0.0, "tank_lead": pytest.approx(2e-10)}, None)
     with pytest.raises(record.RecordError, match="no corner"):
         record.run_place("typical", corners)
 
