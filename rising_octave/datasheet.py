@@ -206,7 +206,7 @@ class Records:
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
         self.rfmode_key = f"R{len(self.runs) + 2 + len(self.long)}"
-        self.rfmode = doc_record(folder, "rfmode")
+        self.folder, self.rfmode = Path(folder), doc_record(folder, "rfmode")
 
     def source(self, bench, corner):
         for run in reversed(self.runs):
@@ -477,21 +477,25 @@ def voltage_lines(records):
 
 # PLOTS
 
-def png(figure):
+def plot(axes, labels, note, columns=1):
+    """The PNG of a plot with its axis labels and title, and its note of the runs under it."""
+    figure = axes.figure
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(labels[2])
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=columns)
+    lines = textwrap.wrap(note, 120)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom", ha="left")
+    figure.tight_layout(rect=(0, 0.03 + 0.03 * len(lines), 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
     pyplot.close(figure)
     return buffer.getvalue()
 
 
-def footnote(figure, text):
-    lines = textwrap.wrap(text, 120)
-    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom", ha="left")
-    return 0.03 + 0.03 * len(lines)
-
-
 def frequency_plot(records):
-    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
     runs = set()
     for index, corner in enumerate(records.corners):
         model, model_run = records.model(corner)
@@ -504,56 +508,36 @@ def frequency_plot(records):
                   [cg[f"cg_db_{tone}"] for tone in (1, 2, 3)], "o", color=colour,
                   label=f"{corner}, extracted")
     axes.axvspan(24.0, 24.25, color="0.9", zorder=0)
-    axes.set_xlabel("output frequency (GHz)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain at 0 dBm input")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    bottom = footnote(figure, f"Lines: model. Points: transistors with doubler_core and replica_bias extracted, the cg bench's three "
-                              f"tones. Runs {', '.join(sorted(runs))}. Shaded: the 24.0 to 24.25 GHz carrier.")
-    figure.tight_layout(rect=(0, bottom, 1, 1))
-    return png(figure)
+    return plot(axes, ("output frequency (GHz)", "conversion gain (dB)", "Conversion gain at 0 dBm input"),
+                "Lines: model. Points: transistors with doubler_core and replica_bias extracted, the cg bench's "
+                f"three tones. Runs {', '.join(sorted(runs))}. Shaded: the 24.0 to 24.25 GHz carrier.", columns=2)
 
 
 def power_plot(records):
-    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    runs = []
+    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
     for index, (corner, long) in enumerate(records.long.items()):
-        colour = f"C{index}"
-        axes.plot(long.pin_dbm, long.model_db, color=colour, label=f"{corner}, model")
-        axes.plot(long.transistor_pin_dbm, long.transistor_db, "o", color=colour, label=f"{corner}, extracted")
-        runs.append(f"{long.key}; points: {long.power_run}")
-    axes.set_xlabel("available input power, differential (dBm)")
-    axes.set_ylabel("conversion gain at 24.12 GHz (dB)")
-    axes.set_title("Conversion gain against input power")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    bottom = footnote(figure, "Lines: model, " + "; ".join(runs) + ".")
-    figure.tight_layout(rect=(0, bottom, 1, 1))
-    return png(figure)
+        axes.plot(long.pin_dbm, long.model_db, color=f"C{index}", label=f"{corner}, model")
+        axes.plot(long.transistor_pin_dbm, long.transistor_db, "o", color=f"C{index}", label=f"{corner}, extracted")
+    return plot(axes, ("available input power, differential (dBm)", "conversion gain at 24.12 GHz (dB)",
+                       "Conversion gain against input power"),
+                "Lines: model, " + "; ".join(f"{long.key}; points: {long.power_run}"
+                                             for long in records.long.values()) + ".")
 
 
 def rejection_plot(records):
-    figure, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    limit = records.rows["fundamental_rejection"].get("min")
-    runs = []
+    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
     for index, (corner, long) in enumerate(records.long.items()):
-        colour = f"C{index}"
-        axes.hist(long.rejection_model_db, bins=25, color=colour, alpha=0.5,
+        axes.hist(long.rejection_model_db, bins=25, color=f"C{index}", alpha=0.5,
                   label=f"{corner}, model, {MODEL_SAMPLES} samples")
-        axes.plot(long.rejection_transistor_db, [-0.6 - index * 0.6] * TRANSISTOR_SAMPLES, "|", color=colour,
+        axes.plot(long.rejection_transistor_db, [-0.6 - index * 0.6] * TRANSISTOR_SAMPLES, "|", color=f"C{index}",
                   markersize=12, label=f"{corner}, extracted, {TRANSISTOR_SAMPLES} samples")
-        runs.append(f"{long.key} (seed {long.seed}); marks: {long.rejection_run}")
+    limit = records.rows["fundamental_rejection"].get("min")
     if limit is not None:
         axes.axvline(limit, color="k", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
-    axes.set_xlabel("fundamental rejection at the differential output (dB)")
-    axes.set_ylabel("model samples")
-    axes.set_title("Fundamental rejection under mismatch, 0 dBm at 12.06 GHz")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    bottom = footnote(figure, "Histogram: model, " + "; ".join(runs) + ".")
-    figure.tight_layout(rect=(0, bottom, 1, 1))
-    return png(figure)
+    return plot(axes, ("fundamental rejection at the differential output (dB)", "model samples",
+                       "Fundamental rejection under mismatch, 0 dBm at 12.06 GHz"),
+                "Histogram: model, " + "; ".join(f"{long.key} (seed {long.seed}); marks: {long.rejection_run}"
+                                                 for long in records.long.values()) + ".")
 
 
 # DOCUMENT
@@ -611,7 +595,7 @@ def runs_text(records):
     runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
     runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
              for corner, long in records.long.items()]
-    runs += [(records.rfmode_key, f"{records.rfmode['generator']}, {' and '.join(records.rfmode['runs'].values())}")]
+    runs += [(records.rfmode_key, f"{records.rfmode['generator']} ({records.folder / 'rfmode.json'})")]
     return runs
 
 

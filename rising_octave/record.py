@@ -259,8 +259,7 @@ class Point:
 class Run:
     """The folder of one signoff sim command, checked to hold every place that the command asks for."""
 
-    OPTIONS = {"--corner": "corners", "--at": "at", "--samples": "samples", "--seed": None, "-j": None,
-               "--out": "out", "--schematic": None, "-D": None}
+    OPTIONS = {"--corner", "--at", "--samples", "--seed", "-j", "--out", "--schematic", "-D"}
 
     def __init__(self, command, root="."):
         self.command = " ".join(command.split())
@@ -425,17 +424,6 @@ def table_lines(data, columns, lines=None, where="record"):
     return table([header for header, _ in columns],
                  [[cell(line, column, f"{where}: lines[{index}]") for _, column in columns]
                   for index, line in enumerate(lines)])
-
-
-def lookup(data, *keys, where="record"):
-    """{(line[key], ...): line}, refusing a key given twice."""
-    found = {}
-    for line in data["lines"]:
-        key = tuple(field(line, name, where) for name in keys)
-        if key in found:
-            raise RecordError(f"{where}: {key} given twice")
-        found[key] = line
-    return found
 
 
 def and_list(texts):
@@ -767,10 +755,10 @@ DRIVE = ("Drive (dBm)", lambda line: drive_text(line["pin_dbm"]))
 RECORDS = {
     "supply_drop": Record("supply-drop", "Supply drop between the cells", supply_drop, lambda data: [
         "The offset between the ground (or the supply) of replica_bias and that of doubler_core which moves the "
-        "current of each core device by 1 %, and of the most sensitive one by 5 %, in mV. This floorplan allows "
-        f"{data['summary']['allowed_mv']:.1f} mV."],
+        "current of the most sensitive core device by 5 %, in mV, and the shift of each device's current for "
+        f"1 mV, in percent. This floorplan allows {data['summary']['allowed_mv']:.1f} mV."],
         [[("Corner", "{corner}"), ("vss for 5 %", "{vss_drop_5pct_mv:.1f}"), ("vdd for 5 %", "{vdd_drop_5pct_mv:.1f}"),
-          *((f"{device.upper()} {rail} for 1 %", f"{{{device}_{rail}_pct_mv:.2f}}")
+          *((f"{device.upper()} {rail} (%/mV)", f"{{{device}_{rail}_pct_mv:.2f}}")
             for device in ("m1", "m3", "m9", "m5") for rail in ("vss", "vdd"))]]),
     "drive_rejection": Record("drive-fr", "Fundamental rejection at the ends of the drive range", drive_rejection,
                         lambda data: [
