@@ -562,7 +562,9 @@ def merged(runs):
                 judged(line, f"imbalance_{form}_db", run.rows["amplitude_imbalance" + suffix], magnitude=True)
     corners = runs["single"].corners
     lines = [found[key] for key in sorted(found, key=lambda key: (corners.index(key[0]), key[1]))]
-    if len({len(line) for line in lines}) != 1 or len(lines) % len(runs["single"].corners):
+    drives = {corner: {line["pin_dbm"] for line in lines if line["corner"] == corner} for corner in corners}
+    if len({frozenset(found) for found in drives.values()}) != 1 or any(
+            f"{figure}_{form}_db" not in line for line in lines for figure in ("gain", "imbalance") for form in runs):
         raise RecordError("the two forms did not run at the same corners and drives")
     return lines, {"worst_db": {form: max(abs(line[f"imbalance_{form}_db"]) for line in lines) for form in runs}}
 
