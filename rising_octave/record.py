@@ -641,9 +641,10 @@ def reach_text(line, output):
 
 # COIL TOLERANCE
 
-# line key, printed figure, and which end is the worse
-COIL_FIGURES = {"cg": [("gain_db", "cg_db", min), ("imbalance_db", "imbalance_db", max)],
-                "fr": [("fr_db", "fr_db", min), ("fr_port_db", "fr_port_min_db", min)]}
+# line key, printed figure, which end is the worse, and the row that judges it
+COIL_FIGURES = {"cg": [("gain_db", "cg_db", min, "conversion_gain"),
+                       ("imbalance_db", "imbalance_db", max, "amplitude_imbalance")],
+                "fr": [("fr_db", "fr_db", min, "fundamental_rejection"), ("fr_port_db", "fr_port_min_db", min, None)]}
 
 
 def coils(runs):
@@ -653,9 +654,10 @@ def coils(runs):
         for bench in run.benches:
             for corner, settings, points in run.grid(bench):
                 place = " ".join(f"{key}={value:g}" for key, value in settings.items() if key != "band")
-                for key, figure, worse in COIL_FIGURES[bench]:
-                    lines.append({"sweep": name, "point": place or "nominal", "corner": corner, "figure": key,
-                                  "samples": run.samples, "value": worse(point.figure(figure) for point in points)})
+                for key, figure, worse, row in COIL_FIGURES[bench]:
+                    line = {"sweep": name, "point": place or "nominal", "corner": corner, "figure": key,
+                            "samples": run.samples, "value": worse(point.figure(figure) for point in points)}
+                    lines.append(judged(line, "value", run.rows[row]) if row else line)
     return lines, {}
 
 
@@ -821,7 +823,9 @@ RECORDS = {
     "coils": Record("coils", "Coil tolerance", coils, lambda data: [
         "L1 to L3 are drawn on the chip, so each quantity of the coils is moved alone from the nominal circuit: "
         "cg's centre tone for gain and imbalance, and fr for the rejection. Where a sweep runs mismatch samples, "
-        "the value is the worst of them."],
+        "the value is the worst of them. Gain, imbalance and fr are held to the specification's conversion_gain, "
+        "amplitude_imbalance and fundamental_rejection limits, and the figures that miss are listed below the table. "
+        "fr_port_db, the worse single port, has no limit of its own."],
         [[("Sweep", "{sweep}"), ("Point", "{point}"), ("Corner", "{corner}"), ("Samples", "{samples}"),
           ("Figure", "{figure}"), ("Value (dB)", "{value:.2f}")]]),
     "rfmode": Record("rfmode", "RF form of the MOS model", rfmode, lambda data: [
@@ -891,7 +895,8 @@ def render(data):
                      + (f" They took {data['cpu_s']:.0f} CPU seconds of ngspice." if data["cpu_s"] else ""))
     for columns in tables:
         out += table_lines(data, columns) + [""]
-    misses = [f"{' '.join(str(value) for key, value in line.items() if key in ('crossing', 'corner', 'pin_dbm'))}: "
+    place_keys = ("crossing", "sweep", "point", "corner", "pin_dbm", "figure")
+    misses = [f"{' '.join(str(value) for key, value in line.items() if key in place_keys)}: "
               f"{key} {line[key]:.2f}" for line in data["lines"] for key in line.get("missed", [])]
     if misses:
         out += [f"{len(misses)} figures are missed:", "", *(f"- {miss}" for miss in misses), ""]
