@@ -17,6 +17,7 @@ from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, Ga
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
+MACRO = ROOT / "circuits" / "doubler_macro.spice"
 BENCHES = ROOT / "benches"
 CPU_TIME = f"shell sh {BENCHES / 'cpu_time.sh'}"
 KIT = "ihp-sg13g2"
@@ -58,8 +59,9 @@ def spice_number(text):
 
 
 def top_level():
-    """The doubler subcircuit without the cell includes, which come from the sign-off's netlist."""
-    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
+    """The doubler and its macro without the cell includes, which come from the sign-off's netlist."""
+    lines = [line for path in (MACRO, TOP) for line in path.read_text().splitlines()
+             if not line.lower().startswith(".include")]
     return "\n".join([f".include {ROOT / 'circuits' / 'coil.spice'}", *lines])
 
 
@@ -87,7 +89,7 @@ Rln outn 0 50
 {supply()}
 .control
 op
-write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(vdd)
+write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.xmacro.vbn) v(xdut.xmacro.vbp) v(xdut.xmacro.vtail) v(vdd)
 {CPU_TIME}
 .endc
 .end
@@ -231,8 +233,9 @@ def scalar(plots, name):
 def idle_results(folder):
     operating = rawfile.read(Path(folder) / "idle_op.raw")
     return {"dp": float(scalar(operating, "v(xdut.dp)").real), "dn": float(scalar(operating, "v(xdut.dn)").real),
-            "vbn": float(scalar(operating, "v(xdut.vbn)").real), "vbp": float(scalar(operating, "v(xdut.vbp)").real),
-            "vtail": float(scalar(operating, "v(xdut.vtail)").real),
+            "vbn": float(scalar(operating, "v(xdut.xmacro.vbn)").real),
+            "vbp": float(scalar(operating, "v(xdut.xmacro.vbp)").real),
+            "vtail": float(scalar(operating, "v(xdut.xmacro.vtail)").real),
             "supply": float(scalar(operating, "v(vdd)").real)}
 
 
