@@ -317,7 +317,7 @@ honest. It does not, because gear damps a ring at 5 ps (see "Kick bench damped b
 own integration"), and kick now steps at 1 ps as well.
 
 Model from idle parameters misses by about 1.5 dB
-------------------------------------------------
+-------------------------------------------------
 
 With the tank's conductances taken at the idle point (held drains, gates at their bias),
 the model gave -2.48 dB at typical against -3.99 dB from the 1 ps transient. Under the
@@ -769,3 +769,263 @@ signoff puts its "extracted by the project" line above a plain cell-name line in
 netlists of merged/doubler.toml, so cell_views reports the merged core as schematic.
 rising_octave/merged.py reads the whole comment block for its own table, and no other
 record is taken from merged/doubler.toml.
+
+One placeable macro
+-------------------
+
+doubler_macro places doubler_core and replica_bias as the floorplan has them, the bias
+cell abutting the core's bottom edge with its replica row facing the core's rows.
+layout/doubler_macro.tcl draws only what joins them: the bias buses vbn, vbp, vbnr and
+vtail on metal4 along the core's bottom edge, en and iref on metal5 to the bias edge,
+the three replica returns, the supply straps and the pins. The outline is 112 um by
+179.6 um (20,115 um2).
+
+We met these problems on the way:
+
+- With vss on two 0.8 um metal4 lines and single via4s, the drop to M1 and M2 was some
+  6 ohm a rail, 6 to 20 mV at the core's current, against a 2.0 mV allowance between a
+  replica and its core device. M1 and M2 now return through a TopMetal2 plate over the
+  rows and the PMOS rows take vdd from a TopMetal1 plate, each reached from the source
+  bands through via3, via4 and TopVia1 arrays. The macro's vss and vdd cross the whole
+  macro as 10 um TopMetal2 straps and reach the bottom edge on 16 um TopMetal1 legs.
+- Joining each replica's source to the bias cell's rail would have put the bias cell's
+  own current and the core's return in the path. replica_bias now brings the sources of
+  MNR, MT and MPR out on ports of their own (vss_m1, vss_m9 and vdd_m3). The macro runs
+  each on a 1.2 um metal4 line to a landing pad that doubler_core keeps on the source
+  band of the device it copies, on a via3 array that carries no core current.
+- Magic's ``lef write -hide`` leaves out of the obstruction the metal joined to a pin, so
+  the core's TopMetal2 plate, part of vss, stayed open to the chip's router.
+  layout/lef.tcl now draws the OBS section from the outline and the pin rectangles, on
+  every layer from Metal1 to TopMetal2.
+- The first planted fault of the macro swapped vbn and vbp where the macro joins the
+  cells. Both biases sit near mid-rail, so the swapped core still runs, and
+  conversion_gain held at every corner (-4.40, -5.56, -5.03 and -5.66 dB at typical,
+  slow_hot, slow_cold and fast_cold, on the extracted macro). LVS of the macro catches
+  it, but the macro's locked row does not, so it stays as a listed miss
+  (tests/faults/macro_bias_swap.patch) in signoff/pending. The fault in the sign-off
+  leaves out the TopVia2 array from the vdd strap to C9, and conversion_gain catches it
+  at every corner.
+- After the macro wrapped the cells, the model bench still built the doubler from the
+  top level alone and read vbn, vbp and vtail one level too high. Every model row
+  failed with "unknown subckt doubler_macro" in the whole run. The bench now takes the
+  macro's subcircuit into its decks and reads the biases through xmacro
+  (model_agreement 0.1044 dB at typical, against 0.1014 dB before the macro).
+
+Drop between the replicas and the core
+--------------------------------------
+
+MNR, MPR and MT copy M1 and M2, M3 and M4, and M9 at a supply. Each returns its source
+on a line of its own to a via3 pad on the source band of the device it copies, and the
+line carries the replica's current alone. What lies between the two sources is the line
+at the replica's current, and the spread along the core's source band between the
+landing pad and the fingers at the core's current. The extraction carries capacitance
+only and no run shows this drop. The figures below are a calculation from the drawn
+geometry. They were read from build/layout/doubler_macro.gds as ``make layout`` writes it,
+in um in the macro's frame (doubler_core at the origin, replica_bias 70.3 um lower). The
+lines are drawn in the REPLICA RETURNS sections of layout/doubler_macro.tcl and
+layout/doubler_core.tcl and the REPLICA SOURCE RETURNS section of
+layout/replica_bias.tcl.
+
+The resistances are those of the extraction section of the kit's Magic technology (style
+ngspice), its default variant for typical and its hrhc variant for high. The kit's
+typical ITF stack gives the same typical values. Neither gives a temperature
+coefficient, and we used them unscaled at -40 C, where the metal is lower.
+
+================================  =======  ========
+element                           typical  high
+================================  =======  ========
+Metal3, Metal4, Metal5, a square  88 mohm  103 mohm
+Via3 or Via4, a cut               9 ohm    20 ohm
+Cont, a cut                       17 ohm   22 ohm
+================================  =======  ========
+
+We took the core's currents at the largest drive from one run of the cg bench with both
+cells extracted (``signoff sim signoff/doubler.toml cg --corner fast_cold --at pin=3
+--at band=0 -j 1 --out build/drop_cg``). The supply averaged 6.20 mA over the window
+against 0.766 mA at the operating point, and the run gives I_N - I_P = 0.404 mA. With
+the tail and the bias cell held at their idle values (the tail node moved by 2.5 mV
+under drive) and the idle NMOS pair at 0.093 mA (the datasheet's section Currents, power
+and bias settling), M1 and M2 carry 5.53 mA together, M3 and M4 5.13 mA and M9 0.174 mA.
+
+The run does not save the replicas' currents. They come from the mirror ratios and the
+operating point that the run prints:
+
+- MNR 67 uA. MP4 delivers 1.5 times iref, 75 uA, and we allow 10 % more because its
+  drain sits 0.88 V below vdd against MP1's 0.59 V. RN1 and RN2 take 15.1 uA of it (22.9
+  mV across each unit of about 1.52 kohm at res_bcs and -40 C).
+- MPR 53 uA. MN3 draws 75 uA with the same 10 %, and RP1 and RP2 feed 29.6 uA of it into
+  gq (35.6 mV across each unit of about 1.20 kohm).
+- MT 55 uA, the 50 uA of MP2 with the same 10 %.
+
+Line segments are counted in squares along their centre line, with each corner as a full
+square, and the via arrays by their cuts in the GDS. The arrays on the 0.395 um bands of
+MNR, MPR and M1 to M4 are single rows of cuts, and those on the 0.93 um bands of MT and
+M9 have two rows. The shared part is solved as a resistor network, since the core's
+current enters the band at every source contact and leaves through several arrays. The
+band is cut into 10 nm steps at its sheet resistance, each via3 cut joins it to its pad,
+and each source contact injects the average current of its fingers. The pads of M1 and
+M2 (x -6.8 to -3.62, -2.38 to 0.58 and 3.62 to 6.8) reach the metal5 plate through 16,
+14 and 16 via4 cuts, and the two bars of M3 and M4 (x 3.62 to 5.78 each side) reach
+theirs through 36 each. Each metal5 plate is taken as one node. For M9 the network holds
+all three rows, the two-cut tie at each end of every row (x = -6.4 and 6.4 um) and the
+metal4 verticals, 0.8 um wide, that carry the tail up to the M1 pads. The replica's own
+band is solved the same way. The network was solved by a short script written for this
+note, which is not kept in the repository. Drops are given as typical / high.
+
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+segment                                        layer   width  length  squares  cuts  R (ohm)      current  drop (mV)
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+MNR's band to its return, average finger       Metal3  0.395                                      67 uA    0.016 / 0.019
+onto the return, x -5.0 to -3.2, y -74.62      Via3                            5     1.80 / 4.00  67 uA    0.121 / 0.268
+riser in replica_bias, x -4.1, to y -70.45     Metal4  1.0    4.1     4.1            0.36 / 0.42  67 uA    0.024 / 0.028
+up to the jog, x -4.1, to y -61.0              Metal4  1.2    9.5     7.9            0.69 / 0.81  67 uA    0.046 / 0.054
+jog, y -61.0, to x 1.5                         Metal4  1.2    5.6     4.7            0.41 / 0.48  67 uA    0.028 / 0.032
+through the core, x 1.5, to y 17.98            Metal4  1.2    79.0    65.8           5.79 / 6.78  67 uA    0.388 / 0.454
+onto the M1 vss band, x 0.98 to 2.21           Via3                            4     2.25 / 5.00  67 uA    0.151 / 0.335
+band to the M1 and M2 sources, average finger  Metal3  0.395                         network      5.53 mA  0.280 / 0.344
+total, average finger                                                                                      1.05 / 1.54
+total, worst pair of fingers                                                                               1.60 / 2.23
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+segment                                        layer   width  length  squares  cuts  R (ohm)      current  drop (mV)
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+MPR's band to its return, average finger       Metal3  0.395                                      53 uA    0.006 / 0.006
+onto the return, x -18.1 to -16.3, y -73.98    Via3                            5     1.80 / 4.00  53 uA    0.095 / 0.212
+riser in replica_bias, x -17.2, to y -70.45    Metal4  1.0    3.4     3.4            0.30 / 0.35  53 uA    0.016 / 0.019
+up to the jog, x -17.2, to y -58.5             Metal4  1.2    12.0    10.0           0.88 / 1.03  53 uA    0.046 / 0.054
+up to the jog, x -17.2, y -58.5                Via4                            4     2.25 / 5.00  53 uA    0.119 / 0.265
+jog over vtail, y -58.5, to x -1.5             Metal5  1.2    15.7    13.1           1.15 / 1.35  53 uA    0.061 / 0.071
+down from the jog, x -1.5, y -58.5             Via4                            4     2.25 / 5.00  53 uA    0.119 / 0.265
+through the core, x -1.5, to y 0.32            Metal4  1.2    58.8    49.0           4.31 / 5.05  53 uA    0.229 / 0.268
+onto the M3 vdd band, x -2.12 to -0.89         Via3                            4     2.25 / 5.00  53 uA    0.119 / 0.265
+band to the M3 and M4 sources, average finger  Metal3  0.395                         network      5.13 mA  0.175 / 0.205
+total, average finger                                                                                      0.98 / 1.63
+total, worst pair of fingers                                                                               1.29 / 1.99
+=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+
+===========================================================  ====================  =====  ======  =======  ====  ===========  ========  =============
+segment                                                      layer                 width  length  squares  cuts  R (ohm)      current   drop (mV)
+===========================================================  ====================  =====  ======  =======  ====  ===========  ========  =============
+MT's band to its return, average finger                      Metal3                0.93                                       55 uA     0.003 / 0.004
+onto the return, x 3.0 to 4.4, y -74.89                      Via3                                          8     1.13 / 2.50  55 uA     0.062 / 0.138
+riser in replica_bias, x 3.7, to y -70.45                    Metal4                1.0    4.1     4.1            0.36 / 0.42  55 uA     0.020 / 0.023
+up to the jog, x 3.7, to y -61.0                             Metal4                1.2    9.5     7.9            0.69 / 0.81  55 uA     0.038 / 0.045
+jog, y -61.0, to x 7.8                                       Metal4                1.2    4.1     3.4            0.30 / 0.35  55 uA     0.017 / 0.019
+through the core, x 7.8, to y -11.04                         Metal4                1.2    50.0    41.6           3.66 / 4.29  55 uA     0.202 / 0.236
+onto the M9 band, x 7.6 to 8.0, y -10.84                     Via3                                          4     2.25 / 5.00  55 uA     0.124 / 0.275
+ties, verticals and bands to the M9 sources, average finger  Metal3, Via3, Metal4                                network      0.174 mA  0.172 / 0.289
+total, average finger                                                                                                                   0.64 / 1.03
+total, worst pair of fingers                                                                                                            0.82 / 1.28
+===========================================================  ====================  =====  ======  =======  ====  ===========  ========  =============
+
+=======  ======  ===============  ============  ===================  ===============
+replica  copies  replica current  core current  average finger (mV)  worst pair (mV)
+=======  ======  ===============  ============  ===================  ===============
+MNR      M1, M2  67 uA            5.53 mA       1.05 / 1.54          1.60 / 2.23
+MPR      M3, M4  53 uA            5.13 mA       0.98 / 1.63          1.29 / 1.99
+MT       M9      55 uA            0.174 mA      0.64 / 1.03          0.82 / 1.28
+=======  ======  ===============  ============  ===================  ===============
+
+The average finger is the figure that the match sees, because the fingers of a device
+share its gate and drain, and its current moves with the mean of their offsets. On that
+figure every replica is within the 2.0 mV allowance at the high values, MPR with the
+least margin (1.63 mV). The worst pair (the replica finger and the core finger that lie
+furthest apart) goes over it for MNR at the high values, 2.23 mV, and MPR's reaches 1.99
+mV. The core finger at x = -5.1 um sits over the left pad, while MNR lands between the
+centre and right pads, where the band rides highest, and the core's current alone puts
+0.78 mV (0.98 mV) between the two. Drawing the macro's part of MNR's line 2.4 um wide
+would take 0.27 mV off at the high values and bring the worst pair to 1.96 mV. We did
+not check that the core has room for it beside the tail vertical. MPR's figure depends
+most on its own current. At the plain mirror ratio of 75 uA it would read 1.33 / 2.23 mV
+on the average finger.
+
+MT lands on the lowest M9 row (y = -10.25 um), at the far end of the verticals from the
+M1 pads. MT's current passes that row's two-cut tie at x = 6.4 um and the right
+vertical, and the upper rows sit nearer the pads. The offset grows from 0.47 (0.75) mV
+for the lowest row to 0.63 (1.06) mV for the middle one and 0.81 (1.28) mV for the row
+at y = 13.9 um.
+
+Each return is one shape of its own in the GDS. The metal4 of MNR's and MT's lines and
+the metal4 and metal5 of MPR's meet only the via3 cuts at their two ends and MPR's two
+via4 arrays, and each replica band meets no via3 but those of its return. No other
+current shares a line. The replicas' dummies sit on the return nets with their gates on
+their sources and carry none.
+
+Each source contact column reaches its band through three Cont cuts, one via1 and one
+via2 (seven, two and two in M9), 23.7 ohm typical and 47.3 ohm high. That resistance
+belongs to each finger and is drawn alike in replica and core. It nearly cancels at
+idle, where the current densities are close, and it lies outside the path above. Under
+drive it does not cancel. An inner contact of M1 and M2 carries 0.55 mA on average and
+drops 13 mV (26 mV), one of M3 and M4 0.28 mA and 6.8 mV (13.5 mV), against 0.2 to 0.3
+mV in the replicas. It acts as source degeneration of the core pairs, which the
+extracted runs leave out because they carry no resistance.
+
+MR5 has no return line, because its source is nr, above RR5, and not a supply. MR5 and
+RR5 set vbnr, and M5 and M6 take their gates from it, but the two share whatever M9
+draws. Their currents are held by MT through M9. MR5's match only places the tail node,
+which is M9's drain voltage, at MR5's current times RR5 plus the difference between the
+gate-source voltages of MR5 and M5. RR5's foot returns to the bias cell's own vss, and
+an offset between that rail and the core's vss moves the tail node by the same amount.
+The 2.0 mV allowed between the cells is small against the 174 mV by which M9's drain
+voltage exceeds Vdsat at fast_cold (22 mV at the worst crossing). In the supply-drop
+bench, which moves the whole of replica_bias's vss, the M5 column equals the M9 column
+at every corner. MR5's path adds nothing there that the bench resolves beyond MT's. We
+did not work out the offset of the bias cell's own vss here.
+
+Coil tolerance
+--------------
+
+The chip draws L1 to L3, so the top level takes their inductance, Q, pin leads and
+couplings as parameters, and ``make coils`` moves each alone at the four corners
+(doc/coils.rst). We met these problems while building it:
+
+- ngspice couples only inductors of one scope, and each coil is an instance of the coil
+  subcircuit, so a K element inside the doubler's subcircuit found no inductor. The
+  couplings sit at the top level and name the coils' inductors flattened under Xdut
+  (l.xdut.xl1.l1). They are left out under ``.if`` while every k is 0, because a deck
+  that places the coils itself (supply_drop) has no Xdut.
+- The flattened names tie the couplings to the instance names XL1 to XL3 and to the
+  coil model's inductor L1. Renaming either leaves the K elements naming an inductor
+  that does not exist, and ngspice then stops with "coupling to non-existent inductor"
+  (tried on a small deck), so the coupled runs fail rather than run uncoupled.
+- The first cut of the coupled fr runs took mismatch samples from another draw
+  (``--seed 1``, samples 10001 and 10002) in the belief that they were the sign-off's.
+  The sign-off's samples are ``--seed 0`` samples 1 to 20. The coupled runs now take
+  that draw up to its worst sample, 17, at fast_cold, since ``signoff sim`` reaches a
+  sample only together with every sample before it.
+
+Rejection sample 17
+-------------------
+
+When replica_bias was drawn and M10/M11 added, the worst rejection of the 80 sign-off
+samples fell from 43.2 to 38.6 dB. Sample 17 is the worst at every corner, and it was
+the worst before as well. ``make rejection-groups`` reruns fr at sample 17 (the
+sign-off's own draw, ``--seed 0``) with the mismatch left on one device group at a time.
+It does this by giving the other groups a copy of the kit's models whose mismatch sigma
+is near zero, so every draw keeps its place in the sequence. On the final circuit at
+typical and fast_cold, both cells extracted:
+
+============================  ========  ==========
+Mismatch on                   typical   fast_cold
+============================  ========  ==========
+every device                  39.70 dB  38.56 dB
+no device                     51.41 dB  52.05 dB
+M1 and M2 alone               44.67 dB  43.73 dB
+M3 and M4 alone               45.10 dB  44.16 dB
+any other group alone         51.4 dB   52.1 dB
+============================  ========  ==========
+
+The two input pairs set it. Their threshold and beta offsets in this draw are of about
+equal weight and add nearly in phase, and together they take the rejection from the
+layout's own 51 to 52 dB to under 40 dB. The load pair, the tail, the bias cell and the
+passives each leave it at the unmismatched figure. When the device list changed, other
+samples moved by up to 11 dB (sample 15 from 53.5 to 42.0 dB at fast_cold), which
+suggests that the draw a device receives follows its place in the netlist, so a new
+device can reshuffle the samples.
+
+To hold 40 dB at sample 17 the fundamental left by the pairs must fall by about 1.5 dB
+at fast_cold. Offset scales as one over the square root of gate area, so both input
+pairs need about 1.5 times their gate area. That raises each input leg from about 60
+to about 90 fF, still inside the 100 fF budget, and L1 and L2 must be retuned to the
+larger gate capacitance. This sizing is a calculation and has not been built or run.

@@ -13,7 +13,11 @@ outside CI. Findings 23 to 27 come from a review of the doubler made stable into
 by a clean-clone CI run, runs outside the project, reading the netlists, benches and
 datasheet, and a reading of the plan for the drawn bias and the power-down, with an
 operating point of the extracted core with its bias at the rails and a transient with
-trial switches across the gate pairs. The last column names the run that covers each
+trial switches across the gate pairs. Findings 28 to 34 come from a review of the whole
+doubler with its power-down, by a clean-clone CI run, runs outside the project and a
+reading of the netlists, schematic text and layout scripts, and from a reading of the
+plan for one placeable macro against the drawn GDS and the kit's extraction
+resistances. The last column names the run that covers each
 finding now, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -267,3 +271,77 @@ finding now, or says plainly that nothing covers it yet.
      - The off-current rows are taken with the tone off, and the supply current and
        the output with en low and the tone on are recorded.
      - The mute bench at 0 and +3 dBm at every corner, recorded in the datasheet.
+   * - 28
+     - Listing the macro in the doubler's configuration breaks its benches. The macro's
+       extraction is flat and renames inner nets (x1/n becomes x1_n), so the probes of
+       the gates, the tail and enb no longer exist and ngspice writes nothing.
+     - high
+     - signoff/doubler.toml keeps its two leaf cells. The macro is signed off alone in
+       signoff/doubler_macro.toml, whose cg deck (benches/cg_macro.sp) probes the
+       macro's pins only. The cg figures of both configurations at the same corners
+       give the cost of the joining wiring.
+     - conversion_gain of signoff/doubler_macro.toml at every corner with the macro
+       extracted, and every row of signoff/doubler.toml with both cells extracted, in
+       ``make signoff``. The datasheet's integration section sets the two cg figures
+       side by side.
+   * - 29
+     - The macro's sign-off had no CPU left. The record stood at 4433 of the 4500 CPU s
+       before the macro's configuration added its runs.
+     - medium
+     - The macro's one row is conversion_gain on the cg bench, and its fault aims at
+       the same short bench. The function bench was cut from 36 to 34 ns and wake_up
+       from 40 to 36 ns, both one step short of where slow_cold's drift check refuses
+       the record.
+     - ``make cputime`` over the four configurations, in the README. Where the total is
+       over the budget it stands in signoff/pending with its figure.
+   * - 30
+     - The supply drop inside the cells was some ten times what the replica match
+       allows. vss reached M1 and M2 over two 0.8 um metal4 lines and single via4s,
+       about 6 ohm a rail, 6 to 20 mV at the core's current, against 1.6 to 2.5 % of
+       M1's current a mV and a 2.0 mV allowance.
+     - high
+     - TopMetal1 and TopMetal2 plates and straps with via arrays down to each row's
+       source band. The sources of MNR, MPR and MT return on lines of their own to
+       the source bands of M1/M2, M3/M4 and M9.
+     - The drop calculation in the design notes ("Drop between the replicas and the
+       core"), with the squares and via counts read from the drawn layout. No run
+       shows the drop, because the extraction carries capacitance only.
+   * - 31
+     - An abstract with OBS only over drawn metal left the chip's supply stripes and
+       signals free to cross the core, about 1 fF a crossing on outp and outn, and a
+       supply pin on a layer the grid does not reach would leave the macro unfed.
+     - medium
+     - OBS over the whole footprint on every layer from Metal1 to TopMetal2 outside the
+       pins, drawn by layout/lef.tcl from the outline and the pin rectangles. vdd and
+       vss are TopMetal1 and TopMetal2 straps.
+     - signoff's lef check of doubler_macro in ``make signoff``, and the pin table and
+       keep-out in the datasheet's integration section, read from the LEF.
+   * - 32
+     - Coupling from the mirror-image input coils into the tank coil adds on L3's axis
+       and eats the rejection: k = 0.01 from each input coil takes the worst sample
+       to about 28.5 dB (calculation). No bench coupled the coils.
+     - high
+     - The top level takes the coils' inductance, Q, leads and couplings as
+       parameters, with ngspice's coupled inductors. ``make coils`` moves each alone at
+       the four corners. The datasheet states the ranges that hold every cg row and
+       the rejection, and the placement rule for the input coils.
+     - ``make coils`` (doc/coils.rst), outside CI, with fr among its benches, at the
+       four corners and on the sign-off's own draw up to sample 17 at fast_cold.
+   * - 33
+     - The worst rejection sample fell from 43.2 to 38.6 dB, unexplained. Sample 17
+       is the worst at every corner.
+     - medium
+     - The input pairs' mismatch sets it (design notes, "Rejection sample 17"). About
+       1.5 times their gate area would hold 40 dB. That sizing is a calculation and
+       is not built.
+     - ``make rejection-groups``, fr at sample 17 with the mismatch on one device group
+       at a time, at typical and fast_cold, outside CI.
+   * - 34
+     - Schematic text disagreed with the devices. replica_bias said MR5 has 3 fingers
+       (it has 4), and doubler_core gave no reason for M10 and M11.
+     - low
+     - Every text block read against its device and every device given its reason.
+       No size changed.
+     - Reading each text block of circuits/doubler_core.sch and
+       circuits/replica_bias.sch against the netlists. ``make netlist`` leaves both
+       netlists as they were.
