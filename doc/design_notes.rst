@@ -649,13 +649,13 @@ From the top edge down, the cell holds:
 - The mirrors, each a row of drain-sharing finger pairs mirrored about its centre, with
   a dummy at each end and the drains routed on metal3 bands above the diffusion:
 
-  ===========  ============================================  ============================
-  row          pairs, left to right                          devices
-  ===========  ============================================  ============================
-  NMOS, 1.1 um C A B D C D B A C                             MN1 (A), MN2, MN3, MN4
-  PMOS, L 0.5  C A B C B A C                                 MP1 (A), MP2, MP4
-  PMOS, L 0.13 T F T T F T                                   MP5 (F), MP3
-  ===========  ============================================  ============================
+  ============  ============================================  ============================
+  row           pairs, left to right                          devices
+  ============  ============================================  ============================
+  NMOS, 1.1 um  C A B D C D B A C                             MN1 (A), MN2, MN3, MN4
+  PMOS, L 0.5   C A B C B A C                                 MP1 (A), MP2, MP4
+  PMOS, L 0.13  T F T T F T                                   MP5 (F), MP3
+  ============  ============================================  ============================
 
 - The power-down switches as single devices, pull-ups on one n-tap strip, pull-downs on
   one p-tap strip.
