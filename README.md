@@ -12,6 +12,12 @@ of the sign-off run below). The doubler is stable with its outputs open or into 
 passive load, holds its rows from -3 to +3 dBm of drive, and powers down on one pin.
 Both cells are drawn in Magic, and every figure of the sign-off simulates them extracted.
 
+The chip places one hard macro, doubler_macro (112 um by 179.6 um), which holds
+doubler_core and replica_bias with their joining wiring, TopMetal supply straps and pins.
+The coils L1 to L3 are the chip's to draw, and land on the macro's pins. Its GDS comes
+from `make layout` and its LEF abstract from `make lef`, and doc/datasheet.rst gives the
+pin positions, the keep-out and the coil ranges in its integration section.
+
 ```
            L1 2.0 nH              doubler_core                         C5
  inp ----mmm---- xp --C1--> M1 (vbn via R1)     M3/M4 drains = dp --||-- outp -> 50 ohm
@@ -22,7 +28,21 @@ Both cells are drawn in Magic, and every figure of the sign-off simulates them e
                                                                        C6
         M5..M8 cross-coupled across dp/dn, M9 tail
         replica_bias: iref, en -> vbn, vbp, vbnr, vtail (en low: bias to the rails)
+
+        doubler_macro = doubler_core + replica_bias; L1, L2, L3 outside on the chip
 ```
+
+The macro's pins (doubler_macro, layer and position in the datasheet, read from its LEF):
+
+| pin | layer | edge | function |
+|---|---|---|---|
+| xp, xn | TopMetal2 | left and right | gate side of L1 and L2 |
+| dp, dn | TopMetal2 | top, side by side at the centre | ends of the tank coil L3 |
+| outp, outn | TopMetal2 | top, at either side of dp and dn | 24 GHz outputs, AC-coupled, each into 50 ohm |
+| iref, en | Metal5 | bottom | reference current and power-down |
+| vdd, vss | TopMetal2 straps across the macro, TopMetal1 legs to the bottom edge | left, right and bottom | 1.08 to 1.32 V |
+
+The doubler with its coils (circuits/doubler.spice, the top level of every bench):
 
 | pin | direction | function |
 |---|---|---|
@@ -265,38 +285,43 @@ doubler):
 
 | folder | contents |
 |---|---|
-| circuits/ | xschem schematics of doubler_core and replica_bias, their netlists made by `make netlist`, the coil model and the top level |
-| layout/ | the Magic Tcl scripts of doubler_core and replica_bias with their shared helpers, the EXTBlock fix-up for rppd, the floorplan and picture scripts |
+| circuits/ | xschem schematics of doubler_core and replica_bias, their netlists made by `make netlist`, doubler_macro.spice and its symbol, the coil model and the top level |
+| layout/ | the Magic Tcl scripts of doubler_core, replica_bias and doubler_macro with their shared helpers, the LEF writer, the EXTBlock fix-up for rppd, the floorplan and picture scripts |
 | benches/ | one ngspice deck a bench, with a shared source and supply harness |
-| rising_octave/ | raw file reader, coherent harmonic extraction, figures, the benches' post script, the model, its command bench and long records, the crossings table and the datasheet generator |
-| signoff/ | doubler.toml (every row, both cells extracted), doubler_core.toml and replica_bias.toml (each drawn cell), the copied specification limits, and pending |
+| rising_octave/ | raw file reader, coherent harmonic extraction, figures, the benches' post script, the model, its command bench, the record writer (record.py) and the datasheet generator |
+| signoff/ | doubler.toml (every row, both cells extracted), doubler_core.toml and replica_bias.toml (each drawn cell), doubler_macro.toml (the macro alone, extracted, with its LEF), the copied specification limits, and pending |
 | crossings/ | the configuration that adds the MOS-against-passives corners for `make crossings` |
 | merged/ | the configuration that simulates the extracted core with its fingers merged, for `make merged` |
+| rfmode/ | the configuration that simulates the schematics with rfmode=1, for `make rfmode` |
 | tests/ | pytest tests, cases/ (own inputs) and faults/ (planted bugs) |
-| doc/ | datasheet and its plots (generated), design review, design notes, crossings table, merged-form table, routing budget, supply-drop record and the layout pictures |
+| doc/ | datasheet and its plots (generated), design review, design notes, the records of the make targets below (JSON and page each, written by rising_octave/record.py) and the layout pictures |
 
 | make target | what it does |
 |---|---|
 | `typical` | every bench once at the typical corner, both cells extracted |
 | `cg PIN= FIN= CORNER=` | one tone at FIN and one input power |
 | `fr SEED= CORNER=` | two mismatch samples of the rejection bench from the draw SEED |
-| `layout` | writes build/layout/doubler_core.gds and build/layout/replica_bias.gds |
+| `layout` | writes build/layout/doubler_core.gds, replica_bias.gds and doubler_macro.gds |
+| `lef` | writes build/lef/doubler_macro.lef, the macro's abstract with OBS over the whole footprint |
 | `extract` | extracts both cells and matches each to its schematic (`signoff extract`) |
 | `post CORNER=` | cg, fr (two samples) and kick with both cells extracted at one corner |
 | `picture` | redraws doc/layout.png from the core's GDS |
 | `bias-picture` | redraws doc/replica_bias.png |
+| `macro-picture` | redraws doc/macro.png from the macro's GDS |
 | `floorplan` | places both cells as the floorplan does and draws doc/floorplan.png |
 | `supply-drop` | current shift of M1, M3, M9 and M5 per mV between the cells' supplies at the four corners, into doc/supply_drop.json |
 | `crossings` | cg and kick at the five crossings, then regenerates doc/crossings.rst |
 | `model CORNER=` | the model bench at five input powers up to the absolute maximum drive, then the model's gain against input power and its 200-sample rejection histogram in build/model/CORNER |
 | `drive-fr` | fr at -3 and +3 dBm, worst of 20 mismatch samples at each corner, into doc/drive_rejection.json (outside CI) |
 | `drive-peaks` | cg's centre tone at +4 and +4.5 dBm at each corner, the peak Vgs, Vgd and Vds of M1 to M8, into doc/drive_peaks.json (outside CI) |
-| `rfmode` | cg and the open-load stability bench with rfmode=1 on every MOS and in the plain form, on the schematic at the four corners, into build/rfmode/table.rst (outside CI) |
+| `rfmode` | cg and the open-load stability bench with rfmode=1 on every MOS and in the plain form, on the schematic at the four corners, into doc/rfmode.json (outside CI) |
+| `coils` | each quantity of the coils moved alone at the four corners, cg and fr, into doc/coils.json (outside CI) |
+| `rejection-groups` | fr at sample 17 with the mismatch on one device group at a time, at typical and fast_cold, into build/rejection_groups (outside CI) |
 | `merged` | cg at the four corners and three drives on the extracted core with single fingers and with its fingers merged, then regenerates doc/merged.json and doc/merged.rst from it |
 | `routing` | cg's centre tone at the four corners and three drives with 20 and 40 fF at outp, then at outn, then regenerates doc/routing_budget.json and doc/routing_budget.rst from it |
-| `cputime` | ngspice CPU seconds by bench, purpose and corner from the logs of the last whole runs of doubler_core, replica_bias and doubler, against the budget, into build/cputime.md |
+| `cputime` | ngspice CPU seconds by bench, purpose and corner from the logs of the last whole runs of the four configurations, against the budget, into build/cputime.md |
 | `datasheet` | regenerates doc/datasheet.rst and its plots from the last whole sign-off runs, `make model` and the records in doc/ |
-| `signoff` | `signoff run` of signoff/doubler_core.toml, signoff/replica_bias.toml, then signoff/doubler.toml |
+| `signoff` | `signoff run` of signoff/doubler_core.toml, signoff/replica_bias.toml, signoff/doubler_macro.toml, then signoff/doubler.toml |
 
 ## Planted faults
 
