@@ -1,5 +1,3 @@
-"""Reading and writing ngspice raw files, binary and ascii."""
-
 import math
 import time
 from dataclasses import dataclass
@@ -9,7 +7,7 @@ import numpy as np
 
 HEADER_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables",
                "no. points", "dimensions", "option", "version"}
-SECTION_KEYS = {"variables", "binary", "values"}
+SECTION_KEYS = {"variables", "binary"}
 REQUIRED_KEYS = ["title", "plotname", "flags", "no. variables", "no. points"]
 
 
@@ -33,7 +31,6 @@ class Plot:
 
 
 def read(path):
-    """All plots of the raw file at path, in file order."""
     path = str(path)
     data = Path(path).read_bytes()
     if not data:
@@ -52,7 +49,6 @@ def read(path):
 
 
 def vector(plots, name):
-    """The named vector of the first plot that holds it."""
     key = name.lower()
     for plot in plots:
         if key in plot.vectors:
@@ -62,11 +58,11 @@ def vector(plots, name):
     raise RawFileError(f"{path}: no vector '{name}' (has {', '.join(names)})")
 
 
-def write(path, plots, binary=True):
+def write(path, plots):
     with open(path, "wb") as out:
         for plot in plots:
-            out.write(_header_text(plot, binary).encode("latin-1"))
-            out.write(_data_bytes(plot, binary))
+            out.write(_header_text(plot).encode("latin-1"))
+            out.write(_data_bytes(plot))
 
 
 # reading
@@ -79,11 +75,12 @@ def _skip_blank(data, position):
 
 def _read_plot(data, position, path, number):
     where = f"{path}: plot {number}"
-    header, names, lengths, binary, position = _read_header(data, position, where)
+    header, names, lengths, position = _read_header(data, position, where)
 
+    # The decks write padded binary files, so an unpadded one is refused.
     flags = header["flags"].lower().split()
     kinds = [flag for flag in flags if flag in ("real", "complex")]
-    unknown = [flag for flag in flags if flag not in ("real", "complex", "padded", "unpadded")]
+    unknown = [flag for flag in flags if flag not in ("real", "complex", "padded")]
     if len(kinds) != 1 or unknown:
         raise RawFileError(f"{where}: cannot read flags {_quote(header['flags'])}")
     width = 2 if kinds[0] == "complex" else 1
@@ -93,16 +90,18 @@ def _read_plot(data, position, path, number):
     lengths = [points if length is None else length for length in lengths]
     if max(lengths) > points:
         raise RawFileError(f"{where}: a vector is longer than No. Points {points}")
-    segments = _segments(lengths, points, "unpadded" not in flags)
-
-    read_values = _binary_values if binary else _ascii_values
-    columns, position = read_values(data, position, segments, len(names), width, points, where)
+    needed = 8 * width * points * len(names)
+    available = len(data) - position
+    if available < needed:
+        raise RawFileError(f"{where}: truncated: header promises {points} points "
+                           f"({needed} data bytes), file holds {available}")
+    block = np.frombuffer(data, "<f8", needed // 8, position).reshape(points, len(names), width)
 
     vectors = {}
-    for name, length, column in zip(names, lengths, columns):
-        values = (np.concatenate(column) if column else np.zeros((0, width)))[:length]
-        vectors[name] = values[:, 0] + 1j * values[:, 1] if width == 2 else values[:, 0]
-    return Plot(header["title"], header["plotname"], kinds[0], vectors, path), position
+    for slot, (name, length) in enumerate(zip(names, lengths)):
+        values = block[:length, slot, :]
+        vectors[name] = values[:, 0] + 1j * values[:, 1] if width == 2 else values[:, 0].copy()
+    return Plot(header["title"], header["plotname"], kinds[0], vectors, path), position + needed
 
 
 def _read_header(data, position, where):
@@ -117,7 +116,7 @@ def _read_header(data, position, where):
         if not colon or key not in HEADER_KEYS | SECTION_KEYS:
             raise RawFileError(f"{where}: header line {line_number}: cannot read {_quote(line)}")
         line_number += 1
-        if key in ("binary", "values"):
+        if key == "binary":
             break
         if key != "variables":
             header[key] = value.strip()
@@ -134,13 +133,13 @@ def _read_header(data, position, where):
         raise RawFileError(f"{where}: header lacks {', '.join(missing)}")
     if len(set(names)) != len(names):
         raise RawFileError(f"{where}: repeated variable name")
-    return header, names, lengths, key == "binary", position
+    return header, names, lengths, position
 
 
 def _line(data, position, where):
     end = data.find(b"\n", position)
     if end < 0:
-        raise RawFileError(f"{where}: truncated: header ends before 'Binary:' or 'Values:'")
+        raise RawFileError(f"{where}: truncated: header ends before 'Binary:'")
     return data[position:end].decode("latin-1").rstrip("\r"), end + 1
 
 
@@ -172,78 +171,8 @@ def _variable(line, index, where, line_number):
     return fields[1].lower(), length
 
 
-def _segments(lengths, points, padded):
-    """Row ranges over which the same vectors carry a value."""
-    if padded:
-        return [(0, points, list(range(len(lengths))))]
-    edges = sorted({0, points, *lengths})
-    return [(start, stop, [j for j, length in enumerate(lengths) if length > start])
-            for start, stop in zip(edges, edges[1:])]
-
-
-def _binary_values(data, position, segments, count, width, points, where):
-    needed = 8 * width * sum((stop - start) * len(active) for start, stop, active in segments)
-    available = len(data) - position
-    if available < needed:
-        raise RawFileError(f"{where}: truncated: header promises {points} points "
-                           f"({needed} data bytes), file holds {available}")
-
-    columns = [[] for _ in range(count)]
-    for start, stop, active in segments:
-        size = 8 * width * (stop - start) * len(active)
-        block = np.frombuffer(data, "<f8", size // 8, position).reshape(stop - start, len(active), width)
-        for slot, j in enumerate(active):
-            columns[j].append(block[:, slot, :])
-        position += size
-    return columns, position
-
-
-def _ascii_values(data, position, segments, count, width, points, where):
-    end = data.find(b"\nTitle:", position - 1)
-    end = len(data) if end < 0 else end + 1
-    section = data[position:end]
-
-    # A cut inside the last number still leaves a readable number.
-    if section.strip() and not section.rstrip(b" \t\r").endswith(b"\n"):
-        raise RawFileError(f"{where}: truncated: values end inside a line")
-
-    tokens = section.replace(b",", b" ").split()
-    needed = sum((stop - start) * (1 + width * len(active)) for start, stop, active in segments)
-    if len(tokens) < needed:
-        raise RawFileError(f"{where}: truncated: header promises {points} points "
-                           f"({needed} numbers), file holds {len(tokens)}")
-    if len(tokens) > needed:
-        raise RawFileError(f"{where}: {len(tokens) - needed} numbers more than the header promises")
-    try:
-        numbers = np.array(tokens).astype(np.float64)
-    except ValueError:
-        bad = next(token for token in tokens if not _is_number(token))
-        raise RawFileError(f"{where}: cannot read value {_quote(bad.decode('latin-1'))}") from None
-
-    columns = [[] for _ in range(count)]
-    offset = 0
-    for start, stop, active in segments:
-        size = (stop - start) * (1 + width * len(active))
-        block = numbers[offset:offset + size].reshape(stop - start, 1 + width * len(active))
-        if not np.array_equal(block[:, 0], np.arange(start, stop)):
-            raise RawFileError(f"{where}: point numbers out of sequence between {start} and {stop}")
-        values = block[:, 1:].reshape(stop - start, len(active), width)
-        for slot, j in enumerate(active):
-            columns[j].append(values[:, slot, :])
-        offset += size
-    return columns, end
-
-
 def _quote(text):
     return repr(text if len(text) <= 60 else text[:60] + "...")
-
-
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
 
 
 # writing
@@ -254,7 +183,7 @@ def _variable_type(name):
     return {"v(": "voltage", "i(": "current"}.get(name[:2], "notype")
 
 
-def _header_text(plot, binary):
+def _header_text(plot):
     points = len(next(iter(plot.vectors.values())))
     lines = [f"Title: {plot.title}",
              f"Date: {time.asctime()}",
@@ -266,11 +195,11 @@ def _header_text(plot, binary):
     for index, (name, values) in enumerate(plot.vectors.items()):
         dims = "" if len(values) == points else f" dims={len(values)}"
         lines.append(f"\t{index}\t{name}\t{_variable_type(name)}{dims}")
-    lines.append("Binary:" if binary else "Values:")
+    lines.append("Binary:")
     return "\n".join(lines) + "\n"
 
 
-def _data_bytes(plot, binary):
+def _data_bytes(plot):
     points = len(next(iter(plot.vectors.values())))
     dtype = np.complex128 if plot.flags == "complex" else np.float64
     table = np.zeros((points, len(plot.vectors)), dtype)
@@ -278,16 +207,4 @@ def _data_bytes(plot, binary):
         if len(values) > points:
             raise ValueError(f"vector {j} is longer than the first vector of plot '{plot.name}'")
         table[:len(values), j] = values
-
-    if binary:
-        return table.astype("<c16" if plot.flags == "complex" else "<f8").tobytes()
-
-    def number(value):
-        if plot.flags == "complex":
-            return f"{value.real:.16e},{value.imag:.16e}"
-        return f"{value:.16e}"
-
-    rows = []
-    for i, row in enumerate(table):
-        rows.append(f" {i}" + "".join(f"\t{number(value)}\n" for value in row) + "\n")
-    return "".join(rows).encode("latin-1")
+    return table.astype("<c16" if plot.flags == "complex" else "<f8").tobytes()

@@ -367,12 +367,9 @@ def assert_failed(status, figures, captured, message):
     assert re.search(message, captured.err)
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_truncated_file_fails(tmp_path, capsys, binary):
+def test_truncated_file_fails(tmp_path, capsys):
     write_cg(tmp_path)
     path = tmp_path / "cg_2.raw"
-    plots = rawfile.read(path)
-    rawfile.write(path, plots, binary=binary)
     path.write_bytes(path.read_bytes()[:-300])
 
     assert_failed(*run("cg", tmp_path, capsys), r"cg_2\.raw.*truncated")

@@ -28,17 +28,16 @@ def ac_plot():
     return Plot("synthetic", "AC Analysis", "complex", vectors)
 
 
-def write_case(tmp_path, binary=True):
-    path = tmp_path / ("case.raw" if binary else "case_ascii.raw")
-    rawfile.write(path, [transient_plot(), ac_plot()], binary=binary)
+def write_case(tmp_path):
+    path = tmp_path / "case.raw"
+    rawfile.write(path, [transient_plot(), ac_plot()])
     return path
 
 
 # round trip
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_round_trip_keeps_plots_and_values(tmp_path, binary):
-    plots = rawfile.read(write_case(tmp_path, binary))
+def test_round_trip_keeps_plots_and_values(tmp_path):
+    plots = rawfile.read(write_case(tmp_path))
 
     assert [plot.name for plot in plots] == ["Transient Analysis", "AC Analysis"]
     assert [plot.flags for plot in plots] == ["real", "complex"]
@@ -83,13 +82,9 @@ def test_ngspice_case_binary_two_plots(made):
     np.testing.assert_allclose(ac.vectors["v(out)"], low_pass, rtol=1e-9)
 
 
-def test_ngspice_case_ascii_unpadded_matches_binary(made):
-    (ascii_tran,) = rawfile.read(made / "rc_lowpass_ascii.raw")
-    binary_tran = rawfile.read(made / "rc_lowpass.raw")[0]
-
-    assert ascii_tran.variables == binary_tran.variables
-    for name, values in binary_tran.vectors.items():
-        np.testing.assert_allclose(ascii_tran.vectors[name], values, rtol=1e-14, atol=1e-300)
+def test_ngspice_case_ascii_unpadded_is_refused(made):
+    with pytest.raises(RawFileError, match="rc_lowpass_ascii.raw: plot 1: header line 14: cannot read 'Values:'"):
+        rawfile.read(made / "rc_lowpass_ascii.raw")
 
 
 def test_ngspice_run_rc_sine(tmp_path):
@@ -103,29 +98,25 @@ def test_ngspice_run_rc_sine(tmp_path):
                     "set num_threads=1\n"
                     "tran 0.05n 200n 0 0.05n\n"
                     "write rc.raw v(in) v(out)\n"
-                    "set filetype=ascii\n"
-                    "write rc_ascii.raw v(in) v(out)\n"
                     ".endc\n"
                     ".end\n")
     subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
 
     # v(in) = sin(wt) = cos(wt - pi/2); v(out) = v(in) / (1 + j w R C) once settled
     expected = 1 / (1 + 2j * np.pi * 100e6 * 1e3 * 1e-12)
-    for name in ("rc.raw", "rc_ascii.raw"):
-        plots = rawfile.read(tmp_path / name)
-        time = rawfile.vector(plots, "time")
-        source = harmonics(time, rawfile.vector(plots, "v(in)"), 100e6, 10, count=3)
-        output = harmonics(time, rawfile.vector(plots, "v(out)"), 100e6, 10, count=3)
-        assert source[1] == pytest.approx(-1j, abs=1e-4)
-        assert output[1] / source[1] == pytest.approx(expected, rel=1e-3)
+    plots = rawfile.read(tmp_path / "rc.raw")
+    time = rawfile.vector(plots, "time")
+    source = harmonics(time, rawfile.vector(plots, "v(in)"), 100e6, 10, count=3)
+    output = harmonics(time, rawfile.vector(plots, "v(out)"), 100e6, 10, count=3)
+    assert source[1] == pytest.approx(-1j, abs=1e-4)
+    assert output[1] / source[1] == pytest.approx(expected, rel=1e-3)
 
 
 # broken files
 
-@pytest.mark.parametrize("binary", [True, False])
 @pytest.mark.parametrize("cut", [2, 7, 100, 3000])
-def test_truncated_file_raises(tmp_path, binary, cut):
-    path = write_case(tmp_path, binary)
+def test_truncated_file_raises(tmp_path, cut):
+    path = write_case(tmp_path)
     data = path.read_bytes()
     path.write_bytes(data[:-cut])
 
@@ -133,9 +124,8 @@ def test_truncated_file_raises(tmp_path, binary, cut):
         rawfile.read(path)
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_more_points_promised_than_written_raises(tmp_path, binary):
-    path = write_case(tmp_path, binary)
+def test_more_points_promised_than_written_raises(tmp_path):
+    path = write_case(tmp_path)
     path.write_bytes(path.read_bytes().replace(b"No. Points: 200", b"No. Points: 250", 1))
 
     with pytest.raises(RawFileError, match="truncated"):
@@ -150,7 +140,6 @@ def test_truncated_ngspice_case_raises(tmp_path, made):
         rawfile.read(path)
 
 
-@pytest.mark.parametrize("binary", [True, False])
 @pytest.mark.parametrize("old, new, message", [
     (b"No. Points: 200", b"No. Points: many", "no. points"),
     (b"Flags: real", b"Flags: double", "flags"),
@@ -160,8 +149,8 @@ def test_truncated_ngspice_case_raises(tmp_path, made):
     (b"Variables:", b"Variabels:", "header line"),
     (b"\t1\tv(outp)", b"\t7\tv(outp)", "variable 1"),
 ])
-def test_garbled_header_raises(tmp_path, binary, old, new, message):
-    path = write_case(tmp_path, binary)
+def test_garbled_header_raises(tmp_path, old, new, message):
+    path = write_case(tmp_path)
     data = path.read_bytes()
     assert old in data
     path.write_bytes(data.replace(old, new, 1))
@@ -170,12 +159,12 @@ def test_garbled_header_raises(tmp_path, binary, old, new, message):
         rawfile.read(path)
 
 
-def test_garbled_ascii_value_raises(tmp_path):
-    path = write_case(tmp_path, binary=False)
-    text = path.read_text()
-    path.write_text(text.replace("Values:\n 0\t", "Values:\n 0\tx", 1))
+def test_ascii_file_raises(tmp_path):
+    path = tmp_path / "case.raw"
+    path.write_text("Title: rc\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 1\n"
+                    "No. Points: 1\nVariables:\n\t0\ttime\ttime\nValues:\n 0\t0.0\n")
 
-    with pytest.raises(RawFileError, match="cannot read value 'x0"):
+    with pytest.raises(RawFileError, match="header line 9: cannot read 'Values:'"):
         rawfile.read(path)
 
 

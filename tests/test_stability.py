@@ -239,11 +239,9 @@ def test_missing_file_fails(tmp_path, capsys):
     assert_failed(*run(tmp_path, capsys), r"stability\.raw: no such file")
 
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_truncated_file_fails(tmp_path, capsys, binary):
+def test_truncated_file_fails(tmp_path, capsys):
     write_ring(tmp_path, decaying(20e-3, 3.0))
     path = tmp_path / stability.RAW_FILE
-    rawfile.write(path, rawfile.read(path), binary=binary)
     path.write_bytes(path.read_bytes()[:-5000])
 
     assert_failed(*run(tmp_path, capsys), r"stability\.raw.*truncated")
