@@ -1,5 +1,3 @@
-"""CPU time of the last whole sign-off runs, bench by bench, from the ngspice logs of each run."""
-
 import argparse
 import hashlib
 import json
@@ -18,7 +16,6 @@ SIMULATING_CHECKS = ("spec", "faults")
 # RUN FOLDERS
 
 def whole_run(folder):
-    """The run's report, refusing a partial one."""
     path = Path(folder) / "report.json"
     try:
         report = json.loads(path.read_text())
@@ -36,7 +33,6 @@ def whole_run(folder):
 
 
 def bench_runs(spec, corners, purpose):
-    """(bench, corner, purpose, run folder, seconds) of every bench run under spec."""
     spec = Path(spec)
     if not spec.is_dir():
         raise CpuTimeError(f"{spec}: no bench runs")
@@ -66,7 +62,6 @@ def fault_runs(folder, report, corners):
 
 
 def inputs_state(report, root):
-    """How many of the run's inputs differ from the working tree now."""
     changed = []
     for name, digest in report.get("inputs", {}).items():
         try:
@@ -90,7 +85,6 @@ def commit(root):
 
 
 def record(folders, root=".", configs="signoff"):
-    """Every run of each configuration, in the order given."""
     configurations = []
     for folder in folders:
         report = whole_run(folder)

@@ -1,5 +1,3 @@
-"""Datasheet of the doubler, from the sign-off runs and the model's records."""
-
 import argparse
 import hashlib
 import io
@@ -48,6 +46,7 @@ CG_FIGURES = (["pdc_mw", "in_minus_ip_ma", "cg_db_1", "cg_db_2", "cg_db_3", "vgs
 PARAMETERS = ["kn_a_per_v2", "kp_a_per_v2", "vtn_v", "vtp_v", "rds_ohm", "cp_ff", "cn_ff", "rn_ohm",
               "rn_driven_ohm", "rp_ohm", "rl_ohm", "gate_swing_n_v", "gate_swing_p_v"]
 CURRENTS = ["nmos_pair_idle", "pmos_pair_idle", "tail"]
+MARGINS = ["idle", "driven", "unloaded_idle", "unloaded_driven"]
 MARGIN_TOLERANCE = 0.01
 MODEL_SAMPLES = 200
 TRANSISTOR_SAMPLES = 20
@@ -76,6 +75,10 @@ def numbers(values, where, length=None):
     return [json_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
 
 
+def numbers_in(data, names, where, label=""):
+    return {name: json_number(field(data, name, where), f"{where}: {label}{name}") for name in names}
+
+
 # RUN FOLDERS
 
 class Run:
@@ -92,12 +95,9 @@ class Run:
         self.report = None if simulation else read_json(self.folder / "report.json")
         self.key = ""
 
+    # A supply or temperature after the corner is a crossing, not a corner of the
+    # specification, unless crossing is set for a row that asks for it.
     def corner_of(self, text, where, crossing=False):
-        """The corner that a place or a run folder names, ahead of a row's own parameters (rload=25).
-
-        A supply or temperature after it is a crossing, not a corner of the specification,
-        unless crossing is set for a row that asks for it.
-        """
         for corner in sorted(self.corners, key=len, reverse=True):
             rest = text[len(corner):]
             if (text.startswith(corner) and (not rest or rest[0] in " _")
@@ -120,7 +120,6 @@ class Run:
         return values
 
     def read_benches(self):
-        """Run folders of each bench at each corner."""
         benches = {}
         spec = self.folder / "spec"
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
@@ -145,7 +144,6 @@ class Run:
         return text
 
     def changed_inputs(self, root):
-        """Inputs whose files differ from the run's record of them, built files left out."""
         inputs = field(self.report, "inputs", self.folder / "report.json")
         changed = []
         for name, digest in sorted(inputs.items()):
@@ -162,7 +160,6 @@ class Run:
 
 
 def views(directories):
-    """Each cell of the runs as schematic or extracted, from the header above its .subckt."""
     found = set()
     for directory in directories:
         path = directory / "cells.spice"
@@ -182,8 +179,8 @@ def view_mark(cells):
     return "extracted" if cells[CORE] == "extracted" else "schematic"
 
 
+# each record from the last run that holds it
 class Records:
-    """Every record the datasheet reads, each from the last run that holds it."""
 
     def __init__(self, signoff, core, sims, model_folder, long_corners, folder, root):
         self.root = root
@@ -226,12 +223,10 @@ class Records:
         run = self.source(bench, corner)
         return views(run.benches[(bench, corner)])
 
+    # Rows with their own parameters (pin=3) add runs at the same corner. The figures here
+    # are those of the deck's own settings, or with crossing of a row's own supply or temperature.
     def post(self, bench, corner, names, log="post.log", crossing=False):
-        """Figures printed into log at the deck's own settings, or with crossing at a row's own supply or
-        temperature."""
         run = self.source(bench, corner)
-        # Rows with their own parameters (pin=3) add runs at the same corner; the
-        # figures here are those of the run at the deck's own settings.
         directories = [directory for directory in run.benches[(bench, corner)]
                        if bool(CROSSING.search(directory.name[len(corner):])) == crossing]
         if not directories:
@@ -244,7 +239,6 @@ class Records:
         return printed_numbers(directory / log, names), run
 
     def post_by_pin(self, bench, corner, names):
-        """Figures of each run of a bench at one corner by its input power (pin=3)."""
         run = self.source(bench, corner)
         found = {}
         for directory in run.benches[(bench, corner)]:
@@ -257,8 +251,8 @@ class Records:
             found[pin] = printed_numbers(directory / "post.log", names)
         return found, run
 
+    # 0 dBm where the place sets no input power
     def row_by_pin(self, name, corner):
-        """{input power: value} of a row at one corner, 0 dBm where the place sets none."""
         _, run = self.row_values(name, corner)
         found = {}
         for where, value in run.places[(name, corner)]:
@@ -289,8 +283,6 @@ def printed_numbers(path, names):
 
 
 class ModelRecord:
-    """model.json of one corner."""
-
     def __init__(self, path, corner):
         data = read_json(path)
         where = str(path)
@@ -302,33 +294,25 @@ class ModelRecord:
         self.netlist = field(data, "netlist", where)
         if self.netlist not in ("extracted", "schematic"):
             raise DatasheetError(f"{where}: netlist '{self.netlist}' is neither extracted nor schematic")
-        parameters = field(data, "parameters", where)
-        self.parameters = {name: json_number(field(parameters, name, where), f"{where}: {name}")
-                           for name in PARAMETERS}
-        margin = field(data, "margin", where)
-        self.margin = {name: json_number(field(margin, name, where), f"{where}: margin {name}")
-                       for name in ("idle", "driven", "unloaded_idle", "unloaded_driven")}
-        currents = field(data, "currents_ma", where)
-        self.currents = {name: json_number(field(currents, name, where), f"{where}: {name}") for name in CURRENTS}
-        self.gain = {name: json_number(field(data, name, where), f"{where}: {name}")
-                     for name in ("cg_model_db", "cg_transistor_db", "cg_error_db")}
+        self.parameters = numbers_in(field(data, "parameters", where), PARAMETERS, where)
+        self.margin = numbers_in(field(data, "margin", where), MARGINS, where, "margin ")
+        self.currents = numbers_in(field(data, "currents_ma", where), CURRENTS, where)
+        numbers_in(data, ("cg_model_db", "cg_transistor_db", "cg_error_db"), where)
         if not self.margin["idle"] > 0:
             raise DatasheetError(f"{where}: idle margin {self.margin['idle']:.4g} is not positive")
-        # RDS is recorded under drive only, so only the driven margin can be checked
-        expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms()
-        if abs(self.margin["driven"] - expected) > MARGIN_TOLERANCE * expected:
-            raise DatasheetError(f"{where}: driven margin {self.margin['driven']:.4g} is not abs(RN) / "
-                                 f"(RDS || RP || RL) = {expected:.4g}")
-        expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms(loaded=False)
-        if abs(self.margin["unloaded_driven"] - expected) > MARGIN_TOLERANCE * expected:
-            raise DatasheetError(f"{where}: unloaded driven margin {self.margin['unloaded_driven']:.4g} is not "
-                                 f"abs(RN) / (RDS || RP) = {expected:.4g}")
+
+        # RDS is recorded under drive only, so only the driven margins can be checked
+        for key, loaded, load in (("driven", True, "(RDS || RP || RL)"), ("unloaded_driven", False, "(RDS || RP)")):
+            expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms(loaded)
+            if abs(self.margin[key] - expected) > MARGIN_TOLERANCE * expected:
+                raise DatasheetError(f"{where}: {key.replace('_', ' ')} margin {self.margin[key]:.4g} is not "
+                                     f"abs(RN) / {load} = {expected:.4g}")
         curve = field(data, "gain_vs_output_frequency", where)
         self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
         self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
 
+    # RDS || RP || RL, or RDS || RP with the outputs open
     def load_ohms(self, loaded=True):
-        """RDS || RP || RL, or RDS || RP with the outputs open."""
         values = [self.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm")]
         if min(values) <= 0:
             raise DatasheetError(f"RDS, RP and RL must be positive, got {values}")
@@ -337,48 +321,49 @@ class ModelRecord:
         return 1 / sum(1 / value for value in values)
 
 
+# gain_vs_pin.json and rejection.json of make model
 class LongRecords:
-    """gain_vs_pin.json and rejection.json of one corner, from make model."""
-
     def __init__(self, folder, corner, key):
         self.corner, self.key = corner, key
-        path = folder / "gain_vs_pin.json"
-        data = read_json(path)
-        self.check_corner(data, path)
+        data, path = self.read(folder / "gain_vs_pin.json")
         self.pin_dbm = numbers(field(data, "pin_dbm", path), f"{path}: pin_dbm")
         self.model_db = numbers(field(data, "model_db", path), f"{path}: model_db", len(self.pin_dbm))
-        self.transistor_pin_dbm = numbers(field(data, "transistor_pin_dbm", path), f"{path}: transistor_pin_dbm",
-                                          TRANSISTOR_POWERS)
-        self.transistor_db = numbers(field(data, "transistor_db", path), f"{path}: transistor_db", TRANSISTOR_POWERS)
-        self.power_run = self.text(data, "transistor_run", path)
+        self.transistor_pin_dbm, self.transistor_db = (numbers(field(data, name, path), f"{path}: {name}",
+                                                               TRANSISTOR_POWERS)
+                                                       for name in ("transistor_pin_dbm", "transistor_db"))
+        self.power_run = self.text(data, path)
 
-        path = folder / "rejection.json"
-        data = read_json(path)
-        self.check_corner(data, path)
+        data, path = self.read(folder / "rejection.json")
         self.rejection_model_db = numbers(field(data, "model_db", path), f"{path}: model_db", MODEL_SAMPLES)
         self.rejection_transistor_db = numbers(field(data, "transistor_db", path), f"{path}: transistor_db",
                                                TRANSISTOR_SAMPLES)
         self.seed = field(data, "seed", path)
         if isinstance(self.seed, bool) or not isinstance(self.seed, int):
             raise DatasheetError(f"{path}: seed {self.seed!r} is not a whole number")
-        self.rejection_run = self.text(data, "transistor_run", path)
+        self.rejection_run = self.text(data, path)
 
-    def check_corner(self, data, path):
+    def read(self, path):
+        data = read_json(path)
         if field(data, "corner", path) != self.corner:
             raise DatasheetError(f"{path}: corner '{data['corner']}', expected '{self.corner}'")
+        return data, path
 
     @staticmethod
-    def text(data, key, path):
-        value = field(data, key, path)
+    def text(data, path):
+        value = field(data, "transistor_run", path)
         if not isinstance(value, str) or not value.strip():
-            raise DatasheetError(f"{path}: '{key}' is not a run")
+            raise DatasheetError(f"{path}: 'transistor_run' is not a run")
         return value.strip()
 
 
 # FIGURES
 
+def place_text(corner, row):
+    at = row.get("at", {})
+    return ", ".join([corner] + [f"{at[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in at])
+
+
 def specification_lines(records):
-    """Row, corner, value, limit, result, view and run of every row at each of its corners."""
     lines = []
     for name, row in records.rows.items():
         bench = row["figure"].split(".")[0]
@@ -394,10 +379,7 @@ def specification_lines(records):
                 view = f"model against {model.netlist}"
             else:
                 view = view_mark(records.bench_views(bench, corner))
-            crossing = row.get("at", {})
-            place = ", ".join([corner] + [f"{crossing[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C"))
-                                          if key in crossing])
-            lines.append({"row": name, "corner": corner, "place": place, "value": value, "unit": row.get("unit", ""),
+            lines.append({"row": name, "corner": corner, "place": place_text(corner, row), "value": value, "unit": row.get("unit", ""),
                           "limit": limit_text(row), "met": meets(value, row), "stretch": row.get("stretch", False),
                           "samples": len(values) if samples else None, "view": view, "run": run.key})
     return lines
@@ -414,7 +396,6 @@ def result_text(line):
 
 
 def core_lines(records):
-    """Rows of the drawn core's own configuration, and its DRC and LVS checks."""
     lines = []
     for name, row in records.core_rows.items():
         for corner in row.get("corners", records.corners):
@@ -478,7 +459,6 @@ def voltage_lines(records):
 # PLOTS
 
 def plot(axes, labels, note, columns=1):
-    """The PNG of a plot with its axis labels and title, and its note of the runs under it."""
     figure = axes.figure
     axes.set_xlabel(labels[0])
     axes.set_ylabel(labels[1])
@@ -572,8 +552,8 @@ CONDITIONS = [
 ]
 
 
+# as the schematic writes it (2.0, 0.5)
 def nanohenry(name):
-    """Inductance of a coil of the top level in nH, as the schematic writes it (2.0, 0.5)."""
     text = f"{coils()[name][0] * 1e9:.2f}".rstrip("0")
     return text + "0" if text.endswith(".") else text
 
@@ -631,7 +611,6 @@ def corners_section(records):
 
 
 def bench_corners(records):
-    """Each bench and corner that a row of the specification reads, the model aside."""
     pairs = []
     for row in records.rows.values():
         bench = row["figure"].split(".")[0]
@@ -701,6 +680,13 @@ def model_form_section(records):
     return out + record_table(data, data["lines"]) + paragraph(summary["summary"])
 
 
+MARGIN_COLUMNS = [("Corner", "{corner}"), ("RP (ohm)", "{rp:.0f}"), ("RL (ohm)", "{rl:.0f}"),
+                  ("abs(RN) idle", "{rn:.0f}"), ("R0 idle", "{load:.1f}"), ("Margin idle", "{idle:.2f}"),
+                  ("RDS driven", "{rds:.0f}"), ("abs(RN) driven", "{rn_driven:.0f}"), ("R0 driven", "{load_driven:.1f}"),
+                  ("Margin driven", "{driven:.2f}"), ("Unloaded idle", "{unloaded_idle:.2f}"),
+                  ("Unloaded driven", "{unloaded_driven:.2f}"), ("Netlist", "{netlist}"), ("Run", "{run}")]
+
+
 def margin_section(lines):
     out = heading("Negative-resistance margin", "-")
     out += paragraph("The load must not oscillate, so abs(RN) must stay above R0 = RDS || RP || RL, where RL is "
@@ -709,14 +695,7 @@ def margin_section(lines):
                      "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
                      "margin. With both outputs open R0 falls to RDS || RP, and the unloaded margins are "
                      "abs(RN) / (RDS || RP).")
-    table_lines = [[line["corner"], f"{line['rp']:.0f}", f"{line['rl']:.0f}", f"{line['rn']:.0f}",
-                    f"{line['load']:.1f}", f"{line['idle']:.2f}", f"{line['rds']:.0f}", f"{line['rn_driven']:.0f}",
-                    f"{line['load_driven']:.1f}", f"{line['driven']:.2f}", f"{line['unloaded_idle']:.2f}",
-                    f"{line['unloaded_driven']:.2f}", line["netlist"], line["run"]]
-                   for line in lines]
-    out += rows_table(["Corner", "RP (ohm)", "RL (ohm)", "abs(RN) idle", "R0 idle", "Margin idle", "RDS driven",
-                       "abs(RN) driven", "R0 driven", "Margin driven", "Unloaded idle", "Unloaded driven",
-                       "Netlist", "Run"], table_lines)
+    out += record_table(None, lines, MARGIN_COLUMNS)
     least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
     state = "idle" if least["idle"] <= least["driven"] else "driven"
     out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
@@ -734,19 +713,20 @@ def netlists_text(line):
     return f"model {line['model_netlist']}, cg {line['cg_view']}, function {line['function_view']}"
 
 
+CURRENT_COLUMNS = [("Corner", "{corner}"), ("NMOS pair idle (mA)", "{nmos_pair_idle:.3f}"),
+                   ("PMOS pair idle (mA)", "{pmos_pair_idle:.3f}"), ("Tail (mA)", "{tail:.3f}"),
+                   ("I_N - I_P (mA)", "{in_minus_ip_ma:.3f}"), ("DC power (mW)", "{pdc_mw:.2f}"),
+                   ("Settling (ns)", "{settle_ns:.1f}"), ("Netlist", netlists_text),
+                   ("Runs", lambda line: ", ".join(line["runs"]))]
+
+
 def currents_section(lines):
     out = heading("Currents, power and bias settling", "-")
     out += paragraph("Idle currents and the tail current are from the model's operating points. DC power and "
                      "I_N - I_P (the NMOS pair's average current less the PMOS pair's) are from the cg bench "
                      "under 0 dBm drive. Settling is the time from the end of a 5 ns supply and reference ramp "
                      "until the 2f output stays within 0.5 dB of its final amplitude, from the function bench.")
-    table_lines = [[line["corner"], f"{line['nmos_pair_idle']:.3f}", f"{line['pmos_pair_idle']:.3f}",
-                    f"{line['tail']:.3f}", f"{line['in_minus_ip_ma']:.3f}", f"{line['pdc_mw']:.2f}",
-                    f"{line['settle_ns']:.1f}", netlists_text(line),
-                    ", ".join(line["runs"])] for line in lines]
-    out += rows_table(["Corner", "NMOS pair idle (mA)", "PMOS pair idle (mA)", "Tail (mA)", "I_N - I_P (mA)",
-                       "DC power (mW)", "Settling (ns)", "Netlist", "Runs"], table_lines)
-    return out
+    return out + record_table(None, lines, CURRENT_COLUMNS)
 
 
 def voltages_section(lines):
@@ -778,7 +758,6 @@ DRIVE_ROWS = ["conversion_gain_drive", "amplitude_imbalance_drive", "return_loss
 
 
 def doc_record(folder, name, corners=None, **fixed):
-    """A record of rising_octave.record beside the datasheet, and its lines at each corner where fixed holds."""
     data = record.load(Path(folder) / f"{name}.json", name)
     if corners is None:
         return data
@@ -845,7 +824,6 @@ MUTE_FIGURES = ["mute_outp_dbm", "mute_outn_dbm", "mute_dbm", "mute_supply_ua"]
 
 
 def power_down_lines(records):
-    """Figures of the power-down rows at each corner, the 105 C off current, and the mute record by drive."""
     lines = []
     for corner in records.corners:
         line = {"corner": corner, "runs": set(), "views": set()}
@@ -866,9 +844,7 @@ def power_down_lines(records):
     for corner in row.get("corners", records.corners):
         values, run = records.row_values(HOT_ROW, corner)
         settling, _ = records.post("off_current", corner, ["off_settle_ns"], log="run.log", crossing=True)
-        place = ", ".join([corner] + [f"{row['at'][key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C"))
-                                      if key in row.get("at", {})])
-        hot.append({"place": place, "value": worst(values, row), **settling, "run": run.key,
+        hot.append({"place": place_text(corner, row), "value": worst(values, row), **settling, "run": run.key,
                     "view": view_mark(records.bench_views("off_current", corner))})
 
     mute = []
@@ -891,6 +867,12 @@ def power_down_lines(records):
             mute.append({"corner": corner, "pin": pin, **found, "run": run.key,
                          "view": view_mark(records.bench_views("mute", corner))})
     return lines, hot, mute
+
+
+MUTE_COLUMNS = [("Corner", "{corner}"), ("Drive (dBm)", lambda line: drive_text(line["pin"])),
+                ("outp (dBm)", "{mute_outp_dbm:.1f}"), ("outn (dBm)", "{mute_outn_dbm:.1f}"),
+                ("Worse (dBm)", "{mute_dbm:.1f}"), ("Supply (uA)", "{mute_supply_ua:.1f}"), ("Netlist", "{view}"),
+                ("Run", "{run}")]
 
 
 def power_down_section(records):
@@ -936,13 +918,9 @@ def power_down_section(records):
                      f"(the window of VIL and VIH) and {limits['en_input_current']} into en. "
                      + (f"Missed: {', '.join(missed)}." if missed else "All are met."))
 
-    table_lines = [[line["corner"], drive_text(line["pin"]), f"{line['mute_outp_dbm']:.1f}",
-                    f"{line['mute_outn_dbm']:.1f}", f"{line['mute_dbm']:.1f}", f"{line['mute_supply_ua']:.1f}",
-                    line["view"], line["run"]] for line in mute]
     out += paragraph("With en low and the tone on, the 24.12 GHz power into each 50 ohm load and the supply "
                      "current are taken over the last 16 periods of a 6 ns run:")
-    out += rows_table(["Corner", "Drive (dBm)", "outp (dBm)", "outn (dBm)", "Worse (dBm)", "Supply (uA)",
-                       "Netlist", "Run"], table_lines)
+    out += record_table(None, mute, MUTE_COLUMNS)
     supply = [line["mute_supply_ua"] for line in mute]
     out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
                      f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
@@ -982,7 +960,6 @@ MERGED_COLUMNS = [("Corner", "{corner}"), record.DRIVE, ("Gain, sign-off (dB)", 
 
 
 def imbalance_section(records, folder):
-    """Signed-off gain and imbalance beside both forms of make merged, by corner and drive."""
     data, found = doc_record(folder, "merged", records.corners)
     lines, views = [], set()
     for line in found:
@@ -1047,8 +1024,8 @@ def routing_section(records, folder):
     return out + record_table(data, lines)
 
 
+# nothing before make supply-drop has written its record
 def floorplan_section(records, folder):
-    """Floorplan and supply drop, once make supply-drop has written its record; nothing before that."""
     if not (Path(folder) / "supply_drop.json").exists():
         return []
     data, lines = doc_record(folder, "supply_drop", records.corners)
@@ -1171,17 +1148,6 @@ def render(records, command, folder):
     return "\n".join(out).rstrip() + "\n"
 
 
-def write_all(files):
-    """Write every file beside its target first, so a failure leaves the old ones whole."""
-    partials = []
-    for path, data in files.items():
-        partial = path.with_name(path.name + ".partial")
-        partial.write_bytes(data)
-        partials.append((partial, path))
-    for partial, path in partials:
-        os.replace(partial, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.datasheet")
     parser.add_argument("--signoff", default="build/signoff/doubler", help=f"signoff run {CONFIG} folder")
@@ -1216,7 +1182,7 @@ def main(argv=None):
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
 
-    write_all(files)
+    record.write_files(files)
     return 0
 
 

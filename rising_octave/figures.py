@@ -1,5 +1,3 @@
-"""Figures of merit from harmonic phasors."""
-
 import numpy as np
 
 LOWER_IS_WORSE = {"gain", "rejection"}

@@ -1,5 +1,3 @@
-"""Coherent harmonic extraction from a non-uniform transient."""
-
 import numpy as np
 from scipy.interpolate import CubicSpline
 

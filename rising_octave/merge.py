@@ -1,11 +1,10 @@
-"""Extracted netlist with its parallel MOS fingers merged back into the schematic's multi-finger devices."""
-
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from rising_octave.record import write_files
 
 COMMAND = "make merged"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -20,7 +19,6 @@ class MergeError(Exception):
 
 
 def value(text, where):
-    """A SPICE number with its scale suffix: 0.31086m is 3.1086e-4."""
     match = VALUE.match(text)
     if not match:
         raise MergeError(f"{where}: '{text}' is not a number")
@@ -34,7 +32,6 @@ def close(a, b):
 # NETLIST
 
 def logical_lines(text):
-    """(line number, text) with '+' continuations joined and blank lines dropped."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -48,7 +45,6 @@ def logical_lines(text):
 
 
 def mos(line, where):
-    """A MOS instance as a dict, or None for any other line."""
     words = line.split()
     if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
         return None
@@ -71,7 +67,6 @@ def mos(line, where):
 
 
 def subcircuit(text, label):
-    """Header line, body lines and MOS devices of the one .subckt in text."""
     lines = logical_lines(text)
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
@@ -124,7 +119,6 @@ def schematic_match(device, key, fingers):
 
 
 def merged_line(reference, fingers):
-    """The schematic's device in place of its fingers: its name, drain and source, sizes and junctions."""
     sizes = reference["parameters"]
     missing = [key for key in JUNCTIONS if key not in sizes]
     if missing:
@@ -199,11 +193,8 @@ def main(argv=None):
         print(f"merge: {error}; no netlist written", file=sys.stderr)
         return 1
 
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, output)
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    write_files({arguments.output: text.encode()})
     print(" ".join(f"{name}={count}" for name, count in sorted(merged.items())))
     return 0
 

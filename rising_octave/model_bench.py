@@ -1,5 +1,3 @@
-"""The model's command bench: parameter runs, one transistor transient, and the model against it."""
-
 import argparse
 import json
 import math
@@ -12,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave import post, rawfile
-from rising_octave.crossings import CrossingError, cell_views
+from rising_octave.record import RecordError, cell_views
 from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +34,6 @@ class BenchError(RuntimeError):
 # DECKS
 
 def coils(top=TOP):
-    """Coil instances of the top level: name -> (inductance, f0)."""
     found = {}
     for line in Path(top).read_text().splitlines():
         match = re.match(r"\s*(XL\d+)\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+f0=(\S+)", line, re.IGNORECASE)
@@ -75,7 +72,6 @@ def supply():
 
 
 def idle_deck(header, netlist):
-    """Operating point and gate gain of the whole doubler with the input quiet."""
     return (preamble("model: idle operating point", header, netlist) + top_level() + f"""
 Vsp sp 0 dc 0
 Vsn sn 0 dc 0
@@ -95,7 +91,6 @@ write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.vbn) v(xdut.vbp) v(xdut.vtail) v(
 
 
 def held_points(drains):
-    """(name, gate offset n, gate offset p, tail offset, dp, dn) of each held operating point."""
     dp, dn = drains
     points = [("idle", 0.0, 0.0, 0.0, dp, dn), ("tail_off", 0.0, 0.0, None, dp, dn)]
     points += [(f"n{index}", step, 0.0, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
@@ -162,7 +157,6 @@ def held_deck(header, netlist, drains, tail_voltage):
 
 
 def transient_deck(header, netlist, pin_dbm):
-    """The cg bench's deck at its centre tone alone, on the sign-off's netlist."""
     text = (BENCHES / "cg.sp").read_text()
     title, rest = text.split("\n", 1)
     include = ".include ../circuits/doubler.spice"
@@ -237,7 +231,6 @@ def idle_results(folder):
 
 
 def held_results(folder, drains):
-    """Per point: DC currents of the drain sources, the core's admittance without the loads, and gate gains."""
     plots = rawfile.read(Path(folder) / "held.raw")
     points = held_points(drains)
     sizes = {"op": 1, "drains": 2, "gate": 1}
@@ -348,7 +341,6 @@ def load(path):
 
 
 def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
-    """M1 and M3 as drawn in the core's schematic netlist, for their mismatch."""
     found = {}
     for line in Path(core).read_text().splitlines():
         match = re.match(r"XM([13])\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", line)
@@ -452,7 +444,7 @@ def main(argv=None):
             raise BenchError(f"{netlist}: no doubler_core")
         record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
         lines = report(record)
-    except (OSError, ValueError, FloatingPointError, BenchError, CrossingError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, FloatingPointError, BenchError, RecordError, subprocess.TimeoutExpired) as error:
         message = str(error).replace(" = ", "=")
         print(f"model bench: {message}", file=sys.stderr)
         return 1

@@ -1,5 +1,3 @@
-"""Records outside the sign-off: figures of signoff sim's run folders as a JSON record and an RST table."""
-
 import argparse
 import collections
 import csv
@@ -34,7 +32,6 @@ NETLISTS = {"schematic", "layout", "configured"}
 
 
 def number(text, where):
-    """A finite figure, or RecordError naming where it was read."""
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -60,7 +57,6 @@ def json_number(value, where):
 
 
 def read_json(path):
-    """The object of a JSON file, refusing NaN and infinities."""
     def refuse(constant):
         raise RecordError(f"{path}: {constant} is not a finite figure")
     try:
@@ -97,7 +93,6 @@ def printed_figures(path):
 
 
 def configuration(config, root="."):
-    """Rows by name and corners in order, from config and the files it includes."""
     rows, corners = {}, []
     pending = [Path(config)]
     while pending:
@@ -134,7 +129,6 @@ def cell_views(path):
 
 
 def log_seconds(path):
-    """The one CPU time that benches/cpu_time.sh printed into an ngspice log."""
     try:
         lines = Path(path).read_text(errors="replace").splitlines()
     except OSError as failure:
@@ -177,7 +171,6 @@ def run_place(name, corners):
 
 
 def values_lines(folder):
-    """(place, line) of each line of signoff sim's spec/values.csv in folder, its value a finite number."""
     path = Path(folder) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:
@@ -206,7 +199,6 @@ def run_folder(where):
 # RUNS
 
 class Point:
-    """One run folder of one bench: its place, the figures its logs print and its rows in values.csv."""
 
     def __init__(self, bench, directory, corners):
         self.bench, self.directory = bench, directory
@@ -237,7 +229,6 @@ class Point:
         return number(texts[0], f"{self.directory}: {name}")
 
     def row(self, name):
-        """The one value of a specification row at this place."""
         values = self.rows.get(name, [])
         if len(values) != 1:
             raise RecordError(f"{self.directory}: {len(values)} values of {name} in spec/values.csv, one expected")
@@ -257,7 +248,6 @@ class Point:
 
 
 class Run:
-    """The folder of one signoff sim command, checked to hold every place that the command asks for."""
 
     OPTIONS = {"--corner", "--at", "--samples", "--seed", "-j", "--out", "--schematic", "-D"}
 
@@ -310,7 +300,6 @@ class Run:
                       key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
 
     def places(self):
-        """Every (corner, settings) that the command asks for, in its order."""
         names = sorted(self.at)
         return [(corner, dict(zip(names, values))) for corner in self.corners
                 for values in itertools.product(*(self.at[name] for name in names))]
@@ -329,11 +318,9 @@ class Run:
                 and point.settings == settings and (point.sample is not None) == bool(self.samples)]
 
     def grid(self, bench):
-        """(corner, settings, runs) of bench at each place of the command."""
         return [(corner, settings, self.base(bench, corner, settings)) for corner, settings in self.places()]
 
     def only(self, bench, corner):
-        """The one run of bench at a corner where the command asks for one place a corner."""
         found = [points for place, _, points in self.grid(bench) if place == corner]
         if len(found) != 1 or len(found[0]) != 1:
             raise RecordError(f"{self.out}: {bench} at {corner} is not one run")
@@ -351,7 +338,6 @@ class Run:
         return dict(found.pop())
 
     def cpu_seconds(self):
-        """ngspice CPU seconds of every run, or None where a deck prints none."""
         try:
             return round(sum(run_seconds(point.directory) for point in self.points), 1)
         except RecordError:
@@ -378,7 +364,6 @@ def limit_text(row):
 
 
 def judged(line, key, row, magnitude=False):
-    """Adds key to the line's misses where its value, or the value's magnitude, is outside the row's limit."""
     if "min" not in row and "max" not in row:
         raise RecordError(f"row {row.get('name')} has no limit")
     value = line[key]
@@ -407,7 +392,6 @@ def paragraph(text):
 
 
 def cell(line, column, where):
-    """One cell of a record's table: a format of the line's fields, marked where a field is missed."""
     try:
         if callable(column):
             return column(line)
@@ -419,7 +403,6 @@ def cell(line, column, where):
 
 
 def table_lines(data, columns, lines=None, where="record"):
-    """The RST table of a record's lines, or of the lines given; columns are (header, format) pairs."""
     lines = data["lines"] if lines is None else lines
     return table([header for header, _ in columns],
                  [[cell(line, column, f"{where}: lines[{index}]") for _, column in columns]
@@ -535,7 +518,6 @@ def crossings(runs):
 # MERGED FINGERS
 
 def core_fingers(point):
-    """'merged' if a MOS of the extracted doubler_core has more than one finger, else 'single'."""
     body = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
     if not body or point.cells()["doubler_core"] != "extracted":
         raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
@@ -608,7 +590,6 @@ def routing_budget(runs):
 
 
 def budget(curves, limit):
-    """Lines of slopes and reaches from {(corner, pin): {output: {fF: imbalance}}}, and the budgets."""
     lines, budgets = [], {}
     for (corner, pin), found in curves.items():
         line = {"corner": corner, "pin_dbm": pin}
@@ -647,7 +628,6 @@ COIL_FIGURES = {"cg": [("gain_db", "cg_db", min), ("imbalance_db", "imbalance_db
 
 
 def coils(runs):
-    """Each sweep's figures at each of its places, the worst sample where it runs samples."""
     lines = []
     for name, run in runs.items():
         for bench in run.benches:
@@ -669,7 +649,6 @@ LV_MOS = re.compile(r"^x\S*\s.*\ssg13_lv_[np]mos(\s.*)?$", re.I | re.M)
 
 
 def applies(row, figure, corner, settings, corners):
-    """Whether a row judges figure at this corner and exactly these settings."""
     at = {name: values if isinstance(values, list) else [values] for name, values in row.get("at", {}).items()}
     return (row.get("figure") == figure and not row.get("stretch") and corner in row.get("corners", corners)
             and set(at) == set(settings) and all(settings[name] in at[name] for name in at))
@@ -681,7 +660,6 @@ def rf_figure_text(value, figure, sign=""):
 
 
 def rfmode(runs):
-    """The figures of both forms, each with the limits that the sign-off's rows set at that corner and setting."""
     lines, mos, settings = [], {}, {}
     rows, _ = configuration("signoff/doubler.toml", runs["plain_cg"].root)
     for corner in runs["plain_cg"].corners:
@@ -709,7 +687,6 @@ def rfmode(runs):
 
 
 def rf_summary(lines, corners):
-    """Sentences on what the RF form moves and which limits it crosses."""
     gains = [line for line in lines if line["figure"] == "cg.cg_min_db"]
     low = min(gains, key=lambda line: line["rf"])
     moves = [line["rf"] - line["plain"] for line in gains]
@@ -847,19 +824,22 @@ def write(name, commands, output, page, root="."):
             "cells": {label: run.cells() for label, run in runs.items()},
             "cpu_s": None if None in seconds else round(sum(seconds), 1), "summary": summary, "lines": lines}
     text = json.dumps(data, indent=1, allow_nan=False) + "\n"
-    rst = render(check(json.loads(text), name, output))
-    partials = []
-    for path, content in ((output, text), (page, rst)):
-        partial = Path(path).with_name(Path(path).name + ".partial")
-        partial.write_text(content)
-        partials.append((partial, path))
-    for partial, path in partials:
-        os.replace(partial, path)
+    write_files({output: text.encode(), page: render(check(json.loads(text), name, output)).encode()})
     return data
 
 
+def write_files(files):
+    """Every file beside its target first, so that a failure leaves the old ones whole."""
+    partials = []
+    for path, content in files.items():
+        partial = Path(path).with_name(Path(path).name + ".partial")
+        partial.write_bytes(content)
+        partials.append((partial, path))
+    for partial, path in partials:
+        os.replace(partial, path)
+
+
 def check(data, name, where):
-    """The record, refusing one of another kind or with a field of its tables missing."""
     if data.get("record") != name:
         raise RecordError(f"{where}: a record of {data.get('record')!r}, expected {name}")
     for key in ("generator", "runs", "cells", "cpu_s", "summary", "lines"):

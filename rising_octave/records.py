@@ -1,5 +1,3 @@
-"""Long records of the model: gain against input power, and the rejection histogram."""
-
 import argparse
 import csv
 import json
@@ -17,7 +15,6 @@ SEED = 1
 
 
 def transistor_points(folder):
-    """(pin, gain) of each model-bench run kept under folder/pin_P/model.json."""
     points = []
     for path in sorted(Path(folder).glob("pin_*/model.json")):
         record = json.loads(path.read_text())
@@ -28,7 +25,6 @@ def transistor_points(folder):
 
 
 def signoff_rejection(values, corner):
-    """The fr samples of a whole sign-off run at one corner, from its values table."""
     found = {}
     with open(values, newline="") as handle:
         for row in csv.DictReader(handle):

@@ -1,5 +1,3 @@
-"""Ring of the tank after a kick, judged between two windows and extrapolated to 50 ns."""
-
 import argparse
 import math
 import os
@@ -68,7 +66,6 @@ def mean_square(values):
 
 
 def level(values):
-    """Peak to peak of a sine of the same RMS."""
     return 2 * math.sqrt(2 * mean_square(values))
 
 
@@ -108,7 +105,6 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
 
 
 class Ring:
-    """One run's record of the tank and the outputs after the kick."""
 
     def __init__(self, path):
         self.path = str(path)
@@ -149,7 +145,6 @@ class Ring:
         return Window(start, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S))
 
     def kick_vpp(self):
-        """Peak to peak of dp - dn while the kick acts and just after."""
         during = (self.time >= self.kick) & (self.time <= self.kick + KICK_WINDOW_S)
         return float(np.ptp(self.tank[during])) if np.any(during) else 0.0
 
