@@ -1,28 +1,15 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-from rising_octave.record import write_files
+from rising_octave.record import RecordError as MergeError
+from rising_octave.record import spice_number, write_files
 
 COMMAND = "make merged"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTIONS = ("as", "ad", "ps", "pd")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^(?P<mantissa>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(?P<suffix>meg|[tgkmunpf])?$", re.IGNORECASE)
 SIZE_TOLERANCE = 1e-6
-
-
-class MergeError(Exception):
-    pass
-
-
-def value(text, where):
-    match = VALUE.match(text)
-    if not match:
-        raise MergeError(f"{where}: '{text}' is not a number")
-    return float(match["mantissa"]) * SCALE.get((match["suffix"] or "").lower(), 1.0)
 
 
 def close(a, b):
@@ -58,7 +45,7 @@ def mos(line, where):
     for key in ("w", "l"):
         if key not in parameters:
             raise MergeError(f"{where}: {name} has no {key}")
-    sizes = {key: value(text, f"{where}: {key}") for key, text in parameters.items()
+    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items()
              if key in ("w", "l", "ng", "m", *JUNCTIONS)}
     if sizes.get("m", 1) != 1:
         raise MergeError(f"{where}: {name} has m={parameters['m']}, and only fingers are merged")

@@ -11,6 +11,8 @@ PHASES = 512
 FIT_HALF_WIDTH_MIN_V = 0.25
 FIT_POINTS = 121
 BOLTZMANN = 1.380649e-23
+THETA = 2 * np.pi * np.arange(PHASES) / PHASES
+DESCRIBING_WEIGHT = 2 * np.sin(THETA) ** 2  # (1/pi) integral of f(A cos) 2 sin^2 over a period
 
 
 def source_amplitude(pin_dbm):
@@ -22,6 +24,11 @@ def harmonic(samples, order):
     """Complex peak amplitude of cos(order theta) in samples taken on a uniform theta grid."""
     theta = 2 * np.pi * np.arange(len(samples)) / len(samples)
     return 2 * np.mean(samples * np.exp(-1j * order * theta))
+
+
+def interp(x, points, values):
+    """Linear interpolation of complex values."""
+    return np.interp(x, points, values.real) + 1j * np.interp(x, points, values.imag)
 
 
 def square_law(k, vt, overdrive_voltage):
@@ -67,9 +74,8 @@ class Pair:
 
         The second device sees the amplitude scaled by (1 + imbalance) and shifted by skew radians.
         """
-        theta = 2 * np.pi * np.arange(PHASES) / PHASES
-        first = self.bias + amplitude * np.cos(theta)
-        second = self.bias - amplitude * (1 + imbalance) * np.cos(theta + skew)
+        first = self.bias + amplitude * np.cos(THETA)
+        second = self.bias - amplitude * (1 + imbalance) * np.cos(THETA + skew)
         return (square_law(self.k * (1 + self.k_mismatch[0]), self.vt + self.vt_mismatch[0], first)
                 + square_law(self.k * (1 + self.k_mismatch[1]), self.vt + self.vt_mismatch[1], second))
 
@@ -153,19 +159,13 @@ class GateGain:
         if not self.frequency[0] - 1 <= frequency <= self.frequency[-1] + 1:
             raise ValueError(f"{frequency:.4g} Hz is outside the gate gain's "
                              f"{self.frequency[0]:.4g} to {self.frequency[-1]:.4g} Hz")
-        return np.array([np.interp(frequency, self.frequency, row.real)
-                         + 1j * np.interp(frequency, self.frequency, row.imag) for row in table])
+        return np.array([interp(frequency, self.frequency, row) for row in table])
 
     def at_offset(self, offsets, frequency):
         """(gain_n, gain_p) at each bias offset, linear between the swept points."""
         if np.min(offsets) < self.offset[0] - 1e-9 or np.max(offsets) > self.offset[-1] + 1e-9:
             raise ValueError(f"gate swing reaches {np.max(np.abs(offsets)):.3f} V, beyond the sweep")
-        result = []
-        for table in (self.gain_n, self.gain_p):
-            column = self._column(table, frequency)
-            result.append(np.interp(offsets, self.offset, column.real)
-                          + 1j * np.interp(offsets, self.offset, column.imag))
-        return result
+        return [interp(offsets, self.offset, self._column(table, frequency)) for table in (self.gain_n, self.gain_p)]
 
     def small_signal(self, frequency):
         gain_n, gain_p = self.at_offset(np.zeros(1), frequency)
@@ -175,28 +175,21 @@ class GateGain:
         """(into dp, into dn) per volt of source, weighted over a gate swing of amplitude."""
         if self.feed_p is None or self.feed_n is None:
             return 0j, 0j
-        theta = 2 * np.pi * np.arange(PHASES) / PHASES
-        offsets = amplitude * np.cos(theta)
-        weight = 2 * np.sin(theta) ** 2
-        feeds = []
-        for table in (self.feed_p, self.feed_n):
-            column = self._column(table, frequency)
-            values = np.interp(offsets, self.offset, column.real) + 1j * np.interp(offsets, self.offset, column.imag)
-            feeds.append(complex(np.mean(values * weight)))
-        return feeds[0], feeds[1]
+        offsets = amplitude * np.cos(THETA)
+        feed_p, feed_n = (complex(np.mean(interp(offsets, self.offset, self._column(table, frequency))
+                                          * DESCRIBING_WEIGHT)) for table in (self.feed_p, self.feed_n))
+        return feed_p, feed_n
 
     def large_signal(self, source, frequency, iterations=50):
         """Gains at a drive of source volts, weighted over the gate's own swing like a describing function.
 
         The gate swing sets the input capacitance that it sees, so the amplitude is found by iteration.
         """
-        theta = 2 * np.pi * np.arange(PHASES) / PHASES
-        weight = 2 * np.sin(theta) ** 2
         gain_n, gain_p = self.small_signal(frequency)
         for _ in range(iterations):
             amplitude = source * abs(gain_n)
-            tables = self.at_offset(amplitude * np.cos(theta), frequency)
-            new_n, new_p = (complex(np.mean(table * weight)) for table in tables)
+            tables = self.at_offset(amplitude * np.cos(THETA), frequency)
+            new_n, new_p = (complex(np.mean(table * DESCRIBING_WEIGHT)) for table in tables)
             if abs(new_n - gain_n) < 1e-6:
                 return new_n, new_p
             gain_n, gain_p = 0.5 * (gain_n + new_n), 0.5 * (gain_p + new_p)
@@ -296,21 +289,16 @@ class Sweep:
         result = np.empty((len(voltages), 2, 2), dtype=complex)
         for row in range(2):
             for column in range(2):
-                values = self.admittance[:, row, column]
-                result[:, row, column] = (np.interp(voltages, self.voltage, values.real)
-                                          + 1j * np.interp(voltages, self.voltage, values.imag))
+                result[:, row, column] = interp(voltages, self.voltage, self.admittance[:, row, column])
         return result
 
     def average(self, centre, amplitude):
         """Time average over a sinusoidal swing: (1/2 pi) integral of Y(centre + amplitude cos theta)."""
-        theta = 2 * np.pi * np.arange(PHASES) / PHASES
-        return self.at(centre + amplitude * np.cos(theta)).mean(axis=0)
+        return self.at(centre + amplitude * np.cos(THETA)).mean(axis=0)
 
     def describing(self, amplitude):
         """Large-signal admittance to a swing of amplitude about zero: (1/pi) integral of Y(A cos) 2 sin^2."""
-        theta = 2 * np.pi * np.arange(PHASES) / PHASES
-        weight = 2 * np.sin(theta) ** 2
-        return (self.at(amplitude * np.cos(theta)) * weight[:, None, None]).mean(axis=0)
+        return (self.at(amplitude * np.cos(THETA)) * DESCRIBING_WEIGHT[:, None, None]).mean(axis=0)
 
 
 def fit_square_law(gate, current, low, high, source):

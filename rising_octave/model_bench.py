@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave import post, rawfile
-from rising_octave.record import RecordError, cell_views
-from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep
+from rising_octave.record import RecordError, cell_views, spice_number
+from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep, interp
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
@@ -38,20 +38,11 @@ def coils(top=TOP):
     for line in Path(top).read_text().splitlines():
         match = re.match(r"\s*(XL\d+)\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+f0=(\S+)", line, re.IGNORECASE)
         if match:
-            found[match.group(1).upper()] = (spice_number(match.group(2)), spice_number(match.group(3)))
+            found[match.group(1).upper()] = (spice_number(match.group(2), top), spice_number(match.group(3), top))
     for name in ("XL1", "XL2", "XL3"):
         if name not in found:
             raise BenchError(f"{top}: no coil instance {name}")
     return found
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"cannot read the number '{text}'")
-    suffix = match.group(2)
-    return float(match.group(1)) * (1e6 if suffix == "meg" else scale.get(suffix, 1.0))
 
 
 def top_level():
@@ -284,7 +275,7 @@ def measure(folder, header, netlist):
     def balance(second, first):
         """Second gate over minus the first, at the centre input frequency, with the gates idle."""
         ratio = gate_table("gate", second)[centre] / -gate_table("gate", first)[centre]
-        return complex(np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.real) + 1j * np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.imag))
+        return complex(interp(CENTRE_IN_HZ, INPUT_HZ, ratio))
 
     centre = int(np.argmin(np.abs(GATE_STEPS)))
     off_n = held["n0"]["current"][1]
@@ -345,8 +336,8 @@ def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
     for line in Path(core).read_text().splitlines():
         match = re.match(r"XM([13])\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", line)
         if match:
-            found[match.group(1)] = Device(match.group(2), spice_number(match.group(3)),
-                                           spice_number(match.group(4)), int(match.group(5)))
+            found[match.group(1)] = Device(match.group(2), spice_number(match.group(3), core),
+                                           spice_number(match.group(4), core), int(match.group(5)))
     if set(found) != {"1", "3"}:
         raise BenchError(f"{core}: M1 and M3 not both found")
     return found["1"], found["3"]

@@ -325,17 +325,20 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     arguments = parser.parse_args(argv)
+    return report(f"post {arguments.bench}", lambda: figures(arguments.bench, arguments.folder), ".4f")
 
+
+def report(label, measure, digits):
     try:
-        results = figures(arguments.bench, arguments.folder)
+        results = measure()
     except (OSError, ValueError) as error:
         # Only figure lines may hold " = "; a quoted header line must not pass for one.
         message = str(error).replace(" = ", "=")
-        print(f"post {arguments.bench}: {message}", file=sys.stderr)
+        print(f"{label}: {message}", file=sys.stderr)
         return 1
 
     for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:{digits}}")
     return 0
 
 

@@ -44,8 +44,8 @@ def number(text, where):
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def setting(text, where):
-    """A setting of --at or of a run folder's name, with SPICE's scale letters (0.2n)."""
+def spice_number(text, where):
+    """A figure with SPICE's scale letters (0.2n, 2meg)."""
     match = re.fullmatch(r"(.*?\d\.?)(meg|[fpnumkg])", text.lower())
     return number(match[1], where) * SCALES[match[2]] if match else number(text, where)
 
@@ -160,7 +160,7 @@ def run_place(name, corners):
             settings, words = {}, []
             for word in name[len(corner) + 1:].split("_") if name != corner else []:
                 if words and re.match(r"-?[0-9.]", word):
-                    settings["_".join(words)], words = setting(word, name), []
+                    settings["_".join(words)], words = spice_number(word, name), []
                 else:
                     words.append(word)
             if words:
@@ -270,7 +270,7 @@ class Run:
                     raise RecordError(f"'{self.command}': {word} without a value")
                 if word == "--at":
                     name, _, values = value.partition("=")
-                    self.at[name] = [setting(text, f"--at {value}") for text in values.split(",")]
+                    self.at[name] = [spice_number(text, f"--at {value}") for text in values.split(",")]
                 elif word == "--corner":
                     self.corners = value.split(",")
                 elif word == "--samples":

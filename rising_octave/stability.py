@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from rising_octave import rawfile
+from rising_octave import post, rawfile
 
 RAW_FILE = "stability.raw"
 OUTPUT_P, OUTPUT_N = "v(outp)", "v(outn)"
@@ -246,17 +246,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.stability")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     arguments = parser.parse_args(argv)
-
-    try:
-        results = figures(arguments.folder)
-    except (OSError, ValueError) as error:
-        message = str(error).replace(" = ", "=")
-        print(f"stability: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("stability", lambda: figures(arguments.folder), ".6g")
 
 
 if __name__ == "__main__":

@@ -108,12 +108,12 @@ def test_empty_schematic_fails():
 
 
 def test_values_take_their_suffix():
-    assert merge.value("0.31086m", "here") == pytest.approx(3.1086e-4)
-    assert merge.value("28.1346p", "here") == pytest.approx(2.81346e-11)
-    assert merge.value("2.2u", "here") == pytest.approx(2.2e-6)
-    assert merge.value("1e15", "here") == pytest.approx(1e15)
+    assert merge.spice_number("0.31086m", "here") == pytest.approx(3.1086e-4)
+    assert merge.spice_number("28.1346p", "here") == pytest.approx(2.81346e-11)
+    assert merge.spice_number("2.2u", "here") == pytest.approx(2.2e-6)
+    assert merge.spice_number("1e15", "here") == pytest.approx(1e15)
     with pytest.raises(merge.MergeError):
-        merge.value("u2", "here")
+        merge.spice_number("u2", "here")
 
 
 def test_command_writes_nothing_on_failure(tmp_path, capsys):

@@ -122,11 +122,11 @@ def test_every_deck_ends_with_its_cpu_time(tmp_path):
 
 
 def test_spice_numbers():
-    assert model_bench.spice_number("0.42n") == pytest.approx(0.42e-9)
-    assert model_bench.spice_number("12.06e9") == pytest.approx(12.06e9)
-    assert model_bench.spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.spice_number("two")
+    assert model_bench.spice_number("0.42n", "here") == pytest.approx(0.42e-9)
+    assert model_bench.spice_number("12.06e9", "here") == pytest.approx(12.06e9)
+    assert model_bench.spice_number("2meg", "here") == pytest.approx(2e6)
+    with pytest.raises(model_bench.RecordError):
+        model_bench.spice_number("two", "here")
 
 
 def test_input_devices_are_m1_and_m3():
