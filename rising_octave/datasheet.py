@@ -15,8 +15,8 @@ from matplotlib import pyplot  # noqa: E402
 
 from rising_octave import record  # noqa: E402
 from rising_octave.record import (RecordError, and_list, cell_views, configuration, drive_text, field,  # noqa: E402
-                                  json_number, limit_text, meets, number, paragraph, read_json, table, worst)
-from rising_octave.record import views_text as view_text  # noqa: E402
+                                  json_number, limit_text, meets, number, paragraph, read_json, table, views_text,
+                                  worst)
 from rising_octave.model_bench import coils  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -424,11 +424,8 @@ def margin_lines(records):
         model, run = records.model(corner)
         rn, rn_driven = abs(model.parameters["rn_ohm"]), abs(model.parameters["rn_driven_ohm"])
         lines.append({"corner": corner, "rp": model.parameters["rp_ohm"], "rl": model.parameters["rl_ohm"],
-                      "rn": rn, "load": rn / model.margin["idle"], "idle": model.margin["idle"],
-                      "rds": model.parameters["rds_ohm"], "load_driven": model.load_ohms(),
-                      "rn_driven": rn_driven, "driven": model.margin["driven"],
-                      "unloaded_idle": model.margin["unloaded_idle"],
-                      "unloaded_driven": model.margin["unloaded_driven"],
+                      "rn": rn, "load": rn / model.margin["idle"], "rds": model.parameters["rds_ohm"],
+                      "load_driven": model.load_ohms(), "rn_driven": rn_driven, **model.margin,
                       "netlist": model.netlist, "run": run.key})
     return lines
 
@@ -622,8 +619,8 @@ def bench_corners(records):
 
 def specification_section(records, lines):
     out = heading("Performance", "-")
-    simulated = sorted({view_text(records.bench_views(bench, corner)) for bench, corner in bench_corners(records)})
-    rl_views = sorted({view_text(records.bench_views("rl", corner)) for corner in records.corners})
+    simulated = sorted({views_text(records.bench_views(bench, corner)) for bench, corner in bench_corners(records)})
+    rl_views = sorted({views_text(records.bench_views("rl", corner)) for corner in records.corners})
     out += paragraph("Every row of the specification is listed at each corner where it holds. The netlist "
                      "column gives the view of doubler_core that was simulated, and the runs simulated "
                      f"{'; '.join(simulated)}. Where a row takes mismatch samples, the value is the worst sample "
@@ -771,7 +768,7 @@ def doc_record(folder, name, corners=None, **fixed):
 
 
 def made_by(data):
-    cells = "; ".join(sorted({view_text(cells) for cells in data["cells"].values()}))
+    cells = "; ".join(sorted({views_text(cells) for cells in data["cells"].values()}))
     return (f"Made by {data['generator']} from {and_list(list(data['runs'].values()))}, with {cells}"
             + (f", in {data['cpu_s']:.0f} CPU seconds." if data["cpu_s"] else "."))
 

@@ -215,10 +215,9 @@ def scalar(plots, name):
 
 def idle_results(folder):
     operating = rawfile.read(Path(folder) / "idle_op.raw")
-    return {"dp": float(scalar(operating, "v(xdut.dp)").real), "dn": float(scalar(operating, "v(xdut.dn)").real),
-            "vbn": float(scalar(operating, "v(xdut.vbn)").real), "vbp": float(scalar(operating, "v(xdut.vbp)").real),
-            "vtail": float(scalar(operating, "v(xdut.vtail)").real),
-            "supply": float(scalar(operating, "v(vdd)").real)}
+    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.vbn)", "vbp": "v(xdut.vbp)",
+            "vtail": "v(xdut.vtail)", "supply": "v(vdd)"}
+    return {key: float(scalar(operating, name).real) for key, name in nets.items()}
 
 
 def held_results(folder, drains):
@@ -363,7 +362,7 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
     }
     parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(pin_dbm)[2:]
-    record = {
+    return {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
         "margin": {"idle": idle.tank.margin, "driven": tank.margin,
@@ -383,18 +382,14 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "pn_floor_model_dbchz": doubler.noise_floor_dbchz(pin_dbm),
         "gain_vs_output_frequency": {"frequency_hz": frequencies.tolist(), "gain_db": sweep},
     }
-    return record
 
 
-PRINTED = [("cg_error_db", "cg_error_db"), ("cg_model_minus_transistor_db", "cg_model_minus_transistor_db"),
-           ("cg_model_db", "cg_model_db"), ("cg_model_idle_db", "cg_model_idle_db"),
-           ("cg_transistor_db", "cg_transistor_db"), ("imbalance_model_db", "imbalance_model_db"),
-           ("fr_model_db", "fr_model_db"),
-           ("pn_floor_model_dbchz", "pn_floor_model_dbchz"), ("gate_swing_transistor_v", "gate_swing_transistor_v")]
+PRINTED = ["cg_error_db", "cg_model_minus_transistor_db", "cg_model_db", "cg_model_idle_db", "cg_transistor_db",
+           "imbalance_model_db", "fr_model_db", "pn_floor_model_dbchz", "gate_swing_transistor_v"]
 
 
 def report(record):
-    lines = [f"{name} = {record[key]:.4f}" for name, key in PRINTED]
+    lines = [f"{name} = {record[name]:.4f}" for name in PRINTED]
     scale = {"kn_a_per_v2": ("kn_ma_per_v2", 1e3), "kp_a_per_v2": ("kp_ma_per_v2", 1e3)}
     for key, value in record["parameters"].items():
         name, factor = scale.get(key, (key, 1.0))

@@ -143,7 +143,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 
 
 def test_report_refuses_a_figure_that_is_not_finite():
-    record = {name: 0.0 for _, name in model_bench.PRINTED}
+    record = {name: 0.0 for name in model_bench.PRINTED}
     record.update(parameters={"kn_a_per_v2": float("nan")}, margin={}, currents_ma={})
     with pytest.raises(model_bench.BenchError, match="not finite"):
         model_bench.report(record)
