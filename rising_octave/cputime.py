@@ -1,13 +1,12 @@
 import argparse
 import hashlib
-import json
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
 from rising_octave.record import RecordError as CpuTimeError
-from rising_octave.record import configuration, log_seconds, run_place, run_seconds  # noqa: F401
+from rising_octave.record import configuration, log_seconds, read_json, run_place, run_seconds  # noqa: F401
 
 COMMAND = "make cputime"
 SIMULATING_CHECKS = ("spec", "faults")
@@ -17,13 +16,10 @@ SIMULATING_CHECKS = ("spec", "faults")
 
 def whole_run(folder):
     path = Path(folder) / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CpuTimeError(f"{path}: no such file, so no whole run to read") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise CpuTimeError(f"{path}: {error}") from None
-    if not isinstance(report, dict) or not isinstance(report.get("name"), str):
+    if not path.exists():
+        raise CpuTimeError(f"{path}: no such file, so no whole run to read")
+    report = read_json(path)
+    if not isinstance(report.get("name"), str):
         raise CpuTimeError(f"{path}: no configuration name")
     if report.get("not_run"):
         raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")

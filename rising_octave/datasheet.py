@@ -14,9 +14,10 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from rising_octave import record  # noqa: E402
-from rising_octave.record import (RecordError, and_list, cell_views, configuration, drive_text, field,  # noqa: E402
-                                  json_number, limit_text, meets, number, paragraph, read_json, table, views_text,
-                                  worst)
+from rising_octave.model import CENTRE_IN_HZ  # noqa: E402
+from rising_octave.record import (DEVICES, RATING_V, RecordError, and_list, cell_views, configuration,  # noqa: E402
+                                  drive_text, field, json_number, limit_text, meets, number, paragraph, read_json,
+                                  table, views_text, worst)
 from rising_octave.model_bench import coils  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -28,19 +29,14 @@ SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
 PIN_SETTING = re.compile(r"(?:^|[ _])pin[=_](?P<pin>-?[0-9.]+)(?=[ _]|$)")
 
-# Gate oxide rating of the thin-oxide MOS, the kit's own figure. No separate gate-drain
-# figure is given, so the same oxide limit is applied to Vgd.
-RATING_V = 1.65
 RATING_SOURCE = ("the kit's SG13G2 Process Specification, Rev. 1.2, sections 2.1 (NMOS) and 2.2 (PMOS), "
                  "which state VGS <= 1.65 V at 125 C for the thin-oxide devices (sg13_lv)")
 LETTER = ("the IEICE Electronics Express letter of 2017 on a 48 GHz frequency doubler in 65 nm CMOS with a "
           "complementary push-push structure and negative resistance")
 
-# cg's three tones, input offsets from fin = 12.06 GHz
+# cg's three tones, input offsets from the centre
 TONE_OFFSETS_HZ = {1: -185e6, 2: 0.0, 3: 190e6}
-CENTRE_HZ = 12.06e9
 
-DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
 CG_FIGURES = (["pdc_mw", "in_minus_ip_ma", "cg_db_1", "cg_db_2", "cg_db_3", "vgs_peak_v", "vgd_peak_v"]
               + [f"{kind}_peak_{device}_v" for device in DEVICES for kind in ("vgs", "vgd")])
 PARAMETERS = ["kn_a_per_v2", "kp_a_per_v2", "vtn_v", "vtp_v", "rds_ohm", "cp_ff", "cn_ff", "rn_ohm",
@@ -481,7 +477,7 @@ def frequency_plot(records):
         colour = f"C{index}"
         axes.plot([value / 1e9 for value in model.frequency_hz], model.gain_db, color=colour,
                   label=f"{corner}, model")
-        axes.plot([2 * (CENTRE_HZ + TONE_OFFSETS_HZ[tone]) / 1e9 for tone in (1, 2, 3)],
+        axes.plot([2 * (CENTRE_IN_HZ + TONE_OFFSETS_HZ[tone]) / 1e9 for tone in (1, 2, 3)],
                   [cg[f"cg_db_{tone}"] for tone in (1, 2, 3)], "o", color=colour,
                   label=f"{corner}, extracted")
     axes.axvspan(24.0, 24.25, color="0.9", zorder=0)

@@ -443,7 +443,7 @@ def supply_drop(runs):
 
 DEVICES = [f"m{index}" for index in range(1, 9)]
 PEAKS = [f"{kind}_peak_{device}_v" for device in DEVICES for kind in ("vgs", "vgd", "vds")]
-# Gate rating of sg13_lv MOS in the kit's process specification. It gives no drain
+# Gate oxide rating of sg13_lv MOS in the kit's process specification. It gives no drain
 # rating below breakdown, so Vgd and Vds are held to the same figure.
 RATING_V = 1.65
 
