@@ -131,11 +131,6 @@ def bench_lines(configurations):
     return lines
 
 
-def bench_table(configurations):
-    header = ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
-    return markdown(header, bench_lines(configurations))
-
-
 def corner_table(configurations):
     corners = []
     for configuration in configurations:
@@ -181,7 +176,8 @@ def render(configurations, head, clean, budget=None):
     if budget:
         out[-1] += f", {100 * spent / budget:.0f} % of the budget of {budget:.0f} CPU s"
     out[-1] += "."
-    out += ["", *bench_table(configurations), "", *corner_table(configurations), "",
+    header = ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
+    out += ["", *markdown(header, bench_lines(configurations)), "", *corner_table(configurations), "",
             "The other checks, by wall-clock time from each report:", "", *check_table(configurations)]
     return "\n".join(out) + "\n"
 

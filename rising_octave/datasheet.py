@@ -375,20 +375,16 @@ def specification_lines(records):
                 view = f"model against {model.netlist}"
             else:
                 view = view_mark(records.bench_views(bench, corner))
-            lines.append({"row": name, "corner": corner, "place": place_text(corner, row), "value": value, "unit": row.get("unit", ""),
-                          "limit": limit_text(row), "met": meets(value, row), "stretch": row.get("stretch", False),
-                          "samples": len(values) if samples else None, "view": view, "run": run.key})
+            lines.append({"row": name, "corner": corner, "place": place_text(corner, row), "value": value,
+                          "unit": row.get("unit", ""), "limit": limit_text(row), "met": meets(value, row),
+                          "stretch": row.get("stretch", False), "samples": len(values) if samples else None,
+                          "view": view, "run": run.key})
     return lines
 
 
 def format_value(value, unit):
     text = f"{value:.2g}" if 0 < abs(value) < 0.005 else f"{value:.2f}"
     return f"{text} {unit}".rstrip()
-
-
-def result_text(line):
-    text = "met" if line["met"] else "missed"
-    return f"{text} (stretch)" if line["stretch"] else text
 
 
 def core_lines(records):
@@ -625,7 +621,8 @@ def specification_section(records, lines):
     for line in lines:
         corner = line["place"] + (f", {line['samples']} samples" if line["samples"] else "")
         table_lines.append([line["row"], corner, format_value(line["value"], line["unit"]), line["limit"],
-                            result_text(line), line["view"], line["run"]])
+                            ("met" if line["met"] else "missed") + " (stretch)" * line["stretch"], line["view"],
+                            line["run"]])
     out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Netlist", "Run"], table_lines)
     out += paragraph("The specification states return loss on the schematic with estimated wire loads. The "
                      f"return loss figures above come from rl runs with {'; '.join(rl_views)}.")
@@ -663,8 +660,10 @@ def model_form_section(records):
                      "resistance and a wider charge width. The kit pairs it with its RF PCells (rfnmos and rfpmos), which it "
                      "describes as whole multi-finger devices and which the core does not use, so no row is "
                      "judged with it.")
+    stability = summary["settings"]["stability"]
+    settings = ", ".join(f"{name}={value:g}" for name, value in stability.items()) or "the deck's defaults"
     out += paragraph(f"We ran the RF form as a sensitivity ({records.rfmode_key}): cg at its three tones and the "
-                     f"stability bench with {record.settings_text(summary['settings']['stability'])}, with "
+                     f"stability bench with {settings}, with "
                      f"rfmode=1 on all {summary['mos']} MOS of {cells}, beside the same runs in the plain "
                      "form. Both forms run on the schematic, where each MOS is one multi-finger device as the RF "
                      "form expects, so the difference is that of the model form alone. The limit column gives "
@@ -675,9 +674,10 @@ def model_form_section(records):
 
 MARGIN_COLUMNS = [("Corner", "{corner}"), ("RP (ohm)", "{rp:.0f}"), ("RL (ohm)", "{rl:.0f}"),
                   ("abs(RN) idle", "{rn:.0f}"), ("R0 idle", "{load:.1f}"), ("Margin idle", "{idle:.2f}"),
-                  ("RDS driven", "{rds:.0f}"), ("abs(RN) driven", "{rn_driven:.0f}"), ("R0 driven", "{load_driven:.1f}"),
-                  ("Margin driven", "{driven:.2f}"), ("Unloaded idle", "{unloaded_idle:.2f}"),
-                  ("Unloaded driven", "{unloaded_driven:.2f}"), ("Netlist", "{netlist}"), ("Run", "{run}")]
+                  ("RDS driven", "{rds:.0f}"), ("abs(RN) driven", "{rn_driven:.0f}"),
+                  ("R0 driven", "{load_driven:.1f}"), ("Margin driven", "{driven:.2f}"),
+                  ("Unloaded idle", "{unloaded_idle:.2f}"), ("Unloaded driven", "{unloaded_driven:.2f}"),
+                  ("Netlist", "{netlist}"), ("Run", "{run}")]
 
 
 def margin_section(lines):

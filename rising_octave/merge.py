@@ -76,10 +76,6 @@ def subcircuit(text, label):
 
 # GROUPING
 
-def is_dummy(device):
-    return device["drain"] == device["source"]
-
-
 def finger_key(device):
     """What parallel fingers share: model, gate, bulk, the drain and source nets in either order, l, w and the rest."""
     others = tuple(sorted((key, text) for key, text in device["parameters"].items()
@@ -133,7 +129,7 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
     if len(set(names)) != len(names):
         raise MergeError(f"{label}: an instance name is used twice")
 
-    sets = groups([device for device in devices if not is_dummy(device)])
+    sets = groups([device for device in devices if device["drain"] != device["source"]])
     replaced = {}
     for reference in references:
         matches = [key for key, fingers in sets.items() if schematic_match(reference, key, fingers)]

@@ -297,11 +297,6 @@ def measure(folder, header, netlist):
     return characterisation, idle_currents
 
 
-def transistor_gain(folder, header, netlist, pin_dbm=0.0):
-    simulate(folder, "transient", transient_deck(header, netlist, pin_dbm), ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
-    return post.figures("cg", folder)
-
-
 # RECORDS
 
 def save(characterisation, path):
@@ -422,7 +417,9 @@ def main(argv=None):
         spiceinit(folder)
         characterisation, currents = measure(folder, header, netlist)
         save(characterisation, folder / "characterisation.npz")
-        transistor = transistor_gain(folder, header, netlist, arguments.pin)
+        deck = transient_deck(header, netlist, arguments.pin)
+        simulate(folder, "transient", deck, ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
+        transistor = post.figures("cg", folder)
         with np.errstate(all="raise"):
             record = figures(characterisation, currents, transistor, arguments.pin)
         netlist_kind = cell_views(netlist).get("doubler_core")

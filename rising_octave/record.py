@@ -191,11 +191,6 @@ def values_lines(folder):
     return found
 
 
-def run_folder(where):
-    """signoff sim's run folder for a place: 'fast_cold temp=105.0' is fast_cold_temp_105.0."""
-    return re.sub(r"[ =]", "_", where)
-
-
 # RUNS
 
 class Point:
@@ -292,8 +287,9 @@ class Run:
             for directory in sorted(spec.iterdir()) if spec.is_dir() else []:
                 if directory.is_dir():
                     points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
+        # the place 'fast_cold temp=105.0' is the run folder fast_cold_temp_105.0
         for _, line in values_lines(folder):
-            for point in points.get(run_folder(line["where"]), []):
+            for point in points.get(re.sub(r"[ =]", "_", line["where"]), []):
                 point.rows.setdefault(line["row"], []).append(line["value"])
         order = {corner: index for index, corner in enumerate(self.corners)}
         return sorted((point for found in points.values() for point in found),
@@ -712,10 +708,6 @@ def rf_summary(lines, corners):
                      for pick in (min, max))
         spans.append(f"{low} mV at every corner" if low == high else f"{low} to {high} mV")
     return text + f" The open-load residual is {spans[0]} in the plain form and {spans[1]} in the RF form."
-
-
-def settings_text(settings):
-    return ", ".join(f"{name}={value:g}" for name, value in settings.items()) or "the deck's defaults"
 
 
 RF_COLUMNS = [("Corner", "{corner}"), ("Figure", "{figure}"), ("Unit", "{unit}"),
