@@ -177,7 +177,6 @@ def view_mark(cells):
 
 # each record from the last run that holds it
 class Records:
-
     def __init__(self, signoff, core, sims, model_folder, long_corners, folder, root):
         self.root = root
         self.rows, corner_list = configuration(CONFIG, root)

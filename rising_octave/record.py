@@ -194,7 +194,6 @@ def values_lines(folder):
 # RUNS
 
 class Point:
-
     def __init__(self, bench, directory, corners):
         self.bench, self.directory = bench, directory
         self.corner, self.settings, self.sample = run_place(directory.name, corners)
@@ -243,7 +242,6 @@ class Point:
 
 
 class Run:
-
     OPTIONS = {"--corner", "--at", "--samples", "--seed", "-j", "--out", "--schematic", "-D"}
 
     def __init__(self, command, root="."):

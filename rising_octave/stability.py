@@ -105,7 +105,6 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
 
 
 class Ring:
-
     def __init__(self, path):
         self.path = str(path)
         plot = next((plot for plot in rawfile.read(self.path) if "time" in plot.vectors), None)
