@@ -1,15 +1,12 @@
-"""CPU time of the last whole sign-off runs, bench by bench, from the ngspice logs of each run."""
-
 import argparse
 import hashlib
-import json
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
 from rising_octave.record import RecordError as CpuTimeError
-from rising_octave.record import configuration, log_seconds, run_place, run_seconds  # noqa: F401
+from rising_octave.record import configuration, log_seconds, read_json, run_place, run_seconds  # noqa: F401
 
 COMMAND = "make cputime"
 SIMULATING_CHECKS = ("spec", "faults")
@@ -18,15 +15,11 @@ SIMULATING_CHECKS = ("spec", "faults")
 # RUN FOLDERS
 
 def whole_run(folder):
-    """The run's report, refusing a partial one."""
     path = Path(folder) / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CpuTimeError(f"{path}: no such file, so no whole run to read") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise CpuTimeError(f"{path}: {error}") from None
-    if not isinstance(report, dict) or not isinstance(report.get("name"), str):
+    if not path.exists():
+        raise CpuTimeError(f"{path}: no such file, so no whole run to read")
+    report = read_json(path)
+    if not isinstance(report.get("name"), str):
         raise CpuTimeError(f"{path}: no configuration name")
     if report.get("not_run"):
         raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")
@@ -36,7 +29,6 @@ def whole_run(folder):
 
 
 def bench_runs(spec, corners, purpose):
-    """(bench, corner, purpose, run folder, seconds) of every bench run under spec."""
     spec = Path(spec)
     if not spec.is_dir():
         raise CpuTimeError(f"{spec}: no bench runs")
@@ -66,7 +58,6 @@ def fault_runs(folder, report, corners):
 
 
 def inputs_state(report, root):
-    """How many of the run's inputs differ from the working tree now."""
     changed = []
     for name, digest in report.get("inputs", {}).items():
         try:
@@ -90,7 +81,6 @@ def commit(root):
 
 
 def record(folders, root=".", configs="signoff"):
-    """Every run of each configuration, in the order given."""
     configurations = []
     for folder in folders:
         report = whole_run(folder)
@@ -141,11 +131,6 @@ def bench_lines(configurations):
     return lines
 
 
-def bench_table(configurations):
-    header = ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
-    return markdown(header, bench_lines(configurations))
-
-
 def corner_table(configurations):
     corners = []
     for configuration in configurations:
@@ -191,7 +176,8 @@ def render(configurations, head, clean, budget=None):
     if budget:
         out[-1] += f", {100 * spent / budget:.0f} % of the budget of {budget:.0f} CPU s"
     out[-1] += "."
-    out += ["", *bench_table(configurations), "", *corner_table(configurations), "",
+    header = ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
+    out += ["", *markdown(header, bench_lines(configurations)), "", *corner_table(configurations), "",
             "The other checks, by wall-clock time from each report:", "", *check_table(configurations)]
     return "\n".join(out) + "\n"
 

@@ -1,30 +1,15 @@
-"""Extracted netlist with its parallel MOS fingers merged back into the schematic's multi-finger devices."""
-
 import argparse
 import math
-import os
-import re
 import sys
 from pathlib import Path
+
+from rising_octave.record import RecordError as MergeError
+from rising_octave.record import spice_number, write_files
 
 COMMAND = "make merged"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTIONS = ("as", "ad", "ps", "pd")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^(?P<mantissa>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(?P<suffix>meg|[tgkmunpf])?$", re.IGNORECASE)
 SIZE_TOLERANCE = 1e-6
-
-
-class MergeError(Exception):
-    pass
-
-
-def value(text, where):
-    """A SPICE number with its scale suffix: 0.31086m is 3.1086e-4."""
-    match = VALUE.match(text)
-    if not match:
-        raise MergeError(f"{where}: '{text}' is not a number")
-    return float(match["mantissa"]) * SCALE.get((match["suffix"] or "").lower(), 1.0)
 
 
 def close(a, b):
@@ -34,7 +19,6 @@ def close(a, b):
 # NETLIST
 
 def logical_lines(text):
-    """(line number, text) with '+' continuations joined and blank lines dropped."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -48,7 +32,6 @@ def logical_lines(text):
 
 
 def mos(line, where):
-    """A MOS instance as a dict, or None for any other line."""
     words = line.split()
     if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
         return None
@@ -62,7 +45,7 @@ def mos(line, where):
     for key in ("w", "l"):
         if key not in parameters:
             raise MergeError(f"{where}: {name} has no {key}")
-    sizes = {key: value(text, f"{where}: {key}") for key, text in parameters.items()
+    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items()
              if key in ("w", "l", "ng", "m", *JUNCTIONS)}
     if sizes.get("m", 1) != 1:
         raise MergeError(f"{where}: {name} has m={parameters['m']}, and only fingers are merged")
@@ -71,7 +54,6 @@ def mos(line, where):
 
 
 def subcircuit(text, label):
-    """Header line, body lines and MOS devices of the one .subckt in text."""
     lines = logical_lines(text)
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
@@ -93,10 +75,6 @@ def subcircuit(text, label):
 
 
 # GROUPING
-
-def is_dummy(device):
-    return device["drain"] == device["source"]
-
 
 def finger_key(device):
     """What parallel fingers share: model, gate, bulk, the drain and source nets in either order, l, w and the rest."""
@@ -124,7 +102,6 @@ def schematic_match(device, key, fingers):
 
 
 def merged_line(reference, fingers):
-    """The schematic's device in place of its fingers: its name, drain and source, sizes and junctions."""
     sizes = reference["parameters"]
     missing = [key for key in JUNCTIONS if key not in sizes]
     if missing:
@@ -152,7 +129,7 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
     if len(set(names)) != len(names):
         raise MergeError(f"{label}: an instance name is used twice")
 
-    sets = groups([device for device in devices if not is_dummy(device)])
+    sets = groups([device for device in devices if device["drain"] != device["source"]])
     replaced = {}
     for reference in references:
         matches = [key for key, fingers in sets.items() if schematic_match(reference, key, fingers)]
@@ -199,11 +176,8 @@ def main(argv=None):
         print(f"merge: {error}; no netlist written", file=sys.stderr)
         return 1
 
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, output)
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    write_files({arguments.output: text.encode()})
     print(" ".join(f"{name}={count}" for name, count in sorted(merged.items())))
     return 0
 

@@ -1,5 +1,3 @@
-"""The model's command bench: parameter runs, one transistor transient, and the model against it."""
-
 import argparse
 import json
 import math
@@ -12,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from rising_octave import post, rawfile
-from rising_octave.crossings import CrossingError, cell_views
-from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep
+from rising_octave.record import RecordError, cell_views, spice_number
+from rising_octave.model import CENTRE_IN_HZ, Characterisation, Coil, Device, GateGain, Sweep, interp
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "doubler.spice"
@@ -37,25 +35,15 @@ class BenchError(RuntimeError):
 # DECKS
 
 def coils(top=TOP):
-    """Coil instances of the top level: name -> (inductance, f0)."""
     found = {}
     for line in Path(top).read_text().splitlines():
         match = re.match(r"\s*(XL\d+)\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+f0=(\S+)", line, re.IGNORECASE)
         if match:
-            found[match.group(1).upper()] = (spice_number(match.group(2)), spice_number(match.group(3)))
+            found[match.group(1).upper()] = (spice_number(match.group(2), top), spice_number(match.group(3), top))
     for name in ("XL1", "XL2", "XL3"):
         if name not in found:
             raise BenchError(f"{top}: no coil instance {name}")
     return found
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"cannot read the number '{text}'")
-    suffix = match.group(2)
-    return float(match.group(1)) * (1e6 if suffix == "meg" else scale.get(suffix, 1.0))
 
 
 def top_level():
@@ -77,7 +65,6 @@ def supply():
 
 
 def idle_deck(header, netlist):
-    """Operating point and gate gain of the whole doubler with the input quiet."""
     return (preamble("model: idle operating point", header, netlist) + top_level() + f"""
 Vsp sp 0 dc 0
 Vsn sn 0 dc 0
@@ -97,7 +84,6 @@ write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.xmacro.vbn) v(xdut.xmacro.vbp) v(
 
 
 def held_points(drains):
-    """(name, gate offset n, gate offset p, tail offset, dp, dn) of each held operating point."""
     dp, dn = drains
     points = [("idle", 0.0, 0.0, 0.0, dp, dn), ("tail_off", 0.0, 0.0, None, dp, dn)]
     points += [(f"n{index}", step, 0.0, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
@@ -164,7 +150,6 @@ def held_deck(header, netlist, drains, tail_voltage):
 
 
 def transient_deck(header, netlist, pin_dbm):
-    """The cg bench's deck at its centre tone alone, on the sign-off's netlist."""
     text = (BENCHES / "cg.sp").read_text()
     title, rest = text.split("\n", 1)
     include = ".include ../circuits/doubler.spice"
@@ -232,15 +217,12 @@ def scalar(plots, name):
 
 def idle_results(folder):
     operating = rawfile.read(Path(folder) / "idle_op.raw")
-    return {"dp": float(scalar(operating, "v(xdut.dp)").real), "dn": float(scalar(operating, "v(xdut.dn)").real),
-            "vbn": float(scalar(operating, "v(xdut.xmacro.vbn)").real),
-            "vbp": float(scalar(operating, "v(xdut.xmacro.vbp)").real),
-            "vtail": float(scalar(operating, "v(xdut.xmacro.vtail)").real),
-            "supply": float(scalar(operating, "v(vdd)").real)}
+    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.xmacro.vbn)", "vbp": "v(xdut.xmacro.vbp)",
+            "vtail": "v(xdut.xmacro.vtail)", "supply": "v(vdd)"}
+    return {key: float(scalar(operating, name).real) for key, name in nets.items()}
 
 
 def held_results(folder, drains):
-    """Per point: DC currents of the drain sources, the core's admittance without the loads, and gate gains."""
     plots = rawfile.read(Path(folder) / "held.raw")
     points = held_points(drains)
     sizes = {"op": 1, "drains": 2, "gate": 1}
@@ -294,7 +276,7 @@ def measure(folder, header, netlist):
     def balance(second, first):
         """Second gate over minus the first, at the centre input frequency, with the gates idle."""
         ratio = gate_table("gate", second)[centre] / -gate_table("gate", first)[centre]
-        return complex(np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.real) + 1j * np.interp(CENTRE_IN_HZ, INPUT_HZ, ratio.imag))
+        return complex(interp(CENTRE_IN_HZ, INPUT_HZ, ratio))
 
     centre = int(np.argmin(np.abs(GATE_STEPS)))
     off_n = held["n0"]["current"][1]
@@ -315,11 +297,6 @@ def measure(folder, header, netlist):
         "tail": -(sum(held["idle"]["current"]) - sum(held["tail_off"]["current"])),
     }
     return characterisation, idle_currents
-
-
-def transistor_gain(folder, header, netlist, pin_dbm=0.0):
-    simulate(folder, "transient", transient_deck(header, netlist, pin_dbm), ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
-    return post.figures("cg", folder)
 
 
 # RECORDS
@@ -351,13 +328,12 @@ def load(path):
 
 
 def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
-    """M1 and M3 as drawn in the core's schematic netlist, for their mismatch."""
     found = {}
     for line in Path(core).read_text().splitlines():
         match = re.match(r"XM([13])\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", line)
         if match:
-            found[match.group(1)] = Device(match.group(2), spice_number(match.group(3)),
-                                           spice_number(match.group(4)), int(match.group(5)))
+            found[match.group(1)] = Device(match.group(2), spice_number(match.group(3), core),
+                                           spice_number(match.group(4), core), int(match.group(5)))
     if set(found) != {"1", "3"}:
         raise BenchError(f"{core}: M1 and M3 not both found")
     return found["1"], found["3"]
@@ -383,7 +359,7 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
     }
     parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(pin_dbm)[2:]
-    record = {
+    return {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
         "margin": {"idle": idle.tank.margin, "driven": tank.margin,
@@ -403,18 +379,14 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "pn_floor_model_dbchz": doubler.noise_floor_dbchz(pin_dbm),
         "gain_vs_output_frequency": {"frequency_hz": frequencies.tolist(), "gain_db": sweep},
     }
-    return record
 
 
-PRINTED = [("cg_error_db", "cg_error_db"), ("cg_model_minus_transistor_db", "cg_model_minus_transistor_db"),
-           ("cg_model_db", "cg_model_db"), ("cg_model_idle_db", "cg_model_idle_db"),
-           ("cg_transistor_db", "cg_transistor_db"), ("imbalance_model_db", "imbalance_model_db"),
-           ("fr_model_db", "fr_model_db"),
-           ("pn_floor_model_dbchz", "pn_floor_model_dbchz"), ("gate_swing_transistor_v", "gate_swing_transistor_v")]
+PRINTED = ["cg_error_db", "cg_model_minus_transistor_db", "cg_model_db", "cg_model_idle_db", "cg_transistor_db",
+           "imbalance_model_db", "fr_model_db", "pn_floor_model_dbchz", "gate_swing_transistor_v"]
 
 
 def report(record):
-    lines = [f"{name} = {record[key]:.4f}" for name, key in PRINTED]
+    lines = [f"{name} = {record[name]:.4f}" for name in PRINTED]
     scale = {"kn_a_per_v2": ("kn_ma_per_v2", 1e3), "kp_a_per_v2": ("kp_ma_per_v2", 1e3)}
     for key, value in record["parameters"].items():
         name, factor = scale.get(key, (key, 1.0))
@@ -447,7 +419,9 @@ def main(argv=None):
         spiceinit(folder)
         characterisation, currents = measure(folder, header, netlist)
         save(characterisation, folder / "characterisation.npz")
-        transistor = transistor_gain(folder, header, netlist, arguments.pin)
+        deck = transient_deck(header, netlist, arguments.pin)
+        simulate(folder, "transient", deck, ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
+        transistor = post.figures("cg", folder)
         with np.errstate(all="raise"):
             record = figures(characterisation, currents, transistor, arguments.pin)
         netlist_kind = cell_views(netlist).get("doubler_core")
@@ -455,7 +429,7 @@ def main(argv=None):
             raise BenchError(f"{netlist}: no doubler_core")
         record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
         lines = report(record)
-    except (OSError, ValueError, FloatingPointError, BenchError, CrossingError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, FloatingPointError, BenchError, RecordError, subprocess.TimeoutExpired) as error:
         message = str(error).replace(" = ", "=")
         print(f"model bench: {message}", file=sys.stderr)
         return 1

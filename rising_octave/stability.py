@@ -1,5 +1,3 @@
-"""Ring of the tank after a kick, judged between two windows and extrapolated to 50 ns."""
-
 import argparse
 import math
 import os
@@ -10,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from rising_octave import rawfile
+from rising_octave import post, rawfile
 
 RAW_FILE = "stability.raw"
 OUTPUT_P, OUTPUT_N = "v(outp)", "v(outn)"
@@ -68,7 +66,6 @@ def mean_square(values):
 
 
 def level(values):
-    """Peak to peak of a sine of the same RMS."""
     return 2 * math.sqrt(2 * mean_square(values))
 
 
@@ -108,8 +105,6 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
 
 
 class Ring:
-    """One run's record of the tank and the outputs after the kick."""
-
     def __init__(self, path):
         self.path = str(path)
         plot = next((plot for plot in rawfile.read(self.path) if "time" in plot.vectors), None)
@@ -149,7 +144,6 @@ class Ring:
         return Window(start, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S))
 
     def kick_vpp(self):
-        """Peak to peak of dp - dn while the kick acts and just after."""
         during = (self.time >= self.kick) & (self.time <= self.kick + KICK_WINDOW_S)
         return float(np.ptp(self.tank[during])) if np.any(during) else 0.0
 
@@ -251,17 +245,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.stability")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     arguments = parser.parse_args(argv)
-
-    try:
-        results = figures(arguments.folder)
-    except (OSError, ValueError) as error:
-        message = str(error).replace(" = ", "=")
-        print(f"stability: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("stability", lambda: figures(arguments.folder), ".6g")
 
 
 if __name__ == "__main__":

@@ -122,11 +122,11 @@ def test_every_deck_ends_with_its_cpu_time(tmp_path):
 
 
 def test_spice_numbers():
-    assert model_bench.spice_number("0.42n") == pytest.approx(0.42e-9)
-    assert model_bench.spice_number("12.06e9") == pytest.approx(12.06e9)
-    assert model_bench.spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.spice_number("two")
+    assert model_bench.spice_number("0.42n", "here") == pytest.approx(0.42e-9)
+    assert model_bench.spice_number("12.06e9", "here") == pytest.approx(12.06e9)
+    assert model_bench.spice_number("2meg", "here") == pytest.approx(2e6)
+    with pytest.raises(model_bench.RecordError):
+        model_bench.spice_number("two", "here")
 
 
 def test_input_devices_are_m1_and_m3():
@@ -143,7 +143,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 
 
 def test_report_refuses_a_figure_that_is_not_finite():
-    record = {name: 0.0 for _, name in model_bench.PRINTED}
+    record = {name: 0.0 for name in model_bench.PRINTED}
     record.update(parameters={"kn_a_per_v2": float("nan")}, margin={}, currents_ma={})
     with pytest.raises(model_bench.BenchError, match="not finite"):
         model_bench.report(record)
