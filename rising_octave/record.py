@@ -617,8 +617,8 @@ def reach_text(line, output):
 # COIL TOLERANCE
 
 # line key, printed figure, which end is the worse, and the row that judges it
-COIL_FIGURES = {"cg": [("gain_db", "cg_db", min, "conversion_gain"),
-                       ("imbalance_db", "imbalance_db", max, "amplitude_imbalance")],
+COIL_FIGURES = {"cg": [("gain_db", "cg_min_db", min, "conversion_gain"),
+                       ("imbalance_db", "imbalance_max_db", max, "amplitude_imbalance")],
                 "fr": [("fr_db", "fr_db", min, "fundamental_rejection"), ("fr_port_db", "fr_port_min_db", min, None)]}
 
 
@@ -789,8 +789,8 @@ RECORDS = {
           ("outn (dB/fF)", "{outn_db_per_ff:+.4f}"), ("outn reach (fF)", lambda line: reach_text(line, "outn"))]]),
     "coils": Record("coils", "Coil tolerance", coils, lambda data: [
         "L1 to L3 are drawn on the chip, so each quantity of the coils is moved alone from the nominal circuit: "
-        "cg's centre tone for gain and imbalance, and fr for the rejection. Where a sweep runs mismatch samples, "
-        "the value is the worst of them. Gain, imbalance and fr are held to the specification's conversion_gain, "
+        "cg's centre tone for gain and imbalance (all three tones in tank_scale_band, where the worst tone is "
+        "given), and fr for the rejection. Where a sweep runs mismatch samples, the value is the worst of them. Gain, imbalance and fr are held to the specification's conversion_gain, "
         "amplitude_imbalance and fundamental_rejection limits, and the figures that miss are listed below the table. "
         "fr_port_db, the worse single port, has no limit of its own."],
         [[("Sweep", "{sweep}"), ("Point", "{point}"), ("Corner", "{corner}"), ("Samples", "{samples}"),
@@ -867,7 +867,7 @@ def render(data):
         out += table_lines(data, columns) + [""]
     place_keys = ("crossing", "sweep", "point", "corner", "pin_dbm", "figure")
     misses = [f"{' '.join(str(value) for key, value in line.items() if key in place_keys)}: "
-              f"{key} {line[key]:.2f}" for line in data["lines"] for key in line.get("missed", [])]
+              f"{key} {line[key]:.3f}" for line in data["lines"] for key in line.get("missed", [])]
     if misses:
         out += [f"{len(misses)} figures are missed:", "", *(f"- {miss}" for miss in misses), ""]
     return "\n".join(out).rstrip() + "\n"
