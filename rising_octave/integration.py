@@ -1,0 +1,202 @@
+import re
+from pathlib import Path
+
+from rising_octave import record
+from rising_octave.model_bench import coils as coil_values
+from rising_octave.record import RecordError, and_list, paragraph, table
+
+LEF_LINE = re.compile(r"^\s*(?P<key>MACRO|ORIGIN|SIZE|PIN|LAYER|RECT|OBS|END)\b(?P<rest>[^;]*);?\s*$")
+ROUTING_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+LANDINGS = {"xp": "gate end of L1", "xn": "gate end of L2", "dp": "end of L3", "dn": "end of L3",
+            "outp": "50 ohm load", "outn": "50 ohm load", "iref": "50 uA reference", "en": "power-down",
+            "vdd": "supply grid", "vss": "supply grid"}
+MACRO_PICTURE = "macro.png"
+
+# Worked out in the design notes from the drawn geometry (no run carries resistance):
+# average finger at the high resistance values, +3 dBm, fast_cold
+REPLICA_DROP_MV = {"MNR": 1.54, "MPR": 1.63, "MT": 1.03}
+
+
+# LEF
+
+def read_lef(path):
+    """Outline, pin rectangles and obstructed layers of the macro's abstract."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise RecordError(f"{path}: {failure}") from None
+    lef = {"pins": {}, "obs": set()}
+    section = layer = None
+    for number, line in enumerate(text.splitlines(), 1):
+        found = LEF_LINE.match(line)
+        if not found:
+            continue
+        key, words = found["key"], found["rest"].split()
+        if key in ("ORIGIN", "SIZE"):
+            lef[key.lower()] = [record.number(word, f"{path}:{number}") for word in words if word != "BY"]
+        elif key == "PIN":
+            section = lef["pins"].setdefault(words[0], [])
+        elif key == "OBS":
+            section = lef["obs"]
+        elif key == "LAYER":
+            layer = words[0]
+            if section is lef["obs"]:
+                section.add(layer)
+        elif key == "RECT" and isinstance(section, list):
+            section.append((layer, [record.number(word, f"{path}:{number}") for word in words]))
+        elif key == "END" and words and (words[0] in lef["pins"] or words[0] == "OBS"):
+            section = None
+    for key in ("origin", "size"):
+        if len(lef.get(key, [])) != 2:
+            raise RecordError(f"{path}: no {key.upper()} of two numbers")
+    missing = sorted(set(LANDINGS) - {name for name, rects in lef["pins"].items() if rects})
+    if missing:
+        raise RecordError(f"{path}: no rectangle for pin {', '.join(missing)}")
+    return lef
+
+
+def placed(lef, rect):
+    """A pin rectangle from the macro's lower-left corner, and the edges it reaches."""
+    (origin_x, origin_y), (width, height) = lef["origin"], lef["size"]
+    x1, y1, x2, y2 = rect[0] + origin_x, rect[1] + origin_y, rect[2] + origin_x, rect[3] + origin_y
+    edges = [name for name, touches in (("left", x1 <= 0), ("right", x2 >= width), ("bottom", y1 <= 0),
+                                        ("top", y2 >= height)) if touches]
+    return x1, y1, x2, y2, " and ".join(edges) or "inside"
+
+
+# SECTION
+
+def wiring_lines(macro, leaves):
+    """conversion_gain of the macro extracted alone beside the two extracted cells, by corner."""
+    gains = []
+    for folder in (macro, leaves):
+        found = {line["where"]: line["value"] for _, line in record.values_lines(folder)
+                 if line["row"] == "conversion_gain"}
+        if not found:
+            raise RecordError(f"{folder}: no conversion_gain in spec/values.csv")
+        gains.append(found)
+    if set(gains[0]) != set(gains[1]):
+        raise RecordError(f"{macro} and {leaves} ran conversion_gain at different corners")
+    return [[corner, f"{gains[1][corner]:.2f}", f"{gains[0][corner]:.2f}", f"{gains[0][corner] - gains[1][corner]:+.2f}"]
+            for corner in gains[0]]
+
+
+def setting_text(point):
+    """A coil sweep's setting without its drive, inductance in pH (output_lead=100 pH)."""
+    words = []
+    for word in point.split():
+        name, _, value = word.partition("=")
+        if name == "pin":
+            continue
+        number = record.number(value, point) if value else None
+        words.append(f"{name}={number * 1e12:g} pH" if number and 0 < number < 1e-6 else word)
+    return " ".join(words) or "nominal"
+
+
+def coil_lines(data):
+    """The worst figure of each coil sweep and setting over corners, drives and samples."""
+    places = {}
+    for line in data["lines"]:
+        places.setdefault((line["sweep"], setting_text(line["point"])), []).append(line)
+    return [[sweep, setting, worst(lines, "gain_db", min, 2), worst(lines, "imbalance_db", max, 3),
+             worst(lines, "fr_db", min, 2), "no" if any(line.get("missed") for line in lines) else "yes"]
+            for (sweep, setting), lines in places.items()]
+
+
+def coil_figure(data, sweep, setting, figure):
+    values = [line["value"] for line in data["lines"] if line["sweep"] == sweep and line["figure"] == figure
+              and setting_text(line["point"]) == setting]
+    if not values:
+        raise RecordError(f"coils: no {figure} of {sweep} at {setting}")
+    return min(values)
+
+
+def worst(lines, figure, pick, digits):
+    values = [line["value"] for line in lines if line["figure"] == figure]
+    return f"{pick(values):.{digits}f}" if values else ""
+
+
+def held_range(data, sweeps, name, scale=1.0):
+    """The lowest and highest setting of name that holds in every one of the sweeps."""
+    values = {line["point"]: line for line in data["lines"] if line["sweep"] in sweeps}
+    settings = [record.number(word.partition("=")[2], name) for point in values for word in point.split()
+                if word.startswith(name + "=")]
+    missed = {record.number(word.partition("=")[2], name) for line in data["lines"] if line["sweep"] in sweeps
+              and line.get("missed") for word in line["point"].split() if word.startswith(name + "=")}
+    held = [value * scale for value in settings if value not in missed]
+    if not held:
+        raise RecordError(f"coils: no setting of {name} holds")
+    return min(held), max(held)
+
+
+def integration_section(lef_path, macro, leaves, folder):
+    lef = read_lef(lef_path)
+    coils = record.load(Path(folder) / "coils.json", "coils")
+    width, height = lef["size"]
+    pins = []
+    for name, rects in lef["pins"].items():
+        for layer, rect in rects:
+            x1, y1, x2, y2, edges = placed(lef, rect)
+            pins.append([name, layer, edges, f"{(x1 + x2) / 2:.1f}", f"{(y1 + y2) / 2:.1f}",
+                         f"{x2 - x1:.1f} x {y2 - y1:.1f}", LANDINGS.get(name, "")])
+    unblocked = [layer for layer in ROUTING_LAYERS if layer not in lef["obs"]]
+    if unblocked:
+        raise RecordError(f"{lef_path}: OBS leaves {', '.join(unblocked)} open")
+
+    out = ["Integration", "-----------", ""]
+    out += [f".. image:: {MACRO_PICTURE}", "   :width: 400", "   :alt: layout of doubler_macro", ""]
+    out += paragraph(f"The chip places doubler_macro, {width:g} um by {height:g} um ({width * height:,.0f} um2). "
+                     "It holds doubler_core with replica_bias below it, the wiring that joins them, the supply "
+                     f"straps and the pins. The table is read from the LEF abstract ({lef_path}, written by "
+                     "``make lef``). Positions are the centre of each pin shape from the macro's lower-left "
+                     "corner, in um.")
+    out += table(["Pin", "Layer", "Edge", "x", "y", "Size", "Meets"], pins) + [""]
+    out += paragraph("vss and vdd cross the whole macro as TopMetal2 straps, which the chip's supply grid meets "
+                     "at the left and right edges, and reach the bottom edge on TopMetal1. Each replica that "
+                     "matches a core device at a supply returns its source on a line of its own to that "
+                     "device's source band. The design notes work out the drop between each replica and its "
+                     "core device from the drawn geometry, since the extraction carries no resistance: "
+                     + and_list(f"{value:.2f} mV for {name}" for name, value in REPLICA_DROP_MV.items())
+                     + " on the average finger, at the high resistance values and +3 dBm, fast_cold, against "
+                     "the 2.0 mV that the match allows.")
+    out += paragraph("The OBS covers the whole outline on " + and_list(ROUTING_LAYERS) + " outside the pins, so "
+                     "no chip net may cross the macro. The coils and the routes to the loads land on the pins "
+                     "from outside the outline. outp and outn sit on the top edge at either side of dp and dn, "
+                     "so the output routes leave beside L3's leads and must not cross them.")
+    out += paragraph("The cost of the joining wiring is the conversion gain of the macro extracted as one flat "
+                     "cell (signoff/doubler_macro.toml) against that of the two cells extracted apart and joined "
+                     f"in SPICE (signoff/doubler.toml), from the runs {macro} and {leaves}.")
+    out += table(["Corner", "Two cells (dB)", "Macro (dB)", "Difference (dB)"], wiring_lines(macro, leaves)) + [""]
+    out += paragraph("The coils are the chip's to draw. ``make coils`` (doc/coils.rst) moves each quantity alone "
+                     "from the nominal coils at the four corners. The table gives the worst figure of each "
+                     "setting over corners, drives and samples, and whether every cg row and the rejection "
+                     "hold there.")
+    out += table(["Sweep", "Setting", "Gain (dB)", "Imbalance (dB)", "fr (dB)", "Holds"], coil_lines(coils)) + [""]
+    mirror = [coil_figure(coils, "tank_coupling_fr", f"tank_coupling={k}", "fr_db") for k in ("0.01", "0.015")]
+    mirror_sample = min(coil_figure(coils, "tank_coupling_mismatch", f"tank_coupling={k}", "fr_db")
+                        for k in ("-0.01", "0.01"))
+    copies = coil_figure(coils, "copy_coupling_mismatch", "input_mirror=-1 tank_coupling=0.05", "fr_db")
+    copies_nominal = coil_figure(coils, "copy_coupling_fr", "input_mirror=-1 tank_coupling=0.05", "fr_db")
+    uncoupled = coil_figure(coils, "nominal_fr", "nominal", "fr_db")
+    henry = coil_values()
+    ranges = [("L1 and L2", held_range(coils, ("input_scale", "input_scale_drive"), "input_scale",
+                                      henry["XL1"][0] * 1e9), "nH"),
+              ("L3", held_range(coils, ("tank_scale", "tank_scale_drive", "tank_scale_band"), "tank_scale",
+                               henry["XL3"][0] * 1e9), "nH"),
+              ("the coils' Q", held_range(coils, ("coil_q", "coil_q_drive"), "coil_q"), "")]
+    leads = [(name, held_range(coils, (f"{name}_lead", f"{name}_lead_drive"), f"{name}_lead")[1] * 1e12)
+             for name in ("input", "tank", "output")]
+    out += paragraph("Every cg row and the rejection hold with "
+                     + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
+                                + [f"up to {value:g} pH in each {name} lead" for name, value in leads])
+                     + ", each moved alone. Each output lead must stay within that, since 200 pH takes the "
+                     "imbalance past 1 dB at +3 dBm, fast_cold.")
+    out += paragraph("L1 and L2 must be drawn as copies of each other, with the same winding sense, and not as "
+                     "mirror images. Mirror-image input coils carry antiphase currents whose fields add where "
+                     "L3 lands. A coupling k of 0.01 from each into L3 takes the rejection without mismatch to "
+                     f"{mirror[0]:.1f} dB at worst (the sign-off's worst mismatch sample at fast_cold to "
+                     f"{mirror_sample:.1f} dB), and 0.015 to {mirror[1]:.1f} dB, under the specification's 25 dB. Drawn as copies, the two couplings cancel in L3. With k = 0.05 from each, the "
+                     f"rejection without mismatch is {copies_nominal:.1f} dB at worst against {uncoupled:.1f} dB "
+                     f"uncoupled, and the sign-off's worst mismatch sample at fast_cold reads {copies:.1f} dB. "
+                     "Between L1 and L2 a k from -0.05 to 0.05 holds every row.")
+    return out
