@@ -764,11 +764,10 @@ The first whole run with both cells extracted failed and took too long, for thre
 The supply-drop deck instantiated the core without en, which it gained on another
 branch, and failed at every corner until the port was added.
 
-Note that crossings.cell_views reads only the comment line directly above a `.subckt`.
-signoff puts its "extracted by the project" line above a plain cell-name line in the
-netlists of merged/doubler.toml, so cell_views reports the merged core as schematic.
-rising_octave/merged.py reads the whole comment block for its own table, and no other
-record is taken from merged/doubler.toml.
+crossings.cell_views read only the comment line directly above a `.subckt`. signoff
+puts its "extracted by the project" line above a plain cell-name line in the netlists of
+merged/doubler.toml, so cell_views reported the merged core as schematic. The record
+writer's cell_views now reads the whole comment block above each `.subckt`.
 
 One placeable macro
 -------------------
