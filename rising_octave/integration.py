@@ -52,6 +52,9 @@ def read_lef(path):
     missing = sorted(set(LANDINGS) - {name for name, rects in lef["pins"].items() if rects})
     if missing:
         raise RecordError(f"{path}: no rectangle for pin {', '.join(missing)}")
+    unblocked = [layer for layer in ROUTING_LAYERS if layer not in lef["obs"]]
+    if unblocked:
+        raise RecordError(f"{path}: OBS leaves {', '.join(unblocked)} open")
     return lef
 
 
@@ -86,47 +89,37 @@ def setting_text(point):
     words = []
     for word in point.split():
         name, _, value = word.partition("=")
-        if name == "pin":
-            continue
         number = record.number(value, point) if value else None
-        words.append(f"{name}={number * 1e12:g} pH" if number and 0 < number < 1e-6 else word)
+        if name != "pin":
+            words.append(f"{name}={number * 1e12:g} pH" if number and 0 < number < 1e-6 else word)
     return " ".join(words) or "nominal"
 
 
-def coil_lines(data):
-    """The worst figure of each coil sweep and setting over corners, drives and samples."""
+def coil_places(data):
+    """The record's lines by sweep and setting, over corners, drives and samples."""
     places = {}
     for line in data["lines"]:
         places.setdefault((line["sweep"], setting_text(line["point"])), []).append(line)
-    return [[sweep, setting, worst(lines, "gain_db", min, 2), worst(lines, "imbalance_db", max, 3),
-             worst(lines, "fr_db", min, 2), "no" if any(line.get("missed") for line in lines) else "yes"]
-            for (sweep, setting), lines in places.items()]
+    return places
 
 
-def coil_figure(data, sweep, setting, figure):
-    values = [line["value"] for line in data["lines"] if line["sweep"] == sweep and line["figure"] == figure
-              and setting_text(line["point"]) == setting]
-    if not values:
-        raise RecordError(f"coils: no {figure} of {sweep} at {setting}")
-    return min(values)
-
-
-def worst(lines, figure, pick, digits):
+def worst(lines, figure, pick=min, digits=2):
     values = [line["value"] for line in lines if line["figure"] == figure]
     return f"{pick(values):.{digits}f}" if values else ""
 
 
-def held_range(data, sweeps, name, scale=1.0):
-    """The lowest and highest setting of name that holds in every one of the sweeps."""
-    values = {line["point"]: line for line in data["lines"] if line["sweep"] in sweeps}
-    settings = [record.number(word.partition("=")[2], name) for point in values for word in point.split()
-                if word.startswith(name + "=")]
-    missed = {record.number(word.partition("=")[2], name) for line in data["lines"] if line["sweep"] in sweeps
-              and line.get("missed") for word in line["point"].split() if word.startswith(name + "=")}
-    held = [value * scale for value in settings if value not in missed]
-    if not held:
+def held(places, name, scale=1.0):
+    """The lowest and highest setting of name at which every figure of every sweep holds."""
+    found = {}
+    for (sweep, setting), lines in places.items():
+        for word in setting.split():
+            if word.startswith(name + "="):
+                value = record.number(word.partition("=")[2].replace(" pH", ""), setting)
+                found[value] = found.get(value, True) and not any(line.get("missed") for line in lines)
+    good = [value * scale for value, holds in found.items() if holds]
+    if not good:
         raise RecordError(f"coils: no setting of {name} holds")
-    return min(held), max(held)
+    return min(good), max(good)
 
 
 def integration_section(lef_path, macro, leaves, folder):
@@ -139,9 +132,6 @@ def integration_section(lef_path, macro, leaves, folder):
             x1, y1, x2, y2, edges = placed(lef, rect)
             pins.append([name, layer, edges, f"{(x1 + x2) / 2:.1f}", f"{(y1 + y2) / 2:.1f}",
                          f"{x2 - x1:.1f} x {y2 - y1:.1f}", LANDINGS.get(name, "")])
-    unblocked = [layer for layer in ROUTING_LAYERS if layer not in lef["obs"]]
-    if unblocked:
-        raise RecordError(f"{lef_path}: OBS leaves {', '.join(unblocked)} open")
 
     out = ["Integration", "-----------", ""]
     out += [f".. image:: {MACRO_PICTURE}", "   :width: 400", "   :alt: layout of doubler_macro", ""]
@@ -171,21 +161,24 @@ def integration_section(lef_path, macro, leaves, folder):
                      "from the nominal coils at the four corners. The table gives the worst figure of each "
                      "setting over corners, drives and samples, and whether every cg row and the rejection "
                      "hold there.")
-    out += table(["Sweep", "Setting", "Gain (dB)", "Imbalance (dB)", "fr (dB)", "Holds"], coil_lines(coils)) + [""]
-    mirror = [coil_figure(coils, "tank_coupling_fr", f"tank_coupling={k}", "fr_db") for k in ("0.01", "0.015")]
-    mirror_sample = min(coil_figure(coils, "tank_coupling_mismatch", f"tank_coupling={k}", "fr_db")
-                        for k in ("-0.01", "0.01"))
-    copies = coil_figure(coils, "copy_coupling_mismatch", "input_mirror=-1 tank_coupling=0.05", "fr_db")
-    copies_nominal = coil_figure(coils, "copy_coupling_fr", "input_mirror=-1 tank_coupling=0.05", "fr_db")
-    uncoupled = coil_figure(coils, "nominal_fr", "nominal", "fr_db")
+    places = coil_places(coils)
+    out += table(["Sweep", "Setting", "Gain (dB)", "Imbalance (dB)", "fr (dB)", "Holds"],
+                 [[sweep, setting, worst(lines, "gain_db"), worst(lines, "imbalance_db", max, 3),
+                   worst(lines, "fr_db"), "no" if any(line.get("missed") for line in lines) else "yes"]
+                  for (sweep, setting), lines in places.items()]) + [""]
+    def figure(sweep, setting):
+        return min(line["value"] for line in places[sweep, setting] if line["figure"] == "fr_db")
+
+    mirror = [figure("tank_coupling_fr", f"tank_coupling={k}") for k in ("0.01", "0.015")]
+    mirror_sample = min(figure("tank_coupling_mismatch", f"tank_coupling={k}") for k in ("-0.01", "0.01"))
+    copy = "input_mirror=-1 tank_coupling=0.05"
+    copies, copies_nominal = figure("copy_coupling_mismatch", copy), figure("copy_coupling_fr", copy)
+    uncoupled = figure("nominal_fr", "nominal")
     henry = coil_values()
-    ranges = [("L1 and L2", held_range(coils, ("input_scale", "input_scale_drive"), "input_scale",
-                                      henry["XL1"][0] * 1e9), "nH"),
-              ("L3", held_range(coils, ("tank_scale", "tank_scale_drive", "tank_scale_band"), "tank_scale",
-                               henry["XL3"][0] * 1e9), "nH"),
-              ("the coils' Q", held_range(coils, ("coil_q", "coil_q_drive"), "coil_q"), "")]
-    leads = [(name, held_range(coils, (f"{name}_lead", f"{name}_lead_drive"), f"{name}_lead")[1] * 1e12)
-             for name in ("input", "tank", "output")]
+    ranges = [("L1 and L2", held(places, "input_scale", henry["XL1"][0] * 1e9), "nH"),
+              ("L3", held(places, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
+              ("the coils' Q", held(places, "coil_q"), "")]
+    leads = [(name, held(places, f"{name}_lead")[1]) for name in ("input", "tank", "output")]
     out += paragraph("Every cg row and the rejection hold with "
                      + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
                                 + [f"up to {value:g} pH in each {name} lead" for name, value in leads])
