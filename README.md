@@ -7,7 +7,7 @@ sg13_lv MOS, loaded by a complementary cross-coupled negative resistance that ra
 the conversion gain. A replica bias sets the core near threshold from a 50 uA reference
 through diode-connected copies of the core devices and rppd dividers. The idle current
 follows process and temperature only in part: with both cells extracted the NMOS pair
-idles at 35 to 94 uA and the PMOS pair at 75 to 140 uA over the four corners (model bench
+idles at 34 to 93 uA and the PMOS pair at 73 to 140 uA over the four corners (model bench
 of the sign-off run below). The doubler is stable with its outputs open or into any
 passive load, holds its rows from -3 to +3 dBm of drive, and powers down on one pin.
 Both cells are drawn in Magic, and every figure of the sign-off simulates them extracted.
@@ -59,27 +59,27 @@ drawn in Magic, and every transistor figure below comes from the whole doubler w
 cells extracted from their layouts (wiring capacitance, no resistance). The coils are
 lumped models of Q = 12, and the input is a 0 dBm differential tone from 100 ohm. The
 extracted figures were made by the whole `make signoff` recorded under CPU time below
-(`signoff run` of signoff/doubler_core.toml, signoff/replica_bias.toml and
-signoff/doubler.toml, all three ending in `SIGNOFF PASS`). The model column is the Python
+(`signoff run` of signoff/doubler_core.toml, signoff/replica_bias.toml,
+signoff/doubler_macro.toml and signoff/doubler.toml, all four ending in `SIGNOFF PASS`). The model column is the Python
 model at typical, with its parameters from the model bench of that run, and its rejection
 figure is the worst of `make model CORNER=typical`'s 200 samples.
 
 | row | limit | typical | worst corner | worst, extracted | model, typical |
 |---|---|---|---|---|---|
-| conversion gain, 23.75 to 24.5 GHz | >= -12 dB | -4.99 dB | slow_hot | -6.24 dB | -4.71 dB at 24.12 GHz |
-| function, after power-up | >= -12 dB | -4.78 dB | slow_hot | -6.06 dB | |
-| fundamental rejection, worst of 20 samples | >= 25 dB | 39.7 dB | fast_cold | 38.6 dB | 37.1 dB (of 200) |
-| input return loss, 12.0 to 12.125 GHz | <= -8 dB | -17.5 dB | slow_hot | -14.0 dB | |
-| amplitude imbalance at 24.12 GHz | <= 1 dB | 0.13 dB | slow_cold | 0.41 dB | 0.29 dB |
+| conversion gain, 23.75 to 24.5 GHz | >= -12 dB | -5.01 dB | slow_hot | -6.26 dB | -4.71 dB at 24.12 GHz |
+| function, after power-up | >= -12 dB | -4.79 dB | slow_hot | -6.07 dB | |
+| fundamental rejection, worst of 20 samples | >= 25 dB | 39.7 dB | fast_cold | 38.5 dB | 37.1 dB (of 200) |
+| input return loss, 12.0 to 12.125 GHz | <= -8 dB | -17.3 dB | slow_hot | -13.9 dB | |
+| amplitude imbalance at 24.12 GHz | <= 1 dB | 0.10 dB | slow_cold | 0.44 dB | 0.26 dB |
 | kick residual 50 ns after the kick | <= -60 dBm | -179.2 dBm | slow_hot | -158.7 dBm | |
-| DC power, typical | <= 18 mW | 4.49 mW | | | |
-| model against transistors at 24.12 GHz | <= 1.5 dB | 0.10 dB | slow_cold | 0.40 dB | |
-| conversion gain, stretch | >= -8 dB | -4.99 dB | | | |
+| DC power, typical | <= 18 mW | 4.48 mW | | | |
+| model against transistors at 24.12 GHz | <= 1.5 dB | 0.10 dB | slow_cold | 0.41 dB | |
+| conversion gain, stretch | >= -8 dB | -5.01 dB | | | |
 | phase-noise floor at 1 MHz, estimate | <= -140 dBc/Hz | -165.7 dBc/Hz | | | -168.9 dBc/Hz |
 
 The specification states return loss on the schematic with estimated wire loads. The
 figures above come from rl with both cells extracted, and the schematic's worst,
--9.1 dB at slow_hot, is in the design notes.
+-9.1 dB at slow_hot on an earlier schematic, is in the design notes.
 
 The project adds its own rows on stability, drive and power-down, every one met at the
 four corners with both cells extracted:
@@ -88,18 +88,18 @@ four corners with both cells extracted:
 |---|---|---|---|
 | stability_open | each output into 1 Mohm | < 1 mV peak to peak | bench floor (1e-6 mV) |
 | stability_capacitive | 0.2 pF each side | < 1 mV peak to peak | bench floor |
-| stability_25_ohm | 25 ohm each side | <= -60 dBm | -162.7 dBm (slow_cold) |
-| stability_200_ohm | 200 ohm each side | <= -60 dBm | -153.8 dBm (fast_cold) |
+| stability_25_ohm | 25 ohm each side | <= -60 dBm | -162.6 dBm (slow_cold) |
+| stability_200_ohm | 200 ohm each side | <= -60 dBm | -153.6 dBm (fast_cold) |
 | stability_open_mismatch | 1 Mohm, 4 samples, fast_cold | < 1 mV peak to peak | bench floor |
 | unloaded_margin_idle | outputs open, input off | >= 1.2 | 1.24 (fast_cold) |
 | unloaded_margin_driven | outputs open, 0 dBm | >= 1.2 | 1.36 (fast_cold) |
-| conversion_gain_drive | -3 and +3 dBm, 24.12 GHz | >= -12 dB | -7.72 dB (slow_hot, -3 dBm) |
-| amplitude_imbalance_drive | -3 and +3 dBm | <= 1 dB | 0.65 dB (slow_cold, -3 dBm) |
-| return_loss_drive | -3 and +3 dBm | <= -8 dB | -13.7 dB (slow_hot, +3 dBm) |
+| conversion_gain_drive | -3 and +3 dBm, 24.12 GHz | >= -12 dB | -7.74 dB (slow_hot, -3 dBm) |
+| amplitude_imbalance_drive | -3 and +3 dBm | <= 1 dB | 0.68 dB (slow_cold, -3 dBm) |
+| return_loss_drive | -3 and +3 dBm | <= -8 dB | -13.6 dB (slow_hot, +3 dBm) |
 | off_current | en low, tone off, settled | <= 1 uA | 0.033 uA (slow_hot) |
 | off_current_hot | the same at ff, 1.32 V, 105 C | <= 1 uA | 0.82 uA |
 | wake_up | en rising, 0 dBm on, to within 0.5 dB | <= 20 ns | 17.2 ns (slow_cold) |
-| gain_after_wake_up | 0 dBm, 24.12 GHz | >= -12 dB | -6.09 dB (slow_hot) |
+| gain_after_wake_up | 0 dBm, 24.12 GHz | >= -12 dB | -6.10 dB (slow_hot) |
 | en_threshold | DC sweep of en | 0.3 to 0.7 of vdd | 0.506 to 0.519 of vdd |
 | en_input_current | DC sweep of en | <= 1 uA | 0.54 nA (fast_cold) |
 | mute_output, stretch | en low, tone at 0 and +3 dBm | <= -40 dBm | -10.8 dBm (slow_hot, +3 dBm), not met |
@@ -145,27 +145,27 @@ runs (design review finding 23), so no mute switch is built.
 Magic extracts single fingers, each with the full outer fringe, while the kit's model
 gives a multi-finger device 1/ng of it. `make merged` runs the cg rows on the extracted
 core with its fingers merged back into the schematic's devices as well as on the
-single fingers. Imbalance holds 1 dB in both forms at every corner and drive (0.65 dB at
-worst in each, doc/merged.rst), with C10 at 5.85 um, near the size where the worse form
+single fingers. Imbalance holds 1 dB in both forms at every corner and drive (0.68 dB at
+worst with single fingers and 0.63 dB merged, doc/merged.rst), with C10 at 5.85 um, near the size where the worse form
 is least. The schematic, which lacks the drawn wiring, reads 1.16 dB at typical and
 1.44 dB at fast_cold, and the specification holds imbalance to the extracted core.
 
 Capacitance that the macro's user adds to one output and not the other unbalances it by
 about -0.02 dB per fF on outp and +0.03 dB per fF on outn (typical, 0 dBm). Imbalance
-stays within 1 dB at every corner and drive for up to 12 fF on either output alone,
+stays within 1 dB at every corner and drive for up to 11 fF on either output alone,
 which is the routing budget of the outputs (doc/routing_budget.rst, `make routing`).
-Both records ran with the core's M10 and M11 in place and replica_bias as a schematic.
+Both records ran on the final macro's cells with both extracted.
 
 ## Other records
 
 The function bench ramps the supply and the reference in 5 ns and then measures the 2f
-tone. The bias settles to within 0.5 dB of the final 2f amplitude 8.8 to 11.9 ns after
+tone. The bias settles to within 0.5 dB of the final 2f amplitude 8.8 to 12.3 ns after
 the end of the ramp. The tail carries 3 times iref, 0.12 to 0.17 mA over the four
 corners (model bench, both cells extracted).
 
 The corner crossings (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and each MOS
 corner against the opposite passives) are in doc/crossings.rst, made by `make crossings`
-with both cells extracted. All 35 figures are met there, the lowest gain being -7.1 dB
+with both cells extracted. All 35 figures are met there, the lowest gain being -7.12 dB
 for ss MOS with fast passives at 105 C, and -9.1 dB at -3 dBm for ss MOS with fast
 passives at -40 C.
 
@@ -212,23 +212,23 @@ the outputs open, abs(RN) / (RDS || RP), idle and driven, at each corner.
 
 | corner | model | transistors | error | abs(RN) idle, driven (ohm) | margin idle, driven | unloaded idle, driven |
 |---|---|---|---|---|---|---|
-| typical | -4.71 dB | -4.81 dB | 0.10 dB | 652, 353 | 7.88, 4.99 | 1.35, 1.47 |
-| slow_hot | -5.81 dB | -6.08 dB | 0.27 dB | 790, 438 | 9.41, 6.00 | 1.51, 1.63 |
-| slow_cold | -4.85 dB | -5.25 dB | 0.40 dB | 693, 353 | 8.29, 5.00 | 1.36, 1.47 |
-| fast_cold | -4.62 dB | -4.73 dB | 0.11 dB | 547, 306 | 6.72, 4.42 | 1.24, 1.36 |
+| typical | -4.71 dB | -4.82 dB | 0.10 dB | 654, 354 | 7.89, 5.01 | 1.36, 1.47 |
+| slow_hot | -5.82 dB | -6.09 dB | 0.27 dB | 791, 439 | 9.42, 6.02 | 1.51, 1.63 |
+| slow_cold | -4.85 dB | -5.26 dB | 0.41 dB | 694, 354 | 8.30, 5.02 | 1.37, 1.47 |
+| fast_cold | -4.62 dB | -4.74 dB | 0.12 dB | 548, 307 | 6.73, 4.43 | 1.24, 1.36 |
 
 From the model bench of the whole sign-off run above, both cells extracted. The
 transistor column is the model bench's own 1 ps reference at the centre tone. The
-model's imbalance (0.16 to 0.57 dB) follows the transistors' (0.13 to 0.41 dB) poorly,
+model's imbalance (0.14 to 0.60 dB) follows the transistors' (0.10 to 0.44 dB) poorly,
 and no row judges it.
 
 `make model CORNER=typical` writes the long records: the model's gain from -20 to
 +4 dBm (the absolute maximum drive) with the model bench's transistor figure at five
 powers, and a 200-sample rejection histogram with the 20 transistor samples of the
-sign-off. The model is within 1.1 dB of the transistors from -12 to +4 dBm and 2.6 dB
+sign-off. The model is within 1.1 dB of the transistors from -12 to +4 dBm and 2.7 dB
 high at -20 dBm, where the square law does not follow a pair biased near threshold. Its
-rejection samples lie from 37.1 to 54.7 dB (median 50.0 dB), the transistors' from 39.7
-to 54.7 dB (median 49.5 dB).
+rejection samples lie from 37.1 to 54.6 dB (median 49.9 dB), the transistors' at typical
+from 39.7 to 54.7 dB (median 49.5 dB).
 
 ![gain against input power](doc/datasheet_gain_power.png)
 
