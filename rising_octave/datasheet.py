@@ -197,8 +197,8 @@ class Records:
         self.model_folder = Path(model_folder)
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
-        self.rfmode_key = f"R{len(self.runs) + 2 + len(self.long)}"
-        self.folder, self.rfmode = Path(folder), doc_record(folder, "rfmode")
+        self.folder = Path(folder)
+        self.beside = {name: record.load(self.folder / f"{name}.json", name) for name in HEADLINES}
 
     def source(self, bench, corner):
         for run in reversed(self.runs):
@@ -563,7 +563,6 @@ def runs_text(records):
     runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
     runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
              for corner, long in records.long.items()]
-    runs += [(records.rfmode_key, f"{records.rfmode['generator']} ({records.folder / 'rfmode.json'})")]
     return runs
 
 
@@ -643,32 +642,9 @@ def core_section(records):
                      "whole doubler's gain with the core extracted.")
     out += rows_table(["Check", "Result"], drawn)
     out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Run"], lines)
-    out += [f".. image:: {LAYOUT_PICTURE}", "   :width: 600", "   :alt: doubler_core as drawn", ""]
+    for picture, alt in ((LAYOUT_PICTURE, "doubler_core as drawn"), (FLOORPLAN_PICTURE, "floorplan of the doubler")):
+        out += [f".. image:: {picture}", "   :width: 600", f"   :alt: {alt}", ""]
     return out
-
-
-def model_form_section(records):
-    data, summary = records.rfmode, records.rfmode["summary"]
-    cells = " and ".join(next(iter(data["cells"].values())))
-    out = heading("MOS model", "-")
-    out += paragraph("Every run of the sign-off, and so every figure above, simulates sg13_lv_nmos and "
-                     "sg13_lv_pmos in the kit's plain form (rfmode=0). doubler_core is drawn in Magic from the "
-                     "kit's plain MOS generators as single fingers, and the plain form describes those devices, "
-                     "while the extraction adds their wiring and each finger's own fringe. The kit's RF form "
-                     "(rfmode=1) is non-quasi-static PSP with its own fringe capacitance, gate and substrate "
-                     "resistance and a wider charge width. The kit pairs it with its RF PCells (rfnmos and rfpmos), which it "
-                     "describes as whole multi-finger devices and which the core does not use, so no row is "
-                     "judged with it.")
-    stability = summary["settings"]["stability"]
-    settings = ", ".join(f"{name}={value:g}" for name, value in stability.items()) or "the deck's defaults"
-    out += paragraph(f"We ran the RF form as a sensitivity ({records.rfmode_key}): cg at its three tones and the "
-                     f"stability bench with {settings}, with "
-                     f"rfmode=1 on all {summary['mos']} MOS of {cells}, beside the same runs in the plain "
-                     "form. Both forms run on the schematic, where each MOS is one multi-finger device as the RF "
-                     "form expects, so the difference is that of the model form alone. The limit column gives "
-                     "the rows that judge a figure at that corner and setting, on the extracted core in the "
-                     "sign-off.")
-    return out + record_table(data, data["lines"]) + paragraph(summary["summary"])
 
 
 MARGIN_COLUMNS = [("Corner", "{corner}"), ("RP (ohm)", "{rp:.0f}"), ("RL (ohm)", "{rl:.0f}"),
@@ -687,7 +663,7 @@ def margin_section(lines):
                      "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
                      "margin. With both outputs open R0 falls to RDS || RP, and the unloaded margins are "
                      "abs(RN) / (RDS || RP).")
-    out += record_table(None, lines, MARGIN_COLUMNS)
+    out += record_table(lines, MARGIN_COLUMNS)
     least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
     state = "idle" if least["idle"] <= least["driven"] else "driven"
     out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
@@ -718,7 +694,7 @@ def currents_section(lines):
                      "I_N - I_P (the NMOS pair's average current less the PMOS pair's) are from the cg bench "
                      "under 0 dBm drive. Settling is the time from the end of a 5 ns supply and reference ramp "
                      "until the 2f output stays within 0.5 dB of its final amplitude, from the function bench.")
-    return out + record_table(None, lines, CURRENT_COLUMNS)
+    return out + record_table(lines, CURRENT_COLUMNS)
 
 
 def voltages_section(lines):
@@ -741,70 +717,6 @@ def voltages_section(lines):
     out += paragraph(f"Each cell gives Vgs / Vgd from the cg bench ({runs}). The largest is {peak:.2f} V, {within} "
                      f"the {RATING_V:g} V rating.")
     return out
-
-
-# RECORDS BESIDE THE DATASHEET
-# made by make drive-fr, drive-peaks, merged, routing, rfmode and supply-drop
-
-DRIVE_ROWS = ["conversion_gain_drive", "amplitude_imbalance_drive", "return_loss_drive"]
-
-
-def doc_record(folder, name, corners=None, **fixed):
-    data = record.load(Path(folder) / f"{name}.json", name)
-    if corners is None:
-        return data
-    lines = [line for corner in corners for line in data["lines"]
-             if line["corner"] == corner and all(line.get(key) == value for key, value in fixed.items())]
-    missing = [corner for corner in corners if not any(line["corner"] == corner for line in lines)]
-    if missing:
-        raise DatasheetError(f"{folder}/{name}.json: no lines at {', '.join(missing)}"
-                             + "".join(f", {key} {value:g}" for key, value in fixed.items()))
-    return data, lines
-
-
-def made_by(data):
-    cells = "; ".join(sorted({views_text(cells) for cells in data["cells"].values()}))
-    return (f"Made by {data['generator']} from {and_list(list(data['runs'].values()))}, with {cells}"
-            + (f", in {data['cpu_s']:.0f} CPU seconds." if data["cpu_s"] else "."))
-
-
-def record_table(data, lines, columns=None):
-    return [*record.table_lines(data, columns or record.RECORDS[data["record"]].tables[0], lines), ""]
-
-
-def drive_section(records, folder):
-    rejection, ends = doc_record(folder, "drive_rejection", records.corners)
-    peaks = doc_record(folder, "drive_peaks")
-    maximum, rating = peaks["summary"]["absolute_maximum_dbm"], peaks["summary"]["rating_v"]
-    if rating != RATING_V:
-        raise DatasheetError(f"drive_peaks.json: rating {rating} V, the datasheet's is {RATING_V:g} V")
-    _, at_maximum = doc_record(folder, "drive_peaks", records.corners, pin_dbm=maximum)
-    out = heading("Drive range", "-")
-    out += paragraph("The VCO's swing moves by about 3 dB over process, supply and temperature, so the doubler is "
-                     "specified from -3 to +3 dBm available drive. The rows " + ", ".join(DRIVE_ROWS[:-1]) +
-                     f" and {DRIVE_ROWS[-1]} in the performance table hold gain, imbalance and return loss there "
-                     "at every corner. "
-                     f"The absolute maximum drive is {maximum:+g} dBm available, the highest drive at which every "
-                     f"peak Vgs, Vgd and Vds of M1 to M8 stays within the {RATING_V:g} V rating at all four "
-                     "corners.")
-    out += paragraph("Fundamental rejection at the two ends of the range is the worst of the mismatch samples at "
-                     "each corner, at the differential output (fr) and at the worse single port (port). The "
-                     "specification's 25 dB holds at the differential output.")
-    out += record_table(rejection, ends) + paragraph(made_by(rejection))
-    out += paragraph(f"Peak Vgs / Vgd / Vds of each device at {maximum:+g} dBm, from cg's centre tone over its "
-                     f"16-period window. The rating is that of the device voltages section.")
-    out += record_table(peaks, at_maximum)
-    above = [line for line in peaks["lines"] if line["pin_dbm"] > maximum and line["worst_v"] > RATING_V]
-    beyond = ""
-    if above:
-        first = max((line for line in above if line["pin_dbm"] == min(line["pin_dbm"] for line in above)),
-                    key=lambda line: line["worst_v"])
-        name = max(record.PEAKS, key=first.get)
-        kind, _, device, _ = name.split("_")
-        beyond = (f" At {first['pin_dbm']:+g} dBm the {kind.capitalize()} of {device.upper()} reaches "
-                  f"{first[name]:.2f} V at {first['corner']}, above the rating.")
-    worst = max(line["worst_v"] for line in at_maximum)
-    return out + paragraph(f"The largest is {worst:.2f} V.{beyond} {made_by(peaks)}")
 
 
 # POWER-DOWN
@@ -912,7 +824,7 @@ def power_down_section(records):
 
     out += paragraph("With en low and the tone on, the 24.12 GHz power into each 50 ohm load and the supply "
                      "current are taken over the last 16 periods of a 6 ns run:")
-    out += record_table(None, mute, MUTE_COLUMNS)
+    out += record_table(mute, MUTE_COLUMNS)
     supply = [line["mute_supply_ua"] for line in mute]
     out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
                      f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
@@ -944,98 +856,69 @@ def mute_text(mute, row):
                      "was not built. The row gates nothing.")
 
 
-MERGED_COLUMNS = [("Corner", "{corner}"), record.DRIVE, ("Gain, sign-off (dB)", "{gain:.2f}"),
-                  ("Gain, single (dB)", "{gain_single_db:.2f}"), ("Gain, merged (dB)", "{gain_merged_db:.2f}"),
-                  ("Imbalance, sign-off (dB)", "{imbalance:.2f}"),
-                  ("Imbalance, single (dB)", "{imbalance_single_db:+.2f}"),
-                  ("Imbalance, merged (dB)", "{imbalance_merged_db:+.2f}"), ("Run", "{runs}")]
+def record_table(lines, columns):
+    return [*record.table_lines(None, columns, lines), ""]
 
 
-def imbalance_section(records, folder):
-    data, found = doc_record(folder, "merged", records.corners)
-    lines, views = [], set()
-    for line in found:
-        corner, pin = line["corner"], line["pin_dbm"]
-        signed = {}
-        for figure, name in (("gain", "conversion_gain"), ("imbalance", "amplitude_imbalance")):
-            name += "_drive" if pin else ""
-            values, run = records.row_by_pin(name, corner)
-            if pin not in values:
-                raise DatasheetError(f"no signed-off {name} at {corner}, {pin:+g} dBm")
-            signed[figure] = worst([values[pin]], records.rows[name])
-            signed.setdefault("runs", set()).add(run.key)
-        views.add(view_mark(records.bench_views("cg", corner)))
-        lines.append({**line, **signed, "runs": ", ".join(sorted(signed["runs"]))})
-    out = heading("Imbalance in both views of the device capacitance", "-")
-    out += paragraph("Magic extracts each finger of the core as a device of its own, and the kit's MOS model "
-                     "gives a multi-finger device less outer fringe capacitance than as many single fingers. The "
-                     "drawn core's device capacitance therefore lies between the netlist of single fingers, which "
-                     "the sign-off simulates, and the same netlist with each set of parallel fingers merged back "
-                     "into the schematic's device. Both forms run cg's rows, three tones at 0 dBm and the centre "
-                     "tone at -3 and +3 dBm. The imbalance of both forms is signed (outp over outn, so a negative "
-                     "figure means outn is the larger), and the sign-off's is its magnitude.")
-    out += record_table(data, lines, MERGED_COLUMNS)
-    largest = {name: max(abs(line[name]) for line in lines)
-               for name in ("imbalance", "imbalance_single_db", "imbalance_merged_db")}
-    spread = max(abs(abs(line["imbalance_single_db"]) - line["imbalance"]) for line in lines)
-    out += paragraph(f"The largest imbalance is {largest['imbalance']:.2f} dB in the sign-off, "
-                     f"{largest['imbalance_single_db']:.2f} dB with single fingers and "
-                     f"{largest['imbalance_merged_db']:.2f} dB with the fingers merged, against "
-                     f"{limit_text(records.rows['amplitude_imbalance'])}. The sign-off's figures are those of "
-                     f"doubler_core {', '.join(sorted(views))}. The single and merged columns: {made_by(data)} Its "
-                     f"single-finger imbalance differs from the sign-off's by at most {spread:.2f} dB.")
+# RECORDS BESIDE THE DATASHEET
+
+def worst_line(data, key, pick=min):
+    return pick(data["lines"], key=lambda line: line[key])
+
+
+def rf_moves(data):
+    moves = [line["rf"] - line["plain"] for line in data["lines"] if line["figure"] == "cg.cg_min_db"]
+    return f"{min(moves):+.2f} to {max(moves):+.2f}"
+
+
+def peak_at_maximum(data):
+    maximum = data["summary"]["absolute_maximum_dbm"]
+    return max(line["worst_v"] for line in data["lines"] if line["pin_dbm"] == maximum)
+
+
+# the headline of each record, in the order of the list
+HEADLINES = {
+    "drive_rejection": lambda data: (
+        f"the worst fundamental rejection at -3 and +3 dBm is {worst_line(data, 'fr_db')['fr_db']:.1f} dB at the "
+        f"differential output and {worst_line(data, 'fr_port_db')['fr_port_db']:.1f} dB at the worse single port"),
+    "drive_peaks": lambda data: (
+        f"the absolute maximum drive is {data['summary']['absolute_maximum_dbm']:+g} dBm available, where the largest "
+        f"peak Vgs, Vgd or Vds is {peak_at_maximum(data):.2f} V against the {data['summary']['rating_v']:g} V rating"),
+    "merged": lambda data: (
+        f"the largest imbalance is {data['summary']['worst_db']['single']:.2f} dB with the single fingers that the "
+        f"sign-off simulates and {data['summary']['worst_db']['merged']:.2f} dB with the fingers merged"),
+    "routing_budget": lambda data: (
+        f"either output's route may carry {data['summary']['budget_ff']:.0f} fF more than the other's before the "
+        f"imbalance leaves {data['summary']['limit_db']:g} dB"),
+    "supply_drop": lambda data: (
+        f"the floorplan allows {data['summary']['allowed_mv']:.1f} mV between the grounds, or the supplies, of "
+        "replica_bias and doubler_core"),
+    "rfmode": lambda data: (
+        "the sign-off simulates the kit's plain MOS form (rfmode=0), and with the RF form the worst gain over the "
+        f"band moves by {rf_moves(data)} dB"),
+    "crossings": lambda data: (
+        f"{len(data['lines'])} crossings of process, supply and temperature, with the lowest gain "
+        f"{worst_line(data, 'cg_min_db')['cg_min_db']:.2f} dB"),
+    "coils": lambda data: (
+        f"{len({line['sweep'] for line in data['lines']})} sweeps that move one quantity of L1 to L3 at a time"),
+}
+
+
+def beside_section(records):
+    out = heading("Records beside the datasheet", "-")
+    out += paragraph("These figures come from runs outside the sign-off. Each is kept as a record with a page of "
+                     "its own, named here by its title and the make target that writes it, which gives the runs "
+                     "and the whole tables.")
+    for name, headline in HEADLINES.items():
+        data = records.beside[name]
+        misses = sum(len(line.get("missed", [])) for line in data["lines"])
+        target = data["generator"].split(" (")[0]
+        try:
+            text = f"{record.RECORDS[name].title} ({target}): {headline(data)}"
+        except (KeyError, TypeError, ValueError) as failure:
+            raise DatasheetError(f"{records.folder / name}.json: {failure!r}") from None
+        out += bullet(text + (f". {misses} figures miss their limit there." if misses else "."))
     return out
-
-
-def range_text(values):
-    low, high = min(values), max(values)
-    return f"{low:+.4f}" if f"{low:+.4f}" == f"{high:+.4f}" else f"{low:+.4f} to {high:+.4f}"
-
-
-def routing_section(records, folder):
-    data, lines = doc_record(folder, "routing_budget", records.corners)
-    summary, budgets = data["summary"], data["summary"]["budgets"]
-    binding = min(budgets, key=lambda output: budgets[output]["ff"])
-    out = heading("Routing budget of the outputs", "-")
-    out += paragraph("The doubler is balanced with its own output wiring, so capacitance that a route adds to one "
-                     "output and not the other unbalances it. The cg bench's centre tone was run with "
-                     f"{and_list([f'{value:g}' for value in summary['swept_ff'] if value])} fF from one output to "
-                     f"ground and none at the other, at every corner and at "
-                     f"{and_list(sorted({drive_text(line['pin_dbm']) for line in lines}, key=float))} dBm. "
-                     + made_by(data))
-    out += paragraph(f"The imbalance (outp over outn) moves by "
-                     f"{range_text([line['outp_db_per_ff'] for line in lines])} dB per fF on outp and "
-                     f"{range_text([line['outn_db_per_ff'] for line in lines])} dB per fF on outn. It stays within "
-                     f"{summary['limit_db']:g} dB up to {budgets['outp']['ff']:.0f} fF on outp alone and "
-                     f"{budgets['outn']['ff']:.0f} fF on outn alone, so the routing budget is "
-                     f"{summary['budget_ff']:.0f} fF, the capacitance that either output's route, up to the next "
-                     f"stage's input, may carry beyond the other's. It is set on {binding} at "
-                     f"{budgets[binding]['corner']} and {drive_text(budgets[binding]['pin_dbm'])} dBm"
-                     + (", past the swept points" if budgets[binding]["past_sweep"] else "")
-                     + ". Capacitance added equally to both outputs was not run.")
-    return out + record_table(data, lines)
-
-
-# nothing before make supply-drop has written its record
-def floorplan_section(records, folder):
-    if not (Path(folder) / "supply_drop.json").exists():
-        return []
-    data, lines = doc_record(folder, "supply_drop", records.corners)
-    if not (Path(folder) / FLOORPLAN_PICTURE).is_file():
-        raise DatasheetError(f"{Path(folder) / FLOORPLAN_PICTURE}: no such file")
-    out = heading("Floorplan and supply drop", "-")
-    out += [f".. image:: {FLOORPLAN_PICTURE}", "   :width: 600", "   :alt: floorplan of the doubler", ""]
-    out += paragraph("The supply-drop figures give the offset between the ground (or the supply) of replica_bias "
-                     "and that of doubler_core which moves the current of the most sensitive core device by 5 %, "
-                     f"in mV. {made_by(data)}")
-    out += record_table(data, lines, record.RECORDS["supply_drop"].tables[0][:3])
-    return out + paragraph("replica_bias abuts the bottom edge of doubler_core, where the core's vbn, vbp and vbnr "
-                           "buses run, with both cells drawn about the same axis. The replicas that set the core's "
-                           "currents (MNR for M1 and M2, MPR for M3 and M4, MT for M9, MR5 for M5 and M6) sit in "
-                           "the row of replica_bias that faces the core, each with its core device's finger width, "
-                           f"length and orientation. This floorplan allows {data['summary']['allowed_mv']:.1f} mV "
-                           "between the cells on either supply, the smallest offset above, which the integrator "
-                           "must hold with the current of both cells flowing.")
 
 
 def curves_section(records):
@@ -1118,22 +1001,18 @@ def runs_section(records):
     return out + lines + [""]
 
 
-def render(records, command, folder):
+def render(records, command):
     specification = specification_lines(records)
     out = header(records, command)
     out += introduction()
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
-    out += floorplan_section(records, folder)
-    out += model_form_section(records)
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
     out += power_down_section(records)
-    out += drive_section(records, folder)
-    out += imbalance_section(records, folder)
-    out += routing_section(records, folder)
+    out += beside_section(records)
     out += curves_section(records)
     out += porting_section(records, specification)
     out += runs_section(records)
@@ -1163,10 +1042,10 @@ def main(argv=None):
         unknown = [corner for corner in long_corners if corner not in records.corners]
         if unknown:
             raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")
-        picture = output.with_name(LAYOUT_PICTURE)
-        if not picture.is_file():
-            raise DatasheetError(f"{picture}: no such file")
-        files = {output: render(records, command, output.parent).encode()}
+        for picture in (output.with_name(LAYOUT_PICTURE), output.with_name(FLOORPLAN_PICTURE)):
+            if not picture.is_file():
+                raise DatasheetError(f"{picture}: no such file")
+        files = {output: render(records, command).encode()}
         files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
         files[output.with_name(PLOTS["power"])] = power_plot(records)
         files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)

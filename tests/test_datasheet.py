@@ -15,7 +15,8 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 CORNER_BENCHES = ["function", "cg", "rl", "kick", "model"]
 POWER_DOWN_BENCHES = ["off_current", "wake_up", "en_input"]
 # doc records beside the datasheet, from the cases
-DOC_RECORDS = ["drive_rejection.json", "drive_peaks.json", "merged.json", "routing_budget.json", "rfmode.json"]
+DOC_RECORDS = ["drive_rejection.json", "drive_peaks.json", "merged.json", "routing_budget.json", "supply_drop.json",
+               "rfmode.json", "crossings.json", "coils.json"]
 OLD_SHEET = "old datasheet\n"
 STABILITY_LOADS = ["cload_0_rload_1000000.0", "cload_0_rload_25", "cload_0_rload_200",
                    "cload_2e-13_rload_1000000.0"]
@@ -70,6 +71,7 @@ def write_records(folder):
 
     (folder / "doc").mkdir()
     (folder / "doc" / "layout.png").write_bytes(b"picture")
+    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
     for name in DOC_RECORDS:
         shutil.copy(CASES / name, folder / "doc" / name)
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
@@ -173,24 +175,6 @@ def test_known_records_give_known_tables(tmp_path):
 
     for name in datasheet.PLOTS.values():
         assert png_size(folder / "doc" / name) == (600, 400)
-
-
-def test_model_form_section_gives_both_forms(tmp_path):
-    folder = write_records(tmp_path)
-
-    assert generate(folder) == 0
-
-    text = sheet(folder)
-    assert "..   R4 make rfmode (" in text
-    rows = table_with(text, "RF - plain")
-    assert rows[0] == ["typical", "cg.cg_min_db", "dB", "-4.97", "-7.01", "-2.04", ">= -12", "met", "met"]
-    assert rows[2] == ["typical", "cg.imbalance_db", "dB", "1.14", "1.11", "-0.03", "<= 1", "missed", "missed"]
-    assert rows[12] == ["slow_hot", "stability.residual_mvpp", "mV", "1e-06", "1e-06", "+0", "<= 1", "met", "met"]
-    assert len(rows) == 28
-    words = " ".join(text.split())
-    assert "simulates sg13_lv_nmos and sg13_lv_pmos in the kit's plain form (rfmode=0)" in words
-    assert "with rfmode=1 on all 34 MOS of doubler_core and replica_bias, beside" in words
-    assert "The RF form puts no figure outside a limit that the plain form meets." in words
 
 
 def test_currents_come_from_model_cg_and_function(tmp_path):
@@ -333,6 +317,7 @@ SIGNOFF = Path("build") / "signoff" / "doubler"
     (Path("build") / "model" / "typical" / "rejection.json", r"rejection\.json: no such file"),
     (Path("build") / "model" / "typical" / "gain_vs_pin.json", r"gain_vs_pin\.json: no such file"),
     (Path("doc") / "layout.png", r"layout\.png: no such file"),
+    (Path("doc") / "floorplan.png", r"floorplan\.png: no such file"),
 ])
 def test_missing_record_fails(tmp_path, capsys, path, says):
     folder = write_records(tmp_path)
@@ -469,43 +454,6 @@ def test_run_of_the_wrong_configuration_fails(tmp_path, capsys):
             "--signoff", str(folder / "build" / "signoff" / "doubler_core"))
 
 
-# drive range
-
-def test_drive_section_gives_the_range_and_the_maximum(tmp_path):
-    folder = write_records(tmp_path)
-
-    assert generate(folder) == 0
-
-    text = sheet(folder)
-    words = " ".join(text.split())
-    assert "specified from -3 to +3 dBm available drive" in words
-    assert "The absolute maximum drive is +4 dBm available" in words
-    rejection = table_with(text, "port (dB)")
-    assert rejection[3] == ["slow_hot", "+3", "20", "44.9", "10007", "35.1", "10013"]
-    peaks = table_with(text[text.index("Drive range"):], "M1", "Worst (V)")
-    assert [line[3] for line in peaks] == ["1.48 / 1.17 / 0.78", "1.59 / 1.30 / 0.67", "1.55 / 1.31 / 0.66",
-                                           "1.35 / 0.95 / 0.95"]
-    assert "The largest is 1.59 V. At +4.5 dBm the Vgs of M2 reaches 1.66 V at slow_hot, above the rating." in words
-    assert "in 1433 CPU seconds" in words
-
-
-def test_drive_record_at_another_rating_fails(tmp_path, capsys):
-    folder = write_records(tmp_path)
-    edit(folder / "doc" / "drive_peaks.json", '"rating_v": 1.65', '"rating_v": 1.8')
-
-    refused(folder, capsys, r"drive_peaks\.json: rating 1\.8 V")
-
-
-def test_record_without_a_corner_fails(tmp_path, capsys):
-    folder = write_records(tmp_path)
-    path = folder / "doc" / "drive_rejection.json"
-    data = json.loads(path.read_text())
-    data["lines"] = [line for line in data["lines"] if line["corner"] != "fast_cold"]
-    path.write_text(json.dumps(data))
-
-    refused(folder, capsys, r"drive_rejection\.json: no lines at fast_cold")
-
-
 # power-down
 
 def test_power_down_section_gives_known_figures(tmp_path):
@@ -628,39 +576,24 @@ def test_pins_and_diagram_show_en():
     assert "M10/M11 pull dp, dn to vdd while en is low" in datasheet.DIAGRAM
 
 
-# imbalance in both views and the routing budget
+# records beside the datasheet
 
-def test_imbalance_section_sets_both_forms_beside_the_sign_off(tmp_path):
+def test_records_beside_give_their_headlines(tmp_path):
     folder = write_records(tmp_path)
 
     assert generate(folder) == 0
 
-    text = sheet(folder)
-    rows = table_with(text, "Imbalance, sign-off (dB)")
-    assert len(rows) == 12
-    assert rows[1] == ["typical", "0", "-4.72", "-4.97", "-4.34", "0.32", "-0.13", "-0.24", "R1"]
-    assert rows[11] == ["fast_cold", "+3", "-2.69", "-3.16", "-2.78", "0.53", "-0.55", "-0.65", "R1"]
-    words = " ".join(text.split())
-    assert ("The largest imbalance is 0.56 dB in the sign-off, 0.65 dB with single fingers and 0.65 dB with the "
-            "fingers merged, against <= 1 dB.") in words
-    # typical at 0 dBm: 0.3159 signed off against 0.13 from make merged
-    assert "differs from the sign-off's by at most 0.21 dB." in words
-
-
-def test_routing_section_gives_slopes_and_budget(tmp_path):
-    folder = write_records(tmp_path)
-
-    assert generate(folder) == 0
-
-    text = sheet(folder)
-    rows = table_with(text, "outp reach (fF)")
-    # slow_cold at +3 dBm: 0.63 dB, +0.02 dB per fF on outn reaches 1 dB at 18.5 fF
-    assert rows[8] == ["slow_cold", "+3", "+0.63", "-0.0100", "163 (past the sweep)", "+0.0200", "18"]
-    words = " ".join(text.split())
-    assert "moves by -0.0100 dB per fF on outp and +0.0200 dB per fF on outn" in words
-    assert "up to 47 fF on outp alone and 18 fF on outn alone, so the routing budget is 18 fF" in words
-    assert "It is set on outn at slow_cold and +3 dBm." in words
-    assert "run with 20 and 40 fF from one output" in words
+    words = " ".join(sheet(folder).split())
+    assert ("- Fundamental rejection at the ends of the drive range (make drive-fr): the worst fundamental rejection "
+            "at -3 and +3 dBm is 39.6 dB at the differential output and 31.2 dB at the worse single port.") in words
+    assert ("the absolute maximum drive is +4 dBm available, where the largest peak Vgs, Vgd or Vds is 1.59 V "
+            "against the 1.65 V rating.") in words
+    assert "0.65 dB with the single fingers that the sign-off simulates and 0.65 dB with the fingers merged" in words
+    assert "- Routing budget of the outputs (make routing): either output's route may carry 18 fF more" in words
+    assert "- Supply drop between the cells (make supply-drop): the floorplan allows 2.0 mV between" in words
+    assert "with the RF form the worst gain over the band moves by -2.33 to -1.78 dB." in words
+    assert "- Corner crossings (make crossings): 5 crossings" in words
+    assert "3 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
 
 
 @pytest.mark.parametrize("name", DOC_RECORDS)
@@ -671,57 +604,15 @@ def test_missing_doc_record_fails(tmp_path, capsys, name):
     refused(folder, capsys, rf"{name.replace('.', '[.]')}: no such file")
 
 
-def test_garbled_doc_record_fails(tmp_path, capsys):
-    folder = write_records(tmp_path)
-    edit(folder / "doc" / "merged.json", '"gain_merged_db": -6.3643', '"gain_merged_db": "x"')
-
-    refused(folder, capsys, r"merged\.json: lines\[0\]")
-
-
-# floorplan and supply drop, from the replica_bias layout once it is merged
-
-SUPPLY_DROP = {"record": "supply_drop", "generator": "make supply-drop (rising_octave/record.py supply_drop)",
-               "runs": {"supply_drop": "signoff sim signoff/replica_bias.toml supply_drop --out build/supply_drop"},
-               "cells": {"supply_drop": {"replica_bias": "extracted"}}, "cpu_s": None,
-               "summary": {"allowed_mv": 12.5},
-               "lines": [{"corner": corner, "vss_drop_5pct_mv": 12.5 + index, "vdd_drop_5pct_mv": 30.25 - index,
-                          **{f"{device}_{rail}_pct_mv": 1.0 for device in ("m1", "m3", "m9", "m5")
-                             for rail in ("vss", "vdd")}} for index, corner in enumerate(CORNERS)]}
-
-
-def test_floorplan_section_waits_for_its_record(tmp_path):
-    folder = write_records(tmp_path)
-
-    assert generate(folder) == 0
-
-    assert "Floorplan and supply drop" not in sheet(folder)
-
-
-def test_floorplan_section_renders_its_record(tmp_path):
-    folder = write_records(tmp_path)
-    (folder / "doc" / "supply_drop.json").write_text(json.dumps(SUPPLY_DROP))
-    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
-
-    assert generate(folder) == 0
-
-    text = sheet(folder)
-    assert ".. image:: floorplan.png" in text
-    assert table_with(text, "vss for 5 %") == [["typical", "12.5", "30.2"], ["slow_hot", "13.5", "29.2"],
-                                               ["slow_cold", "14.5", "28.2"], ["fast_cold", "15.5", "27.2"]]
-    assert "with replica_bias extracted." in " ".join(text.split())
-
-
-@pytest.mark.parametrize("change, says", [
-    (lambda data: data["lines"].pop(), "no lines at fast_cold"),
-    (lambda data: data["lines"][0].update(vss_drop_5pct_mv="12.5"), "ValueError"),
-    (lambda data: data.pop("cells"), "no 'cells'"),
+@pytest.mark.parametrize("name, old, new, says", [
+    ("merged.json", '"gain_merged_db": -6.3643', '"gain_merged_db": "x"', r"merged\.json: lines\[0\]"),
+    ("routing_budget.json", '"budget_ff"', '"budget"', r"routing_budget\.json: summary KeyError\('budget_ff'\)"),
+    ("crossings.json", '"record": "crossings"', '"record": "coils"', "a record of 'coils', expected crossings"),
+    ("drive_peaks.json", '"rating_v": 1.65,', "", r"drive_peaks\.json: KeyError\('rating_v'\)"),
 ])
-def test_garbled_floorplan_record_fails(tmp_path, capsys, change, says):
+def test_garbled_doc_record_fails(tmp_path, capsys, name, old, new, says):
     folder = write_records(tmp_path)
-    data = json.loads(json.dumps(SUPPLY_DROP))
-    change(data)
-    (folder / "doc" / "supply_drop.json").write_text(json.dumps(data))
-    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
+    edit(folder / "doc" / name, old, new)
 
     refused(folder, capsys, says)
 
