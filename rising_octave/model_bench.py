@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import fields, is_dataclass
 from pathlib import Path
 
 import numpy as np
@@ -60,27 +61,11 @@ def preamble(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n.options rshunt=1e15\n"
 
 
-def supply():
-    return (BENCHES / "supply.inc").read_text()
-
-
-def idle_deck(header, netlist):
-    return (preamble("model: idle operating point", header, netlist) + top_level() + f"""
-Vsp sp 0 dc 0
-Vsn sn 0 dc 0
-Rsp sp inp 50
-Rsn sn inn 50
-Xdut inp inn outp outn iref vdd vdd 0 doubler
-Rlp outp 0 50
-Rln outn 0 50
-{supply()}
-.control
-op
-write idle_op.raw v(xdut.dp) v(xdut.dn) v(xdut.xmacro.vbn) v(xdut.xmacro.vbp) v(xdut.xmacro.vtail) v(vdd)
-{CPU_TIME}
-.endc
-.end
-""")
+def deck(name, header, netlist, **fields):
+    """A deck of benches/ with the sign-off's header and netlist after its title, and its fields filled."""
+    title, rest = (BENCHES / name).read_text().split("\n", 1)
+    supply = (BENCHES / "supply.inc").read_text()
+    return preamble(title, header, netlist) + rest.format(supply=supply, cpu_time=CPU_TIME, **fields)
 
 
 def held_points(drains):
@@ -119,34 +104,22 @@ def analyses(name):
     return ["op", "drains"]
 
 
+# The core with dp and dn held by sources, biased from the replica through offset sources.
+# The sources' DC currents give the pair currents, and two .ac runs at 2f, one driving dp
+# and one dn, give the core's 2 x 2 admittance. The points that move both pairs' gates
+# together run .ac from the input sources for the gate gain. The coils at the inputs stay,
+# because the gates load the drains through Cgd.
 def held_deck(header, netlist, drains, tail_voltage):
-    """The core with dp and dn held by sources, biased from the replica through offset sources.
-
-    The sources' DC currents give the pair currents, and two .ac runs at 2f, one driving dp
-    and one dn, give the core's 2 x 2 admittance. The points that move both pairs' gates
-    together run .ac from the input sources for the gate gain. The coils at the inputs stay,
-    because the gates load the drains through Cgd.
-    """
-    xl = coils()
-    body = [preamble("model: core admittance and pair currents with the drains held", header, netlist),
-            f".include {ROOT / 'circuits' / 'coil.spice'}",
-            "Vsp sp 0 dc 0 ac 0", "Vsn sn 0 dc 0 ac 0 180", "Rsp sp inp 50", "Rsn sn inn 50",
-            f"XL1 inp xp coil l={xl['XL1'][0]:.6g} f0={xl['XL1'][1]:.6g}",
-            f"XL2 inn xn coil l={xl['XL2'][0]:.6g} f0={xl['XL2'][1]:.6g}",
-            "Xcore xp xn dp dn outp outn vbn vbp vbnr vtail vdd vdd 0 doubler_core",
-            "Xbias iref vdd vbn_bias vbp_bias vbnr vtail_bias vdd 0 0 vdd 0 replica_bias",
-            "Vgn vbn vbn_bias dc 0", "Vgp vbp vbp_bias dc 0", "Vtl vtail vtail_bias dc 0",
-            f"Vhp dp 0 dc {drains[0]:.6g} ac 0", f"Vhn dn 0 dc {drains[1]:.6g} ac 0",
-            "Rlp outp 0 50", "Rln outn 0 50", supply(),
-            ".control", "set appendwrite"]
+    points = []
     for name, step_n, step_p, tail, dp, dn in held_points(drains):
-        body += [f"* {name}",
-                 f"alter @vgn[dc] = {step_n:.6g}", f"alter @vgp[dc] = {step_p:.6g}",
-                 f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
-                 f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
-        body += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
-    body += [CPU_TIME, ".endc", ".end", ""]
-    return "\n".join(body)
+        points += [f"* {name}",
+                   f"alter @vgn[dc] = {step_n:.6g}", f"alter @vgp[dc] = {step_p:.6g}",
+                   f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
+                   f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
+        points += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
+    (l1, f1), (l2, f2) = coils()["XL1"], coils()["XL2"]
+    return deck("model_held.sp", header, netlist, coil=ROOT / "circuits" / "coil.spice", l1=l1, f1=f1, l2=l2,
+                f2=f2, dp=drains[0], dn=drains[1], points="\n".join(points))
 
 
 def transient_deck(header, netlist, pin_dbm):
@@ -258,7 +231,8 @@ def held_results(folder, drains):
 
 
 def measure(folder, header, netlist):
-    simulate(folder, "idle", idle_deck(header, netlist), ["idle_op.raw"])
+    simulate(folder, "idle", deck("model_idle.sp", header, netlist, top_level=top_level()),
+             ["idle_op.raw"])
     idle = idle_results(folder)
     drains = (idle["dp"], idle["dn"])
     simulate(folder, "held", held_deck(header, netlist, drains, idle["vtail"]), ["held.raw"])
@@ -301,30 +275,27 @@ def measure(folder, header, netlist):
 
 # RECORDS
 
+# each part of a nested record as name.part, and no array for a sweep without currents
 def save(characterisation, path):
-    c = characterisation
-    np.savez(path, frequency=c.frequency, coil=[c.coil.inductance, c.coil.f0, c.coil.q], c_block=c.c_block,
-             supply=c.supply, bias_n=c.bias_n, bias_p=c.bias_p, idle=c.idle,
-             nmos_voltage=c.nmos.voltage, nmos_admittance=c.nmos.admittance, nmos_current=c.nmos.current,
-             pmos_voltage=c.pmos.voltage, pmos_admittance=c.pmos.admittance, pmos_current=c.pmos.current,
-             output_voltage=c.output.voltage, output_admittance=c.output.admittance,
-             gate_offset=c.gate.offset, gate_frequency=c.gate.frequency,
-             gate_n=c.gate.gain_n, gate_p=c.gate.gain_p, gate_balance=[c.gate.balance_n, c.gate.balance_p],
-             feed_p=c.gate.feed_p, feed_n=c.gate.feed_n)
+    arrays = {}
+    for name, value in vars(characterisation).items():
+        parts = {f"{name}.{part}": item for part, item in vars(value).items()} if is_dataclass(value) else {name: value}
+        arrays.update((key, item) for key, item in parts.items() if item is not None)
+    np.savez(path, **arrays)
 
 
 def load(path):
     with np.load(path) as data:
-        a = {name: data[name] for name in data.files}
-    return Characterisation(
-        frequency=float(a["frequency"]), coil=Coil(*(float(value) for value in a["coil"])),
-        c_block=float(a["c_block"]), supply=float(a["supply"]), bias_n=float(a["bias_n"]),
-        bias_p=float(a["bias_p"]), idle=a["idle"],
-        nmos=Sweep(a["nmos_voltage"], a["nmos_admittance"], a["nmos_current"]),
-        pmos=Sweep(a["pmos_voltage"], a["pmos_admittance"], a["pmos_current"]),
-        output=Sweep(a["output_voltage"], a["output_admittance"]),
-        gate=GateGain(a["gate_offset"], a["gate_frequency"], a["gate_n"], a["gate_p"], *a["gate_balance"],
-                      a["feed_p"], a["feed_n"]))
+        arrays = {name: data[name][()] for name in data.files}
+    values = {}
+    for field in fields(Characterisation):
+        if is_dataclass(field.type):
+            prefix = field.name + "."
+            values[field.name] = field.type(**{name.removeprefix(prefix): value for name, value in arrays.items()
+                                               if name.startswith(prefix)})
+        else:
+            values[field.name] = arrays[field.name]
+    return Characterisation(**values)
 
 
 def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):

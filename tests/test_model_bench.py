@@ -112,7 +112,8 @@ def test_transient_deck_is_the_cg_bench_at_one_tone(tmp_path):
 
 
 def test_every_deck_ends_with_its_cpu_time(tmp_path):
-    decks = [model_bench.idle_deck(tmp_path / "header.spice", tmp_path / "cells.spice"),
+    decks = [model_bench.deck("model_idle.sp", tmp_path / "header.spice", tmp_path / "cells.spice",
+                              top_level=model_bench.top_level()),
              model_bench.held_deck(tmp_path / "header.spice", tmp_path / "cells.spice", (0.6, 0.6), 0.3),
              model_bench.transient_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 0.0)]
     for deck in decks:
