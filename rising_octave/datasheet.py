@@ -24,10 +24,7 @@ COMMAND = "make datasheet"
 CONFIG = "signoff/doubler.toml"
 CORE_CONFIG = "signoff/doubler_core.toml"
 CORE = "doubler_core"
-SAMPLE_DIRECTORY = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
-SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
-CROSSING = re.compile(r"[ _](vdd|temp)[=_]")
-PIN_SETTING = re.compile(r"(?:^|[ _])pin[=_](?P<pin>-?[0-9.]+)(?=[ _]|$)")
+CROSSING = {"vdd", "temp"}
 
 RATING_SOURCE = ("the kit's SG13G2 Process Specification, Rev. 1.2, sections 2.1 (NMOS) and 2.2 (PMOS), "
                  "which state VGS <= 1.65 V at 125 C for the thin-oxide devices (sg13_lv)")
@@ -86,6 +83,7 @@ class Run:
         self.simulation = simulation
         # rows whose own supply or temperature is a crossing of their corner, and their benches
         self.crossing_rows = dict(crossing_rows or {})
+        self.settings = {}
         self.values = self.read_values()
         self.benches = self.read_benches()
         self.report = None if simulation else read_json(self.folder / "report.json")
@@ -93,24 +91,22 @@ class Run:
 
     # A supply or temperature after the corner is a crossing, not a corner of the
     # specification, unless crossing is set for a row that asks for it.
-    def corner_of(self, text, where, crossing=False):
-        for corner in sorted(self.corners, key=len, reverse=True):
-            rest = text[len(corner):]
-            if (text.startswith(corner) and (not rest or rest[0] in " _")
-                    and (crossing or not CROSSING.search(rest))):
-                return corner
-        raise DatasheetError(f"{where}: '{text}' is not a corner of the specification")
+    def place(self, name, where, crossing=False):
+        try:
+            corner, settings, _ = record.run_place(re.sub(r"[ =]", "_", name), self.corners)
+        except RecordError:
+            corner = None
+        if corner is None or (CROSSING & set(settings) and not crossing):
+            raise DatasheetError(f"{where}: '{name}' is not a corner of the specification")
+        return corner, settings
 
     def read_values(self):
         values = {}
         self.places = {}
         for place, line in record.values_lines(self.folder):
-            sample = SAMPLE_WHERE.match(line["where"])
-            corner = self.corner_of(sample["corner"] if sample else line["where"], place,
-                                    line["row"] in self.crossing_rows)
-            value = line["value"]
-            values.setdefault((line["row"], corner), []).append(value)
-            self.places.setdefault((line["row"], corner), []).append((line["where"], value))
+            corner, settings = self.place(line["where"], place, line["row"] in self.crossing_rows)
+            values.setdefault((line["row"], corner), []).append(line["value"])
+            self.places.setdefault((line["row"], corner), []).append((settings, line["value"]))
         if not values:
             raise DatasheetError(f"{self.folder / 'spec' / 'values.csv'}: no figures")
         return values
@@ -120,9 +116,7 @@ class Run:
         spec = self.folder / "spec"
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-                sample = SAMPLE_DIRECTORY.match(run.name)
-                corner = self.corner_of(sample["corner"] if sample else run.name, run,
-                                        bench.name in self.crossing_rows.values())
+                corner, self.settings[run] = self.place(run.name, run, bench.name in self.crossing_rows.values())
                 benches.setdefault((bench.name, corner), []).append(run)
         return benches
 
@@ -223,7 +217,7 @@ class Records:
     def post(self, bench, corner, names, log="post.log", crossing=False):
         run = self.source(bench, corner)
         directories = [directory for directory in run.benches[(bench, corner)]
-                       if bool(CROSSING.search(directory.name[len(corner):])) == crossing]
+                       if bool(CROSSING & set(run.settings[directory])) == crossing]
         if not directories:
             raise DatasheetError(f"{run.folder}: no run of {bench} at {corner}"
                                  + (" with a supply or temperature of its own" if crossing else ""))
@@ -237,10 +231,9 @@ class Records:
         run = self.source(bench, corner)
         found = {}
         for directory in run.benches[(bench, corner)]:
-            match = PIN_SETTING.search(directory.name[len(corner):])
-            if not match:
+            pin = run.settings[directory].get("pin")
+            if pin is None:
                 raise DatasheetError(f"{directory}: the run's name gives no input power")
-            pin = number(match["pin"], f"{directory}: input power")
             if pin in found:
                 raise DatasheetError(f"{run.folder}: {bench} ran twice at {corner} and {pin:+g} dBm")
             found[pin] = printed_numbers(directory / "post.log", names)
@@ -250,9 +243,8 @@ class Records:
     def row_by_pin(self, name, corner):
         _, run = self.row_values(name, corner)
         found = {}
-        for where, value in run.places[(name, corner)]:
-            match = PIN_SETTING.search(where)
-            pin = number(match["pin"], f"{run.folder}: {name} at {where}") if match else 0.0
+        for settings, value in run.places[(name, corner)]:
+            pin = settings.get("pin", 0.0)
             if pin in found:
                 raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: {name} twice at {corner}, "
                                      f"{pin:+g} dBm")
