@@ -1,12 +1,11 @@
 import argparse
-import hashlib
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
 from rising_octave.record import RecordError as CpuTimeError
-from rising_octave.record import configuration, log_seconds, read_json, run_place, run_seconds  # noqa: F401
+from rising_octave.record import changed_inputs, configuration, log_seconds, read_json, run_place, run_seconds  # noqa: F401
 
 COMMAND = "make cputime"
 SIMULATING_CHECKS = ("spec", "faults")
@@ -57,18 +56,6 @@ def fault_runs(folder, report, corners):
     return runs
 
 
-def inputs_state(report, root):
-    changed = []
-    for name, digest in report.get("inputs", {}).items():
-        try:
-            now = hashlib.sha256((Path(root) / name).read_bytes()).hexdigest()
-        except OSError:
-            now = None
-        if now != digest:
-            changed.append(name)
-    return changed
-
-
 def commit(root):
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
@@ -86,7 +73,7 @@ def record(folders, root=".", configs="signoff"):
         report = whole_run(folder)
         name = report["name"]
         corners = [corner["name"] for corner in configuration(Path(configs) / f"{name}.toml", root)[1]]
-        changed = inputs_state(report, root)
+        changed = changed_inputs(report, root)
         if changed:
             raise CpuTimeError(f"{folder}: {len(changed)} inputs of the run differ from the working tree "
                                f"({', '.join(changed[:3])}), so the run cannot be named by a commit")

@@ -1,8 +1,6 @@
 import argparse
-import hashlib
 import io
 import math
-import os
 import re
 import sys
 import textwrap
@@ -133,20 +131,10 @@ class Run:
             text += f", partial (not run: {', '.join(skipped)})"
         return text
 
+    # built files are made again from the inputs, so they are not named
     def changed_inputs(self, root):
-        inputs = field(self.report, "inputs", self.folder / "report.json")
-        changed = []
-        for name, digest in sorted(inputs.items()):
-            path = Path(root) / name
-            if Path(os.path.normpath(name)).parts[0] == "build":
-                continue
-            try:
-                current = hashlib.sha256(path.read_bytes()).hexdigest()
-            except OSError:
-                current = None
-            if current != digest:
-                changed.append(os.path.normpath(name))
-        return changed
+        field(self.report, "inputs", self.folder / "report.json")
+        return [name for name in record.changed_inputs(self.report, root) if Path(name).parts[0] != "build"]
 
 
 def views(directories):

@@ -1,6 +1,7 @@
 import argparse
 import collections
 import csv
+import hashlib
 import itertools
 import json
 import math
@@ -74,6 +75,19 @@ def field(data, key, where):
     if not isinstance(data, dict) or key not in data:
         raise RecordError(f"{where}: no '{key}'")
     return data[key]
+
+
+def changed_inputs(report, root):
+    """The inputs of a sign-off run whose files now differ from the run's digests."""
+    changed = []
+    for name, digest in sorted(report.get("inputs", {}).items()):
+        try:
+            now = hashlib.sha256((Path(root) / name).read_bytes()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            changed.append(os.path.normpath(name))
+    return changed
 
 
 def printed_figures(path):
