@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from rising_octave import post, rawfile
+from rising_octave import post
 
 RAW_FILE = "stability.raw"
 OUTPUT_P, OUTPUT_N = "v(outp)", "v(outn)"
@@ -104,21 +104,17 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
     return float(-20 * np.sum(np.log10(largest)) / (stop - start) * 1e-9)
 
 
-class Ring:
+# a record without a tone, read as post reads its benches
+class Ring(post.Record):
     def __init__(self, path):
-        self.path = str(path)
-        plot = next((plot for plot in rawfile.read(self.path) if "time" in plot.vectors), None)
-        if plot is None:
-            raise StabilityError(f"{self.path}: no transient plot")
-        plots = [plot]
-        self.time = np.real(np.asarray(rawfile.vector(plots, "time")))
+        super().__init__(str(path), tone=0.0)
         names = (TANK_P, TANK_N, OUTPUT_P, OUTPUT_N)
-        signals = {name: np.real(np.asarray(rawfile.vector(plots, name))) for name in names}
+        signals = {name: self.vector(name) for name in names}
         for name, values in signals.items():
             if len(values) != len(self.time):
                 raise StabilityError(f"{self.path}: {name} has {len(values)} points, time has {len(self.time)}")
-        self.load_ohms = self.marker(plots, LOAD)
-        self.kick = self.marker(plots, KICK)
+        self.load_ohms = self.constant(LOAD)
+        self.kick = self.constant(KICK)
         if not self.load_ohms > 0:
             raise StabilityError(f"{self.path}: load of {self.load_ohms:g} ohm")
         if len(self.time) < 2 or self.time[-1] < self.kick + SETTLE_S + (SPACING + 1) * WINDOW_S:
@@ -128,12 +124,6 @@ class Ring:
         self.tank = signals[TANK_P] - signals[TANK_N]
         keep = np.concatenate(([True], np.diff(self.time) > 0))
         self.splines = {name: CubicSpline(self.time[keep], values[keep]) for name, values in signals.items()}
-
-    def marker(self, plots, name):
-        values = rawfile.vector(plots, name)
-        if len(values) == 0:
-            raise StabilityError(f"{self.path}: vector '{name}' is empty")
-        return float(np.real(values[0]))
 
     def window(self, start, stop):
         grid = np.arange(start, stop, GRID_S)
