@@ -1,13 +1,12 @@
 import argparse
-import csv
 import json
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from rising_octave import model, model_bench
+from rising_octave.record import RecordError, values_lines
 
 PIN_DBM = np.arange(-20.0, 6.01, 1.0)
 SAMPLES = 200
@@ -24,15 +23,13 @@ def transistor_points(folder):
     return sorted(points)
 
 
-def signoff_rejection(values, corner):
+def signoff_rejection(folder, corner):
     found = {}
-    with open(values, newline="") as handle:
-        for row in csv.DictReader(handle):
-            match = re.fullmatch(rf"{re.escape(corner)} sample (\d+)", row["where"])
-            if row["row"] == "fundamental_rejection" and match:
-                found[int(match.group(1))] = float(row["value"])
+    for _, line in values_lines(folder):
+        if line["row"] == "fundamental_rejection" and line["where"].startswith(f"{corner} sample "):
+            found[int(line["where"].rsplit(" ", 1)[1])] = line["value"]
     if not found:
-        raise ValueError(f"{values}: no fundamental_rejection samples at {corner}")
+        raise RecordError(f"{folder}: no fundamental_rejection samples at {corner}")
     return [found[number] for number in sorted(found)]
 
 
@@ -58,7 +55,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.records")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--folder", required=True, help="build/model/CORNER, with the model bench's runs")
-    parser.add_argument("--values", default="build/signoff/doubler/spec/values.csv")
+    parser.add_argument("--signoff", default="build/signoff/doubler", help="the sign-off run with the fr samples")
     arguments = parser.parse_args(argv)
 
     folder = Path(arguments.folder)
@@ -67,8 +64,8 @@ def main(argv=None):
         with np.errstate(all="raise"):
             gain = gain_record(characterisation, arguments.corner, transistor_points(folder))
             rejection = rejection_record(characterisation, arguments.corner,
-                                         signoff_rejection(arguments.values, arguments.corner))
-    except (OSError, ValueError, KeyError, FloatingPointError) as error:
+                                         signoff_rejection(arguments.signoff, arguments.corner))
+    except (OSError, ValueError, KeyError, FloatingPointError, RecordError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 

@@ -3,6 +3,7 @@ import json
 import pytest
 
 from rising_octave import records
+from rising_octave.record import RecordError
 
 VALUES = """row,where,value,unit,netlist
 fundamental_rejection,typical sample 2,41.5,dB,schematic
@@ -14,12 +15,12 @@ return_loss,typical,-13.9,dB,schematic
 
 
 def test_signoff_rejection_keeps_one_corner_in_sample_order(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text(VALUES)
-    assert records.signoff_rejection(values, "typical") == [43.8, 41.5, 39.0]
-    assert records.signoff_rejection(values, "slow_hot") == [38.2]
-    with pytest.raises(ValueError, match="fast_cold"):
-        records.signoff_rejection(values, "fast_cold")
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(VALUES)
+    assert records.signoff_rejection(tmp_path, "typical") == [43.8, 41.5, 39.0]
+    assert records.signoff_rejection(tmp_path, "slow_hot") == [38.2]
+    with pytest.raises(RecordError, match="fast_cold"):
+        records.signoff_rejection(tmp_path, "fast_cold")
 
 
 def test_transistor_points_sorted_by_power_and_refused_when_absent(tmp_path):
