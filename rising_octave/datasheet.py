@@ -846,6 +846,10 @@ def worst_line(data, key, pick=min):
     return pick(data["lines"], key=lambda line: line[key])
 
 
+def drives(data):
+    return and_list([drive_text(pin) for pin in sorted({line["pin_dbm"] for line in data["lines"]})])
+
+
 def rf_moves(data):
     moves = [line["rf"] - line["plain"] for line in data["lines"] if line["figure"] == "cg.cg_min_db"]
     return f"{min(moves):+.2f} to {max(moves):+.2f}"
@@ -859,7 +863,7 @@ def peak_at_maximum(data):
 # the headline of each record, in the order of the list
 HEADLINES = {
     "drive_rejection": lambda data: (
-        f"the worst fundamental rejection at -3 and +3 dBm is {worst_line(data, 'fr_db')['fr_db']:.1f} dB at the "
+        f"the worst fundamental rejection at {drives(data)} dBm is {worst_line(data, 'fr_db')['fr_db']:.1f} dB at the "
         f"differential output and {worst_line(data, 'fr_port_db')['fr_port_db']:.1f} dB at the worse single port"),
     "drive_peaks": lambda data: (
         f"the absolute maximum drive is {data['summary']['absolute_maximum_dbm']:+g} dBm available, where the largest "
@@ -877,8 +881,9 @@ HEADLINES = {
         "the sign-off simulates the kit's plain MOS form (rfmode=0), and with the RF form the worst gain over the "
         f"band moves by {rf_moves(data)} dB"),
     "crossings": lambda data: (
-        f"{len(data['lines'])} crossings of process, supply and temperature, with the lowest gain "
-        f"{worst_line(data, 'cg_min_db')['cg_min_db']:.2f} dB"),
+        f"{len(data['lines'])} crossings of process, supply and temperature, where the worst gain over the band is "
+        f"{worst_line(data, 'cg_min_db')['cg_min_db']:.2f} dB at 0 dBm and "
+        f"{worst_line(data, 'cg_min_drive_db')['cg_min_drive_db']:.2f} dB at the ends of the drive range"),
     "coils": lambda data: (
         f"{len({line['sweep'] for line in data['lines']})} sweeps that move one quantity of L1 to L3 at a time"),
 }

@@ -592,7 +592,8 @@ def test_records_beside_give_their_headlines(tmp_path):
     assert "- Routing budget of the outputs (make routing): either output's route may carry 18 fF more" in words
     assert "- Supply drop between the cells (make supply-drop): the floorplan allows 2.0 mV between" in words
     assert "with the RF form the worst gain over the band moves by -2.33 to -1.78 dB." in words
-    assert "- Corner crossings (make crossings): 5 crossings" in words
+    assert ("- Corner crossings (make crossings): 5 crossings of process, supply and temperature, where the worst "
+            "gain over the band is -7.11 dB at 0 dBm and -9.07 dB at the ends of the drive range.") in words
     assert "3 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
 
 
