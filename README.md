@@ -170,12 +170,12 @@ for ss MOS with fast passives at 105 C, and -9.1 dB at -3 dBm for ss MOS with fa
 passives at -40 C.
 
 doc/datasheet.rst, made by `make datasheet`, gives every row at every corner with the
-run that made it, the power-down section, the floorplan and the supply drop it allows,
-the imbalance in both forms and the routing budget, the load range, the
-negative-resistance margin loaded and unloaded, currents, device voltages, the drive
-range with its absolute maximum of +4 dBm, the rejection at -3 and +3 dBm, the RF form of
-the MOS model as a sensitivity, the main curves and a porting note from the published
-65 nm design.
+run that made it, the drawn core and the floorplan, the negative-resistance margin loaded
+and unloaded, currents, device voltages, the power-down section, the main curves and a
+porting note from the published 65 nm design. It names each record under doc/ (drive
+range, merged fingers, routing budget, supply drop, RF form, crossings and coils) by its
+page with a headline figure, such as the absolute maximum drive of +4 dBm, and the pages
+give the tables.
 
 The sign-off simulates the kit's plain MOS form (rfmode=0), which describes the plain
 PCells that Magic draws. `make rfmode` runs cg and the open-load stability bench on the
