@@ -5,7 +5,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from rising_octave.record import RecordError as CpuTimeError
-from rising_octave.record import changed_inputs, configuration, log_seconds, read_json, run_place, run_seconds  # noqa: F401
+from rising_octave.record import (changed_inputs, configuration, log_seconds, read_json, run_place,  # noqa: F401
+                                  run_seconds)
 
 COMMAND = "make cputime"
 SIMULATING_CHECKS = ("spec", "faults")
