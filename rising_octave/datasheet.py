@@ -180,7 +180,16 @@ class Records:
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
                      for index, corner in enumerate(long_corners)}
         self.folder = Path(folder)
-        self.beside = {name: record.load(self.folder / f"{name}.json", name) for name in HEADLINES}
+        self.beside = {name: self.record_beside(name) for name in HEADLINES}
+
+    # a record whose lines are by corner covers every corner of the specification
+    def record_beside(self, name):
+        data = record.load(self.folder / f"{name}.json", name)
+        corners = {line.get("corner") for line in data["lines"]}
+        missing = [corner for corner in self.corners if corner not in corners]
+        if None not in corners and missing:
+            raise DatasheetError(f"{self.folder / name}.json: no lines at {', '.join(missing)}")
+        return data
 
     def source(self, bench, corner):
         for run in reversed(self.runs):

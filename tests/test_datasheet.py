@@ -597,6 +597,16 @@ def test_records_beside_give_their_headlines(tmp_path):
     assert "3 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
 
 
+def test_record_without_a_corner_fails(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    path = folder / "doc" / "drive_rejection.json"
+    data = json.loads(path.read_text())
+    data["lines"] = [line for line in data["lines"] if line["corner"] != "fast_cold"]
+    path.write_text(json.dumps(data))
+
+    refused(folder, capsys, r"drive_rejection\.json: no lines at fast_cold")
+
+
 @pytest.mark.parametrize("name", DOC_RECORDS)
 def test_missing_doc_record_fails(tmp_path, capsys, name):
     folder = write_records(tmp_path)
