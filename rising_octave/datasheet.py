@@ -865,6 +865,9 @@ def rf_moves(data):
 
 
 def peak_at_maximum(data):
+    if data["summary"]["rating_v"] != RATING_V:
+        raise DatasheetError(f"drive_peaks.json: rating {data['summary']['rating_v']} V, the datasheet's is "
+                             f"{RATING_V:g} V")
     maximum = data["summary"]["absolute_maximum_dbm"]
     return max(line["worst_v"] for line in data["lines"] if line["pin_dbm"] == maximum)
 

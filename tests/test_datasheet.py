@@ -597,6 +597,13 @@ def test_records_beside_give_their_headlines(tmp_path):
     assert "3 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
 
 
+def test_drive_record_at_another_rating_fails(tmp_path, capsys):
+    folder = write_records(tmp_path)
+    edit(folder / "doc" / "drive_peaks.json", '"rating_v": 1.65', '"rating_v": 1.8')
+
+    refused(folder, capsys, r"drive_peaks\.json: rating 1\.8 V")
+
+
 def test_record_without_a_corner_fails(tmp_path, capsys):
     folder = write_records(tmp_path)
     path = folder / "doc" / "drive_rejection.json"
