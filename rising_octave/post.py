@@ -304,14 +304,16 @@ BENCHES = {
 
 def figures(bench, folder):
     files, measure, tone = BENCHES[bench]
-    if callable(files):
-        files = files(folder)
+    return measured(folder, files(folder) if callable(files) else files, measure, lambda path: Record(path, tone))
+
+
+def measured(folder, files, measure, read):
     records = []
     for name in files:
         path = Path(folder) / name
         if not path.is_file():
             raise FileNotFoundError(f"{path}: no such file")
-        records.append(Record(str(path), tone))
+        records.append(read(str(path)))
     with np.errstate(all="ignore"):
         results = measure(records)
     for name, value in results.items():

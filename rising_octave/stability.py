@@ -3,7 +3,6 @@ import math
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -220,15 +219,7 @@ def judge(ring):
 
 
 def figures(folder):
-    path = Path(folder) / RAW_FILE
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    with np.errstate(all="ignore"):
-        results = judge(Ring(path))
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise StabilityError(f"{name} is {value}")
-    return results
+    return post.measured(folder, [RAW_FILE], lambda rings: judge(*rings), Ring)
 
 
 def main(argv=None):
