@@ -63,7 +63,8 @@ DATASHEET_SIMS ?=
 
 datasheet: venv
 	$(PYTHON) -m rising_octave.datasheet --signoff build/signoff/doubler --core build/signoff/doubler_core \
-	    --model build/model --long-corners $(LONG_CORNERS) \
+	    --model build/model --macro build/signoff/doubler_macro --lef build/lef/doubler_macro.lef \
+	    --long-corners $(LONG_CORNERS) \
 	    $(addprefix --sim ,$(DATASHEET_SIMS)) --output doc/datasheet.rst
 
 # CPU seconds of ngspice by bench and corner, from the logs of the last whole runs of the

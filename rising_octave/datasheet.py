@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from rising_octave import record  # noqa: E402
+from rising_octave import integration, record  # noqa: E402
 from rising_octave.model import CENTRE_IN_HZ  # noqa: E402
 from rising_octave.record import (DEVICES, RATING_V, RecordError, and_list, cell_views, configuration,  # noqa: E402
                                   drive_text, field, json_number, limit_text, meets, number, paragraph, read_json,
@@ -998,13 +998,14 @@ def runs_section(records):
     return out + lines + [""]
 
 
-def render(records, command):
+def render(records, command, integration=()):
     specification = specification_lines(records)
     out = header(records, command)
     out += introduction()
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
+    out += list(integration)
     out += margin_section(margin_lines(records))
     out += currents_section(current_lines(records))
     out += voltages_section(voltage_lines(records))
@@ -1023,6 +1024,8 @@ def main(argv=None):
     parser.add_argument("--sim", action="append", default=[],
                         help="signoff sim folder whose bench runs replace the same bench and corner")
     parser.add_argument("--model", default="build/model", help="make model folder")
+    parser.add_argument("--macro", default="build/signoff/doubler_macro", help="signoff run of doubler_macro")
+    parser.add_argument("--lef", default="build/lef/doubler_macro.lef", help="the macro's abstract")
     parser.add_argument("--long-corners", default="typical")
     parser.add_argument("--output", default="doc/datasheet.rst")
     parser.add_argument("--root", default=".")
@@ -1039,10 +1042,12 @@ def main(argv=None):
         unknown = [corner for corner in long_corners if corner not in records.corners]
         if unknown:
             raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")
-        for picture in (output.with_name(LAYOUT_PICTURE), output.with_name(FLOORPLAN_PICTURE)):
+        for picture in (output.with_name(LAYOUT_PICTURE), output.with_name(FLOORPLAN_PICTURE),
+                        output.with_name(integration.MACRO_PICTURE)):
             if not picture.is_file():
                 raise DatasheetError(f"{picture}: no such file")
-        files = {output: render(records, command).encode()}
+        section = integration.integration_section(arguments.lef, arguments.macro, arguments.signoff, output.parent)
+        files = {output: render(records, command, section).encode()}
         files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
         files[output.with_name(PLOTS["power"])] = power_plot(records)
         files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)

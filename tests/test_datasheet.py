@@ -9,6 +9,8 @@ import pytest
 
 from rising_octave import datasheet
 
+import test_integration
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
@@ -69,9 +71,16 @@ def write_records(folder):
     shutil.copy(CASES / "gain_vs_pin.json", long)
     shutil.copy(CASES / "rejection.json", long)
 
+    macro = folder / "build" / "signoff" / "doubler_macro"
+    (macro / "spec").mkdir(parents=True)
+    (macro / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"conversion_gain,{corner},-5.2,dB,layout\n" for corner in CORNERS))
+    (folder / "build" / "lef").mkdir()
+    (folder / "build" / "lef" / "doubler_macro.lef").write_text(test_integration.abstract())
+
     (folder / "doc").mkdir()
-    (folder / "doc" / "layout.png").write_bytes(b"picture")
-    (folder / "doc" / "floorplan.png").write_bytes(b"picture")
+    for picture in ("layout.png", "floorplan.png", "macro.png"):
+        (folder / "doc" / picture).write_bytes(b"picture")
     for name in DOC_RECORDS:
         shutil.copy(CASES / name, folder / "doc" / name)
     (folder / "doc" / "datasheet.rst").write_text(OLD_SHEET)
@@ -83,6 +92,8 @@ def generate(folder, *extra):
     return datasheet.main(["--signoff", str(build / "signoff" / "doubler"),
                            "--core", str(build / "signoff" / "doubler_core"),
                            "--model", str(build / "model"),
+                           "--macro", str(build / "signoff" / "doubler_macro"),
+                           "--lef", str(build / "lef" / "doubler_macro.lef"),
                            "--output", str(folder / "doc" / "datasheet.rst"),
                            "--root", str(ROOT), *extra])
 
@@ -594,7 +605,7 @@ def test_records_beside_give_their_headlines(tmp_path):
     assert "with the RF form the worst gain over the band moves by -2.33 to -1.78 dB." in words
     assert ("- Corner crossings (make crossings): 5 crossings of process, supply and temperature, where the worst "
             "gain over the band is -7.11 dB at 0 dBm and -9.07 dB at the ends of the drive range.") in words
-    assert "3 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
+    assert "21 sweeps that move one quantity of L1 to L3 at a time. 2 figures miss their limit there." in words
 
 
 def test_drive_record_at_another_rating_fails(tmp_path, capsys):
@@ -640,3 +651,25 @@ def test_hot_run_does_not_stand_in_for_the_corner(tmp_path, capsys):
     shutil.rmtree(folder / SIGNOFF / "spec" / "off_current" / "fast_cold")
 
     refused(folder, capsys, r"no run of off_current at fast_cold;")
+
+
+def test_integration_section_reads_the_abstract_and_both_configurations(tmp_path):
+    folder = write_records(tmp_path)
+
+    assert generate(folder) == 0
+
+    text = sheet(folder)
+    assert "Integration\n-----------" in text
+    pins = {row[0]: row for row in table_with(text, "Pin", "Layer", "Edge")}
+    assert set(pins) == set(test_integration.LANDINGS)
+    assert pins["xp"][1:4] == ["TopMetal2", "left", "12.0"]
+    cost = {row[0]: row[1:] for row in table_with(text, "Two cells (dB)", "Macro (dB)")}
+    assert cost["typical"] == ["-4.72", "-5.20", "-0.48"]
+
+
+def test_missing_macro_run_fails(tmp_path):
+    folder = write_records(tmp_path)
+    shutil.rmtree(folder / "build" / "signoff" / "doubler_macro")
+
+    assert generate(folder) == 1
+    assert sheet(folder) == OLD_SHEET
