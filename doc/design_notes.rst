@@ -1001,18 +1001,19 @@ When replica_bias was drawn and M10/M11 added, the worst rejection of the 80 sig
 samples fell from 43.2 to 38.6 dB. Sample 17 is the worst at every corner, and it was
 the worst before as well. ``make rejection-groups`` reruns fr at sample 17 (the
 sign-off's own draw, ``--seed 0``) with the mismatch left on one device group at a time.
-It does this by giving the other groups a copy of the kit's models whose mismatch sigma
-is near zero, so every draw keeps its place in the sequence. On the final circuit at
-typical and fast_cold, both cells extracted:
+It does this by giving the other groups a copy of the kit's models whose mismatch
+deviation is divided by 1e12 rather than set to 0, so every device still draws and every
+draw keeps its place in the sequence. On the final circuit at typical and fast_cold,
+both cells extracted:
 
 ============================  ========  ==========
 Mismatch on                   typical   fast_cold
 ============================  ========  ==========
-every device                  39.70 dB  38.56 dB
-no device                     51.41 dB  52.05 dB
-M1 and M2 alone               44.67 dB  43.73 dB
-M3 and M4 alone               45.10 dB  44.16 dB
-any other group alone         51.4 dB   52.1 dB
+every device                  39.65 dB  38.53 dB
+no device                     51.38 dB  52.05 dB
+M1 and M2 alone               44.64 dB  43.71 dB
+M3 and M4 alone               45.10 dB  44.14 dB
+any other group alone         51.4 dB   52.0 to 52.1 dB
 ============================  ========  ==========
 
 The two input pairs set it. Their threshold and beta offsets in this draw are of about
