@@ -262,6 +262,23 @@ extracted and the core as a schematic, and the whole doubler's holds both extrac
 
 ![floorplan: replica_bias below doubler_core](doc/floorplan.png)
 
+doubler_macro (layout/doubler_macro.tcl) places both cells and draws only what joins
+them: the bias buses, en and iref to the bottom edge, a return line from each replica's
+source to its core device's source band, TopMetal2 supply straps across the macro with
+TopMetal1 legs to the bottom edge, and the pins on TopMetal2. Its outline is 112 um by
+179.6 um (20,115 um2). `make lef` writes its abstract, whose OBS covers the whole
+outline on Metal1 to TopMetal2 outside the pins. Its own sign-off
+(signoff/doubler_macro.toml) passes DRC, LVS and the lef check and holds conversion_gain
+with the macro extracted flat, 0.15 to 0.16 dB below the two cells extracted apart
+(-5.17, -6.42, -5.59 and -5.09 dB at typical, slow_hot, slow_cold and fast_cold). The
+drop between each replica and its core device, worked out from the drawn geometry in
+the design notes, is at most 1.63 mV against the 2.0 mV that the match allows. The
+input coils must be drawn as copies of each other, not as mirror images, because
+mirror-image coils coupling 0.015 into L3 take the rejection under 25 dB
+(doc/coils.rst).
+
+![doubler_macro](doc/macro.png)
+
 ## Set-up
 
 The project needs ngspice, xschem, Magic, KLayout, the ihp-sg13g2 kit under
@@ -327,64 +344,70 @@ doubler):
 
 | fault | slip | caught by, in the sign-off run above |
 |---|---|---|
-| feed_resistor_type | R1 to R4 drawn in rppd with rsil's squares, in schematic and layout | return_loss at every corner, -5.19 to -5.06 dB |
-| replica_bias_tap | vbn taken from the bottom of its replica divider, so the NMOS pair idles off, in schematic and layout | conversion_gain at every corner, -28.4 to -19.5 dB |
-| asymmetric_output_route | dp taken once round the outside of the core, 67 fF more than dn in the extracted netlist | amplitude_imbalance at every corner, 1.24 to 1.90 dB |
-| load_sizes_before_fix | the load side (M5 to M9, C7, C8) drawn at its sizes from before the open-load fix, in schematic and layout | stability_open at every corner, 436 to 984 mV |
+| feed_resistor_type | R1 to R4 drawn in rppd with rsil's squares, in schematic and layout | return_loss at every corner, -5.20 to -5.07 dB |
+| replica_bias_tap | vbn taken from the bottom of its replica divider, so the NMOS pair idles off, in schematic and layout | conversion_gain at every corner, -28.5 to -19.6 dB |
+| asymmetric_output_route | dp taken once round the outside of the core, 67 fF more than dn in the extracted netlist | amplitude_imbalance at every corner, 1.23 to 1.89 dB |
+| load_sizes_before_fix | the load side (M5 to M9, C7, C8) drawn at its sizes from before the open-load fix, in schematic and layout | stability_open at every corner, 439 to 986 mV |
 | ir_pull_down_on_pin | the drain of MDI, the pull-down of the mirror gate line, on iref instead of ir, in schematic and layout, so ir floats with en low and MDI sinks the reference | off_current at every corner, 51.4 to 53.1 uA |
+| macro_core_supply_open (doubler_macro.toml) | the TopVia2 array from the macro's vdd strap to the top plate of C9 left out, so the core is unpowered while both cells are correct alone | conversion_gain at every corner, -36.7 to -33.5 dB |
 
 tests/faults/replica_divider_tap.patch, vbn taken from the top of the same divider, is a
 listed miss with no fault entry. That tap is only 5 % from the right one, function rises
 by 0.15 to 0.45 dB and kn moves by -1.7 % at typical (a patched copy, both cells
-extracted), so no row catches it. It stands in signoff/pending, beside the unmet mute
-stretch row.
+extracted), so no row catches it. tests/faults/macro_bias_swap.patch, vbn and vbp swapped
+where the macro joins the cells, is a second listed miss: LVS of the macro fails on it,
+but conversion_gain holds at every corner (-4.40 to -5.66 dB), because both biases sit
+near mid-rail. Both stand in signoff/pending, beside the unmet mute stretch row.
 
 ## CPU time
 
-The budget is 4500 CPU s for the three configurations (doubler_core, replica_bias and
-doubler) together on 8 cores. Every deck ends by printing the CPU time of its ngspice
-process, which benches/cpu_time.sh reads from /proc because ngspice's own `rusage`
-gives elapsed time. `make cputime` adds these up from the last whole runs in
+The budget is 4500 CPU s for the four configurations (doubler_core, replica_bias,
+doubler_macro and doubler) together on 8 cores. Every deck ends by printing the CPU time
+of its ngspice process, which benches/cpu_time.sh reads from /proc because ngspice's own
+`rusage` gives elapsed time. `make cputime` adds these up from the last whole runs in
 build/signoff, fault reruns included, and names the runs and the commit they come from.
-`make signoff` for the record below took 13 min 38 s of wall time on 8 cores, with
-4550 s of user and 56 s of system CPU time for everything it ran (/usr/bin/time), all
-three runs ending in `SIGNOFF PASS`. Other runs (`make crossings`, `make drive-fr` and
-`make model`) shared the machine for part of that time, which stretches the wall time.
-The ngspice total is 99 % of the budget, so a new bench needs CPU time found elsewhere
-first. Below is build/cputime.md from that run.
+`make signoff` for the record below took 13 min 29 s of wall time on 8 cores with nothing
+else running, with 4870 s of user and 64 s of system CPU time for everything it ran
+(/usr/bin/time), all four runs ending in `SIGNOFF PASS`. The ngspice total is 105 % of
+the budget. The macro's configuration added 247 s, and shortening the function and
+wake-up benches found only part of it, so the overrun stands in signoff/pending with the
+attempts made. Below is build/cputime.md from that run.
 
-From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-23 14:57 UTC, its checks 34 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-23 14:58 UTC, its checks 77 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-23 15:10 UTC, its checks 721 s of wall-clock time), on commit 35d68b320bc5, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
+From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-23 23:53 UTC, its checks 27 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-23 23:54 UTC, its checks 62 s of wall-clock time), `signoff run signoff/doubler_macro.toml` (verdict PASS, finished 2026-12-23 23:55 UTC, its checks 76 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-24 00:06 UTC, its checks 662 s of wall-clock time), on commit 6bf16274565f with uncommitted changes, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
 
-The 186 ngspice runs took 4433 CPU s in all, 99 % of the budget of 4500 CPU s.
+The 194 ngspice runs took 4716 CPU s in all, 105 % of the budget of 4500 CPU s.
 
 | Configuration | Bench | For | Runs | CPU (s) | Mean (s) | Max (s) | Slowest run |
 |---|---|---|---|---|---|---|---|
-| doubler_core | cg | rows | 4 | 78 | 20 | 20 | slow_cold |
-| replica_bias | function | rows | 4 | 229 | 57 | 58 | slow_hot |
-| doubler | fr | rows | 80 | 1061 | 13 | 18 | typical_sample_13 |
-| doubler | wake_up | rows | 4 | 450 | 112 | 114 | slow_hot |
-| doubler | function | rows | 4 | 429 | 107 | 108 | slow_hot |
-| doubler | kick | rows | 4 | 400 | 100 | 101 | fast_cold |
-| doubler | stability | rows | 20 | 359 | 18 | 21 | slow_hot_cload_2e-13_rload_1000000.0 |
-| doubler | model | rows | 4 | 277 | 69 | 70 | slow_cold |
-| doubler | rl | rows | 12 | 274 | 23 | 24 | slow_cold_pin_3 |
-| doubler | cg | rows | 12 | 220 | 18 | 32 | slow_hot |
-| doubler | mute | rows | 8 | 137 | 17 | 19 | slow_hot_pin_0 |
-| doubler | cg | fault asymmetric_output_route | 4 | 127 | 32 | 33 | fast_cold |
-| doubler | cg | fault replica_bias_tap | 4 | 121 | 30 | 32 | fast_cold |
-| doubler | stability | fault load_sizes_before_fix | 4 | 117 | 29 | 30 | fast_cold_cload_0_rload_1000000.0 |
-| doubler | rl | fault feed_resistor_type | 4 | 95 | 24 | 25 | slow_cold |
-| doubler | noise | rows | 1 | 31 | 31 | 31 | typical |
-| doubler | en_input | rows | 4 | 10 | 3 | 3 | fast_cold |
-| doubler | off_current | rows | 5 | 9 | 2 | 2 | fast_cold |
-| doubler | off_current | fault ir_pull_down_on_pin | 4 | 8 | 2 | 2 | slow_cold |
+| doubler_core | cg | rows | 4 | 77 | 19 | 19 | typical |
+| replica_bias | function | rows | 4 | 215 | 54 | 54 | slow_hot |
+| doubler_macro | cg | fault macro_core_supply_open | 4 | 126 | 31 | 32 | fast_cold |
+| doubler_macro | cg | rows | 4 | 121 | 30 | 31 | slow_cold |
+| doubler | fr | rows | 80 | 1048 | 13 | 15 | slow_hot_sample_19 |
+| doubler | wake_up | rows | 4 | 452 | 113 | 114 | slow_hot |
+| doubler | kick | rows | 4 | 403 | 101 | 102 | slow_cold |
+| doubler | stability | rows | 20 | 371 | 19 | 21 | typical_cload_2e-13_rload_1000000.0 |
+| doubler | function | rows | 4 | 361 | 90 | 91 | slow_hot |
+| doubler | rl | rows | 12 | 295 | 25 | 27 | slow_cold_pin_3 |
+| doubler | model | rows | 4 | 288 | 72 | 73 | slow_cold |
+| doubler | cg | rows | 12 | 226 | 19 | 32 | slow_hot |
+| doubler | mute | rows | 8 | 153 | 19 | 20 | typical_pin_0 |
+| doubler | cg | fault asymmetric_output_route | 4 | 142 | 36 | 38 | typical |
+| doubler | cg | fault replica_bias_tap | 4 | 138 | 34 | 37 | slow_cold |
+| doubler | stability | fault load_sizes_before_fix | 4 | 134 | 33 | 38 | slow_cold_cload_0_rload_1000000.0 |
+| doubler | rl | fault feed_resistor_type | 4 | 108 | 27 | 27 | slow_cold |
+| doubler | noise | rows | 1 | 28 | 28 | 28 | typical |
+| doubler | en_input | rows | 4 | 11 | 3 | 3 | typical |
+| doubler | off_current | rows | 5 | 10 | 2 | 2 | fast_cold_temp_105 |
+| doubler | off_current | fault ir_pull_down_on_pin | 4 | 9 | 2 | 3 | fast_cold |
 
 | Configuration | typical | slow_hot | slow_cold | fast_cold | All (s) |
 |---|---|---|---|---|---|
-| doubler_core | 19 | 20 | 20 | 19 | 78 |
-| replica_bias | 57 | 58 | 58 | 56 | 229 |
-| doubler | 1061 | 992 | 1000 | 1073 | 4126 |
-| all | 1138 | 1069 | 1077 | 1149 | 4433 |
+| doubler_core | 19 | 19 | 19 | 19 | 77 |
+| replica_bias | 53 | 54 | 54 | 54 | 215 |
+| doubler_macro | 62 | 61 | 62 | 62 | 247 |
+| doubler | 1036 | 1025 | 1028 | 1088 | 4177 |
+| all | 1170 | 1160 | 1163 | 1223 | 4716 |
 
 The other checks, by wall-clock time from each report:
 
