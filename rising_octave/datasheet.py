@@ -569,8 +569,8 @@ def introduction():
                      "carrier into two 50 ohm loads. The core is a complementary push-push pair in sg13_lv MOS "
                      "(M1 to M4) loaded by a complementary cross-coupled negative resistance (M5 to M8), whose "
                      "current is bounded by the tail M9. A replica bias sets the core near threshold from a 50 uA "
-                     "reference. doubler_core is a hard macro drawn in Magic, and the coils L1 to L3 lie outside "
-                     "it as lumped coils of Q = 12.")
+                     "reference. doubler_core and replica_bias are drawn in Magic and placed as one hard macro, "
+                     "doubler_macro, and the coils L1 to L3 lie outside it as lumped coils of Q = 12.")
     diagram = DIAGRAM.format(l1=nanohenry("XL1"), l2=nanohenry("XL2"), l3=nanohenry("XL3"))
     out += ["::", "", *("    " + line for line in diagram.splitlines()), ""]
     out += heading("Pins", "-") + rows_table(["Pin", "Direction", "Function"], PINS)
@@ -978,7 +978,8 @@ def porting_section(records, specification):
             f"At typical under drive the loss of L3 appears as RP = {rp:.0f} ohm in R0 = {load:.0f} ohm "
             f"(model). {coil} "
             f"The input coils L1 and L2 set the input match, and our worst return loss is {max(losses):.1f} dB. "
-            "We ran no coil of another Q, so the coils' effect on rejection is not known here.")]
+            "make coils moves the coils' Q from 8 to 15 for gain and imbalance, and runs no rejection at "
+            "another Q.")]
     return out
 
 
