@@ -1029,3 +1029,35 @@ at fast_cold. Offset scales as one over the square root of gate area, so both in
 pairs need about 1.5 times their gate area. That raises each input leg from about 60
 to about 90 fF, still inside the 100 fF budget, and L1 and L2 must be retuned to the
 larger gate capacitance. This sizing is a calculation and has not been built or run.
+
+CPU time of four configurations
+-------------------------------
+
+The macro's configuration adds 247 CPU s (cg at the four corners, and its fault on the
+same bench), on top of a record that stood at 4433 of 4500 CPU s. We tried three ways to
+find the time:
+
+- Opening the fr window at 2.5 ns instead of 3 ns moved the rejection by up to 0.38 dB,
+  so the window stays at 3 ns.
+- The function bench now runs 34 ns and wake_up 36 ns, one step short of where
+  slow_cold's drift check refuses the record. Function fell from 429 to 361 CPU s, and the
+  figures of both moved by at most 0.002 dB and 0.06 ns. Wake-up's saving is lost in the
+  spread between runs.
+- The largest remaining runs are fr's 80 samples, kick's 55 ns at 1 ps and the four
+  faults of the doubler, each set by its locked row and corners.
+
+The clean ``make signoff`` gives 4716 CPU s, 105 % of the budget, and the overrun stands
+in signoff/pending. Note that runs sharing the machine inflate ngspice's CPU time. The
+same tree read 5047 CPU s while two ngspice runs of a record went on beside it.
+
+Support Python
+--------------
+
+One record writer (rising_octave/record.py) replaced the modules of crossings, drive,
+merged, routing, rfmode and supply drop. Three passes then removed duplicate readers and
+writers, the raw-file formats that no bench writes, the model bench's decks in Python
+(now benches/model_idle.sp and benches/model_held.sp), and the datasheet's second
+rendering of the records beside it. Each pass kept every record page and the printed
+figures of post and stability byte for byte. The package went from 4625 to 4211 lines,
+and the integration section then added 200. The 3,800 lines asked for are not reached,
+and the miss stands in signoff/pending.
