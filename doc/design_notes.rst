@@ -1058,6 +1058,6 @@ merged, routing, rfmode and supply drop. Three passes then removed duplicate rea
 writers, the raw-file formats that no bench writes, the model bench's decks in Python
 (now benches/model_idle.sp and benches/model_held.sp), and the datasheet's second
 rendering of the records beside it. Each pass kept every record page and the printed
-figures of post and stability byte for byte. The package went from 4625 to 4211 lines,
+figures of post and stability byte for byte. The package went from 4630 to 4211 lines,
 and the integration section then added 200. The 3,800 lines asked for are not reached,
 and the miss stands in signoff/pending.

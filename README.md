@@ -170,7 +170,9 @@ for ss MOS with fast passives at 105 C, and -9.1 dB at -3 dBm for ss MOS with fa
 passives at -40 C.
 
 doc/datasheet.rst, made by `make datasheet`, gives every row at every corner with the
-run that made it, the drawn core and the floorplan, the negative-resistance margin loaded
+run that made it, the drawn core and the floorplan, the macro's integration section
+(outline, pins read from the LEF, supply straps, keep-out, the cost of the joining
+wiring and the coil ranges), the negative-resistance margin loaded
 and unloaded, currents, device voltages, the power-down section, the main curves and a
 porting note from the published 65 nm design. It names each record under doc/ (drive
 range, merged fingers, routing budget, supply drop, RF form, crossings and coils) by its
@@ -293,8 +295,8 @@ Run the doubler at the typical corner:
 
     make typical
 
-Pass the tests (the pytest tests, then the whole sign-off of each drawn cell and of the
-doubler):
+Pass the tests (the pytest tests, then the whole sign-off of each drawn cell, of the
+macro and of the doubler):
 
     make test
 
