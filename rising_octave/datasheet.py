@@ -32,8 +32,6 @@ LETTER = ("the IEICE Electronics Express letter of 2017 on a 48 GHz frequency do
 # cg's three tones, input offsets from the centre
 TONE_OFFSETS_HZ = {1: -185e6, 2: 0.0, 3: 190e6}
 
-CG_FIGURES = (["pdc_mw", "in_minus_ip_ma", "cg_db_1", "cg_db_2", "cg_db_3", "vgs_peak_v", "vgd_peak_v"]
-              + [f"{kind}_peak_{device}_v" for device in DEVICES for kind in ("vgs", "vgd")])
 PARAMETERS = ["kn_a_per_v2", "kp_a_per_v2", "vtn_v", "vtp_v", "rds_ohm", "cp_ff", "cn_ff", "rn_ohm",
               "rn_driven_ohm", "rp_ohm", "rl_ohm", "gate_swing_n_v", "gate_swing_p_v"]
 CURRENTS = ["nmos_pair_idle", "pmos_pair_idle", "tail"]
@@ -51,135 +49,93 @@ LAYOUT_PICTURE = "layout.png"
 FLOORPLAN_PICTURE = "floorplan.png"
 
 
-class DatasheetError(RecordError):
-    pass
-
-
 # READING
 
-
-def numbers(values, where, length=None):
+def numbers(data, name, where, length=None):
+    values = field(data, name, where)
     if not isinstance(values, list) or not values:
-        raise DatasheetError(f"{where}: expected a list of numbers")
+        raise RecordError(f"{where}: {name}: expected a list of numbers")
     if length is not None and len(values) != length:
-        raise DatasheetError(f"{where}: {len(values)} values, expected {length}")
-    return [json_number(value, f"{where}[{index}]") for index, value in enumerate(values)]
+        raise RecordError(f"{where}: {name}: {len(values)} values, expected {length}")
+    return [json_number(value, f"{where}: {name}[{index}]") for index, value in enumerate(values)]
 
 
 def numbers_in(data, names, where, label=""):
     return {name: json_number(field(data, name, where), f"{where}: {label}{name}") for name in names}
 
 
-# RUN FOLDERS
+def read_at(path, corner):
+    data = read_json(path)
+    if field(data, "corner", path) != corner:
+        raise RecordError(f"{path}: corner '{data['corner']}', expected '{corner}'")
+    return data
+
+
+# A supply or temperature after the corner is a crossing, not a corner of the
+# specification, unless crossing is set for a row that asks for it.
+def place(name, corners, where, crossing=False):
+    try:
+        corner, settings, _ = record.run_place(re.sub(r"[ =]", "_", name), corners)
+    except RecordError:
+        corner = None
+    if corner is None or (CROSSING & set(settings) and not crossing):
+        raise RecordError(f"{where}: '{name}' is not a corner of the specification")
+    return corner, settings
+
 
 class Run:
-    """The records of one signoff run or signoff sim folder."""
+    """The figures and bench runs of one signoff run or signoff sim folder, with their settings."""
 
-    def __init__(self, folder, corners, simulation=False, crossing_rows=None):
-        self.folder = Path(folder)
-        self.corners = corners
-        self.simulation = simulation
+    def __init__(self, folder, corners, key, crossing_rows=None, simulation=False):
         # rows whose own supply or temperature is a crossing of their corner, and their benches
-        self.crossing_rows = dict(crossing_rows or {})
-        self.settings = {}
-        self.values = self.read_values()
-        self.benches = self.read_benches()
-        self.report = None if simulation else read_json(self.folder / "report.json")
-        self.key = ""
+        crossing_rows = crossing_rows or {}
+        self.folder, self.key = Path(folder), key
+        self.values, self.benches = {}, {}
+        for where, line in record.values_lines(self.folder):
+            corner, settings = place(line["where"], corners, where, line["row"] in crossing_rows)
+            self.values.setdefault((line["row"], corner), []).append((settings, line["value"]))
+        if not self.values:
+            raise RecordError(f"{self.folder / 'spec' / 'values.csv'}: no figures")
+        for bench in sorted(path for path in (self.folder / "spec").iterdir() if path.is_dir()):
+            for directory in sorted(path for path in bench.iterdir() if path.is_dir()):
+                corner, settings = place(directory.name, corners, directory, bench.name in crossing_rows.values())
+                self.benches.setdefault((bench.name, corner), []).append((settings, directory))
 
-    # A supply or temperature after the corner is a crossing, not a corner of the
-    # specification, unless crossing is set for a row that asks for it.
-    def place(self, name, where, crossing=False):
-        try:
-            corner, settings, _ = record.run_place(re.sub(r"[ =]", "_", name), self.corners)
-        except RecordError:
-            corner = None
-        if corner is None or (CROSSING & set(settings) and not crossing):
-            raise DatasheetError(f"{where}: '{name}' is not a corner of the specification")
-        return corner, settings
-
-    def read_values(self):
-        values = {}
-        self.places = {}
-        for place, line in record.values_lines(self.folder):
-            corner, settings = self.place(line["where"], place, line["row"] in self.crossing_rows)
-            values.setdefault((line["row"], corner), []).append(line["value"])
-            self.places.setdefault((line["row"], corner), []).append((settings, line["value"]))
-        if not values:
-            raise DatasheetError(f"{self.folder / 'spec' / 'values.csv'}: no figures")
-        return values
-
-    def read_benches(self):
-        benches = {}
-        spec = self.folder / "spec"
-        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-            for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-                corner, self.settings[run] = self.place(run.name, run, bench.name in self.crossing_rows.values())
-                benches.setdefault((bench.name, corner), []).append(run)
-        return benches
-
-    def label(self):
-        if self.simulation:
+        if simulation:
             benches = sorted({bench for bench, _ in self.benches})
-            corners = [corner for corner in self.corners if any(key[1] == corner for key in self.benches)]
-            return f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(corners)}"
-        name = field(self.report, "name", self.folder / "report.json")
-        verdict = field(self.report, "verdict", self.folder / "report.json")
-        skipped = field(self.report, "not_run", self.folder / "report.json")
-        text = f"signoff run signoff/{name}.toml, verdict {verdict}"
+            ran = [corner for corner in corners if any(key[1] == corner for key in self.benches)]
+            self.report, self.label = None, f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(ran)}"
+            return
+        self.report = read_json(self.folder / "report.json")
+        name, verdict, skipped = (field(self.report, key, self.folder / "report.json")
+                                  for key in ("name", "verdict", "not_run"))
+        self.label = f"signoff run signoff/{name}.toml, verdict {verdict}"
         if skipped:
-            text += f", partial (not run: {', '.join(skipped)})"
-        return text
-
-    # built files are made again from the inputs, so they are not named
-    def changed_inputs(self, root):
-        field(self.report, "inputs", self.folder / "report.json")
-        return [name for name in record.changed_inputs(self.report, root) if Path(name).parts[0] != "build"]
+            self.label += f", partial (not run: {', '.join(skipped)})"
 
 
-def views(directories):
-    found = set()
-    for directory in directories:
-        path = directory / "cells.spice"
-        try:
-            cells = cell_views(path)
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        if CORE not in cells:
-            raise DatasheetError(f"{path}: no {CORE}")
-        found.add(tuple(sorted(cells.items())))
-    if len(found) != 1:
-        raise DatasheetError(f"{directories[0].parent}: the runs simulated different views")
-    return dict(found.pop())
-
-
-def view_mark(cells):
-    return "extracted" if cells[CORE] == "extracted" else "schematic"
-
-
-# each record from the last run that holds it
+# each figure from the last run that holds its bench and corner
 class Records:
     def __init__(self, signoff, core, sims, model_folder, long_corners, folder, root):
-        self.root = root
-        self.rows, corner_list = configuration(CONFIG, root)
+        self.root, self.folder, self.model_folder = root, Path(folder), Path(model_folder)
+        self.rows, self.corner_list = configuration(CONFIG, root)
         self.core_rows, _ = configuration(CORE_CONFIG, root)
-        self.corner_list = corner_list
-        self.corners = [corner["name"] for corner in corner_list]
+        self.corners = [corner["name"] for corner in self.corner_list]
         crossing_rows = {name: row["figure"].split(".")[0] for name, row in self.rows.items()
-                         if {"vdd", "temp"} & set(row.get("at", {}))}
-        self.signoff = Run(signoff, self.corners, crossing_rows=crossing_rows)
-        self.core = Run(core, self.corners)
-        self.sims = [Run(folder, self.corners, simulation=True, crossing_rows=crossing_rows) for folder in sims]
-        self.runs = [self.signoff, *self.sims]
-        for index, run in enumerate([self.signoff, self.core, *self.sims], 1):
-            run.key = f"R{index}"
+                         if CROSSING & set(row.get("at", {}))}
+        self.signoff = Run(signoff, self.corners, "R1", crossing_rows)
+        self.core = Run(core, self.corners, "R2")
+        self.sims = [Run(folder, self.corners, f"R{index}", crossing_rows, simulation=True)
+                     for index, folder in enumerate(sims, 3)]
         for run, name in ((self.signoff, "doubler"), (self.core, CORE)):
-            if field(run.report, "name", run.folder / "report.json") != name:
-                raise DatasheetError(f"{run.folder}: a run of {run.report['name']}, expected {name}")
-        self.model_folder = Path(model_folder)
-        self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(self.runs) + 2 + index}")
+            if run.report["name"] != name:
+                raise RecordError(f"{run.folder}: a run of {run.report['name']}, expected {name}")
+
+        if not long_corners or not set(long_corners) <= set(self.corners):
+            raise RecordError(f"long records at '{','.join(long_corners)}', which are not corners of the "
+                              "specification")
+        self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(sims) + 3 + index}")
                      for index, corner in enumerate(long_corners)}
-        self.folder = Path(folder)
         self.beside = {name: self.record_beside(name) for name in HEADLINES}
 
     # a record whose lines are by corner covers every corner of the specification
@@ -188,156 +144,127 @@ class Records:
         corners = {line.get("corner") for line in data["lines"]}
         missing = [corner for corner in self.corners if corner not in corners]
         if None not in corners and missing:
-            raise DatasheetError(f"{self.folder / name}.json: no lines at {', '.join(missing)}")
+            raise RecordError(f"{self.folder / name}.json: no lines at {', '.join(missing)}")
         return data
 
     def source(self, bench, corner):
-        for run in reversed(self.runs):
+        runs = [self.signoff, *self.sims]
+        for run in reversed(runs):
             if (bench, corner) in run.benches:
                 return run
-        raise DatasheetError(f"no run of bench {bench} at {corner} in "
-                             f"{', '.join(str(run.folder) for run in self.runs)}")
+        raise RecordError(f"no run of bench {bench} at {corner} in {', '.join(str(run.folder) for run in runs)}")
 
-    def row_values(self, name, corner):
-        bench = self.rows[name]["figure"].split(".")[0]
-        run = self.source(bench, corner)
-        if (name, corner) not in run.values:
-            raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: no {name} at {corner}")
-        return run.values[(name, corner)], run
-
-    def bench_views(self, bench, corner):
-        run = self.source(bench, corner)
-        return views(run.benches[(bench, corner)])
-
-    # Rows with their own parameters (pin=3) add runs at the same corner. The figures here
-    # are those of the deck's own settings, or with crossing of a row's own supply or temperature.
-    def post(self, bench, corner, names, log="post.log", crossing=False):
-        run = self.source(bench, corner)
-        directories = [directory for directory in run.benches[(bench, corner)]
-                       if bool(CROSSING & set(run.settings[directory])) == crossing]
-        if not directories:
-            raise DatasheetError(f"{run.folder}: no run of {bench} at {corner}"
-                                 + (" with a supply or temperature of its own" if crossing else ""))
-        chosen = [directory for directory in directories if directory.name == corner] or directories
-        (directory, *more) = chosen
-        if more:
-            raise DatasheetError(f"{run.folder}: {bench} ran more than once at {corner}")
-        return printed_numbers(directory / log, names), run
-
-    def post_by_pin(self, bench, corner, names):
-        run = self.source(bench, corner)
-        found = {}
-        for directory in run.benches[(bench, corner)]:
-            pin = run.settings[directory].get("pin")
-            if pin is None:
-                raise DatasheetError(f"{directory}: the run's name gives no input power")
-            if pin in found:
-                raise DatasheetError(f"{run.folder}: {bench} ran twice at {corner} and {pin:+g} dBm")
-            found[pin] = printed_numbers(directory / "post.log", names)
+    # a row's values at a corner, over its samples and, unless at names them, the settings of its own
+    def values(self, name, corner, run=None, at=None):
+        run = run or self.source(self.rows[name]["figure"].split(".")[0], corner)
+        found = [value for settings, value in run.values.get((name, corner), []) if at in (None, settings)]
+        if not found:
+            raise RecordError(f"{run.folder / 'spec' / 'values.csv'}: no {name} at {corner}")
         return found, run
 
-    # 0 dBm where the place sets no input power
-    def row_by_pin(self, name, corner):
-        _, run = self.row_values(name, corner)
-        found = {}
-        for settings, value in run.places[(name, corner)]:
-            pin = settings.get("pin", 0.0)
-            if pin in found:
-                raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: {name} twice at {corner}, "
-                                     f"{pin:+g} dBm")
-            found[pin] = value
-        return found, run
+    # the one run of a bench at a corner with the settings at, the deck's own where at is not given
+    def directory(self, bench, corner, at=None):
+        run = self.source(bench, corner)
+        found = [directory for settings, directory in run.benches[(bench, corner)] if settings == (at or {})]
+        if not found:
+            raise RecordError(f"{run.folder}: no run of {bench} at {corner}"
+                              + "".join(f" with {name}={value:g}" for name, value in (at or {}).items()))
+        if len(found) > 1:
+            raise RecordError(f"{run.folder}: {bench} ran more than once at {corner}")
+        return found[0], run
+
+    def post(self, bench, corner, names, log="post.log", at=None):
+        directory, run = self.directory(bench, corner, at)
+        path = directory / log
+        printed = record.printed_figures(path)
+        for name in names:
+            if len(printed.get(name, [])) != 1:
+                raise RecordError(f"{path}: {name} is missing or printed more than once")
+        return {name: number(printed[name][0], f"{path}: {name}") for name in names}, run
+
+    # every run of the bench at the corner, samples and settings of its own included
+    def views(self, bench, corner):
+        run = self.source(bench, corner)
+        found = set()
+        for _, directory in run.benches[(bench, corner)]:
+            path = directory / "cells.spice"
+            try:
+                cells = cell_views(path)
+            except OSError as error:
+                raise RecordError(f"{path}: {error}") from None
+            if CORE not in cells:
+                raise RecordError(f"{path}: no {CORE}")
+            found.add(tuple(sorted(cells.items())))
+        if len(found) != 1:
+            raise RecordError(f"{run.folder}: the runs of {bench} at {corner} simulated different views")
+        return dict(found.pop())
 
     def model(self, corner):
-        run = self.source("model", corner)
-        (directory, *more) = run.benches[("model", corner)]
-        if more:
-            raise DatasheetError(f"{run.folder}: model ran more than once at {corner}")
+        directory, run = self.directory("model", corner)
         return ModelRecord(directory / "model.json", corner), run
-
-
-def printed_numbers(path, names):
-    printed = record.printed_figures(path)
-    figures = {}
-    for name in names:
-        if len(printed.get(name, [])) != 1:
-            raise DatasheetError(f"{path}: {name} is missing or printed more than once")
-        figures[name] = number(printed[name][0], f"{path}: {name}")
-    return figures
 
 
 class ModelRecord:
     def __init__(self, path, corner):
-        data = read_json(path)
-        where = str(path)
-        if field(data, "corner", where) != corner:
-            raise DatasheetError(f"{where}: corner '{data['corner']}', expected '{corner}'")
+        data, where = read_at(path, corner), str(path)
         pin = json_number(field(data, "pin_dbm", where), f"{where}: pin_dbm")
         if pin != 0:
-            raise DatasheetError(f"{where}: model at {pin:g} dBm, the datasheet's figures are at 0 dBm")
+            raise RecordError(f"{where}: model at {pin:g} dBm, the datasheet's figures are at 0 dBm")
         self.netlist = field(data, "netlist", where)
         if self.netlist not in ("extracted", "schematic"):
-            raise DatasheetError(f"{where}: netlist '{self.netlist}' is neither extracted nor schematic")
+            raise RecordError(f"{where}: netlist '{self.netlist}' is neither extracted nor schematic")
         self.parameters = numbers_in(field(data, "parameters", where), PARAMETERS, where)
         self.margin = numbers_in(field(data, "margin", where), MARGINS, where, "margin ")
         self.currents = numbers_in(field(data, "currents_ma", where), CURRENTS, where)
         numbers_in(data, ("cg_model_db", "cg_transistor_db", "cg_error_db"), where)
         if not self.margin["idle"] > 0:
-            raise DatasheetError(f"{where}: idle margin {self.margin['idle']:.4g} is not positive")
+            raise RecordError(f"{where}: idle margin {self.margin['idle']:.4g} is not positive")
 
         # RDS is recorded under drive only, so only the driven margins can be checked
         for key, loaded, load in (("driven", True, "(RDS || RP || RL)"), ("unloaded_driven", False, "(RDS || RP)")):
             expected = abs(self.parameters["rn_driven_ohm"]) / self.load_ohms(loaded)
             if abs(self.margin[key] - expected) > MARGIN_TOLERANCE * expected:
-                raise DatasheetError(f"{where}: {key.replace('_', ' ')} margin {self.margin[key]:.4g} is not "
-                                     f"abs(RN) / {load} = {expected:.4g}")
+                raise RecordError(f"{where}: {key.replace('_', ' ')} margin {self.margin[key]:.4g} is not "
+                                  f"abs(RN) / {load} = {expected:.4g}")
         curve = field(data, "gain_vs_output_frequency", where)
-        self.frequency_hz = numbers(field(curve, "frequency_hz", where), f"{where}: frequency_hz")
-        self.gain_db = numbers(field(curve, "gain_db", where), f"{where}: gain_db", len(self.frequency_hz))
+        self.frequency_hz = numbers(curve, "frequency_hz", where)
+        self.gain_db = numbers(curve, "gain_db", where, len(self.frequency_hz))
 
     # RDS || RP || RL, or RDS || RP with the outputs open
     def load_ohms(self, loaded=True):
         values = [self.parameters[name] for name in ("rds_ohm", "rp_ohm", "rl_ohm")]
         if min(values) <= 0:
-            raise DatasheetError(f"RDS, RP and RL must be positive, got {values}")
-        if not loaded:
-            values = values[:2]
-        return 1 / sum(1 / value for value in values)
+            raise RecordError(f"RDS, RP and RL must be positive, got {values}")
+        return 1 / sum(1 / value for value in values[:3 if loaded else 2])
 
 
 # gain_vs_pin.json and rejection.json of make model
 class LongRecords:
     def __init__(self, folder, corner, key):
-        self.corner, self.key = corner, key
-        data, path = self.read(folder / "gain_vs_pin.json")
-        self.pin_dbm = numbers(field(data, "pin_dbm", path), f"{path}: pin_dbm")
-        self.model_db = numbers(field(data, "model_db", path), f"{path}: model_db", len(self.pin_dbm))
-        self.transistor_pin_dbm, self.transistor_db = (numbers(field(data, name, path), f"{path}: {name}",
-                                                               TRANSISTOR_POWERS)
-                                                       for name in ("transistor_pin_dbm", "transistor_db"))
-        self.power_run = self.text(data, path)
+        self.key = key
+        path = folder / "gain_vs_pin.json"
+        data = read_at(path, corner)
+        self.pin_dbm = numbers(data, "pin_dbm", path)
+        self.model_db = numbers(data, "model_db", path, len(self.pin_dbm))
+        self.transistor_pin_dbm = numbers(data, "transistor_pin_dbm", path, TRANSISTOR_POWERS)
+        self.transistor_db = numbers(data, "transistor_db", path, TRANSISTOR_POWERS)
+        self.power_run = transistor_run(data, path)
 
-        data, path = self.read(folder / "rejection.json")
-        self.rejection_model_db = numbers(field(data, "model_db", path), f"{path}: model_db", MODEL_SAMPLES)
-        self.rejection_transistor_db = numbers(field(data, "transistor_db", path), f"{path}: transistor_db",
-                                               TRANSISTOR_SAMPLES)
+        path = folder / "rejection.json"
+        data = read_at(path, corner)
+        self.rejection_model_db = numbers(data, "model_db", path, MODEL_SAMPLES)
+        self.rejection_transistor_db = numbers(data, "transistor_db", path, TRANSISTOR_SAMPLES)
         self.seed = field(data, "seed", path)
         if isinstance(self.seed, bool) or not isinstance(self.seed, int):
-            raise DatasheetError(f"{path}: seed {self.seed!r} is not a whole number")
-        self.rejection_run = self.text(data, path)
+            raise RecordError(f"{path}: seed {self.seed!r} is not a whole number")
+        self.rejection_run = transistor_run(data, path)
 
-    def read(self, path):
-        data = read_json(path)
-        if field(data, "corner", path) != self.corner:
-            raise DatasheetError(f"{path}: corner '{data['corner']}', expected '{self.corner}'")
-        return data, path
 
-    @staticmethod
-    def text(data, path):
-        value = field(data, "transistor_run", path)
-        if not isinstance(value, str) or not value.strip():
-            raise DatasheetError(f"{path}: 'transistor_run' is not a run")
-        return value.strip()
+def transistor_run(data, path):
+    value = field(data, "transistor_run", path)
+    if not isinstance(value, str) or not value.strip():
+        raise RecordError(f"{path}: 'transistor_run' is not a run")
+    return value.strip()
 
 
 # FIGURES
@@ -347,89 +274,30 @@ def place_text(corner, row):
     return ", ".join([corner] + [f"{at[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in at])
 
 
-def specification_lines(records):
-    lines = []
-    for name, row in records.rows.items():
-        bench = row["figure"].split(".")[0]
-        for corner in row.get("corners", records.corners):
-            values, run = records.row_values(name, corner)
-            samples = row.get("samples")
-            if samples and len(values) != samples:
-                raise DatasheetError(f"{run.folder}: {len(values)} samples of {name} at {corner}, "
-                                     f"the specification asks for {samples}")
-            value = worst(values, row)
-            if bench == "model":
-                model, _ = records.model(corner)
-                view = f"model against {model.netlist}"
-            else:
-                view = view_mark(records.bench_views(bench, corner))
-            lines.append({"row": name, "corner": corner, "place": place_text(corner, row), "value": value,
-                          "unit": row.get("unit", ""), "limit": limit_text(row), "met": meets(value, row),
-                          "stretch": row.get("stretch", False), "samples": len(values) if samples else None,
-                          "view": view, "run": run.key})
-    return lines
-
-
 def format_value(value, unit):
     text = f"{value:.2g}" if 0 < abs(value) < 0.005 else f"{value:.2f}"
     return f"{text} {unit}".rstrip()
 
 
-def core_lines(records):
+def specification_lines(records):
     lines = []
-    for name, row in records.core_rows.items():
+    for name, row in records.rows.items():
+        bench = row["figure"].split(".")[0]
+        samples = row.get("samples")
         for corner in row.get("corners", records.corners):
-            if (name, corner) not in records.core.values:
-                raise DatasheetError(f"{records.core.folder / 'spec' / 'values.csv'}: no {name} at {corner}")
-            value = worst(records.core.values[(name, corner)], row)
-            lines.append([name, corner, format_value(value, row.get("unit", "")), limit_text(row),
-                          "met" if meets(value, row) else "missed", records.core.key])
-    checks = field(records.core.report, "checks", records.core.folder / "report.json")
-    skipped = records.core.report["not_run"]
-    drawn = []
-    for check in ("drc", "lvs"):
-        if check in skipped:
-            drawn.append([check.upper(), f"not run in {records.core.key}"])
-            continue
-        entry = field(checks, check, records.core.folder / "report.json")
-        status = field(entry, "status", records.core.folder / "report.json")
-        texts = "; ".join(item["text"] for item in entry.get("items", []) if item.get("text"))
-        drawn.append([check.upper(), f"{status}, {texts}" if texts else status])
-    return lines, drawn
-
-
-def margin_lines(records):
-    lines = []
-    for corner in records.corners:
-        model, run = records.model(corner)
-        rn, rn_driven = abs(model.parameters["rn_ohm"]), abs(model.parameters["rn_driven_ohm"])
-        lines.append({"corner": corner, "rp": model.parameters["rp_ohm"], "rl": model.parameters["rl_ohm"],
-                      "rn": rn, "load": rn / model.margin["idle"], "rds": model.parameters["rds_ohm"],
-                      "load_driven": model.load_ohms(), "rn_driven": rn_driven, **model.margin,
-                      "netlist": model.netlist, "run": run.key})
-    return lines
-
-
-def current_lines(records):
-    lines = []
-    for corner in records.corners:
-        model, model_run = records.model(corner)
-        cg, cg_run = records.post("cg", corner, ["pdc_mw", "in_minus_ip_ma"])
-        function, function_run = records.post("function", corner, ["settle_ns"])
-        lines.append({"corner": corner, **model.currents, **cg, **function,
-                      "runs": sorted({model_run.key, cg_run.key, function_run.key}),
-                      "model_netlist": model.netlist,
-                      "cg_view": view_mark(records.bench_views("cg", corner)),
-                      "function_view": view_mark(records.bench_views("function", corner))})
-    return lines
-
-
-def voltage_lines(records):
-    lines = []
-    for corner in records.corners:
-        figures, run = records.post("cg", corner, CG_FIGURES)
-        lines.append({"corner": corner, "figures": figures, "run": run.key,
-                      "view": view_mark(records.bench_views("cg", corner))})
+            values, run = records.values(name, corner)
+            if samples and len(values) != samples:
+                raise RecordError(f"{run.folder}: {len(values)} samples of {name} at {corner}, "
+                                  f"the specification asks for {samples}")
+            value = worst(values, row)
+            met = meets(value, row)
+            cells = None if bench == "model" else records.views(bench, corner)
+            view = f"model against {records.model(corner)[0].netlist}" if cells is None else cells[CORE]
+            lines.append({"row": name, "corner": corner, "place": place_text(corner, row)
+                          + (f", {samples} samples" if samples else ""), "value": value,
+                          "text": format_value(value, row.get("unit", "")), "limit": limit_text(row), "met": met,
+                          "result": ("met" if met else "missed") + " (stretch)" * row.get("stretch", False),
+                          "cells": cells, "view": view, "run": run.key})
     return lines
 
 
@@ -544,24 +412,6 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def rows_table(header, lines):
-    return [*table(header, lines), ""]
-
-
-def runs_text(records):
-    runs = [(run.key, f"{run.label()} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
-    runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
-             for corner, long in records.long.items()]
-    return runs
-
-
-def header(records, command):
-    lines = [f".. Generated by {COMMAND} ({command}) with rising_octave/datasheet.py.",
-             ".. Do not edit by hand. Runs:"]
-    lines += [f"..   {key} {text}" for key, text in runs_text(records)]
-    return lines + [""]
-
-
 def introduction():
     out = heading("rising-octave datasheet", "=")
     out += paragraph("rising-octave is a fully differential frequency doubler for the 24 GHz FMCW radar on "
@@ -573,8 +423,8 @@ def introduction():
                      "doubler_macro, and the coils L1 to L3 lie outside it as lumped coils of Q = 12.")
     diagram = DIAGRAM.format(l1=nanohenry("XL1"), l2=nanohenry("XL2"), l3=nanohenry("XL3"))
     out += ["::", "", *("    " + line for line in diagram.splitlines()), ""]
-    out += heading("Pins", "-") + rows_table(["Pin", "Direction", "Function"], PINS)
-    out += heading("Operating conditions", "-") + rows_table(["Condition", "Range"], CONDITIONS)
+    out += heading("Pins", "-") + [*table(["Pin", "Direction", "Function"], PINS), ""]
+    out += heading("Operating conditions", "-") + [*table(["Condition", "Range"], CONDITIONS), ""]
     return out
 
 
@@ -583,68 +433,74 @@ def corners_section(records):
     out += paragraph("The specification holds every row at these four corners unless it names fewer.")
     lines = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
               corner.get("res", "typ"), corner.get("cap", "typ")] for corner in records.corner_list]
-    return out + rows_table(["Corner", "MOS", "Supply (V)", "Temp (C)", "res", "cap"], lines)
-
-
-def bench_corners(records):
-    pairs = []
-    for row in records.rows.values():
-        bench = row["figure"].split(".")[0]
-        for corner in row.get("corners", records.corners):
-            if bench != "model" and (bench, corner) not in pairs:
-                pairs.append((bench, corner))
-    return pairs
+    return out + table(["Corner", "MOS", "Supply (V)", "Temp (C)", "res", "cap"], lines) + [""]
 
 
 def specification_section(records, lines):
     out = heading("Performance", "-")
-    simulated = sorted({views_text(records.bench_views(bench, corner)) for bench, corner in bench_corners(records)})
-    rl_views = sorted({views_text(records.bench_views("rl", corner)) for corner in records.corners})
+    simulated = sorted({views_text(line["cells"]) for line in lines if line["cells"]})
+    rl_views = sorted({views_text(records.views("rl", corner)) for corner in records.corners})
     out += paragraph("Every row of the specification is listed at each corner where it holds. The netlist "
                      "column gives the view of doubler_core that was simulated, and the runs simulated "
                      f"{'; '.join(simulated)}. Where a row takes mismatch samples, the value is the worst sample "
                      "at that corner. Run keys refer to the list of runs at the end.")
-    table_lines = []
-    for line in lines:
-        corner = line["place"] + (f", {line['samples']} samples" if line["samples"] else "")
-        table_lines.append([line["row"], corner, format_value(line["value"], line["unit"]), line["limit"],
-                            ("met" if line["met"] else "missed") + " (stretch)" * line["stretch"], line["view"],
-                            line["run"]])
-    out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Netlist", "Run"], table_lines)
+    out += record.table_lines(None, [("Row", "{row}"), ("Corner", "{place}"), ("Value", "{text}"), ("Limit", "{limit}"),
+                                     ("Result", "{result}"), ("Netlist", "{view}"), ("Run", "{run}")], lines) + [""]
     out += paragraph("The specification states return loss on the schematic with estimated wire loads. The "
                      f"return loss figures above come from rl runs with {'; '.join(rl_views)}.")
     misses = [line for line in lines if not line["met"]]
-    if misses:
-        out += [f"{len(misses)} of {len(lines)} figures miss their limit:", ""]
-        out += [f"- {line['row']} at {line['corner']}: {format_value(line['value'], line['unit'])} against "
-                f"{line['limit']}" for line in misses]
-        out += [""]
-    else:
-        out += paragraph(f"All {len(lines)} figures meet their limits.")
-    return out
+    if not misses:
+        return out + paragraph(f"All {len(lines)} figures meet their limits.")
+    out += [f"{len(misses)} of {len(lines)} figures miss their limit:", ""]
+    out += [f"- {line['row']} at {line['corner']}: {line['text']} against {line['limit']}" for line in misses]
+    return out + [""]
 
 
 def core_section(records):
-    lines, drawn = core_lines(records)
+    core, report = records.core, records.core.folder / "report.json"
+    lines = []
+    for name, row in records.core_rows.items():
+        for corner in row.get("corners", records.corners):
+            value = worst(records.values(name, corner, core)[0], row)
+            lines.append([name, corner, format_value(value, row.get("unit", "")), limit_text(row),
+                          "met" if meets(value, row) else "missed", core.key])
+    checks, drawn = field(core.report, "checks", report), []
+    for check in ("drc", "lvs"):
+        if check in core.report["not_run"]:
+            drawn.append([check.upper(), f"not run in {core.key}"])
+            continue
+        entry = field(checks, check, report)
+        status = field(entry, "status", report)
+        texts = "; ".join(item["text"] for item in entry.get("items", []) if item.get("text"))
+        drawn.append([check.upper(), f"{status}, {texts}" if texts else status])
+
     out = heading("Drawn core", "-")
     out += paragraph("doubler_core has a sign-off configuration of its own, which judges its layout and the "
                      "whole doubler's gain with the core extracted.")
-    out += rows_table(["Check", "Result"], drawn)
-    out += rows_table(["Row", "Corner", "Value", "Limit", "Result", "Run"], lines)
+    out += [*table(["Check", "Result"], drawn), ""]
+    out += [*table(["Row", "Corner", "Value", "Limit", "Result", "Run"], lines), ""]
     for picture, alt in ((LAYOUT_PICTURE, "doubler_core as drawn"), (FLOORPLAN_PICTURE, "floorplan of the doubler")):
         out += [f".. image:: {picture}", "   :width: 600", f"   :alt: {alt}", ""]
     return out
 
 
-MARGIN_COLUMNS = [("Corner", "{corner}"), ("RP (ohm)", "{rp:.0f}"), ("RL (ohm)", "{rl:.0f}"),
+MARGIN_COLUMNS = [("Corner", "{corner}"), ("RP (ohm)", "{rp_ohm:.0f}"), ("RL (ohm)", "{rl_ohm:.0f}"),
                   ("abs(RN) idle", "{rn:.0f}"), ("R0 idle", "{load:.1f}"), ("Margin idle", "{idle:.2f}"),
-                  ("RDS driven", "{rds:.0f}"), ("abs(RN) driven", "{rn_driven:.0f}"),
+                  ("RDS driven", "{rds_ohm:.0f}"), ("abs(RN) driven", "{rn_driven:.0f}"),
                   ("R0 driven", "{load_driven:.1f}"), ("Margin driven", "{driven:.2f}"),
                   ("Unloaded idle", "{unloaded_idle:.2f}"), ("Unloaded driven", "{unloaded_driven:.2f}"),
                   ("Netlist", "{netlist}"), ("Run", "{run}")]
 
 
-def margin_section(lines):
+def margin_section(records):
+    lines = []
+    for corner in records.corners:
+        model, run = records.model(corner)
+        rn = abs(model.parameters["rn_ohm"])
+        lines.append({**model.parameters, **model.margin, "corner": corner, "rn": rn, "load": rn / model.margin["idle"],
+                      "load_driven": model.load_ohms(), "rn_driven": abs(model.parameters["rn_driven_ohm"]),
+                      "netlist": model.netlist, "run": run.key})
+
     out = heading("Negative-resistance margin", "-")
     out += paragraph("The load must not oscillate, so abs(RN) must stay above R0 = RDS || RP || RL, where RL is "
                      "the 100 ohm differential load and RP the parallel loss of L3. The margin is abs(RN) / R0, "
@@ -652,60 +508,59 @@ def margin_section(lines):
                      "The model records RDS under drive only, so the idle R0 is given as abs(RN) over the idle "
                      "margin. With both outputs open R0 falls to RDS || RP, and the unloaded margins are "
                      "abs(RN) / (RDS || RP).")
-    out += record_table(lines, MARGIN_COLUMNS)
-    least = min(lines, key=lambda line: min(line["idle"], line["driven"]))
-    state = "idle" if least["idle"] <= least["driven"] else "driven"
-    out += paragraph(f"The smallest margin is {least[state]:.2f}, {state} at {least['corner']}.")
-    least = min(lines, key=lambda line: min(line["unloaded_idle"], line["unloaded_driven"]))
-    state = "idle" if least["unloaded_idle"] <= least["unloaded_driven"] else "driven"
-    out += paragraph(f"With the outputs open the smallest margin is {least['unloaded_' + state]:.2f}, {state} at "
-                     f"{least['corner']}.")
+    out += record.table_lines(None, MARGIN_COLUMNS, lines) + [""]
+    for prefix, text in (("", "The smallest margin is"), ("unloaded_", "With the outputs open the smallest margin is")):
+        least = min(lines, key=lambda line: min(line[prefix + "idle"], line[prefix + "driven"]))
+        state = "idle" if least[prefix + "idle"] <= least[prefix + "driven"] else "driven"
+        out += paragraph(f"{text} {least[prefix + state]:.2f}, {state} at {least['corner']}.")
     return out
-
-
-def netlists_text(line):
-    netlists = {line["model_netlist"], line["cg_view"], line["function_view"]}
-    if len(netlists) == 1:
-        return netlists.pop()
-    return f"model {line['model_netlist']}, cg {line['cg_view']}, function {line['function_view']}"
 
 
 CURRENT_COLUMNS = [("Corner", "{corner}"), ("NMOS pair idle (mA)", "{nmos_pair_idle:.3f}"),
                    ("PMOS pair idle (mA)", "{pmos_pair_idle:.3f}"), ("Tail (mA)", "{tail:.3f}"),
                    ("I_N - I_P (mA)", "{in_minus_ip_ma:.3f}"), ("DC power (mW)", "{pdc_mw:.2f}"),
-                   ("Settling (ns)", "{settle_ns:.1f}"), ("Netlist", netlists_text),
-                   ("Runs", lambda line: ", ".join(line["runs"]))]
+                   ("Settling (ns)", "{settle_ns:.1f}"), ("Netlist", "{netlist}"), ("Runs", "{runs}")]
 
 
-def currents_section(lines):
+def currents_section(records):
+    lines = []
+    for corner in records.corners:
+        model, model_run = records.model(corner)
+        cg, cg_run = records.post("cg", corner, ["pdc_mw", "in_minus_ip_ma"])
+        function, function_run = records.post("function", corner, ["settle_ns"])
+        netlists = [model.netlist, records.views("cg", corner)[CORE], records.views("function", corner)[CORE]]
+        lines.append({"corner": corner, **model.currents, **cg, **function,
+                      "runs": ", ".join(sorted({model_run.key, cg_run.key, function_run.key})),
+                      "netlist": netlists[0] if len(set(netlists)) == 1 else
+                      "model {}, cg {}, function {}".format(*netlists)})
+
     out = heading("Currents, power and bias settling", "-")
     out += paragraph("Idle currents and the tail current are from the model's operating points. DC power and "
                      "I_N - I_P (the NMOS pair's average current less the PMOS pair's) are from the cg bench "
                      "under 0 dBm drive. Settling is the time from the end of a 5 ns supply and reference ramp "
                      "until the 2f output stays within 0.5 dB of its final amplitude, from the function bench.")
-    return out + record_table(lines, CURRENT_COLUMNS)
+    return out + record.table_lines(None, CURRENT_COLUMNS, lines) + [""]
 
 
-def voltages_section(lines):
+def voltages_section(records):
+    devices = [*((f"_{device}", device.upper()) for device in DEVICES), ("", "worst")]
+    peaks, runs = {}, set()
+    for corner in records.corners:
+        peaks[corner], run = records.post("cg", corner, [f"{kind}_peak{device}_v" for device, _ in devices
+                                                          for kind in ("vgs", "vgd")])
+        runs.add(f"doubler_core {records.views('cg', corner)[CORE]}, {run.key}")
+    peak = max(max(found["vgs_peak_v"], found["vgd_peak_v"]) for found in peaks.values())
+
     out = heading("Device voltages", "-")
     out += paragraph("The cg bench takes the peak magnitude of each gate-source and gate-drain voltage of M1 to M8 "
                      "over its 16-period window at 12.06 GHz and 0 dBm, from the core's inner nets. The rating is "
                      f"{RATING_V:g} V, from {RATING_SOURCE}. No separate gate-drain rating is given there, so we hold "
                      "Vgd to the same oxide limit.")
-    table_lines = []
-    for device in DEVICES:
-        cells = [f"{line['figures'][f'vgs_peak_{device}_v']:.2f} / {line['figures'][f'vgd_peak_{device}_v']:.2f}"
-                 for line in lines]
-        table_lines.append([device.upper(), *cells])
-    table_lines.append(["worst", *(f"{line['figures']['vgs_peak_v']:.2f} / {line['figures']['vgd_peak_v']:.2f}"
-                                   for line in lines)])
-    out += rows_table(["Device", *(f"{line['corner']} (V)" for line in lines)], table_lines)
-    peak = max(max(line["figures"]["vgs_peak_v"], line["figures"]["vgd_peak_v"]) for line in lines)
-    within = "within" if peak <= RATING_V else "above"
-    runs = "; ".join(sorted({f"doubler_core {line['view']}, {line['run']}" for line in lines}))
-    out += paragraph(f"Each cell gives Vgs / Vgd from the cg bench ({runs}). The largest is {peak:.2f} V, {within} "
-                     f"the {RATING_V:g} V rating.")
-    return out
+    out += table(["Device", *(f"{corner} (V)" for corner in peaks)],
+                 [[name, *(f"{found[f'vgs_peak{device}_v']:.2f} / {found[f'vgd_peak{device}_v']:.2f}"
+                           for found in peaks.values())] for device, name in devices]) + [""]
+    return out + paragraph(f"Each cell gives Vgs / Vgd from the cg bench ({'; '.join(sorted(runs))}). The largest is "
+                           f"{peak:.2f} V, {'within' if peak <= RATING_V else 'above'} the {RATING_V:g} V rating.")
 
 
 # POWER-DOWN
@@ -714,58 +569,52 @@ POWER_DOWN_ROWS = ["off_current", "wake_up", "gain_after_wake_up", "en_threshold
 HOT_ROW = "off_current_hot"
 MUTE_ROW = "mute_output"
 MUTE_FIGURES = ["mute_outp_dbm", "mute_outn_dbm", "mute_dbm", "mute_supply_ua"]
+MUTE_COLUMNS = [("Corner", "{corner}"), ("Drive (dBm)", lambda line: drive_text(line["pin"])),
+                ("outp (dBm)", "{mute_outp_dbm:.1f}"), ("outn (dBm)", "{mute_outn_dbm:.1f}"),
+                ("Worse (dBm)", "{mute_dbm:.1f}"), ("Supply (uA)", "{mute_supply_ua:.1f}"), ("Netlist", "{view}"),
+                ("Run", "{run}")]
 
 
 def power_down_lines(records):
     lines = []
     for corner in records.corners:
-        line = {"corner": corner, "runs": set(), "views": set()}
+        line = {"corner": corner, "runs": set()}
         for name in POWER_DOWN_ROWS:
-            values, run = records.row_values(name, corner)
+            values, run = records.values(name, corner)
             line[name] = worst(values, records.rows[name])
             line["runs"].add(run.key)
         settling, run = records.post("off_current", corner, ["off_settle_ns"], log="run.log")
         threshold, _ = records.post("en_input", corner, ["en_threshold_v"], log="run.log")
         line.update(settling, **threshold)
         line["runs"].add(run.key)
-        for bench in ("off_current", "wake_up", "en_input"):
-            line["views"].add(view_mark(records.bench_views(bench, corner)))
+        line["views"] = {records.views(bench, corner)[CORE] for bench in ("off_current", "wake_up", "en_input")}
         lines.append(line)
 
     row = records.rows[HOT_ROW]
     hot = []
     for corner in row.get("corners", records.corners):
-        values, run = records.row_values(HOT_ROW, corner)
-        settling, _ = records.post("off_current", corner, ["off_settle_ns"], log="run.log", crossing=True)
+        values, run = records.values(HOT_ROW, corner)
+        settling, _ = records.post("off_current", corner, ["off_settle_ns"], log="run.log", at=row["at"])
         hot.append({"place": place_text(corner, row), "value": worst(values, row), **settling, "run": run.key,
-                    "view": view_mark(records.bench_views("off_current", corner))})
+                    "view": records.views("off_current", corner)[CORE]})
 
     mute = []
     pins = records.rows[MUTE_ROW].get("at", {}).get("pin")
     if not pins:
-        raise DatasheetError(f"{CONFIG}: row {MUTE_ROW} names no input powers")
+        raise RecordError(f"{CONFIG}: row {MUTE_ROW} names no input powers")
     for corner in records.corners:
-        figures, run = records.post_by_pin("mute", corner, MUTE_FIGURES)
-        rows, _ = records.row_by_pin(MUTE_ROW, corner)
         for pin in pins:
-            if pin not in figures or pin not in rows:
-                raise DatasheetError(f"{run.folder}: no mute run or {MUTE_ROW} at {corner}, {pin:+g} dBm")
-            found = figures[pin]
+            found, run = records.post("mute", corner, MUTE_FIGURES, at={"pin": pin})
             if abs(found["mute_dbm"] - max(found["mute_outp_dbm"], found["mute_outn_dbm"])) > 0.01:
-                raise DatasheetError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm "
-                                     f"{found['mute_dbm']} is not the worse port")
-            if abs(found["mute_dbm"] - rows[pin]) > 0.01:
-                raise DatasheetError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm {found['mute_dbm']} "
-                                     f"is not the {MUTE_ROW} row's {rows[pin]}")
+                raise RecordError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm "
+                                  f"{found['mute_dbm']} is not the worse port")
+            for value in records.values(MUTE_ROW, corner, at={"pin": pin})[0]:
+                if abs(found["mute_dbm"] - value) > 0.01:
+                    raise RecordError(f"{run.folder}: mute at {corner}, {pin:+g} dBm: mute_dbm {found['mute_dbm']} "
+                                      f"is not the {MUTE_ROW} row's {value}")
             mute.append({"corner": corner, "pin": pin, **found, "run": run.key,
-                         "view": view_mark(records.bench_views("mute", corner))})
+                         "view": records.views("mute", corner)[CORE]})
     return lines, hot, mute
-
-
-MUTE_COLUMNS = [("Corner", "{corner}"), ("Drive (dBm)", lambda line: drive_text(line["pin"])),
-                ("outp (dBm)", "{mute_outp_dbm:.1f}"), ("outn (dBm)", "{mute_outn_dbm:.1f}"),
-                ("Worse (dBm)", "{mute_dbm:.1f}"), ("Supply (uA)", "{mute_supply_ua:.1f}"), ("Netlist", "{view}"),
-                ("Run", "{run}")]
 
 
 def power_down_section(records):
@@ -788,19 +637,14 @@ def power_down_section(records):
                      "is taken over the last 16 periods of the 40 ns record. The en threshold is the voltage at "
                      "the pin where enb crosses vdd/2, with en swept from vss to vdd through 1 kohm and the tone "
                      "off, and the input current is the largest DC current into en over that sweep.")
-    table_lines = []
-    for line in lines:
-        table_lines.append([line["corner"], f"{line['off_current']:.2g}",
-                            f"{line['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
-                            f"{line['gain_after_wake_up']:.2f}",
-                            f"{line['en_threshold']:.3f} ({line['en_threshold_v']:.3f} V)",
-                            f"{line['en_input_current']:.3g}", ", ".join(sorted(line["views"])),
-                            ", ".join(sorted(line["runs"]))])
-    for line in hot:
-        table_lines.append([line["place"], f"{line['value']:.2g}", f"{line['off_settle_ns']:.0f}",
-                            "not run", "not run", "not run", "not run", line["view"], line["run"]])
-    out += rows_table(["Corner", "Off current (uA)", "Off settling (ns)", "Wake-up (ns)", "Gain after wake-up (dB)",
-                       "en threshold (vdd)", "en input current (nA)", "Netlist", "Runs"], table_lines)
+    cells = [[line["corner"], f"{line['off_current']:.2g}", f"{line['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
+              f"{line['gain_after_wake_up']:.2f}", f"{line['en_threshold']:.3f} ({line['en_threshold_v']:.3f} V)",
+              f"{line['en_input_current']:.3g}", ", ".join(sorted(line["views"])), ", ".join(sorted(line["runs"]))]
+             for line in lines]
+    cells += [[line["place"], f"{line['value']:.2g}", f"{line['off_settle_ns']:.0f}", *["not run"] * 4, line["view"],
+               line["run"]] for line in hot]
+    out += table(["Corner", "Off current (uA)", "Off settling (ns)", "Wake-up (ns)", "Gain after wake-up (dB)",
+                  "en threshold (vdd)", "en input current (nA)", "Netlist", "Runs"], cells) + [""]
     limits = {name: limit_text(rows[name]) for name in [*POWER_DOWN_ROWS, HOT_ROW, MUTE_ROW]}
     missed = [f"{name} at {line['corner']}" for line in lines for name in POWER_DOWN_ROWS
               if not meets(line[name], rows[name])]
@@ -813,7 +657,7 @@ def power_down_section(records):
 
     out += paragraph("With en low and the tone on, the 24.12 GHz power into each 50 ohm load and the supply "
                      "current are taken over the last 16 periods of a 6 ns run:")
-    out += record_table(mute, MUTE_COLUMNS)
+    out += record.table_lines(None, MUTE_COLUMNS, mute) + [""]
     supply = [line["mute_supply_ua"] for line in mute]
     out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
                      f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
@@ -830,12 +674,10 @@ def mute_text(mute, row):
     worse = {"outn" if line["mute_outn_dbm"] >= line["mute_outp_dbm"] else "outp" for line in mute}
     port = (f"{worse.pop()} is the worse port everywhere" if len(worse) == 1
             else "the worse port changes with corner and drive")
-    by_pin = {}
-    for line in failing:
-        if line["pin"] not in by_pin or line["mute_dbm"] > by_pin[line["pin"]]["mute_dbm"]:
-            by_pin[line["pin"]] = line
-    highest = and_list([f"{line['mute_dbm']:.1f} dBm at {drive_text(pin)} dBm drive ({line['corner']})"
-                        for pin, line in sorted(by_pin.items())])
+    highest = [max((line for line in failing if line["pin"] == pin), key=lambda line: line["mute_dbm"])
+               for pin in sorted({line["pin"] for line in failing})]
+    highest = and_list([f"{line['mute_dbm']:.1f} dBm at {drive_text(line['pin'])} dBm drive ({line['corner']})"
+                        for line in highest])
     return paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is not met. {len(failing)} of {len(mute)} "
                      f"figures miss it, the worst being {highest}, and {port}. As the design notes explain (section "
                      "Power-down), the gates still swing about 0.7 V past the rails under drive with the bias "
@@ -843,10 +685,6 @@ def mute_text(mute, row):
                      "dp and dn, so a switch across the tank cannot short it. An 8 um PMOS across dp and dn on "
                      "en, tried on the schematic at typical and 0 dBm, moved the worse port by 1.2 dB and "
                      "was not built. The row gates nothing.")
-
-
-def record_table(lines, columns):
-    return [*record.table_lines(None, columns, lines), ""]
 
 
 # RECORDS BESIDE THE DATASHEET
@@ -866,7 +704,7 @@ def rf_moves(data):
 
 def peak_at_maximum(data):
     if data["summary"]["rating_v"] != RATING_V:
-        raise DatasheetError(f"drive_peaks.json: rating {data['summary']['rating_v']} V, the datasheet's is "
+        raise RecordError(f"drive_peaks.json: rating {data['summary']['rating_v']} V, the datasheet's is "
                              f"{RATING_V:g} V")
     maximum = data["summary"]["absolute_maximum_dbm"]
     return max(line["worst_v"] for line in data["lines"] if line["pin_dbm"] == maximum)
@@ -913,7 +751,7 @@ def beside_section(records):
         try:
             text = f"{record.RECORDS[name].title} ({target}): {headline(data)}"
         except (KeyError, TypeError, ValueError) as failure:
-            raise DatasheetError(f"{records.folder / name}.json: {failure!r}") from None
+            raise RecordError(f"{records.folder / name}.json: {failure!r}") from None
         out += bullet(text + (f". {misses} figures miss their limit there." if misses else "."))
     return out
 
@@ -983,38 +821,35 @@ def porting_section(records, specification):
     return out
 
 
-def runs_section(records):
-    out = heading("Runs", "-")
-    lines = []
-    for key, text in runs_text(records):
-        lines.append(f"- {key}: {text}")
-    for run in (records.signoff, records.core):
-        changed = run.changed_inputs(records.root)
-        if changed:
-            lines.append(f"- Files changed since {run.key}: {', '.join(changed)}.")
-        else:
-            lines.append(f"- {run.key}'s inputs, built files aside, are the files this datasheet was made with.")
-    for corner, long in records.long.items():
-        lines.append(f"- {long.key} runs its transistor points as {long.power_run} and {long.rejection_run}.")
-    return out + lines + [""]
-
-
-def render(records, command, integration=()):
+def render(records, command, integration):
     specification = specification_lines(records)
-    out = header(records, command)
+    runs = [(run.key, f"{run.label} ({run.folder})") for run in [records.signoff, records.core, *records.sims]]
+    runs += [(long.key, f"make model CORNER={corner} ({records.model_folder / corner})")
+             for corner, long in records.long.items()]
+    out = [f".. Generated by {COMMAND} ({command}) with rising_octave/datasheet.py.", ".. Do not edit by hand. Runs:",
+           *(f"..   {key} {text}" for key, text in runs), ""]
     out += introduction()
     out += corners_section(records)
     out += specification_section(records, specification)
     out += core_section(records)
-    out += list(integration)
-    out += margin_section(margin_lines(records))
-    out += currents_section(current_lines(records))
-    out += voltages_section(voltage_lines(records))
+    out += integration
+    out += margin_section(records)
+    out += currents_section(records)
+    out += voltages_section(records)
     out += power_down_section(records)
     out += beside_section(records)
     out += curves_section(records)
     out += porting_section(records, specification)
-    out += runs_section(records)
+
+    # built files are made again from the inputs, so they are not named
+    out += heading("Runs", "-") + [f"- {key}: {text}" for key, text in runs]
+    for run in (records.signoff, records.core):
+        field(run.report, "inputs", run.folder / "report.json")
+        changed = [name for name in record.changed_inputs(run.report, records.root) if Path(name).parts[0] != "build"]
+        out.append(f"- Files changed since {run.key}: {', '.join(changed)}." if changed
+                   else f"- {run.key}'s inputs, built files aside, are the files this datasheet was made with.")
+    out += [f"- {long.key} runs its transistor points as {long.power_run} and {long.rejection_run}."
+            for long in records.long.values()]
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -1036,17 +871,12 @@ def main(argv=None):
     output = Path(arguments.output)
     try:
         long_corners = [corner for corner in arguments.long_corners.split(",") if corner]
-        if not long_corners:
-            raise DatasheetError("no corner for the long records")
         records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
                           output.parent, arguments.root)
-        unknown = [corner for corner in long_corners if corner not in records.corners]
-        if unknown:
-            raise DatasheetError(f"long records at {', '.join(unknown)}, which is no corner of the specification")
         for picture in (output.with_name(LAYOUT_PICTURE), output.with_name(FLOORPLAN_PICTURE),
                         output.with_name(integration.MACRO_PICTURE)):
             if not picture.is_file():
-                raise DatasheetError(f"{picture}: no such file")
+                raise RecordError(f"{picture}: no such file")
         section = integration.integration_section(arguments.lef, arguments.macro, arguments.signoff, output.parent)
         files = {output: render(records, command, section).encode()}
         files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)

@@ -555,8 +555,8 @@ def test_missing_power_down_log_fails(tmp_path, capsys, path, says):
 
 @pytest.mark.parametrize("bench, run, says", [
     ("en_input", "slow_cold", "no run of bench en_input at slow_cold"),
-    ("off_current", "fast_cold_temp_105.0", "no run of off_current at fast_cold with a supply or temperature"),
-    ("mute", "fast_cold_pin_3.0", r"no mute run or mute_output at fast_cold, \+3 dBm"),
+    ("off_current", "fast_cold_temp_105.0", "no run of off_current at fast_cold with temp=105"),
+    ("mute", "fast_cold_pin_3.0", "no run of mute at fast_cold with pin=3"),
 ])
 def test_missing_power_down_run_fails(tmp_path, capsys, bench, run, says):
     folder = write_records(tmp_path)
