@@ -94,8 +94,6 @@ class Run:
         for where, line in record.values_lines(self.folder):
             corner, settings = place(line["where"], corners, where, line["row"] in crossing_rows)
             self.values.setdefault((line["row"], corner), []).append((settings, line["value"]))
-        if not self.values:
-            raise RecordError(f"{self.folder / 'spec' / 'values.csv'}: no figures")
         for bench in sorted(path for path in (self.folder / "spec").iterdir() if path.is_dir()):
             for directory in sorted(path for path in bench.iterdir() if path.is_dir()):
                 corner, settings = place(directory.name, corners, directory, bench.name in crossing_rows.values())
@@ -136,16 +134,6 @@ class Records:
                               "specification")
         self.long = {corner: LongRecords(self.model_folder / corner, corner, f"R{len(sims) + 3 + index}")
                      for index, corner in enumerate(long_corners)}
-        self.beside = {name: self.record_beside(name) for name in HEADLINES}
-
-    # a record whose lines are by corner covers every corner of the specification
-    def record_beside(self, name):
-        data = record.load(self.folder / f"{name}.json", name)
-        corners = {line.get("corner") for line in data["lines"]}
-        missing = [corner for corner in self.corners if corner not in corners]
-        if None not in corners and missing:
-            raise RecordError(f"{self.folder / name}.json: no lines at {', '.join(missing)}")
-        return data
 
     def source(self, bench, corner):
         runs = [self.signoff, *self.sims]
@@ -399,8 +387,7 @@ CONDITIONS = [
 
 # as the schematic writes it (2.0, 0.5)
 def nanohenry(name):
-    text = f"{coils()[name][0] * 1e9:.2f}".rstrip("0")
-    return text + "0" if text.endswith(".") else text
+    return str(round(coils()[name][0] * 1e9, 2))
 
 
 def bullet(text):
@@ -575,7 +562,7 @@ MUTE_COLUMNS = [("Corner", "{corner}"), ("Drive (dBm)", lambda line: drive_text(
                 ("Run", "{run}")]
 
 
-def power_down_lines(records):
+def power_down_section(records):
     lines = []
     for corner in records.corners:
         line = {"corner": corner, "runs": set()}
@@ -614,11 +601,7 @@ def power_down_lines(records):
                                       f"is not the {MUTE_ROW} row's {value}")
             mute.append({"corner": corner, "pin": pin, **found, "run": run.key,
                          "view": records.views("mute", corner)[CORE]})
-    return lines, hot, mute
 
-
-def power_down_section(records):
-    lines, hot, mute = power_down_lines(records)
     rows = records.rows
     out = heading("Power-down", "-")
     out += paragraph("en is a CMOS-level input on vdd, high for operation and low for power-down. With en low, "
@@ -662,15 +645,11 @@ def power_down_section(records):
     out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
                      f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
                      "four corners, so the off current holds only while the VCO is stopped.")
-    out += mute_text(mute, rows[MUTE_ROW])
-    return out
-
-
-def mute_text(mute, row):
+    row = rows[MUTE_ROW]
     failing = [line for line in mute if not meets(line["mute_dbm"], row)]
     goal = "stretch row" if row.get("stretch") else "row"
     if not failing:
-        return paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is met at every corner and drive.")
+        return out + paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is met at every corner and drive.")
     worse = {"outn" if line["mute_outn_dbm"] >= line["mute_outp_dbm"] else "outp" for line in mute}
     port = (f"{worse.pop()} is the worse port everywhere" if len(worse) == 1
             else "the worse port changes with corner and drive")
@@ -678,7 +657,7 @@ def mute_text(mute, row):
                for pin in sorted({line["pin"] for line in failing})]
     highest = and_list([f"{line['mute_dbm']:.1f} dBm at {drive_text(line['pin'])} dBm drive ({line['corner']})"
                         for line in highest])
-    return paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is not met. {len(failing)} of {len(mute)} "
+    return out + paragraph(f"The mute {goal} ({MUTE_ROW}, {limit_text(row)}) is not met. {len(failing)} of {len(mute)} "
                      f"figures miss it, the worst being {highest}, and {port}. As the design notes explain (section "
                      "Power-down), the gates still swing about 0.7 V past the rails under drive with the bias "
                      "off, and M1 and M2 conduct on the peaks into dn. What remains is not a difference between "
@@ -689,54 +668,41 @@ def mute_text(mute, row):
 
 # RECORDS BESIDE THE DATASHEET
 
-def worst_line(data, key, pick=min):
-    return pick(data["lines"], key=lambda line: line[key])
+# in the order of the list
+BESIDE = ["drive_rejection", "drive_peaks", "merged", "routing_budget", "supply_drop", "rfmode", "crossings", "coils"]
 
 
-def drives(data):
-    return and_list([drive_text(pin) for pin in sorted({line["pin_dbm"] for line in data["lines"]})])
-
-
-def rf_moves(data):
-    moves = [line["rf"] - line["plain"] for line in data["lines"] if line["figure"] == "cg.cg_min_db"]
-    return f"{min(moves):+.2f} to {max(moves):+.2f}"
-
-
-def peak_at_maximum(data):
-    if data["summary"]["rating_v"] != RATING_V:
-        raise RecordError(f"drive_peaks.json: rating {data['summary']['rating_v']} V, the datasheet's is "
-                             f"{RATING_V:g} V")
-    maximum = data["summary"]["absolute_maximum_dbm"]
-    return max(line["worst_v"] for line in data["lines"] if line["pin_dbm"] == maximum)
-
-
-# the headline of each record, in the order of the list
-HEADLINES = {
-    "drive_rejection": lambda data: (
-        f"the worst fundamental rejection at {drives(data)} dBm is {worst_line(data, 'fr_db')['fr_db']:.1f} dB at the "
-        f"differential output and {worst_line(data, 'fr_port_db')['fr_port_db']:.1f} dB at the worse single port"),
-    "drive_peaks": lambda data: (
-        f"the absolute maximum drive is {data['summary']['absolute_maximum_dbm']:+g} dBm available, where the largest "
-        f"peak Vgs, Vgd or Vds is {peak_at_maximum(data):.2f} V against the {data['summary']['rating_v']:g} V rating"),
-    "merged": lambda data: (
-        f"the largest imbalance is {data['summary']['worst_db']['single']:.2f} dB with the single fingers that the "
-        f"sign-off simulates and {data['summary']['worst_db']['merged']:.2f} dB with the fingers merged"),
-    "routing_budget": lambda data: (
-        f"either output's route may carry {data['summary']['budget_ff']:.0f} fF more than the other's before the "
-        f"imbalance leaves {data['summary']['limit_db']:g} dB"),
-    "supply_drop": lambda data: (
-        f"the floorplan allows {data['summary']['allowed_mv']:.1f} mV between the grounds, or the supplies, of "
-        "replica_bias and doubler_core"),
-    "rfmode": lambda data: (
-        "the sign-off simulates the kit's plain MOS form (rfmode=0), and with the RF form the worst gain over the "
-        f"band moves by {rf_moves(data)} dB"),
-    "crossings": lambda data: (
-        f"{len(data['lines'])} crossings of process, supply and temperature, where the worst gain over the band is "
-        f"{worst_line(data, 'cg_min_db')['cg_min_db']:.2f} dB at 0 dBm and "
-        f"{worst_line(data, 'cg_min_drive_db')['cg_min_drive_db']:.2f} dB at the ends of the drive range"),
-    "coils": lambda data: (
-        f"{len({line['sweep'] for line in data['lines']})} sweeps that move one quantity of L1 to L3 at a time"),
-}
+def headline(name, data):
+    lines, summary = data["lines"], data["summary"]
+    if name == "drive_rejection":
+        drives = and_list([drive_text(pin) for pin in sorted({line["pin_dbm"] for line in lines})])
+        return (f"the worst fundamental rejection at {drives} dBm is {min(line['fr_db'] for line in lines):.1f} dB at "
+                f"the differential output and {min(line['fr_port_db'] for line in lines):.1f} dB at the worse single "
+                "port")
+    if name == "drive_peaks":
+        if summary["rating_v"] != RATING_V:
+            raise RecordError(f"drive_peaks.json: rating {summary['rating_v']} V, the datasheet's is {RATING_V:g} V")
+        peak = max(line["worst_v"] for line in lines if line["pin_dbm"] == summary["absolute_maximum_dbm"])
+        return (f"the absolute maximum drive is {summary['absolute_maximum_dbm']:+g} dBm available, where the largest "
+                f"peak Vgs, Vgd or Vds is {peak:.2f} V against the {summary['rating_v']:g} V rating")
+    if name == "merged":
+        return (f"the largest imbalance is {summary['worst_db']['single']:.2f} dB with the single fingers that the "
+                f"sign-off simulates and {summary['worst_db']['merged']:.2f} dB with the fingers merged")
+    if name == "routing_budget":
+        return (f"either output's route may carry {summary['budget_ff']:.0f} fF more than the other's before the "
+                f"imbalance leaves {summary['limit_db']:g} dB")
+    if name == "supply_drop":
+        return (f"the floorplan allows {summary['allowed_mv']:.1f} mV between the grounds, or the supplies, of "
+                "replica_bias and doubler_core")
+    if name == "rfmode":
+        moves = [line["rf"] - line["plain"] for line in lines if line["figure"] == "cg.cg_min_db"]
+        return ("the sign-off simulates the kit's plain MOS form (rfmode=0), and with the RF form the worst gain over "
+                f"the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB")
+    if name == "crossings":
+        return (f"{len(lines)} crossings of process, supply and temperature, where the worst gain over the band is "
+                f"{min(line['cg_min_db'] for line in lines):.2f} dB at 0 dBm and "
+                f"{min(line['cg_min_drive_db'] for line in lines):.2f} dB at the ends of the drive range")
+    return f"{len({line['sweep'] for line in lines})} sweeps that move one quantity of L1 to L3 at a time"
 
 
 def beside_section(records):
@@ -744,12 +710,17 @@ def beside_section(records):
     out += paragraph("These figures come from runs outside the sign-off. Each is kept as a record with a page of "
                      "its own, named here by its title and the make target that writes it, which gives the runs "
                      "and the whole tables.")
-    for name, headline in HEADLINES.items():
-        data = records.beside[name]
+    for name in BESIDE:
+        # a record whose lines are by corner covers every corner of the specification
+        data = record.load(records.folder / f"{name}.json", name)
+        corners = {line.get("corner") for line in data["lines"]}
+        missing = [corner for corner in records.corners if corner not in corners]
+        if None not in corners and missing:
+            raise RecordError(f"{records.folder / name}.json: no lines at {', '.join(missing)}")
         misses = sum(len(line.get("missed", [])) for line in data["lines"])
         target = data["generator"].split(" (")[0]
         try:
-            text = f"{record.RECORDS[name].title} ({target}): {headline(data)}"
+            text = f"{record.RECORDS[name].title} ({target}): {headline(name, data)}"
         except (KeyError, TypeError, ValueError) as failure:
             raise RecordError(f"{records.folder / name}.json: {failure!r}") from None
         out += bullet(text + (f". {misses} figures miss their limit there." if misses else "."))

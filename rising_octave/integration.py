@@ -44,8 +44,6 @@ def read_lef(path):
                 section.add(layer)
         elif key == "RECT" and isinstance(section, list):
             section.append((layer, [record.number(word, f"{path}:{number}") for word in words]))
-        elif key == "END" and words and (words[0] in lef["pins"] or words[0] == "OBS"):
-            section = None
     for key in ("origin", "size"):
         if len(lef.get(key, [])) != 2:
             raise RecordError(f"{path}: no {key.upper()} of two numbers")
@@ -71,41 +69,21 @@ def placed(lef, rect):
 
 def wiring_lines(macro, leaves):
     """conversion_gain of the macro extracted alone beside the two extracted cells, by corner."""
-    gains = []
-    for folder in (macro, leaves):
-        found = {line["where"]: line["value"] for _, line in record.values_lines(folder)
-                 if line["row"] == "conversion_gain"}
-        if not found:
-            raise RecordError(f"{folder}: no conversion_gain in spec/values.csv")
-        gains.append(found)
-    if set(gains[0]) != set(gains[1]):
-        raise RecordError(f"{macro} and {leaves} ran conversion_gain at different corners")
+    gains = [{line["where"]: line["value"] for _, line in record.values_lines(folder)
+              if line["row"] == "conversion_gain"} for folder in (macro, leaves)]
+    if not gains[0] or set(gains[0]) != set(gains[1]):
+        raise RecordError(f"{macro} and {leaves} ran conversion_gain at different corners, or the macro at none")
     return [[corner, f"{gains[1][corner]:.2f}", f"{gains[0][corner]:.2f}", f"{gains[0][corner] - gains[1][corner]:+.2f}"]
             for corner in gains[0]]
 
 
-def setting_text(point):
-    """A coil sweep's setting without its drive, inductance in pH (output_lead=100 pH)."""
-    words = []
-    for word in point.split():
-        name, _, value = word.partition("=")
-        number = record.number(value, point) if value else None
-        if name != "pin":
-            words.append(f"{name}={number * 1e12:g} pH" if number and 0 < number < 1e-6 else word)
-    return " ".join(words) or "nominal"
-
-
 def coil_places(data):
-    """The record's lines by sweep and setting, over corners, drives and samples."""
+    """The record's lines by sweep and setting without the drive, over corners, drives and samples."""
     places = {}
     for line in data["lines"]:
-        places.setdefault((line["sweep"], setting_text(line["point"])), []).append(line)
+        setting = " ".join(word for word in line["point"].split() if not word.startswith("pin=")) or "nominal"
+        places.setdefault((line["sweep"], setting), []).append(line)
     return places
-
-
-def worst(lines, figure, pick=min, digits=2):
-    values = [line["value"] for line in lines if line["figure"] == figure]
-    return f"{pick(values):.{digits}f}" if values else ""
 
 
 def held(places, name, scale=1.0):
@@ -114,7 +92,7 @@ def held(places, name, scale=1.0):
     for (sweep, setting), lines in places.items():
         for word in setting.split():
             if word.startswith(name + "="):
-                value = record.number(word.partition("=")[2].replace(" pH", ""), setting)
+                value = record.number(word.partition("=")[2], setting)
                 found[value] = found.get(value, True) and not any(line.get("missed") for line in lines)
     good = [value * scale for value, holds in found.items() if holds]
     if not good:
@@ -157,15 +135,11 @@ def integration_section(lef_path, macro, leaves, folder):
                      "cell (signoff/doubler_macro.toml) against that of the two cells extracted apart and joined "
                      f"in SPICE (signoff/doubler.toml), from the runs {macro} and {leaves}.")
     out += table(["Corner", "Two cells (dB)", "Macro (dB)", "Difference (dB)"], wiring_lines(macro, leaves)) + [""]
-    out += paragraph("The coils are the chip's to draw. ``make coils`` (doc/coils.rst) moves each quantity alone "
-                     "from the nominal coils at the four corners. The table gives the worst figure of each "
-                     "setting over corners, drives and samples, and whether every cg row and the rejection "
-                     "hold there.")
+    out += paragraph("The coils are the chip's to draw. ``make coils`` moves each quantity alone from the nominal "
+                     f"coils at the four corners, and its record {record.RECORDS['coils'].title} (doc/coils.rst) "
+                     "gives every figure by sweep, setting and corner.")
     places = coil_places(coils)
-    out += table(["Sweep", "Setting", "Gain (dB)", "Imbalance (dB)", "fr (dB)", "Holds"],
-                 [[sweep, setting, worst(lines, "gain_db"), worst(lines, "imbalance_db", max, 3),
-                   worst(lines, "fr_db"), "no" if any(line.get("missed") for line in lines) else "yes"]
-                  for (sweep, setting), lines in places.items()]) + [""]
+
     def figure(sweep, setting):
         return min(line["value"] for line in places[sweep, setting] if line["figure"] == "fr_db")
 
@@ -178,7 +152,7 @@ def integration_section(lef_path, macro, leaves, folder):
     ranges = [("L1 and L2", held(places, "input_scale", henry["XL1"][0] * 1e9), "nH"),
               ("L3", held(places, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
               ("the coils' Q", held(places, "coil_q"), "")]
-    leads = [(name, held(places, f"{name}_lead")[1]) for name in ("input", "tank", "output")]
+    leads = [(name, held(places, f"{name}_lead", 1e12)[1]) for name in ("input", "tank", "output")]
     out += paragraph("Every cg row and the rejection hold with "
                      + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
                                 + [f"up to {value:g} pH in each {name} lead" for name, value in leads])
