@@ -314,12 +314,10 @@ def frequency_plot(records):
         model, model_run = records.model(corner)
         cg, cg_run = records.post("cg", corner, ["cg_db_1", "cg_db_2", "cg_db_3"])
         runs |= {model_run.key, cg_run.key}
-        colour = f"C{index}"
-        axes.plot([value / 1e9 for value in model.frequency_hz], model.gain_db, color=colour,
+        axes.plot([value / 1e9 for value in model.frequency_hz], model.gain_db, color=f"C{index}",
                   label=f"{corner}, model")
         axes.plot([2 * (CENTRE_IN_HZ + TONE_OFFSETS_HZ[tone]) / 1e9 for tone in (1, 2, 3)],
-                  [cg[f"cg_db_{tone}"] for tone in (1, 2, 3)], "o", color=colour,
-                  label=f"{corner}, extracted")
+                  [cg[f"cg_db_{tone}"] for tone in (1, 2, 3)], "o", color=f"C{index}", label=f"{corner}, extracted")
     axes.axvspan(24.0, 24.25, color="0.9", zorder=0)
     return plot(axes, ("output frequency (GHz)", "conversion gain (dB)", "Conversion gain at 0 dBm input"),
                 "Lines: model. Points: transistors with doubler_core and replica_bias extracted, the cg bench's "
@@ -399,7 +397,7 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def introduction():
+def introduction(records):
     out = heading("rising-octave datasheet", "=")
     out += paragraph("rising-octave is a fully differential frequency doubler for the 24 GHz FMCW radar on "
                      "IHP SG13G2. It takes the chip's 12.0 to 12.125 GHz VCO and delivers the 24.0 to 24.25 GHz "
@@ -412,11 +410,7 @@ def introduction():
     out += ["::", "", *("    " + line for line in diagram.splitlines()), ""]
     out += heading("Pins", "-") + [*table(["Pin", "Direction", "Function"], PINS), ""]
     out += heading("Operating conditions", "-") + [*table(["Condition", "Range"], CONDITIONS), ""]
-    return out
-
-
-def corners_section(records):
-    out = heading("Corners", "-")
+    out += heading("Corners", "-")
     out += paragraph("The specification holds every row at these four corners unless it names fewer.")
     lines = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
               corner.get("res", "typ"), corner.get("cap", "typ")] for corner in records.corner_list]
@@ -563,27 +557,32 @@ MUTE_COLUMNS = [("Corner", "{corner}"), ("Drive (dBm)", lambda line: drive_text(
 
 
 def power_down_section(records):
-    lines = []
+    rows, cells, missed, off = records.rows, [], [], []
     for corner in records.corners:
-        line = {"corner": corner, "runs": set()}
+        line, runs = {}, set()
         for name in POWER_DOWN_ROWS:
             values, run = records.values(name, corner)
-            line[name] = worst(values, records.rows[name])
-            line["runs"].add(run.key)
+            line[name] = worst(values, rows[name])
+            runs.add(run.key)
+            if not meets(line[name], rows[name]):
+                missed.append(f"{name} at {corner}")
         settling, run = records.post("off_current", corner, ["off_settle_ns"], log="run.log")
         threshold, _ = records.post("en_input", corner, ["en_threshold_v"], log="run.log")
-        line.update(settling, **threshold)
-        line["runs"].add(run.key)
-        line["views"] = {records.views(bench, corner)[CORE] for bench in ("off_current", "wake_up", "en_input")}
-        lines.append(line)
+        views = {records.views(bench, corner)[CORE] for bench in ("off_current", "wake_up", "en_input")}
+        cells.append([corner, f"{line['off_current']:.2g}", f"{settling['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
+                      f"{line['gain_after_wake_up']:.2f}",
+                      f"{line['en_threshold']:.3f} ({threshold['en_threshold_v']:.3f} V)",
+                      f"{line['en_input_current']:.3g}", ", ".join(sorted(views)), ", ".join(sorted(runs | {run.key}))])
+        off.append(line["off_current"])
 
-    row = records.rows[HOT_ROW]
-    hot = []
+    row = rows[HOT_ROW]
     for corner in row.get("corners", records.corners):
         values, run = records.values(HOT_ROW, corner)
         settling, _ = records.post("off_current", corner, ["off_settle_ns"], log="run.log", at=row["at"])
-        hot.append({"place": place_text(corner, row), "value": worst(values, row), **settling, "run": run.key,
-                    "view": records.views("off_current", corner)[CORE]})
+        cells.append([place_text(corner, row), f"{worst(values, row):.2g}", f"{settling['off_settle_ns']:.0f}",
+                      *["not run"] * 4, records.views("off_current", corner)[CORE], run.key])
+        if not meets(worst(values, row), row):
+            missed.append(f"{HOT_ROW} at {place_text(corner, row)}")
 
     mute = []
     pins = records.rows[MUTE_ROW].get("at", {}).get("pin")
@@ -602,7 +601,6 @@ def power_down_section(records):
             mute.append({"corner": corner, "pin": pin, **found, "run": run.key,
                          "view": records.views("mute", corner)[CORE]})
 
-    rows = records.rows
     out = heading("Power-down", "-")
     out += paragraph("en is a CMOS-level input on vdd, high for operation and low for power-down. With en low, "
                      "the inverter MIP/MIN in replica_bias drives enb high. The PMOS switch MSI then opens the "
@@ -620,18 +618,9 @@ def power_down_section(records):
                      "is taken over the last 16 periods of the 40 ns record. The en threshold is the voltage at "
                      "the pin where enb crosses vdd/2, with en swept from vss to vdd through 1 kohm and the tone "
                      "off, and the input current is the largest DC current into en over that sweep.")
-    cells = [[line["corner"], f"{line['off_current']:.2g}", f"{line['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
-              f"{line['gain_after_wake_up']:.2f}", f"{line['en_threshold']:.3f} ({line['en_threshold_v']:.3f} V)",
-              f"{line['en_input_current']:.3g}", ", ".join(sorted(line["views"])), ", ".join(sorted(line["runs"]))]
-             for line in lines]
-    cells += [[line["place"], f"{line['value']:.2g}", f"{line['off_settle_ns']:.0f}", *["not run"] * 4, line["view"],
-               line["run"]] for line in hot]
     out += table(["Corner", "Off current (uA)", "Off settling (ns)", "Wake-up (ns)", "Gain after wake-up (dB)",
                   "en threshold (vdd)", "en input current (nA)", "Netlist", "Runs"], cells) + [""]
     limits = {name: limit_text(rows[name]) for name in [*POWER_DOWN_ROWS, HOT_ROW, MUTE_ROW]}
-    missed = [f"{name} at {line['corner']}" for line in lines for name in POWER_DOWN_ROWS
-              if not meets(line[name], rows[name])]
-    missed += [f"{HOT_ROW} at {line['place']}" for line in hot if not meets(line["value"], rows[HOT_ROW])]
     out += paragraph(f"The limits are {limits['off_current']} off current at every corner and at ff, 1.32 V and "
                      f"105 C, the corner of the most leakage ({HOT_ROW}), {limits['wake_up']} wake-up, "
                      f"{limits['gain_after_wake_up']} gain after wake-up, a threshold {limits['en_threshold']} "
@@ -643,7 +632,7 @@ def power_down_section(records):
     out += record.table_lines(None, MUTE_COLUMNS, mute) + [""]
     supply = [line["mute_supply_ua"] for line in mute]
     out += paragraph(f"With the tone on the supply draws {min(supply):.3g} to {max(supply):.3g} uA while en is low, "
-                     f"against at most {max(line['off_current'] for line in lines):.2g} uA with the tone off at the "
+                     f"against at most {max(off):.2g} uA with the tone off at the "
                      "four corners, so the off current holds only while the VCO is stopped.")
     row = rows[MUTE_ROW]
     failing = [line for line in mute if not meets(line["mute_dbm"], row)]
@@ -799,8 +788,7 @@ def render(records, command, integration):
              for corner, long in records.long.items()]
     out = [f".. Generated by {COMMAND} ({command}) with rising_octave/datasheet.py.", ".. Do not edit by hand. Runs:",
            *(f"..   {key} {text}" for key, text in runs), ""]
-    out += introduction()
-    out += corners_section(records)
+    out += introduction(records)
     out += specification_section(records, specification)
     out += core_section(records)
     out += integration
@@ -844,15 +832,13 @@ def main(argv=None):
         long_corners = [corner for corner in arguments.long_corners.split(",") if corner]
         records = Records(arguments.signoff, arguments.core, arguments.sim, arguments.model, long_corners,
                           output.parent, arguments.root)
-        for picture in (output.with_name(LAYOUT_PICTURE), output.with_name(FLOORPLAN_PICTURE),
-                        output.with_name(integration.MACRO_PICTURE)):
-            if not picture.is_file():
-                raise RecordError(f"{picture}: no such file")
+        for picture in (LAYOUT_PICTURE, FLOORPLAN_PICTURE, integration.MACRO_PICTURE):
+            if not output.with_name(picture).is_file():
+                raise RecordError(f"{output.with_name(picture)}: no such file")
         section = integration.integration_section(arguments.lef, arguments.macro, arguments.signoff, output.parent)
         files = {output: render(records, command, section).encode()}
-        files[output.with_name(PLOTS["frequency"])] = frequency_plot(records)
-        files[output.with_name(PLOTS["power"])] = power_plot(records)
-        files[output.with_name(PLOTS["rejection"])] = rejection_plot(records)
+        for name, draw in (("frequency", frequency_plot), ("power", power_plot), ("rejection", rejection_plot)):
+            files[output.with_name(PLOTS[name])] = draw(records)
     except RecordError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1

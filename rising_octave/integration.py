@@ -67,33 +67,14 @@ def placed(lef, rect):
 
 # SECTION
 
-def wiring_lines(macro, leaves):
-    """conversion_gain of the macro extracted alone beside the two extracted cells, by corner."""
-    gains = [{line["where"]: line["value"] for _, line in record.values_lines(folder)
-              if line["row"] == "conversion_gain"} for folder in (macro, leaves)]
-    if not gains[0] or set(gains[0]) != set(gains[1]):
-        raise RecordError(f"{macro} and {leaves} ran conversion_gain at different corners, or the macro at none")
-    return [[corner, f"{gains[1][corner]:.2f}", f"{gains[0][corner]:.2f}", f"{gains[0][corner] - gains[1][corner]:+.2f}"]
-            for corner in gains[0]]
-
-
-def coil_places(data):
-    """The record's lines by sweep and setting without the drive, over corners, drives and samples."""
-    places = {}
-    for line in data["lines"]:
-        setting = " ".join(word for word in line["point"].split() if not word.startswith("pin=")) or "nominal"
-        places.setdefault((line["sweep"], setting), []).append(line)
-    return places
-
-
-def held(places, name, scale=1.0):
+def held(lines, name, scale=1.0):
     """The lowest and highest setting of name at which every figure of every sweep holds."""
     found = {}
-    for (sweep, setting), lines in places.items():
-        for word in setting.split():
+    for line in lines:
+        for word in line["point"].split():
             if word.startswith(name + "="):
-                value = record.number(word.partition("=")[2], setting)
-                found[value] = found.get(value, True) and not any(line.get("missed") for line in lines)
+                value = record.number(word.partition("=")[2], line["point"])
+                found[value] = found.get(value, True) and not line.get("missed")
     good = [value * scale for value, holds in found.items() if holds]
     if not good:
         raise RecordError(f"coils: no setting of {name} holds")
@@ -102,7 +83,13 @@ def held(places, name, scale=1.0):
 
 def integration_section(lef_path, macro, leaves, folder):
     lef = read_lef(lef_path)
-    coils = record.load(Path(folder) / "coils.json", "coils")
+    coils = record.load(Path(folder) / "coils.json", "coils")["lines"]
+    # conversion_gain of the macro extracted alone beside the two extracted cells, by corner
+    gains = [{line["where"]: line["value"] for _, line in record.values_lines(run)
+              if line["row"] == "conversion_gain"} for run in (macro, leaves)]
+    if not gains[0] or set(gains[0]) != set(gains[1]):
+        raise RecordError(f"{macro} and {leaves} ran conversion_gain at different corners, or the macro at none")
+
     width, height = lef["size"]
     pins = []
     for name, rects in lef["pins"].items():
@@ -134,14 +121,16 @@ def integration_section(lef_path, macro, leaves, folder):
     out += paragraph("The cost of the joining wiring is the conversion gain of the macro extracted as one flat "
                      "cell (signoff/doubler_macro.toml) against that of the two cells extracted apart and joined "
                      f"in SPICE (signoff/doubler.toml), from the runs {macro} and {leaves}.")
-    out += table(["Corner", "Two cells (dB)", "Macro (dB)", "Difference (dB)"], wiring_lines(macro, leaves)) + [""]
+    out += table(["Corner", "Two cells (dB)", "Macro (dB)", "Difference (dB)"],
+                 [[corner, f"{gains[1][corner]:.2f}", f"{gains[0][corner]:.2f}",
+                   f"{gains[0][corner] - gains[1][corner]:+.2f}"] for corner in gains[0]]) + [""]
     out += paragraph("The coils are the chip's to draw. ``make coils`` moves each quantity alone from the nominal "
                      f"coils at the four corners, and its record {record.RECORDS['coils'].title} (doc/coils.rst) "
                      "gives every figure by sweep, setting and corner.")
-    places = coil_places(coils)
 
-    def figure(sweep, setting):
-        return min(line["value"] for line in places[sweep, setting] if line["figure"] == "fr_db")
+    def figure(sweep, point):
+        return min(line["value"] for line in coils
+                   if line["sweep"] == sweep and line["point"] == point and line["figure"] == "fr_db")
 
     mirror = [figure("tank_coupling_fr", f"tank_coupling={k}") for k in ("0.01", "0.015")]
     mirror_sample = min(figure("tank_coupling_mismatch", f"tank_coupling={k}") for k in ("-0.01", "0.01"))
@@ -149,10 +138,10 @@ def integration_section(lef_path, macro, leaves, folder):
     copies, copies_nominal = figure("copy_coupling_mismatch", copy), figure("copy_coupling_fr", copy)
     uncoupled = figure("nominal_fr", "nominal")
     henry = coil_values()
-    ranges = [("L1 and L2", held(places, "input_scale", henry["XL1"][0] * 1e9), "nH"),
-              ("L3", held(places, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
-              ("the coils' Q", held(places, "coil_q"), "")]
-    leads = [(name, held(places, f"{name}_lead", 1e12)[1]) for name in ("input", "tank", "output")]
+    ranges = [("L1 and L2", held(coils, "input_scale", henry["XL1"][0] * 1e9), "nH"),
+              ("L3", held(coils, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
+              ("the coils' Q", held(coils, "coil_q"), "")]
+    leads = [(name, held(coils, f"{name}_lead", 1e12)[1]) for name in ("input", "tank", "output")]
     out += paragraph("Every cg row and the rejection hold with "
                      + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
                                 + [f"up to {value:g} pH in each {name} lead" for name, value in leads])
