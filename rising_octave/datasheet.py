@@ -84,9 +84,9 @@ def place(name, corners, where, crossing=False):
 
 
 class Run:
-    """The figures and bench runs of one signoff run or signoff sim folder, with their settings."""
+    """The figures and bench runs of a signoff run of the configuration expected, or of a signoff sim folder."""
 
-    def __init__(self, folder, corners, key, crossing_rows=None, simulation=False):
+    def __init__(self, folder, corners, key, crossing_rows=None, expected=None):
         # rows whose own supply or temperature is a crossing of their corner, and their benches
         crossing_rows = crossing_rows or {}
         self.folder, self.key = Path(folder), key
@@ -99,7 +99,7 @@ class Run:
                 corner, settings = place(directory.name, corners, directory, bench.name in crossing_rows.values())
                 self.benches.setdefault((bench.name, corner), []).append((settings, directory))
 
-        if simulation:
+        if expected is None:
             benches = sorted({bench for bench, _ in self.benches})
             ran = [corner for corner in corners if any(key[1] == corner for key in self.benches)]
             self.report, self.label = None, f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(ran)}"
@@ -107,6 +107,8 @@ class Run:
         self.report = read_json(self.folder / "report.json")
         name, verdict, skipped = (field(self.report, key, self.folder / "report.json")
                                   for key in ("name", "verdict", "not_run"))
+        if name != expected:
+            raise RecordError(f"{self.folder}: a run of {name}, expected {expected}")
         self.label = f"signoff run signoff/{name}.toml, verdict {verdict}"
         if skipped:
             self.label += f", partial (not run: {', '.join(skipped)})"
@@ -121,13 +123,9 @@ class Records:
         self.corners = [corner["name"] for corner in self.corner_list]
         crossing_rows = {name: row["figure"].split(".")[0] for name, row in self.rows.items()
                          if CROSSING & set(row.get("at", {}))}
-        self.signoff = Run(signoff, self.corners, "R1", crossing_rows)
-        self.core = Run(core, self.corners, "R2")
-        self.sims = [Run(folder, self.corners, f"R{index}", crossing_rows, simulation=True)
-                     for index, folder in enumerate(sims, 3)]
-        for run, name in ((self.signoff, "doubler"), (self.core, CORE)):
-            if run.report["name"] != name:
-                raise RecordError(f"{run.folder}: a run of {run.report['name']}, expected {name}")
+        self.signoff = Run(signoff, self.corners, "R1", crossing_rows, "doubler")
+        self.core = Run(core, self.corners, "R2", expected=CORE)
+        self.sims = [Run(folder, self.corners, f"R{index}", crossing_rows) for index, folder in enumerate(sims, 3)]
 
         if not long_corners or not set(long_corners) <= set(self.corners):
             raise RecordError(f"long records at '{','.join(long_corners)}', which are not corners of the "
@@ -230,29 +228,23 @@ class ModelRecord:
 class LongRecords:
     def __init__(self, folder, corner, key):
         self.key = key
-        path = folder / "gain_vs_pin.json"
-        data = read_at(path, corner)
-        self.pin_dbm = numbers(data, "pin_dbm", path)
-        self.model_db = numbers(data, "model_db", path, len(self.pin_dbm))
-        self.transistor_pin_dbm = numbers(data, "transistor_pin_dbm", path, TRANSISTOR_POWERS)
-        self.transistor_db = numbers(data, "transistor_db", path, TRANSISTOR_POWERS)
-        self.power_run = transistor_run(data, path)
-
-        path = folder / "rejection.json"
-        data = read_at(path, corner)
-        self.rejection_model_db = numbers(data, "model_db", path, MODEL_SAMPLES)
-        self.rejection_transistor_db = numbers(data, "transistor_db", path, TRANSISTOR_SAMPLES)
-        self.seed = field(data, "seed", path)
+        power, rejection = folder / "gain_vs_pin.json", folder / "rejection.json"
+        data = {path: read_at(path, corner) for path in (power, rejection)}
+        self.pin_dbm = numbers(data[power], "pin_dbm", power)
+        self.model_db = numbers(data[power], "model_db", power, len(self.pin_dbm))
+        self.transistor_pin_dbm = numbers(data[power], "transistor_pin_dbm", power, TRANSISTOR_POWERS)
+        self.transistor_db = numbers(data[power], "transistor_db", power, TRANSISTOR_POWERS)
+        self.rejection_model_db = numbers(data[rejection], "model_db", rejection, MODEL_SAMPLES)
+        self.rejection_transistor_db = numbers(data[rejection], "transistor_db", rejection, TRANSISTOR_SAMPLES)
+        self.seed = field(data[rejection], "seed", rejection)
         if isinstance(self.seed, bool) or not isinstance(self.seed, int):
-            raise RecordError(f"{path}: seed {self.seed!r} is not a whole number")
-        self.rejection_run = transistor_run(data, path)
+            raise RecordError(f"{rejection}: seed {self.seed!r} is not a whole number")
 
-
-def transistor_run(data, path):
-    value = field(data, "transistor_run", path)
-    if not isinstance(value, str) or not value.strip():
-        raise RecordError(f"{path}: 'transistor_run' is not a run")
-    return value.strip()
+        runs = {path: field(data[path], "transistor_run", path) for path in data}
+        for path, run in runs.items():
+            if not isinstance(run, str) or not run.strip():
+                raise RecordError(f"{path}: 'transistor_run' is not a run")
+        self.power_run, self.rejection_run = (run.strip() for run in runs.values())
 
 
 # FIGURES
@@ -307,8 +299,7 @@ def plot(axes, labels, note, columns=1):
     return buffer.getvalue()
 
 
-def frequency_plot(records):
-    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
+def frequency_plot(records, axes):
     runs = set()
     for index, corner in enumerate(records.corners):
         model, model_run = records.model(corner)
@@ -324,8 +315,7 @@ def frequency_plot(records):
                 f"three tones. Runs {', '.join(sorted(runs))}. Shaded: the 24.0 to 24.25 GHz carrier.", columns=2)
 
 
-def power_plot(records):
-    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
+def power_plot(records, axes):
     for index, (corner, long) in enumerate(records.long.items()):
         axes.plot(long.pin_dbm, long.model_db, color=f"C{index}", label=f"{corner}, model")
         axes.plot(long.transistor_pin_dbm, long.transistor_db, "o", color=f"C{index}", label=f"{corner}, extracted")
@@ -335,8 +325,7 @@ def power_plot(records):
                                              for long in records.long.values()) + ".")
 
 
-def rejection_plot(records):
-    _, axes = pyplot.subplots(figsize=PLOT_SIZE)
+def rejection_plot(records, axes):
     for index, (corner, long) in enumerate(records.long.items()):
         axes.hist(long.rejection_model_db, bins=25, color=f"C{index}", alpha=0.5,
                   label=f"{corner}, model, {MODEL_SAMPLES} samples")
@@ -569,8 +558,8 @@ def power_down_section(records):
         settling, run = records.post("off_current", corner, ["off_settle_ns"], log="run.log")
         threshold, _ = records.post("en_input", corner, ["en_threshold_v"], log="run.log")
         views = {records.views(bench, corner)[CORE] for bench in ("off_current", "wake_up", "en_input")}
-        cells.append([corner, f"{line['off_current']:.2g}", f"{settling['off_settle_ns']:.0f}", f"{line['wake_up']:.1f}",
-                      f"{line['gain_after_wake_up']:.2f}",
+        cells.append([corner, f"{line['off_current']:.2g}", f"{settling['off_settle_ns']:.0f}",
+                      f"{line['wake_up']:.1f}", f"{line['gain_after_wake_up']:.2f}",
                       f"{line['en_threshold']:.3f} ({threshold['en_threshold_v']:.3f} V)",
                       f"{line['en_input_current']:.3g}", ", ".join(sorted(views)), ", ".join(sorted(runs | {run.key}))])
         off.append(line["off_current"])
@@ -838,7 +827,8 @@ def main(argv=None):
         section = integration.integration_section(arguments.lef, arguments.macro, arguments.signoff, output.parent)
         files = {output: render(records, command, section).encode()}
         for name, draw in (("frequency", frequency_plot), ("power", power_plot), ("rejection", rejection_plot)):
-            files[output.with_name(PLOTS[name])] = draw(records)
+            _, axes = pyplot.subplots(figsize=PLOT_SIZE)
+            files[output.with_name(PLOTS[name])] = draw(records, axes)
     except RecordError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
