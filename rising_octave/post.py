@@ -61,8 +61,7 @@ class Record:
 
     def __init__(self, path, tone=None):
         self.path = path
-        plots = rawfile.read(path)
-        self.plot = next((plot for plot in plots if "time" in plot.vectors), plots[0])
+        self.plot = rawfile.read(path)[0]
         self.time = self.vector("time")
         self.tone = self.constant(TONE) if tone is None else tone
 
@@ -70,10 +69,7 @@ class Record:
         return rawfile.vector([self.plot], name)
 
     def constant(self, name):
-        values = self.vector(name)
-        if len(values) == 0:
-            raise rawfile.RawFileError(f"{self.path}: vector '{name}' is empty")
-        return float(values[0])
+        return float(self.vector(name)[0])
 
     def phasors(self, signal):
         return harmonics(self.time, signal, self.tone, PERIODS, count=HARMONICS)
@@ -109,29 +105,20 @@ def output_diff(record):
     return record.phasors(record.vector("v(outp)") - record.vector("v(outn)"))
 
 
-def ramp_end(time, supply):
-    """First time at which the supply is within RAMP_TOLERANCE of its last value."""
-    final = float(supply[-1])
-    if not final > 0:
-        raise ValueError(f"supply ends at {final:.4g} V, so it never ramped up")
-    return float(time[np.argmax(supply >= final * (1 - RAMP_TOLERANCE))])
-
-
-def settling_time(time, signal, tone, start, periods=PERIODS):
+def settling_time(time, signal, tone, start):
     """Seconds from start until the 2f amplitude stays within SETTLE_DB of its last value.
 
-    Each amplitude is a coherent window of periods input periods, stamped with the time
+    Each amplitude is a coherent window of PERIODS input periods, stamped with the time
     at which the window ends. The windows step by one period back from the end of the
     record, so the last one is the window that the gain is taken from.
     """
     period = 1 / tone
-    width = periods * period
-    count = int(np.floor((time[-1] - start - width) / period + 1e-6)) + 1
+    count = int(np.floor((time[-1] - start - PERIODS * period) / period + 1e-6)) + 1
     if count < 1:
         raise ValueError(f"record ends {(time[-1] - start) * 1e9:.3g} ns after the supply ramp, "
-                         f"shorter than one window of {periods} periods")
+                         f"shorter than one window of {PERIODS} periods")
     stops = time[-1] - period * np.arange(count)[::-1]
-    amplitudes = np.array([abs(harmonics(time, signal, tone, periods, stop=stop, count=HARMONICS)[2])
+    amplitudes = np.array([abs(harmonics(time, signal, tone, PERIODS, stop=stop, count=HARMONICS)[2])
                            for stop in stops])
     final = amplitudes[-1]
     if not final > 0:
@@ -153,29 +140,23 @@ def settling_time(time, signal, tone, start, periods=PERIODS):
 
 # benches
 
-def gain_after_ramp(record, ramp):
-    """The 2f gain at the end of the record, and the ns the 2f amplitude took to settle after the ramp."""
+def ramp_bench(record, ramp, settled):
+    """The 2f gain at the end of the record, and the ns the 2f amplitude took to settle after the ramp.
+
+    The ramp ends at the first time point within RAMP_TOLERANCE of the ramped vector's last value.
+    """
     diff = record.vector("v(outp)") - record.vector("v(outn)")
-    start = ramp_end(record.time, record.vector(ramp))
-    return (conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
-            settling_time(record.time, diff, record.tone, start) * 1e9)
+    ramped = record.vector(ramp)
+    final = float(ramped[-1])
+    if not final > 0:
+        raise ValueError(f"supply ends at {final:.4g} V, so it never ramped up")
+    start = float(record.time[np.argmax(ramped >= final * (1 - RAMP_TOLERANCE))])
+    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
+            settled: settling_time(record.time, diff, record.tone, start) * 1e9}
 
 
-def function_bench(records):
-    (record,) = records
-    gain, settle = gain_after_ramp(record, SUPPLY_V)
-    return {"cg_db": gain, "settle_ns": settle}
-
-
-def wake_up_bench(records):
-    (record,) = records
-    gain, wake = gain_after_ramp(record, ENABLE)
-    return {"cg_db": gain, "wake_ns": wake}
-
-
-def mute_bench(records):
+def mute_bench(record):
     """2f power into each 50 ohm load and the current drawn, with en low and the tone on."""
-    (record,) = records
     ports = {port: power_dbm(record.phasors(record.vector(f"v({port})"))[2], PORT_OHMS)
              for port in ("outp", "outn")}
     supply = record.average(-record.vector(SUPPLY_I))
@@ -226,7 +207,7 @@ def cg_files(folder):
     return ["cg_1.raw", "cg_2.raw", "cg_3.raw"]
 
 
-def cg_pin_figures(records):
+def cg_pin_figures(*records):
     """The cg figures that need the doubler's pins alone, as a flat extraction of the macro keeps them."""
     gains, imbalances, ratios = {}, {}, {}
     for record in records:
@@ -248,12 +229,11 @@ def cg_pin_figures(records):
             **{f"cg_db_{number}": gain for number, gain in gains.items()}}
 
 
-def cg_bench(records):
-    return {**cg_pin_figures(records), **device_voltages(centre(records))}
+def cg_bench(*records):
+    return {**cg_pin_figures(*records), **device_voltages(centre(records))}
 
 
-def fr_bench(records):
-    (record,) = records
+def fr_bench(record):
     diff = output_diff(record)
     ports = {port: record.phasors(record.vector(f"v({port})")) for port in ("outp", "outn")}
     rejections = {port: rejection_db(phasors[2], phasors[1]) for port, phasors in ports.items()}
@@ -263,7 +243,7 @@ def fr_bench(records):
             "fr_port_min_db": worst(rejections, "rejection")[1]}
 
 
-def rl_bench(records):
+def rl_bench(*records):
     losses, impedances = {}, {}
     for number, record in enumerate(records, 1):
         inp, inn = record.vector("v(inp)"), record.vector("v(inn)")
@@ -279,9 +259,8 @@ def rl_bench(records):
             "zin_im_ohm": float(middle.imag)}
 
 
-def noise_bench(records):
+def noise_bench(record):
     """Additive phase-noise floor, L = Sv / A^2, for white noise of one-sided density Sv on a carrier of peak A."""
-    (record,) = records
     carrier = abs(output_diff(record)[2])
     plots = rawfile.read(str(Path(record.path).with_name("noise_density.raw")))
     density = rawfile.vector(plots, "onoise_spectrum")
@@ -291,8 +270,8 @@ def noise_bench(records):
 
 
 BENCHES = {
-    "function": (["function.raw"], function_bench, CENTRE_HZ),
-    "wake_up": (["wake_up.raw"], wake_up_bench, CENTRE_HZ),
+    "function": (["function.raw"], lambda record: ramp_bench(record, SUPPLY_V, "settle_ns"), CENTRE_HZ),
+    "wake_up": (["wake_up.raw"], lambda record: ramp_bench(record, ENABLE, "wake_ns"), CENTRE_HZ),
     "mute": (["mute.raw"], mute_bench, None),
     "cg": (cg_files, cg_bench, None),
     "cg_macro": (cg_files, cg_pin_figures, None),
@@ -308,14 +287,9 @@ def figures(bench, folder):
 
 
 def measured(folder, files, measure, read):
-    records = []
-    for name in files:
-        path = Path(folder) / name
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: no such file")
-        records.append(read(str(path)))
+    records = [read(str(Path(folder) / name)) for name in files]
     with np.errstate(all="ignore"):
-        results = measure(records)
+        results = measure(*records)
     for name, value in results.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} is {value}")
@@ -325,14 +299,13 @@ def measured(folder, files, measure, read):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
-    arguments = parser.parse_args(argv)
-    return report(f"post {arguments.bench}", lambda: figures(arguments.bench, arguments.folder), ".4f")
+    bench = parser.parse_args(argv).bench
+    return report(f"post {bench}", lambda folder: figures(bench, folder), ".4f")
 
 
 def report(label, measure, digits):
     try:
-        results = measure()
+        results = measure(os.environ.get("SIGNOFF_DIR") or ".")
     except (OSError, ValueError) as error:
         # Only figure lines may hold " = "; a quoted header line must not pass for one.
         message = str(error).replace(" = ", "=")

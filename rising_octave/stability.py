@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -107,11 +105,7 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
 class Ring(post.Record):
     def __init__(self, path):
         super().__init__(str(path), tone=0.0)
-        names = (TANK_P, TANK_N, OUTPUT_P, OUTPUT_N)
-        signals = {name: self.vector(name) for name in names}
-        for name, values in signals.items():
-            if len(values) != len(self.time):
-                raise StabilityError(f"{self.path}: {name} has {len(values)} points, time has {len(self.time)}")
+        signals = {name: self.vector(name) for name in (TANK_P, TANK_N, OUTPUT_P, OUTPUT_N)}
         self.load_ohms = self.constant(LOAD)
         self.kick = self.constant(KICK)
         if not self.load_ohms > 0:
@@ -143,23 +137,18 @@ class Ring(post.Record):
         return [self.window(stop - WINDOW_S, stop) for stop in stops]
 
 
-def small_run(windows):
-    """Index of the first of the windows below SMALL_VPP that run to the end of the record."""
-    first = len(windows)
-    while first > 0 and windows[first - 1].tank < SMALL_VPP:
-        first -= 1
-    return first
-
-
 def judge(ring):
     kick = ring.kick_vpp()
     if kick < KICK_MIN_VPP:
         raise StabilityError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
                              f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
 
+    # the run of windows below SMALL_VPP up to the end of the record
     windows = ring.windows()
     last = len(windows) - 1
-    first = small_run(windows)
+    first = len(windows)
+    while first > 0 and windows[first - 1].tank < SMALL_VPP:
+        first -= 1
     above = [index for index in range(first, len(windows)) if windows[index].tank > FLOOR_VPP]
     if len(above) >= 2:
         late_index = above[-1]
@@ -218,15 +207,8 @@ def judge(ring):
     }
 
 
-def figures(folder):
-    return post.measured(folder, [RAW_FILE], lambda rings: judge(*rings), Ring)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.stability")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
-    arguments = parser.parse_args(argv)
-    return post.report("stability", lambda: figures(arguments.folder), ".6g")
+def main():
+    return post.report("stability", lambda folder: post.measured(folder, [RAW_FILE], judge, Ring), ".6g")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -15,7 +16,7 @@ CENTRE = 12.06e9
 TONES = [11.5e9, 12.06e9, 12.6e9]
 
 
-def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False, band=None):
+def write_record(path, tone, phasors, pin=None, fin=True, band=None):
     """Transient of cosines on an uneven grid; phasors maps a vector to its a0, a1, a2 ..."""
     period = 1 / tone
     steps = period / 80 * np.random.default_rng(7).uniform(0.5, 1.5, 80 * 20)
@@ -27,16 +28,17 @@ def write_record(path, tone, phasors, pin=None, fin=True, fin_full_length=False,
         vectors[name] = amplitudes[0].real + sum(abs(a) * np.cos(2 * np.pi * k * tone * time + np.angle(a))
                                                  for k, a in enumerate(amplitudes) if k > 0)
     if fin:
-        vectors["v(fmark)"] = np.full(len(time), tone) if fin_full_length else np.array([tone])
+        vectors["v(fmark)"] = np.full(len(time), tone)
     if pin is not None:
-        vectors["v(pmark)"] = np.array([pin])
+        vectors["v(pmark)"] = np.full(len(time), pin)
     if band is not None:
-        vectors["v(bmark)"] = np.array([band])
+        vectors["v(bmark)"] = np.full(len(time), band)
     rawfile.write(path, [Plot("synthetic bench", "Transient Analysis", "real", vectors)])
 
 
 def run(bench, folder, capsys):
-    status = post.main([bench, "--folder", str(folder)])
+    with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(folder)}):
+        status = post.main([bench])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
     return status, {name: float(value) for name, value in figures.items()}, captured
@@ -199,7 +201,7 @@ def write_cg(folder, worst_last=True, swap=False, band=1, core_nets=CORE_NETS):
         gate = 0.4 if tone == CENTRE else 0.3
         phasors = {**outputs(outp, outn, swap), **SUPPLY, **core_nets,
                    "v(xdut.xp)": [0.9, gate * 1j], "v(xdut.xn)": [0.9, -gate * 1j]}
-        write_record(folder / f"cg_{number}.raw", tone, phasors, pin, fin_full_length=number == 2, band=band)
+        write_record(folder / f"cg_{number}.raw", tone, phasors, pin, band=band)
 
 
 @pytest.mark.parametrize("worst_last", [True, False])
@@ -256,7 +258,7 @@ def test_cg_signed_ratio_follows_the_larger_output(tmp_path, capsys, swap):
     # centre tone alone, 0.30 V against 0.20 V: 3.5218 dB, negative with the ports swapped
     phasors = {**outputs(0.30, 0.20, swap), **SUPPLY, **CORE_NETS,
                "v(xdut.xp)": [0.9, 0.4j], "v(xdut.xn)": [0.9, -0.4j]}
-    write_record(tmp_path / "cg_2.raw", CENTRE, phasors, 0.0, fin_full_length=True, band=0)
+    write_record(tmp_path / "cg_2.raw", CENTRE, phasors, 0.0, band=0)
 
     status, figures, _ = run("cg", tmp_path, capsys)
 
@@ -416,9 +418,9 @@ def test_command_line_reads_signoff_dir(tmp_path):
 
 
 def test_command_line_fails_on_empty_folder(tmp_path):
-    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT)}
 
-    result = subprocess.run([sys.executable, "-m", "rising_octave.post", "rl", "--folder", str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "rising_octave.post", "rl"],
                             cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
 
     assert result.returncode == 1

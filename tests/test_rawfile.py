@@ -17,8 +17,7 @@ def transient_plot(points=200):
     vectors = {"time": time,
                "v(outp)": 0.2 + 0.5 * np.cos(2 * np.pi * 5e9 * time),
                "v(outn)": 0.2 - 0.5 * np.cos(2 * np.pi * 5e9 * time + 0.3),
-               "i(vsrc)": -1e-3 * np.sin(2 * np.pi * 5e9 * time),
-               "fin": np.array([5e9])}
+               "i(vsrc)": -1e-3 * np.sin(2 * np.pi * 5e9 * time)}
     return Plot("synthetic", "Transient Analysis", "real", vectors)
 
 
@@ -41,7 +40,7 @@ def test_round_trip_keeps_plots_and_values(tmp_path):
 
     assert [plot.name for plot in plots] == ["Transient Analysis", "AC Analysis"]
     assert [plot.flags for plot in plots] == ["real", "complex"]
-    assert plots[0].variables == ["time", "v(outp)", "v(outn)", "i(vsrc)", "fin"]
+    assert list(plots[0].vectors) == ["time", "v(outp)", "v(outn)", "i(vsrc)"]
     assert plots[0].title == "synthetic"
     for name, values in transient_plot().vectors.items():
         assert plots[0].vectors[name].dtype == np.float64
@@ -75,15 +74,14 @@ def test_ngspice_case_binary_two_plots(made):
     tran, ac = rawfile.read(made / "rc_lowpass.raw")
 
     assert (tran.name, ac.name) == ("Transient Analysis", "AC Analysis")
-    assert tran.vectors["fin"].tolist() == [100e6]
     assert tran.vectors["time"][0] == 0 and tran.vectors["time"][-1] == pytest.approx(20e-9)
     frequency = ac.vectors["frequency"].real
     low_pass = 1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-12)
     np.testing.assert_allclose(ac.vectors["v(out)"], low_pass, rtol=1e-9)
 
 
-def test_ngspice_case_ascii_unpadded_is_refused(made):
-    with pytest.raises(RawFileError, match="rc_lowpass_ascii.raw: plot 1: header line 14: cannot read 'Values:'"):
+def test_ngspice_case_scalar_is_refused(made):
+    with pytest.raises(RawFileError, match="rc_lowpass_ascii.raw: plot 1: header line 13: cannot read variable 4"):
         rawfile.read(made / "rc_lowpass_ascii.raw")
 
 
@@ -144,7 +142,9 @@ def test_truncated_ngspice_case_raises(tmp_path, made):
     (b"No. Points: 200", b"No. Points: many", "no. points"),
     (b"Flags: real", b"Flags: double", "flags"),
     (b"Flags: real", b"Flags: real complex", "flags"),
-    (b"No. Variables: 5\n", b"", "no. variables"),
+    (b"No. Points: 200", b"No. Points: 0", "no. points is 0"),
+    (b"No. Variables: 4\n", b"", "no. variables"),
+    (b"\t3\ti(vsrc)\tcurrent", b"\t3\ti(vsrc)\tcurrent dims=1", "variable 3"),
     (b"Plotname: Transient Analysis\n", b"", "plotname"),
     (b"Variables:", b"Variabels:", "header line"),
     (b"\t1\tv(outp)", b"\t7\tv(outp)", "variable 1"),
@@ -168,12 +168,12 @@ def test_ascii_file_raises(tmp_path):
         rawfile.read(path)
 
 
-@pytest.mark.parametrize("content, message", [(b"", "empty file"), (b"\n \n", "no plots")])
-def test_empty_file_raises(tmp_path, content, message):
+@pytest.mark.parametrize("content", [b"", b"\n \n"])
+def test_empty_file_raises(tmp_path, content):
     path = tmp_path / "nothing.raw"
     path.write_bytes(content)
 
-    with pytest.raises(RawFileError, match=f"nothing.raw: {message}"):
+    with pytest.raises(RawFileError, match="nothing.raw: no plots"):
         rawfile.read(path)
 
 

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -48,7 +50,8 @@ def decaying(start_vpp, db_per_ns):
 
 
 def run(folder, capsys):
-    status = stability.main(["--folder", str(folder)])
+    with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(folder)}):
+        status = stability.main()
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
     return status, {name: float(value) for name, value in figures.items()}, captured
@@ -236,7 +239,7 @@ def test_dc_and_slow_drift_are_removed(tmp_path, capsys):
 # failures
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert_failed(*run(tmp_path, capsys), r"stability\.raw: no such file")
+    assert_failed(*run(tmp_path, capsys), r"No such file.*stability\.raw")
 
 
 def test_truncated_file_fails(tmp_path, capsys):

@@ -10,7 +10,7 @@ c1 out 0 1p
 set num_threads=1
 tran 0.5n 20n
 let fin = 100e6
-write rc_lowpass.raw v(in) v(out) i(vsrc) fin
+write rc_lowpass.raw v(in) v(out) i(vsrc)
 set appendwrite
 ac lin 5 10meg 1g
 write rc_lowpass.raw v(in) v(out)
