@@ -167,6 +167,11 @@ class GateGain:
             raise ValueError(f"gate swing reaches {np.max(np.abs(offsets)):.3f} V, beyond the sweep")
         return [interp(offsets, self.offset, self._column(table, frequency)) for table in (self.gain_n, self.gain_p)]
 
+    def gains(self, pin_dbm, frequency, large_signal):
+        if large_signal:
+            return self.large_signal(source_amplitude(pin_dbm), frequency)
+        return self.small_signal(frequency)
+
     def small_signal(self, frequency):
         gain_n, gain_p = self.at_offset(np.zeros(1), frequency)
         return complex(gain_n[0]), complex(gain_p[0])
@@ -204,27 +209,18 @@ class Doubler:
     gate: GateGain
     large_signal: bool = True
 
-    def gate_gains(self, pin_dbm, input_hz):
-        if self.large_signal:
-            return self.gate.large_signal(source_amplitude(pin_dbm), input_hz)
-        return self.gate.small_signal(input_hz)
-
-    def output(self, order, pin_dbm=0.0, input_hz=CENTRE_IN_HZ, imbalance=0.0, skew=0.0):
+    def output(self, order, pin_dbm=0.0, input_hz=CENTRE_IN_HZ):
         """Load voltages (outp, outn) at order times the input.
-
-        imbalance and skew are the source's own, on top of what the core's gates show.
 
         The PMOS gates follow the NMOS gates of the same input, so the PMOS pair sees the
         drive half a period later and both pairs peak together at 2f.
         """
         source = source_amplitude(pin_dbm)
-        gain_n, gain_p = self.gate_gains(pin_dbm, input_hz)
-        currents = []
-        for pair, gain, balance, phase in ((self.nmos, gain_n, self.gate.balance_n, 0.0),
-                                           (self.pmos, gain_p, self.gate.balance_p, np.pi)):
-            currents.append(pair.harmonic(order, source * abs(gain), np.angle(gain) + phase,
-                                          abs(balance) * (1 + imbalance) - 1, np.angle(balance) + skew))
-        current_n, current_p = currents
+        gain_n, gain_p = self.gate.gains(pin_dbm, input_hz, self.large_signal)
+        current_n, current_p = (pair.harmonic(order, source * abs(gain), np.angle(gain) + phase,
+                                              abs(balance) - 1, np.angle(balance))
+                                for pair, gain, balance, phase in ((self.nmos, gain_n, self.gate.balance_n, 0.0),
+                                                                   (self.pmos, gain_p, self.gate.balance_p, np.pi)))
         if order == 1:
             amplitude = source * abs(gain_n) if self.large_signal else 0.0
             feed_p, feed_n = self.gate.feedthrough(amplitude, input_hz)
@@ -232,17 +228,17 @@ class Doubler:
         return self.tank.outputs(order * input_hz, current_p, current_n)
 
     def conversion_gain_db(self, pin_dbm=0.0, input_hz=CENTRE_IN_HZ):
+        """Power of the differential 2f peak in the 100 ohm load, over the available input power."""
         outp, outn = self.output(2, pin_dbm, input_hz)
-        return power_dbm(outp - outn) - pin_dbm
+        return float(10 * np.log10(abs(outp - outn) ** 2 / (2 * LOAD_OHMS) / 1e-3)) - pin_dbm
 
-    def imbalance_db(self, pin_dbm=0.0, input_hz=CENTRE_IN_HZ):
-        outp, outn = self.output(2, pin_dbm, input_hz)
+    def imbalance_db(self, pin_dbm=0.0):
+        outp, outn = self.output(2, pin_dbm)
         return float(abs(20 * np.log10(abs(outp) / abs(outn))))
 
-    def rejection_db(self, pin_dbm=0.0, imbalance=0.0, skew=0.0):
+    def rejection_db(self, pin_dbm=0.0):
         """2f over f at the differential output."""
-        outputs = [self.output(order, pin_dbm, imbalance=imbalance, skew=skew) for order in (1, 2)]
-        unwanted, wanted = (outp - outn for outp, outn in outputs)
+        unwanted, wanted = (outp - outn for outp, outn in (self.output(order, pin_dbm) for order in (1, 2)))
         return float(20 * np.log10(abs(wanted) / abs(unwanted)))
 
     def noise_floor_dbchz(self, pin_dbm=0.0, temperature_k=300.0):
@@ -252,22 +248,16 @@ class Doubler:
         noise current of 4 k T |G|, which counts the negative resistance as a resistor of
         the same size; channel noise above that is left out.
         """
-        frequency = 2 * CENTRE_IN_HZ
         outp, outn = self.output(2, pin_dbm)
         tank = self.tank
-        sources = {(1, 0): abs(1 / tank.rds_p), (0, 1): abs(1 / tank.rds_n), (1, -1): abs(1 / tank.rn),
-                   (1, -1, "coil"): 1 / tank.coil.parallel_ohms}
+        # each source as the current into dp and out of dn
+        sources = [(1, 0, abs(1 / tank.rds_p)), (0, -1, abs(1 / tank.rds_n)), (1, 1, abs(1 / tank.rn)),
+                   (1, 1, 1 / tank.coil.parallel_ohms)]
         density = 0.0
-        for key, conductance in sources.items():
-            injection = np.array(key[:2], dtype=complex)
-            voltages = np.linalg.solve(tank.admittance(frequency), injection)
-            out = voltages * tank.load_admittance(frequency) * LOAD_OHMS / 2
-            density += 4 * BOLTZMANN * temperature_k * conductance * abs(out[0] - out[1]) ** 2
+        for into_dp, out_of_dn, conductance in sources:
+            noise_p, noise_n = tank.outputs(2 * CENTRE_IN_HZ, into_dp, out_of_dn)
+            density += 4 * BOLTZMANN * temperature_k * conductance * abs(noise_p - noise_n) ** 2
         return float(10 * np.log10(density / abs(outp - outn) ** 2))
-
-
-def power_dbm(differential_peak):
-    return float(10 * np.log10(abs(differential_peak) ** 2 / (2 * LOAD_OHMS) / 1e-3))
 
 
 # DRIVEN PARAMETERS
@@ -286,11 +276,8 @@ class Sweep:
         if voltages.min() < self.voltage[0] - 1e-9 or voltages.max() > self.voltage[-1] + 1e-9:
             raise ValueError(f"drive visits {voltages.min():.3f} to {voltages.max():.3f} V, outside "
                              f"the sweep's {self.voltage[0]:.3f} to {self.voltage[-1]:.3f} V")
-        result = np.empty((len(voltages), 2, 2), dtype=complex)
-        for row in range(2):
-            for column in range(2):
-                result[:, row, column] = interp(voltages, self.voltage, self.admittance[:, row, column])
-        return result
+        entries = self.admittance.reshape(len(self.voltage), 4)
+        return np.stack([interp(voltages, self.voltage, entries[:, index]) for index in range(4)], 1).reshape(-1, 2, 2)
 
     def average(self, centre, amplitude):
         """Time average over a sinusoidal swing: (1/2 pi) integral of Y(centre + amplitude cos theta)."""
@@ -366,10 +353,7 @@ class Characterisation:
     def pairs(self, pin_dbm, input_hz=CENTRE_IN_HZ, large_signal=True):
         """Square-law pairs fitted over the gate voltages that the drive visits."""
         source = source_amplitude(pin_dbm)
-        if large_signal:
-            gain_n, gain_p = self.gate.large_signal(source, input_hz)
-        else:
-            gain_n, gain_p = self.gate.small_signal(input_hz)
+        gain_n, gain_p = self.gate.gains(pin_dbm, input_hz, large_signal)
         amplitude_n, amplitude_p = source * abs(gain_n), source * abs(gain_p)
 
         # A small drive still fits over a few swept points, where the curvature is what counts.
@@ -380,11 +364,6 @@ class Characterisation:
                                    self.bias_p + width_p, (self.supply, -1.0))
         return (Pair(bias=self.bias_n, k=k_n, vt=vt_n), Pair(bias=self.supply - self.bias_p, k=k_p, vt=vt_p),
                 amplitude_n, amplitude_p)
-
-    def idle_doubler(self, pin_dbm=0.0):
-        """Small-signal gate gain and the idle admittances, for comparison with the driven model."""
-        pair_n, pair_p, _, _ = self.pairs(pin_dbm, large_signal=False)
-        return self.doubler(self.idle, pair_n, pair_p, large_signal=False)
 
     def driven(self, pin_dbm=0.0, input_hz=CENTRE_IN_HZ, iterations=40):
         """The doubler with its admittances averaged over the drive, and the output swing found by iteration."""
@@ -435,17 +414,13 @@ class Device:
         return coefficients["vt"] / np.sqrt(area), float(k)
 
 
-def with_mismatch(doubler, nmos, pmos, generator):
-    """The doubler with one random draw of vt and k for each of the four input devices."""
-    pairs = []
-    for pair, device in ((doubler.nmos, nmos), (doubler.pmos, pmos)):
-        sigma_vt, sigma_k = device.sigmas()
-        pairs.append(replace(pair, vt_mismatch=tuple(generator.normal(0, sigma_vt, 2)),
-                             k_mismatch=tuple(generator.normal(0, sigma_k, 2))))
-    return replace(doubler, nmos=pairs[0], pmos=pairs[1])
-
-
-def rejection_samples(doubler, nmos, pmos, count=200, seed=1, pin_dbm=0.0):
+def rejection_samples(doubler, nmos, pmos, count, seed):
+    """Rejection of count doublers, each with one random draw of vt and k for the four input devices."""
     generator = np.random.default_rng(seed)
-    return np.array([with_mismatch(doubler, nmos, pmos, generator).rejection_db(pin_dbm)
-                     for _ in range(count)])
+    sigmas = [(pair, *device.sigmas()) for pair, device in ((doubler.nmos, nmos), (doubler.pmos, pmos))]
+    samples = []
+    for _ in range(count):
+        pairs = [replace(pair, vt_mismatch=tuple(generator.normal(0, sigma_vt, 2)),
+                         k_mismatch=tuple(generator.normal(0, sigma_k, 2))) for pair, sigma_vt, sigma_k in sigmas]
+        samples.append(replace(doubler, nmos=pairs[0], pmos=pairs[1]).rejection_db())
+    return np.array(samples)

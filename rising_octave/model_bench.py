@@ -314,7 +314,10 @@ def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
 
 def figures(characterisation, currents, transistor, pin_dbm=0.0):
     doubler, swing = characterisation.driven(pin_dbm)
-    idle = characterisation.idle_doubler(pin_dbm)
+    swing_n, swing_p = characterisation.pairs(pin_dbm)[2:]
+    # the small-signal gate gain and the idle admittances, for comparison with the driven model
+    idle_pairs = characterisation.pairs(pin_dbm, large_signal=False)[:2]
+    idle = characterisation.doubler(characterisation.idle, *idle_pairs, large_signal=False)
     tank = doubler.tank
     model_db = doubler.conversion_gain_db(pin_dbm)
     frequencies = np.linspace(2 * INPUT_HZ[0], 2 * INPUT_HZ[-1], 61)
@@ -327,9 +330,8 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "cp_ff": tank.cp * 1e15, "cn_ff": tank.cn * 1e15, "cpn_ff": tank.cpn * 1e15,
         "rn_ohm": idle.tank.rn, "rn_driven_ohm": tank.rn, "rp_ohm": tank.coil.parallel_ohms,
         "rl_ohm": 100.0, "c_block_ff": tank.c_block * 1e15,
-        "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
+        "gate_swing_n_v": swing_n, "gate_swing_p_v": swing_p, "output_swing_v": swing,
     }
-    parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(pin_dbm)[2:]
     return {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
