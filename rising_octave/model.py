@@ -150,10 +150,10 @@ class GateGain:
     frequency: np.ndarray
     gain_n: np.ndarray
     gain_p: np.ndarray
-    balance_n: complex = 1.0
-    balance_p: complex = 1.0
-    feed_p: np.ndarray = None
-    feed_n: np.ndarray = None
+    balance_n: complex
+    balance_p: complex
+    feed_p: np.ndarray
+    feed_n: np.ndarray
 
     def _column(self, table, frequency):
         if not self.frequency[0] - 1 <= frequency <= self.frequency[-1] + 1:
@@ -178,8 +178,6 @@ class GateGain:
 
     def feedthrough(self, amplitude, frequency):
         """(into dp, into dn) per volt of source, weighted over a gate swing of amplitude."""
-        if self.feed_p is None or self.feed_n is None:
-            return 0j, 0j
         offsets = amplitude * np.cos(THETA)
         feed_p, feed_n = (complex(np.mean(interp(offsets, self.offset, self._column(table, frequency))
                                           * DESCRIBING_WEIGHT)) for table in (self.feed_p, self.feed_n))

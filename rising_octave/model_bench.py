@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import os
@@ -188,13 +187,6 @@ def scalar(plots, name):
     return values[0]
 
 
-def idle_results(folder):
-    operating = rawfile.read(Path(folder) / "idle_op.raw")
-    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.xmacro.vbn)", "vbp": "v(xdut.xmacro.vbp)",
-            "vtail": "v(xdut.xmacro.vtail)", "supply": "v(vdd)"}
-    return {key: float(scalar(operating, name).real) for key, name in nets.items()}
-
-
 def held_results(folder, drains):
     plots = rawfile.read(Path(folder) / "held.raw")
     points = held_points(drains)
@@ -202,23 +194,19 @@ def held_results(folder, drains):
     expected = sum(sizes[analysis] for point in points for analysis in analyses(point[0]))
     if len(plots) != expected:
         raise BenchError(f"held.raw has {len(plots)} analyses, {expected} expected")
-    results, blocks, position = {}, [], 0
+    results, position = {}, 0
     for point in points:
-        result = results.setdefault(point[0], {})
+        results[point[0]] = result = {}
         for analysis in analyses(point[0]):
             taken = plots[position: position + sizes[analysis]]
             position += sizes[analysis]
             if analysis == "op":
                 result["current"] = (float(scalar(taken, "i(vhp)").real), float(scalar(taken, "i(vhn)").real))
             elif analysis == "drains":
-                admittance = np.empty((2, 2), dtype=complex)
-                loads = []
-                for column, plot in enumerate(taken):
-                    admittance[0, column] = -scalar([plot], "i(vhp)")
-                    admittance[1, column] = -scalar([plot], "i(vhn)")
-                    loads.append(scalar([plot], "v(outp)" if column == 0 else "v(outn)"))
-                blocks.extend(1 / (2j * np.pi * OUTPUT_HZ * (50.0 / transfer - 50.0)) for transfer in loads)
-                result["admittance"] = admittance - np.diag(np.array(loads) / 50.0)
+                # one column for each driven drain, less the 50 ohm load behind its block
+                admittance = -np.array([[scalar([plot], f"i({source})") for plot in taken] for source in ("vhp", "vhn")])
+                result["loads"] = [scalar([plot], port) for plot, port in zip(taken, ("v(outp)", "v(outn)"))]
+                result["admittance"] = admittance - np.diag(np.array(result["loads"]) / 50.0)
             else:
                 if len(rawfile.vector(taken, "frequency")) != len(INPUT_HZ):
                     raise BenchError(f"held.raw: gate gain of point {point[0]} has the wrong frequencies")
@@ -226,14 +214,17 @@ def held_results(folder, drains):
                                        for number in (1, 2, 3, 4))
                 result["feed"] = tuple(rawfile.vector(taken, f"i({source})").astype(complex)
                                        for source in ("vhp", "vhn"))
-    c_block = float(np.mean([block.real for block in blocks[:2]]))
-    return results, c_block
+    blocks = [1 / (2j * np.pi * OUTPUT_HZ * (50.0 / transfer - 50.0)) for transfer in results["idle"]["loads"]]
+    return results, float(np.mean([block.real for block in blocks]))
 
 
 def measure(folder, header, netlist):
     simulate(folder, "idle", deck("model_idle.sp", header, netlist, top_level=top_level()),
              ["idle_op.raw"])
-    idle = idle_results(folder)
+    operating = rawfile.read(Path(folder) / "idle_op.raw")
+    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.xmacro.vbn)", "vbp": "v(xdut.xmacro.vbp)",
+            "vtail": "v(xdut.xmacro.vtail)", "supply": "v(vdd)"}
+    idle = {key: float(scalar(operating, name).real) for key, name in nets.items()}
     drains = (idle["dp"], idle["dn"])
     simulate(folder, "held", held_deck(header, netlist, drains, idle["vtail"]), ["held.raw"])
     held, c_block = held_results(folder, drains)
@@ -373,34 +364,27 @@ def report(record):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.model_bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
-    parser.add_argument("--pin", type=float, default=float(os.environ.get("SIGNOFF_PIN") or 0.0))
-    arguments = parser.parse_args(argv)
-
+def main():
+    paths = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
     try:
-        for name in ("folder", "header", "netlist"):
-            value = getattr(arguments, name)
+        for name, value in paths.items():
             if not value or not Path(value).exists():
-                raise BenchError(f"no {name}: set SIGNOFF_{name.upper() if name != 'folder' else 'DIR'}")
-        folder = Path(arguments.folder)
-        header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
+                raise BenchError(f"no {name.lower()}: set SIGNOFF_{name}")
+        folder = Path(paths["DIR"])
+        header, netlist = Path(paths["HEADER"]).resolve(), Path(paths["NETLIST"]).resolve()
+        pin = float(os.environ.get("SIGNOFF_PIN") or 0.0)
         spiceinit(folder)
         characterisation, currents = measure(folder, header, netlist)
         save(characterisation, folder / "characterisation.npz")
-        deck = transient_deck(header, netlist, arguments.pin)
+        deck = transient_deck(header, netlist, pin)
         simulate(folder, "transient", deck, ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
         transistor = post.figures("cg", folder)
         with np.errstate(all="raise"):
-            record = figures(characterisation, currents, transistor, arguments.pin)
+            record = figures(characterisation, currents, transistor, pin)
         netlist_kind = cell_views(netlist).get("doubler_core")
         if netlist_kind is None:
             raise BenchError(f"{netlist}: no doubler_core")
-        record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
+        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "netlist": netlist_kind, **record}
         lines = report(record)
     except (OSError, ValueError, FloatingPointError, BenchError, RecordError, subprocess.TimeoutExpired) as error:
         message = str(error).replace(" = ", "=")

@@ -84,8 +84,6 @@ class Record:
         start = stop - PERIODS / self.tone
         keep = np.concatenate(([True], np.diff(self.time) != 0))
         time, signal = self.time[keep], np.asarray(signal)[keep]
-        if time[0] > start:
-            raise ValueError(f"{self.path}: record starts after the {PERIODS}-period window")
         first = max(np.searchsorted(time, start, side="right") - 1, 0)
         grid = np.linspace(start, stop, PERIODS * PEAK_POINTS_PER_PERIOD + 1)
         return float(np.max(np.abs(CubicSpline(time[first:], signal[first:])(grid))))

@@ -184,12 +184,11 @@ def judge(ring):
     else:
         residual = min(late.tank * 10 ** (min(-decay * distance_ns, 300) / 20), SMALL_VPP)
 
-    reference = late if late.tank > FLOOR_VPP else None
-    if reference is None:
-        output, power = FLOOR_VPP, FLOOR_VPP**2 / (16 * ring.load_ohms)
+    if late.tank > FLOOR_VPP:
+        gain = residual / late.tank
+        output, power = late.output * gain, late.power * gain**2
     else:
-        gain = residual / reference.tank
-        output, power = reference.output * gain, reference.power * gain**2
+        output, power = FLOOR_VPP, FLOOR_VPP**2 / (16 * ring.load_ohms)
 
     return {
         "residual_mvpp": 1e3 * output,

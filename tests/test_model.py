@@ -14,7 +14,7 @@ def lossless(inductance):
 def flat_gate(gain):
     frequency = np.array([10e9, 14e9])
     table = np.full((2, 2), gain, dtype=complex)
-    return GateGain(np.array([-1.0, 1.0]), frequency, table, table)
+    return GateGain(np.array([-1.0, 1.0]), frequency, table, table, 1.0, 1.0, 0 * table, 0 * table)
 
 
 def peak(frequencies, values):

@@ -139,7 +139,7 @@ def test_input_devices_are_m1_and_m3():
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main([]) == 1
+    assert model_bench.main() == 1
     assert "model bench" in capsys.readouterr().err
 
 
