@@ -68,12 +68,15 @@ def deck(name, header, netlist, **fields):
 
 
 def held_points(drains):
+    """Name, gate steps, tail, drains and analyses of each point: currents and admittance on the
+    gate sweeps, gate gain on the joint one."""
     dp, dn = drains
-    points = [("idle", 0.0, 0.0, 0.0, dp, dn), ("tail_off", 0.0, 0.0, None, dp, dn)]
-    points += [(f"n{index}", step, 0.0, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"p{index}", 0.0, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"g{index}", step, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"d{index}", 0.0, 0.0, 0.0, dp + step / 2, dn - step / 2)
+    both = ["op", "drains"]
+    points = [("idle", 0.0, 0.0, 0.0, dp, dn, both), ("tail_off", 0.0, 0.0, None, dp, dn, ["op"])]
+    points += [(f"n{index}", step, 0.0, 0.0, dp, dn, both) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"p{index}", 0.0, step, 0.0, dp, dn, both) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"g{index}", step, step, 0.0, dp, dn, ["gate"]) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"d{index}", 0.0, 0.0, 0.0, dp + step / 2, dn - step / 2, ["drains"])
                for index, step in enumerate(OUTPUT_STEPS)]
     return points
 
@@ -92,17 +95,6 @@ ANALYSES = {
 }
 
 
-def analyses(name):
-    """What each held point runs: currents and admittance on the gate sweeps, gate gain on the joint one."""
-    if name == "tail_off":
-        return ["op"]
-    if name.startswith("g"):
-        return ["gate"]
-    if name.startswith("d"):
-        return ["drains"]
-    return ["op", "drains"]
-
-
 # The core with dp and dn held by sources, biased from the replica through offset sources.
 # The sources' DC currents give the pair currents, and two .ac runs at 2f, one driving dp
 # and one dn, give the core's 2 x 2 admittance. The points that move both pairs' gates
@@ -110,20 +102,19 @@ def analyses(name):
 # because the gates load the drains through Cgd.
 def held_deck(header, netlist, drains, tail_voltage):
     points = []
-    for name, step_n, step_p, tail, dp, dn in held_points(drains):
+    for name, step_n, step_p, tail, dp, dn, analyses in held_points(drains):
         points += [f"* {name}",
                    f"alter @vgn[dc] = {step_n:.6g}", f"alter @vgp[dc] = {step_p:.6g}",
                    f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
                    f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
-        points += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
+        points += [line for analysis in analyses for line in ANALYSES[analysis]]
     (l1, f1), (l2, f2) = coils()["XL1"], coils()["XL2"]
     return deck("model_held.sp", header, netlist, coil=ROOT / "circuits" / "coil.spice", l1=l1, f1=f1, l2=l2,
                 f2=f2, dp=drains[0], dn=drains[1], points="\n".join(points))
 
 
 def transient_deck(header, netlist, pin_dbm):
-    text = (BENCHES / "cg.sp").read_text()
-    title, rest = text.split("\n", 1)
+    title, rest = (BENCHES / "cg.sp").read_text().split("\n", 1)
     include = ".include ../circuits/doubler.spice"
     if include not in rest:
         raise BenchError(f"benches/cg.sp no longer includes the top level as '{include}'")
@@ -191,20 +182,20 @@ def held_results(folder, drains):
     plots = rawfile.read(Path(folder) / "held.raw")
     points = held_points(drains)
     sizes = {"op": 1, "drains": 2, "gate": 1}
-    expected = sum(sizes[analysis] for point in points for analysis in analyses(point[0]))
+    expected = sum(sizes[analysis] for point in points for analysis in point[-1])
     if len(plots) != expected:
         raise BenchError(f"held.raw has {len(plots)} analyses, {expected} expected")
     results, position = {}, 0
     for point in points:
         results[point[0]] = result = {}
-        for analysis in analyses(point[0]):
+        for analysis in point[-1]:
             taken = plots[position: position + sizes[analysis]]
             position += sizes[analysis]
             if analysis == "op":
                 result["current"] = (float(scalar(taken, "i(vhp)").real), float(scalar(taken, "i(vhn)").real))
             elif analysis == "drains":
                 # one column for each driven drain, less the 50 ohm load behind its block
-                admittance = -np.array([[scalar([plot], f"i({source})") for plot in taken] for source in ("vhp", "vhn")])
+                admittance = -np.array([[scalar([plot], f"i({name})") for plot in taken] for name in ("vhp", "vhn")])
                 result["loads"] = [scalar([plot], port) for plot, port in zip(taken, ("v(outp)", "v(outn)"))]
                 result["admittance"] = admittance - np.diag(np.array(result["loads"]) / 50.0)
             else:

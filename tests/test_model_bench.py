@@ -21,8 +21,8 @@ def load_transfer(column):
 def held_plots(drains=DRAINS, drop=None):
     """held.raw as the deck writes it: per point, the analyses in order."""
     plots = []
-    for name, *_ in model_bench.held_points(drains):
-        for analysis in model_bench.analyses(name):
+    for name, *_, analyses in model_bench.held_points(drains):
+        for analysis in analyses:
             if analysis == "op":
                 vectors = {"i(vhp)": np.array([1e-3]), "i(vhn)": np.array([-2e-3 - len(name) * 1e-5])}
                 plots.append(Plot("held", "Operating Point", "real", vectors))
@@ -84,7 +84,7 @@ def test_held_points_cover_both_gate_sweeps_and_the_output_sweep():
     points = model_bench.held_points(DRAINS)
     names = [point[0] for point in points]
     assert len(names) == len(set(names))
-    assert points[0] == ("idle", 0.0, 0.0, 0.0, *DRAINS)
+    assert points[0] == ("idle", 0.0, 0.0, 0.0, *DRAINS, ["op", "drains"])
     differential = [point[4] - point[5] for point in points if point[0].startswith("d")]
     np.testing.assert_allclose(differential, model_bench.OUTPUT_STEPS, atol=1e-12)
 
