@@ -4,7 +4,6 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
 CENTRE_IN_HZ = 12.06e9
 PHASES = 512
@@ -18,12 +17,6 @@ DESCRIBING_WEIGHT = 2 * np.sin(THETA) ** 2  # (1/pi) integral of f(A cos) 2 sin^
 def source_amplitude(pin_dbm):
     """Open-circuit peak of each 50 ohm source, for pin_dbm available from the 100 ohm pair."""
     return float(np.sqrt(8 * LOAD_OHMS * 1e-3 * 10 ** (pin_dbm / 10)) / 2)
-
-
-def harmonic(samples, order):
-    """Complex peak amplitude of cos(order theta) in samples taken on a uniform theta grid."""
-    theta = 2 * np.pi * np.arange(len(samples)) / len(samples)
-    return 2 * np.mean(samples * np.exp(-1j * order * theta))
 
 
 def interp(x, points, values):
@@ -81,7 +74,8 @@ class Pair:
 
     def harmonic(self, order, amplitude, phase=0.0, imbalance=0.0, skew=0.0):
         """Complex peak current at order times the input, for a drive of phase radians."""
-        return harmonic(self.current(amplitude, imbalance, skew), order) * np.exp(1j * order * phase)
+        samples = self.current(amplitude, imbalance, skew)
+        return 2 * np.mean(samples * np.exp(-1j * order * THETA)) * np.exp(1j * order * phase)
 
 
 @dataclass(frozen=True)
@@ -120,13 +114,9 @@ class Tank:
         return drains * self.load_admittance(frequency) * LOAD_OHMS / 2
 
     @property
-    def r0(self):
-        """RDS || RP || RL across the tank, with RDS the two nodes' resistances in series."""
-        return 1 / (1 / (self.rds_p + self.rds_n) + 1 / self.coil.parallel_ohms + 1 / LOAD_OHMS)
-
-    @property
     def margin(self):
-        return abs(self.rn) / self.r0
+        """abs(RN) over RDS || RP || RL, with RDS the two nodes' resistances in series."""
+        return abs(self.rn) / (1 / (1 / (self.rds_p + self.rds_n) + 1 / self.coil.parallel_ohms + 1 / LOAD_OHMS))
 
     @property
     def margin_unloaded(self):

@@ -157,13 +157,9 @@ def mute_bench(record):
     """2f power into each 50 ohm load and the current drawn, with en low and the tone on."""
     ports = {port: power_dbm(record.phasors(record.vector(f"v({port})"))[2], PORT_OHMS)
              for port in ("outp", "outn")}
-    supply = record.average(-record.vector(SUPPLY_I))
-    reference = record.average(record.vector(REFERENCE_I))
-    return {"mute_outp_dbm": ports["outp"],
-            "mute_outn_dbm": ports["outn"],
-            "mute_dbm": max(ports.values()),
-            "mute_supply_ua": 1e6 * supply,
-            "mute_iref_ua": 1e6 * reference}
+    return {"mute_outp_dbm": ports["outp"], "mute_outn_dbm": ports["outn"], "mute_dbm": max(ports.values()),
+            "mute_supply_ua": 1e6 * record.average(-record.vector(SUPPLY_I)),
+            "mute_iref_ua": 1e6 * record.average(record.vector(REFERENCE_I))}
 
 
 def supply_figures(record):

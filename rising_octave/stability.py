@@ -34,10 +34,6 @@ SMALL_VPP = 50e-3
 FLOOR_VPP = 1e-9
 
 
-class StabilityError(ValueError):
-    pass
-
-
 @dataclass
 class Window:
     start: float
@@ -109,38 +105,34 @@ class Ring(post.Record):
         self.load_ohms = self.constant(LOAD)
         self.kick = self.constant(KICK)
         if not self.load_ohms > 0:
-            raise StabilityError(f"{self.path}: load of {self.load_ohms:g} ohm")
+            raise ValueError(f"{self.path}: load of {self.load_ohms:g} ohm")
         if len(self.time) < 2 or self.time[-1] < self.kick + SETTLE_S + (SPACING + 1) * WINDOW_S:
-            raise StabilityError(f"{self.path}: record ends at {self.time[-1] * 1e9:.3g} ns, shorter than "
+            raise ValueError(f"{self.path}: record ends at {self.time[-1] * 1e9:.3g} ns, shorter than "
                                  f"the kick at {self.kick * 1e9:.3g} ns, {SETTLE_S * 1e9:g} ns of settling "
                                  f"and {SPACING + 1} windows of {WINDOW_S * 1e9:g} ns")
         self.tank = signals[TANK_P] - signals[TANK_N]
         keep = np.concatenate(([True], np.diff(self.time) > 0))
         self.splines = {name: CubicSpline(self.time[keep], values[keep]) for name, values in signals.items()}
 
-    def window(self, start, stop):
-        grid = np.arange(start, stop, GRID_S)
-        parts = {name: detrended(grid, spline(grid)) for name, spline in self.splines.items()}
-        tank = parts[TANK_P] - parts[TANK_N]
-        output = parts[OUTPUT_P] - parts[OUTPUT_N]
-        power = (mean_square(parts[OUTPUT_P]) + mean_square(parts[OUTPUT_N])) / self.load_ohms
-        return Window(start, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S))
-
-    def kick_vpp(self):
-        during = (self.time >= self.kick) & (self.time <= self.kick + KICK_WINDOW_S)
-        return float(np.ptp(self.tank[during])) if np.any(during) else 0.0
-
     def windows(self):
         """Back to back up to the end of the record, none before the kick has settled."""
         count = int(math.floor((self.time[-1] - self.kick - SETTLE_S) / WINDOW_S + 1e-9))
-        stops = self.time[-1] - WINDOW_S * np.arange(count)[::-1]
-        return [self.window(stop - WINDOW_S, stop) for stop in stops]
+        windows = []
+        for stop in self.time[-1] - WINDOW_S * np.arange(count)[::-1]:
+            grid = np.arange(stop - WINDOW_S, stop, GRID_S)
+            parts = {name: detrended(grid, spline(grid)) for name, spline in self.splines.items()}
+            tank = parts[TANK_P] - parts[TANK_N]
+            output = parts[OUTPUT_P] - parts[OUTPUT_N]
+            power = (mean_square(parts[OUTPUT_P]) + mean_square(parts[OUTPUT_N])) / self.load_ohms
+            windows.append(Window(stop - WINDOW_S, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S)))
+        return windows
 
 
 def judge(ring):
-    kick = ring.kick_vpp()
+    during = (ring.time >= ring.kick) & (ring.time <= ring.kick + KICK_WINDOW_S)
+    kick = float(np.ptp(ring.tank[during])) if np.any(during) else 0.0
     if kick < KICK_MIN_VPP:
-        raise StabilityError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
+        raise ValueError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
                              f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
 
     # the run of windows below SMALL_VPP up to the end of the record
