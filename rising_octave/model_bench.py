@@ -164,8 +164,7 @@ def simulate(folder, name, deck, writes=()):
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
                             timeout=RUN_TIMEOUT_S, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    errors = failures(text)
+    errors = failures(log.read_text(errors="replace") if log.is_file() else "")
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"ngspice run '{name}' failed: {detail} (see {log})")
@@ -342,16 +341,14 @@ PRINTED = ["cg_error_db", "cg_model_minus_transistor_db", "cg_model_db", "cg_mod
 
 def report(record):
     lines = [f"{name} = {record[name]:.4f}" for name in PRINTED]
-    scale = {"kn_a_per_v2": ("kn_ma_per_v2", 1e3), "kp_a_per_v2": ("kp_ma_per_v2", 1e3)}
-    for key, value in record["parameters"].items():
-        name, factor = scale.get(key, (key, 1.0))
-        lines.append(f"{name} = {value * factor:.4f}")
+    # kn and kp in mA/V^2
+    lines += [f"{key.replace('_a_per', '_ma_per')} = {value * (1e3 if '_a_per' in key else 1.0):.4f}"
+              for key, value in record["parameters"].items()]
     lines += [f"rn_margin_{key} = {value:.4f}" for key, value in record["margin"].items()]
     lines += [f"{key}_ma = {value:.4f}" for key, value in record["currents_ma"].items()]
-    for line in lines:
-        value = float(line.rsplit("=", 1)[1])
-        if not math.isfinite(value):
-            raise BenchError(f"figure is not finite: {line}")
+    not_finite = [line for line in lines if not math.isfinite(float(line.rsplit("=", 1)[1]))]
+    if not_finite:
+        raise BenchError(f"figure is not finite: {not_finite[0]}")
     return lines
 
 

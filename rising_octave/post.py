@@ -231,10 +231,8 @@ def fr_bench(record):
     diff = output_diff(record)
     ports = {port: record.phasors(record.vector(f"v({port})")) for port in ("outp", "outn")}
     rejections = {port: rejection_db(phasors[2], phasors[1]) for port, phasors in ports.items()}
-    return {"fr_db": rejection_db(diff[2], diff[1]),
-            "fr_outp_db": rejections["outp"],
-            "fr_outn_db": rejections["outn"],
-            "fr_port_min_db": worst(rejections, "rejection")[1]}
+    return {"fr_db": rejection_db(diff[2], diff[1]), "fr_outp_db": rejections["outp"],
+            "fr_outn_db": rejections["outn"], "fr_port_min_db": worst(rejections, "rejection")[1]}
 
 
 def rl_bench(*records):

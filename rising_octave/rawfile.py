@@ -46,9 +46,8 @@ def vector(plots, name):
     for plot in plots:
         if key in plot.vectors:
             return plot.vectors[key]
-    path = plots[0].path if plots else "raw file"
     names = sorted({variable for plot in plots for variable in plot.vectors})
-    raise RawFileError(f"{path}: no vector '{name}' (has {', '.join(names)})")
+    raise RawFileError(f"{plots[0].path}: no vector '{name}' (has {', '.join(names)})")
 
 
 def write(path, plots):
@@ -73,25 +72,6 @@ def write(path, plots):
 # ascii and unpadded forms and a vector with dims= are refused.
 def _read_plot(data, position, path, number):
     where = f"{path}: plot {number}"
-    header, names, position = _read_header(data, position, where)
-    flags = header["flags"].lower()
-    if flags not in ("real", "complex"):
-        raise RawFileError(f"{where}: cannot read flags {_quote(header['flags'])}")
-
-    points = _header_int(header, "no. points", where)
-    width = 16 if flags == "complex" else 8
-    needed = width * points * len(names)
-    available = len(data) - position
-    if available < needed:
-        raise RawFileError(f"{where}: truncated: header promises {points} points "
-                           f"({needed} data bytes), file holds {available}")
-    table = np.frombuffer(data, "<c16" if width == 16 else "<f8", points * len(names), position)
-    table = table.reshape(points, len(names))
-    vectors = {name: table[:, slot].copy() for slot, name in enumerate(names)}
-    return Plot(header["title"], header["plotname"], flags, vectors, path), position + needed
-
-
-def _read_header(data, position, where):
     header, names = {}, []
     line_number = 1
     while True:
@@ -120,7 +100,22 @@ def _read_header(data, position, where):
         raise RawFileError(f"{where}: header lacks {', '.join(missing)}")
     if len(set(names)) != len(names):
         raise RawFileError(f"{where}: repeated variable name")
-    return header, names, position
+    flags = header["flags"].lower()
+    if flags not in ("real", "complex"):
+        raise RawFileError(f"{where}: cannot read flags {_quote(header['flags'])}")
+
+    # data
+    points = _header_int(header, "no. points", where)
+    width = 16 if flags == "complex" else 8
+    needed = width * points * len(names)
+    available = len(data) - position
+    if available < needed:
+        raise RawFileError(f"{where}: truncated: header promises {points} points "
+                           f"({needed} data bytes), file holds {available}")
+    table = np.frombuffer(data, "<c16" if width == 16 else "<f8", points * len(names), position)
+    table = table.reshape(points, len(names))
+    vectors = {name: table[:, slot].copy() for slot, name in enumerate(names)}
+    return Plot(header["title"], header["plotname"], flags, vectors, path), position + needed
 
 
 def _line(data, position, where):
