@@ -103,25 +103,36 @@ def output_diff(record):
     return record.phasors(record.vector("v(outp)") - record.vector("v(outn)"))
 
 
-def settling_time(time, signal, tone, start):
-    """Seconds from start until the 2f amplitude stays within SETTLE_DB of its last value.
+# benches
 
-    Each amplitude is a coherent window of PERIODS input periods, stamped with the time
+def ramp_bench(record, ramp, name):
+    """The 2f gain at the end of the record, and the ns from the end of the ramp until the 2f
+    amplitude stays within SETTLE_DB of its last value.
+
+    The ramp ends at the first time point within RAMP_TOLERANCE of the ramped vector's last
+    value. Each amplitude is a coherent window of PERIODS input periods, stamped with the time
     at which the window ends. The windows step by one period back from the end of the
     record, so the last one is the window that the gain is taken from.
     """
-    period = 1 / tone
+    time, diff = record.time, record.vector("v(outp)") - record.vector("v(outn)")
+    ramped = record.vector(ramp)
+    final = float(ramped[-1])
+    if not final > 0:
+        raise ValueError(f"supply ends at {final:.4g} V, so it never ramped up")
+    start = float(time[np.argmax(ramped >= final * (1 - RAMP_TOLERANCE))])
+    gain = conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS)
+
+    period = 1 / record.tone
     count = int(np.floor((time[-1] - start - PERIODS * period) / period + 1e-6)) + 1
     if count < 1:
         raise ValueError(f"record ends {(time[-1] - start) * 1e9:.3g} ns after the supply ramp, "
                          f"shorter than one window of {PERIODS} periods")
     stops = time[-1] - period * np.arange(count)[::-1]
-    amplitudes = np.array([abs(harmonics(time, signal, tone, PERIODS, stop=stop, count=HARMONICS)[2])
+    amplitudes = np.array([abs(harmonics(time, diff, record.tone, PERIODS, stop=stop, count=HARMONICS)[2])
                            for stop in stops])
-    final = amplitudes[-1]
-    if not final > 0:
+    if not amplitudes[-1] > 0:
         raise ValueError("no 2f amplitude at the end of the record")
-    levels = 20 * np.log10(amplitudes / final)
+    levels = 20 * np.log10(amplitudes / amplitudes[-1])
 
     outside = np.flatnonzero(np.abs(levels) > SETTLE_DB)
     settled = stops[outside[-1] + 1] if len(outside) else stops[0]
@@ -133,24 +144,7 @@ def settling_time(time, signal, tone, start):
     if drift > DRIFT_DB:
         raise ValueError(f"2f amplitude still drifts by {drift:.3g} dB over the last "
                          f"{HOLD_S * 1e9:.3g} ns")
-    return float(settled - start)
-
-
-# benches
-
-def ramp_bench(record, ramp, settled):
-    """The 2f gain at the end of the record, and the ns the 2f amplitude took to settle after the ramp.
-
-    The ramp ends at the first time point within RAMP_TOLERANCE of the ramped vector's last value.
-    """
-    diff = record.vector("v(outp)") - record.vector("v(outn)")
-    ramped = record.vector(ramp)
-    final = float(ramped[-1])
-    if not final > 0:
-        raise ValueError(f"supply ends at {final:.4g} V, so it never ramped up")
-    start = float(record.time[np.argmax(ramped >= final * (1 - RAMP_TOLERANCE))])
-    return {"cg_db": conversion_gain_db(record.phasors(diff)[2], FUNCTION_PIN_DBM, LOAD_OHMS),
-            settled: settling_time(record.time, diff, record.tone, start) * 1e9}
+    return {"cg_db": gain, name: float(settled - start) * 1e9}
 
 
 def mute_bench(record):
@@ -245,17 +239,14 @@ def rl_bench(*records):
         losses[number] = return_loss_db(voltage, current, DIFF_Z0_OHMS)
         impedances[number] = voltage / current
     middle = impedances[tone_number(centre(records))]
-    return {"rl_db": worst(losses, "return_loss")[1],
-            **{f"rl_db_{number}": loss for number, loss in losses.items()},
-            "zin_re_ohm": float(middle.real),
-            "zin_im_ohm": float(middle.imag)}
+    return {"rl_db": worst(losses, "return_loss")[1], **{f"rl_db_{number}": loss for number, loss in losses.items()},
+            "zin_re_ohm": float(middle.real), "zin_im_ohm": float(middle.imag)}
 
 
 def noise_bench(record):
     """Additive phase-noise floor, L = Sv / A^2, for white noise of one-sided density Sv on a carrier of peak A."""
     carrier = abs(output_diff(record)[2])
-    plots = rawfile.read(str(Path(record.path).with_name("noise_density.raw")))
-    density = rawfile.vector(plots, "onoise_spectrum")
+    density = rawfile.vector(rawfile.read(Path(record.path).with_name("noise_density.raw")), "onoise_spectrum")
     if len(density) != 1:
         raise rawfile.RawFileError(f"{record.path}: expected one noise point, found {len(density)}")
     return {"pn_floor_dbchz": 10 * math.log10(float(abs(density[0])) ** 2 / carrier**2)}
