@@ -265,7 +265,8 @@ class Sweep:
             raise ValueError(f"drive visits {voltages.min():.3f} to {voltages.max():.3f} V, outside "
                              f"the sweep's {self.voltage[0]:.3f} to {self.voltage[-1]:.3f} V")
         entries = self.admittance.reshape(len(self.voltage), 4)
-        return np.stack([interp(voltages, self.voltage, entries[:, index]) for index in range(4)], 1).reshape(-1, 2, 2)
+        columns = [interp(voltages, self.voltage, entries[:, index]) for index in range(4)]
+        return np.stack(columns, axis=1).reshape(-1, 2, 2)
 
     def average(self, centre, amplitude):
         """Time average over a sinusoidal swing: (1/2 pi) integral of Y(centre + amplitude cos theta)."""

@@ -108,8 +108,8 @@ class Ring(post.Record):
             raise ValueError(f"{self.path}: load of {self.load_ohms:g} ohm")
         if len(self.time) < 2 or self.time[-1] < self.kick + SETTLE_S + (SPACING + 1) * WINDOW_S:
             raise ValueError(f"{self.path}: record ends at {self.time[-1] * 1e9:.3g} ns, shorter than "
-                                 f"the kick at {self.kick * 1e9:.3g} ns, {SETTLE_S * 1e9:g} ns of settling "
-                                 f"and {SPACING + 1} windows of {WINDOW_S * 1e9:g} ns")
+                             f"the kick at {self.kick * 1e9:.3g} ns, {SETTLE_S * 1e9:g} ns of settling "
+                             f"and {SPACING + 1} windows of {WINDOW_S * 1e9:g} ns")
         self.tank = signals[TANK_P] - signals[TANK_N]
         keep = np.concatenate(([True], np.diff(self.time) > 0))
         self.splines = {name: CubicSpline(self.time[keep], values[keep]) for name, values in signals.items()}
@@ -133,7 +133,7 @@ def judge(ring):
     kick = float(np.ptp(ring.tank[during])) if np.any(during) else 0.0
     if kick < KICK_MIN_VPP:
         raise ValueError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
-                             f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
+                         f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
 
     # the run of windows below SMALL_VPP up to the end of the record
     windows = ring.windows()
