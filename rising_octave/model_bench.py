@@ -18,7 +18,6 @@ TOP = ROOT / "circuits" / "doubler.spice"
 MACRO = ROOT / "circuits" / "doubler_macro.spice"
 BENCHES = ROOT / "benches"
 CPU_TIME = f"shell sh {BENCHES / 'cpu_time.sh'}"
-KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 OUTPUT_HZ = 2 * CENTRE_IN_HZ
@@ -133,7 +132,7 @@ def spiceinit(folder):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the kit's device models cannot be loaded")
-    osdi = Path(root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    osdi = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     missing = [name for name in OSDI if not (osdi / name).is_file()]
     if missing:
         raise BenchError(f"{osdi}: missing {', '.join(missing)}")
@@ -145,15 +144,10 @@ def failures(text):
     """Lines of an ngspice log that void its run. A singular matrix at the operating point
     that gmin or source stepping then solves is a start-up aid, not a failure."""
     lines = text.splitlines()
-    found = []
-    for index, line in enumerate(lines):
-        if not re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE):
-            continue
-        if re.search(r"singular matrix", line, re.IGNORECASE) and any(
-                re.search(r"stepping completed", later, re.IGNORECASE) for later in lines[index + 1:index + 6]):
-            continue
-        found.append(line)
-    return found
+    solved = {index for index, line in enumerate(lines) if re.search(r"singular matrix", line, re.IGNORECASE)
+              and any(re.search(r"stepping completed", later, re.IGNORECASE) for later in lines[index + 1:index + 6])}
+    return [line for index, line in enumerate(lines) if index not in solved
+            and re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)]
 
 
 def simulate(folder, name, deck, writes=()):
