@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import os
@@ -19,7 +18,6 @@ TOP = ROOT / "circuits" / "doubler.spice"
 MACRO = ROOT / "circuits" / "doubler_macro.spice"
 BENCHES = ROOT / "benches"
 CPU_TIME = f"shell sh {BENCHES / 'cpu_time.sh'}"
-KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 OUTPUT_HZ = 2 * CENTRE_IN_HZ
@@ -69,12 +67,15 @@ def deck(name, header, netlist, **fields):
 
 
 def held_points(drains):
+    """Name, gate steps, tail, drains and analyses of each point: currents and admittance on the
+    gate sweeps, gate gain on the joint one."""
     dp, dn = drains
-    points = [("idle", 0.0, 0.0, 0.0, dp, dn), ("tail_off", 0.0, 0.0, None, dp, dn)]
-    points += [(f"n{index}", step, 0.0, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"p{index}", 0.0, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"g{index}", step, step, 0.0, dp, dn) for index, step in enumerate(GATE_STEPS)]
-    points += [(f"d{index}", 0.0, 0.0, 0.0, dp + step / 2, dn - step / 2)
+    both = ["op", "drains"]
+    points = [("idle", 0.0, 0.0, 0.0, dp, dn, both), ("tail_off", 0.0, 0.0, None, dp, dn, ["op"])]
+    points += [(f"n{index}", step, 0.0, 0.0, dp, dn, both) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"p{index}", 0.0, step, 0.0, dp, dn, both) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"g{index}", step, step, 0.0, dp, dn, ["gate"]) for index, step in enumerate(GATE_STEPS)]
+    points += [(f"d{index}", 0.0, 0.0, 0.0, dp + step / 2, dn - step / 2, ["drains"])
                for index, step in enumerate(OUTPUT_STEPS)]
     return points
 
@@ -93,17 +94,6 @@ ANALYSES = {
 }
 
 
-def analyses(name):
-    """What each held point runs: currents and admittance on the gate sweeps, gate gain on the joint one."""
-    if name == "tail_off":
-        return ["op"]
-    if name.startswith("g"):
-        return ["gate"]
-    if name.startswith("d"):
-        return ["drains"]
-    return ["op", "drains"]
-
-
 # The core with dp and dn held by sources, biased from the replica through offset sources.
 # The sources' DC currents give the pair currents, and two .ac runs at 2f, one driving dp
 # and one dn, give the core's 2 x 2 admittance. The points that move both pairs' gates
@@ -111,20 +101,19 @@ def analyses(name):
 # because the gates load the drains through Cgd.
 def held_deck(header, netlist, drains, tail_voltage):
     points = []
-    for name, step_n, step_p, tail, dp, dn in held_points(drains):
+    for name, step_n, step_p, tail, dp, dn, analyses in held_points(drains):
         points += [f"* {name}",
                    f"alter @vgn[dc] = {step_n:.6g}", f"alter @vgp[dc] = {step_p:.6g}",
                    f"alter @vtl[dc] = {-tail_voltage if tail is None else tail:.6g}",
                    f"alter @vhp[dc] = {dp:.6g}", f"alter @vhn[dc] = {dn:.6g}"]
-        points += [line for analysis in analyses(name) for line in ANALYSES[analysis]]
+        points += [line for analysis in analyses for line in ANALYSES[analysis]]
     (l1, f1), (l2, f2) = coils()["XL1"], coils()["XL2"]
     return deck("model_held.sp", header, netlist, coil=ROOT / "circuits" / "coil.spice", l1=l1, f1=f1, l2=l2,
                 f2=f2, dp=drains[0], dn=drains[1], points="\n".join(points))
 
 
 def transient_deck(header, netlist, pin_dbm):
-    text = (BENCHES / "cg.sp").read_text()
-    title, rest = text.split("\n", 1)
+    title, rest = (BENCHES / "cg.sp").read_text().split("\n", 1)
     include = ".include ../circuits/doubler.spice"
     if include not in rest:
         raise BenchError(f"benches/cg.sp no longer includes the top level as '{include}'")
@@ -143,7 +132,7 @@ def spiceinit(folder):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the kit's device models cannot be loaded")
-    osdi = Path(root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    osdi = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     missing = [name for name in OSDI if not (osdi / name).is_file()]
     if missing:
         raise BenchError(f"{osdi}: missing {', '.join(missing)}")
@@ -155,15 +144,10 @@ def failures(text):
     """Lines of an ngspice log that void its run. A singular matrix at the operating point
     that gmin or source stepping then solves is a start-up aid, not a failure."""
     lines = text.splitlines()
-    found = []
-    for index, line in enumerate(lines):
-        if not re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE):
-            continue
-        if re.search(r"singular matrix", line, re.IGNORECASE) and any(
-                re.search(r"stepping completed", later, re.IGNORECASE) for later in lines[index + 1:index + 6]):
-            continue
-        found.append(line)
-    return found
+    solved = {index for index, line in enumerate(lines) if re.search(r"singular matrix", line, re.IGNORECASE)
+              and any(re.search(r"stepping completed", later, re.IGNORECASE) for later in lines[index + 1:index + 6])}
+    return [line for index, line in enumerate(lines) if index not in solved
+            and re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)]
 
 
 def simulate(folder, name, deck, writes=()):
@@ -174,8 +158,7 @@ def simulate(folder, name, deck, writes=()):
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
                             timeout=RUN_TIMEOUT_S, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    errors = failures(text)
+    errors = failures(log.read_text(errors="replace") if log.is_file() else "")
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"ngspice run '{name}' failed: {detail} (see {log})")
@@ -188,37 +171,26 @@ def scalar(plots, name):
     return values[0]
 
 
-def idle_results(folder):
-    operating = rawfile.read(Path(folder) / "idle_op.raw")
-    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.xmacro.vbn)", "vbp": "v(xdut.xmacro.vbp)",
-            "vtail": "v(xdut.xmacro.vtail)", "supply": "v(vdd)"}
-    return {key: float(scalar(operating, name).real) for key, name in nets.items()}
-
-
 def held_results(folder, drains):
     plots = rawfile.read(Path(folder) / "held.raw")
     points = held_points(drains)
     sizes = {"op": 1, "drains": 2, "gate": 1}
-    expected = sum(sizes[analysis] for point in points for analysis in analyses(point[0]))
+    expected = sum(sizes[analysis] for point in points for analysis in point[-1])
     if len(plots) != expected:
         raise BenchError(f"held.raw has {len(plots)} analyses, {expected} expected")
-    results, blocks, position = {}, [], 0
+    results, position = {}, 0
     for point in points:
-        result = results.setdefault(point[0], {})
-        for analysis in analyses(point[0]):
+        results[point[0]] = result = {}
+        for analysis in point[-1]:
             taken = plots[position: position + sizes[analysis]]
             position += sizes[analysis]
             if analysis == "op":
                 result["current"] = (float(scalar(taken, "i(vhp)").real), float(scalar(taken, "i(vhn)").real))
             elif analysis == "drains":
-                admittance = np.empty((2, 2), dtype=complex)
-                loads = []
-                for column, plot in enumerate(taken):
-                    admittance[0, column] = -scalar([plot], "i(vhp)")
-                    admittance[1, column] = -scalar([plot], "i(vhn)")
-                    loads.append(scalar([plot], "v(outp)" if column == 0 else "v(outn)"))
-                blocks.extend(1 / (2j * np.pi * OUTPUT_HZ * (50.0 / transfer - 50.0)) for transfer in loads)
-                result["admittance"] = admittance - np.diag(np.array(loads) / 50.0)
+                # one column for each driven drain, less the 50 ohm load behind its block
+                admittance = -np.array([[scalar([plot], f"i({name})") for plot in taken] for name in ("vhp", "vhn")])
+                result["loads"] = [scalar([plot], port) for plot, port in zip(taken, ("v(outp)", "v(outn)"))]
+                result["admittance"] = admittance - np.diag(np.array(result["loads"]) / 50.0)
             else:
                 if len(rawfile.vector(taken, "frequency")) != len(INPUT_HZ):
                     raise BenchError(f"held.raw: gate gain of point {point[0]} has the wrong frequencies")
@@ -226,14 +198,17 @@ def held_results(folder, drains):
                                        for number in (1, 2, 3, 4))
                 result["feed"] = tuple(rawfile.vector(taken, f"i({source})").astype(complex)
                                        for source in ("vhp", "vhn"))
-    c_block = float(np.mean([block.real for block in blocks[:2]]))
-    return results, c_block
+    blocks = [1 / (2j * np.pi * OUTPUT_HZ * (50.0 / transfer - 50.0)) for transfer in results["idle"]["loads"]]
+    return results, float(np.mean([block.real for block in blocks]))
 
 
 def measure(folder, header, netlist):
     simulate(folder, "idle", deck("model_idle.sp", header, netlist, top_level=top_level()),
              ["idle_op.raw"])
-    idle = idle_results(folder)
+    operating = rawfile.read(Path(folder) / "idle_op.raw")
+    nets = {"dp": "v(xdut.dp)", "dn": "v(xdut.dn)", "vbn": "v(xdut.xmacro.vbn)", "vbp": "v(xdut.xmacro.vbp)",
+            "vtail": "v(xdut.xmacro.vtail)", "supply": "v(vdd)"}
+    idle = {key: float(scalar(operating, name).real) for key, name in nets.items()}
     drains = (idle["dp"], idle["dn"])
     simulate(folder, "held", held_deck(header, netlist, drains, idle["vtail"]), ["held.raw"])
     held, c_block = held_results(folder, drains)
@@ -314,7 +289,10 @@ def input_devices(core=ROOT / "circuits" / "doubler_core.spice"):
 
 def figures(characterisation, currents, transistor, pin_dbm=0.0):
     doubler, swing = characterisation.driven(pin_dbm)
-    idle = characterisation.idle_doubler(pin_dbm)
+    swing_n, swing_p = characterisation.pairs(pin_dbm)[2:]
+    # the small-signal gate gain and the idle admittances, for comparison with the driven model
+    idle_pairs = characterisation.pairs(pin_dbm, large_signal=False)[:2]
+    idle = characterisation.doubler(characterisation.idle, *idle_pairs, large_signal=False)
     tank = doubler.tank
     model_db = doubler.conversion_gain_db(pin_dbm)
     frequencies = np.linspace(2 * INPUT_HZ[0], 2 * INPUT_HZ[-1], 61)
@@ -327,9 +305,8 @@ def figures(characterisation, currents, transistor, pin_dbm=0.0):
         "cp_ff": tank.cp * 1e15, "cn_ff": tank.cn * 1e15, "cpn_ff": tank.cpn * 1e15,
         "rn_ohm": idle.tank.rn, "rn_driven_ohm": tank.rn, "rp_ohm": tank.coil.parallel_ohms,
         "rl_ohm": 100.0, "c_block_ff": tank.c_block * 1e15,
-        "gate_swing_n_v": 0.0, "gate_swing_p_v": 0.0, "output_swing_v": swing,
+        "gate_swing_n_v": swing_n, "gate_swing_p_v": swing_p, "output_swing_v": swing,
     }
-    parameters["gate_swing_n_v"], parameters["gate_swing_p_v"] = characterisation.pairs(pin_dbm)[2:]
     return {
         "pin_dbm": pin_dbm,
         "parameters": parameters,
@@ -358,47 +335,38 @@ PRINTED = ["cg_error_db", "cg_model_minus_transistor_db", "cg_model_db", "cg_mod
 
 def report(record):
     lines = [f"{name} = {record[name]:.4f}" for name in PRINTED]
-    scale = {"kn_a_per_v2": ("kn_ma_per_v2", 1e3), "kp_a_per_v2": ("kp_ma_per_v2", 1e3)}
-    for key, value in record["parameters"].items():
-        name, factor = scale.get(key, (key, 1.0))
-        lines.append(f"{name} = {value * factor:.4f}")
+    # kn and kp in mA/V^2
+    lines += [f"{key.replace('_a_per', '_ma_per')} = {value * (1e3 if '_a_per' in key else 1.0):.4f}"
+              for key, value in record["parameters"].items()]
     lines += [f"rn_margin_{key} = {value:.4f}" for key, value in record["margin"].items()]
     lines += [f"{key}_ma = {value:.4f}" for key, value in record["currents_ma"].items()]
-    for line in lines:
-        value = float(line.rsplit("=", 1)[1])
-        if not math.isfinite(value):
-            raise BenchError(f"figure is not finite: {line}")
+    not_finite = [line for line in lines if not math.isfinite(float(line.rsplit("=", 1)[1]))]
+    if not_finite:
+        raise BenchError(f"figure is not finite: {not_finite[0]}")
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.model_bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
-    parser.add_argument("--pin", type=float, default=float(os.environ.get("SIGNOFF_PIN") or 0.0))
-    arguments = parser.parse_args(argv)
-
+def main():
+    paths = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
     try:
-        for name in ("folder", "header", "netlist"):
-            value = getattr(arguments, name)
+        for name, value in paths.items():
             if not value or not Path(value).exists():
-                raise BenchError(f"no {name}: set SIGNOFF_{name.upper() if name != 'folder' else 'DIR'}")
-        folder = Path(arguments.folder)
-        header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
+                raise BenchError(f"no {name.lower()}: set SIGNOFF_{name}")
+        folder = Path(paths["DIR"])
+        header, netlist = Path(paths["HEADER"]).resolve(), Path(paths["NETLIST"]).resolve()
+        pin = float(os.environ.get("SIGNOFF_PIN") or 0.0)
         spiceinit(folder)
         characterisation, currents = measure(folder, header, netlist)
         save(characterisation, folder / "characterisation.npz")
-        deck = transient_deck(header, netlist, arguments.pin)
+        deck = transient_deck(header, netlist, pin)
         simulate(folder, "transient", deck, ["cg_1.raw", "cg_2.raw", "cg_3.raw"])
         transistor = post.figures("cg", folder)
         with np.errstate(all="raise"):
-            record = figures(characterisation, currents, transistor, arguments.pin)
+            record = figures(characterisation, currents, transistor, pin)
         netlist_kind = cell_views(netlist).get("doubler_core")
         if netlist_kind is None:
             raise BenchError(f"{netlist}: no doubler_core")
-        record = {"corner": arguments.corner, "netlist": netlist_kind, **record}
+        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "netlist": netlist_kind, **record}
         lines = report(record)
     except (OSError, ValueError, FloatingPointError, BenchError, RecordError, subprocess.TimeoutExpired) as error:
         message = str(error).replace(" = ", "=")

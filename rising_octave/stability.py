@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -34,10 +32,6 @@ KICK_MIN_VPP = 1.0
 # extracted core).
 SMALL_VPP = 50e-3
 FLOOR_VPP = 1e-9
-
-
-class StabilityError(ValueError):
-    pass
 
 
 @dataclass
@@ -107,59 +101,46 @@ def gear_damping_db_per_ns(time, start, stop, frequency):
 class Ring(post.Record):
     def __init__(self, path):
         super().__init__(str(path), tone=0.0)
-        names = (TANK_P, TANK_N, OUTPUT_P, OUTPUT_N)
-        signals = {name: self.vector(name) for name in names}
-        for name, values in signals.items():
-            if len(values) != len(self.time):
-                raise StabilityError(f"{self.path}: {name} has {len(values)} points, time has {len(self.time)}")
+        signals = {name: self.vector(name) for name in (TANK_P, TANK_N, OUTPUT_P, OUTPUT_N)}
         self.load_ohms = self.constant(LOAD)
         self.kick = self.constant(KICK)
         if not self.load_ohms > 0:
-            raise StabilityError(f"{self.path}: load of {self.load_ohms:g} ohm")
+            raise ValueError(f"{self.path}: load of {self.load_ohms:g} ohm")
         if len(self.time) < 2 or self.time[-1] < self.kick + SETTLE_S + (SPACING + 1) * WINDOW_S:
-            raise StabilityError(f"{self.path}: record ends at {self.time[-1] * 1e9:.3g} ns, shorter than "
-                                 f"the kick at {self.kick * 1e9:.3g} ns, {SETTLE_S * 1e9:g} ns of settling "
-                                 f"and {SPACING + 1} windows of {WINDOW_S * 1e9:g} ns")
+            raise ValueError(f"{self.path}: record ends at {self.time[-1] * 1e9:.3g} ns, shorter than "
+                             f"the kick at {self.kick * 1e9:.3g} ns, {SETTLE_S * 1e9:g} ns of settling "
+                             f"and {SPACING + 1} windows of {WINDOW_S * 1e9:g} ns")
         self.tank = signals[TANK_P] - signals[TANK_N]
         keep = np.concatenate(([True], np.diff(self.time) > 0))
         self.splines = {name: CubicSpline(self.time[keep], values[keep]) for name, values in signals.items()}
 
-    def window(self, start, stop):
-        grid = np.arange(start, stop, GRID_S)
-        parts = {name: detrended(grid, spline(grid)) for name, spline in self.splines.items()}
-        tank = parts[TANK_P] - parts[TANK_N]
-        output = parts[OUTPUT_P] - parts[OUTPUT_N]
-        power = (mean_square(parts[OUTPUT_P]) + mean_square(parts[OUTPUT_N])) / self.load_ohms
-        return Window(start, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S))
-
-    def kick_vpp(self):
-        during = (self.time >= self.kick) & (self.time <= self.kick + KICK_WINDOW_S)
-        return float(np.ptp(self.tank[during])) if np.any(during) else 0.0
-
     def windows(self):
         """Back to back up to the end of the record, none before the kick has settled."""
         count = int(math.floor((self.time[-1] - self.kick - SETTLE_S) / WINDOW_S + 1e-9))
-        stops = self.time[-1] - WINDOW_S * np.arange(count)[::-1]
-        return [self.window(stop - WINDOW_S, stop) for stop in stops]
-
-
-def small_run(windows):
-    """Index of the first of the windows below SMALL_VPP that run to the end of the record."""
-    first = len(windows)
-    while first > 0 and windows[first - 1].tank < SMALL_VPP:
-        first -= 1
-    return first
+        windows = []
+        for stop in self.time[-1] - WINDOW_S * np.arange(count)[::-1]:
+            grid = np.arange(stop - WINDOW_S, stop, GRID_S)
+            parts = {name: detrended(grid, spline(grid)) for name, spline in self.splines.items()}
+            tank = parts[TANK_P] - parts[TANK_N]
+            output = parts[OUTPUT_P] - parts[OUTPUT_N]
+            power = (mean_square(parts[OUTPUT_P]) + mean_square(parts[OUTPUT_N])) / self.load_ohms
+            windows.append(Window(stop - WINDOW_S, stop, level(tank), level(output), power, dominant_hz(tank, GRID_S)))
+        return windows
 
 
 def judge(ring):
-    kick = ring.kick_vpp()
+    during = (ring.time >= ring.kick) & (ring.time <= ring.kick + KICK_WINDOW_S)
+    kick = float(np.ptp(ring.tank[during])) if np.any(during) else 0.0
     if kick < KICK_MIN_VPP:
-        raise StabilityError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
-                             f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
+        raise ValueError(f"{ring.path}: the kick swung the tank by only {kick * 1e3:.4g} mV peak to "
+                         f"peak, below {KICK_MIN_VPP * 1e3:g} mV, so the bench cannot judge the decay")
 
+    # the run of windows below SMALL_VPP up to the end of the record
     windows = ring.windows()
     last = len(windows) - 1
-    first = small_run(windows)
+    first = len(windows)
+    while first > 0 and windows[first - 1].tank < SMALL_VPP:
+        first -= 1
     above = [index for index in range(first, len(windows)) if windows[index].tank > FLOOR_VPP]
     if len(above) >= 2:
         late_index = above[-1]
@@ -195,12 +176,11 @@ def judge(ring):
     else:
         residual = min(late.tank * 10 ** (min(-decay * distance_ns, 300) / 20), SMALL_VPP)
 
-    reference = late if late.tank > FLOOR_VPP else None
-    if reference is None:
-        output, power = FLOOR_VPP, FLOOR_VPP**2 / (16 * ring.load_ohms)
+    if late.tank > FLOOR_VPP:
+        gain = residual / late.tank
+        output, power = late.output * gain, late.power * gain**2
     else:
-        gain = residual / reference.tank
-        output, power = reference.output * gain, reference.power * gain**2
+        output, power = FLOOR_VPP, FLOOR_VPP**2 / (16 * ring.load_ohms)
 
     return {
         "residual_mvpp": 1e3 * output,
@@ -218,15 +198,8 @@ def judge(ring):
     }
 
 
-def figures(folder):
-    return post.measured(folder, [RAW_FILE], lambda rings: judge(*rings), Ring)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rising_octave.stability")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
-    arguments = parser.parse_args(argv)
-    return post.report("stability", lambda: figures(arguments.folder), ".6g")
+def main():
+    return post.report("stability", lambda folder: post.measured(folder, [RAW_FILE], judge, Ring), ".6g")
 
 
 if __name__ == "__main__":
