@@ -1,6 +1,7 @@
 import argparse
 import collections
 import csv
+import functools
 import hashlib
 import itertools
 import json
@@ -212,26 +213,22 @@ class Point:
         self.bench, self.directory = bench, directory
         self.corner, self.settings, self.sample = run_place(directory.name, corners)
         self.rows = {}
-        self._printed = None
 
-    def setting(self, name, default=0.0):
-        return self.settings.get(name, default)
-
+    @functools.cached_property
     def printed(self):
-        if self._printed is None:
-            log = self.directory / "run.log"
-            if not log.is_file():
-                raise RecordError(f"{log}: no such file, so the run did not finish")
-            for line in log.read_text(errors="replace").splitlines():
-                if NGSPICE_FAILURE.search(line):
-                    raise RecordError(f"{log}: ngspice failed: {line.strip()[:120]}")
-            self._printed = printed_figures(log)
-            for name, texts in printed_figures(self.directory / "post.log").items():
-                self._printed.setdefault(name, []).extend(texts)
-        return self._printed
+        log = self.directory / "run.log"
+        if not log.is_file():
+            raise RecordError(f"{log}: no such file, so the run did not finish")
+        failure = next(filter(NGSPICE_FAILURE.search, log.read_text(errors="replace").splitlines()), None)
+        if failure:
+            raise RecordError(f"{log}: ngspice failed: {failure.strip()[:120]}")
+        printed = printed_figures(log)
+        for name, texts in printed_figures(self.directory / "post.log").items():
+            printed.setdefault(name, []).extend(texts)
+        return printed
 
     def figure(self, name):
-        texts = self.printed().get(name, [])
+        texts = self.printed.get(name, [])
         if len(texts) != 1:
             raise RecordError(f"{self.directory}: {name} printed {len(texts)} times, once expected")
         return number(texts[0], f"{self.directory}: {name}")
@@ -243,16 +240,10 @@ class Point:
         return values[0]
 
     def cells(self):
-        try:
-            return cell_views(self.directory / "cells.spice")
-        except OSError as failure:
-            raise RecordError(f"{self.directory / 'cells.spice'}: {failure}") from None
+        return cell_views(self.directory / "cells.spice")
 
     def text(self, name):
-        try:
-            return (self.directory / name).read_text()
-        except OSError as failure:
-            raise RecordError(f"{self.directory / name}: {failure}") from None
+        return (self.directory / name).read_text()
 
 
 class Run:
@@ -290,7 +281,8 @@ class Run:
         self.rows, corners = configuration(self.config, root)
         self.corners = self.corners or [corner["name"] for corner in corners]
         self.points = self.read_points(Path(root) / self.out)
-        self.check()
+        for bench in self.benches:
+            self.grid(bench)
 
     def read_points(self, folder):
         points = {}
@@ -307,32 +299,19 @@ class Run:
         return sorted((point for found in points.values() for point in found),
                       key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
 
-    def places(self):
-        names = sorted(self.at)
-        return [(corner, dict(zip(names, values))) for corner in self.corners
-                for values in itertools.product(*(self.at[name] for name in names))]
-
-    def check(self):
-        for bench in self.benches:
-            for corner, settings in self.places():
-                found = self.base(bench, corner, settings)
-                if len(found) != (self.samples or 1):
-                    raise RecordError(f"{self.out}: {len(found)} runs of {bench} at {place_text(corner, settings)}, "
-                                      f"{self.samples or 'one'} expected")
-
-    def base(self, bench, corner, settings):
-        """The runs of bench at exactly this place, without the settings that a row's own at adds."""
-        return [point for point in self.points if point.bench == bench and point.corner == corner
-                and point.settings == settings and (point.sample is not None) == bool(self.samples)]
-
     def grid(self, bench):
-        return [(corner, settings, self.base(bench, corner, settings)) for corner, settings in self.places()]
-
-    def only(self, bench, corner):
-        found = [points for place, _, points in self.grid(bench) if place == corner]
-        if len(found) != 1 or len(found[0]) != 1:
-            raise RecordError(f"{self.out}: {bench} at {corner} is not one run")
-        return found[0][0]
+        """(corner, settings, runs) of bench at each place of the command, without the runs that a row's own at adds."""
+        names, found = sorted(self.at), []
+        for corner in self.corners:
+            for values in itertools.product(*(self.at[name] for name in names)):
+                settings = dict(zip(names, values))
+                points = [point for point in self.near(bench, corner, settings)
+                          if point.settings == settings and (point.sample is not None) == bool(self.samples)]
+                if len(points) != (self.samples or 1):
+                    raise RecordError(f"{self.out}: {len(points)} runs of {bench} at {place_text(corner, settings)}, "
+                                      f"{self.samples or 'one'} expected")
+                found.append((corner, settings, points))
+        return found
 
     def near(self, bench, corner, settings):
         """The runs of bench at a place and at the places that rows with their own at add to it."""
@@ -501,17 +480,16 @@ CROSSING_FIGURES = [("cg_min_db", "cg", "conversion_gain", "conversion_gain"),
 def crossings(runs):
     lines = []
     for name, run in runs.items():
-        ((corner, settings),) = run.places()
+        ((corner, settings, (cg,)),), ((_, _, (kick,)),) = run.grid("cg"), run.grid("kick")
         line = {"crossing": name, "options": " ".join([f"--corner {corner}"] + [
             f"--at {key}={value:g}" for key, value in settings.items()])}
-        titles = {bench: DECK_TITLE.match(run.base(bench, corner, settings)[0].text("run.sp"))
-                  for bench in ("cg", "kick")}
-        if not all(titles.values()) or titles["cg"].groupdict() != titles["kick"].groupdict():
+        titles = [DECK_TITLE.match(point.text("run.sp")) for point in (cg, kick)]
+        if not all(titles) or titles[0].groupdict() != titles[1].groupdict():
             raise RecordError(f"{run.out}: the title lines of cg's and kick's decks are not one understood place")
-        line.update(titles["cg"].groupdict())
+        line.update(titles[0].groupdict())
         for key, bench, row, limit in CROSSING_FIGURES:
             if row is None:
-                line[key] = run.base(bench, corner, settings)[0].figure(key)
+                line[key] = cg.figure(key)
             else:
                 values = [value for point in run.near(bench, corner, settings) for value in point.rows.get(row, [])]
                 if not values:
@@ -540,12 +518,12 @@ def merged(runs):
             for point in run.near("cg", corner, {}):
                 if core_fingers(point) != form:
                     raise RecordError(f"{point.directory}: not the {form} fingers of doubler_core")
-                suffix = "" if point.setting("pin") == 0 else "_drive"
+                pin = point.settings.get("pin", 0.0)
+                suffix = "" if pin == 0 else "_drive"
                 ratio = point.figure("outp_over_outn_db")
                 if abs(abs(ratio) - point.row("amplitude_imbalance" + suffix)) > 0.002:
                     raise RecordError(f"{point.directory}: outp_over_outn_db {ratio} is not the imbalance row's")
-                line = found.setdefault((corner, point.setting("pin")),
-                                        {"corner": corner, "pin_dbm": point.setting("pin")})
+                line = found.setdefault((corner, pin), {"corner": corner, "pin_dbm": pin})
                 line.update({f"gain_{form}_db": point.row("conversion_gain" + suffix),
                              f"imbalance_{form}_db": ratio})
                 judged(line, f"gain_{form}_db", run.rows["conversion_gain" + suffix])
@@ -670,24 +648,28 @@ def rf_figure_text(value, figure, sign=""):
 
 
 def rfmode(runs):
-    lines, mos, settings = [], {}, {}
+    points, mos, settings = {}, {}, {}
+    for label, run in runs.items():
+        form, bench = label.split("_", 1)
+        for corner, place, (point,) in run.grid(bench):
+            devices = [found[0] for found in LV_MOS.finditer(point.text("cells.spice"))]
+            forms = {" rfmode=1" in device.lower() for device in devices}
+            if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
+                raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
+            if mos.setdefault(bench, len(devices)) != len(devices) or settings.setdefault(bench, place) != place:
+                raise RecordError(f"{point.directory}: ran differently from the other form")
+            points[form, bench, corner] = point
+    lines = []
     rows, _ = configuration("signoff/doubler.toml", runs["plain_cg"].root)
     for corner in runs["plain_cg"].corners:
         for name, bench, unit, _ in RF_FIGURES:
             line = {"corner": corner, "figure": f"{bench}.{name}", "unit": unit}
             for form in ("plain", "rf"):
-                run = runs[f"{form}_{bench}"]
-                point = run.only(bench, corner)
-                devices = [found[0] for found in LV_MOS.finditer(point.text("cells.spice"))]
-                forms = {" rfmode=1" in device.lower() for device in devices}
-                if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
-                    raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
-                if mos.setdefault(bench, len(devices)) != len(devices) or \
-                        settings.setdefault(bench, point.settings) != point.settings:
-                    raise RecordError(f"{point.directory}: ran differently from the other form")
-                line[form] = point.figure(name)
+                if (form, bench, corner) not in points:
+                    raise RecordError(f"{runs[f'{form}_{bench}'].out}: no run at {corner}")
+                line[form] = points[form, bench, corner].figure(name)
             judging = [row for row in rows.values()
-                       if applies(row, line["figure"], corner, point.settings, run.corners)]
+                       if applies(row, line["figure"], corner, settings[bench], runs[f"rf_{bench}"].corners)]
             line["limit"] = " and ".join(dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)) or "none"
             for form in ("plain", "rf"):
                 line[f"{form}_result"] = ("met" if all(meets(line[form], row) for row in judging) else "missed") \
@@ -700,28 +682,24 @@ def rf_summary(lines, corners):
     gains = [line for line in lines if line["figure"] == "cg.cg_min_db"]
     low = min(gains, key=lambda line: line["rf"])
     moves = [line["rf"] - line["plain"] for line in gains]
-    text = (f"With rfmode=1 the worst gain over the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB "
-            f"over the {len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.")
-    new = [line for line in lines if line["rf_result"] == "missed" and line["plain_result"] == "met"]
-    old = {}
-    for line in lines:
-        if line["plain_result"] == "missed":
-            old.setdefault(line["figure"], []).append(line["corner"])
-    text += (" The RF form puts " + ", ".join(f"{line['figure']} at {line['corner']} "
-                                             f"({rf_figure_text(line['rf'], line['figure'])} {line['unit']})"
-                                             for line in new)
-             + " outside its limit where the plain form meets it." if new
-             else " The RF form puts no figure outside a limit that the plain form meets.")
-    if old:
-        text += " The plain form already misses " + ", ".join(
-            f"{figure} at {' and '.join(found)}" for figure, found in old.items()) + " on the schematic."
+    new = [f"{line['figure']} at {line['corner']} ({rf_figure_text(line['rf'], line['figure'])} {line['unit']})"
+           for line in lines if line["rf_result"] == "missed" and line["plain_result"] == "met"]
+    missed = [line for line in lines if line["plain_result"] == "missed"]
+    old = [f"{figure} at " + " and ".join(line["corner"] for line in missed if line["figure"] == figure)
+           for figure in dict.fromkeys(line["figure"] for line in missed)]
     residuals = [line for line in lines if line["figure"] == "stability.residual_mvpp"]
-    spans = []
+    spans = {}
     for form in ("plain", "rf"):
-        low, high = (rf_figure_text(pick(line[form] for line in residuals), "stability.residual_mvpp")
-                     for pick in (min, max))
-        spans.append(f"{low} mV at every corner" if low == high else f"{low} to {high} mV")
-    return text + f" The open-load residual is {spans[0]} in the plain form and {spans[1]} in the RF form."
+        low_mv, high_mv = (rf_figure_text(pick(line[form] for line in residuals), "stability.residual_mvpp")
+                           for pick in (min, max))
+        spans[form] = f"{low_mv} mV at every corner" if low_mv == high_mv else f"{low_mv} to {high_mv} mV"
+    return " ".join([
+        f"With rfmode=1 the worst gain over the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB over the "
+        f"{len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.",
+        f"The RF form puts {', '.join(new)} outside its limit where the plain form meets it." if new
+        else "The RF form puts no figure outside a limit that the plain form meets.",
+        *([f"The plain form already misses {', '.join(old)} on the schematic."] if old else []),
+        f"The open-load residual is {spans['plain']} in the plain form and {spans['rf']} in the RF form."])
 
 
 RF_COLUMNS = [("Corner", "{corner}"), ("Figure", "{figure}"), ("Unit", "{unit}"),
@@ -897,7 +875,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         data = write(arguments.name, arguments.run, arguments.output, arguments.page, arguments.root)
-    except RecordError as error:
+    except (RecordError, OSError) as error:
         print(f"record {arguments.name}: {error}; nothing written", file=sys.stderr)
         return 1
     print(f"{arguments.output}: {len(data['lines'])} lines" + (f", {data['cpu_s']:.0f} CPU s" if data["cpu_s"] else ""))
