@@ -89,7 +89,7 @@ def test_known_runs_give_known_tables(tmp_path, capsys):
     assert generate(core, doubler, budget=4500) == 0
 
     text = capsys.readouterr().out
-    benches, corners, checks = tables(text)
+    benches, corners = tables(text)
     assert benches[0] == ["Configuration", "Bench", "For", "Runs", "CPU (s)", "Mean (s)", "Max (s)", "Slowest run"]
     assert benches[1:] == [
         ["doubler_core", "cg", "rows", "4", "121", "30", "35", "typical"],
@@ -105,8 +105,6 @@ def test_known_runs_give_known_tables(tmp_path, capsys):
     # typical: function 100 + model 42 + cg 50 + fault 6; slow_hot: 140 + 46 + fr 36 + fault 8
     assert corners[2] == ["doubler", "198", "230", "171", "136", "735"]
     assert corners[3] == ["all", "233", "259", "198", "166", "856"]
-    assert checks[1:] == [["doubler_core", "lock", "0.1"], ["doubler_core", "drc", "6.7"],
-                          ["doubler", "lock", "0.1"], ["doubler", "drc", "6.7"]]
     flat = " ".join(text.split())
     assert "The 20 ngspice runs took 856 CPU s in all, 19 % of the budget of 4500 CPU s." in flat
     assert "`signoff run signoff/doubler_core.toml` (verdict PASS, finished" in flat
@@ -172,7 +170,7 @@ def test_partial_run_fails(tmp_path, capsys):
 def test_missing_report_fails(tmp_path, capsys):
     core, doubler = records(tmp_path)
     (doubler / "report.json").unlink()
-    refused(capsys, core, doubler, says="no whole run")
+    refused(capsys, core, doubler, says="report.json: no such file")
 
 
 def test_run_at_an_unknown_corner_fails(tmp_path, capsys):
@@ -298,7 +296,7 @@ def test_three_configurations_add_up(tmp_path, capsys):
                          "--budget", "4500"]) == 0
 
     text = capsys.readouterr().out
-    benches, corners, _ = tables(text)
+    benches, corners = tables(text)
     assert ["replica_bias", "function", "rows", "4", "19", "5", "6", "slow_hot"] in benches
     assert [line[0] for line in corners[1:]] == ["doubler_core", "replica_bias", "doubler", "all"]
     assert corners[2] == ["replica_bias", "4", "6", "6", "3", "19"]
