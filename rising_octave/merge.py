@@ -1,19 +1,13 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 from rising_octave.record import RecordError as MergeError
 from rising_octave.record import spice_number, write_files
 
-COMMAND = "make merged"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTIONS = ("as", "ad", "ps", "pd")
-SIZE_TOLERANCE = 1e-6
-
-
-def close(a, b):
-    return math.isclose(a, b, rel_tol=SIZE_TOLERANCE, abs_tol=1e-18)
+SIZES = ("w", "l", "ng", *JUNCTIONS)
 
 
 # NETLIST
@@ -42,11 +36,9 @@ def mos(line, where):
         if not equals or not key or not text:
             raise MergeError(f"{where}: '{word}' is not key=value")
         parameters[key.lower()] = text
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise MergeError(f"{where}: {name} has no {key}")
-    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items()
-             if key in ("w", "l", "ng", "m", *JUNCTIONS)}
+    if not {"w", "l"} <= parameters.keys():
+        raise MergeError(f"{where}: {name} has no w or no l")
+    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items() if key in (*SIZES, "m")}
     if sizes.get("m", 1) != 1:
         raise MergeError(f"{where}: {name} has m={parameters['m']}, and only fingers are merged")
     return {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": model.lower(),
@@ -78,27 +70,11 @@ def subcircuit(text, label):
 
 def finger_key(device):
     """What parallel fingers share: model, gate, bulk, the drain and source nets in either order, l, w and the rest."""
-    others = tuple(sorted((key, text) for key, text in device["parameters"].items()
-                          if key not in ("w", "l", "ng", *JUNCTIONS)))
-    return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
-            device["sizes"]["l"], device["sizes"]["w"] / device["sizes"].get("ng", 1), others)
-
-
-def groups(devices):
-    found = {}
-    for device in devices:
-        if device["sizes"].get("ng", 1) != 1:
-            raise MergeError(f"{device['where']}: {device['name']} already has ng={device['parameters']['ng']}")
-        found.setdefault(finger_key(device), []).append(device)
-    return found
-
-
-def schematic_match(device, key, fingers):
-    model, gate, bulk, ends, length, width, _ = key
     sizes = device["sizes"]
-    return (device["model"] == model and device["gate"] == gate and device["bulk"] == bulk
-            and frozenset((device["drain"], device["source"])) == ends and close(sizes["l"], length)
-            and sizes.get("ng", 1) == len(fingers) and close(sizes["w"], width * len(fingers)))
+    others = tuple(sorted((key, text) for key, text in device["parameters"].items() if key not in SIZES))
+    # to the picometre, where the sizes of the two netlists agree
+    return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
+            round(sizes["l"], 12), round(sizes["w"] / sizes.get("ng", 1), 12), others)
 
 
 def merged_line(reference, fingers):
@@ -106,8 +82,7 @@ def merged_line(reference, fingers):
     missing = [key for key in JUNCTIONS if key not in sizes]
     if missing:
         raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
-    extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items()
-             if key not in ("w", "l", "ng", *JUNCTIONS)]
+    extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items() if key not in SIZES]
     words = [reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
              fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
              *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra]
@@ -129,10 +104,18 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
     if len(set(names)) != len(names):
         raise MergeError(f"{label}: an instance name is used twice")
 
-    sets = groups([device for device in devices if device["drain"] != device["source"]])
+    sets = {}
+    for device in devices:
+        if device["drain"] == device["source"]:
+            continue
+        if device["sizes"].get("ng", 1) != 1:
+            raise MergeError(f"{device['where']}: {device['name']} already has ng={device['parameters']['ng']}")
+        sets.setdefault(finger_key(device), []).append(device)
     replaced = {}
     for reference in references:
-        matches = [key for key, fingers in sets.items() if schematic_match(reference, key, fingers)]
+        wanted = finger_key(reference)[:-1]
+        matches = [key for key, fingers in sets.items()
+                   if key[:-1] == wanted and len(fingers) == reference["sizes"].get("ng", 1)]
         if len(matches) != 1:
             raise MergeError(f"{reference['where']}: {reference['name']} ({reference['drain']} {reference['gate']} "
                              f"{reference['source']}, w={reference['parameters']['w']}, "
@@ -149,16 +132,13 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
                          f"({fingers[0]['drain']} {fingers[0]['gate']} {fingers[0]['source']}) match no "
                          f"schematic device")
 
-    first = {fingers[0]["where"]: merged_line(reference, fingers) for reference, fingers in replaced.values()}
-    dropped = {finger["where"] for _, fingers in replaced.values() for finger in fingers[1:]}
-    out = [line for _, line in head] + [f"* parallel fingers merged by {COMMAND}"]
-    for number, line in body:
-        where = f"{label}:{number}"
-        if where in first:
-            out.append(first[where])
-        elif where not in dropped:
-            out.append(line)
-    out += [line for _, line in tail]
+    lines = {f"{label}:{number}": line for number, line in body}
+    for reference, fingers in replaced.values():
+        lines[fingers[0]["where"]] = merged_line(reference, fingers)
+        for finger in fingers[1:]:
+            del lines[finger["where"]]
+    out = [*(line for _, line in head), "* parallel fingers merged by make merged", *lines.values(),
+           *(line for _, line in tail)]
     return "\n".join(out) + "\n", {reference["name"]: len(fingers) for reference, fingers in replaced.values()}
 
 
