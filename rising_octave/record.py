@@ -401,8 +401,8 @@ def and_list(texts):
     return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + f" and {texts[-1]}"
 
 
-def views_text(cells):
-    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != "doubler_core"))
+def views_text(cells, first="doubler_core"):
+    return ", ".join(f"{name} {view}" for name, view in sorted(cells.items(), key=lambda item: item[0] != first))
 
 
 def drive_text(pin):

@@ -33,24 +33,6 @@ def signoff_rejection(folder, corner):
     return [found[number] for number in sorted(found)]
 
 
-def gain_record(characterisation, corner, points):
-    gains = [characterisation.driven(pin)[0].conversion_gain_db(pin) for pin in PIN_DBM]
-    return {"corner": corner, "pin_dbm": PIN_DBM.tolist(), "model_db": gains,
-            "transistor_pin_dbm": [pin for pin, _ in points],
-            "transistor_db": [gain for _, gain in points],
-            "transistor_run": f"signoff sim signoff/doubler.toml model --corner {corner} --at pin=P, "
-                              "both cells extracted, 1 ps reference transient"}
-
-
-def rejection_record(characterisation, corner, transistor):
-    doubler, _ = characterisation.driven(0.0)
-    nmos, pmos = model_bench.input_devices()
-    samples = model.rejection_samples(doubler, nmos, pmos, count=SAMPLES, seed=SEED)
-    return {"corner": corner, "model_db": samples.tolist(), "seed": SEED,
-            "transistor_db": transistor,
-            "transistor_run": "signoff run signoff/doubler.toml, fr, 20 samples, both cells extracted"}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rising_octave.records")
     parser.add_argument("--corner", required=True)
@@ -58,20 +40,31 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff/doubler", help="the sign-off run with the fr samples")
     arguments = parser.parse_args(argv)
 
-    folder = Path(arguments.folder)
+    folder, corner = Path(arguments.folder), arguments.corner
     try:
         characterisation = model_bench.load(folder / "characterisation.npz")
+        points = transistor_points(folder)
+        transistor = signoff_rejection(arguments.signoff, corner)
         with np.errstate(all="raise"):
-            gain = gain_record(characterisation, arguments.corner, transistor_points(folder))
-            rejection = rejection_record(characterisation, arguments.corner,
-                                         signoff_rejection(arguments.signoff, arguments.corner))
+            gains = [characterisation.driven(pin)[0].conversion_gain_db(pin) for pin in PIN_DBM]
+            nmos, pmos = model_bench.input_devices()
+            samples = model.rejection_samples(characterisation.driven(0.0)[0], nmos, pmos, count=SAMPLES, seed=SEED)
     except (OSError, ValueError, KeyError, FloatingPointError, RecordError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    (folder / "gain_vs_pin.json").write_text(json.dumps(gain, indent=1) + "\n")
-    (folder / "rejection.json").write_text(json.dumps(rejection, indent=1) + "\n")
-    print(f"{folder}: gain_vs_pin.json, rejection.json")
+    written = {
+        "gain_vs_pin.json": {
+            "corner": corner, "pin_dbm": PIN_DBM.tolist(), "model_db": gains,
+            "transistor_pin_dbm": [pin for pin, _ in points], "transistor_db": [gain for _, gain in points],
+            "transistor_run": f"signoff sim signoff/doubler.toml model --corner {corner} --at pin=P, "
+                              "both cells extracted, 1 ps reference transient"},
+        "rejection.json": {
+            "corner": corner, "model_db": samples.tolist(), "seed": SEED, "transistor_db": transistor,
+            "transistor_run": "signoff run signoff/doubler.toml, fr, 20 samples, both cells extracted"}}
+    for name, data in written.items():
+        (folder / name).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"{folder}: {', '.join(written)}")
     return 0
 
 
