@@ -1,7 +1,6 @@
 import numpy as np
 
-LOWER_IS_WORSE = {"gain", "rejection"}
-HIGHER_IS_WORSE = {"imbalance", "return_loss"}
+SIGNS = {"gain": 1, "rejection": 1, "imbalance": -1, "return_loss": -1}  # 1: the lowest is the worst
 
 
 def power_dbm(peak_volts, ohms):
@@ -32,17 +31,11 @@ def return_loss_db(v_diff, i_diff, z0=100.0):
 
 def worst(values, key):
     """(name, value) of the worst entry of values; key is gain, rejection, imbalance or return_loss."""
-    if key in LOWER_IS_WORSE:
-        sign = 1
-    elif key in HIGHER_IS_WORSE:
-        sign = -1
-    else:
+    if key not in SIGNS:
         raise ValueError(f"unknown figure kind '{key}'")
-    if not values:
-        raise ValueError("no values to pick from")
     if any(np.isnan(value) for value in values.values()):
         raise ValueError(f"NaN among {sorted(values)}")
 
     # ties go to the first name in sort order
-    name = min(values, key=lambda name: (sign * values[name], name))
+    name = min(values, key=lambda name: (SIGNS[key] * values[name], name))
     return name, values[name]

@@ -21,17 +21,8 @@ def harmonics(time, signal, fundamental, periods, stop=None, count=5):
         raise ValueError("time and signal must be one-dimensional")
     if len(time) != len(signal):
         raise ValueError(f"time has {len(time)} points, signal {len(signal)}")
-    if len(time) < 2:
-        raise ValueError(f"{len(time)} time points, at least two needed")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise ValueError("time or signal contains NaN or infinity")
-    if not fundamental > 0:
-        raise ValueError(f"fundamental must be positive, got {fundamental}")
-    if periods != int(periods) or periods < 1:
-        raise ValueError(f"periods must be a positive whole number, got {periods}")
-    if count != int(count) or count < 1:
-        raise ValueError(f"count must be a positive whole number, got {count}")
-    periods, count = int(periods), int(count)
 
     # ngspice repeats a time point at a breakpoint; the first copy is kept.
     keep = np.concatenate(([True], np.diff(time) != 0))
