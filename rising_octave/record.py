@@ -113,8 +113,7 @@ def configuration(config, root="."):
     while pending:
         path = pending.pop()
         try:
-            with open(Path(root) / path, "rb") as handle:
-                data = tomllib.load(handle)
+            data = tomllib.loads((Path(root) / path).read_text())
         except (OSError, tomllib.TOMLDecodeError) as failure:
             raise RecordError(f"{path}: {failure}") from None
         includes = data.get("include", [])
@@ -287,10 +286,8 @@ class Run:
     def read_points(self, folder):
         points = {}
         for bench in self.benches:
-            spec = folder / "spec" / bench
-            for directory in sorted(spec.iterdir()) if spec.is_dir() else []:
-                if directory.is_dir():
-                    points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
+            for directory in sorted((folder / "spec" / bench).glob("*/")):
+                points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
         # the place 'fast_cold temp=105.0' is the run folder fast_cold_temp_105.0
         for _, line in values_lines(folder):
             for point in points.get(re.sub(r"[ =]", "_", line["where"]), []):
@@ -305,18 +302,14 @@ class Run:
         for corner in self.corners:
             for values in itertools.product(*(self.at[name] for name in names)):
                 settings = dict(zip(names, values))
-                points = [point for point in self.near(bench, corner, settings)
-                          if point.settings == settings and (point.sample is not None) == bool(self.samples)]
+                points = [point for point in self.points if point.bench == bench and point.corner == corner
+                          and point.settings == settings and (point.sample is not None) == bool(self.samples)]
                 if len(points) != (self.samples or 1):
-                    raise RecordError(f"{self.out}: {len(points)} runs of {bench} at {place_text(corner, settings)}, "
+                    place = " ".join([corner, *(f"{name}={value:g}" for name, value in settings.items())])
+                    raise RecordError(f"{self.out}: {len(points)} runs of {bench} at {place}, "
                                       f"{self.samples or 'one'} expected")
                 found.append((corner, settings, points))
         return found
-
-    def near(self, bench, corner, settings):
-        """The runs of bench at a place and at the places that rows with their own at add to it."""
-        return [point for point in self.points if point.bench == bench and point.corner == corner
-                and all(point.settings.get(name) == value for name, value in settings.items())]
 
     def cells(self):
         found = {tuple(sorted(point.cells().items())) for point in self.points}
@@ -329,10 +322,6 @@ class Run:
             return round(sum(run_seconds(point.directory) for point in self.points), 1)
         except RecordError:
             return None
-
-
-def place_text(corner, settings):
-    return " ".join([corner, *(f"{name}={value:g}" for name, value in settings.items())])
 
 
 # LIMITS
@@ -488,7 +477,8 @@ def crossings(runs):
             if row is None:
                 line[key] = cg.figure(key)
             else:
-                values = [value for point in run.near(bench, corner, settings) for value in point.rows.get(row, [])]
+                # with the runs that rows with their own at add to the crossing
+                values = [value for point in run.points if point.bench == bench for value in point.rows.get(row, [])]
                 if not values:
                     raise RecordError(f"{run.out}: no {row} in spec/values.csv")
                 line[key] = worst(values, run.rows[row])
@@ -500,19 +490,15 @@ def crossings(runs):
 
 # MERGED FINGERS
 
-def core_fingers(point):
-    body = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
-    if not body or point.cells()["doubler_core"] != "extracted":
-        raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
-    fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", body[0])
-    return "merged" if any(count != "1" for count in fingers) else "single"
-
-
 def merged(runs):
     found = {}
     for form, run in runs.items():
         for point in run.points:
-            if core_fingers(point) != form:
+            core = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
+            if not core or point.cells()["doubler_core"] != "extracted":
+                raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
+            fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", core[0])
+            if ("merged" if any(count != "1" for count in fingers) else "single") != form:
                 raise RecordError(f"{point.directory}: not the {form} fingers of doubler_core")
             pin = point.settings.get("pin", 0.0)
             suffix = "" if pin == 0 else "_drive"
@@ -557,17 +543,16 @@ def reach(points, limit):
 
 
 def routing_budget(runs):
-    curves, rows = {}, None
+    curves = {}
     for run in runs.values():
-        rows = run.rows
         for corner, settings, (point,) in run.grid("cg"):
             added = {output: settings.get(name, 0.0) * 1e15 for output, name in OUTPUTS.items()}
-            for output in OUTPUTS:
-                other = added["outn" if output == "outp" else "outp"]
-                if other == 0:
+            # the run without added capacitance starts both curves
+            for output, other in (("outp", "outn"), ("outn", "outp")):
+                if added[other] == 0:
                     curve = curves.setdefault((corner, settings["pin"]), {}).setdefault(output, {})
                     curve[round(added[output], 6)] = point.figure("outp_over_outn_db")
-    return budget(curves, rows["amplitude_imbalance"]["max"])
+    return budget(curves, run.rows["amplitude_imbalance"]["max"])
 
 
 def budget(curves, limit):
@@ -579,10 +564,8 @@ def budget(curves, limit):
             if len(points) < 2 or points[0][0] != 0:
                 raise RecordError(f"{output} at {corner}, {pin:+g} dBm needs runs without added capacitance "
                                   f"and with, found {[added for added, _ in points]} fF")
-            capacitances, values = np.array(points).T
             reached, beyond = reach(points, limit)
-            line.update({"imbalance_db": points[0][1], f"{output}_db_per_ff": float(np.polyfit(capacitances,
-                                                                                           values, 1)[0]),
+            line.update({"imbalance_db": points[0][1], f"{output}_db_per_ff": float(np.polyfit(*zip(*points), 1)[0]),
                          f"{output}_reach_ff": reached, f"{output}_past_sweep": beyond, f"{output}_curve": points})
             key = math.inf if reached is None else reached
             for name in (output, f"{output} at 0 dBm") if pin == 0 else (output,):
