@@ -245,40 +245,36 @@ class Point:
         return (self.directory / name).read_text()
 
 
-class Run:
-    OPTIONS = {"--corner", "--at", "--samples", "--seed", "-j", "--out", "--schematic", "-D"}
+# signoff sim's command line, of which a record reads the benches, --corner, --at, --samples and --out
+SIM = argparse.ArgumentParser(prog="signoff sim", add_help=False, allow_abbrev=False, exit_on_error=False)
+SIM.add_argument("words", nargs="*")
+SIM.add_argument("--at", action="append", default=[])
+SIM.add_argument("--samples", type=int, default=0)
+SIM.add_argument("--out", type=Path)
+SIM.add_argument("--schematic", action="store_true")
+for option in ("--corner", "--seed", "-j", "-D"):
+    SIM.add_argument(option)
 
+
+class Run:
     def __init__(self, command, root="."):
         self.command = " ".join(command.split())
-        words = shlex.split(command)
-        if words[:2] != ["signoff", "sim"] or len(words) < 4:
+        try:
+            options, unknown = SIM.parse_known_args(shlex.split(command))
+        except argparse.ArgumentError as failure:
+            raise RecordError(f"'{self.command}': {failure}") from None
+        if unknown:
+            raise RecordError(f"'{self.command}': option {unknown[0]} not understood")
+        if options.words[:2] != ["signoff", "sim"] or len(options.words) < 4:
             raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration and a bench")
-        self.config, self.benches, self.at, self.samples = words[2], [], {}, 0
-        self.corners = self.out = None
-        words = iter(words[3:])
-        for word in words:
-            if not word.startswith("-"):
-                self.benches.append(word)
-            elif word not in self.OPTIONS:
-                raise RecordError(f"'{self.command}': option {word} not understood")
-            elif word != "--schematic":
-                value = next(words, None)
-                if value is None:
-                    raise RecordError(f"'{self.command}': {word} without a value")
-                if word == "--at":
-                    name, _, values = value.partition("=")
-                    self.at[name] = [spice_number(text, f"--at {value}") for text in values.split(",")]
-                elif word == "--corner":
-                    self.corners = value.split(",")
-                elif word == "--samples":
-                    self.samples = int(number(value, "--samples"))
-                elif word == "--out":
-                    self.out = Path(value)
-        if self.out is None:
+        if options.out is None:
             raise RecordError(f"'{self.command}': no --out folder")
-        self.name, self.root = self.out.name, root
+        self.config, self.benches, self.samples = options.words[2], options.words[3:], options.samples
+        self.out, self.name, self.root = options.out, options.out.name, root
+        self.at = {name: [spice_number(text, f"--at {name}={values}") for text in values.split(",")]
+                   for name, _, values in (value.partition("=") for value in options.at)}
         self.rows, corners = configuration(self.config, root)
-        self.corners = self.corners or [corner["name"] for corner in corners]
+        self.corners = options.corner.split(",") if options.corner else [corner["name"] for corner in corners]
         self.points = self.read_points(Path(root) / self.out)
         for bench in self.benches:
             self.grid(bench)
