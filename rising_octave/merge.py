@@ -12,19 +12,6 @@ SIZES = ("w", "l", "ng", *JUNCTIONS)
 
 # NETLIST
 
-def logical_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if not lines or lines[-1][1].startswith("*"):
-                raise MergeError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-        elif stripped:
-            lines.append((number, stripped))
-    return lines
-
-
 def mos(line, where):
     words = line.split()
     if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
@@ -46,7 +33,15 @@ def mos(line, where):
 
 
 def subcircuit(text, label):
-    lines = logical_lines(text)
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not lines or lines[-1][1].startswith("*"):
+                raise MergeError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        elif stripped:
+            lines.append((number, stripped))
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
@@ -75,18 +70,6 @@ def finger_key(device):
     # to the picometre, where the sizes of the two netlists agree
     return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
             round(sizes["l"], 12), round(sizes["w"] / sizes.get("ng", 1), 12), others)
-
-
-def merged_line(reference, fingers):
-    sizes = reference["parameters"]
-    missing = [key for key in JUNCTIONS if key not in sizes]
-    if missing:
-        raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
-    extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items() if key not in SIZES]
-    words = [reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
-             fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
-             *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra]
-    return " ".join(words)
 
 
 def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
@@ -134,7 +117,16 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
 
     lines = {f"{label}:{number}": line for number, line in body}
     for reference, fingers in replaced.values():
-        lines[fingers[0]["where"]] = merged_line(reference, fingers)
+        sizes = reference["parameters"]
+        missing = [key for key in JUNCTIONS if key not in sizes]
+        if missing:
+            raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
+        # the schematic's sizes, the fingers' model and their own parameters
+        extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items() if key not in SIZES]
+        lines[fingers[0]["where"]] = " ".join([
+            reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
+            fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
+            *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra])
         for finger in fingers[1:]:
             del lines[finger["where"]]
     out = [*(line for _, line in head), "* parallel fingers merged by make merged", *lines.values(),
