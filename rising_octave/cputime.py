@@ -11,18 +11,6 @@ from rising_octave.record import (changed_inputs, configuration, log_seconds, re
 
 # RUN FOLDERS
 
-def whole_run(folder):
-    path = Path(folder) / "report.json"
-    report = read_json(path)
-    if not isinstance(report.get("name"), str):
-        raise CpuTimeError(f"{path}: no configuration name")
-    if report.get("not_run"):
-        raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")
-    if not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
-        raise CpuTimeError(f"{path}: no spec check")
-    return report
-
-
 def bench_runs(spec, corners, purpose):
     runs = []
     for bench in sorted(Path(spec).glob("*/")):
@@ -51,7 +39,14 @@ def commit(root):
 def record(folders, root=".", configs="signoff"):
     configurations = []
     for folder in folders:
-        report = whole_run(folder)
+        path = Path(folder) / "report.json"
+        report = read_json(path)
+        if not isinstance(report.get("name"), str):
+            raise CpuTimeError(f"{path}: no configuration name")
+        if report.get("not_run"):
+            raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")
+        if not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
+            raise CpuTimeError(f"{path}: no spec check")
         name = report["name"]
         corners = [corner["name"] for corner in configuration(Path(configs) / f"{name}.toml", root)[1]]
         changed = changed_inputs(report, root)
@@ -64,7 +59,7 @@ def record(folders, root=".", configs="signoff"):
             fault = Path(folder) / "faults" / item["name"]
             if not (fault / "command.log").is_file():
                 runs += bench_runs(fault / "run" / "spec", corners, f"fault {item['name']}")
-        finished = datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, timezone.utc)
+        finished = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
         wall = sum(entry["seconds"] for entry in report["checks"].values()
                    if isinstance(entry.get("seconds"), (int, float)))
         configurations.append({"name": name, "verdict": report.get("verdict", ""), "runs": runs,
