@@ -100,10 +100,8 @@ def printed_figures(path):
     except OSError as failure:
         raise RecordError(f"{path}: {failure}") from None
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures.setdefault(match["name"], []).append(match["value"])
+    for match in filter(None, map(FIGURE_LINE.match, text.splitlines())):
+        figures.setdefault(match["name"], []).append(match["value"])
     return figures
 
 
@@ -187,15 +185,13 @@ def run_place(name, corners):
 def values_lines(folder):
     path = Path(folder) / "spec" / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != VALUES_COLUMNS:
-                raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-            lines = list(reader)
+        reader = csv.DictReader(path.read_text().splitlines())
     except OSError as failure:
         raise RecordError(f"{path}: {failure}") from None
+    if reader.fieldnames != VALUES_COLUMNS:
+        raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
     found = []
-    for index, line in enumerate(lines, 2):
+    for index, line in enumerate(reader, 2):
         place = f"{path}:{index}"
         if None in line or None in line.values():
             raise RecordError(f"{place}: not {len(VALUES_COLUMNS)} columns")
@@ -394,11 +390,6 @@ def drive_text(pin):
     return f"{pin:+g}" if pin else "0"
 
 
-def one(runs):
-    (run,) = runs.values()
-    return run
-
-
 # SUPPLY DROP
 
 SUPPLY_DROP = ["vss_drop_5pct_mv", "vdd_drop_5pct_mv",
@@ -406,8 +397,9 @@ SUPPLY_DROP = ["vss_drop_5pct_mv", "vdd_drop_5pct_mv",
 
 
 def supply_drop(runs):
+    (run,) = runs.values()
     lines = [{"corner": corner, **{name: point.figure(name) for name in SUPPLY_DROP}}
-             for corner, _, (point,) in one(runs).grid("supply_drop")]
+             for corner, _, (point,) in run.grid("supply_drop")]
     return lines, {"allowed_mv": min(min(line[name] for name in SUPPLY_DROP[:2]) for line in lines)}
 
 
@@ -421,8 +413,8 @@ RATING_V = 1.65
 
 
 def drive_rejection(runs):
-    lines = []
-    for corner, settings, points in one(runs).grid("fr"):
+    (run,), lines = runs.values(), []
+    for corner, settings, points in run.grid("fr"):
         line = {"corner": corner, "pin_dbm": settings["pin"], "samples": len(points)}
         for key, name in (("fr", "fr_db"), ("fr_port", "fr_port_min_db")):
             value, sample = min((point.figure(name), point.sample) for point in points)
@@ -432,8 +424,8 @@ def drive_rejection(runs):
 
 
 def drive_peaks(runs):
-    lines = []
-    for corner, settings, (point,) in one(runs).grid("cg"):
+    (run,), lines = runs.values(), []
+    for corner, settings, (point,) in run.grid("cg"):
         peaks = {name: point.figure(name) for name in PEAKS}
         lines.append({"corner": corner, "pin_dbm": settings["pin"], "cg_db": point.figure("cg_db_2"), **peaks,
                       "worst_v": max(peaks.values())})
@@ -771,12 +763,9 @@ RECORDS = {
 
 def write(name, commands, output, page, root="."):
     target, title, make_lines, text, tables = RECORDS[name]
-    runs = {}
-    for command in commands:
-        run = Run(command, root)
-        if run.name in runs:
-            raise RecordError(f"two runs named {run.name}")
-        runs[run.name] = run
+    runs = {run.name: run for run in (Run(command, root) for command in commands)}
+    if len(runs) != len(commands):
+        raise RecordError(f"two runs have one name among {', '.join(runs)}")
     lines, summary = make_lines(runs)
     seconds = [run.cpu_seconds() for run in runs.values()]
     data = {"record": name, "generator": f"make {target} (rising_octave/record.py {name})",

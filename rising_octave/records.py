@@ -14,13 +14,10 @@ SEED = 1
 
 
 def transistor_points(folder):
-    points = []
-    for path in sorted(Path(folder).glob("pin_*/model.json")):
-        record = json.loads(path.read_text())
-        points.append((float(record["pin_dbm"]), float(record["cg_transistor_db"])))
-    if not points:
+    records = [json.loads(path.read_text()) for path in Path(folder).glob("pin_*/model.json")]
+    if not records:
         raise FileNotFoundError(f"{folder}: no pin_*/model.json from the model bench")
-    return sorted(points)
+    return sorted((float(record["pin_dbm"]), float(record["cg_transistor_db"])) for record in records)
 
 
 def signoff_rejection(folder, corner):
