@@ -271,12 +271,9 @@ class Run:
                    for name, _, values in (value.partition("=") for value in options.at)}
         self.rows, corners = configuration(self.config, root)
         self.corners = options.corner.split(",") if options.corner else [corner["name"] for corner in corners]
-        self.points = self.read_points(Path(root) / self.out)
-        for bench in self.benches:
-            self.grid(bench)
 
-    def read_points(self, folder):
-        points = {}
+        # the run folders of each bench, with their lines of values.csv
+        folder, points = Path(root) / self.out, {}
         for bench in self.benches:
             for directory in sorted((folder / "spec" / bench).glob("*/")):
                 points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
@@ -285,8 +282,10 @@ class Run:
             for point in points.get(re.sub(r"[ =]", "_", line["where"]), []):
                 point.rows.setdefault(line["row"], []).append(line["value"])
         order = {corner: index for index, corner in enumerate(self.corners)}
-        return sorted((point for found in points.values() for point in found),
-                      key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
+        self.points = sorted((point for found in points.values() for point in found),
+                             key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
+        for bench in self.benches:
+            self.grid(bench)
 
     def grid(self, bench):
         """(corner, settings, runs) of bench at each place of the command, without the runs that a row's own at adds."""
@@ -625,23 +624,21 @@ def rfmode(runs):
             if mos.setdefault(bench, len(devices)) != len(devices) or settings.setdefault(bench, place) != place:
                 raise RecordError(f"{point.directory}: ran differently from the other form")
             points[form, bench, corner] = point
-    lines = []
+
+    corners, lines = runs["plain_cg"].corners, []
+    if any(run.corners != corners for run in runs.values()):
+        raise RecordError("the four runs are not at the same corners")
     rows, _ = configuration("signoff/doubler.toml", runs["plain_cg"].root)
-    for corner in runs["plain_cg"].corners:
+    for corner in corners:
         for name, bench, unit, _ in RF_FIGURES:
-            line = {"corner": corner, "figure": f"{bench}.{name}", "unit": unit}
-            for form in ("plain", "rf"):
-                if (form, bench, corner) not in points:
-                    raise RecordError(f"{runs[f'{form}_{bench}'].out}: no run at {corner}")
-                line[form] = points[form, bench, corner].figure(name)
-            judging = [row for row in rows.values()
-                       if applies(row, line["figure"], corner, settings[bench], runs[f"rf_{bench}"].corners)]
-            line["limit"] = " and ".join(dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)) or "none"
-            for form in ("plain", "rf"):
-                line[f"{form}_result"] = ("met" if all(meets(line[form], row) for row in judging) else "missed") \
-                    if judging else "-"
-            lines.append(line)
-    return lines, {"mos": mos["cg"], "settings": settings, "summary": rf_summary(lines, runs["plain_cg"].corners)}
+            values = {form: points[form, bench, corner].figure(name) for form in ("plain", "rf")}
+            judging = [row for row in rows.values() if applies(row, f"{bench}.{name}", corner, settings[bench], corners)]
+            limits = dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)
+            results = {f"{form}_result": ("met" if all(meets(value, row) for row in judging) else "missed")
+                       if judging else "-" for form, value in values.items()}
+            lines.append({"corner": corner, "figure": f"{bench}.{name}", "unit": unit, **values,
+                          "limit": " and ".join(limits) or "none", **results})
+    return lines, {"mos": mos["cg"], "settings": settings, "summary": rf_summary(lines, corners)}
 
 
 def rf_summary(lines, corners):
