@@ -27,10 +27,9 @@ def harmonics(time, signal, fundamental, periods, stop=None, count=5):
     # ngspice repeats a time point at a breakpoint; the first copy is kept.
     keep = np.concatenate(([True], np.diff(time) != 0))
     time, signal = time[keep], signal[keep]
-    steps = np.diff(time)
-    if np.any(steps < 0):
-        index = int(np.argmax(steps < 0))
-        raise ValueError(f"time decreases after t={time[index]:.6g} s")
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise ValueError(f"time decreases after t={time[backwards[0]]:.6g} s")
 
     # window
     stop = time[-1] if stop is None else float(stop)

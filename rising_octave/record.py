@@ -237,10 +237,6 @@ class Point:
     def cells(self):
         return cell_views(self.directory / "cells.spice")
 
-    def text(self, name):
-        return (self.directory / name).read_text()
-
-
 # signoff sim's command line, of which a record reads the benches, --corner, --at, --samples and --out
 SIM = argparse.ArgumentParser(prog="signoff sim", add_help=False, allow_abbrev=False, exit_on_error=False)
 SIM.add_argument("words", nargs="*")
@@ -307,13 +303,6 @@ class Run:
         if len(found) != 1:
             raise RecordError(f"{self.out}: the runs simulated different views of the cells")
         return dict(found.pop())
-
-    def cpu_seconds(self):
-        try:
-            return round(sum(run_seconds(point.directory) for point in self.points), 1)
-        except RecordError:
-            return None
-
 
 # LIMITS
 
@@ -456,7 +445,7 @@ def crossings(runs):
         ((corner, settings, (cg,)),), ((_, _, (kick,)),) = run.grid("cg"), run.grid("kick")
         line = {"crossing": name, "options": " ".join([f"--corner {corner}"] + [
             f"--at {key}={value:g}" for key, value in settings.items()])}
-        titles = [DECK_TITLE.match(point.text("run.sp")) for point in (cg, kick)]
+        titles = [DECK_TITLE.match((point.directory / "run.sp").read_text()) for point in (cg, kick)]
         if not all(titles) or titles[0].groupdict() != titles[1].groupdict():
             raise RecordError(f"{run.out}: the title lines of cg's and kick's decks are not one understood place")
         line.update(titles[0].groupdict())
@@ -481,7 +470,8 @@ def merged(runs):
     found = {}
     for form, run in runs.items():
         for point in run.points:
-            core = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
+            netlist = (point.directory / "cells.spice").read_text()
+            core = re.search(r"^\.subckt doubler_core\b.*?^\.ends", netlist, re.M | re.S | re.I)
             if not core or point.cells()["doubler_core"] != "extracted":
                 raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
             fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", core[0])
@@ -617,7 +607,7 @@ def rfmode(runs):
     for label, run in runs.items():
         form, bench = label.split("_", 1)
         for corner, place, (point,) in run.grid(bench):
-            devices = [found[0] for found in LV_MOS.finditer(point.text("cells.spice"))]
+            devices = [found[0] for found in LV_MOS.finditer((point.directory / "cells.spice").read_text())]
             forms = {" rfmode=1" in device.lower() for device in devices}
             if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
                 raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
@@ -632,7 +622,8 @@ def rfmode(runs):
     for corner in corners:
         for name, bench, unit, _ in RF_FIGURES:
             values = {form: points[form, bench, corner].figure(name) for form in ("plain", "rf")}
-            judging = [row for row in rows.values() if applies(row, f"{bench}.{name}", corner, settings[bench], corners)]
+            judging = [row for row in rows.values()
+                       if applies(row, f"{bench}.{name}", corner, settings[bench], corners)]
             limits = dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)
             results = {f"{form}_result": ("met" if all(meets(value, row) for row in judging) else "missed")
                        if judging else "-" for form, value in values.items()}
@@ -764,11 +755,15 @@ def write(name, commands, output, page, root="."):
     if len(runs) != len(commands):
         raise RecordError(f"two runs have one name among {', '.join(runs)}")
     lines, summary = make_lines(runs)
-    seconds = [run.cpu_seconds() for run in runs.values()]
+    try:
+        seconds = round(sum(round(sum(run_seconds(point.directory) for point in run.points), 1)
+                            for run in runs.values()), 1)
+    except RecordError:
+        seconds = None
     data = {"record": name, "generator": f"make {target} (rising_octave/record.py {name})",
             "runs": {label: run.command for label, run in runs.items()},
             "cells": {label: run.cells() for label, run in runs.items()},
-            "cpu_s": None if None in seconds else round(sum(seconds), 1), "summary": summary, "lines": lines}
+            "cpu_s": seconds, "summary": summary, "lines": lines}
     text = json.dumps(data, indent=1, allow_nan=False) + "\n"
     write_files({output: text.encode(), page: render(check(json.loads(text), name, output)).encode()})
     return data

@@ -21,10 +21,8 @@ def transistor_points(folder):
 
 
 def signoff_rejection(folder, corner):
-    found = {}
-    for _, line in values_lines(folder):
-        if line["row"] == "fundamental_rejection" and line["where"].startswith(f"{corner} sample "):
-            found[int(line["where"].rsplit(" ", 1)[1])] = line["value"]
+    found = {int(line["where"].rsplit(" ", 1)[1]): line["value"] for _, line in values_lines(folder)
+             if line["row"] == "fundamental_rejection" and line["where"].startswith(f"{corner} sample ")}
     if not found:
         raise RecordError(f"{folder}: no fundamental_rejection samples at {corner}")
     return [found[number] for number in sorted(found)]
