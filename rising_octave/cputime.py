@@ -112,11 +112,9 @@ def render(configurations, head, clean, budget=None):
     text = (f"From {runs}, on {tree}, made by `make cputime`. The figures are ngspice's own CPU time, user and "
             f"system, one thread a run, read from each run's log. Every bench run of the rows and of the planted "
             f"faults is counted. The post scripts, the model's Python and the builds are not.")
-    out = [text, "", f"The {len(everything)} ngspice runs took {spent:.0f} CPU s in all"]
-    if budget:
-        out[-1] += f", {100 * spent / budget:.0f} % of the budget of {budget:.0f} CPU s"
-    out[-1] += "."
-    out += ["", *bench_table(configurations), "", *corner_table(configurations)]
+    share = f", {100 * spent / budget:.0f} % of the budget of {budget:.0f} CPU s" if budget else ""
+    out = [text, "", f"The {len(everything)} ngspice runs took {spent:.0f} CPU s in all{share}.", "",
+           *bench_table(configurations), "", *corner_table(configurations)]
     return "\n".join(out) + "\n"
 
 

@@ -13,7 +13,12 @@ SIZES = ("w", "l", "ng", *JUNCTIONS)
 # NETLIST
 
 def mos(line, where):
+    """The MOS device of a line of the subcircuit, None for another instance or a comment."""
     words = line.split()
+    if line.startswith("."):
+        raise MergeError(f"{where}: '{words[0]}' inside the subcircuit is not understood")
+    if not line.startswith("*") and line[0].lower() not in "xcrld":
+        raise MergeError(f"{where}: '{line}' is not an instance")
     if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
         return None
     name, drain, gate, source, bulk, model = words[:6]
@@ -47,17 +52,7 @@ def subcircuit(text, label):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise MergeError(f"{label}: {len(starts)} .subckt and {len(ends)} .ends lines, one of each expected")
     body = lines[starts[0] + 1:ends[0]]
-    devices = []
-    for number, line in body:
-        if line.startswith("*"):
-            continue
-        if line.startswith("."):
-            raise MergeError(f"{label}:{number}: '{line.split()[0]}' inside the subcircuit is not understood")
-        if line[0].lower() not in "xcrld":
-            raise MergeError(f"{label}:{number}: '{line}' is not an instance")
-        found = mos(line, f"{label}:{number}")
-        if found:
-            devices.append(found)
+    devices = [device for device in (mos(line, f"{label}:{number}") for number, line in body) if device]
     return lines[:starts[0] + 1], body, lines[ends[0]:], devices
 
 

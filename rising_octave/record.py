@@ -322,8 +322,7 @@ def limit_text(row):
 def judged(line, key, row, magnitude=False):
     if "min" not in row and "max" not in row:
         raise RecordError(f"row {row.get('name')} has no limit")
-    value = line[key]
-    if not meets(abs(value) if magnitude else value, row):
+    if not meets(abs(line[key]) if magnitude else line[key], row):
         line.setdefault("missed", []).append(key)
     return line
 
