@@ -103,9 +103,8 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
             raise MergeError(f"{reference['where']}: {reference['name']} and {replaced[matches[0]][0]['name']} "
                              "match the same fingers")
         replaced[matches[0]] = (reference, sets[matches[0]])
-    left = [fingers for key, fingers in sets.items() if key not in replaced]
-    if left:
-        fingers = left[0]
+    fingers = next((fingers for key, fingers in sets.items() if key not in replaced), None)
+    if fingers:
         raise MergeError(f"{fingers[0]['where']}: {len(fingers)} fingers like {fingers[0]['name']} "
                          f"({fingers[0]['drain']} {fingers[0]['gate']} {fingers[0]['source']}) match no "
                          f"schematic device")

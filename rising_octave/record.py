@@ -257,10 +257,8 @@ class Run:
             raise RecordError(f"'{self.command}': {failure}") from None
         if unknown:
             raise RecordError(f"'{self.command}': option {unknown[0]} not understood")
-        if options.words[:2] != ["signoff", "sim"] or len(options.words) < 4:
-            raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration and a bench")
-        if options.out is None:
-            raise RecordError(f"'{self.command}': no --out folder")
+        if options.words[:2] != ["signoff", "sim"] or len(options.words) < 4 or options.out is None:
+            raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration, a bench and --out")
         self.config, self.benches, self.samples = options.words[2], options.words[3:], options.samples
         self.out, self.name, self.root = options.out, options.out.name, root
         self.at = {name: [spice_number(text, f"--at {name}={values}") for text in values.split(",")]

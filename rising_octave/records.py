@@ -42,8 +42,8 @@ def main(argv=None):
         transistor = signoff_rejection(arguments.signoff, corner)
         with np.errstate(all="raise"):
             gains = [characterisation.driven(pin)[0].conversion_gain_db(pin) for pin in PIN_DBM]
-            nmos, pmos = model_bench.input_devices()
-            samples = model.rejection_samples(characterisation.driven(0.0)[0], nmos, pmos, count=SAMPLES, seed=SEED)
+            samples = model.rejection_samples(characterisation.driven(0.0)[0], *model_bench.input_devices(),
+                                              count=SAMPLES, seed=SEED)
     except (OSError, ValueError, KeyError, FloatingPointError, RecordError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
