@@ -12,28 +12,21 @@ from rising_octave.record import (changed_inputs, configuration, log_seconds, re
 # RUN FOLDERS
 
 def bench_runs(spec, corners, purpose):
-    runs = []
-    for bench in sorted(Path(spec).glob("*/")):
-        for directory in sorted(bench.glob("*/")):
-            try:
-                corner, _, _ = run_place(directory.name, corners)
-            except CpuTimeError as error:
-                raise CpuTimeError(f"{directory}: {error}") from None
-            runs.append((bench.name, corner, purpose, directory, run_seconds(directory)))
+    runs = [(bench.name, run_place(directory.name, corners)[0], purpose, directory, run_seconds(directory))
+            for bench in sorted(Path(spec).glob("*/")) for directory in sorted(bench.glob("*/"))]
     if not runs:
         raise CpuTimeError(f"{spec}: no bench runs")
     return runs
 
 
 def commit(root):
+    # with every tag excluded, git names the commit by its hash
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                capture_output=True, text=True, check=True).stdout.strip()
+        described = subprocess.run(["git", "describe", "--always", "--abbrev=12", "--dirty", "--exclude", "*"],
+                                   cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise CpuTimeError(f"git cannot name the commit: {error}") from None
-    return head, not status
+    return described.removesuffix("-dirty"), not described.endswith("-dirty")
 
 
 def record(folders, root=".", configs="signoff"):
@@ -47,8 +40,7 @@ def record(folders, root=".", configs="signoff"):
             raise CpuTimeError(f"{path}: a partial run (not run: {', '.join(report['not_run'])})")
         if not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
             raise CpuTimeError(f"{path}: no spec check")
-        name = report["name"]
-        corners = [corner["name"] for corner in configuration(Path(configs) / f"{name}.toml", root)[1]]
+        corners = [corner["name"] for corner in configuration(Path(configs) / f"{report['name']}.toml", root)[1]]
         changed = changed_inputs(report, root)
         if changed:
             raise CpuTimeError(f"{folder}: {len(changed)} inputs of the run differ from the working tree "
@@ -62,7 +54,7 @@ def record(folders, root=".", configs="signoff"):
         finished = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
         wall = sum(entry["seconds"] for entry in report["checks"].values()
                    if isinstance(entry.get("seconds"), (int, float)))
-        configurations.append({"name": name, "verdict": report.get("verdict", ""), "runs": runs,
+        configurations.append({"name": report["name"], "verdict": report.get("verdict", ""), "runs": runs,
                                "corners": corners, "finished": finished, "wall": wall})
     names = [configuration["name"] for configuration in configurations]
     if len(set(names)) != len(names):

@@ -330,11 +330,8 @@ def judged(line, key, row, magnitude=False):
 def table(header, lines):
     widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
-
-    def text(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, text(header), rule, *(text(cells) for cells in lines), rule]
+    texts = ["  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip() for cells in [header, *lines]]
+    return [rule, texts[0], rule, *texts[1:], rule]
 
 
 def paragraph(text):
@@ -457,8 +454,7 @@ def crossings(runs):
                 line[key] = worst(values, run.rows[row])
             judged(line, key, run.rows[limit])
         lines.append(line)
-    rows = next(iter(runs.values())).rows
-    return lines, {"limits": {key: limit_text(rows[limit]) for key, _, _, limit in CROSSING_FIGURES}}
+    return lines, {"limits": {key: limit_text(run.rows[limit]) for key, _, _, limit in CROSSING_FIGURES}}
 
 
 # MERGED FINGERS
@@ -553,9 +549,8 @@ def budget(curves, limit):
 
 
 def reach_text(line, output):
-    if line[f"{output}_reach_ff"] is None:
-        return "never"
-    return f"{line[f'{output}_reach_ff']:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
+    reached = line[f"{output}_reach_ff"]
+    return "never" if reached is None else f"{reached:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
 
 
 # COIL TOLERANCE
@@ -747,17 +742,16 @@ RECORDS = {
 
 
 def write(name, commands, output, page, root="."):
-    target, title, make_lines, text, tables = RECORDS[name]
     runs = {run.name: run for run in (Run(command, root) for command in commands)}
     if len(runs) != len(commands):
         raise RecordError(f"two runs have one name among {', '.join(runs)}")
-    lines, summary = make_lines(runs)
+    lines, summary = RECORDS[name].lines(runs)
     try:
         seconds = round(sum(round(sum(run_seconds(point.directory) for point in run.points), 1)
                             for run in runs.values()), 1)
     except RecordError:
         seconds = None
-    data = {"record": name, "generator": f"make {target} (rising_octave/record.py {name})",
+    data = {"record": name, "generator": f"make {RECORDS[name].target} (rising_octave/record.py {name})",
             "runs": {label: run.command for label, run in runs.items()},
             "cells": {label: run.cells() for label, run in runs.items()},
             "cpu_s": seconds, "summary": summary, "lines": lines}
