@@ -234,8 +234,6 @@ class Point:
             raise RecordError(f"{self.directory}: {len(values)} values of {name} in spec/values.csv, one expected")
         return values[0]
 
-    def cells(self):
-        return cell_views(self.directory / "cells.spice")
 
 # signoff sim's command line, of which a record reads the benches, --corner, --at, --samples and --out
 SIM = argparse.ArgumentParser(prog="signoff sim", add_help=False, allow_abbrev=False, exit_on_error=False)
@@ -297,10 +295,11 @@ class Run:
         return found
 
     def cells(self):
-        found = {tuple(sorted(point.cells().items())) for point in self.points}
+        found = {tuple(sorted(cell_views(point.directory / "cells.spice").items())) for point in self.points}
         if len(found) != 1:
             raise RecordError(f"{self.out}: the runs simulated different views of the cells")
         return dict(found.pop())
+
 
 # LIMITS
 
@@ -465,7 +464,7 @@ def merged(runs):
         for point in run.points:
             netlist = (point.directory / "cells.spice").read_text()
             core = re.search(r"^\.subckt doubler_core\b.*?^\.ends", netlist, re.M | re.S | re.I)
-            if not core or point.cells()["doubler_core"] != "extracted":
+            if not core or cell_views(point.directory / "cells.spice")["doubler_core"] != "extracted":
                 raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
             fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", core[0])
             if ("merged" if any(count != "1" for count in fingers) else "single") != form:
@@ -601,7 +600,8 @@ def rfmode(runs):
         for corner, place, (point,) in run.grid(bench):
             devices = [found[0] for found in LV_MOS.finditer((point.directory / "cells.spice").read_text())]
             forms = {" rfmode=1" in device.lower() for device in devices}
-            if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
+            views = set(cell_views(point.directory / "cells.spice").values())
+            if not devices or forms != {form == "rf"} or views != {"schematic"}:
                 raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
             if mos.setdefault(bench, len(devices)) != len(devices) or settings.setdefault(bench, place) != place:
                 raise RecordError(f"{point.directory}: ran differently from the other form")
