@@ -38,6 +38,7 @@ def mos(line, where):
 
 
 def subcircuit(text, label):
+    # logical lines, each continuation joined to the line it continues
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
