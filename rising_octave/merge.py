@@ -1,38 +1,24 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 from rising_octave.record import RecordError as MergeError
 from rising_octave.record import spice_number, write_files
 
-COMMAND = "make merged"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTIONS = ("as", "ad", "ps", "pd")
-SIZE_TOLERANCE = 1e-6
-
-
-def close(a, b):
-    return math.isclose(a, b, rel_tol=SIZE_TOLERANCE, abs_tol=1e-18)
+SIZES = ("w", "l", "ng", *JUNCTIONS)
 
 
 # NETLIST
 
-def logical_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if not lines or lines[-1][1].startswith("*"):
-                raise MergeError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-        elif stripped:
-            lines.append((number, stripped))
-    return lines
-
-
 def mos(line, where):
+    """The MOS device of a line of the subcircuit, None for another instance or a comment."""
     words = line.split()
+    if line.startswith("."):
+        raise MergeError(f"{where}: '{words[0]}' inside the subcircuit is not understood")
+    if not line.startswith("*") and line[0].lower() not in "xcrld":
+        raise MergeError(f"{where}: '{line}' is not an instance")
     if not words[0].lower().startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
         return None
     name, drain, gate, source, bulk, model = words[:6]
@@ -42,11 +28,9 @@ def mos(line, where):
         if not equals or not key or not text:
             raise MergeError(f"{where}: '{word}' is not key=value")
         parameters[key.lower()] = text
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise MergeError(f"{where}: {name} has no {key}")
-    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items()
-             if key in ("w", "l", "ng", "m", *JUNCTIONS)}
+    if not {"w", "l"} <= parameters.keys():
+        raise MergeError(f"{where}: {name} has no w or no l")
+    sizes = {key: spice_number(text, f"{where}: {key}") for key, text in parameters.items() if key in (*SIZES, "m")}
     if sizes.get("m", 1) != 1:
         raise MergeError(f"{where}: {name} has m={parameters['m']}, and only fingers are merged")
     return {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": model.lower(),
@@ -54,23 +38,22 @@ def mos(line, where):
 
 
 def subcircuit(text, label):
-    lines = logical_lines(text)
+    # logical lines, each continuation joined to the line it continues
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not lines or lines[-1][1].startswith("*"):
+                raise MergeError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        elif stripped:
+            lines.append((number, stripped))
     starts = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise MergeError(f"{label}: {len(starts)} .subckt and {len(ends)} .ends lines, one of each expected")
     body = lines[starts[0] + 1:ends[0]]
-    devices = []
-    for number, line in body:
-        if line.startswith("*"):
-            continue
-        if line.startswith("."):
-            raise MergeError(f"{label}:{number}: '{line.split()[0]}' inside the subcircuit is not understood")
-        if line[0].lower() not in "xcrld":
-            raise MergeError(f"{label}:{number}: '{line}' is not an instance")
-        found = mos(line, f"{label}:{number}")
-        if found:
-            devices.append(found)
+    devices = [device for device in (mos(line, f"{label}:{number}") for number, line in body) if device]
     return lines[:starts[0] + 1], body, lines[ends[0]:], devices
 
 
@@ -78,40 +61,11 @@ def subcircuit(text, label):
 
 def finger_key(device):
     """What parallel fingers share: model, gate, bulk, the drain and source nets in either order, l, w and the rest."""
-    others = tuple(sorted((key, text) for key, text in device["parameters"].items()
-                          if key not in ("w", "l", "ng", *JUNCTIONS)))
-    return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
-            device["sizes"]["l"], device["sizes"]["w"] / device["sizes"].get("ng", 1), others)
-
-
-def groups(devices):
-    found = {}
-    for device in devices:
-        if device["sizes"].get("ng", 1) != 1:
-            raise MergeError(f"{device['where']}: {device['name']} already has ng={device['parameters']['ng']}")
-        found.setdefault(finger_key(device), []).append(device)
-    return found
-
-
-def schematic_match(device, key, fingers):
-    model, gate, bulk, ends, length, width, _ = key
     sizes = device["sizes"]
-    return (device["model"] == model and device["gate"] == gate and device["bulk"] == bulk
-            and frozenset((device["drain"], device["source"])) == ends and close(sizes["l"], length)
-            and sizes.get("ng", 1) == len(fingers) and close(sizes["w"], width * len(fingers)))
-
-
-def merged_line(reference, fingers):
-    sizes = reference["parameters"]
-    missing = [key for key in JUNCTIONS if key not in sizes]
-    if missing:
-        raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
-    extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items()
-             if key not in ("w", "l", "ng", *JUNCTIONS)]
-    words = [reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
-             fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
-             *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra]
-    return " ".join(words)
+    others = tuple(sorted((key, text) for key, text in device["parameters"].items() if key not in SIZES))
+    # to the picometre, where the sizes of the two netlists agree
+    return (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
+            round(sizes["l"], 12), round(sizes["w"] / sizes.get("ng", 1), 12), others)
 
 
 def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
@@ -129,10 +83,18 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
     if len(set(names)) != len(names):
         raise MergeError(f"{label}: an instance name is used twice")
 
-    sets = groups([device for device in devices if device["drain"] != device["source"]])
+    sets = {}
+    for device in devices:
+        if device["drain"] == device["source"]:
+            continue
+        if device["sizes"].get("ng", 1) != 1:
+            raise MergeError(f"{device['where']}: {device['name']} already has ng={device['parameters']['ng']}")
+        sets.setdefault(finger_key(device), []).append(device)
     replaced = {}
     for reference in references:
-        matches = [key for key, fingers in sets.items() if schematic_match(reference, key, fingers)]
+        wanted = finger_key(reference)[:-1]
+        matches = [key for key, fingers in sets.items()
+                   if key[:-1] == wanted and len(fingers) == reference["sizes"].get("ng", 1)]
         if len(matches) != 1:
             raise MergeError(f"{reference['where']}: {reference['name']} ({reference['drain']} {reference['gate']} "
                              f"{reference['source']}, w={reference['parameters']['w']}, "
@@ -142,23 +104,28 @@ def merge(extracted, schematic, label="extracted", schematic_label="schematic"):
             raise MergeError(f"{reference['where']}: {reference['name']} and {replaced[matches[0]][0]['name']} "
                              "match the same fingers")
         replaced[matches[0]] = (reference, sets[matches[0]])
-    left = [fingers for key, fingers in sets.items() if key not in replaced]
-    if left:
-        fingers = left[0]
+    fingers = next((fingers for key, fingers in sets.items() if key not in replaced), None)
+    if fingers:
         raise MergeError(f"{fingers[0]['where']}: {len(fingers)} fingers like {fingers[0]['name']} "
                          f"({fingers[0]['drain']} {fingers[0]['gate']} {fingers[0]['source']}) match no "
                          f"schematic device")
 
-    first = {fingers[0]["where"]: merged_line(reference, fingers) for reference, fingers in replaced.values()}
-    dropped = {finger["where"] for _, fingers in replaced.values() for finger in fingers[1:]}
-    out = [line for _, line in head] + [f"* parallel fingers merged by {COMMAND}"]
-    for number, line in body:
-        where = f"{label}:{number}"
-        if where in first:
-            out.append(first[where])
-        elif where not in dropped:
-            out.append(line)
-    out += [line for _, line in tail]
+    lines = {f"{label}:{number}": line for number, line in body}
+    for reference, fingers in replaced.values():
+        sizes = reference["parameters"]
+        missing = [key for key in JUNCTIONS if key not in sizes]
+        if missing:
+            raise MergeError(f"{reference['where']}: {reference['name']} has no {', '.join(missing)}")
+        # the schematic's sizes, the fingers' model and their own parameters
+        extra = [f"{key}={text}" for key, text in fingers[0]["parameters"].items() if key not in SIZES]
+        lines[fingers[0]["where"]] = " ".join([
+            reference["name"], reference["drain"], reference["gate"], reference["source"], reference["bulk"],
+            fingers[0]["model"], f"w={sizes['w']}", f"l={sizes['l']}", f"ng={len(fingers)}",
+            *(f"{key}={sizes[key]}" for key in JUNCTIONS), *extra])
+        for finger in fingers[1:]:
+            del lines[finger["where"]]
+    out = [*(line for _, line in head), "* parallel fingers merged by make merged", *lines.values(),
+           *(line for _, line in tail)]
     return "\n".join(out) + "\n", {reference["name"]: len(fingers) for reference, fingers in replaced.values()}
 
 

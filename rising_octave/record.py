@@ -1,6 +1,7 @@
 import argparse
 import collections
 import csv
+import functools
 import hashlib
 import itertools
 import json
@@ -99,10 +100,8 @@ def printed_figures(path):
     except OSError as failure:
         raise RecordError(f"{path}: {failure}") from None
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures.setdefault(match["name"], []).append(match["value"])
+    for match in filter(None, map(FIGURE_LINE.match, text.splitlines())):
+        figures.setdefault(match["name"], []).append(match["value"])
     return figures
 
 
@@ -112,8 +111,7 @@ def configuration(config, root="."):
     while pending:
         path = pending.pop()
         try:
-            with open(Path(root) / path, "rb") as handle:
-                data = tomllib.load(handle)
+            data = tomllib.loads((Path(root) / path).read_text())
         except (OSError, tomllib.TOMLDecodeError) as failure:
             raise RecordError(f"{path}: {failure}") from None
         includes = data.get("include", [])
@@ -187,15 +185,13 @@ def run_place(name, corners):
 def values_lines(folder):
     path = Path(folder) / "spec" / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != VALUES_COLUMNS:
-                raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
-            lines = list(reader)
+        reader = csv.DictReader(path.read_text().splitlines())
     except OSError as failure:
         raise RecordError(f"{path}: {failure}") from None
+    if reader.fieldnames != VALUES_COLUMNS:
+        raise RecordError(f"{path}: columns {reader.fieldnames}, expected {VALUES_COLUMNS}")
     found = []
-    for index, line in enumerate(lines, 2):
+    for index, line in enumerate(reader, 2):
         place = f"{path}:{index}"
         if None in line or None in line.values():
             raise RecordError(f"{place}: not {len(VALUES_COLUMNS)} columns")
@@ -212,26 +208,22 @@ class Point:
         self.bench, self.directory = bench, directory
         self.corner, self.settings, self.sample = run_place(directory.name, corners)
         self.rows = {}
-        self._printed = None
 
-    def setting(self, name, default=0.0):
-        return self.settings.get(name, default)
-
+    @functools.cached_property
     def printed(self):
-        if self._printed is None:
-            log = self.directory / "run.log"
-            if not log.is_file():
-                raise RecordError(f"{log}: no such file, so the run did not finish")
-            for line in log.read_text(errors="replace").splitlines():
-                if NGSPICE_FAILURE.search(line):
-                    raise RecordError(f"{log}: ngspice failed: {line.strip()[:120]}")
-            self._printed = printed_figures(log)
-            for name, texts in printed_figures(self.directory / "post.log").items():
-                self._printed.setdefault(name, []).extend(texts)
-        return self._printed
+        log = self.directory / "run.log"
+        if not log.is_file():
+            raise RecordError(f"{log}: no such file, so the run did not finish")
+        failure = next(filter(NGSPICE_FAILURE.search, log.read_text(errors="replace").splitlines()), None)
+        if failure:
+            raise RecordError(f"{log}: ngspice failed: {failure.strip()[:120]}")
+        printed = printed_figures(log)
+        for name, texts in printed_figures(self.directory / "post.log").items():
+            printed.setdefault(name, []).extend(texts)
+        return printed
 
     def figure(self, name):
-        texts = self.printed().get(name, [])
+        texts = self.printed.get(name, [])
         if len(texts) != 1:
             raise RecordError(f"{self.directory}: {name} printed {len(texts)} times, once expected")
         return number(texts[0], f"{self.directory}: {name}")
@@ -242,118 +234,71 @@ class Point:
             raise RecordError(f"{self.directory}: {len(values)} values of {name} in spec/values.csv, one expected")
         return values[0]
 
-    def cells(self):
-        try:
-            return cell_views(self.directory / "cells.spice")
-        except OSError as failure:
-            raise RecordError(f"{self.directory / 'cells.spice'}: {failure}") from None
 
-    def text(self, name):
-        try:
-            return (self.directory / name).read_text()
-        except OSError as failure:
-            raise RecordError(f"{self.directory / name}: {failure}") from None
+# signoff sim's command line, of which a record reads the benches, --corner, --at, --samples and --out
+SIM = argparse.ArgumentParser(prog="signoff sim", add_help=False, allow_abbrev=False, exit_on_error=False)
+SIM.add_argument("words", nargs="*")
+SIM.add_argument("--at", action="append", default=[])
+SIM.add_argument("--samples", type=int, default=0)
+SIM.add_argument("--out", type=Path)
+SIM.add_argument("--schematic", action="store_true")
+for option in ("--corner", "--seed", "-j", "-D"):
+    SIM.add_argument(option)
 
 
 class Run:
-    OPTIONS = {"--corner", "--at", "--samples", "--seed", "-j", "--out", "--schematic", "-D"}
-
     def __init__(self, command, root="."):
         self.command = " ".join(command.split())
-        words = shlex.split(command)
-        if words[:2] != ["signoff", "sim"] or len(words) < 4:
-            raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration and a bench")
-        self.config, self.benches, self.at, self.samples = words[2], [], {}, 0
-        self.corners = self.out = None
-        words = iter(words[3:])
-        for word in words:
-            if not word.startswith("-"):
-                self.benches.append(word)
-            elif word not in self.OPTIONS:
-                raise RecordError(f"'{self.command}': option {word} not understood")
-            elif word != "--schematic":
-                value = next(words, None)
-                if value is None:
-                    raise RecordError(f"'{self.command}': {word} without a value")
-                if word == "--at":
-                    name, _, values = value.partition("=")
-                    self.at[name] = [spice_number(text, f"--at {value}") for text in values.split(",")]
-                elif word == "--corner":
-                    self.corners = value.split(",")
-                elif word == "--samples":
-                    self.samples = int(number(value, "--samples"))
-                elif word == "--out":
-                    self.out = Path(value)
-        if self.out is None:
-            raise RecordError(f"'{self.command}': no --out folder")
-        self.name, self.root = self.out.name, root
+        try:
+            options, unknown = SIM.parse_known_args(shlex.split(command))
+        except argparse.ArgumentError as failure:
+            raise RecordError(f"'{self.command}': {failure}") from None
+        if unknown:
+            raise RecordError(f"'{self.command}': option {unknown[0]} not understood")
+        if options.words[:2] != ["signoff", "sim"] or len(options.words) < 4 or options.out is None:
+            raise RecordError(f"'{self.command}' is not a signoff sim command with a configuration, a bench and --out")
+        self.config, self.benches, self.samples = options.words[2], options.words[3:], options.samples
+        self.out, self.name, self.root = options.out, options.out.name, root
+        self.at = {name: [spice_number(text, f"--at {name}={values}") for text in values.split(",")]
+                   for name, _, values in (value.partition("=") for value in options.at)}
         self.rows, corners = configuration(self.config, root)
-        self.corners = self.corners or [corner["name"] for corner in corners]
-        self.points = self.read_points(Path(root) / self.out)
-        self.check()
+        self.corners = options.corner.split(",") if options.corner else [corner["name"] for corner in corners]
 
-    def read_points(self, folder):
-        points = {}
+        # the run folders of each bench, with their lines of values.csv
+        folder, points = Path(root) / self.out, {}
         for bench in self.benches:
-            spec = folder / "spec" / bench
-            for directory in sorted(spec.iterdir()) if spec.is_dir() else []:
-                if directory.is_dir():
-                    points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
+            for directory in sorted((folder / "spec" / bench).glob("*/")):
+                points.setdefault(directory.name, []).append(Point(bench, directory, self.corners))
         # the place 'fast_cold temp=105.0' is the run folder fast_cold_temp_105.0
         for _, line in values_lines(folder):
             for point in points.get(re.sub(r"[ =]", "_", line["where"]), []):
                 point.rows.setdefault(line["row"], []).append(line["value"])
         order = {corner: index for index, corner in enumerate(self.corners)}
-        return sorted((point for found in points.values() for point in found),
-                      key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
-
-    def places(self):
-        names = sorted(self.at)
-        return [(corner, dict(zip(names, values))) for corner in self.corners
-                for values in itertools.product(*(self.at[name] for name in names))]
-
-    def check(self):
+        self.points = sorted((point for found in points.values() for point in found),
+                             key=lambda point: (order[point.corner], sorted(point.settings.items()), point.sample or 0))
         for bench in self.benches:
-            for corner, settings in self.places():
-                found = self.base(bench, corner, settings)
-                if len(found) != (self.samples or 1):
-                    raise RecordError(f"{self.out}: {len(found)} runs of {bench} at {place_text(corner, settings)}, "
-                                      f"{self.samples or 'one'} expected")
-
-    def base(self, bench, corner, settings):
-        """The runs of bench at exactly this place, without the settings that a row's own at adds."""
-        return [point for point in self.points if point.bench == bench and point.corner == corner
-                and point.settings == settings and (point.sample is not None) == bool(self.samples)]
+            self.grid(bench)
 
     def grid(self, bench):
-        return [(corner, settings, self.base(bench, corner, settings)) for corner, settings in self.places()]
-
-    def only(self, bench, corner):
-        found = [points for place, _, points in self.grid(bench) if place == corner]
-        if len(found) != 1 or len(found[0]) != 1:
-            raise RecordError(f"{self.out}: {bench} at {corner} is not one run")
-        return found[0][0]
-
-    def near(self, bench, corner, settings):
-        """The runs of bench at a place and at the places that rows with their own at add to it."""
-        return [point for point in self.points if point.bench == bench and point.corner == corner
-                and all(point.settings.get(name) == value for name, value in settings.items())]
+        """(corner, settings, runs) of bench at each place of the command, without the runs that a row's own at adds."""
+        names, found = sorted(self.at), []
+        for corner in self.corners:
+            for values in itertools.product(*(self.at[name] for name in names)):
+                settings = dict(zip(names, values))
+                points = [point for point in self.points if point.bench == bench and point.corner == corner
+                          and point.settings == settings and (point.sample is not None) == bool(self.samples)]
+                if len(points) != (self.samples or 1):
+                    place = " ".join([corner, *(f"{name}={value:g}" for name, value in settings.items())])
+                    raise RecordError(f"{self.out}: {len(points)} runs of {bench} at {place}, "
+                                      f"{self.samples or 'one'} expected")
+                found.append((corner, settings, points))
+        return found
 
     def cells(self):
-        found = {tuple(sorted(point.cells().items())) for point in self.points}
+        found = {tuple(sorted(cell_views(point.directory / "cells.spice").items())) for point in self.points}
         if len(found) != 1:
             raise RecordError(f"{self.out}: the runs simulated different views of the cells")
         return dict(found.pop())
-
-    def cpu_seconds(self):
-        try:
-            return round(sum(run_seconds(point.directory) for point in self.points), 1)
-        except RecordError:
-            return None
-
-
-def place_text(corner, settings):
-    return " ".join([corner, *(f"{name}={value:g}" for name, value in settings.items())])
 
 
 # LIMITS
@@ -374,8 +319,7 @@ def limit_text(row):
 def judged(line, key, row, magnitude=False):
     if "min" not in row and "max" not in row:
         raise RecordError(f"row {row.get('name')} has no limit")
-    value = line[key]
-    if not meets(abs(value) if magnitude else value, row):
+    if not meets(abs(line[key]) if magnitude else line[key], row):
         line.setdefault("missed", []).append(key)
     return line
 
@@ -385,11 +329,8 @@ def judged(line, key, row, magnitude=False):
 def table(header, lines):
     widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
-
-    def text(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, text(header), rule, *(text(cells) for cells in lines), rule]
+    texts = ["  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip() for cells in [header, *lines]]
+    return [rule, texts[0], rule, *texts[1:], rule]
 
 
 def paragraph(text):
@@ -430,11 +371,6 @@ def drive_text(pin):
     return f"{pin:+g}" if pin else "0"
 
 
-def one(runs):
-    (run,) = runs.values()
-    return run
-
-
 # SUPPLY DROP
 
 SUPPLY_DROP = ["vss_drop_5pct_mv", "vdd_drop_5pct_mv",
@@ -442,8 +378,9 @@ SUPPLY_DROP = ["vss_drop_5pct_mv", "vdd_drop_5pct_mv",
 
 
 def supply_drop(runs):
+    (run,) = runs.values()
     lines = [{"corner": corner, **{name: point.figure(name) for name in SUPPLY_DROP}}
-             for corner, _, (point,) in one(runs).grid("supply_drop")]
+             for corner, _, (point,) in run.grid("supply_drop")]
     return lines, {"allowed_mv": min(min(line[name] for name in SUPPLY_DROP[:2]) for line in lines)}
 
 
@@ -457,8 +394,8 @@ RATING_V = 1.65
 
 
 def drive_rejection(runs):
-    lines = []
-    for corner, settings, points in one(runs).grid("fr"):
+    (run,), lines = runs.values(), []
+    for corner, settings, points in run.grid("fr"):
         line = {"corner": corner, "pin_dbm": settings["pin"], "samples": len(points)}
         for key, name in (("fr", "fr_db"), ("fr_port", "fr_port_min_db")):
             value, sample = min((point.figure(name), point.sample) for point in points)
@@ -468,19 +405,16 @@ def drive_rejection(runs):
 
 
 def drive_peaks(runs):
-    lines = []
-    for corner, settings, (point,) in one(runs).grid("cg"):
+    (run,), lines = runs.values(), []
+    for corner, settings, (point,) in run.grid("cg"):
         peaks = {name: point.figure(name) for name in PEAKS}
         lines.append({"corner": corner, "pin_dbm": settings["pin"], "cg_db": point.figure("cg_db_2"), **peaks,
                       "worst_v": max(peaks.values())})
-    allowed = None
-    for pin in sorted({line["pin_dbm"] for line in lines}):
-        if max(line["worst_v"] for line in lines if line["pin_dbm"] == pin) > RATING_V:
-            break
-        allowed = pin
-    if allowed is None:
+    exceeded = min((line["pin_dbm"] for line in lines if line["worst_v"] > RATING_V), default=math.inf)
+    within = [line["pin_dbm"] for line in lines if line["pin_dbm"] < exceeded]
+    if not within:
         raise RecordError(f"every power exceeds the {RATING_V:g} V rating somewhere")
-    return lines, {"rating_v": RATING_V, "absolute_maximum_dbm": allowed}
+    return lines, {"rating_v": RATING_V, "absolute_maximum_dbm": max(within)}
 
 
 # CORNER CROSSINGS
@@ -501,55 +435,49 @@ CROSSING_FIGURES = [("cg_min_db", "cg", "conversion_gain", "conversion_gain"),
 def crossings(runs):
     lines = []
     for name, run in runs.items():
-        ((corner, settings),) = run.places()
+        ((corner, settings, (cg,)),), ((_, _, (kick,)),) = run.grid("cg"), run.grid("kick")
         line = {"crossing": name, "options": " ".join([f"--corner {corner}"] + [
             f"--at {key}={value:g}" for key, value in settings.items()])}
-        titles = {bench: DECK_TITLE.match(run.base(bench, corner, settings)[0].text("run.sp"))
-                  for bench in ("cg", "kick")}
-        if not all(titles.values()) or titles["cg"].groupdict() != titles["kick"].groupdict():
+        titles = [DECK_TITLE.match((point.directory / "run.sp").read_text()) for point in (cg, kick)]
+        if not all(titles) or titles[0].groupdict() != titles[1].groupdict():
             raise RecordError(f"{run.out}: the title lines of cg's and kick's decks are not one understood place")
-        line.update(titles["cg"].groupdict())
+        line.update(titles[0].groupdict())
         for key, bench, row, limit in CROSSING_FIGURES:
             if row is None:
-                line[key] = run.base(bench, corner, settings)[0].figure(key)
+                line[key] = cg.figure(key)
             else:
-                values = [value for point in run.near(bench, corner, settings) for value in point.rows.get(row, [])]
+                # with the runs that rows with their own at add to the crossing
+                values = [value for point in run.points if point.bench == bench for value in point.rows.get(row, [])]
                 if not values:
                     raise RecordError(f"{run.out}: no {row} in spec/values.csv")
                 line[key] = worst(values, run.rows[row])
             judged(line, key, run.rows[limit])
         lines.append(line)
-    rows = next(iter(runs.values())).rows
-    return lines, {"limits": {key: limit_text(rows[limit]) for key, _, _, limit in CROSSING_FIGURES}}
+    return lines, {"limits": {key: limit_text(run.rows[limit]) for key, _, _, limit in CROSSING_FIGURES}}
 
 
 # MERGED FINGERS
 
-def core_fingers(point):
-    body = re.search(r"^\.subckt doubler_core\b.*?^\.ends", point.text("cells.spice"), re.M | re.S | re.I)
-    if not body or point.cells()["doubler_core"] != "extracted":
-        raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
-    fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", body[0])
-    return "merged" if any(count != "1" for count in fingers) else "single"
-
-
 def merged(runs):
     found = {}
     for form, run in runs.items():
-        for corner in run.corners:
-            for point in run.near("cg", corner, {}):
-                if core_fingers(point) != form:
-                    raise RecordError(f"{point.directory}: not the {form} fingers of doubler_core")
-                suffix = "" if point.setting("pin") == 0 else "_drive"
-                ratio = point.figure("outp_over_outn_db")
-                if abs(abs(ratio) - point.row("amplitude_imbalance" + suffix)) > 0.002:
-                    raise RecordError(f"{point.directory}: outp_over_outn_db {ratio} is not the imbalance row's")
-                line = found.setdefault((corner, point.setting("pin")),
-                                        {"corner": corner, "pin_dbm": point.setting("pin")})
-                line.update({f"gain_{form}_db": point.row("conversion_gain" + suffix),
-                             f"imbalance_{form}_db": ratio})
-                judged(line, f"gain_{form}_db", run.rows["conversion_gain" + suffix])
-                judged(line, f"imbalance_{form}_db", run.rows["amplitude_imbalance" + suffix], magnitude=True)
+        for point in run.points:
+            netlist = (point.directory / "cells.spice").read_text()
+            core = re.search(r"^\.subckt doubler_core\b.*?^\.ends", netlist, re.M | re.S | re.I)
+            if not core or cell_views(point.directory / "cells.spice")["doubler_core"] != "extracted":
+                raise RecordError(f"{point.directory}: doubler_core is not there as an extracted netlist")
+            fingers = re.findall(r" sg13_[lh]v_[np]mos\b.* ng=(\S+)", core[0])
+            if ("merged" if any(count != "1" for count in fingers) else "single") != form:
+                raise RecordError(f"{point.directory}: not the {form} fingers of doubler_core")
+            pin = point.settings.get("pin", 0.0)
+            suffix = "" if pin == 0 else "_drive"
+            ratio = point.figure("outp_over_outn_db")
+            if abs(abs(ratio) - point.row("amplitude_imbalance" + suffix)) > 0.002:
+                raise RecordError(f"{point.directory}: outp_over_outn_db {ratio} is not the imbalance row's")
+            line = found.setdefault((point.corner, pin), {"corner": point.corner, "pin_dbm": pin})
+            line.update({f"gain_{form}_db": point.row("conversion_gain" + suffix), f"imbalance_{form}_db": ratio})
+            judged(line, f"gain_{form}_db", run.rows["conversion_gain" + suffix])
+            judged(line, f"imbalance_{form}_db", run.rows["amplitude_imbalance" + suffix], magnitude=True)
     corners = runs["single"].corners
     lines = [found[key] for key in sorted(found, key=lambda key: (corners.index(key[0]), key[1]))]
     drives = {corner: {line["pin_dbm"] for line in lines if line["corner"] == corner} for corner in corners}
@@ -584,17 +512,16 @@ def reach(points, limit):
 
 
 def routing_budget(runs):
-    curves, rows = {}, None
+    curves = {}
     for run in runs.values():
-        rows = run.rows
         for corner, settings, (point,) in run.grid("cg"):
             added = {output: settings.get(name, 0.0) * 1e15 for output, name in OUTPUTS.items()}
-            for output in OUTPUTS:
-                other = added["outn" if output == "outp" else "outp"]
-                if other == 0:
+            # the run without added capacitance starts both curves
+            for output, other in (("outp", "outn"), ("outn", "outp")):
+                if added[other] == 0:
                     curve = curves.setdefault((corner, settings["pin"]), {}).setdefault(output, {})
                     curve[round(added[output], 6)] = point.figure("outp_over_outn_db")
-    return budget(curves, rows["amplitude_imbalance"]["max"])
+    return budget(curves, run.rows["amplitude_imbalance"]["max"])
 
 
 def budget(curves, limit):
@@ -606,10 +533,8 @@ def budget(curves, limit):
             if len(points) < 2 or points[0][0] != 0:
                 raise RecordError(f"{output} at {corner}, {pin:+g} dBm needs runs without added capacitance "
                                   f"and with, found {[added for added, _ in points]} fF")
-            capacitances, values = np.array(points).T
             reached, beyond = reach(points, limit)
-            line.update({"imbalance_db": points[0][1], f"{output}_db_per_ff": float(np.polyfit(capacitances,
-                                                                                           values, 1)[0]),
+            line.update({"imbalance_db": points[0][1], f"{output}_db_per_ff": float(np.polyfit(*zip(*points), 1)[0]),
                          f"{output}_reach_ff": reached, f"{output}_past_sweep": beyond, f"{output}_curve": points})
             key = math.inf if reached is None else reached
             for name in (output, f"{output} at 0 dBm") if pin == 0 else (output,):
@@ -623,9 +548,8 @@ def budget(curves, limit):
 
 
 def reach_text(line, output):
-    if line[f"{output}_reach_ff"] is None:
-        return "never"
-    return f"{line[f'{output}_reach_ff']:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
+    reached = line[f"{output}_reach_ff"]
+    return "never" if reached is None else f"{reached:.0f}" + " (past the sweep)" * line[f"{output}_past_sweep"]
 
 
 # COIL TOLERANCE
@@ -670,58 +594,58 @@ def rf_figure_text(value, figure, sign=""):
 
 
 def rfmode(runs):
-    lines, mos, settings = [], {}, {}
+    points, mos, settings = {}, {}, {}
+    for label, run in runs.items():
+        form, bench = label.split("_", 1)
+        for corner, place, (point,) in run.grid(bench):
+            devices = [found[0] for found in LV_MOS.finditer((point.directory / "cells.spice").read_text())]
+            forms = {" rfmode=1" in device.lower() for device in devices}
+            views = set(cell_views(point.directory / "cells.spice").values())
+            if not devices or forms != {form == "rf"} or views != {"schematic"}:
+                raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
+            if mos.setdefault(bench, len(devices)) != len(devices) or settings.setdefault(bench, place) != place:
+                raise RecordError(f"{point.directory}: ran differently from the other form")
+            points[form, bench, corner] = point
+
+    corners, lines = runs["plain_cg"].corners, []
+    if any(run.corners != corners for run in runs.values()):
+        raise RecordError("the four runs are not at the same corners")
     rows, _ = configuration("signoff/doubler.toml", runs["plain_cg"].root)
-    for corner in runs["plain_cg"].corners:
+    for corner in corners:
         for name, bench, unit, _ in RF_FIGURES:
-            line = {"corner": corner, "figure": f"{bench}.{name}", "unit": unit}
-            for form in ("plain", "rf"):
-                run = runs[f"{form}_{bench}"]
-                point = run.only(bench, corner)
-                devices = [found[0] for found in LV_MOS.finditer(point.text("cells.spice"))]
-                forms = {" rfmode=1" in device.lower() for device in devices}
-                if not devices or forms != {form == "rf"} or set(point.cells().values()) != {"schematic"}:
-                    raise RecordError(f"{point.directory}: not the schematic in the {form} form of every sg13_lv MOS")
-                if mos.setdefault(bench, len(devices)) != len(devices) or \
-                        settings.setdefault(bench, point.settings) != point.settings:
-                    raise RecordError(f"{point.directory}: ran differently from the other form")
-                line[form] = point.figure(name)
+            values = {form: points[form, bench, corner].figure(name) for form in ("plain", "rf")}
             judging = [row for row in rows.values()
-                       if applies(row, line["figure"], corner, point.settings, run.corners)]
-            line["limit"] = " and ".join(dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)) or "none"
-            for form in ("plain", "rf"):
-                line[f"{form}_result"] = ("met" if all(meets(line[form], row) for row in judging) else "missed") \
-                    if judging else "-"
-            lines.append(line)
-    return lines, {"mos": mos["cg"], "settings": settings, "summary": rf_summary(lines, runs["plain_cg"].corners)}
+                       if applies(row, f"{bench}.{name}", corner, settings[bench], corners)]
+            limits = dict.fromkeys(limit_text(row).rsplit(" ", 1)[0] for row in judging)
+            results = {f"{form}_result": ("met" if all(meets(value, row) for row in judging) else "missed")
+                       if judging else "-" for form, value in values.items()}
+            lines.append({"corner": corner, "figure": f"{bench}.{name}", "unit": unit, **values,
+                          "limit": " and ".join(limits) or "none", **results})
+    return lines, {"mos": mos["cg"], "settings": settings, "summary": rf_summary(lines, corners)}
 
 
 def rf_summary(lines, corners):
     gains = [line for line in lines if line["figure"] == "cg.cg_min_db"]
     low = min(gains, key=lambda line: line["rf"])
     moves = [line["rf"] - line["plain"] for line in gains]
-    text = (f"With rfmode=1 the worst gain over the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB "
-            f"over the {len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.")
-    new = [line for line in lines if line["rf_result"] == "missed" and line["plain_result"] == "met"]
-    old = {}
-    for line in lines:
-        if line["plain_result"] == "missed":
-            old.setdefault(line["figure"], []).append(line["corner"])
-    text += (" The RF form puts " + ", ".join(f"{line['figure']} at {line['corner']} "
-                                             f"({rf_figure_text(line['rf'], line['figure'])} {line['unit']})"
-                                             for line in new)
-             + " outside its limit where the plain form meets it." if new
-             else " The RF form puts no figure outside a limit that the plain form meets.")
-    if old:
-        text += " The plain form already misses " + ", ".join(
-            f"{figure} at {' and '.join(found)}" for figure, found in old.items()) + " on the schematic."
+    new = [f"{line['figure']} at {line['corner']} ({rf_figure_text(line['rf'], line['figure'])} {line['unit']})"
+           for line in lines if line["rf_result"] == "missed" and line["plain_result"] == "met"]
+    missed = [line for line in lines if line["plain_result"] == "missed"]
+    old = [f"{figure} at " + " and ".join(line["corner"] for line in missed if line["figure"] == figure)
+           for figure in dict.fromkeys(line["figure"] for line in missed)]
     residuals = [line for line in lines if line["figure"] == "stability.residual_mvpp"]
-    spans = []
+    spans = {}
     for form in ("plain", "rf"):
-        low, high = (rf_figure_text(pick(line[form] for line in residuals), "stability.residual_mvpp")
-                     for pick in (min, max))
-        spans.append(f"{low} mV at every corner" if low == high else f"{low} to {high} mV")
-    return text + f" The open-load residual is {spans[0]} in the plain form and {spans[1]} in the RF form."
+        low_mv, high_mv = (rf_figure_text(pick(line[form] for line in residuals), "stability.residual_mvpp")
+                           for pick in (min, max))
+        spans[form] = f"{low_mv} mV at every corner" if low_mv == high_mv else f"{low_mv} to {high_mv} mV"
+    return " ".join([
+        f"With rfmode=1 the worst gain over the band moves by {min(moves):+.2f} to {max(moves):+.2f} dB over the "
+        f"{len(corners)} corners, and its lowest figure is {low['rf']:.2f} dB at {low['corner']}.",
+        f"The RF form puts {', '.join(new)} outside its limit where the plain form meets it." if new
+        else "The RF form puts no figure outside a limit that the plain form meets.",
+        *([f"The plain form already misses {', '.join(old)} on the schematic."] if old else []),
+        f"The open-load residual is {spans['plain']} in the plain form and {spans['rf']} in the RF form."])
 
 
 RF_COLUMNS = [("Corner", "{corner}"), ("Figure", "{figure}"), ("Unit", "{unit}"),
@@ -818,19 +742,19 @@ RECORDS = {
 
 
 def write(name, commands, output, page, root="."):
-    target, title, make_lines, text, tables = RECORDS[name]
-    runs = {}
-    for command in commands:
-        run = Run(command, root)
-        if run.name in runs:
-            raise RecordError(f"two runs named {run.name}")
-        runs[run.name] = run
-    lines, summary = make_lines(runs)
-    seconds = [run.cpu_seconds() for run in runs.values()]
-    data = {"record": name, "generator": f"make {target} (rising_octave/record.py {name})",
+    runs = {run.name: run for run in (Run(command, root) for command in commands)}
+    if len(runs) != len(commands):
+        raise RecordError(f"two runs have one name among {', '.join(runs)}")
+    lines, summary = RECORDS[name].lines(runs)
+    try:
+        seconds = round(sum(round(sum(run_seconds(point.directory) for point in run.points), 1)
+                            for run in runs.values()), 1)
+    except RecordError:
+        seconds = None
+    data = {"record": name, "generator": f"make {RECORDS[name].target} (rising_octave/record.py {name})",
             "runs": {label: run.command for label, run in runs.items()},
             "cells": {label: run.cells() for label, run in runs.items()},
-            "cpu_s": None if None in seconds else round(sum(seconds), 1), "summary": summary, "lines": lines}
+            "cpu_s": seconds, "summary": summary, "lines": lines}
     text = json.dumps(data, indent=1, allow_nan=False) + "\n"
     write_files({output: text.encode(), page: render(check(json.loads(text), name, output)).encode()})
     return data
@@ -854,11 +778,9 @@ def check(data, name, where):
         field(data, key, where)
     if not isinstance(data["lines"], list) or not data["lines"]:
         raise RecordError(f"{where}: no lines")
-    for columns in RECORDS[name].tables:
-        table_lines(data, columns, where=where)
     try:
-        RECORDS[name].text(data)
-    except (KeyError, TypeError, ValueError) as failure:
+        render(data, where)
+    except (KeyError, TypeError, ValueError, AttributeError) as failure:
         raise RecordError(f"{where}: summary {failure!r}") from None
     return data
 
@@ -867,7 +789,7 @@ def load(path, name):
     return check(read_json(path), name, path)
 
 
-def render(data):
+def render(data, where="record"):
     target, title, _, text, tables = RECORDS[data["record"]]
     out = [f".. Generated by make {target} with rising_octave/record.py. Do not edit by hand.", "",
            title, "=" * len(title), ""]
@@ -878,7 +800,7 @@ def render(data):
                      "simulated " + "; ".join(sorted({views_text(cells) for cells in data["cells"].values()})) + "."
                      + (f" They took {data['cpu_s']:.0f} CPU seconds of ngspice." if data["cpu_s"] else ""))
     for columns in tables:
-        out += table_lines(data, columns) + [""]
+        out += table_lines(data, columns, where=where) + [""]
     place_keys = ("crossing", "sweep", "point", "corner", "pin_dbm", "figure")
     misses = [f"{' '.join(str(value) for key, value in line.items() if key in place_keys)}: "
               f"{key} {line[key]:.3f}" for line in data["lines"] for key in line.get("missed", [])]
@@ -897,7 +819,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         data = write(arguments.name, arguments.run, arguments.output, arguments.page, arguments.root)
-    except RecordError as error:
+    except (RecordError, OSError) as error:
         print(f"record {arguments.name}: {error}; nothing written", file=sys.stderr)
         return 1
     print(f"{arguments.output}: {len(data['lines'])} lines" + (f", {data['cpu_s']:.0f} CPU s" if data["cpu_s"] else ""))
