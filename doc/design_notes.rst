@@ -374,6 +374,8 @@ ascii file, pads a one-point vector with zeros to the plot's length, and reads w
 error an empty file, a header cut short, a binary file with its last plot cut off, an
 ascii value cut short, unknown flags and a misnumbered variable. It raises only when a
 binary file is cut inside its last plot's data. The project keeps its own reader.
+Our reader has since dropped the ascii form and vectors shorter than their plot, which
+no deck writes, and refuses both.
 
 Kinks in the model's gain against frequency
 -------------------------------------------
@@ -1050,14 +1052,42 @@ The clean ``make signoff`` gives 4716 CPU s, 105 % of the budget, and the overru
 in signoff/pending. Note that runs sharing the machine inflate ngspice's CPU time. The
 same tree read 5047 CPU s while two ngspice runs of a record went on beside it.
 
+The figure also moves between quiet runs of the same circuits. A clean-clone CI run of
+771449a read 4849 CPU s, and ``make signoff`` on 126e040, with the same circuits and
+decks and nothing else running, read 4992 CPU s (111 %). Against the 4716 CPU s run, most
+benches read 3 to 16 % more and two (wake_up and rl) 1 % less. Nothing in the decks
+changed between the runs, so the spread belongs to the machine, a Firecracker virtual
+machine, and a budget within 5 % of the figure cannot be judged on one run.
+
 Support Python
 --------------
 
 One record writer (rising_octave/record.py) replaced the modules of crossings, drive,
 merged, routing, rfmode and supply drop. Three passes then removed duplicate readers and
-writers, the raw-file formats that no bench writes, the model bench's decks in Python
-(now benches/model_idle.sp and benches/model_held.sp), and the datasheet's second
-rendering of the records beside it. Each pass kept every record page and the printed
-figures of post and stability byte for byte. The package went from 4630 to 4211 lines,
-and the integration section then added 200. The 3,800 lines asked for are not reached,
-and the miss stands in signoff/pending.
+writers, the model bench's decks in Python (now benches/model_idle.sp and
+benches/model_held.sp) and the datasheet's second rendering of the records beside it. The
+package went from 4630 to 4211 lines, and the integration section then added 200.
+
+A fourth pass took the package in three parts and looked in each for layers, checks and
+readings that were done twice:
+
+- The datasheet reads each run folder through one layer and builds its tables with the
+  record writer's table code. With the integration section it went from 1259 to 999 lines.
+- The record writer reads a run's grid once and checks a record by rendering it. cputime
+  walks the run folders in one pass and merge matches parallel fingers by one rounded key.
+  These modules went from 1496 to 1296 lines.
+- The raw-file reader takes only the binary form, with every vector as long as its plot,
+  that every deck writes. The function and wake-up post scripts share one ramp reader, and
+  the model lost the source imbalance and skew arguments that nothing set. These modules
+  went from 1657 to 1449 lines.
+
+The package is now 3744 lines against the 3,800 asked for. Every record page under doc/
+renders byte for byte from its JSON record, and each record function gives the same JSON
+as before on synthetic runs made from the commands of its record. The post scripts print
+the same bytes on 28 runs of a clean-clone CI (every bench that post and stability read),
+model.json and characterisation.npz are the same at the four corners when the model bench
+is replayed on those runs' raw files, and the merged netlist of the extracted core is the
+same. Two outputs changed on purpose. The datasheet's integration section names the coil
+tolerance record in place of its 30-line table, and build/cputime.md no longer lists the
+wall-clock time of the checks that run no ngspice. The tests stayed at about 3000 lines,
+because every refusal that they cover still stands.

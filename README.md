@@ -368,57 +368,46 @@ doubler_macro and doubler) together on 8 cores. Every deck ends by printing the 
 of its ngspice process, which benches/cpu_time.sh reads from /proc because ngspice's own
 `rusage` gives elapsed time. `make cputime` adds these up from the last whole runs in
 build/signoff, fault reruns included, and names the runs and the commit they come from.
-`make signoff` for the record below took 13 min 29 s of wall time on 8 cores with nothing
-else running, with 4870 s of user and 64 s of system CPU time for everything it ran
-(/usr/bin/time), all four runs ending in `SIGNOFF PASS`. The ngspice total is 105 % of
-the budget. The macro's configuration added 247 s, and shortening the function and
-wake-up benches found only part of it, so the overrun stands in signoff/pending with the
-attempts made. Below is build/cputime.md from that run.
+`make signoff` for the record below ran from 01:00 to 01:15 UTC on 2026-12-24, 14 min 28 s
+of wall time on 8 cores with nothing else running, on commit 126e040, all four runs ending
+in `SIGNOFF PASS`. The ngspice total is 111 % of the budget. The same circuits and decks
+read 4716 and 4849 CPU s in two earlier runs, so the figure spreads by some 6 % between
+runs on this machine. The macro's configuration added 264 s, and shortening the function
+and wake-up benches found only part of it, so the overrun stands in signoff/pending with
+the attempts made. Below is build/cputime.md from that run.
 
-From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-23 23:53 UTC, its checks 27 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-23 23:54 UTC, its checks 62 s of wall-clock time), `signoff run signoff/doubler_macro.toml` (verdict PASS, finished 2026-12-23 23:55 UTC, its checks 76 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-24 00:06 UTC, its checks 662 s of wall-clock time), on commit 6bf16274565f with uncommitted changes, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
+From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-24 01:01 UTC, its checks 32 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-24 01:02 UTC, its checks 72 s of wall-clock time), `signoff run signoff/doubler_macro.toml` (verdict PASS, finished 2026-12-24 01:03 UTC, its checks 83 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-24 01:15 UTC, its checks 697 s of wall-clock time), on commit 126e04047702, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
 
-The 194 ngspice runs took 4716 CPU s in all, 105 % of the budget of 4500 CPU s.
+The 194 ngspice runs took 4992 CPU s in all, 111 % of the budget of 4500 CPU s.
 
 | Configuration | Bench | For | Runs | CPU (s) | Mean (s) | Max (s) | Slowest run |
 |---|---|---|---|---|---|---|---|
-| doubler_core | cg | rows | 4 | 77 | 19 | 19 | typical |
-| replica_bias | function | rows | 4 | 215 | 54 | 54 | slow_hot |
-| doubler_macro | cg | fault macro_core_supply_open | 4 | 126 | 31 | 32 | fast_cold |
-| doubler_macro | cg | rows | 4 | 121 | 30 | 31 | slow_cold |
-| doubler | fr | rows | 80 | 1048 | 13 | 15 | slow_hot_sample_19 |
-| doubler | wake_up | rows | 4 | 452 | 113 | 114 | slow_hot |
-| doubler | kick | rows | 4 | 403 | 101 | 102 | slow_cold |
-| doubler | stability | rows | 20 | 371 | 19 | 21 | typical_cload_2e-13_rload_1000000.0 |
-| doubler | function | rows | 4 | 361 | 90 | 91 | slow_hot |
-| doubler | rl | rows | 12 | 295 | 25 | 27 | slow_cold_pin_3 |
-| doubler | model | rows | 4 | 288 | 72 | 73 | slow_cold |
-| doubler | cg | rows | 12 | 226 | 19 | 32 | slow_hot |
-| doubler | mute | rows | 8 | 153 | 19 | 20 | typical_pin_0 |
-| doubler | cg | fault asymmetric_output_route | 4 | 142 | 36 | 38 | typical |
-| doubler | cg | fault replica_bias_tap | 4 | 138 | 34 | 37 | slow_cold |
-| doubler | stability | fault load_sizes_before_fix | 4 | 134 | 33 | 38 | slow_cold_cload_0_rload_1000000.0 |
-| doubler | rl | fault feed_resistor_type | 4 | 108 | 27 | 27 | slow_cold |
-| doubler | noise | rows | 1 | 28 | 28 | 28 | typical |
-| doubler | en_input | rows | 4 | 11 | 3 | 3 | typical |
+| doubler_core | cg | rows | 4 | 89 | 22 | 23 | typical |
+| replica_bias | function | rows | 4 | 242 | 61 | 61 | slow_hot |
+| doubler_macro | cg | rows | 4 | 132 | 33 | 34 | slow_hot |
+| doubler_macro | cg | fault macro_core_supply_open | 4 | 132 | 33 | 34 | slow_cold |
+| doubler | fr | rows | 80 | 1117 | 14 | 16 | typical_sample_18 |
+| doubler | wake_up | rows | 4 | 449 | 112 | 119 | slow_hot |
+| doubler | kick | rows | 4 | 423 | 106 | 108 | fast_cold |
+| doubler | function | rows | 4 | 414 | 104 | 106 | slow_cold |
+| doubler | stability | rows | 20 | 396 | 20 | 22 | typical_cload_2e-13_rload_1000000.0 |
+| doubler | model | rows | 4 | 296 | 74 | 75 | fast_cold |
+| doubler | rl | rows | 12 | 291 | 24 | 26 | slow_hot_pin_3 |
+| doubler | cg | rows | 12 | 232 | 19 | 37 | typical |
+| doubler | mute | rows | 8 | 165 | 21 | 23 | slow_hot_pin_0 |
+| doubler | cg | fault asymmetric_output_route | 4 | 150 | 38 | 43 | slow_cold |
+| doubler | stability | fault load_sizes_before_fix | 4 | 143 | 36 | 43 | fast_cold_cload_0_rload_1000000.0 |
+| doubler | cg | fault replica_bias_tap | 4 | 141 | 35 | 43 | fast_cold |
+| doubler | rl | fault feed_resistor_type | 4 | 120 | 30 | 39 | fast_cold |
+| doubler | noise | rows | 1 | 31 | 31 | 31 | typical |
+| doubler | en_input | rows | 4 | 12 | 3 | 4 | fast_cold |
 | doubler | off_current | rows | 5 | 10 | 2 | 2 | fast_cold_temp_105 |
-| doubler | off_current | fault ir_pull_down_on_pin | 4 | 9 | 2 | 3 | fast_cold |
+| doubler | off_current | fault ir_pull_down_on_pin | 4 | 8 | 2 | 2 | fast_cold |
 
 | Configuration | typical | slow_hot | slow_cold | fast_cold | All (s) |
 |---|---|---|---|---|---|
-| doubler_core | 19 | 19 | 19 | 19 | 77 |
-| replica_bias | 53 | 54 | 54 | 54 | 215 |
-| doubler_macro | 62 | 61 | 62 | 62 | 247 |
-| doubler | 1036 | 1025 | 1028 | 1088 | 4177 |
-| all | 1170 | 1160 | 1163 | 1223 | 4716 |
-
-The other checks, by wall-clock time from each report:
-
-| Configuration | Check | Wall (s) |
-|---|---|---|
-| doubler_core | lock | 0.1 |
-| doubler_core | drc | 7.2 |
-| doubler_core | lvs | 0.8 |
-| doubler_core | pex | 0.8 |
-| replica_bias | drc | 5.8 |
-| replica_bias | lvs | 0.8 |
-| replica_bias | pex | 0.8 |
+| doubler_core | 23 | 22 | 22 | 22 | 89 |
+| replica_bias | 61 | 61 | 60 | 60 | 242 |
+| doubler_macro | 66 | 66 | 67 | 65 | 264 |
+| doubler | 1096 | 1062 | 1070 | 1170 | 4397 |
+| all | 1245 | 1212 | 1219 | 1316 | 4992 |
