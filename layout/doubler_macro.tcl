@@ -86,6 +86,16 @@ rect m5 -17.8 -59.1 -0.9 -57.9
 cuts 4 -17.7 -59.0 -16.7 -58.0
 cuts 4 -2.0 -59.0 -1.0 -58.0
 
+# MNR's line has the longest run and the largest current, so it widens to 2.4 um from
+# its riser to the M9 rows, with metal3 joined beneath it by a full via3 array, and
+# to 1.7 um where the metal4 verticals of the core leave room, up to the M1 pads
+rect m4 -5.3 -70.0 -2.9 -59.8
+rect m4 -5.3 -62.2 2.7 -59.8
+rect m4 0.3 -62.2 2.7 -10.4
+rect m4 0.65 -10.4 2.35 17.4
+rect m3 0.3 -62.2 2.7 -11.6
+cuts 3 0.4 -62.1 2.6 -11.7
+
 # SUPPLIES
 # vss and vdd cross the whole macro as TopMetal2 straps, which the chip's grid
 # meets at the left and right edges, and reach the bottom edge on TopMetal1 in
