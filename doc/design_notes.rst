@@ -873,20 +873,24 @@ metal4 verticals, 0.8 um wide, that carry the tail up to the M1 pads. The replic
 band is solved the same way. The network was solved by a short script written for this
 note, which is not kept in the repository. Drops are given as typical / high.
 
-=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
-segment                                        layer   width  length  squares  cuts  R (ohm)      current  drop (mV)
-=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
-MNR's band to its return, average finger       Metal3  0.395                                      67 uA    0.016 / 0.019
-onto the return, x -5.0 to -3.2, y -74.62      Via3                            5     1.80 / 4.00  67 uA    0.121 / 0.268
-riser in replica_bias, x -4.1, to y -70.45     Metal4  1.0    4.1     4.1            0.36 / 0.42  67 uA    0.024 / 0.028
-up to the jog, x -4.1, to y -61.0              Metal4  1.2    9.5     7.9            0.69 / 0.81  67 uA    0.046 / 0.054
-jog, y -61.0, to x 1.5                         Metal4  1.2    5.6     4.7            0.41 / 0.48  67 uA    0.028 / 0.032
-through the core, x 1.5, to y 17.98            Metal4  1.2    79.0    65.8           5.79 / 6.78  67 uA    0.388 / 0.454
-onto the M1 vss band, x 0.98 to 2.21           Via3                            4     2.25 / 5.00  67 uA    0.151 / 0.335
-band to the M1 and M2 sources, average finger  Metal3  0.395                         network      5.53 mA  0.280 / 0.344
-total, average finger                                                                                      1.05 / 1.54
-total, worst pair of fingers                                                                               1.60 / 2.23
-=============================================  ======  =====  ======  =======  ====  ===========  =======  =============
+=============================================  ===============  =====  ======  =======  ====  ===========  =======  =============
+segment                                        layer            width  length  squares  cuts  R (ohm)      current  drop (mV)
+=============================================  ===============  =====  ======  =======  ====  ===========  =======  =============
+MNR's band to its return, average finger       Metal3           0.395                                      67 uA    0.016 / 0.019
+onto the return, x -5.0 to -3.2, y -74.62      Via3                                     5     1.80 / 4.00  67 uA    0.121 / 0.268
+riser in replica_bias, x -4.1, to y -70.45     Metal4           1.0    4.1     4.1            0.36 / 0.42  67 uA    0.024 / 0.028
+up to the widening, x -4.1, to y -70.0         Metal4           1.2    0.45    0.4            0.03 / 0.04  67 uA    0.002 / 0.003
+up to the jog, x -4.1, to y -61.0              Metal4           2.4    9.0     3.8            0.33 / 0.39  67 uA    0.022 / 0.026
+jog, y -61.0, to x 1.5                         Metal4           2.4    5.6     2.3            0.21 / 0.24  67 uA    0.014 / 0.016
+through the core, x 1.5, to y -11.6            Metal3 + Metal4  2.4    49.4    10.3     525   0.91 / 1.06  67 uA    0.061 / 0.071
+past the M9 band, to y -10.4                   Metal4           2.4    1.2     0.5            0.04 / 0.05  67 uA    0.003 / 0.004
+between the core's verticals, to y 17.4        Metal4           1.7    27.8    16.4           1.44 / 1.68  67 uA    0.096 / 0.113
+onto the pad, to y 17.98                       Metal4           1.2    0.58    0.5            0.04 / 0.05  67 uA    0.003 / 0.003
+onto the M1 vss band, x 0.98 to 2.21           Via3                                     4     2.25 / 5.00  67 uA    0.151 / 0.335
+band to the M1 and M2 sources, average finger  Metal3           0.395                         network      5.53 mA  0.280 / 0.344
+total, average finger                                                                                               0.79 / 1.23
+total, worst pair of fingers                                                                                        1.34 / 1.93
+=============================================  ===============  =====  ======  =======  ====  ===========  =======  =============
 
 =============================================  ======  =====  ======  =======  ====  ===========  =======  =============
 segment                                        layer   width  length  squares  cuts  R (ohm)      current  drop (mV)
@@ -923,23 +927,32 @@ total, worst pair of fingers                                                    
 =======  ======  ===============  ============  ===================  ===============
 replica  copies  replica current  core current  average finger (mV)  worst pair (mV)
 =======  ======  ===============  ============  ===================  ===============
-MNR      M1, M2  67 uA            5.53 mA       1.05 / 1.54          1.60 / 2.23
+MNR      M1, M2  67 uA            5.53 mA       0.79 / 1.23          1.34 / 1.93
 MPR      M3, M4  53 uA            5.13 mA       0.98 / 1.63          1.29 / 1.99
 MT       M9      55 uA            0.174 mA      0.64 / 1.03          0.82 / 1.28
 =======  ======  ===============  ============  ===================  ===============
 
 The average finger is the figure that the match sees, because the fingers of a device
-share its gate and drain, and its current moves with the mean of their offsets. On that
-figure every replica is within the 2.0 mV allowance at the high values, MPR with the
-least margin (1.63 mV). The worst pair (the replica finger and the core finger that lie
-furthest apart) goes over it for MNR at the high values, 2.23 mV, and MPR's reaches 1.99
-mV. The core finger at x = -5.1 um sits over the left pad, while MNR lands between the
-centre and right pads, where the band rides highest, and the core's current alone puts
-0.78 mV (0.98 mV) between the two. Drawing the macro's part of MNR's line 2.4 um wide
-would take 0.27 mV off at the high values and bring the worst pair to 1.96 mV. We did
-not check that the core has room for it beside the tail vertical. MPR's figure depends
-most on its own current. At the plain mirror ratio of 75 uA it would read 1.33 / 2.23 mV
-on the average finger.
+share its gate and drain, and its current moves with the mean of their offsets. The worst
+pair is the replica finger and the core finger that lie furthest apart. Every replica is
+within the 2.0 mV allowance on both figures at the high values. MPR has the least margin,
+1.63 mV on the average finger and 1.99 mV on the worst pair, and its figure depends most
+on its own current. At the plain mirror ratio of 75 uA it would read 1.33 / 2.23 mV on
+the average finger.
+
+The first drawing ran MNR's line 1.2 um wide from the replica to the M1 pad. It gave
+1.05 / 1.54 mV on the average finger and 1.60 / 2.23 mV on the worst pair, over the
+allowance at the high values. The core finger at x = -5.1 um sits over the left pad,
+while MNR lands between the centre and right pads, where the band rides highest, and the
+core's current alone puts 0.78 mV (0.98 mV) between the two. The line through the core
+(65.8 squares) was the largest part that the macro could change. It now runs 2.4 um wide
+up to the M9 rows, with a metal3 strip of the same width beneath it and 525 via3 cuts
+between the two, which we take as one conductor of half the sheet resistance. Between the
+core's metal4 verticals at x = -0.4 to 0.4 and 2.6 to 3.4 um it can only reach 1.7 um,
+0.25 um from each. That took 0.30 mV off at the high values. The layout change is in the
+macro alone, so the leaf cells and every run of signoff/doubler.toml are unchanged, and
+``signoff run signoff/doubler_macro.toml`` passes with the macro's conversion_gain within
+0.01 dB of the first drawing.
 
 MT lands on the lowest M9 row (y = -10.25 um), at the far end of the verticals from the
 M1 pads. MT's current passes that row's two-cut tie at x = 6.4 um and the right

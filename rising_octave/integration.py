@@ -13,8 +13,8 @@ LANDINGS = {"xp": "gate end of L1", "xn": "gate end of L2", "dp": "end of L3", "
 MACRO_PICTURE = "macro.png"
 
 # Worked out in the design notes from the drawn geometry (no run carries resistance):
-# average finger at the high resistance values, +3 dBm, fast_cold
-REPLICA_DROP_MV = {"MNR": 1.54, "MPR": 1.63, "MT": 1.03}
+# average finger and worst pair of fingers at the high resistance values, +3 dBm, fast_cold
+REPLICA_DROP_MV = {"MNR": (1.23, 1.93), "MPR": (1.63, 1.99), "MT": (1.03, 1.28)}
 
 
 # LEF
@@ -111,9 +111,10 @@ def integration_section(lef_path, macro, leaves, folder):
                      "matches a core device at a supply returns its source on a line of its own to that "
                      "device's source band. The design notes work out the drop between each replica and its "
                      "core device from the drawn geometry, since the extraction carries no resistance: "
-                     + and_list(f"{value:.2f} mV for {name}" for name, value in REPLICA_DROP_MV.items())
-                     + " on the average finger, at the high resistance values and +3 dBm, fast_cold, against "
-                     "the 2.0 mV that the match allows.")
+                     + and_list(f"{mean:.2f} mV for {name}" for name, (mean, _) in REPLICA_DROP_MV.items())
+                     + " on the average finger and " + and_list(f"{pair:.2f}" for _, pair in REPLICA_DROP_MV.values())
+                     + " mV on the worst pair of fingers, at the high resistance values and +3 dBm, fast_cold, "
+                     "against the 2.0 mV that the match allows.")
     out += paragraph("The OBS covers the whole outline on " + and_list(ROUTING_LAYERS) + " outside the pins, so "
                      "no chip net may cross the macro. The coils and the routes to the loads land on the pins "
                      "from outside the outline. outp and outn sit on the top edge at either side of dp and dn, "
