@@ -1070,7 +1070,10 @@ The figure also moves between quiet runs of the same circuits. A clean-clone CI 
 decks and nothing else running, read 4992 CPU s (111 %). Against the 4716 CPU s run, most
 benches read 3 to 16 % more and two (wake_up and rl) 1 % less. Nothing in the decks
 changed between the runs, so the spread belongs to the machine, a Firecracker virtual
-machine, and a budget within 5 % of the figure cannot be judged on one run.
+machine, and a budget within 5 % of the figure cannot be judged on one run. After MNR's
+return line was widened the macro's cg runs read 45 s each against 30 s before, but two
+pairs of runs of the two netlists by hand, side by side at typical, gave 72 and 73 s for
+the old one and 81 and 57 s for the new one.
 
 Support Python
 --------------

@@ -271,10 +271,11 @@ TopMetal1 legs to the bottom edge, and the pins on TopMetal2. Its outline is 112
 179.6 um (20,115 um2). `make lef` writes its abstract, whose OBS covers the whole
 outline on Metal1 to TopMetal2 outside the pins. Its own sign-off
 (signoff/doubler_macro.toml) passes DRC, LVS and the lef check and holds conversion_gain
-with the macro extracted flat, 0.15 to 0.16 dB below the two cells extracted apart
-(-5.17, -6.42, -5.59 and -5.09 dB at typical, slow_hot, slow_cold and fast_cold). The
+with the macro extracted flat, 0.16 to 0.17 dB below the two cells extracted apart
+(-5.18, -6.43, -5.60 and -5.10 dB at typical, slow_hot, slow_cold and fast_cold). The
 drop between each replica and its core device, worked out from the drawn geometry in
-the design notes, is at most 1.63 mV against the 2.0 mV that the match allows. The
+the design notes, is at most 1.63 mV on the average finger and 1.99 mV on the worst
+pair of fingers, against the 2.0 mV that the match allows. The
 input coils must be drawn as copies of each other, not as mirror images, because
 mirror-image coils coupling 0.015 into L3 take the rejection under 25 dB
 (doc/coils.rst).
@@ -368,24 +369,28 @@ doubler_macro and doubler) together on 8 cores. Every deck ends by printing the 
 of its ngspice process, which benches/cpu_time.sh reads from /proc because ngspice's own
 `rusage` gives elapsed time. `make cputime` adds these up from the last whole runs in
 build/signoff, fault reruns included, and names the runs and the commit they come from.
-`make signoff` for the record below ran from 01:00 to 01:15 UTC on 2026-12-24, 14 min 28 s
-of wall time on 8 cores with nothing else running, on commit 126e040, all four runs ending
-in `SIGNOFF PASS`. The ngspice total is 111 % of the budget. The same circuits and decks
-read 4716 and 4849 CPU s in two earlier runs, so the figure spreads by some 6 % between
-runs on this machine. The macro's configuration added 264 s, and shortening the function
-and wake-up benches found only part of it, so the overrun stands in signoff/pending with
-the attempts made. Below is build/cputime.md from that run.
+`make signoff` ran the configurations of the record below from 01:00 to 01:15 UTC on
+2026-12-24, 14 min 28 s of wall time on 8 cores with nothing else running, on commit
+126e040. doubler_macro then ran again alone on 798f2a0, after its MNR return line was
+widened. All four runs end in `SIGNOFF PASS`, and the ngspice total is 113 % of the
+budget. The same circuits and decks read 4716 and 4849 CPU s in two earlier runs. The
+macro's cg runs read 30 s each before the line was widened and 45 s after, while two
+pairs of runs of the two netlists by hand, side by side at typical, gave 72 and 73 s for
+the old one and 81 and 57 s for the new one, so the figure spreads by 10 % and more
+between runs on this machine. Shortening the function and wake-up benches
+found only part of the macro's time, so the overrun stands in signoff/pending with the
+attempts made. Below is build/cputime.md from those runs.
 
-From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-24 01:01 UTC, its checks 32 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-24 01:02 UTC, its checks 72 s of wall-clock time), `signoff run signoff/doubler_macro.toml` (verdict PASS, finished 2026-12-24 01:03 UTC, its checks 83 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-24 01:15 UTC, its checks 697 s of wall-clock time), on commit 126e04047702, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
+From `signoff run signoff/doubler_core.toml` (verdict PASS, finished 2026-12-24 01:01 UTC, its checks 32 s of wall-clock time), `signoff run signoff/replica_bias.toml` (verdict PASS, finished 2026-12-24 01:02 UTC, its checks 72 s of wall-clock time), `signoff run signoff/doubler_macro.toml` (verdict PASS, finished 2026-12-24 01:30 UTC, its checks 115 s of wall-clock time), `signoff run signoff/doubler.toml` (verdict PASS, finished 2026-12-24 01:15 UTC, its checks 697 s of wall-clock time), on commit 798f2a008d00 with uncommitted changes, made by `make cputime`. The figures are ngspice's own CPU time, user and system, one thread a run, read from each run's log. Every bench run of the rows and of the planted faults is counted. The post scripts, the model's Python and the builds are not.
 
-The 194 ngspice runs took 4992 CPU s in all, 111 % of the budget of 4500 CPU s.
+The 194 ngspice runs took 5082 CPU s in all, 113 % of the budget of 4500 CPU s.
 
 | Configuration | Bench | For | Runs | CPU (s) | Mean (s) | Max (s) | Slowest run |
 |---|---|---|---|---|---|---|---|
 | doubler_core | cg | rows | 4 | 89 | 22 | 23 | typical |
 | replica_bias | function | rows | 4 | 242 | 61 | 61 | slow_hot |
-| doubler_macro | cg | rows | 4 | 132 | 33 | 34 | slow_hot |
-| doubler_macro | cg | fault macro_core_supply_open | 4 | 132 | 33 | 34 | slow_cold |
+| doubler_macro | cg | rows | 4 | 178 | 45 | 47 | slow_cold |
+| doubler_macro | cg | fault macro_core_supply_open | 4 | 175 | 44 | 48 | typical |
 | doubler | fr | rows | 80 | 1117 | 14 | 16 | typical_sample_18 |
 | doubler | wake_up | rows | 4 | 449 | 112 | 119 | slow_hot |
 | doubler | kick | rows | 4 | 423 | 106 | 108 | fast_cold |
@@ -408,6 +413,6 @@ The 194 ngspice runs took 4992 CPU s in all, 111 % of the budget of 4500 CPU s.
 |---|---|---|---|---|---|
 | doubler_core | 23 | 22 | 22 | 22 | 89 |
 | replica_bias | 61 | 61 | 60 | 60 | 242 |
-| doubler_macro | 66 | 66 | 67 | 65 | 264 |
+| doubler_macro | 93 | 82 | 88 | 90 | 354 |
 | doubler | 1096 | 1062 | 1070 | 1170 | 4397 |
-| all | 1245 | 1212 | 1219 | 1316 | 4992 |
+| all | 1272 | 1228 | 1240 | 1341 | 5082 |
