@@ -67,14 +67,19 @@ def placed(lef, rect):
 
 # SECTION
 
+def settings(line):
+    """The swept settings of a line of the coil record, read from its point."""
+    return {name: record.number(value, line["point"])
+            for name, equals, value in (word.partition("=") for word in line["point"].split()) if equals}
+
+
 def held(lines, name, scale=1.0):
     """The lowest and highest setting of name at which every figure of every sweep holds."""
     found = {}
     for line in lines:
-        for word in line["point"].split():
-            if word.startswith(name + "="):
-                value = record.number(word.partition("=")[2], line["point"])
-                found[value] = found.get(value, True) and not line.get("missed")
+        value = settings(line).get(name)
+        if value is not None:
+            found[value] = found.get(value, True) and not line.get("missed")
     good = [value * scale for value, holds in found.items() if holds]
     if not good:
         raise RecordError(f"coils: no setting of {name} holds")
@@ -138,16 +143,26 @@ def integration_section(lef_path, macro, leaves, folder):
     copy = "input_mirror=-1 tank_coupling=0.05"
     copies, copies_nominal = figure("copy_coupling_mismatch", copy), figure("copy_coupling_fr", copy)
     uncoupled = figure("nominal_fr", "nominal")
+    coupling = held(coils, "input_coupling")
     henry = coil_values()
     ranges = [("L1 and L2", held(coils, "input_scale", henry["XL1"][0] * 1e9), "nH"),
               ("L3", held(coils, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
               ("the coils' Q", held(coils, "coil_q"), "")]
     leads = [(name, held(coils, f"{name}_lead", 1e12)[1]) for name in ("input", "tank", "output")]
-    out += paragraph("Every cg row and the rejection hold with "
-                     + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
-                                + [f"up to {value:g} pH in each {name} lead" for name, value in leads])
-                     + ", each moved alone. Each output lead must stay within that, since 200 pH takes the "
-                     "imbalance past 1 dB at +3 dBm, fast_cold.")
+    # the output lead that first takes the imbalance past its limit, and where
+    lead_misses = []
+    for line in coils:
+        found = settings(line)
+        if "output_lead" in found and line["figure"] == "imbalance_db" and line.get("missed"):
+            lead_misses.append((found["output_lead"] * 1e12, found.get("pin", 0.0), line["corner"]))
+    text = ("Every cg row and the rejection hold with "
+            + and_list([f"{what} from {low:g} to {high:g} {unit}".rstrip() for what, (low, high), unit in ranges]
+                       + [f"up to {value:g} pH in each {name} lead" for name, value in leads]) + ", each moved alone.")
+    if lead_misses:
+        lead, pin, corner = min(lead_misses)
+        text += (f" Each output lead must stay within that, since {lead:g} pH takes the imbalance past 1 dB at "
+                 f"{record.drive_text(pin)} dBm, {corner}.")
+    out += paragraph(text)
     out += paragraph("L1 and L2 must be drawn as copies of each other, with the same winding sense, and not as "
                      "mirror images. Mirror-image input coils carry antiphase currents whose fields add where "
                      "L3 lands. A coupling k of 0.01 from each into L3 takes the rejection without mismatch to "
@@ -155,5 +170,5 @@ def integration_section(lef_path, macro, leaves, folder):
                      f"{mirror_sample:.1f} dB), and 0.015 to {mirror[1]:.1f} dB, under the specification's 25 dB. Drawn as copies, the two couplings cancel in L3. With k = 0.05 from each, the "
                      f"rejection without mismatch is {copies_nominal:.1f} dB at worst against {uncoupled:.1f} dB "
                      f"uncoupled, and the sign-off's worst mismatch sample at fast_cold reads {copies:.1f} dB. "
-                     "Between L1 and L2 a k from -0.05 to 0.05 holds every row.")
+                     f"Between L1 and L2 a k from {coupling[0]:g} to {coupling[1]:g} holds every row.")
     return out
