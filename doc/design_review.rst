@@ -345,3 +345,9 @@ finding now, or says plainly that nothing covers it yet.
      - Reading each text block of circuits/doubler_core.sch and
        circuits/replica_bias.sch against the netlists. ``make netlist`` leaves both
        netlists as they were.
+   * - 35
+     - L1 and L2 at 1.6 or 2.4 nH fail return loss (slow_hot). The routing budget,
+       found on the two cells apart, fails on the placed macro.
+     - medium
+     - The documents state both limits.
+     - No project run covers either.

@@ -668,7 +668,7 @@ def headline(name, data):
                 f"sign-off simulates and {summary['worst_db']['merged']:.2f} dB with the fingers merged")
     if name == "routing_budget":
         return (f"either output's route may carry {summary['budget_ff']:.0f} fF more than the other's before the "
-                f"imbalance leaves {summary['limit_db']:g} dB")
+                f"imbalance leaves {summary['limit_db']:g} dB. {record.macro_budget_text(summary).rstrip('.')}")
     if name == "supply_drop":
         return (f"the floorplan allows {summary['allowed_mv']:.1f} mV between the grounds, or the supplies, of "
                 "replica_bias and doubler_core")

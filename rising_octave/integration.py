@@ -126,7 +126,9 @@ def integration_section(lef_path, macro, leaves, folder):
                      "so the output routes leave beside L3's leads and must not cross them.")
     out += paragraph("The cost of the joining wiring is the conversion gain of the macro extracted as one flat "
                      "cell (signoff/doubler_macro.toml) against that of the two cells extracted apart and joined "
-                     f"in SPICE (signoff/doubler.toml), from the runs {macro} and {leaves}.")
+                     f"in SPICE (signoff/doubler.toml), from the runs {macro} and {leaves}. The imbalance "
+                     "figures are those of the two cells extracted apart; the placed macro's joining wiring "
+                     "raises them.")
     out += table(["Corner", "Two cells (dB)", "Macro (dB)", "Difference (dB)"],
                  [[corner, f"{gains[1][corner]:.2f}", f"{gains[0][corner]:.2f}",
                    f"{gains[0][corner] - gains[1][corner]:+.2f}"] for corner in gains[0]]) + [""]
@@ -162,6 +164,11 @@ def integration_section(lef_path, macro, leaves, folder):
         lead, pin, corner = min(lead_misses)
         text += (f" Each output lead must stay within that, since {lead:g} pH takes the imbalance past 1 dB at "
                  f"{record.drive_text(pin)} dBm, {corner}.")
+    # return loss, which the coil record does not run
+    low, high = ranges[0][1]
+    text += (f" The input return loss is held only at the nominal {henry['XL1'][0] * 1e9:.1f} nH of L1 and L2. At "
+             f"{low:g} and {high:g} nH it fails the specification's -8 dB at slow_hot, so the range of L1 and L2 "
+             "holds for gain, imbalance and rejection alone.")
     out += paragraph(text)
     out += paragraph("L1 and L2 must be drawn as copies of each other, with the same winding sense, and not as "
                      "mirror images. Mirror-image input coils carry antiphase currents whose fields add where "

@@ -655,6 +655,14 @@ RF_COLUMNS = [("Corner", "{corner}"), ("Figure", "{figure}"), ("Unit", "{unit}")
               ("Limit", "{limit}"), ("Plain result", "{plain_result}"), ("RF result", "{rf_result}")]
 
 
+def macro_budget_text(summary):
+    """The budget's standing on the placed macro, at the output and place that set it."""
+    output, found = min(summary["budgets"].items(), key=lambda item: item[1]["ff"])
+    return (f"The budget was found with the two cells extracted apart. On the placed macro the joining wiring adds "
+            f"imbalance, and {summary['budget_ff']:.0f} fF more on {output} fails the {summary['limit_db']:g} dB at "
+            f"{found['corner']} and {drive_text(found['pin_dbm'])} dBm, so the macro's budget is smaller.")
+
+
 # RECORDS
 # lines makes the lines and the summary from the runs by name, text the page's paragraphs
 # from the record, and each table is a list of (header, format of a line) columns.
@@ -721,14 +729,15 @@ RECORDS = {
         "output's route, up to the next stage's input, may carry beyond the other's. At 0 dBm alone it would be "
         f"{data['summary']['centre_budget_ff']:.0f} fF. Each slope is the least-squares line over the swept points, "
         "and each reach is the added capacitance at which the imbalance magnitude reaches the limit, linear between "
-        "the swept points and along the last step past them."],
+        "the swept points and along the last step past them.", macro_budget_text(data["summary"])],
         [[("Corner", "{corner}"), DRIVE, ("Imbalance (dB)", "{imbalance_db:+.2f}"),
           ("outp (dB/fF)", "{outp_db_per_ff:+.4f}"), ("outp reach (fF)", lambda line: reach_text(line, "outp")),
           ("outn (dB/fF)", "{outn_db_per_ff:+.4f}"), ("outn reach (fF)", lambda line: reach_text(line, "outn"))]]),
     "coils": Record("coils", "Coil tolerance", coils, lambda data: [
         "L1 to L3 are drawn on the chip, so each quantity of the coils is moved alone from the nominal circuit: "
         "cg's centre tone for gain and imbalance (all three tones in tank_scale_band, where the worst tone is "
-        "given), and fr for the rejection. Where a sweep runs mismatch samples, the value is the worst of them. Gain, imbalance and fr are held to the specification's conversion_gain, "
+        "given), and fr for the rejection. No sweep runs rl, so the record holds no input return loss. "
+        "Where a sweep runs mismatch samples, the value is the worst of them. Gain, imbalance and fr are held to the specification's conversion_gain, "
         "amplitude_imbalance and fundamental_rejection limits, and the figures that miss are listed below the table. "
         "fr_port_db, the worse single port, has no limit of its own."],
         [[("Sweep", "{sweep}"), ("Point", "{point}"), ("Corner", "{corner}"), ("Samples", "{samples}"),

@@ -601,6 +601,8 @@ def test_records_beside_give_their_headlines(tmp_path):
             "against the 1.65 V rating.") in words
     assert "0.65 dB with the single fingers that the sign-off simulates and 0.65 dB with the fingers merged" in words
     assert "- Routing budget of the outputs (make routing): either output's route may carry 18 fF more" in words
+    assert ("On the placed macro the joining wiring adds imbalance, and 18 fF more on outn fails the 1 dB at "
+            "slow_cold and +3 dBm, so the macro's budget is smaller.") in words
     assert "- Supply drop between the cells (make supply-drop): the floorplan allows 2.0 mV between" in words
     assert "with the RF form the worst gain over the band moves by -2.33 to -1.78 dB." in words
     assert ("- Corner crossings (make crossings): 5 crossings of process, supply and temperature, where the worst "
@@ -665,6 +667,10 @@ def test_integration_section_reads_the_abstract_and_both_configurations(tmp_path
     assert pins["xp"][1:4] == ["TopMetal2", "left", "12.0"]
     cost = {row[0]: row[1:] for row in table_with(text, "Two cells (dB)", "Macro (dB)")}
     assert cost["typical"] == ["-4.72", "-5.20", "-0.48"]
+    words = " ".join(text.split())
+    assert "The imbalance figures are those of the two cells extracted apart;" in words
+    assert ("The input return loss is held only at the nominal 2.0 nH of L1 and L2. At 1.6 and 2.4 nH it fails "
+            "the specification's -8 dB at slow_hot") in words
 
 
 def test_missing_macro_run_fails(tmp_path):

@@ -77,6 +77,9 @@ figure is the worst of `make model CORNER=typical`'s 200 samples.
 | conversion gain, stretch | >= -8 dB | -5.01 dB | | | |
 | phase-noise floor at 1 MHz, estimate | <= -140 dBc/Hz | -165.7 dBc/Hz | | | -168.9 dBc/Hz |
 
+The imbalance figures here and below are those of the two cells extracted apart; the
+placed macro's joining wiring raises them.
+
 The specification states return loss on the schematic with estimated wire loads. The
 figures above come from rl with both cells extracted, and the schematic's worst,
 -9.1 dB at slow_hot on an earlier schematic, is in the design notes.
@@ -154,7 +157,9 @@ Capacitance that the macro's user adds to one output and not the other unbalance
 about -0.02 dB per fF on outp and +0.03 dB per fF on outn (typical, 0 dBm). Imbalance
 stays within 1 dB at every corner and drive for up to 11 fF on either output alone,
 which is the routing budget of the outputs (doc/routing_budget.rst, `make routing`).
-Both records ran on the final macro's cells with both extracted.
+The budget was found with the two cells extracted apart, as were the merged figures
+above. On the placed macro the joining wiring adds imbalance, and 11 fF more on outn
+fails the 1 dB at slow_cold and -3 dBm, so the macro's budget is smaller.
 
 ## Other records
 
