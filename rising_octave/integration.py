@@ -147,7 +147,9 @@ def integration_section(lef_path, macro, leaves, folder):
     uncoupled = figure("nominal_fr", "nominal")
     coupling = held(coils, "input_coupling")
     henry = coil_values()
-    ranges = [("L1 and L2", held(coils, "input_scale", henry["XL1"][0] * 1e9), "nH"),
+    input_nh = henry["XL1"][0] * 1e9
+    input_range = held(coils, "input_scale", input_nh)
+    ranges = [("L1 and L2", input_range, "nH"),
               ("L3", held(coils, "tank_scale", henry["XL3"][0] * 1e9), "nH"),
               ("the coils' Q", held(coils, "coil_q"), "")]
     leads = [(name, held(coils, f"{name}_lead", 1e12)[1]) for name in ("input", "tank", "output")]
@@ -165,10 +167,9 @@ def integration_section(lef_path, macro, leaves, folder):
         text += (f" Each output lead must stay within that, since {lead:g} pH takes the imbalance past 1 dB at "
                  f"{record.drive_text(pin)} dBm, {corner}.")
     # return loss, which the coil record does not run
-    low, high = ranges[0][1]
-    text += (f" The input return loss is held only at the nominal {henry['XL1'][0] * 1e9:.1f} nH of L1 and L2. At "
-             f"{low:g} and {high:g} nH it fails the specification's -8 dB at slow_hot, so the range of L1 and L2 "
-             "holds for gain, imbalance and rejection alone.")
+    text += (f" The input return loss is held only at the nominal {input_nh:.1f} nH of L1 and L2. At "
+             f"{input_range[0]:g} and {input_range[1]:g} nH it fails the specification's -8 dB at slow_hot, so "
+             "the range of L1 and L2 holds for gain, imbalance and rejection alone.")
     out += paragraph(text)
     out += paragraph("L1 and L2 must be drawn as copies of each other, with the same winding sense, and not as "
                      "mirror images. Mirror-image input coils carry antiphase currents whose fields add where "
