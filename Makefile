@@ -86,7 +86,7 @@ signoff: netlist venv layout lef
 	signoff run signoff/doubler_macro.toml
 	signoff run $(SIGNOFF_CONFIG)
 
-test: pytest signoff
+test: pytest wide-space signoff
 
 clean:
 	rm -rf build

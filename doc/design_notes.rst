@@ -865,9 +865,12 @@ M9 have two rows. The shared part is solved as a resistor network, since the cor
 current enters the band at every source contact and leaves through several arrays. The
 band is cut into 10 nm steps at its sheet resistance, each via3 cut joins it to its pad,
 and each source contact injects the average current of its fingers. The pads of M1 and
-M2 (x -6.8 to -3.62, -2.38 to 0.58 and 3.62 to 6.8) reach the metal5 plate through 16,
-14 and 16 via4 cuts, and the two bars of M3 and M4 (x 3.62 to 5.78 each side) reach
-theirs through 36 each. Each metal5 plate is taken as one node. For M9 the network holds
+M2 (x -6.82 to -3.64, -2.36 to 0.58 and 3.64 to 6.82) reach the metal5 plate through 16,
+14 and 16 via4 cuts, and the two bars of M3 and M4 (x 3.64 to 5.76 each side) reach
+theirs through 36 each. Each metal5 plate is taken as one node. The network was solved
+with these pads and bars 20 nm nearer the trunks (x -6.8 to -3.62, -2.38 to 0.58 and
+3.62 to 6.8, bars 3.62 to 5.78), with the same cuts in the same rows, and was not solved
+again on the present spans. For M9 the network holds
 all three rows, the two-cut tie at each end of every row (x = -6.4 and 6.4 um) and the
 metal4 verticals, 0.8 um wide, that carry the tail up to the M1 pads. The replica's own
 band is solved the same way. The network was solved by a short script written for this
@@ -1074,6 +1077,24 @@ machine, and a budget within 5 % of the figure cannot be judged on one run. Afte
 return line was widened the macro's cg runs read 45 s each against 30 s before, but two
 pairs of runs of the two netlists by hand, side by side at typical, gave 72 and 73 s for
 the old one and 81 and 57 s for the new one.
+
+Space beside wide metal
+-----------------------
+
+The M1/M2 vss pads and the M3/M4 vdd bars of the core stood 0.22 um from the dp and dn
+trunks and from the vss verticals, over runs of 1.1 to 4.3 um, with every line there
+wider than 0.39 um. That is the kit's Metal4 minimum space (M4.b, 0.21 um), but its rule
+M4.e asks 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um: seven
+places in doubler_core and the same seven in doubler_macro. The sign-off's DRC passed
+them, because the kit's KLayout deck checks Mn.e as a shielded separation between the
+metal and its own wide part, and a wide line's own edge then hides the space to another
+wide line. The pads and bars now end 0.24 um from the trunks and verticals (x 3.64 in
+place of 3.62, -2.36 in place of -2.38, bars out to 5.76 in place of 5.78), and the
+outer pads of M1 and M2 reach 20 nm further out, to x 6.82, so they keep their 8 via3
+and 16 via4 cuts. ``make wide-space`` runs layout/wide_space.drc, the kit's rules M1.e,
+M1.f, Mn.e and Mn.f with the separation transparent, on the three drawn cells, and on a
+copy of the core with the old spans (tests/faults/core_pad_space.patch), where it finds
+the seven places.
 
 Support Python
 --------------

@@ -145,12 +145,12 @@ proc pads {key net spans {above 0.0}} {
 proc array4 {x1 y1 x2 y2} {
     via 4 [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {($x2-$x1)/2.0-0.05}] [expr {($y2-$y1)/2.0-0.05}]
 }
-set sides {{-6.8 -3.62} {3.62 6.8}}
+set sides {{-6.82 -3.64} {3.64 6.82}}
 
 # vss of M1 and M2, either side of the dp and dn trunks, with the return of MNR beside them
 lassign [band M1 vss] low high
-pads M1 vss [list {*}$sides {-2.38 0.58}] 0.6
-foreach span [list {*}$sides {-2.38 0.58}] {array4 [lindex $span 0] [expr {$low-0.1}] [lindex $span 1] [expr {$high+0.7}]}
+pads M1 vss [list {*}$sides {-2.36 0.58}] 0.6
+foreach span [list {*}$sides {-2.36 0.58}] {array4 [lindex $span 0] [expr {$low-0.1}] [lindex $span 1] [expr {$high+0.7}]}
 set m1y [expr {($low + $high) / 2.0 + 0.3}]
 rect m5 -6.8 [expr {$m1y-1.3}] 6.8 [expr {$m1y+1.4}]
 via 5 0 $m1y 6.4 1.1
@@ -159,7 +159,7 @@ via 6 0 $m1y 6.5 1.0
 rect m7 -8.0 -30.0 8.0 [expr {$m1y+1.8}]
 
 # vdd of the PMOS rows, one metal4 bar a side from the M3 band to the M7 band
-set bars {{-5.78 -3.62} {3.62 5.78}}
+set bars {{-5.76 -3.64} {3.64 5.76}}
 pads M3 vdd $bars
 pads M7 vdd $bars
 set low [expr {[lindex [band M3 vdd] 0] - 0.1}]

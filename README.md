@@ -258,7 +258,10 @@ Each mV between the cells' supplies moves M1's current by 1.6 to 2.5 % and M9's 
 either supply, about 4 ohm at the bias cell's own 0.45 mA.
 
 The kit's KLayout deck finds no DRC error in either cell, and LVS matches (their own
-sign-off configurations). replica_bias's own sign-off judges the function row with it
+sign-off configurations). That deck misses a space under the kit's bound between two
+lines that are both wide (its rules M1.e, M1.f, Mn.e and Mn.f, signoff/pending), so
+`make wide-space` checks those rules with layout/wide_space.drc and finds none in either
+cell or in doubler_macro. replica_bias's own sign-off judges the function row with it
 extracted and the core as a schematic, and the whole doubler's holds both extracted.
 
 | figure | doubler_core | replica_bias |
@@ -301,8 +304,8 @@ Run the doubler at the typical corner:
 
     make typical
 
-Pass the tests (the pytest tests, then the whole sign-off of each drawn cell, of the
-macro and of the doubler):
+Pass the tests (the pytest tests, `make wide-space`, then the whole sign-off of each
+drawn cell, of the macro and of the doubler):
 
     make test
 
@@ -311,7 +314,7 @@ macro and of the doubler):
 | folder | contents |
 |---|---|
 | circuits/ | xschem schematics of doubler_core and replica_bias, their netlists made by `make netlist`, doubler_macro.spice and its symbol, the coil model and the top level |
-| layout/ | the Magic Tcl scripts of doubler_core, replica_bias and doubler_macro with their shared helpers, the LEF writer, the EXTBlock fix-up for rppd, the floorplan and picture scripts |
+| layout/ | the Magic Tcl scripts of doubler_core, replica_bias and doubler_macro with their shared helpers, the LEF writer, the EXTBlock fix-up for rppd, the floorplan and picture scripts, and wide_space.drc (the kit's rules of space beside wide metal) |
 | benches/ | one ngspice deck a bench, with a shared source and supply harness |
 | rising_octave/ | raw file reader, coherent harmonic extraction, figures, the benches' post script, the model, its command bench, the record writer (record.py) and the datasheet generator |
 | signoff/ | doubler.toml (every row, both cells extracted), doubler_core.toml and replica_bias.toml (each drawn cell), doubler_macro.toml (the macro alone, extracted, with its LEF), the copied specification limits, and pending |
@@ -328,6 +331,7 @@ macro and of the doubler):
 | `fr SEED= CORNER=` | two mismatch samples of the rejection bench from the draw SEED |
 | `layout` | writes build/layout/doubler_core.gds, replica_bias.gds and doubler_macro.gds |
 | `lef` | writes build/lef/doubler_macro.lef, the macro's abstract with OBS over the whole footprint |
+| `wide-space` | the kit's rules of space beside wide metal on the three drawn cells, then on the core with tests/faults/core_pad_space.patch, which must fail with seven M4.e places (in CI) |
 | `extract` | extracts both cells and matches each to its schematic (`signoff extract`) |
 | `post CORNER=` | cg, fr (two samples) and kick with both cells extracted at one corner |
 | `picture` | redraws doc/layout.png from the core's GDS |
@@ -366,6 +370,10 @@ extracted), so no row catches it. tests/faults/macro_bias_swap.patch, vbn and vb
 where the macro joins the cells, is a second listed miss: LVS of the macro fails on it,
 but conversion_gain holds at every corner (-4.40 to -5.66 dB), because both biases sit
 near mid-rail. Both stand in signoff/pending, beside the unmet mute stretch row.
+tests/faults/core_pad_space.patch, the core's M1/M2 vss pads and M3/M4 vdd bars 0.22 um
+from the trunks and the vss verticals, is no sign-off fault, since the sign-off's DRC
+misses it: `make wide-space` applies it to a copy of layout/ and finds its seven M4.e
+places.
 
 ## CPU time
 
