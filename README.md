@@ -58,16 +58,19 @@ doubler_core (layout/doubler_core.tcl) and replica_bias (layout/replica_bias.tcl
 drawn in Magic, and every transistor figure below comes from the whole doubler with both
 cells extracted from their layouts (wiring capacitance, no resistance). The coils are
 lumped models of Q = 12, and the input is a 0 dBm differential tone from 100 ohm. The
-extracted figures were made by the whole `make signoff` recorded under CPU time below
-(`signoff run` of signoff/doubler_core.toml, signoff/replica_bias.toml,
-signoff/doubler_macro.toml and signoff/doubler.toml, all four ending in `SIGNOFF PASS`). The model column is the Python
-model at typical, with its parameters from the model bench of that run, and its rejection
-figure is the worst of `make model CORNER=typical`'s 200 samples.
+extracted figures were made by `make signoff` from 03:14 to 03:30 UTC on 2026-12-25,
+on the circuits and layout of commit 2bd91fe (`signoff run` of
+signoff/doubler_core.toml, signoff/replica_bias.toml, signoff/doubler_macro.toml and
+signoff/doubler.toml, all four ending in `SIGNOFF PASS`), the run that doc/datasheet.rst
+is made from. The CPU time below is that of an earlier whole run. The model column is
+the Python model at typical, with its parameters from the model bench of that run, and
+its rejection figure is the worst of the 200 samples of `make model CORNER=typical`,
+run after it.
 
 | row | limit | typical | worst corner | worst, extracted | model, typical |
 |---|---|---|---|---|---|
 | conversion gain, 23.75 to 24.5 GHz | >= -12 dB | -5.01 dB | slow_hot | -6.26 dB | -4.71 dB at 24.12 GHz |
-| function, after power-up | >= -12 dB | -4.79 dB | slow_hot | -6.07 dB | |
+| function, after power-up | >= -12 dB | -4.79 dB | slow_hot | -6.08 dB | |
 | fundamental rejection, worst of 20 samples | >= 25 dB | 39.7 dB | fast_cold | 38.5 dB | 37.1 dB (of 200) |
 | input return loss, 12.0 to 12.125 GHz | <= -8 dB | -17.3 dB | slow_hot | -13.9 dB | |
 | amplitude imbalance at 24.12 GHz | <= 1 dB | 0.10 dB | slow_cold | 0.44 dB | 0.26 dB |
@@ -127,8 +130,8 @@ for microseconds. The power-down benches take iref from a PMOS mirror whose diod
 has a source of its own, as the chip supplies it, so the pin rises to the rail once
 nothing sinks it. The off current is the macro's supply current plus the current into
 iref, taken 3 us after en falls with the tone off and judged only where it stays within
-10 % of its final value over the last microsecond. It settles in 43 to 109 ns and is
-6.5 nA at typical and 0.82 uA at ff, 1.32 V, 105 C.
+10 % of its final value over the last microsecond. It settles in 43 to 156 ns at the
+four corners and is 6.6 nA at typical and 0.82 uA at ff, 1.32 V, 105 C.
 
 M10 and M11 are drawn as the outer fingers of the M7/M8 row, in place of its dummies, so
 they load dp and dn alike, and they cost 0.01 dB of gain at most. Wake-up is set by the
@@ -267,7 +270,7 @@ extracted and the core as a schematic, and the whole doubler's holds both extrac
 | figure | doubler_core | replica_bias |
 |---|---|---|
 | area | 14302 um2 | 2782 um2 (budget 4000 um2) |
-| extracted wiring capacitance, all nets | 337 fF | 241 fF |
+| extracted wiring capacitance, all nets | 361 fF | 244 fF |
 | function at the four corners, own sign-off | | -4.81, -6.12, -5.32, -4.70 dB |
 
 ![floorplan: replica_bias below doubler_core](doc/floorplan.png)
