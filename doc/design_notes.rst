@@ -1091,10 +1091,11 @@ metal and its own wide part, and a wide line's own edge then hides the space to 
 wide line. The pads and bars now end 0.24 um from the trunks and verticals (x 3.64 in
 place of 3.62, -2.36 in place of -2.38, bars out to 5.76 in place of 5.78), and the
 outer pads of M1 and M2 reach 20 nm further out, to x 6.82, so they keep their 8 via3
-and 16 via4 cuts. ``make wide-space`` runs layout/wide_space.drc, the kit's rules M1.e,
-M1.f, Mn.e and Mn.f with the separation transparent, on the three drawn cells, and on a
-copy of the core with the old spans (tests/faults/core_pad_space.patch), where it finds
-the seven places.
+and 16 via4 cuts. layout/doubler_core.tcl derives the pads and bars from the trunks and
+verticals and one space, wide. ``make wide-space`` runs layout/wide_space.drc, the kit's
+rules M1.e, M1.f, Mn.e and Mn.f with the separation transparent, on the three drawn
+cells, and on a copy of the core with wide set to 0.22 um
+(tests/faults/core_pad_space.patch), where it finds the seven places.
 
 Support Python
 --------------

@@ -32,6 +32,7 @@ set gds $root/build/layout/doubler_core.gds
 set trunk 3.0         ;# dp and dn verticals, metal4
 set vddx 4.8          ;# vdd verticals over the PMOS rows
 set vssx 6.4          ;# vss verticals, top to C9
+set wide 0.24         ;# metal4 space beside lines wider than 0.39 um over 1 um (Mn.e)
 set rowy {M3 0 M7 4.2 M5 9.6 M9 {-10.25 -5.75 13.9} M1 18.3}
 set tapy {n {-2.1 2.1 6.2} p {-12.55 -8.05 -3.55 7.6 11.6 16.1 20.4}}
 set ptap 7.3          ;# half width of the p taps
@@ -145,12 +146,17 @@ proc pads {key net spans {above 0.0}} {
 proc array4 {x1 y1 x2 y2} {
     via 4 [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {($x2-$x1)/2.0-0.05}] [expr {($y2-$y1)/2.0-0.05}]
 }
-set sides {{-6.82 -3.64} {3.64 6.82}}
+# The pads and bars stand the space beside wide metal from the 0.8 um trunks and vss
+# verticals. The outer pads of M1 and M2 reach 20 nm past their vss verticals, which
+# keeps them at 8 via3 and 16 via4 cuts.
+set padin [expr {$trunk + 0.4 + $wide}]
+set sides [list [list [expr {-$vssx-0.42}] -$padin] [list $padin [expr {$vssx+0.42}]]]
 
 # vss of M1 and M2, either side of the dp and dn trunks, with the return of MNR beside them
 lassign [band M1 vss] low high
-pads M1 vss [list {*}$sides {-2.36 0.58}] 0.6
-foreach span [list {*}$sides {-2.36 0.58}] {array4 [lindex $span 0] [expr {$low-0.1}] [lindex $span 1] [expr {$high+0.7}]}
+set m1pads [list {*}$sides [list [expr {-($trunk-0.4-$wide)}] 0.58]]
+pads M1 vss $m1pads 0.6
+foreach span $m1pads {array4 [lindex $span 0] [expr {$low-0.1}] [lindex $span 1] [expr {$high+0.7}]}
 set m1y [expr {($low + $high) / 2.0 + 0.3}]
 rect m5 -6.8 [expr {$m1y-1.3}] 6.8 [expr {$m1y+1.4}]
 via 5 0 $m1y 6.4 1.1
@@ -159,7 +165,8 @@ via 6 0 $m1y 6.5 1.0
 rect m7 -8.0 -30.0 8.0 [expr {$m1y+1.8}]
 
 # vdd of the PMOS rows, one metal4 bar a side from the M3 band to the M7 band
-set bars {{-5.76 -3.64} {3.64 5.76}}
+set barout [expr {$vssx - 0.4 - $wide}]
+set bars [list [list -$barout -$padin] [list $padin $barout]]
 pads M3 vdd $bars
 pads M7 vdd $bars
 set low [expr {[lindex [band M3 vdd] 0] - 0.1}]
