@@ -869,7 +869,7 @@ M2 (x -6.82 to -3.64, -2.36 to 0.58 and 3.64 to 6.82) reach the metal5 plate thr
 14 and 16 via4 cuts, and the two bars of M3 and M4 (x 3.64 to 5.76 each side) reach
 theirs through 36 each. Each metal5 plate is taken as one node. The network was solved
 with these pads and bars 20 nm nearer the trunks (x -6.8 to -3.62, -2.38 to 0.58 and
-3.62 to 6.8, bars 3.62 to 5.78), with the same cuts in the same rows, and was not solved
+3.62 to 6.8, bars 3.62 to 5.78), with as many cuts in each as now, and was not solved
 again on the present spans. For M9 the network holds
 all three rows, the two-cut tie at each end of every row (x = -6.4 and 6.4 um) and the
 metal4 verticals, 0.8 um wide, that carry the tail up to the M1 pads. The replica's own
